@@ -1,0 +1,155 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .spice import deck_header, template
+
+SUPPLY_NODES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
+
+
+@dataclass
+class Setting:
+    """What every deck of one cell at one corner shares."""
+    cell: str
+    ports: list
+    netlist: str
+    corner: dict
+    model_lines: tuple
+    options: str
+    header: object  # kit Liberty header
+    load_index: str = "total"  # "external" places the whole index on Z, for comparison only
+
+    @property
+    def vdd(self):
+        return self.corner["vdd"]
+
+    def node(self, pin):
+        return SUPPLY_NODES.get(pin, pin.lower())
+
+    def dut_nodes(self):
+        return " ".join(self.node(p) for p in self.ports)
+
+    def deck_start(self, title):
+        return deck_header(f"{title} {self.cell} {self.corner['name']}", self.model_lines,
+                           [self.netlist], self.options, self.corner["temp"])
+
+    def threshold(self, kind, edge):
+        return self.header.attributes[f"{kind}_threshold_pct_{edge}"] / 100.0 * self.vdd
+
+    def sources(self, state):
+        return "\n".join(f"v{pin.lower()} {self.node(pin)} 0 {value * self.vdd:g}" for pin, value in sorted(state.items()))
+
+    def alters(self, state):
+        return "\n".join(f"alter @v{pin.lower()}[dc] = {value * self.vdd:g}" for pin, value in sorted(state.items()))
+
+
+def fmt(value):
+    return f"{value:.6g}"
+
+
+def ramp_times(waveform, slew):
+    """Times of the normalized driver waveform at one input slew (all in the library time unit)."""
+    slews = np.asarray(waveform["index_1"])
+    table = np.asarray(waveform["values"])
+    times = []
+    for column in range(table.shape[1]):
+        if slew <= slews[-1]:
+            times.append(float(np.interp(slew, slews, table[:, column])))
+        else:
+            slope = (table[-1, column] - table[-2, column]) / (slews[-1] - slews[-2])
+            times.append(float(table[-1, column] + slope * (slew - slews[-1])))
+    return times
+
+
+def ramp_pwl(waveform, slew, start, vdd, rising, time_unit):
+    levels = waveform["index_2"]
+    points = [(0.0, 0.0 if rising else vdd)]
+    for level, time in zip(levels, ramp_times(waveform, slew)):
+        voltage = level * vdd if rising else (1 - level) * vdd
+        points.append((start + time * time_unit, voltage))
+    return " ".join(f"{fmt(t)} {fmt(v)}" for t, v in points), points[-1][0]
+
+
+def window(start, ramp, delay, intrinsic, output_slew):
+    """Transient length: edge start, full ramp, 20 delays or intrinsic delays, 3 output slews."""
+    return start + ramp + 20 * max(abs(delay), intrinsic) + 3 * output_slew
+
+
+@dataclass
+class Point:
+    index: int
+    load: float   # external capacitor in F
+    stop: float   # s
+
+    @property
+    def step(self):
+        return self.stop / 2000
+
+
+def transition_deck(setting, edge, slew, points, start, time_unit):
+    rising_input = edge.input_edge == "rise"
+    pwl, _ = ramp_pwl(setting.header.driver_waveform, slew, start, setting.vdd, rising_input, time_unit)
+    output = setting.node(edge.arc.pin)
+    hold = ""
+    if edge.hold is not None:
+        hold = template("hold").format(hold_voltage=fmt(edge.hold * setting.vdd), release=fmt(start),
+                                       released=fmt(start + 1e-13), output=output)
+    if edge.output_edge == "rise":
+        slew_start = setting.threshold("slew_lower", "rise")
+        slew_end = setting.threshold("slew_upper", "rise")
+    else:
+        slew_start = setting.threshold("slew_upper", "fall")
+        slew_end = setting.threshold("slew_lower", "fall")
+    blocks = []
+    for point in points:
+        blocks.append(template("transition_point").format(
+            load=fmt(point.load), step=fmt(point.step), stop=fmt(point.stop), index=point.index,
+            input=setting.node(edge.arc.related_pin), output=output,
+            input_mid=fmt(setting.threshold("input", edge.input_edge)), input_edge=edge.input_edge,
+            output_mid=fmt(setting.threshold("output", edge.output_edge)), output_edge=edge.output_edge,
+            slew_start=fmt(slew_start), slew_end=fmt(slew_end)))
+    title = f"transition {edge.name} slew {fmt(slew)}"
+    return template("transition").format(
+        header=setting.deck_start(title), dut_nodes=setting.dut_nodes(), cell=setting.cell, vdd=fmt(setting.vdd),
+        side_sources=setting.sources(edge.side), input=setting.node(edge.arc.related_pin), input_pwl=pwl,
+        output=output, hold=hold, points="\n".join(blocks))
+
+
+def charge_deck(setting, pin, states, start_level, end_level, ramp, settle):
+    """Charge into one pin over a ramp from start_level to end_level and back, for each side state."""
+    t1 = settle
+    t2 = t1 + ramp
+    t3 = t2 + settle
+    t4 = t3 + ramp
+    t5 = t4 + settle
+    levels = ((0, start_level), (t1, start_level), (t2, end_level), (t3, end_level), (t4, start_level),
+              (t5, start_level))
+    pwl = " ".join(f"{fmt(t)} {fmt(v)}" for t, v in levels)
+    blocks = [template("charge_state").format(
+        alters=setting.alters(state), step=fmt(ramp / 50), stop=fmt(t5), index=index,
+        first_from=fmt(t1), first_to=fmt(t3), second_from=fmt(t3), second_to=fmt(t5))
+        for index, state in enumerate(states)]
+    return template("charge").format(
+        header=setting.deck_start(f"charge {pin} {fmt(start_level)} to {fmt(end_level)}"),
+        dut_nodes=setting.dut_nodes(), cell=setting.cell, vdd=fmt(setting.vdd),
+        side_sources=setting.sources(states[0]), pin=setting.node(pin), pin_pwl=pwl, states="\n".join(blocks))
+
+
+def leakage_deck(setting, states):
+    pins = sorted(states[0])
+    power = " + ".join([f"vvpwr#branch*{fmt(setting.vdd)}", f"vvpb#branch*{fmt(setting.vdd)}"] +
+                       [f"v{p.lower()}#branch*v({setting.node(p)})" for p in pins])
+    blocks = [template("leakage_state").format(alters=setting.alters(state), index=index, power=power)
+              for index, state in enumerate(states)]
+    return template("leakage").format(
+        header=setting.deck_start("leakage"), dut_nodes=setting.dut_nodes(), cell=setting.cell,
+        vdd=fmt(setting.vdd), side_sources=setting.sources(states[0]), states="\n".join(blocks))
+
+
+def pin_ac_deck(setting, pin, states, bias, frequency):
+    blocks = [template("pin_ac_state").format(alters=setting.alters(state), index=index, frequency=fmt(frequency))
+              for index, state in enumerate(states)]
+    return template("pin_ac").format(
+        header=setting.deck_start(f"ac capacitance {pin}"), dut_nodes=setting.dut_nodes(), cell=setting.cell,
+        vdd=fmt(setting.vdd), side_sources=setting.sources(states[0]), pin=setting.node(pin), bias=fmt(bias),
+        states="\n".join(blocks))

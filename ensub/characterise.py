@@ -1,0 +1,314 @@
+import json
+import os
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tqdm import tqdm
+
+from .arcs import capacitance_states, edges, inputs_of, leakage_states
+from .benches import Point, Setting, charge_deck, leakage_deck, ramp_times, transition_deck, window
+from .kit import kit_subckt
+from .spice import Cache, SpiceError, deck_key, expand_section, run_deck
+
+TIME_UNIT = 1e-9   # library time unit, s
+LOAD_UNIT = 1e-12  # library capacitance unit, F
+EDGE_START = 20e-12
+SMALLEST_EXTERNAL_LOAD = 0.1e-15
+RAISED_LOAD_MARGIN = 0.5e-15
+CHARGE_RAMP = 100e-12
+CHARGE_SETTLE = 2e-9
+OUTPUT_STEP = 0.05   # share of VDD stepped at each rail on a three-state output
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    cell: str
+    what: str
+    render: object   # callable(stretch) -> deck text, picklable
+    names: list      # values that must come back
+    context: dict = field(default_factory=dict)
+
+
+@dataclass
+class TransitionRender:
+    setting: Setting
+    edge: object
+    slew: float
+    points: list
+
+    def __call__(self, stretch=1.0, only=None):
+        points = [Point(p.index, p.load, p.stop * stretch) for p in self.points if only is None or p.index in only]
+        return transition_deck(self.setting, self.edge, self.slew, points, EDGE_START, TIME_UNIT)
+
+
+@dataclass
+class FixedRender:
+    text: str
+
+    def __call__(self, stretch=1.0, only=None):
+        return self.text
+
+
+def run_job(job, cache_folder, run_root, retries):
+    """One deck, from the cache when its text was run before. Returns (values, hit, missing)."""
+    cache = Cache(cache_folder)
+    text = job.render()
+    key = deck_key(text)
+    cached = cache.get(key)
+    if cached is not None:
+        return cached, True, []
+    folder = Path(run_root) / f"worker-{os.getpid()}"
+    values = run_deck(text, folder)
+    missing = [n for n in job.names if values.get(n) is None]
+    stretch = 1.0
+    for _ in range(retries):
+        if not missing or not isinstance(job.render, TransitionRender):
+            break
+        stretch *= 10
+        indices = {int(n.lstrip("delayslew")) for n in missing}
+        again = run_deck(job.render(stretch, indices), folder)
+        values.update({n: again.get(n) for n in missing})
+        missing = [n for n in job.names if values.get(n) is None]
+    if not missing:
+        cache.put(key, values)
+    return values, False, missing
+
+
+class Runner:
+    def __init__(self, build, workers, retries):
+        self.cache = Path(build) / "cache"
+        self.runs = Path(build) / "runs"
+        self.workers = workers
+        self.retries = retries
+        self.simulated = 0
+        self.hits = 0
+
+    def run(self, jobs, label):
+        results = [None] * len(jobs)
+        failures = []
+        with ProcessPoolExecutor(max_workers=self.workers) as pool, \
+                tqdm(total=len(jobs), desc=label, unit="deck") as bar:
+            futures = {pool.submit(run_job, job, self.cache, self.runs, self.retries): n for n, job in enumerate(jobs)}
+            for future in as_completed(futures):
+                n = futures[future]
+                try:
+                    values, hit, missing = future.result()
+                except SpiceError as error:
+                    failures.append(f"{jobs[n].cell} {jobs[n].what}: {error}")
+                    bar.update(1)
+                    continue
+                self.hits += hit
+                self.simulated += not hit
+                if missing:
+                    failures.append(f"{jobs[n].cell} {jobs[n].what}: no value for {', '.join(missing)} "
+                                    f"after {self.retries} longer windows")
+                results[n] = values
+                bar.update(1)
+                bar.set_postfix(simulated=self.simulated, cached=self.hits)
+        if failures:
+            raise CharacteriseError("failed points, no value substituted:\n  " + "\n  ".join(failures))
+        return results
+
+
+def model_lines(kit, corner):
+    return expand_section(str(kit.models), corner["process"])
+
+
+def settings_for(kit, config, corner, header, cells, netlists):
+    lines = model_lines(kit, corner)
+    return {cell.name: Setting(cell.name, kit_subckt(kit, cell.name).ports, str(netlists[cell.name]), corner,
+                               lines, config["simulation"]["options"], header,
+                               config["simulation"].get("load_index", "total"))
+            for cell in cells}
+
+
+def charge_swings(cell, pin, vdd):
+    """(start, end) levels of the charge benches: a full swing on inputs, a small step at each rail on Z."""
+    if cell.pins[pin].direction == "input":
+        return [(0.0, vdd)]
+    step = OUTPUT_STEP * vdd
+    return [(0.0, step), (vdd, vdd - step), (0.0, vdd)]
+
+
+def pin_jobs(cell, setting):
+    jobs = []
+    for pin in [p.name for p in cell.pins.values()]:
+        states = capacitance_states(cell, pin)
+        for start, end in charge_swings(cell, pin, setting.vdd):
+            names = [f"q{part}{n}" for n in range(len(states)) for part in ("first", "second")]
+            jobs.append(Job(cell.name, f"capacitance {pin} from {start:g} V",
+                            FixedRender(charge_deck(setting, pin, states, start, end, CHARGE_RAMP, CHARGE_SETTLE)),
+                            names, {"pin": pin, "direction": cell.pins[pin].direction, "states": states,
+                                   "start": start, "end": end}))
+    states = leakage_states(cell)
+    jobs.append(Job(cell.name, "leakage", FixedRender(leakage_deck(setting, [s for _, s in states])),
+                    [f"leakage{n}" for n in range(len(states))], {"when": [w for w, _ in states]}))
+    return jobs
+
+
+def charge_capacitance(values, count, start, end):
+    """Per state: capacitance (F) over the first and the second ramp; a charge of the wrong sign is an error."""
+    found = []
+    for n in range(count):
+        first = -values[f"qfirst{n}"] / (end - start)
+        second = -values[f"qsecond{n}"] / (start - end)
+        if first <= 0 or second <= 0:
+            raise CharacteriseError(f"charge of the wrong sign in state {n}: {first:g} F, {second:g} F")
+        found.append((first, second))
+    return found
+
+
+def input_capacitance(per_state):
+    """Input pin: rise over the rising ramp, fall over the falling one, each the larger over side states."""
+    rise = max(r for r, _ in per_state)
+    fall = max(f for _, f in per_state)
+    return {"rise_capacitance": rise / LOAD_UNIT, "fall_capacitance": fall / LOAD_UNIT,
+            "capacitance": (rise + fall) / 2 / LOAD_UNIT}
+
+
+def output_capacitance_at_rails(per_rail):
+    """Three-state output: at each rail the smallest over driver-off states, then the larger rail.
+
+    The smallest state is the one whose series device at that rail is off, so the value is the Z node
+    itself. In the other state an inner stack node follows Z and adds its own charge.
+    """
+    return max(min((a + b) / 2 for a, b in per_state) for per_state in per_rail) / LOAD_UNIT
+
+
+def pin_results(jobs, values):
+    pins = {}
+    rails = {}
+    leakage = None
+    for job, result in zip(jobs, values):
+        if job.what == "leakage":
+            leakage = [{"when": when, "value": result[f"leakage{n}"] / 1e-9}
+                       for n, when in enumerate(job.context["when"])]
+            continue
+        context = job.context
+        per_state = charge_capacitance(result, len(context["states"]), context["start"], context["end"])
+        entry = pins.setdefault(context["pin"], {"direction": context["direction"], "states": context["states"],
+                                                 "per_state_pf": {}})
+        entry["per_state_pf"][f"{context['start']:g}"] = [[a / LOAD_UNIT, b / LOAD_UNIT] for a, b in per_state]
+        if context["direction"] == "output" and abs(context["end"] - context["start"]) > 2 * OUTPUT_STEP * max(
+                abs(context["start"]), abs(context["end"])):
+            entry["full_swing"] = max((a + b) / 2 for a, b in per_state) / LOAD_UNIT
+            continue
+        rails.setdefault(context["pin"], []).append(per_state)
+    for pin, entry in pins.items():
+        if entry["direction"] == "input":
+            entry.update(input_capacitance(rails[pin][0]))
+        else:
+            entry["capacitance"] = output_capacitance_at_rails(rails[pin])
+    return pins, leakage
+
+
+def external_loads(index_2, z_capacitance, convention="total"):
+    """Index points (pF) and external capacitors (F) under the total-net-capacitance convention.
+
+    The index is the total net capacitance, which holds the driver's own Z capacitance, so the bench
+    places index minus C_Z. Points that leave less than 0.1 fF outside the cell are replaced by one point
+    at C_Z + 0.5 fF, and any others below it are dropped, so the index stays strictly increasing.
+    """
+    if convention == "external":
+        return [(value, value * LOAD_UNIT) for value in index_2], []
+    if convention != "total":
+        raise CharacteriseError(f"unknown load index convention {convention}")
+    points = []
+    raised = []
+    floor = z_capacitance + RAISED_LOAD_MARGIN / LOAD_UNIT
+    for value in index_2:
+        external = value * LOAD_UNIT - z_capacitance * LOAD_UNIT
+        if external < SMALLEST_EXTERNAL_LOAD:
+            raised.append(value)
+            continue
+        points.append((value, external))
+    if raised and (not points or points[0][0] > floor):
+        points.insert(0, (floor, RAISED_LOAD_MARGIN))
+    return points, raised
+
+
+def estimates(corner, load, slew):
+    """Rough delay and output slew (s) for the window, from the corner's drive estimate."""
+    estimate = corner["estimate"]
+    rc = estimate["drive_kohm"] * 1e3 * load
+    delay = estimate["intrinsic_ns"] * TIME_UNIT + rc + 0.5 * slew * TIME_UNIT
+    return delay, 2.2 * rc + estimate["intrinsic_ns"] * TIME_UNIT
+
+
+def arc_jobs(cell, setting, z_capacitance):
+    jobs = []
+    for edge in edges(cell):
+        shape = edge.arc.tables[edge.table_names[0]]
+        loads, raised = external_loads(shape.index_2, z_capacitance, setting.load_index)
+        for row, slew in enumerate(shape.index_1):
+            ramp = ramp_times(setting.header.driver_waveform, slew)[-1] * TIME_UNIT
+            points = []
+            for column, (_, external) in enumerate(loads):
+                delay, output_slew = estimates(setting.corner, external, slew)
+                stop = window(EDGE_START, ramp, delay, setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT, output_slew)
+                points.append(Point(column, external, stop))
+            names = [f"{kind}{p.index}" for p in points for kind in ("delay", "slew")]
+            jobs.append(Job(cell.name, f"{edge.name} slew {slew:g}", TransitionRender(setting, edge, slew, points),
+                            names, {"edge": edge, "row": row, "loads": loads, "raised": raised}))
+    return jobs
+
+
+def arc_results(cell, jobs, values, derate):
+    tables = {}
+    for job, result in zip(jobs, values):
+        edge = job.context["edge"]
+        key = (edge.arc.related_pin, edge.arc.timing_type)
+        entry = tables.setdefault(key, {
+            "pin": edge.arc.pin, "related_pin": edge.arc.related_pin, "timing_type": edge.arc.timing_type,
+            "timing_sense": edge.arc.timing_sense, "tables": {}, "raised": job.context["raised"]})
+        delay_name, slew_name = edge.table_names
+        shape = edge.arc.tables[delay_name]
+        for name in (delay_name, slew_name):
+            entry["tables"].setdefault(name, {
+                "template": shape.template, "index_1": list(shape.index_1),
+                "index_2": [v for v, _ in job.context["loads"]],
+                "values": [[None] * len(job.context["loads"]) for _ in shape.index_1]})
+        for column in range(len(job.context["loads"])):
+            entry["tables"][delay_name]["values"][job.context["row"]][column] = result[f"delay{column}"] / TIME_UNIT
+            entry["tables"][slew_name]["values"][job.context["row"]][column] = \
+                result[f"slew{column}"] / TIME_UNIT * derate
+    return list(tables.values())
+
+
+def characterise(kit, config, corner, header, cells, netlists, runner, results_folder):
+    settings = settings_for(kit, config, corner, header, cells, netlists)
+    first = {cell.name: pin_jobs(cell, settings[cell.name]) for cell in cells}
+    flat = [job for cell in cells for job in first[cell.name]]
+    values = runner.run(flat, f"{corner['name']} pins")
+    position = 0
+    summary = {}
+    for cell in cells:
+        count = len(first[cell.name])
+        pins, leakage = pin_results(first[cell.name], values[position:position + count])
+        position += count
+        summary[cell.name] = {"cell": cell.name, "corner": corner, "pins": pins, "leakage": leakage,
+                              "inputs": inputs_of(cell), "netlist": str(netlists[cell.name])}
+    second = {cell.name: arc_jobs(cell, settings[cell.name], output_capacitance(summary[cell.name], cell))
+              for cell in cells}
+    flat = [job for cell in cells for job in second[cell.name]]
+    values = runner.run(flat, f"{corner['name']} arcs")
+    position = 0
+    derate = header.attributes["slew_derate_from_library"]
+    for cell in cells:
+        count = len(second[cell.name])
+        summary[cell.name]["arcs"] = arc_results(cell, second[cell.name], values[position:position + count], derate)
+        position += count
+        path = Path(results_folder) / corner["name"] / f"{cell.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(summary[cell.name], indent=1))
+    return summary
+
+
+def output_capacitance(summary, cell):
+    outputs = [p.name for p in cell.pins.values() if p.direction == "output"]
+    return summary["pins"][outputs[0]]["capacitance"]

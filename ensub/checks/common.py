@@ -1,0 +1,98 @@
+import json
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+ERROR_PCT = 5.0
+ERROR_PS = 2.0
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+@dataclass
+class Comparison:
+    what: str
+    model: float       # ps, or the figure's unit
+    reference: float
+    allowed: float
+
+    @property
+    def error(self):
+        return abs(self.model - self.reference)
+
+    @property
+    def share(self):
+        """Error as a share of what is allowed; above 1 fails."""
+        return self.error / self.allowed
+
+    @property
+    def passed(self):
+        return self.error <= self.allowed
+
+
+def timing_bound(reference_ps, percent=ERROR_PCT, floor_ps=ERROR_PS):
+    return max(abs(reference_ps) * percent / 100.0, floor_ps)
+
+
+def worst(comparisons):
+    if not comparisons:
+        raise CheckError("nothing was compared")
+    return max(comparisons, key=lambda c: c.share)
+
+
+def _text(value):
+    return str(value).strip('"')
+
+
+def read_library(path):
+    """Cells of a written Liberty file: pin capacitances and timing tables (values in library units)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"library missing: {path}")
+    library = parse_liberty(path.read_text())
+    cells = {}
+    for cell in library.get_groups("cell"):
+        pins = {}
+        timings = []
+        for pin in cell.get_groups("pin"):
+            name = _text(pin.args[0])
+            pins[name] = float(pin["capacitance"]) if pin.get("capacitance") is not None else None
+            for timing in pin.get_groups("timing"):
+                tables = {}
+                for table in timing.groups:
+                    if table.group_name not in TABLE_NAMES or table.get("index_1") is None:
+                        continue
+                    tables[table.group_name] = (
+                        [float(x) for x in np.asarray(table.get_array("index_1")).ravel()],
+                        [float(x) for x in np.asarray(table.get_array("index_2")).ravel()],
+                        np.asarray(table.get_array("values")).tolist())
+                timings.append({"pin": name, "related_pin": _text(timing["related_pin"]),
+                                "timing_type": _text(timing["timing_type"]),
+                                "timing_sense": _text(timing["timing_sense"]), "tables": tables})
+        cells[_text(cell.args[0])] = {"pins": pins, "timings": timings}
+    return cells
+
+
+def write_report(path, name, comparisons, failures):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"check": name, "failures": failures,
+                                "comparisons": [dict(asdict(c), share=c.share, passed=c.passed) for c in comparisons]},
+                               indent=1))
+
+
+def summarise(name, comparisons, failures):
+    for failure in failures:
+        print(f"{name}: FAIL {failure}")
+    if comparisons:
+        top = worst(comparisons)
+        print(f"{name}: {sum(c.passed for c in comparisons)} of {len(comparisons)} within bound; worst {top.what}: "
+              f"model {top.model:.4g}, reference {top.reference:.4g}, error {top.error:.3g} of {top.allowed:.3g} allowed")
+    passed = not failures and bool(comparisons) and all(c.passed for c in comparisons)
+    print(f"{name}: {'PASS' if passed else 'FAIL'}")
+    return passed

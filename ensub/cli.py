@@ -1,0 +1,126 @@
+import argparse
+import json
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from .characterise import CharacteriseError, Runner, characterise
+from .extract import ExtractError, extract_cell
+from .kit import Kit, KitError, read_kit_liberty
+from .liberty import write_library
+from .spice import SpiceError
+
+
+def load_config(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"configuration {path} not found")
+    config = tomllib.loads(path.read_text())
+    if "base" in config:
+        base = load_config(path.parent / config.pop("base"))
+        base.update(config)
+        config = base
+    return config
+
+
+class Project:
+    def __init__(self, arguments):
+        self.config = load_config(arguments.config)
+        self.kit = Kit.from_config(self.config)
+        self.build = Path(self.config.get("build", "build"))
+        self.workers = arguments.workers or os.cpu_count()
+        self.cells = self.config["cells"]
+
+    def netlist(self, cell):
+        return self.build / "netlists" / f"{cell}.spice"
+
+    def library(self, corner):
+        return self.build / "lib" / f"ensub__{corner['name']}.lib"
+
+    def results(self, corner, cell):
+        return self.build / "results" / corner["name"] / f"{cell}.json"
+
+    def corners(self):
+        return self.config["corner"]
+
+    def kit_cells(self):
+        return read_kit_liberty(self.kit.liberty, self.cells)
+
+
+def command_extract(project, arguments):
+    for cell in project.cells:
+        path = extract_cell(project.kit, cell, project.build / "netlists", project.config["extract"]["parasitics"])
+        print(f"extracted {path}")
+
+
+def command_characterise(project, arguments):
+    header, cells = project.kit_cells()
+    netlists = {cell.name: project.netlist(cell.name) for cell in cells}
+    missing = [str(p) for p in netlists.values() if not p.is_file()]
+    if missing:
+        raise ExtractError("netlists missing, run ensub extract: " + ", ".join(missing))
+    runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
+    for corner in project.corners():
+        characterise(project.kit, project.config, corner, header, cells, netlists, runner, project.build / "results")
+    print(f"decks simulated {runner.simulated}, from cache {runner.hits}")
+
+
+def command_liberty(project, arguments):
+    header, cells = project.kit_cells()
+    for corner in project.corners():
+        results = {}
+        for cell in cells:
+            path = project.results(corner, cell.name)
+            if not path.is_file():
+                raise CharacteriseError(f"no results for {cell.name} at {corner['name']}: {path}")
+            results[cell.name] = json.loads(path.read_text())
+        path = write_library(project.library(corner), project.kit.library, header, corner, cells, results)
+        print(f"wrote {path}")
+
+
+def command_check(project, arguments):
+    from .checks import arcs, outcap
+    failed = False
+    if arguments.which in ("outcap", "all"):
+        failed |= not outcap.main(project, arguments)
+    if arguments.which in ("arcs", "all"):
+        failed |= not arcs.main(project, arguments)
+    if failed:
+        raise SystemExit(1)
+
+
+def command_run(project, arguments):
+    command_extract(project, arguments)
+    command_characterise(project, arguments)
+    command_liberty(project, arguments)
+    arguments.which = "all"
+    command_check(project, arguments)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ensub")
+    parser.add_argument("--config", default="configs/ensub.toml")
+    parser.add_argument("--workers", type=int, default=None)
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("extract")
+    commands.add_parser("characterise")
+    commands.add_parser("liberty")
+    check = commands.add_parser("check")
+    check.add_argument("which", choices=["outcap", "arcs", "all"])
+    check.add_argument("--report", default=None, help="signoff report.json whose arcs items the stand-in reads")
+    run = commands.add_parser("run")
+    run.add_argument("--report", default=None)
+    arguments = parser.parse_args(argv)
+    handlers = {"extract": command_extract, "characterise": command_characterise, "liberty": command_liberty,
+                "check": command_check, "run": command_run}
+    try:
+        handlers[arguments.command](Project(arguments), arguments)
+    except (KitError, ExtractError, SpiceError, CharacteriseError) as error:
+        print(f"ensub: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,5 @@
+{alters}
+op
+let leakage{index} = -({power})
+echo ENSUB leakage{index} $&leakage{index}
+destroy all

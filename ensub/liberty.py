@@ -1,0 +1,164 @@
+from pathlib import Path
+
+TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+def quoted_list(values):
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+class Writer:
+    def __init__(self):
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("    " * self.depth + text)
+
+    def attribute(self, name, value):
+        if isinstance(value, str):
+            self.line(f'{name} : "{value}";')
+        else:
+            self.line(f"{name} : {number(value)};")
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def table(self, name, template, table):
+        self.open(f'{name} ("{template}")')
+        self.line(f"index_1({quoted_list(table['index_1'])});")
+        if "index_2" in table:
+            self.line(f"index_2({quoted_list(table['index_2'])});")
+        rows = [quoted_list(row) for row in table["values"]]
+        self.line("values(" + ", \\\n".join(("    " * (self.depth + 1) + r) if n else r for n, r in enumerate(rows)) + ");")
+        self.close()
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+HEADER_STRINGS = ("delay_model", "time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+                  "pulling_resistance_unit")
+HEADER_NUMBERS = ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
+                  "output_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                  "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library",
+                  "default_max_transition")
+
+
+def library_name(library, corner):
+    return f"ensub_{library}__{corner['name']}"
+
+
+def voltage_map(kit_map, vdd):
+    return {name: (vdd if value > 0 else 0.0) for name, value in kit_map.items()}
+
+
+def write_header(out, header, corner, results):
+    for key in HEADER_STRINGS:
+        out.attribute(key, header.attributes[key])
+    load_value, load_unit = header.attributes["capacitive_load_unit"]
+    out.line(f'capacitive_load_unit({number(load_value)}, "{load_unit}");')
+    for key in HEADER_NUMBERS:
+        out.attribute(key, header.attributes[key])
+    out.attribute("nom_process", 1.0)
+    out.attribute("nom_temperature", corner["temp"])
+    out.attribute("nom_voltage", corner["vdd"])
+    out.attribute("default_operating_conditions", corner["name"])
+    out.open(f'operating_conditions ("{corner["name"]}")')
+    out.attribute("process", 1.0)
+    out.attribute("temperature", corner["temp"])
+    out.attribute("voltage", corner["vdd"])
+    out.close()
+    for name, value in voltage_map(header.voltage_map, corner["vdd"]).items():
+        out.line(f'voltage_map("{name}", {number(value)});')
+    used = sorted({table["template"] for result in results.values() for arc in result.get("arcs", [])
+                   for table in arc["tables"].values()} | {header.driver_waveform["template"]})
+    for name in used:
+        shape = header.templates[name]
+        out.open(f'lu_table_template ("{name}")')
+        for n, variable in enumerate(shape["variables"], 1):
+            out.attribute(f"variable_{n}", variable)
+        for n, index in enumerate(shape["indices"], 1):
+            out.line(f"index_{n}({quoted_list(index)});")
+        out.close()
+    wave = header.driver_waveform
+    out.open(f'normalized_driver_waveform ("{wave["template"]}")')
+    if wave["name"]:
+        out.attribute("driver_waveform_name", wave["name"])
+    out.line(f"index_1({quoted_list(wave['index_1'])});")
+    out.line(f"index_2({quoted_list(wave['index_2'])});")
+    rows = [quoted_list(row) for row in wave["values"]]
+    out.line("values(" + ", \\\n".join(("    " * (out.depth + 1) + r) if n else r for n, r in enumerate(rows)) + ");")
+    out.close()
+
+
+def write_cell(out, cell, result):
+    out.open(f'cell ("{cell.name}")')
+    out.attribute("area", cell.area)
+    for key, value in cell.attributes.items():
+        out.attribute(key, value)
+    leakage = result["leakage"]
+    out.attribute("cell_leakage_power", sum(entry["value"] for entry in leakage) / len(leakage))
+    for entry in leakage:
+        out.open("leakage_power ()")
+        out.attribute("value", entry["value"])
+        out.attribute("when", entry["when"])
+        out.close()
+    for pg in cell.pg_pins:
+        out.open(f'pg_pin ("{pg["name"]}")')
+        for key in ("pg_type", "voltage_name", "related_bias_pin", "physical_connection"):
+            if key in pg:
+                out.attribute(key, pg[key])
+        out.close()
+    for pin in cell.pins.values():
+        measured = result["pins"][pin.name]
+        out.open(f'pin ("{pin.name}")')
+        out.attribute("direction", pin.direction)
+        out.attribute("capacitance", measured["capacitance"])
+        if pin.direction == "input":
+            out.attribute("rise_capacitance", measured["rise_capacitance"])
+            out.attribute("fall_capacitance", measured["fall_capacitance"])
+        for key in ("related_power_pin", "related_ground_pin", "function", "three_state"):
+            if getattr(pin, key):
+                out.attribute(key, getattr(pin, key))
+        arcs = [arc for arc in result.get("arcs", []) if arc["pin"] == pin.name]
+        indices = [v for arc in result.get("arcs", []) for table in arc["tables"].values() for v in table["index_1"]]
+        if pin.direction == "input" and indices:
+            out.attribute("max_transition", max(indices))
+        if pin.direction == "output":
+            if pin.max_capacitance is not None:
+                out.attribute("max_capacitance", pin.max_capacitance)
+            out.attribute("max_transition", max(indices))
+        for arc in arcs:
+            out.open("timing ()")
+            out.attribute("related_pin", arc["related_pin"])
+            out.attribute("timing_sense", arc["timing_sense"])
+            out.attribute("timing_type", arc["timing_type"])
+            for name in TABLE_ORDER:
+                if name in arc["tables"]:
+                    out.table(name, arc["tables"][name]["template"], arc["tables"][name])
+            out.close()
+        out.close()
+    out.close()
+
+
+def write_library(path, library, header, corner, cells, results):
+    out = Writer()
+    out.open(f'library ("{library_name(library, corner)}")')
+    write_header(out, header, corner, results)
+    for cell in cells:
+        write_cell(out, cell, results[cell.name])
+    out.close()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(out.text())
+    return path
