@@ -4,6 +4,9 @@ import numpy as np
 
 from .spice import deck_header, template
 
+DISABLE_RAMP = 20e-12
+HOLD_INTRINSICS = 30   # hold length before an enable edge, in intrinsic delays
+
 SUPPLY_NODES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
 
 
@@ -86,13 +89,27 @@ class Point:
         return self.stop / 2000
 
 
-def transition_deck(setting, edge, slew, points, start, time_unit):
+def edge_start(edge, corner, first_edge):
+    """Time of the measured input edge. Enable edges first drive Z to its final level, disable, then hold
+    Z at the other rail for a settling time, so the inner stack nodes carry a recent history."""
+    if edge.hold is None:
+        return first_edge
+    return first_edge + DISABLE_RAMP + HOLD_INTRINSICS * corner["estimate"]["intrinsic_ns"] * 1e-9
+
+
+def transition_deck(setting, edge, slew, points, first_edge, time_unit):
     rising_input = edge.input_edge == "rise"
+    start = edge_start(edge, setting.corner, first_edge)
     pwl, _ = ramp_pwl(setting.header.driver_waveform, slew, start, setting.vdd, rising_input, time_unit)
     output = setting.node(edge.arc.pin)
     hold = ""
     if edge.hold is not None:
-        hold = template("hold").format(hold_voltage=fmt(edge.hold * setting.vdd), release=fmt(start),
+        on_level = setting.vdd if rising_input else 0.0
+        off_level = setting.vdd - on_level
+        pwl = (f"0 {fmt(on_level)} {fmt(first_edge)} {fmt(on_level)} {fmt(first_edge + DISABLE_RAMP)} {fmt(off_level)} "
+               + pwl.split(" ", 2)[2])
+        hold = template("hold").format(hold_voltage=fmt(edge.hold * setting.vdd), close=fmt(first_edge + DISABLE_RAMP),
+                                       closed=fmt(first_edge + DISABLE_RAMP + 1e-13), release=fmt(start),
                                        released=fmt(start + 1e-13), output=output)
     if edge.output_edge == "rise":
         slew_start = setting.threshold("slew_lower", "rise")

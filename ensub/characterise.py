@@ -1,5 +1,6 @@
 import json
 import os
+import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,7 +8,8 @@ from pathlib import Path
 from tqdm import tqdm
 
 from .arcs import capacitance_states, edges, inputs_of, leakage_states
-from .benches import Point, Setting, charge_deck, leakage_deck, ramp_times, transition_deck, window
+from .grids import MAX_ROUNDS, Grid, probes, refine
+from .benches import edge_start, Point, Setting, charge_deck, leakage_deck, ramp_times, transition_deck, window
 from .kit import kit_subckt
 from .spice import Cache, SpiceError, deck_key, expand_section, run_deck
 
@@ -92,7 +94,7 @@ class Runner:
         results = [None] * len(jobs)
         failures = []
         with ProcessPoolExecutor(max_workers=self.workers) as pool, \
-                tqdm(total=len(jobs), desc=label, unit="deck") as bar:
+                tqdm(total=len(jobs), desc=label, unit="deck", mininterval=0.1 if sys.stderr.isatty() else 30) as bar:
             futures = {pool.submit(run_job, job, self.cache, self.runs, self.retries): n for n, job in enumerate(jobs)}
             for future in as_completed(futures):
                 n = futures[future]
@@ -240,43 +242,83 @@ def estimates(corner, load, slew):
     return delay, 2.2 * rc + estimate["intrinsic_ns"] * TIME_UNIT
 
 
-def arc_jobs(cell, setting, z_capacitance):
-    jobs = []
-    for edge in edges(cell):
-        shape = edge.arc.tables[edge.table_names[0]]
-        loads, raised = external_loads(shape.index_2, z_capacitance, setting.load_index)
-        for row, slew in enumerate(shape.index_1):
-            ramp = ramp_times(setting.header.driver_waveform, slew)[-1] * TIME_UNIT
-            points = []
-            for column, (_, external) in enumerate(loads):
-                delay, output_slew = estimates(setting.corner, external, slew)
-                stop = window(EDGE_START, ramp, delay, setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT, output_slew)
-                points.append(Point(column, external, stop))
-            names = [f"{kind}{p.index}" for p in points for kind in ("delay", "slew")]
-            jobs.append(Job(cell.name, f"{edge.name} slew {slew:g}", TransitionRender(setting, edge, slew, points),
-                            names, {"edge": edge, "row": row, "loads": loads, "raised": raised}))
-    return jobs
+def transition_job(cell, setting, edge, slew, loads, context):
+    """One deck: one input slew across the given (index, external) loads."""
+    ramp = ramp_times(setting.header.driver_waveform, slew)[-1] * TIME_UNIT
+    intrinsic = setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT
+    points = []
+    for column, (_, external) in enumerate(loads):
+        delay, output_slew = estimates(setting.corner, external, slew)
+        points.append(Point(column, external, window(edge_start(edge, setting.corner, EDGE_START), ramp, delay,
+                                                     intrinsic, output_slew)))
+    names = [f"{kind}{p.index}" for p in points for kind in ("delay", "slew")]
+    return Job(cell.name, f"{edge.name} slew {slew:g}", TransitionRender(setting, edge, slew, points), names,
+               dict(context, slew=slew, loads=loads))
 
 
-def arc_results(cell, jobs, values, derate):
+def build_grids(cells, settings, capacitances, runner, label):
+    """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe."""
+    grids = {}
+    for cell in cells:
+        setting = settings[cell.name]
+        for edge in edges(cell):
+            shape = edge.arc.tables[edge.table_names[0]]
+            loads, raised = external_loads(shape.index_2, capacitances[cell.name], setting.load_index)
+            grids[(cell.name, edge.name)] = (cell, edge, Grid(list(shape.index_1), loads), raised)
+    for round_number in range(MAX_ROUNDS + 1):
+        jobs = []
+        for key, (cell, edge, grid, _) in grids.items():
+            for slew in grid.missing_rows():
+                loads = [load for load in grid.loads if (slew, load[0]) not in grid.delay]
+                jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads, {"key": key}))
+        for job, result in zip(jobs, runner.run(jobs, f"{label} tables")):
+            grid = grids[job.context["key"]][2]
+            for column, (index, _) in enumerate(job.context["loads"]):
+                grid.delay[(job.context["slew"], index)] = result[f"delay{column}"] / TIME_UNIT
+                grid.slew[(job.context["slew"], index)] = result[f"slew{column}"] / TIME_UNIT
+        if round_number == MAX_ROUNDS:
+            break
+        jobs = []
+        for key, (cell, edge, grid, _) in grids.items():
+            by_slew = {}
+            for probe in probes(grid):
+                by_slew.setdefault(probe[0], []).append(probe)
+            for slew, group in by_slew.items():
+                loads = [(probe[1], external_at(grid, probe[1])) for probe in group]
+                jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads, {"key": key, "probes": group}))
+        measured = {}
+        for job, result in zip(jobs, runner.run(jobs, f"{label} probes round {round_number + 1}")):
+            for column, probe in enumerate(job.context["probes"]):
+                measured.setdefault(job.context["key"], {})[probe] = (
+                    result[f"delay{column}"] / TIME_UNIT, result[f"slew{column}"] / TIME_UNIT)
+        grew = [refine(grids[key][2], values) for key, values in measured.items()]
+        if not any(grew):
+            break
+    return grids
+
+
+def external_at(grid, index):
+    """External capacitor at an index point; the offset to the index is the same on the whole axis."""
+    known_index, external = grid.loads[-1]
+    return external + (index - known_index) * LOAD_UNIT
+
+
+def arc_results(grids, cell_name, derate):
     tables = {}
-    for job, result in zip(jobs, values):
-        edge = job.context["edge"]
+    for (name, _), (cell, edge, grid, raised) in grids.items():
+        if name != cell_name:
+            continue
         key = (edge.arc.related_pin, edge.arc.timing_type)
         entry = tables.setdefault(key, {
             "pin": edge.arc.pin, "related_pin": edge.arc.related_pin, "timing_type": edge.arc.timing_type,
-            "timing_sense": edge.arc.timing_sense, "tables": {}, "raised": job.context["raised"]})
+            "timing_sense": edge.arc.timing_sense, "tables": {}, "raised": raised, "misses": {}})
         delay_name, slew_name = edge.table_names
-        shape = edge.arc.tables[delay_name]
-        for name in (delay_name, slew_name):
-            entry["tables"].setdefault(name, {
-                "template": shape.template, "index_1": list(shape.index_1),
-                "index_2": [v for v, _ in job.context["loads"]],
-                "values": [[None] * len(job.context["loads"]) for _ in shape.index_1]})
-        for column in range(len(job.context["loads"])):
-            entry["tables"][delay_name]["values"][job.context["row"]][column] = result[f"delay{column}"] / TIME_UNIT
-            entry["tables"][slew_name]["values"][job.context["row"]][column] = \
-                result[f"slew{column}"] / TIME_UNIT * derate
+        template = edge.arc.tables[delay_name].template
+        entry["tables"][delay_name] = {"template": template, "index_1": grid.slews, "index_2": grid.index_2(),
+                                       "values": grid.table(grid.delay)}
+        entry["tables"][slew_name] = {"template": template, "index_1": grid.slews, "index_2": grid.index_2(),
+                                      "values": [[v * derate for v in row] for row in grid.table(grid.slew)]}
+        entry["misses"][edge.output_edge] = grid.misses
     return list(tables.values())
 
 
@@ -293,16 +335,11 @@ def characterise(kit, config, corner, header, cells, netlists, runner, results_f
         position += count
         summary[cell.name] = {"cell": cell.name, "corner": corner, "pins": pins, "leakage": leakage,
                               "inputs": inputs_of(cell), "netlist": str(netlists[cell.name])}
-    second = {cell.name: arc_jobs(cell, settings[cell.name], output_capacitance(summary[cell.name], cell))
-              for cell in cells}
-    flat = [job for cell in cells for job in second[cell.name]]
-    values = runner.run(flat, f"{corner['name']} arcs")
-    position = 0
+    capacitances = {cell.name: output_capacitance(summary[cell.name], cell) for cell in cells}
+    grids = build_grids(cells, settings, capacitances, runner, corner["name"])
     derate = header.attributes["slew_derate_from_library"]
     for cell in cells:
-        count = len(second[cell.name])
-        summary[cell.name]["arcs"] = arc_results(cell, second[cell.name], values[position:position + count], derate)
-        position += count
+        summary[cell.name]["arcs"] = arc_results(grids, cell.name, derate)
         path = Path(results_folder) / corner["name"] / f"{cell.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(summary[cell.name], indent=1))

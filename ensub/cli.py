@@ -10,6 +10,7 @@ from .extract import ExtractError, extract_cell
 from .kit import Kit, KitError, read_kit_liberty
 from .liberty import write_library
 from .spice import SpiceError
+from .twostage import StaError, main as twostage
 
 
 def load_config(path):
@@ -98,6 +99,10 @@ def command_run(project, arguments):
     command_check(project, arguments)
 
 
+def command_twostage(project, arguments):
+    twostage(project, arguments)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ensub")
     parser.add_argument("--config", default="configs/ensub.toml")
@@ -111,12 +116,13 @@ def main(argv=None):
     check.add_argument("--report", default=None, help="signoff report.json whose arcs items the stand-in reads")
     run = commands.add_parser("run")
     run.add_argument("--report", default=None)
+    commands.add_parser("twostage")
     arguments = parser.parse_args(argv)
     handlers = {"extract": command_extract, "characterise": command_characterise, "liberty": command_liberty,
-                "check": command_check, "run": command_run}
+                "check": command_check, "run": command_run, "twostage": command_twostage}
     try:
         handlers[arguments.command](Project(arguments), arguments)
-    except (KitError, ExtractError, SpiceError, CharacteriseError) as error:
+    except (KitError, ExtractError, SpiceError, CharacteriseError, StaError) as error:
         print(f"ensub: {error}", file=sys.stderr)
         return 1
     return 0

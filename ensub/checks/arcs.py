@@ -5,7 +5,7 @@ from pathlib import Path
 from ..arcs import edges
 from ..benches import ramp_times
 from ..characterise import EDGE_START, TIME_UNIT, LOAD_UNIT, Job, Runner, TransitionRender, estimates, settings_for
-from ..benches import Point, window
+from ..benches import Point, edge_start, window
 from ..interp import bilinear
 from .common import CheckError, Comparison, read_library, summarise, timing_bound, write_report
 
@@ -99,7 +99,7 @@ def direct_jobs(cells, settings, library):
                 for column, load in enumerate(loads):
                     external = (load - z_capacitance) * LOAD_UNIT
                     delay, output_slew = estimates(setting.corner, external, slew)
-                    stop = window(EDGE_START, ramp, delay, setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT,
+                    stop = window(edge_start(edge, setting.corner, EDGE_START), ramp, delay, setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT,
                                   output_slew)
                     points.append(Point(column, external, stop))
                 names = [f"{kind}{p.index}" for p in points for kind in ("delay", "slew")]

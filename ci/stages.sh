@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# CI sample: two cells at tt_025C_1v80, sign-off, stand-in checks and the pending list.
+set -euo pipefail
+workers=${1:-2}
+ensub=".venv/bin/ensub --config configs/ci.toml --workers $workers"
+status=0
+
+stage() {
+    local name=$1
+    shift
+    local begin=$SECONDS
+    echo "=== $name"
+    if "$@"; then
+        echo "=== $name done in $((SECONDS - begin)) s"
+    else
+        echo "=== $name FAILED after $((SECONDS - begin)) s"
+        status=1
+    fi
+}
+
+for tool in magic ngspice sta yosys signoff; do
+    command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
+done
+
+stage extract $ensub extract
+stage characterise $ensub characterise
+stage liberty $ensub liberty
+stage outcap $ensub check outcap
+stage signoff signoff run signoff/kit.toml
+stage stand-in $ensub check arcs --report build/signoff/kit/report.json
+stage tests .venv/bin/python -m pytest -q
+
+echo "=== signoff/pending"
+cat signoff/pending
+exit $status

@@ -1,0 +1,100 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from ensub.checks.arcs import compare_items, parse_item, report_items
+from ensub.checks.common import CheckError, Comparison, worst
+
+REPORT = Path(__file__).parent / "fixtures" / "report_arcs.json"
+CELL = "sky130_fd_sc_hd__einvp_2"
+
+
+def items():
+    return {item["name"].split("/", 2)[2]: item for item in json.loads(REPORT.read_text())["checks"]["arcs"]["items"]}
+
+
+def flat(value_ps):
+    return [0.01, 1.5], [0.0005, 0.2], [[value_ps / 1000.0] * 2] * 2
+
+
+def library(delay_a, delay_te, slew_te):
+    timings = [
+        {"pin": "Z", "related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
+         "tables": {"cell_fall": flat(delay_a)}},
+        {"pin": "Z", "related_pin": "TE", "timing_type": "three_state_enable", "timing_sense": "positive_unate",
+         "tables": {"cell_fall": flat(delay_te), "fall_transition": flat(slew_te)}},
+        {"pin": "Z", "related_pin": "TE", "timing_type": "three_state_disable", "timing_sense": "negative_unate",
+         "tables": {"cell_fall": flat(0.0)}},
+    ]
+    return {CELL: {"pins": {"A": 0.0048, "TE": 0.0039, "Z": 0.0019}, "timings": timings}}
+
+
+# ITEMS
+
+def test_parse_item():
+    item = items()["delay/A-Z/fall"]
+    parsed = parse_item(item)
+    assert parsed["cell"] == CELL
+    assert parsed["corner"] == "tt_025C_1v80"
+    assert (parsed["table"], parsed["related"], parsed["pin"], parsed["sense"]) == ("cell_fall", "A", "Z", None)
+    assert parsed["slew"] == pytest.approx(0.05313)
+    assert parsed["load"] == pytest.approx(0.03954)
+    assert parsed["ngspice"] == item["ngspice_ps"]
+    assert parse_item(items()["slew/TE-Z/fall/between"])["table"] == "fall_transition"
+
+
+def test_garbled_item_raises():
+    item = dict(items()["delay/A-Z/fall"])
+    item["text"] = item["text"].replace("load", "cap")
+    with pytest.raises(CheckError, match="cannot read arcs item"):
+        parse_item(item)
+    with pytest.raises(CheckError):
+        parse_item(items()["capacitance/TE"])
+
+
+# BOUNDS
+
+def test_compare_items_bounds():
+    found = items()
+    delay_a = max(found["delay/A-Z/fall"]["ngspice_ps"]) * 1.052
+    slew_te = max(found["slew/TE-Z/fall/between"]["ngspice_ps"]) + 2.05
+    delay_te = min(found["delay/TE-Z/fall/between"]["ngspice_ps"]) * 1.048
+    names = ["delay/A-Z/fall", "slew/TE-Z/fall/between", "delay/TE-Z/fall/between"]
+    comparisons = compare_items([found[name] for name in names], library(delay_a, delay_te, slew_te))
+    assert len(comparisons) == 6
+
+    passed = {}
+    for comparison in comparisons:
+        passed.setdefault(comparison.what.split("/", 2)[2], []).append(comparison.passed)
+    assert passed == {"delay/A-Z/fall": [False, False], "slew/TE-Z/fall/between": [False, False],
+                      "delay/TE-Z/fall/between": [True, True]}
+    assert {c.allowed for c in comparisons if "slew/TE-Z" in c.what} == {2.0}
+
+
+def test_worst_in_both_orders():
+    small = Comparison("small", 101.0, 100.0, 5.0)
+    large = Comparison("large", 10.0, 12.0, 2.0)
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
+    with pytest.raises(CheckError):
+        worst([])
+
+
+# REPORT
+
+def test_report_items_keeps_failed_timing_items():
+    assert [item["name"].split("/", 2)[2] for item in report_items(REPORT)] == \
+        ["delay/TE-Z/fall/between", "slew/TE-Z/fall/between"]
+
+
+def test_report_items_missing_file(tmp_path):
+    with pytest.raises(CheckError, match="signoff report missing"):
+        report_items(tmp_path / "report.json")
+
+
+def test_report_items_without_arcs(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"liberty": {"items": []}}}))
+    with pytest.raises(CheckError, match="no arcs section"):
+        report_items(path)
