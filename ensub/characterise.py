@@ -137,6 +137,10 @@ def charge_swings(cell, pin, vdd):
     return [(0.0, step), (vdd, vdd - step), (0.0, vdd)]
 
 
+def is_full_swing(start, end, vdd):
+    return abs(end - start) > 2 * OUTPUT_STEP * vdd
+
+
 def pin_jobs(cell, setting):
     jobs = []
     for pin in [p.name for p in cell.pins.values()]:
@@ -146,7 +150,7 @@ def pin_jobs(cell, setting):
             jobs.append(Job(cell.name, f"capacitance {pin} from {start:g} V",
                             FixedRender(charge_deck(setting, pin, states, start, end, CHARGE_RAMP, CHARGE_SETTLE)),
                             names, {"pin": pin, "direction": cell.pins[pin].direction, "states": states,
-                                   "start": start, "end": end}))
+                                   "start": start, "end": end, "vdd": setting.vdd}))
     states = leakage_states(cell)
     jobs.append(Job(cell.name, "leakage", FixedRender(leakage_deck(setting, [s for _, s in states])),
                     [f"leakage{n}" for n in range(len(states))], {"when": [w for w, _ in states]}))
@@ -195,9 +199,8 @@ def pin_results(jobs, values):
         per_state = charge_capacitance(result, len(context["states"]), context["start"], context["end"])
         entry = pins.setdefault(context["pin"], {"direction": context["direction"], "states": context["states"],
                                                  "per_state_pf": {}})
-        entry["per_state_pf"][f"{context['start']:g}"] = [[a / LOAD_UNIT, b / LOAD_UNIT] for a, b in per_state]
-        if context["direction"] == "output" and abs(context["end"] - context["start"]) > 2 * OUTPUT_STEP * max(
-                abs(context["start"]), abs(context["end"])):
+        entry["per_state_pf"][f"{context['start']:g} to {context['end']:g}"] = [[a / LOAD_UNIT, b / LOAD_UNIT] for a, b in per_state]
+        if context["direction"] == "output" and is_full_swing(context["start"], context["end"], context["vdd"]):
             entry["full_swing"] = max((a + b) / 2 for a, b in per_state) / LOAD_UNIT
             continue
         rails.setdefault(context["pin"], []).append(per_state)
@@ -213,8 +216,8 @@ def external_loads(index_2, z_capacitance, convention="total"):
     """Index points (pF) and external capacitors (F) under the total-net-capacitance convention.
 
     The index is the total net capacitance, which holds the driver's own Z capacitance, so the bench
-    places index minus C_Z. Points that leave less than 0.1 fF outside the cell are replaced by one point
-    at C_Z + 0.5 fF, and any others below it are dropped, so the index stays strictly increasing.
+    places index minus C_Z. Points that leave less than 0.1 fF outside the cell are dropped. One point
+    at C_Z + 0.5 fF takes their place unless a kept point already lies below it.
     """
     if convention == "external":
         return [(value, value * LOAD_UNIT) for value in index_2], []

@@ -30,6 +30,8 @@ def evaluate(text, values):
 
     def take():
         nonlocal position
+        if position >= len(items):
+            raise ExpressionError(f"expression {text!r} ends early")
         position += 1
         return items[position - 1]
 

@@ -116,7 +116,7 @@ class Cache:
         temporary.replace(path)
 
 
-def run_deck(text, folder, timeout=1800):
+def run_deck(text, folder):
     """Run one deck in batch mode in its own folder with one thread; return printed values."""
     require_ngspice()
     folder = Path(folder)
@@ -125,11 +125,8 @@ def run_deck(text, folder, timeout=1800):
     deck.write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"ngspice timed out after {timeout} s in {folder}") from error
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment)
     (folder / "deck.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} in {folder}:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")

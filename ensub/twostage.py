@@ -12,7 +12,7 @@ from .characterise import EDGE_START, TIME_UNIT, CharacteriseError, FixedRender,
 from .extract import ExtractError
 from .kit import kit_subckt, read_kit_liberty
 from .liberty import write_library
-from .spice import deck_header, template
+from .spice import deck_header, file_hash, template
 
 FIRST = "sky130_fd_sc_hd__einvp_2"
 SECOND = "sky130_fd_sc_hd__ebufn_2"
@@ -153,17 +153,18 @@ def worst(sta, spice, convention):
 
 
 def report(command, date, libraries, sta, spice):
+    listed = ", ".join(f"{convention} `{path}` (sha256 {file_hash(path)[:12]})"
+                       for convention, path in libraries.items())
     return f"""# Two-stage path and the load index convention
 
-We time {FIRST} (u1, A = in, TE = 1) driving {SECOND} A (u2, TE_B = 0, Z = out) at {CORNER}
-with an input slew of {fmt(INPUT_SLEW * 1000)} ps on in and an external load on out only. The "total" library's
-benches place index_2 minus C_Z on Z, the "external" library's place the whole index_2; OpenSTA adds the driver's
-Z pin capacitance to each net under both. The reference is ngspice on the chain of the two Magic netlists with the
-input shaped by the kit's driver waveform. Arrivals run from 50 % of in to 50 % of the node; error is
-STA minus ngspice over ngspice.
+We time u1 {FIRST} (A = in, TE = 1, Z = mid) driving u2 {SECOND} (A = mid, TE_B = 0, Z = out)
+at {CORNER}, input slew {fmt(INPUT_SLEW * 1000)} ps on in, external load on out only. The "total" library's benches
+place index_2 minus C_Z on Z, the "external" library's place the whole index_2; OpenSTA adds the driver's Z pin
+capacitance to each net under both. The reference is ngspice on the chain of the two Magic netlists, input shaped by
+the kit's driver waveform. Arrivals run from 50 % of in to 50 % of the node; error is STA minus ngspice over ngspice.
 
 Run: `{command}`, {date}.
-Libraries: total `{libraries['total']}`, external `{libraries['external']}`.
+Libraries: {listed}.
 
 ## Arrival at out
 
@@ -173,15 +174,16 @@ Libraries: total `{libraries['total']}`, external `{libraries['external']}`.
 
 {table("mid", sta, spice)}
 
-Largest error over both tables: total {worst(sta, spice, "total"):.1f} %, external {worst(sta, spice, "external"):.1f} %.
+Largest error over both tables: total {worst(sta, spice, "total"):.1f} %,
+external {worst(sta, spice, "external"):.1f} %.
 """
 
 
 def main(project, arguments):
     corner = find_corner(project)
-    convention = project.config["simulation"].get("load_index", "total")
-    if convention != "total":
-        raise CharacteriseError(f"the configuration's load_index is {convention}; the project library must be total")
+    load_index = project.config["simulation"].get("load_index", "total")
+    if load_index != "total":
+        raise CharacteriseError(f"the configuration's load_index is {load_index}; the project library must be total")
     header, cells = read_kit_liberty(project.kit.liberty, [FIRST, SECOND])
     netlists = {cell.name: project.netlist(cell.name) for cell in cells}
     missing = [str(path) for path in netlists.values() if not path.is_file()]

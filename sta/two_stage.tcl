@@ -20,9 +20,9 @@ foreach edge {rise fall} {
     }
     foreach point [get_property [lindex $ends 0] points] {
         set pin [get_full_name [get_property $point pin]]
-        if {$pin == "u1/Z"} {
+        if {$pin eq "u1/Z"} {
             puts "ARRIVAL $edge mid [get_property $point arrival]"
-        } elseif {$pin == "out"} {
+        } elseif {$pin eq "out"} {
             puts "ARRIVAL $edge out [get_property $point arrival]"
         }
     }

@@ -19,8 +19,7 @@ def test_expressions(text, values, expected):
 
 @pytest.mark.parametrize("text", [
     "A&", "A $ TE", "(A))", "A|&TE",
-    pytest.param("A&(TE", marks=pytest.mark.xfail(
-        strict=True, raises=IndexError, reason="listed miss: an unclosed parenthesis raises IndexError, not ExpressionError")),
+    "A&(TE",
 ])
 def test_garbled_expression_raises(text):
     with pytest.raises(ExpressionError):

@@ -1,0 +1,49 @@
+# ENSUB
+
+ENSUB characterises the three-state drivers of sky130_fd_sc_hd from the kit's own layouts. Each cell is extracted with Magic, its benches run in ngspice, and the results are written as Liberty that OpenSTA and Yosys read. The first release covers sky130_fd_sc_hd__einvp_2 and sky130_fd_sc_hd__ebufn_2 at the kit's typical corner, tt_025C_1v80. The other four cells, the low-supply ladder and the study of the subthreshold delay model of "Analytical Delay and Variations Modeling in the Subthreshold Region" follow; every part not built yet has a row in signoff/pending.
+
+## Setting up
+
+On a fresh machine two commands are enough:
+
+```
+make run      # installs into .venv and writes build/lib/ensub__tt_025C_1v80.lib for configs/ensub.toml
+make check    # installs, runs the CI sample, sign-off, the own checks and the tests
+```
+
+.ci/run calls `make check`. `make check WORKERS=2` limits the number of ngspice processes.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic | extraction of each cell from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc |
+| ngspice | every bench, with libs.tech/combined/sky130.lib.spice |
+| OpenSTA, Yosys | reading the libraries (through `signoff`) |
+| `signoff` | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
+
+The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must hold sky130A. The Python packages (numpy, liberty-parser, tqdm, pytest) are installed from PyPI by `make`.
+
+## Commands
+
+| command | does | writes |
+|---|---|---|
+| `ensub extract` | Magic extraction, device check against the kit's SPICE view | build/netlists/CELL.spice |
+| `ensub characterise` | pin capacitance, leakage, A to Z and three_state_enable tables | build/results/CORNER/CELL.json |
+| `ensub liberty` | Liberty for each corner | build/lib/ensub__CORNER.lib |
+| `ensub check outcap` | Z capacitance against AC analysis | build/checks/outcap.json |
+| `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs | build/checks/arcs.json |
+| `ensub run` | all of the above but the report items | |
+
+`--config` selects the configuration (configs/ensub.toml, or configs/ci.toml for the CI sample) and `--workers` the number of ngspice processes. Results are cached in build/cache, keyed by the deck text.
+
+## Sign-off
+
+`signoff run signoff/kit.toml` judges the library against fresh ngspice runs of the same extracted netlists and against the kit's tables. Its arcs items for delay and slew stand open as 'tool:' rows in signoff/pending, because signoff places the whole load index on Z while our index includes the cell's own Z capacitance (doc/method.md). `ensub check arcs --report build/signoff/kit/report.json` stands in for those items. A release needs SIGNOFF PASS and an empty signoff/pending.
+
+## Documents
+
+- doc/method.md: benches, definitions, options and the measured figures.
+- doc/design_review.rst: the review findings and what covers each.
+- doc/references/: the reference papers, cited by title and section.
+- libs/: a small sample of the written Liberty, reports/: short reports, each naming the run that made it.

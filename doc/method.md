@@ -1,0 +1,80 @@
+# Characterisation method
+
+This note gives the benches and definitions that ENSUB uses for every cell and corner, and the figures that decided them. Figures name the run that made them.
+
+## Netlists
+
+Each cell is extracted from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc. The libraries use Magic's capacitance-only extraction (`extract all`, `ext2spice lvs`, `ext2spice cthresh 0`). The writer keeps the one subcircuit, puts its ports in the order of the kit's SPICE view, strips the `**FLOATING` tags that ngspice refuses, and compares device count, model, W and L with the kit's SPICE view. Any difference stops the run.
+
+Resistance extraction (`extract do resistance`, `extresist all`, `ext2spice extresist on`) is built in as `[extract] parasitics = "rc"`. It adds the kit's contact resistances (185 ohm per n+ diffusion contact and 585 ohm per p+ contact in the Magic technology file), and it made the tables about 11 percent slower than the kit's at the largest load. The kit median against the shipped tables was over the 10 percent bound with it (see signoff/pending), so the libraries are written from the C-only netlists. The same netlist is handed to `signoff` as `extracted`.
+
+## Simulation
+
+Every deck loads the tt section of libs.tech/combined/sky130.lib.spice through its expanded `.include` lines, at 25 C, with
+
+```
+.option method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15 chgtol=1e-18
+```
+
+gmin, abstol and chgtol are set far below the default so that they stay below the off currents of the low-supply rungs. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder.
+
+Thresholds, slew derate, units, templates and the normalized driver waveform are read from the header of sky130_fd_sc_hd__tt_025C_1v80.lib. Delays run from the input's 50 percent point to the output's 50 percent point. Slews run from 20 to 80 percent and are multiplied by slew_derate_from_library. The input edge is the kit's driver waveform interpolated at the table's slew, a ramp whose full swing lasts the slew divided by 0.6.
+
+## Benches
+
+| bench | side state | Z before the edge | measured |
+|---|---|---|---|
+| A to Z | enable asserted | driven | cell_rise, cell_fall, rise_transition, fall_transition |
+| TE or TE_B to Z (three_state_enable) | A set for the final level | held at the other rail | as above |
+| input pin capacitance | each state of the other input | free | charge over a full swing |
+| Z capacitance | every driver-off state | stepped at each rail | charge over the step |
+| leakage | each `when` state of the kit | driven or off | power of all sources |
+
+One deck covers one slew row of a table, and the loads are stepped with `alter` inside it. Timing senses, types, `function` and `three_state` are the kit's, and the side states follow from them.
+
+### Enable arcs
+
+Before the measured edge, the cell drives Z to the final level with the enable asserted. The enable is then released over 20 ps, and a 1 ohm switch holds Z at the other rail for 30 intrinsic delays (1.5 ns at tt_025C_1v80). The switch opens at the start of the enable ramp. This leaves the inner stack node at the level that a recently disabled driver has. A hold from the DC operating point instead left the node charged further and made ebufn_2's enable rise 5.6 percent slower than `signoff`'s own run at 23 ps and 3.25 fF.
+
+### Load convention
+
+The load index (total_output_net_capacitance) is the whole net capacitance, which includes the driver's own Z capacitance C_Z. OpenSTA adds the Z pin capacitance to the net, so with `set_load 0` on einvp_2 it looks the kit's table up at 0.00244 pF, the kit's C_Z. The bench therefore places an external capacitor of index_2 minus our C_Z, the same value that the Z pin carries. An index point that would leave less than 0.1 fF outside the cell is replaced by one point at C_Z + 0.5 fF, and the others below it are dropped.
+
+`signoff` places the whole index_2 on Z in its arcs runs, one C_Z above our tables. Those items stand as 'tool:' rows, and `ensub check arcs` reads each one from report.json and compares our table, interpolated as OpenSTA does at the item's slew and at its load plus C_Z, with the item's ngspice values. The bound is 5 percent or 2 ps, whichever is larger. The same check runs our bench directly at fixed off-grid points of every delay and slew table: the middle of the last interval and of the third interval on each axis.
+
+The effect of the convention on a two-stage path (einvp_2 driving ebufn_2's A) is measured by `ensub twostage` and reported in reports/two-stage.md.
+
+### Z capacitance
+
+The Z capacitance written on the pin is the capacitance of the Z node with the driver off. Z is stepped by 5 percent of VDD at each rail and the charge is integrated over the step and back. At each rail the smaller driver-off state is taken, which is the state whose series device at that rail is off, and the larger of the two rails is written. In the other state an inner stack node follows Z, so the charge over a full 0 to VDD swing is larger. The results keep that full-swing value beside the written one.
+
+| cell | C_Z written (fF) | full swing (fF) | kit pin (fF) |
+|---|---|---|---|
+| einvp_2 | 1.86 | 4.68 | 2.44 |
+| ebufn_2 | 2.25 | 5.08 | 2.75 |
+
+With the full-swing value as C_Z, the load offset moved our small-load entries 2.2 fF away from the kit's and the kit median was 13.2 percent, against 5.7 percent with the rail value (both `signoff run signoff/kit.toml` on configs/ci.toml, 2026-12-19).
+
+`ensub check outcap` compares the written value with an AC analysis at 1 MHz in the same states and rails. Its bound is 20 percent.
+
+### Input capacitance and leakage
+
+Input pins are ramped from 0 to VDD and back in 100 ps, with 2 ns of settling after each ramp. rise_capacitance and fall_capacitance are the charge over each ramp, each the larger over the states of the other input, and capacitance is their mean. Leakage is the power delivered by every source in a DC operating point, in each `when` state of the kit, and cell_leakage_power is the mean over the states.
+
+## Simulation window
+
+The window of each point is the edge start, plus the full input ramp, plus 20 times the larger of the estimated delay magnitude and the corner's intrinsic delay, plus three estimated output slews. The estimates come from a drive resistance and an intrinsic delay given per corner in configs/ensub.toml (10 kohm and 50 ps at tt_025C_1v80). The step is the window divided by 2000. A measure that does not complete is run again with a window ten times longer, at most twice. A point that still fails fails the run with the cell, arc and point named. No value is ever substituted, and failed runs are not cached.
+
+## Grids
+
+At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, and so is the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index and the table is rebuilt. At most six points are added per axis, in at most three rounds. A probe that still misses is kept in the results under `misses`.
+
+## Figures
+
+| figure | value | run |
+|---|---|---|
+| kit median, extracted, einvp_2 and ebufn_2 | 5.76 % (1172 entries) | `signoff run signoff/kit.toml`, 2026-12-19 |
+| stand-in, signoff items and off-grid points | worst 0.62 of the bound, 112 comparisons | `ensub check arcs --report ...`, same run |
+| Z capacitance against AC | worst 1.8 % | `ensub check outcap`, same run |
+
+Per-arc kit errors are in build/signoff/kit/models/reference.tt_025C_1v80.csv after each run.
