@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# CI sample: two cells at tt_025C_1v80, sign-off, stand-in checks and the pending list.
 set -euo pipefail
 workers=${1:-2}
 ensub=".venv/bin/ensub --config configs/ci.toml --workers $workers"
@@ -26,6 +25,7 @@ stage extract $ensub extract
 stage characterise $ensub characterise
 stage liberty $ensub liberty
 stage outcap $ensub check outcap
+stage options $ensub check options
 stage signoff signoff run signoff/kit.toml
 stage stand-in $ensub check arcs --report build/signoff/kit/report.json
 stage tests .venv/bin/python -m pytest -q

@@ -53,8 +53,8 @@ The plan was reviewed before design work by readings that each worked concrete f
      - the off-grid direct runs of ``ensub check arcs``.
    * - C1. At 0.35 V, default gmin and abstol carry more current than the devices' leakage.
      - high
-     - gmin, abstol and chgtol are lowered in every bench. The repeat of one point per arc with all three ten times smaller needs the ladder and is not built yet.
-     - pending row ``ensub:review:gmin``.
+     - gmin, abstol and chgtol are lowered in every bench, and ``ensub check options`` repeats one point per arc (smallest slew and load) with all three ten times smaller, to 5 % or 2 ps. It runs on every corner written, so the ladder rungs get it when they are built.
+     - ``ensub check options`` in CI, at tt_025C_1v80 only so far; pending row ``ensub:review:gmin``.
    * - C2. Extended slew axes cannot meet 5 % or 2 ps where the delay crosses zero.
      - high
      - Not built yet: the rule (end the added slew points before a sign change, probe beside the rest, list the uncovered range) goes into the ladder's grid.

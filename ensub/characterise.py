@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -8,8 +9,8 @@ from pathlib import Path
 from tqdm import tqdm
 
 from .arcs import capacitance_states, edges, inputs_of, leakage_states
+from .benches import Point, Setting, charge_deck, edge_start, leakage_deck, ramp_times, transition_deck, window
 from .grids import MAX_ROUNDS, Grid, probes, refine
-from .benches import edge_start, Point, Setting, charge_deck, leakage_deck, ramp_times, transition_deck, window
 from .kit import kit_subckt
 from .spice import Cache, SpiceError, deck_key, expand_section, run_deck
 
@@ -42,6 +43,7 @@ class TransitionRender:
     edge: object
     slew: float
     points: list
+    stretchable = True
 
     def __call__(self, stretch=1.0, only=None):
         points = [Point(p.index, p.load, p.stop * stretch) for p in self.points if only is None or p.index in only]
@@ -51,6 +53,7 @@ class TransitionRender:
 @dataclass
 class FixedRender:
     text: str
+    stretchable = False
 
     def __call__(self, stretch=1.0, only=None):
         return self.text
@@ -69,10 +72,10 @@ def run_job(job, cache_folder, run_root, retries):
     missing = [n for n in job.names if values.get(n) is None]
     stretch = 1.0
     for _ in range(retries):
-        if not missing or not isinstance(job.render, TransitionRender):
+        if not missing or not job.render.stretchable:
             break
         stretch *= 10
-        indices = {int(n.lstrip("delayslew")) for n in missing}
+        indices = {int(re.search(r"\d+$", n).group()) for n in missing}
         again = run_deck(job.render(stretch, indices), folder)
         values.update({n: again.get(n) for n in missing})
         missing = [n for n in job.names if values.get(n) is None]
@@ -111,7 +114,7 @@ class Runner:
                                     f"after {self.retries} longer windows")
                 results[n] = values
                 bar.update(1)
-                bar.set_postfix(simulated=self.simulated, cached=self.hits)
+                bar.set_postfix(simulated=self.simulated, cached=self.hits, refresh=False)
         if failures:
             raise CharacteriseError("failed points, no value substituted:\n  " + "\n  ".join(failures))
         return results

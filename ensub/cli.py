@@ -81,12 +81,11 @@ def command_liberty(project, arguments):
 
 
 def command_check(project, arguments):
-    from .checks import arcs, outcap
+    from .checks import arcs, options, outcap
     failed = False
-    if arguments.which in ("outcap", "all"):
-        failed |= not outcap.main(project, arguments)
-    if arguments.which in ("arcs", "all"):
-        failed |= not arcs.main(project, arguments)
+    for name, check in (("outcap", outcap), ("options", options), ("arcs", arcs)):
+        if arguments.which in (name, "all"):
+            failed |= not check.main(project, arguments)
     if failed:
         raise SystemExit(1)
 
@@ -112,7 +111,7 @@ def main(argv=None):
     commands.add_parser("characterise")
     commands.add_parser("liberty")
     check = commands.add_parser("check")
-    check.add_argument("which", choices=["outcap", "arcs", "all"])
+    check.add_argument("which", choices=["outcap", "options", "arcs", "all"])
     check.add_argument("--report", default=None, help="signoff report.json whose arcs items the stand-in reads")
     run = commands.add_parser("run")
     run.add_argument("--report", default=None)

@@ -44,7 +44,7 @@ def run_magic(kit, cell, parasitics):
         (work / ".magicrc").write_text(kit.magicrc.read_text())
         (work / "extract.tcl").write_text(magic_script(kit.mag(cell), work, raw, parasitics))
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", ".magicrc", "extract.tcl"],
-                                cwd=work, capture_output=True, text=True, timeout=600)
+                                cwd=work, capture_output=True, text=True)
         if result.returncode != 0 or not raw.is_file():
             raise ExtractError(f"magic failed on {cell}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
         return raw.read_text()

@@ -22,7 +22,7 @@ def require_ngspice():
 @lru_cache(maxsize=None)
 def ngspice_version():
     require_ngspice()
-    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
     match = re.search(r"ngspice-\S+", result.stdout)
     if not match:
         raise SpiceError(f"cannot read the ngspice version from: {result.stdout[:200]}")

@@ -60,7 +60,7 @@ def run_sta(library, load, log):
     environment = dict(os.environ, ENSUB_LIBERTY=str(Path(library).resolve()), ENSUB_INPUT_SLEW=fmt(INPUT_SLEW),
                        ENSUB_OUTPUT_LOAD=fmt(load))
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], capture_output=True, text=True,
-                            env=environment, timeout=300)
+                            env=environment)
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:

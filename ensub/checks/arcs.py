@@ -3,11 +3,9 @@ import re
 from pathlib import Path
 
 from ..arcs import edges
-from ..benches import ramp_times
-from ..characterise import EDGE_START, TIME_UNIT, LOAD_UNIT, Job, Runner, TransitionRender, estimates, settings_for
-from ..benches import Point, edge_start, window
+from ..characterise import LOAD_UNIT, TIME_UNIT, transition_job
 from ..interp import bilinear
-from .common import CheckError, Comparison, read_library, summarise, timing_bound, write_report
+from .common import CheckError, Comparison, run_check, timing_bound
 
 ITEM_NAME = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^/~-]+)-(?P<pin>[^/~]+)"
                        r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between)?$")
@@ -85,27 +83,16 @@ def off_grid_points(axis, interior=2):
 def direct_jobs(cells, settings, library):
     jobs = []
     for cell in cells:
-        setting = settings[cell.name]
         own = library[cell.name]
         for edge in edges(cell):
-            timing = find_timing(own, edge.arc.related_pin, edge.arc.pin,
-                                 {"positive_unate": "pos", "negative_unate": "neg"}[edge.arc.timing_sense])
+            sense = {"positive_unate": "pos", "negative_unate": "neg"}[edge.arc.timing_sense]
+            timing = find_timing(own, edge.arc.related_pin, edge.arc.pin, sense)
             index_1, index_2, _ = timing["tables"][edge.table_names[0]]
             z_capacitance = own["pins"][edge.arc.pin]
-            loads = off_grid_points(index_2)
+            loads = [(load, (load - z_capacitance) * LOAD_UNIT) for load in off_grid_points(index_2)]
             for slew in off_grid_points(index_1):
-                ramp = ramp_times(setting.header.driver_waveform, slew)[-1] * TIME_UNIT
-                points = []
-                for column, load in enumerate(loads):
-                    external = (load - z_capacitance) * LOAD_UNIT
-                    delay, output_slew = estimates(setting.corner, external, slew)
-                    stop = window(edge_start(edge, setting.corner, EDGE_START), ramp, delay, setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT,
-                                  output_slew)
-                    points.append(Point(column, external, stop))
-                names = [f"{kind}{p.index}" for p in points for kind in ("delay", "slew")]
-                jobs.append(Job(cell.name, f"off-grid {edge.name} slew {slew:g}",
-                                TransitionRender(setting, edge, slew, points), names,
-                                {"edge": edge, "slew": slew, "loads": loads, "timing": timing}))
+                jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads,
+                                           {"edge": edge, "timing": timing}))
     return jobs
 
 
@@ -114,7 +101,7 @@ def compare_direct(jobs, values, derate):
     for job, result in zip(jobs, values):
         edge = job.context["edge"]
         tables = job.context["timing"]["tables"]
-        for column, load in enumerate(job.context["loads"]):
+        for column, (load, _) in enumerate(job.context["loads"]):
             measured = {edge.table_names[0]: result[f"delay{column}"] / TIME_UNIT,
                         edge.table_names[1]: result[f"slew{column}"] / TIME_UNIT * derate}
             for name, reference in measured.items():
@@ -127,21 +114,10 @@ def compare_direct(jobs, values, derate):
 
 
 def main(project, arguments):
-    failures = []
-    comparisons = []
-    header, cells = project.kit_cells()
-    runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
-    for corner in project.corners():
-        try:
-            library = read_library(project.library(corner))
-            if arguments.report:
-                comparisons += compare_items(report_items(arguments.report), library)
-            netlists = {cell.name: project.netlist(cell.name) for cell in cells}
-            settings = settings_for(project.kit, project.config, corner, header, cells, netlists)
-            jobs = direct_jobs(cells, settings, library)
-            values = runner.run(jobs, f"{corner['name']} off-grid")
-            comparisons += compare_direct(jobs, values, header.attributes["slew_derate_from_library"])
-        except CheckError as error:
-            failures.append(str(error))
-    write_report(project.build / "checks" / "arcs.json", "arcs", comparisons, failures)
-    return summarise("check arcs", comparisons, failures)
+    def compare_corner(corner, library, cells, settings, runner, header):
+        comparisons = compare_items(report_items(arguments.report), library) if arguments.report else []
+        jobs = direct_jobs(cells, settings, library)
+        values = runner.run(jobs, f"{corner['name']} off-grid")
+        return comparisons + compare_direct(jobs, values, header.attributes["slew_derate_from_library"])
+
+    return run_check(project, "arcs", compare_corner)

@@ -78,6 +78,26 @@ def read_library(path):
     return cells
 
 
+def run_check(project, name, compare_corner):
+    """Run compare_corner(corner, library, cells, settings, runner, header) on every corner and report."""
+    from ..characterise import Runner, settings_for
+
+    failures = []
+    comparisons = []
+    header, cells = project.kit_cells()
+    runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
+    netlists = {cell.name: project.netlist(cell.name) for cell in cells}
+    for corner in project.corners():
+        try:
+            library = read_library(project.library(corner))
+            settings = settings_for(project.kit, project.config, corner, header, cells, netlists)
+            comparisons += compare_corner(corner, library, cells, settings, runner, header)
+        except CheckError as error:
+            failures.append(str(error))
+    write_report(project.build / "checks" / f"{name}.json", name, comparisons, failures)
+    return summarise(f"check {name}", comparisons, failures)
+
+
 def write_report(path, name, comparisons, failures):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,7 @@
 from ..arcs import capacitance_states, outputs_of
 from ..benches import pin_ac_deck
-from ..characterise import LOAD_UNIT, FixedRender, Job, Runner, settings_for
-from .common import CheckError, Comparison, read_library, summarise, write_report
+from ..characterise import LOAD_UNIT, FixedRender, Job
+from .common import CheckError, Comparison, run_check
 
 BOUND_PCT = 20.0
 FREQUENCY = 1e6
@@ -46,17 +46,8 @@ def compare(jobs, values, library):
 
 
 def main(project, arguments):
-    failures = []
-    comparisons = []
-    header, cells = project.kit_cells()
-    runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
-    for corner in project.corners():
-        try:
-            library = read_library(project.library(corner))
-            netlists = {cell.name: project.netlist(cell.name) for cell in cells}
-            jobs = ac_jobs(cells, settings_for(project.kit, project.config, corner, header, cells, netlists))
-            comparisons += compare(jobs, runner.run(jobs, f"{corner['name']} output capacitance"), library)
-        except CheckError as error:
-            failures.append(str(error))
-    write_report(project.build / "checks" / "outcap.json", "outcap", comparisons, failures)
-    return summarise("check outcap", comparisons, failures)
+    def compare_corner(corner, library, cells, settings, runner, header):
+        jobs = ac_jobs(cells, settings)
+        return compare(jobs, runner.run(jobs, f"{corner['name']} output capacitance"), library)
+
+    return run_check(project, "outcap", compare_corner)

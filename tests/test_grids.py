@@ -1,0 +1,53 @@
+import pytest
+
+from ensub.grids import MAX_ADDED, Grid, misses_half_bound, probes, refine
+
+
+def grid_from(slews, loads, delay):
+    grid = Grid(list(slews), [(index, index * 1e-12) for index in loads])
+    for row, slew in enumerate(slews):
+        for column, index in enumerate(loads):
+            grid.delay[(slew, index)] = delay(slew, index)
+            grid.slew[(slew, index)] = 0.05
+    return grid
+
+
+def test_probes_cover_four_edges_and_an_inner_zero_crossing():
+    # the delay changes sign between the middle slews only in the inner column
+    slews = [0.01, 0.1, 1.0, 1.5]
+    loads = [0.003, 0.01, 0.1]
+
+    def delay(slew, load):
+        return 0.02 - 0.04 * slew if load == 0.01 else 0.05 + load
+
+    found = {(round(s, 6), round(c, 6), axis, k) for s, c, axis, k in probes(grid_from(slews, loads, delay))}
+    assert (0.55, 0.01, "slew", 1) in found
+    assert (0.055, 0.01, "slew", 0) not in found
+    assert (1.25, 0.003, "slew", 2) in found and (1.25, 0.1, "slew", 2) in found
+    assert (0.01, 0.0065, "load", 0) in found and (1.5, 0.055, "load", 1) in found
+    assert (1.0, 0.0065, "load", 0) in found and (1.0, 0.055, "load", 1) in found
+    assert len(found) == 2 * (len(slews) - 1) + 2 * (len(loads) - 1) + 3
+
+
+def test_half_bound_limit():
+    assert not misses_half_bound(0.1025, 0.1)
+    assert misses_half_bound(0.10251, 0.1)
+    assert not misses_half_bound(0.0110, 0.0100)
+    assert misses_half_bound(0.01101, 0.0100)
+
+
+def test_refine_adds_the_midpoint_of_a_missed_interval_only():
+    grid = grid_from([0.01, 0.1, 1.0], [0.003, 0.1], lambda slew, load: slew + load)
+    measured = {(0.55, 0.003, "slew", 1): (0.6, 0.05), (0.055, 0.003, "slew", 0): (0.058, 0.05)}
+    assert refine(grid, measured)
+    assert grid.slews == pytest.approx([0.01, 0.1, 0.55, 1.0])
+    assert grid.missing_rows() == [0.55]
+    assert len(grid.misses) == 1
+
+
+def test_refine_stops_at_the_cap():
+    grid = grid_from([0.01, 0.1], [0.003, 0.1], lambda slew, load: slew + load)
+    grid.added_slews = MAX_ADDED
+    assert not refine(grid, {(0.055, 0.003, "slew", 0): (1.0, 0.05)})
+    assert grid.slews == [0.01, 0.1]
+    assert grid.misses

@@ -1,0 +1,57 @@
+from dataclasses import dataclass
+
+import pytest
+
+import ensub.characterise as characterise
+from ensub.characterise import CharacteriseError, Job, Runner, run_job
+
+
+@dataclass
+class StretchingRender:
+    stretchable = True
+
+    def __call__(self, stretch=1.0, only=None):
+        return f"* deck stretched {stretch} points {sorted(only) if only else 'all'}\n"
+
+
+def fake_ngspice(answers):
+    """run_deck stand-in: answers maps a stretch factor to the values printed."""
+    calls = []
+
+    def run(text, folder):
+        calls.append(text)
+        stretch = float(text.split()[3])
+        return dict(answers[stretch])
+    return run, calls
+
+
+def test_a_failed_measure_is_rerun_with_a_longer_window(tmp_path, monkeypatch):
+    run, calls = fake_ngspice({1.0: {"delay0": 1e-11, "slew0": None}, 10.0: {"slew0": 2e-11}})
+    monkeypatch.setattr(characterise, "run_deck", run)
+    job = Job("cell", "A-Z rise", StretchingRender(), ["delay0", "slew0"])
+    values, hit, missing = run_job(job, tmp_path / "cache", tmp_path / "runs", 2)
+    assert missing == [] and not hit
+    assert values == {"delay0": 1e-11, "slew0": 2e-11}
+    assert len(calls) == 2 and "points [0]" in calls[1]
+
+    again, hit, _ = run_job(job, tmp_path / "cache", tmp_path / "runs", 2)
+    assert hit and again == values
+
+
+def test_a_point_that_never_completes_is_named_and_not_cached(tmp_path, monkeypatch):
+    run, calls = fake_ngspice({1.0: {"delay3": None}, 10.0: {"delay3": None}, 100.0: {"delay3": None}})
+    monkeypatch.setattr(characterise, "run_deck", run)
+    job = Job("sky130_fd_sc_hd__einvp_2", "TE-Z/three_state_enable/fall slew 1.5", StretchingRender(), ["delay3"])
+    values, hit, missing = run_job(job, tmp_path / "cache", tmp_path / "runs", 2)
+    assert missing == ["delay3"] and len(calls) == 3
+    assert not list((tmp_path / "cache").rglob("*.json"))
+
+
+def test_runner_fails_naming_cell_arc_and_point(tmp_path, monkeypatch):
+    # the pool forks, so the workers see the patched run_deck
+    run, _ = fake_ngspice({1.0: {"delay3": None}, 10.0: {"delay3": None}, 100.0: {"delay3": None}})
+    monkeypatch.setattr(characterise, "run_deck", run)
+    job = Job("sky130_fd_sc_hd__einvp_2", "TE-Z/three_state_enable/fall slew 1.5", StretchingRender(), ["delay3"])
+    runner = Runner(tmp_path, 1, 2)
+    with pytest.raises(CharacteriseError, match=r"einvp_2 TE-Z/three_state_enable/fall slew 1.5: no value for delay3"):
+        runner.run([job], "test")

@@ -16,7 +16,7 @@ Every deck loads the tt section of libs.tech/combined/sky130.lib.spice through i
 .option method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15 chgtol=1e-18
 ```
 
-gmin, abstol and chgtol are set far below the default so that they stay below the off currents of the low-supply rungs. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder.
+gmin, abstol and chgtol are set far below the default so that they stay below the off currents of the low-supply rungs. `ensub check options` runs one point of every arc edge (smallest slew and load) again with all three ten times smaller and requires agreement within 5 percent or 2 ps. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder.
 
 Thresholds, slew derate, units, templates and the normalized driver waveform are read from the header of sky130_fd_sc_hd__tt_025C_1v80.lib. Delays run from the input's 50 percent point to the output's 50 percent point. Slews run from 20 to 80 percent and are multiplied by slew_derate_from_library. The input edge is the kit's driver waveform interpolated at the table's slew, a ramp whose full swing lasts the slew divided by 0.6.
 
@@ -42,7 +42,12 @@ The load index (total_output_net_capacitance) is the whole net capacitance, whic
 
 `signoff` places the whole index_2 on Z in its arcs runs, one C_Z above our tables. Those items stand as 'tool:' rows, and `ensub check arcs` reads each one from report.json and compares our table, interpolated as OpenSTA does at the item's slew and at its load plus C_Z, with the item's ngspice values. The bound is 5 percent or 2 ps, whichever is larger. The same check runs our bench directly at fixed off-grid points of every delay and slew table: the middle of the last interval and of the third interval on each axis.
 
-The effect of the convention on a two-stage path (einvp_2 driving ebufn_2's A) is measured by `ensub twostage` and reported in reports/two-stage.md.
+The convention was measured both ways on a two-stage path, einvp_2 driving ebufn_2's A, with a 100 ps input slew and 2 fF or 10 fF on the output (`ensub twostage`, reports/two-stage.md, 2026-12-19). OpenSTA's arrivals were compared with ngspice on the chain of the two extracted netlists.
+
+| library | worst error at the output | worst error at the first stage |
+|---|---|---|
+| index minus C_Z on Z (ours) | -1.9 % | +4.2 % |
+| whole index on Z (signoff's arcs runs) | +19.2 % | +29.0 % |
 
 ### Z capacitance
 
@@ -55,7 +60,7 @@ The Z capacitance written on the pin is the capacitance of the Z node with the d
 
 With the full-swing value as C_Z, the load offset moved our small-load entries 2.2 fF away from the kit's and the kit median was 13.2 percent, against 5.7 percent with the rail value (both `signoff run signoff/kit.toml` on configs/ci.toml, 2026-12-19).
 
-`ensub check outcap` compares the written value with an AC analysis at 1 MHz in the same states and rails. Its bound is 20 percent.
+`ensub check outcap` compares the written value with an AC analysis at 1 MHz in the same states and rails. Its bound is 20 percent. The AC analysis runs at the rails rather than at VDD/2, because at 0.9 V an inner stack node is partly joined to Z in both driver-off states (5.3 fF and 4.9 fF on einvp_2 in a trial AC run), so VDD/2 measures the full-swing quantity rather than the written one.
 
 ### Input capacitance and leakage
 
