@@ -34,7 +34,7 @@ One deck covers one slew row of a table, and the loads are stepped with `alter` 
 
 ### Enable arcs
 
-Before the measured edge, the cell drives Z to the final level with the enable asserted. The enable is then released over 20 ps, and a 1 ohm switch holds Z at the other rail for 30 intrinsic delays (1.5 ns at tt_025C_1v80). The switch opens at the start of the enable ramp. This leaves the inner stack node at the level that a recently disabled driver has. A hold from the DC operating point instead left the node charged further and made ebufn_2's enable rise 5.6 percent slower than `signoff`'s own run at 23 ps and 3.25 fF.
+Before the measured edge, the cell drives Z to the final level with the enable asserted. The enable is then released over 20 ps, and a 100 ohm switch holds Z at the other rail for 30 intrinsic delays (1.5 ns at tt_025C_1v80). The switch opens at the start of the enable ramp. This leaves the inner stack node at the level that a recently disabled driver has. A hold from the DC operating point instead left the node charged further and made ebufn_2's enable rise 5.6 percent slower than `signoff`'s own run at 23 ps and 3.25 fF.
 
 ### Load convention
 
