@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R10 came from the first characterisation of einvp_2 and ebufn_2, and C1 to C3 from a second reading of the plan.
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, and C1 to C3 from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -51,6 +51,10 @@ The plan was reviewed before design work by readings that each worked concrete f
      - high
      - Grid refinement adds the midpoint.
      - the off-grid direct runs of ``ensub check arcs``.
+   * - R11. ebufn_2 enable rise at 10 ps on the RC netlist: a 1 ohm hold switch with abstol 1e-15 kept ngspice stepping for over seven minutes on one deck.
+     - medium
+     - The hold switch is 100 ohm. On that deck's first point it finished in seconds, 0.1 % from a run with the default abstol.
+     - the RC trial recorded in signoff/pending; every enable deck.
    * - C1. At 0.35 V, default gmin and abstol carry more current than the devices' leakage.
      - high
      - gmin, abstol and chgtol are lowered in every bench, and ``ensub check options`` repeats one point per arc (smallest slew and load) with all three ten times smaller, to 5 % or 2 ps. It runs on every corner written, so the ladder rungs get it when they are built.

@@ -6,7 +6,7 @@ This note gives the benches and definitions that ENSUB uses for every cell and c
 
 Each cell is extracted from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc. The libraries use Magic's capacitance-only extraction (`extract all`, `ext2spice lvs`, `ext2spice cthresh 0`). The writer keeps the one subcircuit, puts its ports in the order of the kit's SPICE view, strips the `**FLOATING` tags that ngspice refuses, and compares device count, model, W and L with the kit's SPICE view. Any difference stops the run.
 
-Resistance extraction (`extract do resistance`, `extresist all`, `ext2spice extresist on`) is built in as `[extract] parasitics = "rc"`. It adds the kit's contact resistances (185 ohm per n+ diffusion contact and 585 ohm per p+ contact in the Magic technology file), and it made the tables about 11 percent slower than the kit's at the largest load. The kit median against the shipped tables was over the 10 percent bound with it (see signoff/pending), so the libraries are written from the C-only netlists. The same netlist is handed to `signoff` as `extracted`.
+Resistance extraction (`extract do resistance`, `extresist all`, `ext2spice extresist on`) is built in as `[extract] parasitics = "rc"`. It adds the contact resistances of the Magic technology file (185 ohm per n+ diffusion contact and 585 ohm per p+ contact) and diffusion and local interconnect resistance. Against the shipped tables the kit median was 12.8 percent over 1158 entries with it (configs/rc.toml, `signoff run signoff/kit.toml --only reference`, 2026-12-19), over the 10 percent bound, against 5.8 percent with the C-only netlists. The libraries are therefore written from the C-only netlists, and the same netlist is handed to `signoff` as `extracted`. The RC trial keeps abstol and chgtol at the ngspice defaults, because the sub-ohm resistors of the RC netlists kept the transient stepping for minutes at 1e-15.
 
 ## Simulation
 
