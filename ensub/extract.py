@@ -50,9 +50,15 @@ def run_magic(kit, cell, parasitics):
         return raw.read_text()
 
 
+def capacitors(parasitics):
+    """Capacitor lines in a fixed order and numbering; Magic writes them in a different order each run."""
+    return [f"C{n} {' '.join(fields)}" for n, fields in enumerate(sorted(parasitics))]
+
+
 def clean_netlist(text, cell, ports):
     """Keep one subcircuit, put its ports in the kit order and strip Magic's FLOATING tags."""
     lines = []
+    parasitics = []
     inside = False
     found = False
     for line in text.splitlines():
@@ -68,9 +74,12 @@ def clean_netlist(text, cell, ports):
             inside = found = True
         elif words and words[0].lower() == ".ends":
             inside = False
+            lines += capacitors(parasitics)
             lines.append(".ends")
             continue
-        if inside:
+        if inside and words and words[0][0].lower() == "c":
+            parasitics.append(words[1:])
+        elif inside:
             lines.append(line)
     if not found:
         raise ExtractError(f"no subcircuit {cell} in the extraction")

@@ -21,9 +21,20 @@ def test_clean_netlist_strips_tags_and_orders_ports():
     lines = text.splitlines()
     assert lines[0] == f".subckt {CELL} {' '.join(KIT_PORTS)}"
     assert lines[-1] == ".ends"
-    assert "C2 VPB VNB 0.01232f" in lines
+    assert ["VPB", "VNB", "0.01232f"] in [line.split()[1:] for line in lines if line.startswith("C")]
     assert "FLOATING" not in text
     assert ".end" not in lines
+
+
+def test_clean_netlist_is_the_same_for_any_capacitor_order():
+    text = magic_text()
+    lines = text.splitlines()
+    capacitor_lines = [n for n, line in enumerate(lines) if line.startswith("C")]
+    shuffled = list(lines)
+    for n, m in zip(capacitor_lines, reversed(capacitor_lines)):
+        shuffled[n] = lines[m]
+    assert len(capacitor_lines) > 2
+    assert clean_netlist("\n".join(shuffled), CELL, KIT_PORTS) == clean_netlist(text, CELL, KIT_PORTS)
 
 
 def test_clean_netlist_rejects_another_subckt():
