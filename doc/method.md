@@ -76,10 +76,14 @@ At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a tab
 
 ## Figures
 
-| figure | value | run |
-|---|---|---|
-| kit median, extracted, einvp_2 and ebufn_2 | 5.76 % (1172 entries) | `signoff run signoff/kit.toml`, 2026-12-19 |
-| stand-in, signoff items and off-grid points | worst 0.62 of the bound, 112 comparisons | `ensub check arcs --report ...`, same run |
-| Z capacitance against AC | worst 1.8 % | `ensub check outcap`, same run |
+From the cold `make check WORKERS=2` run of reports/ci-budget.md (2026-12-19, configs/ci.toml):
+
+| figure | value |
+|---|---|
+| kit median, extracted, einvp_2 and ebufn_2 (signoff's reference check) | 5.76 % over 1172 entries |
+| stand-in on signoff's 24 failing arcs items, at load plus C_Z | worst 48 % of the bound |
+| direct runs at 64 off-grid points | worst 62 % of the bound (einvp_2 A to Z rise_transition at 1.075 ns, 8.17 fF) |
+| Z capacitance against AC | worst 1.8 % |
+| one point per arc with gmin, abstol and chgtol ten times smaller | worst 0.6 % of the bound |
 
 Per-arc kit errors are in build/signoff/kit/models/reference.tt_025C_1v80.csv after each run.
