@@ -10,7 +10,7 @@ from tqdm import tqdm
 
 from .arcs import capacitance_states, edges, inputs_of, leakage_states
 from .benches import Point, Setting, charge_deck, edge_start, leakage_deck, ramp_times, transition_deck, window
-from .grids import MAX_ROUNDS, Grid, probes, refine
+from .grids import MAX_ROUNDS, Grid, find_misses, probes, refine
 from .kit import kit_subckt
 from .spice import Cache, SpiceError, deck_key, expand_section, run_deck
 
@@ -271,6 +271,7 @@ def build_grids(cells, settings, capacitances, runner, label):
             shape = edge.arc.tables[edge.table_names[0]]
             loads, raised = external_loads(shape.index_2, capacitances[cell.name], setting.load_index)
             grids[(cell.name, edge.name)] = (cell, edge, Grid(list(shape.index_1), loads), raised)
+    unverified = set(grids)
     for round_number in range(MAX_ROUNDS + 1):
         jobs = []
         for key, (cell, edge, grid, _) in grids.items():
@@ -282,23 +283,28 @@ def build_grids(cells, settings, capacitances, runner, label):
             for column, (index, _) in enumerate(job.context["loads"]):
                 grid.delay[(job.context["slew"], index)] = result[f"delay{column}"] / TIME_UNIT
                 grid.slew[(job.context["slew"], index)] = result[f"slew{column}"] / TIME_UNIT
-        if round_number == MAX_ROUNDS:
-            break
+
         jobs = []
-        for key, (cell, edge, grid, _) in grids.items():
+        for key in sorted(unverified):
+            cell, edge, grid, _ = grids[key]
             by_slew = {}
             for probe in probes(grid):
                 by_slew.setdefault(probe[0], []).append(probe)
             for slew, group in by_slew.items():
                 loads = [(probe[1], external_at(grid, probe[1])) for probe in group]
                 jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads, {"key": key, "probes": group}))
-        measured = {}
+        measured = {key: {} for key in unverified}
         for job, result in zip(jobs, runner.run(jobs, f"{label} probes round {round_number + 1}")):
             for column, probe in enumerate(job.context["probes"]):
-                measured.setdefault(job.context["key"], {})[probe] = (
+                measured[job.context["key"]][probe] = (
                     result[f"delay{column}"] / TIME_UNIT, result[f"slew{column}"] / TIME_UNIT)
-        grew = [refine(grids[key][2], values) for key, values in measured.items()]
-        if not any(grew):
+        for key in unverified:
+            grids[key][2].misses = find_misses(grids[key][2], measured[key])
+
+        if round_number == MAX_ROUNDS:
+            break
+        unverified = {key for key in unverified if refine(grids[key][2])}
+        if not unverified:
             break
     return grids
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from .characterise import CharacteriseError, Runner, characterise
 from .extract import ExtractError, extract_cell
 from .kit import Kit, KitError, read_kit_liberty
-from .liberty import write_library
+from .liberty import missed, write_library
 from .spice import SpiceError
 from .twostage import StaError, main as twostage
 
@@ -78,6 +78,13 @@ def command_liberty(project, arguments):
             results[cell.name] = json.loads(path.read_text())
         path = write_library(project.library(corner), project.kit.library, header, corner, cells, results)
         print(f"wrote {path}")
+        for name, result in results.items():
+            for arc in filter(missed, result["arcs"]):
+                for edge, misses in arc["misses"].items():
+                    for miss in misses:
+                        print(f"left out {name} {arc['related_pin']}-{arc['pin']} {arc['timing_type']} {edge}: "
+                              f"{miss['kind']} at {miss['slew']:.4g} ns, {miss['index'] * 1000:.4g} fF, "
+                              f"table {miss['table'] * 1000:.4g} ps, probe {miss['probe'] * 1000:.4g} ps")
 
 
 def command_check(project, arguments):

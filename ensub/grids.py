@@ -61,28 +61,32 @@ def misses_half_bound(model_ns, measured_ns):
     return error_ps > max(abs(measured_ns) * 1000 * HALF_BOUND_PCT / 100, HALF_BOUND_PS)
 
 
-def refine(grid, measured):
-    """Add the midpoints of intervals where bilinear interpolation misses a probe; True if the grid grew.
+def find_misses(grid, measured):
+    """Probes that bilinear interpolation on the grid misses by more than half the bound.
 
     measured maps (slew, index, axis, interval) to (delay, slew) in ns.
     """
-    split = {"slew": set(), "load": set()}
-    grid.misses = []
-    for (slew, index, axis, interval), (delay, output_slew) in measured.items():
-        for values, value in ((grid.delay, delay), (grid.slew, output_slew)):
+    misses = []
+    for (slew, index, axis, interval), (delay, output_slew) in sorted(measured.items()):
+        for kind, values, value in (("delay", grid.delay, delay), ("slew", grid.slew, output_slew)):
             model = grid.interpolate(values, slew, index)
             if misses_half_bound(model, value):
-                split[axis].add(interval)
-                grid.misses.append((slew, index, model, value))
+                misses.append({"axis": axis, "interval": interval, "kind": kind, "slew": slew, "index": index,
+                               "table": model, "probe": value})
+    return misses
+
+
+def refine(grid):
+    """Add the midpoint of every interval with a miss, within the cap; True if the grid grew."""
     grew = False
     slews = list(grid.slews)
-    for k in sorted(split["slew"]):
+    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "slew"}):
         if grid.added_slews < MAX_ADDED:
             slews.append((grid.slews[k] + grid.slews[k + 1]) / 2)
             grid.added_slews += 1
             grew = True
     loads = list(grid.loads)
-    for k in sorted(split["load"]):
+    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "load"}):
         if grid.added_loads < MAX_ADDED:
             index = (grid.loads[k][0] + grid.loads[k + 1][0]) / 2
             loads.append((index, (grid.loads[k][1] + grid.loads[k + 1][1]) / 2))

@@ -101,6 +101,11 @@ def write_header(out, header, corner, results):
     out.close()
 
 
+def missed(arc):
+    """An arc whose grid still misses a probe after refinement is left out of the library."""
+    return any(arc.get("misses", {}).values())
+
+
 def write_cell(out, cell, result):
     out.open(f'cell ("{cell.name}")')
     out.attribute("area", cell.area)
@@ -130,7 +135,7 @@ def write_cell(out, cell, result):
         for key in ("related_power_pin", "related_ground_pin", "function", "three_state"):
             if getattr(pin, key):
                 out.attribute(key, getattr(pin, key))
-        arcs = [arc for arc in result.get("arcs", []) if arc["pin"] == pin.name]
+        arcs = [arc for arc in result.get("arcs", []) if arc["pin"] == pin.name and not missed(arc)]
         indices = [v for arc in result.get("arcs", []) for table in arc["tables"].values() for v in table["index_1"]]
         if pin.direction == "input" and indices:
             out.attribute("max_transition", max(indices))

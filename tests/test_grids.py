@@ -1,6 +1,6 @@
 import pytest
 
-from ensub.grids import MAX_ADDED, Grid, misses_half_bound, probes, refine
+from ensub.grids import MAX_ADDED, Grid, find_misses, misses_half_bound, probes, refine
 
 
 def grid_from(slews, loads, delay):
@@ -39,7 +39,8 @@ def test_half_bound_limit():
 def test_refine_adds_the_midpoint_of_a_missed_interval_only():
     grid = grid_from([0.01, 0.1, 1.0], [0.003, 0.1], lambda slew, load: slew + load)
     measured = {(0.55, 0.003, "slew", 1): (0.6, 0.05), (0.055, 0.003, "slew", 0): (0.058, 0.05)}
-    assert refine(grid, measured)
+    grid.misses = find_misses(grid, measured)
+    assert refine(grid)
     assert grid.slews == pytest.approx([0.01, 0.1, 0.55, 1.0])
     assert grid.missing_rows() == [0.55]
     assert len(grid.misses) == 1
@@ -48,6 +49,14 @@ def test_refine_adds_the_midpoint_of_a_missed_interval_only():
 def test_refine_stops_at_the_cap():
     grid = grid_from([0.01, 0.1], [0.003, 0.1], lambda slew, load: slew + load)
     grid.added_slews = MAX_ADDED
-    assert not refine(grid, {(0.055, 0.003, "slew", 0): (1.0, 0.05)})
+    grid.misses = find_misses(grid, {(0.055, 0.003, "slew", 0): (1.0, 0.05)})
+    assert not refine(grid)
     assert grid.slews == [0.01, 0.1]
     assert grid.misses
+
+
+def test_misses_name_the_table_kind():
+    grid = grid_from([0.01, 0.1], [0.003, 0.1], lambda slew, load: slew + load)
+    misses = find_misses(grid, {(0.055, 0.003, "slew", 0): (0.058, 0.2)})
+    assert [m["kind"] for m in misses] == ["slew"]
+    assert misses[0]["probe"] == 0.2 and misses[0]["table"] == pytest.approx(0.05)

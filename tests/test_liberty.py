@@ -85,3 +85,14 @@ def test_read_library(written):
     assert index_1 == [0.01, 1.5]
     assert index_2 == [0.0034, 0.137945]
     assert values == DELAY
+
+
+def test_an_arc_that_still_misses_is_left_out(tmp_path):
+    data = results()
+    data[CELL]["arcs"][0]["misses"] = {"rise": [{"kind": "delay", "slew": 0.1, "index": 0.01, "table": 0.2,
+                                                 "probe": 0.25}], "fall": []}
+    path = write_library(tmp_path / "ensub.lib", "sky130_fd_sc_hd", header(), CORNER, [cell()], data)
+    assert read_library(path)[CELL]["timings"] == []
+    data[CELL]["arcs"][0]["misses"] = {"rise": [], "fall": []}
+    path = write_library(tmp_path / "ensub.lib", "sky130_fd_sc_hd", header(), CORNER, [cell()], data)
+    assert len(read_library(path)[CELL]["timings"]) == 1

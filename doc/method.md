@@ -72,7 +72,7 @@ The window of each point is the edge start, plus the full input ramp, plus 20 ti
 
 ## Grids
 
-At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, and so is the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index and the table is rebuilt. At most six points are added per axis, in at most three rounds. A probe that still misses is kept in the results under `misses`.
+At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, and so is the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index and the table is rebuilt. At most six points are added per axis, in at most three rounds, and the last grid is probed once more. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
 
 ## Figures
 
