@@ -133,8 +133,8 @@ def error_pct(model, reference):
 
 
 def table(node, sta, spice):
-    lines = [f"| load on out (fF) | out edge | STA total (ps) | STA external (ps) | ngspice (ps) "
-             f"| error total | error external |",
+    lines = ["| load on out (fF) | out edge | STA total (ps) | STA external (ps) | ngspice (ps) "
+             "| error total | error external |",
              "|---|---|---|---|---|---|---|"]
     for load in LOADS:
         for edge in EDGES:

@@ -6,8 +6,8 @@ place index_2 minus C_Z on Z, the "external" library's place the whole index_2; 
 capacitance to each net under both. The reference is ngspice on the chain of the two Magic netlists, input shaped by
 the kit's driver waveform. Arrivals run from 50 % of in to 50 % of the node; error is STA minus ngspice over ngspice.
 
-Run: `ensub --config configs/ci.toml --workers 3 twostage`, Sat Dec 19 20:27:26 UTC 2026.
-Libraries: total `build/lib/ensub__tt_025C_1v80.lib` (sha256 226408422e93), external `build/twostage/external/lib/ensub__tt_025C_1v80.lib` (sha256 bf51a3a4addb).
+Run: `ensub --config configs/ci.toml --workers 6 twostage`, Sat Dec 19 21:05:26 UTC 2026.
+Libraries: total `build/lib/ensub__tt_025C_1v80.lib` (sha256 e1b308b01c1d), external `build/twostage/external/lib/ensub__tt_025C_1v80.lib` (sha256 fdfd5645b5be).
 
 ## Arrival at out
 
