@@ -57,7 +57,7 @@ The plan was reviewed before design work by readings that each worked concrete f
      - the RC trial recorded in signoff/pending; every enable deck.
    * - C1. At 0.35 V, default gmin and abstol carry more current than the devices' leakage.
      - high
-     - gmin, abstol and chgtol are lowered in every bench, and ``ensub check options`` repeats one point per arc (smallest slew and load) with all three ten times smaller, to 5 % or 2 ps. It runs on every corner written, so the ladder rungs get it when they are built.
+     - gmin, abstol and chgtol are lowered in every bench, and ``ensub check options`` runs the first table point of every arc edge again with all three ten times smaller and compares it with the written value, to 5 % or 2 ps. It runs on every corner written, so the ladder rungs get it when they are built.
      - ``ensub check options`` in CI, at tt_025C_1v80 only so far; pending row ``ensub:review:gmin``.
    * - C2. Extended slew axes cannot meet 5 % or 2 ps where the delay crosses zero.
      - high

@@ -17,8 +17,9 @@ def test_tighten_needs_every_option():
         tighten("method=gear gmin=1e-15 abstol=1e-15")
 
 
-def job(variant, name="A-Z/combinational/rise"):
-    return SimpleNamespace(cell="cell", context={"edge": SimpleNamespace(name=name), "variant": variant})
+def job(table_ps):
+    return SimpleNamespace(cell="cell", context={"edge": SimpleNamespace(name="A-Z/combinational/rise"),
+                                                 "table": table_ps})
 
 
 def result(delay_ps, slew_ps):
@@ -26,12 +27,12 @@ def result(delay_ps, slew_ps):
 
 
 def test_just_past_each_bound_fails():
-    comparisons = compare([job("usual"), job("tightened")], [result(105.1, 20.0), result(100.0, 22.05)])
+    comparisons = compare([job((105.1, 20.0))], [result(100.0, 22.05)], 1.0)
     assert [c.passed for c in comparisons] == [False, False]
-    comparisons = compare([job("usual"), job("tightened")], [result(104.9, 20.0), result(100.0, 21.95)])
+    comparisons = compare([job((104.9, 20.0))], [result(100.0, 21.95)], 1.0)
     assert [c.passed for c in comparisons] == [True, True]
 
 
-def test_tightened_run_without_its_usual_run_fails():
-    with pytest.raises(CheckError, match="usual options"):
-        compare([job("tightened")], [result(100.0, 40.0)])
+def test_slew_derate_applies_to_the_tightened_run():
+    comparisons = compare([job((100.0, 40.0))], [result(100.0, 20.0)], 2.0)
+    assert comparisons[1].reference == pytest.approx(40.0) and comparisons[1].passed

@@ -13,6 +13,7 @@ NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 ITEM_TEXT = re.compile(rf"the table gives (?P<table>{NUMBER}) ps at slew (?P<slew>{NUMBER}) ps \([^)]*\), "
                        rf"load (?P<load>{NUMBER}) fF")
 SENSES = {"pos": "positive_unate", "neg": "negative_unate"}
+SENSE_KEYS = {sense: key for key, sense in SENSES.items()}
 SIMULATED_TYPES = ("combinational", "three_state_enable")
 
 
@@ -50,8 +51,8 @@ def report_items(report_path):
         items = report["checks"]["arcs"]["items"]
     except (ValueError, KeyError, TypeError) as error:
         raise CheckError(f"no arcs section in {path}: {error}") from error
-    return [item for item in items if item.get("status") == "fail" and "/delay/" in item.get("name", "")
-            or item.get("status") == "fail" and "/slew/" in item.get("name", "")]
+    return [item for item in items
+            if item.get("status") == "fail" and re.search(r"/(delay|slew)/", item.get("name", ""))]
 
 
 def compare_items(items, library):
@@ -85,8 +86,7 @@ def direct_jobs(cells, settings, library):
     for cell in cells:
         own = library[cell.name]
         for edge in edges(cell):
-            sense = {"positive_unate": "pos", "negative_unate": "neg"}[edge.arc.timing_sense]
-            timing = find_timing(own, edge.arc.related_pin, edge.arc.pin, sense)
+            timing = find_timing(own, edge.arc.related_pin, edge.arc.pin, SENSE_KEYS[edge.arc.timing_sense])
             index_1, index_2, _ = timing["tables"][edge.table_names[0]]
             z_capacitance = own["pins"][edge.arc.pin]
             loads = [(load, (load - z_capacitance) * LOAD_UNIT) for load in off_grid_points(index_2)]

@@ -3,6 +3,7 @@ import re
 
 from ..arcs import edges, outputs_of
 from ..characterise import TIME_UNIT, external_loads, transition_job
+from .arcs import SENSE_KEYS, find_timing
 from .common import CheckError, Comparison, run_check, timing_bound
 
 TIGHTENED = ("gmin", "abstol", "chgtol")
@@ -20,41 +21,40 @@ def tighten(options, factor=0.1):
 
 
 def point_jobs(cells, settings, library):
-    """One point per arc edge, at the smallest slew and load, with the usual and the tightened options."""
+    """Each arc edge's first table point again, with the tightened options only."""
     jobs = []
     for cell in cells:
         setting = settings[cell.name]
         tightened = dataclasses.replace(setting, options=tighten(setting.options))
-        capacitance = library[cell.name]["pins"][outputs_of(cell)[0].name]
+        own = library[cell.name]
+        capacitance = own["pins"][outputs_of(cell)[0].name]
         for edge in edges(cell):
-            shape = edge.arc.tables[edge.table_names[0]]
-            loads, _ = external_loads(shape.index_2[:1], capacitance, setting.load_index)
-            for variant, chosen in (("usual", setting), ("tightened", tightened)):
-                jobs.append(transition_job(cell, chosen, edge, shape.index_1[0], loads,
-                                           {"edge": edge, "variant": variant}))
+            timing = find_timing(own, edge.arc.related_pin, edge.arc.pin, SENSE_KEYS[edge.arc.timing_sense])
+            index_1, index_2, delays = timing["tables"][edge.table_names[0]]
+            slews = timing["tables"][edge.table_names[1]][2]
+            loads, _ = external_loads(index_2[:1], capacitance, setting.load_index)
+            if loads[0][0] != index_2[0]:
+                raise CheckError(f"{cell.name} {edge.name}: first index {index_2[0]} leaves no external load")
+            jobs.append(transition_job(cell, tightened, edge, index_1[0], loads,
+                                       {"edge": edge, "table": (delays[0][0] * 1000, slews[0][0] * 1000)}))
     return jobs
 
 
-def compare(jobs, values):
-    usual = {}
+def compare(jobs, values, derate):
+    """The library's first point against the same bench with the tightened options."""
     comparisons = []
     for job, result in zip(jobs, values):
-        key = (job.cell, job.context["edge"].name)
-        measured = (result["delay0"] / TIME_UNIT * 1000, result["slew0"] / TIME_UNIT * 1000)
-        if job.context["variant"] == "usual":
-            usual[key] = measured
-            continue
-        if key not in usual:
-            raise CheckError(f"{key}: no run with the usual options")
-        for kind, tight, normal in zip(("delay", "slew"), measured, usual[key]):
-            comparisons.append(Comparison(f"{job.cell} {job.context['edge'].name} {kind}", normal, tight,
-                                          timing_bound(tight)))
+        tightened = (result["delay0"] / TIME_UNIT * 1000, result["slew0"] / TIME_UNIT * 1000 * derate)
+        for kind, model, reference in zip(("delay", "slew"), job.context["table"], tightened):
+            comparisons.append(Comparison(f"{job.cell} {job.context['edge'].name} {kind}", model, reference,
+                                          timing_bound(reference)))
     return comparisons
 
 
 def main(project, arguments):
     def compare_corner(corner, library, cells, settings, runner, header):
         jobs = point_jobs(cells, settings, library)
-        return compare(jobs, runner.run(jobs, f"{corner['name']} tightened options"))
+        return compare(jobs, runner.run(jobs, f"{corner['name']} tightened options"),
+                       header.attributes["slew_derate_from_library"])
 
     return run_check(project, "options", compare_corner)

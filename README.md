@@ -32,7 +32,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub characterise` | pin capacitance, leakage, A to Z and three_state_enable tables | build/results/CORNER/CELL.json |
 | `ensub liberty` | Liberty for each corner | build/lib/ensub__CORNER.lib |
 | `ensub check outcap` | Z capacitance against AC analysis | build/checks/outcap.json |
-| `ensub check options` | one point per arc again with gmin, abstol and chgtol ten times smaller | build/checks/options.json |
+| `ensub check options` | first table point of every arc edge again with gmin, abstol and chgtol ten times smaller, against the library | build/checks/options.json |
 | `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs | build/checks/arcs.json |
 | `ensub run` | all of the above but the report items | |
 | `ensub twostage` | einvp_2 driving ebufn_2 in OpenSTA, under both load conventions, against ngspice | reports/two-stage.md |

@@ -16,7 +16,7 @@ Every deck loads the tt section of libs.tech/combined/sky130.lib.spice through i
 .option method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15 chgtol=1e-18
 ```
 
-gmin, abstol and chgtol are set far below the default so that they stay below the off currents of the low-supply rungs. `ensub check options` runs one point of every arc edge (smallest slew and load) again with all three ten times smaller and requires agreement within 5 percent or 2 ps. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder.
+gmin, abstol and chgtol are set far below the default so that they stay below the off currents of the low-supply rungs. `ensub check options` runs the first table point of every arc edge (smallest slew and load) again with all three ten times smaller and requires the written table value to agree within 5 percent or 2 ps. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder.
 
 Thresholds, slew derate, units, templates and the normalized driver waveform are read from the header of sky130_fd_sc_hd__tt_025C_1v80.lib. Delays run from the input's 50 percent point to the output's 50 percent point. Slews run from 20 to 80 percent and are multiplied by slew_derate_from_library. The input edge is the kit's driver waveform interpolated at the table's slew, a ramp whose full swing lasts the slew divided by 0.6.
 
