@@ -26,8 +26,12 @@ stage characterise $ensub characterise
 stage liberty $ensub liberty
 stage outcap $ensub check outcap
 stage options $ensub check options
+stage disable $ensub check disable
 stage signoff signoff run signoff/kit.toml
 stage stand-in $ensub check arcs --report build/signoff/kit/report.json
+stage coverage $ensub check coverage --report build/signoff/kit/report.json
+stage kit-corner $ensub report kit-corner --report build/signoff/kit --output build/reports/kit-corner.md \
+    --run "the CI run of this commit"
 stage tests .venv/bin/python -m pytest -q
 
 echo "=== signoff/pending"

@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 from .logic import evaluate
 
 BENCHED_TYPES = ("combinational", "three_state_enable")
+DISABLE_TYPES = ("three_state_disable",)
+HOLD_SHARE = 0.1   # disable bench: Z held this share of VDD from the previous rail toward mid-rail
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
@@ -28,6 +30,11 @@ class Edge:
     side: dict
     hold: float = None  # level Z is held at before the edge, as a share of VDD
     table_names: tuple = field(default=())
+    rail: int = None    # disable arcs: the level Z had before the edge
+
+    @property
+    def disable(self):
+        return self.arc.timing_type in DISABLE_TYPES
 
     @property
     def name(self):
@@ -86,22 +93,46 @@ def enable_edge(cell, output, arc, output_edge):
     raise ArcError(f"{cell.name}: no state enables {output.name} {output_edge} from {arc.related_pin}")
 
 
-def edges(cell):
-    """Every benched arc and output edge of a kit cell, with its side state."""
+def disable_edge(cell, output, arc, output_edge):
+    """cell_rise of a disable arc is 0 to Z and cell_fall is 1 to Z."""
+    rail = 1 - level(output_edge)
+    others = [p for p in inputs_of(cell) if p != arc.related_pin]
+    for side in assignments(others):
+        off = dict(side, **{arc.related_pin: 0})
+        on = dict(side, **{arc.related_pin: 1})
+        for before, after in ((off, on), (on, off)):
+            if not evaluate(output.three_state, before) and evaluate(output.three_state, after) \
+                    and evaluate(output.function, before) == rail:
+                input_edge = "rise" if after[arc.related_pin] else "fall"
+                hold = HOLD_SHARE if rail == 0 else 1 - HOLD_SHARE
+                return Edge(arc, output_edge, input_edge, side, hold=hold, table_names=(f"cell_{output_edge}",),
+                            rail=rail)
+    raise ArcError(f"{cell.name}: no state disables {output.name} from {rail} through {arc.related_pin}")
+
+
+def edges(cell, types=BENCHED_TYPES):
+    """Every benched arc and output edge of a kit cell of the given timing types, with its side state."""
     found = []
     for output in outputs_of(cell):
         for timing in cell.timings:
-            if timing.pin != output.name or timing.timing_type not in BENCHED_TYPES:
+            if timing.pin != output.name or timing.timing_type not in types:
                 continue
             arc = Arc(output.name, timing.related_pin, timing.timing_type, timing.timing_sense, timing.tables)
             for output_edge in ("rise", "fall"):
                 if timing.timing_type == "combinational":
                     edge = combinational_edge(cell, output, arc, output_edge)
+                elif timing.timing_type in DISABLE_TYPES:
+                    found.append(disable_edge(cell, output, arc, output_edge))
+                    continue
                 else:
                     edge = enable_edge(cell, output, arc, output_edge)
                 edge.table_names = (f"cell_{output_edge}", f"{output_edge}_transition")
                 found.append(edge)
     return found
+
+
+def disable_edges(cell):
+    return edges(cell, DISABLE_TYPES)
 
 
 def capacitance_states(cell, pin):

@@ -1,8 +1,11 @@
+import re
 from dataclasses import dataclass
 
 import numpy as np
 
-from .spice import deck_header, template
+from .kit import join_continuations
+from .measure import DISABLE_SHARE
+from .spice import deck_header, netlist_copy, template
 
 DISABLE_RAMP = 20e-12
 HOLD_INTRINSICS = 30   # hold length before an enable edge, in intrinsic delays
@@ -92,7 +95,7 @@ class Point:
 def edge_start(edge, corner, first_edge):
     """Time of the measured input edge. Enable edges first drive Z to its final level, disable, then hold
     Z at the other rail for a settling time, so the inner stack nodes carry a recent history."""
-    if edge.hold is None:
+    if edge.hold is None or edge.disable:
         return first_edge
     return first_edge + DISABLE_RAMP + HOLD_INTRINSICS * corner["estimate"]["intrinsic_ns"] * 1e-9
 
@@ -130,6 +133,119 @@ def transition_deck(setting, edge, slew, points, first_edge, time_unit):
         header=setting.deck_start(title), dut_nodes=setting.dut_nodes(), cell=setting.cell, vdd=fmt(setting.vdd),
         side_sources=setting.sources(edge.side), input=setting.node(edge.arc.related_pin), input_pwl=pwl,
         output=output, hold=hold, points="\n".join(blocks))
+
+
+@dataclass
+class DisablePoint:
+    index: int
+    slew: float   # library time unit
+    load: float   # external capacitor in F
+    stop: float   # s
+
+    @property
+    def step(self):
+        return self.stop / 2000
+
+
+FET_MODEL = re.compile(r"[np]fet")
+
+
+class BenchError(ValueError):
+    pass
+
+
+def stack_reference(netlist, cell, output, supply):
+    """Copy of the cell whose output stack takes its supply-side rail from an extra last port, STACK.
+
+    The stack is every transistor reached from the output through drains and sources short of the
+    rails. Only its connections to the given supply move, so internal stages keep the true supply.
+    """
+    lines = join_continuations(netlist)
+    devices = {}
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 5 and words[0][0].lower() in "xm" and FET_MODEL.search(words[5]):
+            devices[number] = words
+    group = {output}
+    moved = set()
+    grown = True
+    while grown:
+        grown = False
+        for number, words in devices.items():
+            ends = (words[1], words[3])
+            if not group.intersection(ends):
+                continue
+            for node in ends:
+                if node == supply:
+                    moved.add(number)
+                elif node not in group and node not in SUPPLY_NODES:
+                    group.add(node)
+                    grown = True
+    if not moved:
+        raise BenchError(f"{cell}: no transistor of the {output} stack reaches {supply}")
+    copied = []
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if words[1] != cell:
+                raise BenchError(f"netlist holds {words[1]}, not {cell}")
+            line = " ".join([words[0], f"{cell}_stack"] + words[2:] + ["STACK"])
+        elif number in moved:
+            line = " ".join(["STACK" if k in (1, 3) and word == supply else word for k, word in enumerate(words)])
+        copied.append(line)
+    return "\n".join(copied)
+
+
+def disable_deck(setting, edge, points, first_edge, time_unit):
+    """Disable edge at several slews, on two copies of the cell with Z held at the same level.
+
+    In the second copy the output stack's rail on Z's previous side sits at that level too, so no
+    channel current flows there and its current is the coupling alone, taken at the same node voltages.
+    """
+    rising_input = edge.input_edge == "rise"
+    output = setting.node(edge.arc.pin)
+    supply = "VPWR" if edge.rail else "VGND"
+    reference = stack_reference(netlist_copy(setting.netlist), setting.cell, edge.arc.pin, supply)
+    waves = [ramp_pwl(setting.header.driver_waveform, p.slew, first_edge, setting.vdd, rising_input, time_unit)[0]
+             for p in points]
+    blocks = [template("disable_point").format(
+        input_pwl=wave, load=fmt(point.load), step=fmt(point.step), stop=fmt(point.stop), index=point.index,
+        input=setting.node(edge.arc.related_pin), input_mid=fmt(setting.threshold("input", edge.input_edge)),
+        input_edge=edge.input_edge) for wave, point in zip(waves, points)]
+    title = f"disable {edge.name} slews {' '.join(fmt(p.slew) for p in points)}"
+    rail_nodes = " ".join(f"{output}_rail" if p == edge.arc.pin else setting.node(p) for p in setting.ports)
+    return template("disable").format(
+        header=setting.deck_start(title), reference_subckt=reference, dut_nodes=setting.dut_nodes(),
+        rail_nodes=f"{rail_nodes} stack_rail", cell=setting.cell, vdd=fmt(setting.vdd),
+        side_sources=setting.sources(edge.side), input=setting.node(edge.arc.related_pin), input_pwl=waves[0],
+        output=output, hold_voltage=fmt(edge.hold * setting.vdd), rail_output=f"{output}_rail",
+        points="\n".join(blocks))
+
+
+def release_deck(setting, edge, slew, load, on_current, stop, first_edge, time_unit):
+    """Second disable bench: Z released into a resistor divider between the rails, no ideal source.
+
+    The divider's Thevenin resistance is the hold share of VDD over the on current, and its voltage lies
+    just past the hold level, so that the divider draws the threshold share of the on current at the hold
+    level. Z passes the hold level toward mid-rail when the cell's current there has fallen to that share.
+    """
+    rising_input = edge.input_edge == "rise"
+    wave, _ = ramp_pwl(setting.header.driver_waveform, slew, first_edge, setting.vdd, rising_input, time_unit)
+    hold = edge.hold * setting.vdd
+    thevenin_resistance = abs(hold - edge.rail * setting.vdd) / on_current
+    toward_middle = 1 if edge.rail == 0 else -1
+    thevenin = hold + toward_middle * DISABLE_SHARE * on_current * thevenin_resistance
+    to_vdd = thevenin_resistance * setting.vdd / thevenin
+    to_ground = thevenin_resistance * setting.vdd / (setting.vdd - thevenin)
+    far, near = (to_vdd, to_ground) if edge.rail == 0 else (to_ground, to_vdd)
+    return template("disable_release").format(
+        header=setting.deck_start(f"disable release {edge.name} slew {fmt(slew)}"), dut_nodes=setting.dut_nodes(),
+        cell=setting.cell, vdd=fmt(setting.vdd), side_sources=setting.sources(edge.side),
+        input=setting.node(edge.arc.related_pin), input_pwl=wave, output=setting.node(edge.arc.pin),
+        far_rail="vgnd" if edge.rail else "vpwr", near_rail="vpwr" if edge.rail else "vgnd",
+        far_resistance=fmt(far), near_resistance=fmt(near), load=fmt(load), step=fmt(stop / 2000), stop=fmt(stop),
+        input_mid=fmt(setting.threshold("input", edge.input_edge)), input_edge=edge.input_edge,
+        departure_level=fmt(hold))
 
 
 def charge_deck(setting, pin, states, start_level, end_level, ramp, settle):

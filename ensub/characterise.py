@@ -8,10 +8,12 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from .arcs import capacitance_states, edges, inputs_of, leakage_states
-from .benches import Point, Setting, charge_deck, edge_start, leakage_deck, ramp_times, transition_deck, window
-from .grids import MAX_ROUNDS, Grid, find_misses, probes, refine
+from .arcs import capacitance_states, disable_edges, edges, inputs_of, leakage_states
+from .benches import (DisablePoint, Point, Setting, charge_deck, disable_deck, edge_start, leakage_deck, ramp_times,
+                      transition_deck, window)
+from .grids import MAX_ROUNDS, Grid, disable_probes, find_misses, probes, refine
 from .kit import kit_subckt
+from .measure import MeasureError, disable_crossing, read_columns
 from .spice import Cache, SpiceError, deck_key, expand_section, run_deck
 
 TIME_UNIT = 1e-9   # library time unit, s
@@ -51,6 +53,41 @@ class TransitionRender:
 
 
 @dataclass
+class DisableRender:
+    setting: Setting
+    edge: object
+    points: list   # DisablePoint
+    stretchable = True
+
+    def __call__(self, stretch=1.0, only=None):
+        points = [DisablePoint(p.index, p.slew, p.load, p.stop * stretch) for p in self.points
+                  if only is None or p.index in only]
+        return disable_deck(self.setting, self.edge, points, EDGE_START, TIME_UNIT)
+
+    def collect(self, values, folder):
+        """Disable delay of each point from the held and the rail-held currents written by the deck."""
+        for point in self.points:
+            name = f"delay{point.index}"
+            if f"middle{point.index}" not in values:
+                continue
+            middle = values[f"middle{point.index}"]
+            label = f"{self.setting.cell} {self.edge.name} at {point.slew:.4g} ns"
+            try:
+                if middle is None:
+                    raise MeasureError(f"{label}: the input never crossed its threshold")
+                path = Path(folder) / f"disable{point.index}.txt"
+                times, held, rail = read_columns(path, 2)
+                path.unlink()
+                crossing, on = disable_crossing(times, held - rail, EDGE_START, label)
+                values[name] = crossing - middle
+                values[f"on{point.index}"] = on
+            except MeasureError as error:
+                values[name] = None
+                values[f"reason{point.index}"] = str(error)
+        return values
+
+
+@dataclass
 class FixedRender:
     text: str
     stretchable = False
@@ -68,20 +105,28 @@ def run_job(job, cache_folder, run_root, retries):
     if cached is not None:
         return cached, True, []
     folder = Path(run_root) / f"worker-{os.getpid()}"
-    values = run_deck(text, folder)
+    collect = getattr(job.render, "collect", lambda values, folder: values)
+    values = collect(run_deck(text, folder), folder)
     missing = [n for n in job.names if values.get(n) is None]
     stretch = 1.0
     for _ in range(retries):
         if not missing or not job.render.stretchable:
             break
         stretch *= 10
-        indices = {int(re.search(r"\d+$", n).group()) for n in missing}
-        again = run_deck(job.render(stretch, indices), folder)
-        values.update({n: again.get(n) for n in missing})
+        indices = {point_index(n) for n in missing}
+        again = collect(run_deck(job.render(stretch, indices), folder), folder)
+        values.update({n: v for n, v in again.items()
+                       if n in missing or (n not in job.names and point_index(n) in indices)})
         missing = [n for n in job.names if values.get(n) is None]
     if not missing:
+        values = {n: v for n, v in values.items() if not n.startswith("reason")}
         cache.put(key, values)
     return values, False, missing
+
+
+def point_index(name):
+    match = re.search(r"\d+$", name)
+    return int(match.group()) if match else None
 
 
 class Runner:
@@ -110,8 +155,10 @@ class Runner:
                 self.hits += hit
                 self.simulated += not hit
                 if missing:
+                    reasons = sorted({values[f"reason{point_index(m)}"] for m in missing
+                                      if values.get(f"reason{point_index(m)}")})
                     failures.append(f"{jobs[n].cell} {jobs[n].what}: no value for {', '.join(missing)} "
-                                    f"after {self.retries} longer windows")
+                                    f"after {self.retries} longer windows" + "".join(f"; {r}" for r in reasons))
                 results[n] = values
                 bar.update(1)
                 bar.set_postfix(simulated=self.simulated, cached=self.hits, refresh=False)
@@ -199,7 +246,10 @@ def pin_results(jobs, values):
                        for n, when in enumerate(job.context["when"])]
             continue
         context = job.context
-        per_state = charge_capacitance(result, len(context["states"]), context["start"], context["end"])
+        try:
+            per_state = charge_capacitance(result, len(context["states"]), context["start"], context["end"])
+        except CharacteriseError as error:
+            raise CharacteriseError(f"{job.cell}/{context['pin']} from {context['start']:g} V: {error}") from None
         entry = pins.setdefault(context["pin"], {"direction": context["direction"], "states": context["states"],
                                                  "per_state_pf": {}})
         entry["per_state_pf"][f"{context['start']:g} to {context['end']:g}"] = [[a / LOAD_UNIT, b / LOAD_UNIT] for a, b in per_state]
@@ -309,6 +359,63 @@ def build_grids(cells, settings, capacitances, runner, label):
     return grids
 
 
+def disable_job(cell, setting, edge, slews, load, context):
+    """One deck: every given slew of a disable edge at one external load."""
+    points = []
+    for index, slew in enumerate(slews):
+        ramp = ramp_times(setting.header.driver_waveform, slew)[-1] * TIME_UNIT
+        delay, output_slew = estimates(setting.corner, load, slew)
+        stop = window(EDGE_START, ramp, delay, setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT, output_slew)
+        points.append(DisablePoint(index, slew, load, stop))
+    return Job(cell.name, f"{edge.name} slews {', '.join(f'{s:g}' for s in slews)}",
+               DisableRender(setting, edge, points), [f"delay{p.index}" for p in points],
+               dict(context, slews=slews, load=load))
+
+
+def build_disable_grids(cells, settings, capacitances, runner, label):
+    """Disable rows at the smallest load, written across the load index, refined along the slew axis."""
+    grids = {}
+    for cell in cells:
+        setting = settings[cell.name]
+        for edge in disable_edges(cell):
+            shape = edge.arc.tables[edge.table_names[0]]
+            loads, raised = external_loads(shape.index_2, capacitances[cell.name], setting.load_index)
+            grids[(cell.name, edge.name)] = (cell, edge, Grid(list(shape.index_1), loads), raised)
+    unverified = set(grids)
+    for round_number in range(MAX_ROUNDS + 1):
+        jobs = []
+        for key, (cell, edge, grid, _) in grids.items():
+            slews = grid.missing_rows()
+            if slews:
+                jobs.append(disable_job(cell, settings[cell.name], edge, slews, grid.loads[0][1], {"key": key}))
+        for job, result in zip(jobs, runner.run(jobs, f"{label} disable tables")):
+            grid = grids[job.context["key"]][2]
+            for n, slew in enumerate(job.context["slews"]):
+                for index in grid.index_2():
+                    grid.delay[(slew, index)] = result[f"delay{n}"] / TIME_UNIT
+                    grid.slew[(slew, index)] = 0.0
+
+        jobs = []
+        for key in sorted(unverified):
+            cell, edge, grid, _ = grids[key]
+            group = disable_probes(grid)
+            jobs.append(disable_job(cell, settings[cell.name], edge, [probe[0] for probe in group],
+                                    grid.loads[0][1], {"key": key, "probes": group}))
+        measured = {key: {} for key in unverified}
+        for job, result in zip(jobs, runner.run(jobs, f"{label} disable probes round {round_number + 1}")):
+            for n, probe in enumerate(job.context["probes"]):
+                measured[job.context["key"]][probe] = (result[f"delay{n}"] / TIME_UNIT, None)
+        for key in unverified:
+            grids[key][2].misses = find_misses(grids[key][2], measured[key], kinds=("delay",))
+
+        if round_number == MAX_ROUNDS:
+            break
+        unverified = {key for key in unverified if refine(grids[key][2])}
+        if not unverified:
+            break
+    return grids
+
+
 def external_at(grid, index):
     """External capacitor at an index point; the offset to the index is the same on the whole axis."""
     known_index, external = grid.loads[-1]
@@ -324,12 +431,16 @@ def arc_results(grids, cell_name, derate):
         entry = tables.setdefault(key, {
             "pin": edge.arc.pin, "related_pin": edge.arc.related_pin, "timing_type": edge.arc.timing_type,
             "timing_sense": edge.arc.timing_sense, "tables": {}, "raised": raised, "misses": {}})
-        delay_name, slew_name = edge.table_names
+        delay_name = edge.table_names[0]
         template = edge.arc.tables[delay_name].template
         entry["tables"][delay_name] = {"template": template, "index_1": grid.slews, "index_2": grid.index_2(),
                                        "values": grid.table(grid.delay)}
-        entry["tables"][slew_name] = {"template": template, "index_1": grid.slews, "index_2": grid.index_2(),
-                                      "values": [[v * derate for v in row] for row in grid.table(grid.slew)]}
+        if edge.disable:
+            entry["tables"][f"{edge.output_edge}_transition"] = {"template": "scalar", "values": [[0.0]]}
+        else:
+            entry["tables"][edge.table_names[1]] = {
+                "template": template, "index_1": grid.slews, "index_2": grid.index_2(),
+                "values": [[v * derate for v in row] for row in grid.table(grid.slew)]}
         entry["misses"][edge.output_edge] = grid.misses
     return list(tables.values())
 
@@ -349,6 +460,7 @@ def characterise(kit, config, corner, header, cells, netlists, runner, results_f
                               "inputs": inputs_of(cell), "netlist": str(netlists[cell.name])}
     capacitances = {cell.name: output_capacitance(summary[cell.name], cell) for cell in cells}
     grids = build_grids(cells, settings, capacitances, runner, corner["name"])
+    grids.update(build_disable_grids(cells, settings, capacitances, runner, corner["name"]))
     derate = header.attributes["slew_derate_from_library"]
     for cell in cells:
         summary[cell.name]["arcs"] = arc_results(grids, cell.name, derate)

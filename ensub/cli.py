@@ -57,6 +57,11 @@ def command_extract(project, arguments):
 
 def command_characterise(project, arguments):
     header, cells = project.kit_cells()
+    if arguments.cell:
+        unknown = set(arguments.cell) - {cell.name for cell in cells}
+        if unknown:
+            raise KitError(f"not in the configuration: {', '.join(sorted(unknown))}")
+        cells = [cell for cell in cells if cell.name in arguments.cell]
     netlists = {cell.name: project.netlist(cell.name) for cell in cells}
     missing = [str(p) for p in netlists.values() if not p.is_file()]
     if missing:
@@ -88,12 +93,19 @@ def command_liberty(project, arguments):
 
 
 def command_check(project, arguments):
-    from .checks import arcs, options, outcap
+    from .checks import arcs, coverage, disable, options, outcap
     failed = False
-    for name, check in (("outcap", outcap), ("options", options), ("arcs", arcs)):
-        if arguments.which in (name, "all"):
+    simulated = (("outcap", outcap), ("options", options), ("arcs", arcs), ("disable", disable))
+    for name, check in simulated + (("coverage", coverage),):
+        if arguments.which == name or (arguments.which == "all" and name != "coverage"):
             failed |= not check.main(project, arguments)
     if failed:
+        raise SystemExit(1)
+
+
+def command_report(project, arguments):
+    from . import kitreport
+    if not kitreport.main(project, arguments):
         raise SystemExit(1)
 
 
@@ -115,17 +127,26 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("extract")
-    commands.add_parser("characterise")
+    characterise_parser = commands.add_parser("characterise")
+    characterise_parser.add_argument("--cell", action="append", default=[],
+                                     help="characterise only this cell of the configuration (repeatable)")
     commands.add_parser("liberty")
     check = commands.add_parser("check")
-    check.add_argument("which", choices=["outcap", "options", "arcs", "all"])
-    check.add_argument("--report", default=None, help="signoff report.json whose arcs items the stand-in reads")
+    check.add_argument("which", choices=["outcap", "options", "arcs", "disable", "coverage", "all"])
+    check.add_argument("--report", default=None,
+                       help="signoff report.json: arcs items for the stand-in, the reference check for coverage")
+    report = commands.add_parser("report")
+    report.add_argument("which", choices=["kit-corner"])
+    report.add_argument("--report", default=None, help="signoff output folder of the kit configuration")
+    report.add_argument("--run", required=True, help="the run that made the figures, named in the report")
+    report.add_argument("--output", default=None)
     run = commands.add_parser("run")
     run.add_argument("--report", default=None)
+    run.set_defaults(cell=[])
     commands.add_parser("twostage")
     arguments = parser.parse_args(argv)
     handlers = {"extract": command_extract, "characterise": command_characterise, "liberty": command_liberty,
-                "check": command_check, "run": command_run, "twostage": command_twostage}
+                "check": command_check, "report": command_report, "run": command_run, "twostage": command_twostage}
     try:
         handlers[arguments.command](Project(arguments), arguments)
     except (KitError, ExtractError, SpiceError, CharacteriseError, StaError) as error:

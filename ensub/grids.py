@@ -56,12 +56,18 @@ def probes(grid):
     return sorted(found)
 
 
+def disable_probes(grid):
+    """A disable row does not depend on the load, so only the slew intervals are probed, at the first load."""
+    index = grid.index_2()[0]
+    return [((grid.slews[k] + grid.slews[k + 1]) / 2, index, "slew", k) for k in range(len(grid.slews) - 1)]
+
+
 def misses_half_bound(model_ns, measured_ns):
     error_ps = abs(model_ns - measured_ns) * 1000
     return error_ps > max(abs(measured_ns) * 1000 * HALF_BOUND_PCT / 100, HALF_BOUND_PS)
 
 
-def find_misses(grid, measured):
+def find_misses(grid, measured, kinds=("delay", "slew")):
     """Probes that bilinear interpolation on the grid misses by more than half the bound.
 
     measured maps (slew, index, axis, interval) to (delay, slew) in ns.
@@ -69,6 +75,8 @@ def find_misses(grid, measured):
     misses = []
     for (slew, index, axis, interval), (delay, output_slew) in sorted(measured.items()):
         for kind, values, value in (("delay", grid.delay, delay), ("slew", grid.slew, output_slew)):
+            if kind not in kinds:
+                continue
             model = grid.interpolate(values, slew, index)
             if misses_half_bound(model, value):
                 misses.append({"axis": axis, "interval": interval, "kind": kind, "slew": slew, "index": index,

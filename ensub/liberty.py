@@ -35,6 +35,10 @@ class Writer:
 
     def table(self, name, template, table):
         self.open(f'{name} ("{template}")')
+        if template == "scalar":
+            self.line(f"values({quoted_list(table['values'][0])});")
+            self.close()
+            return
         self.line(f"index_1({quoted_list(table['index_1'])});")
         if "index_2" in table:
             self.line(f"index_2({quoted_list(table['index_2'])});")
@@ -81,7 +85,8 @@ def write_header(out, header, corner, results):
     for name, value in voltage_map(header.voltage_map, corner["vdd"]).items():
         out.line(f'voltage_map("{name}", {number(value)});')
     used = sorted({table["template"] for result in results.values() for arc in result.get("arcs", [])
-                   for table in arc["tables"].values()} | {header.driver_waveform["template"]})
+                   for table in arc["tables"].values() if table["template"] != "scalar"}
+                  | {header.driver_waveform["template"]})
     for name in used:
         shape = header.templates[name]
         out.open(f'lu_table_template ("{name}")')
@@ -136,7 +141,8 @@ def write_cell(out, cell, result):
             if getattr(pin, key):
                 out.attribute(key, getattr(pin, key))
         arcs = [arc for arc in result.get("arcs", []) if arc["pin"] == pin.name and not missed(arc)]
-        indices = [v for arc in result.get("arcs", []) for table in arc["tables"].values() for v in table["index_1"]]
+        indices = [v for arc in result.get("arcs", []) for table in arc["tables"].values()
+                   for v in table.get("index_1", [])]
         if pin.direction == "input" and indices:
             out.attribute("max_transition", max(indices))
         if pin.direction == "output":

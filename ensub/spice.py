@@ -65,14 +65,21 @@ def template(name):
     return resources.files("ensub.decks").joinpath(f"{name}.sp").read_text()
 
 
+def netlist_copy(path):
+    """The cell netlist as it goes into a deck, copied in so that the deck text carries it whole."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"netlist missing: {path}")
+    return path.read_text().strip()
+
+
 def deck_header(title, model_lines, netlists, options, temp):
-    """Title, hashes of every included file, models, netlists and options."""
+    """Title, hashes of the model files, models, a copy of each netlist, and options."""
     includes = [line.split(None, 1)[1] for line in model_lines if line.lower().startswith(".include")]
-    includes += [str(Path(n).resolve()) for n in netlists]
     lines = [f"* {title}", f"* simulator {ngspice_version()}"]
     lines += [f"* sha256 {file_hash(path)} {path}" for path in includes]
     lines += list(model_lines)
-    lines += [f".include {Path(n).resolve()}" for n in netlists]
+    lines += [netlist_copy(n) for n in netlists]
     lines += [f".option {options}", f".temp {temp}"]
     return "\n".join(lines) + "\n"
 

@@ -18,7 +18,7 @@ def test_tighten_needs_every_option():
 
 
 def job(table_ps):
-    return SimpleNamespace(cell="cell", context={"edge": SimpleNamespace(name="A-Z/combinational/rise"),
+    return SimpleNamespace(cell="cell", context={"edge": SimpleNamespace(name="A-Z/combinational/rise", disable=False),
                                                  "table": table_ps})
 
 

@@ -9,7 +9,7 @@ def header_for(models, netlist):
                        "method=gear", 25)
 
 
-def test_header_hashes_every_include(tmp_path):
+def test_header_hashes_models_and_copies_the_netlist(tmp_path):
     models = tmp_path / "models.spice"
     netlist = tmp_path / "cell.spice"
     models.write_text(".model n nmos\n")
@@ -17,11 +17,11 @@ def test_header_hashes_every_include(tmp_path):
     file_hash.cache_clear()
 
     before = header_for(models, netlist)
-    for path in (str(models), str(netlist.resolve())):
-        assert f"* sha256 {file_hash(path)} {path}\n" in before
+    assert f"* sha256 {file_hash(str(models))} {models}\n" in before
+    assert ".subckt cell a b\n.ends\n" in before
+    assert str(netlist) not in before
 
     netlist.write_text(".subckt cell a b\nr1 a b 1k\n.ends\n")
-    file_hash.cache_clear()
     after = header_for(models, netlist)
     assert after != before
     assert deck_key(after) != deck_key(before)

@@ -109,6 +109,10 @@ def write_report(path, name, comparisons, failures):
 def summarise(name, comparisons, failures):
     for failure in failures:
         print(f"{name}: FAIL {failure}")
+    for comparison in comparisons:
+        if not comparison.passed:
+            print(f"{name}: FAIL {comparison.what}: model {comparison.model:.4g}, reference {comparison.reference:.4g}, "
+                  f"error {comparison.error:.3g} of {comparison.allowed:.3g} allowed")
     if comparisons:
         top = worst(comparisons)
         print(f"{name}: {sum(c.passed for c in comparisons)} of {len(comparisons)} within bound; worst {top.what}: "

@@ -1,9 +1,10 @@
 import dataclasses
 import re
 
-from ..arcs import edges, outputs_of
-from ..characterise import TIME_UNIT, external_loads, transition_job
+from ..arcs import disable_edges, edges, outputs_of
+from ..characterise import TIME_UNIT, disable_job, external_loads, transition_job
 from .arcs import SENSE_KEYS, find_timing
+from .disable import find_disable
 from .common import CheckError, Comparison, run_check, timing_bound
 
 TIGHTENED = ("gmin", "abstol", "chgtol")
@@ -37,6 +38,11 @@ def point_jobs(cells, settings, library):
                 raise CheckError(f"{cell.name} {edge.name}: first index {index_2[0]} leaves no external load")
             jobs.append(transition_job(cell, tightened, edge, index_1[0], loads,
                                        {"edge": edge, "table": (delays[0][0] * 1000, slews[0][0] * 1000)}))
+        for edge in disable_edges(cell):
+            index_1, index_2, delays = find_disable(own, edge.arc.related_pin, edge.arc.pin, edge.table_names[0])
+            loads, _ = external_loads(index_2[:1], capacitance, setting.load_index)
+            jobs.append(disable_job(cell, tightened, edge, index_1[:1], loads[0][1],
+                                    {"edge": edge, "table": (delays[0][0] * 1000,)}))
     return jobs
 
 
@@ -44,7 +50,9 @@ def compare(jobs, values, derate):
     """The library's first point against the same bench with the tightened options."""
     comparisons = []
     for job, result in zip(jobs, values):
-        tightened = (result["delay0"] / TIME_UNIT * 1000, result["slew0"] / TIME_UNIT * 1000 * derate)
+        tightened = [result["delay0"] / TIME_UNIT * 1000]
+        if not job.context["edge"].disable:
+            tightened.append(result["slew0"] / TIME_UNIT * 1000 * derate)
         for kind, model, reference in zip(("delay", "slew"), job.context["table"], tightened):
             comparisons.append(Comparison(f"{job.cell} {job.context['edge'].name} {kind}", model, reference,
                                           timing_bound(reference)))

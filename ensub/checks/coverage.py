@@ -1,0 +1,345 @@
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.tokenized import ParserError
+
+from ..kit import KitError
+from .common import TABLE_NAMES, CheckError
+
+NAME = "check coverage"
+PENDING = Path("signoff/pending")
+
+# PENDING ROW KEYS
+
+CELL = r"(?P<cell>[^/\s]+)"
+CORNER = r"(?P<corner>[^/\s]+)"
+ARC = r"(?P<related_pin>[^/\s-]+)-(?P<pin>[^/\s]+)/(?P<timing_type>[^/\s]+)"
+OWN_PREFIX = "ensub:absent:"
+ROW_KEYS = (
+    # own rows: corner, cell, arc
+    re.compile(rf"ensub:absent:{CORNER}"),
+    re.compile(rf"ensub:absent:{CELL}/{CORNER}"),
+    re.compile(rf"ensub:absent:{CELL}/{CORNER}/{ARC}"),
+    # signoff's rows, of any name: corner, cell
+    re.compile(rf"[^:\s]+:liberty:{CORNER}/present"),
+    re.compile(rf"[^:\s]+:liberty:{CELL}/{CORNER}/present"),
+)
+UNITS = ("%", "ps", "ns", "us", "fF", "pF", "mV")
+FIGURE = re.compile(r"\d(?:\.\d+)?(?:[eE][-+]?\d+)?\s*(?:" + "|".join(map(re.escape, UNITS)) + r")(?![A-Za-z])")
+FAILURE = re.compile(r"\bfail(?:ed|s)\b", re.I)
+
+
+@dataclass(frozen=True, order=True)
+class Arc:
+    pin: str
+    related_pin: str
+    timing_type: str
+
+    @property
+    def name(self):
+        return f"{self.related_pin}-{self.pin}/{self.timing_type}"
+
+
+@dataclass(frozen=True)
+class Part:
+    corner: str
+    cell: str = None
+    arc: Arc = None
+    table: str = None
+
+    @property
+    def name(self):
+        if self.cell is None:
+            return self.corner
+        words = [self.cell, self.corner]
+        if self.arc is not None:
+            words.append(self.arc.name)
+        if self.table is not None:
+            words.append(self.table)
+        return "/".join(words)
+
+    @property
+    def named(self):
+        """The part a pending row has to name: a table is excused by the row of its arc."""
+        return Part(self.corner, self.cell, self.arc)
+
+    def holds(self, other):
+        pairs = ((self.corner, other.corner), (self.cell, other.cell), (self.arc, other.arc),
+                 (self.table, other.table))
+        return all(mine is None or mine == theirs for mine, theirs in pairs)
+
+
+@dataclass
+class Row:
+    line: int
+    key: str
+    reason: str
+    part: Part = None
+
+    @property
+    def label(self):
+        return f"{self.key} (line {self.line})"
+
+
+# PENDING ROWS
+
+def gives_figure(reason):
+    return bool(FIGURE.search(reason) or FAILURE.search(reason))
+
+
+def row_part(key):
+    for form in ROW_KEYS:
+        match = form.fullmatch(key)
+        if match:
+            fields = match.groupdict()
+            arc = Arc(fields["pin"], fields["related_pin"], fields["timing_type"]) if "pin" in fields else None
+            return Part(fields["corner"], fields.get("cell"), arc)
+    return None
+
+
+def parse_pending(text, source=PENDING):
+    """Rows of the pending list and the lines that could not be read; rows of other checks keep no part."""
+    rows = []
+    problems = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        words = stripped.split(None, 1)
+        if len(words) < 2:
+            problems.append(f"{source} line {number} has a key but no reason: {stripped!r}")
+            continue
+        key, reason = words
+        part = row_part(key)
+        if part is None and key.startswith(OWN_PREFIX):
+            problems.append(f"{source} line {number}: {key} is not a known form of an absent part")
+            continue
+        rows.append(Row(number, key, reason, part))
+    return rows, problems
+
+
+# EXPECTED AND FOUND
+
+def expected_arcs(cells):
+    """Kit cell name -> arc -> names of the delay and transition tables, scalar ones included."""
+    expected = {}
+    for cell in cells:
+        arcs = expected.setdefault(cell.name, {})
+        for timing in cell.timings:
+            arc = Arc(timing.pin, timing.related_pin, timing.timing_type)
+            names = arcs.setdefault(arc, set())
+            names.update(name for name in timing.tables if name in TABLE_NAMES)
+    return expected
+
+
+def _text(value):
+    return str(value).strip('"')
+
+
+def library_arcs(text, source="library"):
+    """Cell name -> arc -> names of the table groups in a Liberty text, whatever their template."""
+    try:
+        library = parse_liberty(text)
+    except (ParserError, ValueError) as error:
+        raise CheckError(f"cannot read {source}: {error}") from error
+    found = {}
+    for cell in library.get_groups("cell"):
+        arcs = found.setdefault(_text(cell.args[0]), {})
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related_pin = timing.get("related_pin")
+                if related_pin is None:
+                    raise CheckError(f"cannot read {source}: a timing group of {_text(cell.args[0])}/"
+                                     f"{_text(pin.args[0])} has no related_pin")
+                # Liberty's default timing type, when the group leaves it out
+                timing_type = _text(timing.get("timing_type", "combinational"))
+                arc = Arc(_text(pin.args[0]), _text(related_pin), timing_type)
+                names = arcs.setdefault(arc, set())
+                names.update(table.group_name for table in timing.groups if table.group_name in TABLE_NAMES)
+    return found
+
+
+def read_library_arcs(path):
+    """Arcs of a written library, or None when the file is missing."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    try:
+        text = path.read_text()
+    except (OSError, ValueError) as error:
+        raise CheckError(f"cannot read {path}: {error}") from error
+    return library_arcs(text, path)
+
+
+def expected_parts(corner, expected):
+    parts = [Part(corner)]
+    for cell, arcs in expected.items():
+        parts.append(Part(corner, cell))
+        for arc, names in sorted(arcs.items()):
+            parts.append(Part(corner, cell, arc))
+            parts += [Part(corner, cell, arc, name) for name in sorted(names)]
+    return parts
+
+
+def absent_parts(corner, expected, found):
+    """The outermost absent parts of one corner; found is None when its library is missing."""
+    if found is None:
+        return [Part(corner)]
+    absent = []
+    for cell, arcs in expected.items():
+        if cell not in found:
+            absent.append(Part(corner, cell))
+            continue
+        for arc, names in sorted(arcs.items()):
+            if arc not in found[cell]:
+                absent.append(Part(corner, cell, arc))
+                continue
+            absent += [Part(corner, cell, arc, name) for name in sorted(names - found[cell][arc])]
+    return absent
+
+
+def present_parts(parts, absent):
+    return [part for part in parts if not any(gone.holds(part) for gone in absent)]
+
+
+# JUDGEMENT
+
+def judge_absent(absent, rows, kit_corner, source=PENDING):
+    """Excused parts and failures: a row excuses a part off the kit corner when it gives a figure."""
+    excused = []
+    failures = []
+    for part in absent:
+        what = part.name if part.cell else f"the library of {part.corner}"
+        naming = [row for row in rows if row.part == part.named]
+        if part.corner == kit_corner:
+            suffix = f"; {naming[0].label} does not excuse the kit corner" if naming else ""
+            failures.append(f"{what} is absent at the kit corner{suffix}")
+            continue
+        figured = [row for row in naming if gives_figure(row.reason)]
+        if figured:
+            excused.append({"part": part.name, "key": figured[0].key, "reason": figured[0].reason})
+        elif naming:
+            failures.append(f"{what} is absent and {naming[0].label} gives no measured error or failure")
+        else:
+            failures.append(f"{what} is absent and {source} has no row for it")
+    return excused, failures
+
+
+def unused_rows(rows, absent):
+    named = {part.named for part in absent}
+    return [row for row in rows if row.part is not None and row.part not in named]
+
+
+def judge_reference(report):
+    """Failure text unless the reference check of a signoff report passed."""
+    try:
+        section = report["checks"]["reference"]
+    except (KeyError, TypeError):
+        return "the signoff report has no reference check"
+    status = section.get("status") if isinstance(section, dict) else None
+    if status != "pass":
+        return f"the reference check of the signoff report is {status!r}, not 'pass'"
+    return None
+
+
+def read_reference(path):
+    path = Path(path)
+    if not path.is_file():
+        return f"signoff report missing: {path}"
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        return f"cannot read signoff report {path}: {error}"
+    failure = judge_reference(report)
+    return f"{failure} ({path})" if failure else None
+
+
+def kit_corner_name(liberty_name, corners):
+    """The configured corner named in the kit Liberty file name; the longest name wins."""
+    stem = Path(liberty_name).stem
+    names = [corner["name"] for corner in corners if corner["name"] in stem]
+    return max(names, key=len) if names else None
+
+
+def count_line(parts, absent, excused):
+    kinds = {"corners": 0, "cells": 0, "arcs": 0, "tables": 0}
+    for part in parts:
+        kind = "tables" if part.table else "arcs" if part.arc else "cells" if part.cell else "corners"
+        kinds[kind] += 1
+    found = len(present_parts(parts, absent))
+    expected = ", ".join(f"{kind} {count}" for kind, count in kinds.items())
+    return f"{found} of {len(parts)} parts found (expected {expected}); {len(excused)} absent parts excused"
+
+
+# MAIN
+
+def main(project, arguments, pending=PENDING):
+    failures = []
+    parts = []
+    absent = []
+    unread = []
+    excused = []
+    rows = []
+
+    pending = Path(pending)
+    if pending.is_file():
+        rows, problems = parse_pending(pending.read_text(), pending)
+        failures += problems
+    else:
+        failures.append(f"pending list missing: {pending}")
+
+    report = Path(arguments.report) if arguments.report else project.build / "signoff" / "kit" / "report.json"
+    reference = read_reference(report)
+    if reference:
+        failures.append(reference)
+
+    corners = project.corners()
+    kit_corner = kit_corner_name(project.config["kit"]["liberty"], corners)
+    if not corners:
+        failures.append("the configuration has no corners")
+    if kit_corner is None:
+        failures.append(f"no configured corner is the kit corner of {project.config['kit']['liberty']}")
+
+    try:
+        expected = expected_arcs(project.kit_cells()[1])
+    except KitError as error:
+        failures.append(f"cannot read the kit cells: {error}")
+        expected = None
+
+    if expected is not None:
+        for corner in corners:
+            name = corner["name"]
+            parts += expected_parts(name, expected)
+            try:
+                found = read_library_arcs(project.library(corner))
+            except CheckError as error:
+                failures.append(str(error))
+                unread.append(Part(name))
+                continue
+            absent += absent_parts(name, expected, found)
+        excused, missing = judge_absent(absent, rows, kit_corner, pending)
+        failures += missing
+
+    unused = unused_rows(rows, absent)
+    path = project.build / "checks" / "coverage.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({
+        "check": "coverage", "kit_corner": kit_corner, "report": str(report),
+        "expected": [part.name for part in parts],
+        "found": [part.name for part in present_parts(parts, absent + unread)],
+        "absent": [part.name for part in absent],
+        "excused": excused,
+        "unused_rows": [{"key": row.key, "line": row.line} for row in unused],
+        "failures": failures}, indent=1))
+
+    for failure in failures:
+        print(f"{NAME}: FAIL {failure}")
+    for row in unused:
+        print(f"{NAME}: {row.label} names a part that is not absent")
+    print(f"{NAME}: {count_line(parts, absent + unread, excused)}")
+    passed = not failures and bool(parts)
+    print(f"{NAME}: {'PASS' if passed else 'FAIL'}")
+    return passed

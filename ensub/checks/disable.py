@@ -1,0 +1,129 @@
+from dataclasses import dataclass
+
+from ..arcs import disable_edges
+from ..benches import ramp_times, release_deck, window
+from ..characterise import EDGE_START, LOAD_UNIT, TIME_UNIT, FixedRender, Job, disable_job, estimates
+from ..interp import bilinear
+from .arcs import off_grid_points
+from .common import CheckError, Comparison, run_check, timing_bound
+
+DISABLE = "three_state_disable"
+RELEASE_CELL = "sky130_fd_sc_hd__einvp_2"
+RELEASE_SLEW_INDEX = -2    # second slowest kit slew, where 0 to Z and 1 to Z differ by a factor of six
+
+
+def find_disable(cell, related, pin, table):
+    found = [t for t in cell["timings"] if t["related_pin"] == related and t["pin"] == pin
+             and t["timing_type"] == DISABLE and table in t["tables"]]
+    if len(found) != 1:
+        raise CheckError(f"{len(found)} {DISABLE} groups with {table} match {related}-{pin}")
+    return found[0]["tables"][table]
+
+
+# OFF-GRID RUNS
+
+def direct_jobs(cells, settings, library):
+    jobs = []
+    for cell in cells:
+        if cell.name not in library:
+            raise CheckError(f"{cell.name} is not in the library")
+        own = library[cell.name]
+        for edge in disable_edges(cell):
+            index_1, index_2, values = find_disable(own, edge.arc.related_pin, edge.arc.pin, edge.table_names[0])
+            z_capacitance = own["pins"][edge.arc.pin]
+            slews = off_grid_points(index_1)
+            for load in off_grid_points(index_2):
+                jobs.append(disable_job(cell, settings[cell.name], edge, slews, (load - z_capacitance) * LOAD_UNIT,
+                                        {"edge": edge, "table": (index_1, index_2, values), "index": load}))
+    return jobs
+
+
+def compare_direct(jobs, values):
+    comparisons = []
+    for job, result in zip(jobs, values):
+        index_1, index_2, table = job.context["table"]
+        load = job.context["index"]
+        for n, slew in enumerate(job.context["slews"]):
+            model = bilinear(index_1, index_2, table, slew, load) * 1000.0
+            reference = result[f"delay{n}"] / TIME_UNIT * 1000.0
+            comparisons.append(Comparison(f"{job.cell} {job.context['edge'].name} at {slew:.4g} ns, {load * 1000:.4g} fF",
+                                          model, reference, timing_bound(reference)))
+    return comparisons
+
+
+# RELEASE BENCH
+
+@dataclass
+class ReleaseComparison(Comparison):
+    """Passes when the table lies between half the release delay and the release delay itself, because
+    the release bench adds the time Z takes to travel to the hold level."""
+
+    @property
+    def error(self):
+        return abs(self.model - 0.75 * self.reference)
+
+
+def release_point(cells, library):
+    """The release comparison's cell, edges and table point: the smallest load and one fixed slew."""
+    chosen = [cell for cell in cells if cell.name == RELEASE_CELL]
+    if not chosen:
+        raise CheckError(f"{RELEASE_CELL} is not characterised, so the release bench has no point")
+    cell = chosen[0]
+    if cell.name not in library:
+        raise CheckError(f"{cell.name} is not in the library")
+    own = library[cell.name]
+    points = []
+    for edge in disable_edges(cell):
+        index_1, index_2, values = find_disable(own, edge.arc.related_pin, edge.arc.pin, edge.table_names[0])
+        row = RELEASE_SLEW_INDEX % len(index_1)
+        points.append((edge, index_1[row], index_2[0], values[row][0] * 1000.0))
+    return cell, points
+
+
+def release_jobs(cell, setting, points, z_capacitance, on_currents):
+    jobs = []
+    for (edge, slew, load, table_ps), on in zip(points, on_currents):
+        external = (load - z_capacitance) * LOAD_UNIT
+        delay, output_slew = estimates(setting.corner, external, slew)
+        ramp = ramp_times(setting.header.driver_waveform, slew)[-1] * TIME_UNIT
+        stop = window(EDGE_START, ramp, delay, setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT, output_slew)
+        text = release_deck(setting, edge, slew, external, on, stop, EDGE_START, TIME_UNIT)
+        jobs.append(Job(cell.name, f"{edge.name} release at {slew:.4g} ns", FixedRender(text),
+                        ["middle", "departure"], {"edge": edge, "table": table_ps}))
+    return jobs
+
+
+def compare_release(jobs, values):
+    """Table against the release bench on both edges, and a guard that the point tells the edges apart."""
+    comparisons = []
+    for job, result in zip(jobs, values):
+        reference = (result["departure"] - result["middle"]) / TIME_UNIT * 1000.0
+        if reference <= 0:
+            raise CheckError(f"{job.cell} {job.context['edge'].name}: release delay {reference:.4g} ps is not positive")
+        comparisons.append(ReleaseComparison(f"{job.cell} {job.context['edge'].name} against the release bench",
+                                             job.context["table"], reference, 0.25 * reference))
+    if len(comparisons) != 2:
+        raise CheckError(f"the release bench needs both disable edges, got {len(comparisons)}")
+    first, second = comparisons
+    if ReleaseComparison("", second.reference, first.reference, first.allowed).passed or \
+            ReleaseComparison("", first.reference, second.reference, second.allowed).passed:
+        raise CheckError("the release point cannot tell a swapped edge from agreement: "
+                         f"{first.reference:.4g} ps against {second.reference:.4g} ps")
+    return comparisons
+
+
+def main(project, arguments):
+    def compare_corner(corner, library, cells, settings, runner, header):
+        jobs = direct_jobs(cells, settings, library)
+        comparisons = compare_direct(jobs, runner.run(jobs, f"{corner['name']} disable off-grid"))
+
+        cell, points = release_point(cells, library)
+        setting = settings[cell.name]
+        z_capacitance = library[cell.name]["pins"][points[0][0].arc.pin]
+        holds = [disable_job(cell, setting, edge, [slew], (load - z_capacitance) * LOAD_UNIT, {})
+                 for edge, slew, load, _ in points]
+        on_currents = [result["on0"] for result in runner.run(holds, f"{corner['name']} disable on current")]
+        releases = release_jobs(cell, setting, points, z_capacitance, on_currents)
+        return comparisons + compare_release(releases, runner.run(releases, f"{corner['name']} disable release"))
+
+    return run_check(project, "disable", compare_corner)

@@ -1,0 +1,53 @@
+from pathlib import Path
+
+import numpy as np
+
+DISABLE_SHARE = 0.1   # the disable delay ends where the on current has fallen to this share
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_columns(path, count):
+    """Columns of an ngspice wrdata file written with wr_singlescale: time, then count vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"waveform missing: {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] != count + 1:
+        raise MeasureError(f"{path} has {data.shape[0]} rows of {data.shape[1]} columns, expected {count + 1}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path} holds a non-finite value or a time that goes back")
+    return [data[:, n] for n in range(count + 1)]
+
+
+def disable_crossing(times, current, edge_start, point, share=DISABLE_SHARE):
+    """Last instant after edge_start at which |current| falls through share of its value at edge_start.
+
+    The current must stay below the threshold from that instant to the end of the window, so a
+    window that ends before the current has settled is an error, not a value.
+    """
+    times = np.asarray(times, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if times.size < 3 or times.size != current.size:
+        raise MeasureError(f"{point}: waveform too short or ragged")
+    if not times[0] <= edge_start < times[-1]:
+        raise MeasureError(f"{point}: edge start {edge_start:g} s outside the window")
+    on = abs(float(np.interp(edge_start, times, current)))
+    if on == 0.0:
+        raise MeasureError(f"{point}: no on current before the edge")
+    threshold = share * on
+    magnitude = np.abs(current)
+    if magnitude[-1] >= threshold:
+        raise MeasureError(f"{point}: current {magnitude[-1]:.3g} A at the end of the window, above "
+                           f"{share:.0%} of the on current {on:.3g} A")
+    falling = np.nonzero((magnitude[:-1] >= threshold) & (magnitude[1:] < threshold) & (times[1:] > edge_start))[0]
+    if falling.size == 0:
+        raise MeasureError(f"{point}: current never falls through {share:.0%} of the on current {on:.3g} A")
+    k = falling[-1]
+    fraction = (magnitude[k] - threshold) / (magnitude[k] - magnitude[k + 1])
+    return float(times[k] + fraction * (times[k + 1] - times[k])), on

@@ -1,0 +1,117 @@
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ensub.checks.coverage import gives_figure, main, parse_pending
+from ensub.kit import Cell, TableShape, Timing
+
+CASES = Path(__file__).parent / "cases" / "coverage"
+CELL = "sky130_fd_sc_hd__einvp_2"
+KIT_CORNER = "tt_025C_1v80"
+LOW_CORNER = "tt_025C_0v50"
+DISABLE_ROW = f"ensub:absent:{CELL}/{LOW_CORNER}/TE-Z/three_state_disable"
+PASSING = json.dumps({"checks": {"reference": {"status": "pass", "items": []}}})
+FULL = CASES / "full.lib"
+NO_DISABLE = CASES / "no_disable.lib"
+
+
+def kit_cell():
+    shape = TableShape("del_1_7_7", [0.01, 1.5], [0.0005, 0.2])
+    full = {name: shape for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    timings = [Timing("Z", "A", "combinational", "negative_unate", dict(full)),
+               Timing("Z", "TE", "three_state_enable", "positive_unate", dict(full)),
+               Timing("Z", "TE", "three_state_disable", "negative_unate",
+                      {"cell_rise": shape, "cell_fall": shape, "rise_transition": None, "fall_transition": None})]
+    return Cell(CELL, 8.75, [], {}, timings, [], {})
+
+
+def run(tmp_path, libraries, pending="", report=PASSING):
+    """main on a two-corner project; a library of None and a report of None are missing files."""
+    config = {"kit": {"liberty": f"sky130_fd_sc_hd__{KIT_CORNER}.lib"}}
+    corners = [{"name": KIT_CORNER}, {"name": LOW_CORNER}]
+    project = SimpleNamespace(config=config, build=tmp_path / "build", corners=lambda: corners,
+                              kit_cells=lambda: (None, [kit_cell()]),
+                              library=lambda corner: libraries[corner["name"]] or tmp_path / "missing.lib")
+    (tmp_path / "pending").write_text(pending)
+    if report is not None:
+        (tmp_path / "report.json").write_text(report)
+    return main(project, SimpleNamespace(report=tmp_path / "report.json"), tmp_path / "pending")
+
+
+COMPLETE = {KIT_CORNER: FULL, LOW_CORNER: FULL}
+
+
+# ROWS
+
+@pytest.mark.parametrize("reason, gives", [
+    ("worst 38 % of the bound", True), ("12.5ps over", True), ("the disable bench failed", True),
+    ("TE fall fails to settle", True), ("not built yet", False), ("issue 6 case 3", False)])
+def test_gives_figure(reason, gives):
+    assert gives_figure(reason) == gives
+
+
+def test_unparsed_pending_lines():
+    rows, problems = parse_pending("# note\n\nkit:arcs:x   reason\nensub:absent:lonely\nensub:absent:a/b/c  bad form\n")
+    assert [row.key for row in rows] == ["kit:arcs:x"]
+    assert len(problems) == 2
+
+
+def test_unparsed_pending_line_fails(tmp_path):
+    assert not run(tmp_path, COMPLETE, "ensub:absent:lonely\n")
+
+
+# ABSENT PARTS
+
+@pytest.mark.parametrize("pending, passed", [
+    (f"{DISABLE_ROW}   disable bench: worst 38 % of the 5 % bound\n", True),
+    (f"{DISABLE_ROW}   disable bench failed on TE fall\n", True),
+    ("", False),
+    (f"{DISABLE_ROW}   not built yet\n", False)])
+def test_absent_arc_needs_a_row_with_a_figure(tmp_path, pending, passed):
+    assert run(tmp_path, {KIT_CORNER: FULL, LOW_CORNER: NO_DISABLE}, pending) == passed
+
+
+def test_absent_arc_at_the_kit_corner_fails_even_with_a_row(tmp_path):
+    pending = f"ensub:absent:{CELL}/{KIT_CORNER}/TE-Z/three_state_disable   worst 38 % of the bound\n"
+    assert not run(tmp_path, {KIT_CORNER: NO_DISABLE, LOW_CORNER: FULL}, pending)
+
+
+@pytest.mark.parametrize("pending, passed", [
+    ("", False),
+    (f"ensub:absent:{LOW_CORNER}   ladder corner failed to converge below 0.6 V\n", True),
+    (f"kit:liberty:{LOW_CORNER}/present   no ladder yet\n", False)])
+def test_missing_library_of_a_corner(tmp_path, pending, passed):
+    assert run(tmp_path, {KIT_CORNER: FULL, LOW_CORNER: None}, pending) == passed
+
+
+def test_complete_libraries_pass_and_are_recorded(tmp_path):
+    assert run(tmp_path, COMPLETE)
+    written = json.loads((tmp_path / "build" / "checks" / "coverage.json").read_text())
+    assert len(written["found"]) == len(written["expected"]) == 2 * (1 + 1 + 3 + 12)
+    assert written["failures"] == []
+
+
+def test_unreadable_library_fails(tmp_path):
+    (tmp_path / "broken.lib").write_text('library ("x") { cell ("y") {')
+    assert not run(tmp_path, {KIT_CORNER: FULL, LOW_CORNER: tmp_path / "broken.lib"})
+
+
+# REFERENCE CHECK
+
+@pytest.mark.parametrize("report, passed", [
+    ({"checks": {"reference": {"status": "pass"}}}, True),
+    ({"checks": {"reference": {"status": "N/A"}}}, False),
+    ({"checks": {"reference": {"status": "fail"}}}, False),
+    ({"checks": {"liberty": {"status": "pass"}}}, False)])
+def test_reference_status(tmp_path, report, passed):
+    assert run(tmp_path, COMPLETE, report=json.dumps(report)) == passed
+
+
+def test_garbled_report_fails(tmp_path):
+    assert not run(tmp_path, COMPLETE, report="{checks: reference")
+
+
+def test_missing_report_fails(tmp_path):
+    assert not run(tmp_path, COMPLETE, report=None)

@@ -1,0 +1,132 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from ensub.benches import BenchError, stack_reference
+from ensub.checks.common import CheckError
+from ensub.checks.disable import compare_direct, compare_release
+from ensub.measure import MeasureError, disable_crossing, read_columns
+
+CASES = Path(__file__).parent / "cases"
+
+EDGE = 20e-12
+ON = 1e-4
+
+
+def waveform(pieces, stop=400e-12, step=0.5e-12):
+    """Current through time: ON before the edge, then the given (start, end, from, to) linear pieces, else 0."""
+    times = np.arange(0.0, stop, step)
+    current = np.where(times < EDGE, ON, 0.0)
+    for start, end, first, last in pieces:
+        inside = (times >= start) & (times < end)
+        current[inside] = first + (last - first) * (times[inside] - start) / (end - start)
+    return times, current
+
+
+# MEASURE
+
+def test_the_last_crossing_is_taken_after_a_coupling_spike():
+    # the current dips below 10 % at 40 ps, a coupling spike lifts it to 2.5 times the on current,
+    # and the true fall through 10 % is at 140 ps
+    times, current = waveform([(EDGE, 40e-12, ON, 0.05 * ON), (40e-12, 60e-12, 0.05 * ON, 2.5 * ON),
+                               (60e-12, 120e-12, 2.5 * ON, 0.2 * ON), (120e-12, 160e-12, 0.2 * ON, 0.0)])
+    crossing, on = disable_crossing(times, current, EDGE, "test point")
+    assert on == pytest.approx(ON)
+    assert crossing == pytest.approx(140e-12, abs=0.05e-12)
+
+
+def test_magnitude_is_used_for_a_negative_on_current():
+    times, current = waveform([(EDGE, 120e-12, -ON, 0.0)])
+    current[times < EDGE] = -ON
+    crossing, _ = disable_crossing(times, current, EDGE, "test point")
+    assert crossing == pytest.approx(EDGE + 0.9 * 100e-12, abs=0.05e-12)
+
+
+def test_a_current_that_never_falls_below_ten_percent_fails_naming_the_point():
+    times, current = waveform([(EDGE, 400e-12, ON, 0.2 * ON)])
+    with pytest.raises(MeasureError, match=r"einvp_2 TE-Z/three_state_disable/rise at 0.65 ns"):
+        disable_crossing(times, current, EDGE, "sky130_fd_sc_hd__einvp_2 TE-Z/three_state_disable/rise at 0.65 ns")
+
+
+def test_a_window_that_ends_above_the_threshold_fails():
+    times, current = waveform([(EDGE, 60e-12, ON, 0.0), (300e-12, 400e-12, 0.0, 0.5 * ON)])
+    with pytest.raises(MeasureError, match="end of the window"):
+        disable_crossing(times, current, EDGE, "point")
+
+
+def test_no_on_current_fails():
+    times, current = waveform([])
+    current[:] = 0.0
+    with pytest.raises(MeasureError, match="no on current"):
+        disable_crossing(times, current, EDGE, "point")
+
+
+def test_read_columns_garbled_and_missing(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_columns(tmp_path / "disable0.txt", 2)
+    path = tmp_path / "disable1.txt"
+    path.write_text("0 1 2\n1e-12 1 x\n2e-12 1 2\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_columns(path, 2)
+    path.write_text("0 1 2\n2e-12 1 2\n1e-12 1 2\n")
+    with pytest.raises(MeasureError, match="goes back"):
+        read_columns(path, 2)
+    path.write_text("0 1 2\n1e-12 1 2\n2e-12 1 2\n")
+    times, held, rail = read_columns(path, 2)
+    assert list(times) == [0.0, 1e-12, 2e-12] and list(rail) == [2.0, 2.0, 2.0]
+
+
+# REFERENCE COPY
+
+def test_stack_reference_moves_only_the_output_stack_rail():
+    netlist = (CASES / "ebufn_2_magic.spice").read_text()
+    copied = stack_reference(netlist, "sky130_fd_sc_hd__ebufn_2", "Z", "VPWR")
+    lines = {line.split()[0]: line.split() for line in copied.splitlines() if line.startswith("X")}
+    assert copied.splitlines()[2].split()[1:] == ["sky130_fd_sc_hd__ebufn_2_stack", "TE_B", "Z", "VGND", "VPWR", "A",
+                                                  "VPB", "VNB", "STACK"]
+    assert lines["X5"][3] == "STACK" and lines["X7"][1] == "STACK"
+    assert lines["X2"][1] == "VPWR" and lines["X4"][3] == "VPWR"
+    assert sum(line.count("STACK") for line in copied.splitlines()[3:]) == 2
+
+    pulled_down = stack_reference(netlist, "sky130_fd_sc_hd__ebufn_2", "Z", "VGND")
+    moved = [line.split()[0] for line in pulled_down.splitlines()[3:] if "STACK" in line]
+    assert moved == ["X3", "X6"]
+    with pytest.raises(BenchError, match="nokit"):
+        stack_reference(netlist, "nokit_cell", "Z", "VPWR")
+
+
+# OFF-GRID CHECK
+
+def direct(table_ps, measured_ps):
+    table = ([0.01, 1.5], [0.002, 0.1], [[table_ps / 1000.0] * 2] * 2)
+    job = SimpleNamespace(cell="cell", context={"edge": SimpleNamespace(name="TE-Z/three_state_disable/rise"),
+                                                "table": table, "index": 0.05, "slews": [0.5]})
+    return compare_direct([job], [{"delay0": measured_ps * 1e-12}])[0]
+
+
+def test_direct_comparison_just_past_each_bound():
+    assert not direct(105.1, 100.0).passed and direct(104.9, 100.0).passed
+    assert not direct(12.05, 10.0).passed and direct(11.95, 10.0).passed
+    assert not direct(-12.05, -10.0).passed
+
+
+def test_release_band_and_guard():
+    def jobs(first, second):
+        return [SimpleNamespace(cell="cell", context={"edge": SimpleNamespace(name=name), "table": table})
+                for name, table in (("rise", first), ("fall", second))]
+
+    def values(first, second):
+        return [{"middle": 0.0, "departure": first * 1e-12}, {"middle": 0.0, "departure": second * 1e-12}]
+
+    assert [c.passed for c in compare_release(jobs(44.7, 286.8), values(58.7, 388.9))] == [True, True]
+    assert [c.passed for c in compare_release(jobs(286.8, 44.7), values(58.7, 388.9))] == [False, False]
+    assert [c.passed for c in compare_release(jobs(89.4, 573.6), values(58.7, 388.9))] == [False, False]
+    assert [c.passed for c in compare_release(jobs(22.35, 143.4), values(58.7, 388.9))] == [False, False]
+    assert [c.passed for c in compare_release(jobs(58.8, 194.0), values(58.7, 388.9))] == [False, False]
+    assert [c.passed for c in compare_release(jobs(58.6, 194.5), values(58.7, 388.9))] == [True, True]
+    with pytest.raises(CheckError, match="cannot tell"):
+        compare_release(jobs(44.0, 50.0), values(47.0, 90.0))
+    with pytest.raises(CheckError, match="not positive"):
+        compare_release(jobs(44.0, 50.0), values(-1.0, 90.0))
