@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, and C1 to C3 from a second reading of the plan.
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, and D1 and D2 from the first disable runs on all six cells.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan was reviewed before design work by readings that each worked concrete f
    * - R2. einvp_8 enable fall at 1.5 ns: a window of slew plus 20 delays goes negative on a negative delay.
      - high
      - The window uses the delay magnitude and the intrinsic delay, plus the full ramp and three output slews.
-     - window unit test. einvp_8 is not built yet.
+     - window unit test; einvp_8's enable fall at 1.5 ns is simulated in every CI run.
    * - R3. einvp_2 enable fall, last slew interval: refinement probed the flat edges and its cap blocked the range extension.
      - high
      - Probes on all four edges and at every sign change, six added points per axis, three rounds.
@@ -29,8 +29,8 @@ The plan was reviewed before design work by readings that each worked concrete f
      - reports/ci-budget.md.
    * - R5. A missed kit corner dropped and listed turns into SIGNOFF OPEN.
      - high
-     - Not built yet: the coverage check comes with the other four cells.
-     - pending row ``ensub:check:coverage``.
+     - ``ensub check coverage`` fails on any absent cell, arc, table or corner without a row that gives its figure, on anything absent at tt_025C_1v80, and on a reference check that is not "pass".
+     - tests/test_coverage.py (absent arc with and without a row, a row without a figure, the kit corner, N/A, a garbled and a missing report.json); the coverage stage in CI.
    * - R6. ln(tau2/tau1) undefined for negative delays.
      - medium
      - Not built yet: the model study.
@@ -65,5 +65,13 @@ The plan was reviewed before design work by readings that each worked concrete f
      - pending row ``ensub:review:zero_crossing``.
    * - C3. The last 10 % crossing of the disable current can measure the coupling spike.
      - high
-     - Not built yet: the disable bench will subtract the current of the same edge with Z held at the previous rail.
-     - pending row ``ensub:review:disable_spike``.
+     - The disable bench subtracts the current of a second copy of the cell that sees the same edge with no channel current (D1).
+     - the spike test in tests/test_disable.py; the case at 0.40 V waits for the ladder, pending row ``ensub:review:disable_spike``.
+   * - D1. ebufn_8 1 to Z with the reference copy's Z held exactly at the previous rail: the delay steps from 13.3 ps to 5.1 ps between 10.8 and 11.0 ps of input slew, because a bump of the subtracted current peaks at 10.0 % of the on current. einvn_4 and ebufn_2 step the same way and refinement cannot remove it.
+     - high
+     - The reference copy holds Z at the same level as the measured copy and moves only its output stack's rail to that level, so the coupled charge leaves both copies alike and the internal inverters keep the true supply.
+     - all twelve disable tables pass refinement; ``ensub check disable`` in CI; tests/test_disable.py for the stack copy.
+   * - D2. Output capacitance measured with the driver on (the planted fault on ebufn_8) gives 5.6 pF and -0.12 pF over the two ramps in one driver-on state at the 0 V rail, and -11.2 pF and 11.3 pF in the other, so no library is written and ``ensub check outcap`` has nothing to compare.
+     - medium
+     - None needed: the sign check of the capacitance bench stops characterisation with the cell and pin named. The fault names that command as its catcher.
+     - the ebufn_8_outcap_driver_on fault in signoff/kit.toml.

@@ -312,15 +312,21 @@ def transition_job(cell, setting, edge, slew, loads, context):
                dict(context, slew=slew, loads=loads))
 
 
-def build_grids(cells, settings, capacitances, runner, label):
-    """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe."""
+def kit_grids(cells, settings, capacitances, edges_of):
+    """Every edge of every cell on the kit's axes, keyed by (cell, edge name)."""
     grids = {}
     for cell in cells:
         setting = settings[cell.name]
-        for edge in edges(cell):
+        for edge in edges_of(cell):
             shape = edge.arc.tables[edge.table_names[0]]
             loads, raised = external_loads(shape.index_2, capacitances[cell.name], setting.load_index)
             grids[(cell.name, edge.name)] = (cell, edge, Grid(list(shape.index_1), loads), raised)
+    return grids
+
+
+def build_grids(cells, settings, capacitances, runner, label):
+    """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe."""
+    grids = kit_grids(cells, settings, capacitances, edges)
     unverified = set(grids)
     for round_number in range(MAX_ROUNDS + 1):
         jobs = []
@@ -374,13 +380,7 @@ def disable_job(cell, setting, edge, slews, load, context):
 
 def build_disable_grids(cells, settings, capacitances, runner, label):
     """Disable rows at the smallest load, written across the load index, refined along the slew axis."""
-    grids = {}
-    for cell in cells:
-        setting = settings[cell.name]
-        for edge in disable_edges(cell):
-            shape = edge.arc.tables[edge.table_names[0]]
-            loads, raised = external_loads(shape.index_2, capacitances[cell.name], setting.load_index)
-            grids[(cell.name, edge.name)] = (cell, edge, Grid(list(shape.index_1), loads), raised)
+    grids = kit_grids(cells, settings, capacitances, disable_edges)
     unverified = set(grids)
     for round_number in range(MAX_ROUNDS + 1):
         jobs = []

@@ -1,6 +1,6 @@
 # ENSUB
 
-ENSUB characterises the three-state drivers of sky130_fd_sc_hd from the kit's own layouts. Each cell is extracted with Magic, its benches run in ngspice, and the results are written as Liberty that OpenSTA and Yosys read. The first release covers sky130_fd_sc_hd__einvp_2 and sky130_fd_sc_hd__ebufn_2 at the kit's typical corner, tt_025C_1v80. The other four cells, the low-supply ladder and the study of the subthreshold delay model of "Analytical Delay and Variations Modeling in the Subthreshold Region" follow; every part not built yet has a row in signoff/pending.
+ENSUB characterises the three-state drivers of sky130_fd_sc_hd from the kit's own layouts. Each cell is extracted with Magic, its benches run in ngspice, and the results are written as Liberty that OpenSTA and Yosys read. The kit's typical corner, tt_025C_1v80, is built for all six cells (ebufn_2, ebufn_8, einvn_1, einvn_4, einvp_2, einvp_8) with A to Z, three_state_enable and three_state_disable arcs. The low-supply ladder and the study of the subthreshold delay model of "Analytical Delay and Variations Modeling in the Subthreshold Region" follow; every part not built yet has a row in signoff/pending.
 
 ## Setting up
 
@@ -29,19 +29,22 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | command | does | writes |
 |---|---|---|
 | `ensub extract` | Magic extraction, device check against the kit's SPICE view | build/netlists/CELL.spice |
-| `ensub characterise` | pin capacitance, leakage, A to Z and three_state_enable tables | build/results/CORNER/CELL.json |
+| `ensub characterise [--cell CELL]` | pin capacitance, leakage, A to Z, three_state_enable and three_state_disable tables | build/results/CORNER/CELL.json |
 | `ensub liberty` | Liberty for each corner | build/lib/ensub__CORNER.lib |
 | `ensub check outcap` | Z capacitance against AC analysis | build/checks/outcap.json |
 | `ensub check options` | first table point of every arc edge again with gmin, abstol and chgtol ten times smaller, against the library | build/checks/options.json |
 | `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs | build/checks/arcs.json |
-| `ensub run` | all of the above but the report items | |
+| `ensub check disable` | disable tables against direct off-grid runs, and one point against the release bench | build/checks/disable.json |
+| `ensub check coverage [--report R]` | every cell, arc and corner of the configuration written or listed with its figure, and signoff's reference check passed | build/checks/coverage.json |
+| `ensub report kit-corner --run TEXT` | median and worst error of each arc against the kit's tables | reports/kit-corner.md |
+| `ensub run` | extraction, characterisation, Liberty and the checks that need no signoff report | |
 | `ensub twostage` | einvp_2 driving ebufn_2 in OpenSTA, under both load conventions, against ngspice | reports/two-stage.md |
 
 `--config` selects the configuration (configs/ensub.toml, or configs/ci.toml for the CI sample) and `--workers` the number of ngspice processes. Results are cached in build/cache, keyed by the deck text.
 
 ## Sign-off
 
-`signoff run signoff/kit.toml` judges the library against fresh ngspice runs of the same extracted netlists and against the kit's tables. Its arcs items for delay and slew stand open as 'tool:' rows in signoff/pending, because signoff places the whole load index on Z while our index includes the cell's own Z capacitance (doc/method.md). `ensub check arcs --report build/signoff/kit/report.json` stands in for those items. A release needs SIGNOFF PASS and an empty signoff/pending.
+`signoff run signoff/kit.toml` judges the library against fresh ngspice runs of the same extracted netlists and against the kit's tables, and plants the four faults of tests/faults/ in copies of the project. Its arcs items for delay and slew stand open as 'tool:' rows in signoff/pending, because signoff places the whole load index on Z while our index includes the cell's own Z capacitance (doc/method.md). `ensub check arcs --report build/signoff/kit/report.json` stands in for those items. signoff does not simulate three_state_disable tables, and `ensub check disable` covers them. A release needs SIGNOFF PASS and an empty signoff/pending.
 
 ## Documents
 

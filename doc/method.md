@@ -26,6 +26,7 @@ Thresholds, slew derate, units, templates and the normalized driver waveform are
 |---|---|---|---|
 | A to Z | enable asserted | driven | cell_rise, cell_fall, rise_transition, fall_transition |
 | TE or TE_B to Z (three_state_enable) | A set for the final level | held at the other rail | as above |
+| TE or TE_B to Z (three_state_disable) | A set for the previous level | held 10 % of VDD from that rail | cell_rise (0 to Z), cell_fall (1 to Z) |
 | input pin capacitance | each state of the other input | free | charge over a full swing |
 | Z capacitance | every driver-off state | stepped at each rail | charge over the step |
 | leakage | each `when` state of the kit | driven or off | power of all sources |
@@ -35,6 +36,16 @@ One deck covers one slew row of a table, and the loads are stepped with `alter` 
 ### Enable arcs
 
 Before the measured edge, the cell drives Z to the final level with the enable asserted. The enable is then released over 20 ps, and a 100 ohm switch holds Z at the other rail for 30 intrinsic delays (1.5 ns at tt_025C_1v80). The switch opens at the start of the enable ramp. This leaves the inner stack node at the level that a recently disabled driver has. A hold from the DC operating point instead left the node charged further and made ebufn_2's enable rise 5.6 percent slower than `signoff`'s own run at 23 ps and 3.25 fF.
+
+### Disable arcs
+
+One definition is used for every cell. Before the enable edge the cell drives Z, and an ideal source holds Z at the previous level moved 10 percent of the supply toward mid-rail (0.9 VDD after a high, 0.1 VDD after a low). The current into that source just before the edge is the on current. The disable delay runs from the enable pin's 50 percent point to the last instant at which the magnitude of that current falls through 10 percent of the on current. cell_rise is 0 to Z and cell_fall is 1 to Z, on the kit's del_1_7_7 template, and timing_sense is the kit's (negative_unate on einvp, positive_unate on ebufn and einvn).
+
+The enable edge couples current into Z through the gate-drain capacitance of the output stack for the whole ramp. A second copy of the cell in the same deck sees the same edge with its Z held at the same level, but the rail of its output stack on Z's previous side (the transistors reached from Z through drains and sources) is also moved to that level, so no channel current flows in it. Its current is subtracted before the crossing is searched. The internal inverters of that copy keep the true supply, so the enable device's gate moves exactly as in the first copy. The waveforms are written by ngspice and the crossing is found in Python (ensub/measure.py). A window that ends with the current still above 10 percent fails the point, and the window is lengthened as for the other benches.
+
+The table load sits in parallel with an ideal source and cannot change the result. The bench therefore runs once per slew at the smallest load and the row is written across the load index. `ensub check disable` runs at off-grid loads, so a load dependence would show there. Refinement probes only the slew intervals. The transitions are scalar zero, as in the kit's template, because Z goes to high impedance and has no transition of its own.
+
+The reference copy was first built as the plan gives it, with Z held exactly at the previous rail. On ebufn_8 the 1 to Z delay then jumped from 13.3 ps to 5.1 ps between input slews of 10.8 and 11.0 ps, because the subtracted current showed a bump after the cutoff that peaked at 10.0 percent of the on current. The bump came from the coupled charge leaving the two copies at different rates (their inner stack nodes sat at different voltages). einvn_4 and ebufn_2 showed the same step, and refinement could not remove it. Moving the whole supply of the second copy to the hold level removed the step but shifted the internal inverter, which moved einvp_2's 1 to Z delay at 1.5 ns from 448 to 717 ps. With only the stack rail moved, all twelve disable tables are smooth and pass refinement. Without any subtraction, the raw current gave steps of up to 40 ps on ebufn_8 (trial runs of 2026-12-19 on the configs/ci.toml netlists).
 
 ### Load convention
 
@@ -74,16 +85,47 @@ The window of each point is the edge start, plus the full input ramp, plus 20 ti
 
 At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, and so is the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index and the table is rebuilt. At most six points are added per axis, in at most three rounds, and the last grid is probed once more. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
 
+## Own checks
+
+| check | compares | bound |
+|---|---|---|
+| `ensub check arcs` | signoff's failing arcs items at load plus C_Z, and direct runs at the middle of the last and of the third interval of each axis | 5 % or 2 ps, worst point |
+| `ensub check disable` | direct disable runs at the same off-grid slews and loads against the table interpolated as OpenSTA does | 5 % or 2 ps, worst point |
+| `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges | table between half the release delay and the release delay |
+| `ensub check options` | the first point of every arc edge, disable arcs included, with gmin, abstol and chgtol ten times smaller | 5 % or 2 ps |
+| `ensub check outcap` | Z capacitance against AC analysis at the rails | 20 % |
+| `ensub check coverage` | every cell, arc, table and corner of the configuration in the written libraries, and signoff's reference check | nothing absent without a row that gives its figure, nothing absent at tt_025C_1v80, reference check "pass" |
+
+The release bench is the second simulation of the disable delay. Z is driven against a resistor divider between the rails with no ideal source. Its Thevenin resistance is the hold distance (0.1 VDD) over the on current, and its Thevenin voltage lies past the hold level so that it draws 10 percent of the on current there. Z crosses the hold level toward mid-rail once the cell's current there has fallen to 10 percent of the on current, which is the table's definition, but only after Z has charged its own node and the inner stack node through that resistance. The release delay is therefore later than the table, and the check requires the table to lie between half the release delay and the release delay. This fails a factor of 2 either way, and the check refuses a point where the two edges' release delays lie within that band of each other, so a swapped rise and fall fails too. In the run of the Figures section the table gave 44.7 and 286.9 ps on einvp_2 at 0.65 ns and the release bench 59.7 and 392.7 ps. A release through a single resistor to the far rail could not be made tight: with the resistor drawing the whole on current, Z departed 109 ps before the enable's 50 percent point on the gradual 0 to Z cutoff, and with 10 percent it departed 101 to 525 ps late.
+
+`ensub check coverage` accepts a row for an absent part under the keys `ensub:absent:CORNER`, `ensub:absent:CELL/CORNER`, `ensub:absent:CELL/CORNER/RELATED-PIN/TIMING_TYPE`, or signoff's own `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`. The reason must give a figure with its unit or say that the part failed.
+
+## Planted faults
+
+Each fault is a patch under tests/faults/ that `signoff` applies to a copy of the project, with a [[fault]] entry in signoff/kit.toml. Each rebuilds only the patched cell at tt_025C_1v80.
+
+| fault | planted in | caught by |
+|---|---|---|
+| enable rise and fall swapped on einvn_4 | Liberty writer | `ensub check arcs`, direct runs on the TE_B to Z enable arc |
+| output capacitance with the driver on for ebufn_8 | capacitance bench | the capacitance bench itself: the charge over the step holds the driver's current and has the wrong sign in one state, so characterisation stops |
+| enable sense inverted on einvp_2 | arc builder | signoff's liberty senses item of einvp_2 |
+| output pull-down length doubled in einvn_1 | deck writer's copy of the netlist | `ensub check arcs --report` on signoff's own arcs run of the copy, A to Z fall of einvn_1 |
+
+Only the sense fault is caught by a signoff item. The delay and slew items of einvn_4 and einvn_1 stand under 'tool:' rows, so our own checks catch those two faults. The deck writer's fault leaves our direct runs consistent with the faulted tables, so only signoff's ngspice values reveal it, and its command runs `signoff run signoff/kit.toml --only arcs` in the faulted copy before the stand-in reads the report. The driver-on capacitance of ebufn_8 is several picofarads (5.6 pF and -0.12 pF over the two ramps in one driver-on state at the 0 V rail, and -11.2 pF and 11.3 pF in the other, in a trial), so it never reaches a library and `ensub check outcap` has nothing to compare. The fault is caught one step earlier, by the sign check of the capacitance bench.
+
 ## Figures
 
-From the cold `make check WORKERS=2` run of reports/ci-budget.md (2026-12-19, configs/ci.toml):
+From the cold `make check WORKERS=2` run of reports/ci-budget.md (fresh clone at commit 3e43808, 2026-12-19, configs/ci.toml, all six cells):
 
 | figure | value |
 |---|---|
-| kit median, extracted, einvp_2 and ebufn_2 (signoff's reference check) | 5.76 % over 1172 entries |
-| stand-in on signoff's 24 failing arcs items, at load plus C_Z | worst 48 % of the bound |
-| direct runs at 64 off-grid points | worst 62 % of the bound (einvp_2 A to Z rise_transition at 1.075 ns, 8.17 fF) |
-| Z capacitance against AC | worst 1.8 % |
-| one point per arc with gmin, abstol and chgtol ten times smaller | worst 0.6 % of the bound |
+| kit median, extracted, six cells (signoff's reference check, data and enable entries) | 8.66 % over 3348 entries, einvp_8 furthest at 16.1 % |
+| stand-in on signoff's 78 failing arcs items, at load plus C_Z | worst 53 % of the bound |
+| direct runs at 192 off-grid points of the delay and slew tables | worst 74 % of the bound |
+| disable tables against 48 direct off-grid runs | worst 44 % of the bound (einvn_4 TE_B to Z cell_rise at 0.0878 ns, 170.5 fF: 59.82 ps against 61.17 ps) |
+| release bench, einvp_2 at 0.6507 ns and 2.94 fF | table 44.7 ps and 286.9 ps against 59.7 ps and 392.7 ps, both inside the band |
+| Z capacitance against AC | worst 9 % of the bound |
+| one point per arc edge, disable arcs included, with gmin, abstol and chgtol ten times smaller | worst 6 % of the bound |
+| planted faults | 4 of 4 caught |
 
-Per-arc kit errors are in build/signoff/kit/models/reference.tt_025C_1v80.csv after each run.
+reports/kit-corner.md gives the median and worst error of every arc against the kit's tables from the same run. Disable arcs have a median of 27.1 % there, because the kit's own disable measure is not ours.

@@ -1,31 +1,36 @@
 # CI budget
 
-Stage times of `make check WORKERS=2` in a fresh clone on this machine (8 cores, two ngspice workers), 2026-12-19, at commit "Capacitors in a fixed order, so the cache survives a new extraction". The cold run starts with no .venv and no build/; the warm run follows it in the same folder with the cache in place. This is a benchmark, not a timed test.
+Stage times of `make check WORKERS=2` in a fresh clone on this machine (8 cores, two ngspice workers) at commit 3e43808, 2026-12-19. The run started with no .venv and no build/, and it covers all six cells at tt_025C_1v80. A second characterisation ran beside it on two further cores (the per-cell runs below), so these times include some contention. This is a benchmark, not a timed test.
 
-| stage | cold (s) | warm (s) |
-|---|---|---|
-| install (.venv, pip) | 42 | 0 |
-| extract | 3 | 3 |
-| characterise (187 decks simulated cold, 309 from the cache warm) | 177 | 2 |
-| liberty | 2 | 2 |
-| check outcap | 2 | 2 |
-| check options | 9 | 2 |
-| signoff run signoff/kit.toml | 9 | 8 |
-| check arcs (stand-in) | 10 | 2 |
-| pytest (68 tests) | 6 | 6 |
-| whole `make check` | 260 | 27 |
+| stage | time (s) |
+|---|---|
+| install (.venv, pip) | about 26 |
+| extract | 3 |
+| characterise (six cells, 738 decks) | 551 |
+| liberty | 1 |
+| check outcap | 3 |
+| check options | 17 |
+| check disable | 21 |
+| signoff run signoff/kit.toml (four faults included, 101 s) | 109 |
+| check arcs (stand-in) | 19 |
+| check coverage | 2 |
+| report kit-corner | 1 |
+| pytest (113 tests) | 4 |
+| whole `make check` | 757 |
+
+The CI total is 12.6 minutes on two workers, inside the 40 minutes that the plan allows a CI stage set. CI itself runs with one worker per core.
 
 ## Per cell
 
-Characterisation of one cell alone at tt_025C_1v80 with `--workers 2`, cold cache, same day and commit:
+Characterisation of one cell alone at tt_025C_1v80 with `ensub --config configs/ci.toml --workers 2 characterise --cell CELL`, cold cache, in a second fresh clone at the same commit and on the same day. Decks from the cache are repeats within the run (a probe that falls on a point already simulated).
 
-| cell | devices | decks simulated | time (s) |
-|---|---|---|---|
-| sky130_fd_sc_hd__einvp_2 | 10 | 115 | 111 |
-| sky130_fd_sc_hd__ebufn_2 | 12 | 72 | 74 |
+| cell | devices | decks simulated | from the cache | time (s) |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__ebufn_2 | 12 | 78 | 14 | 48 |
+| sky130_fd_sc_hd__ebufn_8 | 38 | 80 | 14 | 128 |
+| sky130_fd_sc_hd__einvn_1 | 6 | 92 | 18 | 41 |
+| sky130_fd_sc_hd__einvn_4 | 18 | 96 | 10 | 84 |
+| sky130_fd_sc_hd__einvp_2 | 10 | 119 | 29 | 70 |
+| sky130_fd_sc_hd__einvp_8 | 34 | 151 | 37 | 199 |
 
-einvp_2 costs more than ebufn_2 because refinement added slew and load points to its fall tables (10 by 12 and 12 by 12 against the kit's 7 by 7).
-
-## Six cells
-
-`ensub --config configs/ensub.toml --workers 4 run` (all six cells at tt_025C_1v80, extraction to checks) took 7 min 24 s with four workers on the same day, at commit "Two-stage path measurement, tests, documents, pending list". Its outcap and arcs checks passed. The other four cells are not yet in the sign-off configuration.
+The sum, 570 s, matches the six-cell characterise stage above. einvp_8 costs most, because refinement added slew and load points to its fall tables and every deck carries 34 devices.
