@@ -5,10 +5,8 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-from liberty.parser import parse_liberty
 
-from .checks.common import TABLE_NAMES, CheckError, read_library
+from .checks.common import TABLE_NAMES, CheckError, library_tables, read_library
 from .interp import bilinear
 from .kit import KitError, cut_liberty
 
@@ -171,23 +169,11 @@ def compare_disable(cell, related_pin, pin, kit_tables, own_tables):
 
 def kit_disable_tables(text, cells):
     """{cell: [(related_pin, pin, {name: (index_1, index_2, values)})]} of the kit's three_state_disable arcs."""
-    library = parse_liberty(cut_liberty(text, cells))
-    found = {}
-    for cell in library.get_groups("cell"):
-        arcs = found.setdefault(str(cell.args[0]).strip('"'), [])
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if str(timing["timing_type"]).strip('"') != "three_state_disable":
-                    continue
-                tables = {}
-                for table in timing.groups:
-                    if table.group_name in DISABLE_TABLES and table.get("index_1") is not None:
-                        tables[table.group_name] = (
-                            [float(x) for x in np.asarray(table.get_array("index_1")).ravel()],
-                            [float(x) for x in np.asarray(table.get_array("index_2")).ravel()],
-                            np.asarray(table.get_array("values")).tolist())
-                arcs.append((str(timing["related_pin"]).strip('"'), str(pin.args[0]).strip('"'), tables))
-    return found
+    library = library_tables(cut_liberty(text, cells))
+    return {cell: [(timing["related_pin"], timing["pin"],
+                    {name: table for name, table in timing["tables"].items() if name in DISABLE_TABLES})
+                   for timing in entry["timings"] if timing["timing_type"] == "three_state_disable"]
+            for cell, entry in library.items()}
 
 
 def disable_entries(kit_arcs, library):

@@ -54,7 +54,12 @@ def read_library(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"library missing: {path}")
-    library = parse_liberty(path.read_text())
+    return library_tables(path.read_text())
+
+
+def library_tables(text):
+    """read_library on Liberty text."""
+    library = parse_liberty(text)
     cells = {}
     for cell in library.get_groups("cell"):
         pins = {}

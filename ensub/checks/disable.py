@@ -115,15 +115,16 @@ def compare_release(jobs, values):
 def main(project, arguments):
     def compare_corner(corner, library, cells, settings, runner, header):
         jobs = direct_jobs(cells, settings, library)
-        comparisons = compare_direct(jobs, runner.run(jobs, f"{corner['name']} disable off-grid"))
+        values = runner.run(jobs, f"{corner['name']} disable off-grid")
+        comparisons = compare_direct(jobs, values)
 
+        # the on current is the DC state before the edge, so any off-grid run of the edge gives it
+        on_currents = {(job.cell, job.context["edge"].name): result["on0"] for job, result in zip(jobs, values)}
         cell, points = release_point(cells, library)
         setting = settings[cell.name]
         z_capacitance = library[cell.name]["pins"][points[0][0].arc.pin]
-        holds = [disable_job(cell, setting, edge, [slew], (load - z_capacitance) * LOAD_UNIT, {})
-                 for edge, slew, load, _ in points]
-        on_currents = [result["on0"] for result in runner.run(holds, f"{corner['name']} disable on current")]
-        releases = release_jobs(cell, setting, points, z_capacitance, on_currents)
+        releases = release_jobs(cell, setting, points, z_capacitance,
+                                [on_currents[(cell.name, edge.name)] for edge, _, _, _ in points])
         return comparisons + compare_release(releases, runner.run(releases, f"{corner['name']} disable release"))
 
     return run_check(project, "disable", compare_corner)
