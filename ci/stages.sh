@@ -27,6 +27,8 @@ stage liberty $ensub liberty
 stage outcap $ensub check outcap
 stage options $ensub check options
 stage disable $ensub check disable
+stage mapping $ensub check mapping
+stage paths $ensub check paths --run "the CI run of this commit" --output build/reports/paths.md
 stage signoff signoff run signoff/kit.toml
 stage stand-in $ensub check arcs --report build/signoff/kit/report.json
 stage coverage $ensub check coverage --report build/signoff/kit/report.json

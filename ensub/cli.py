@@ -93,9 +93,10 @@ def command_liberty(project, arguments):
 
 
 def command_check(project, arguments):
-    from .checks import arcs, coverage, disable, options, outcap
+    from .checks import arcs, coverage, disable, mapping, options, outcap, paths
     failed = False
-    simulated = (("outcap", outcap), ("options", options), ("arcs", arcs), ("disable", disable))
+    simulated = (("outcap", outcap), ("options", options), ("arcs", arcs), ("disable", disable),
+                 ("mapping", mapping), ("paths", paths))
     for name, check in simulated + (("coverage", coverage),):
         if arguments.which == name or (arguments.which == "all" and name != "coverage"):
             failed |= not check.main(project, arguments)
@@ -132,9 +133,11 @@ def main(argv=None):
                                      help="characterise only this cell of the configuration (repeatable)")
     commands.add_parser("liberty")
     check = commands.add_parser("check")
-    check.add_argument("which", choices=["outcap", "options", "arcs", "disable", "coverage", "all"])
+    check.add_argument("which", choices=["outcap", "options", "arcs", "disable", "mapping", "paths", "coverage", "all"])
     check.add_argument("--report", default=None,
                        help="signoff report.json: arcs items for the stand-in, the reference check for coverage")
+    check.add_argument("--run", default=None, help="paths: the run that made the figures, named in the report")
+    check.add_argument("--output", default=None, help="paths: where the report goes (default reports/paths.md)")
     report = commands.add_parser("report")
     report.add_argument("which", choices=["kit-corner"])
     report.add_argument("--report", default=None, help="signoff output folder of the kit configuration")

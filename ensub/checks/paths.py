@@ -1,0 +1,196 @@
+"""ensub check paths: whole timed paths of the mapped design in OpenSTA against ngspice on the chain
+of extracted cells, on every library of the configuration; the SDF round trip; one path's arcs summed
+from the Liberty tables."""
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+from ..characterise import TIME_UNIT, CharacteriseError, Runner
+from ..extract import ExtractError
+from ..kit import KitError
+from ..paths import (BOUND_PCT, CASES, PATHS, SDF_ARRIVAL_PS, SETTINGS, SUM_PCT, PathError, PathResult, arc_sum,
+                     parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
+from ..spice import SpiceError
+from ..synth import MappingError, map_design
+from .common import CheckError, read_library
+
+NAME = "check paths"
+REPORT = Path("reports/paths.md")
+SUM_PATH = "data"
+
+
+def enable_pins(library):
+    pins = {}
+    for cell, data in library.items():
+        pins[cell] = {t["related_pin"] for t in data["timings"]
+                      if t["timing_type"] in ("three_state_enable", "three_state_disable")}
+    return pins
+
+
+def sdf_check(written, back, annotation, setting):
+    """Problems with the SDF round trip: arrivals that moved, or unannotated arcs other than three-state ones."""
+    problems = []
+    for case in CASES:
+        before = written[("open", case.name)].arrival
+        after = back[("open", case.name)].arrival
+        if abs(after - before) * 1000 > SDF_ARRIVAL_PS:
+            problems.append(f"{setting.name} {case.name}: arrival {before * 1000:.2f} ps before read_sdf, "
+                            f"{after * 1000:.2f} ps after")
+    if annotation.other:
+        problems.append(f"{setting.name}: arcs not annotated from the SDF: {', '.join(annotation.other)}")
+    return problems
+
+
+def sum_check(library, netlist, sta, setting):
+    """The data path's arrival against the sum of its arcs from the Liberty tables."""
+    rows = []
+    problems = []
+    for case in CASES:
+        if case.path != SUM_PATH:
+            continue
+        path = sta[("cased", case.name)]
+        total, stages = arc_sum(library, netlist, path, case.start_edge)
+        error = (total - path.arrival) / path.arrival * 100
+        rows.append({"case": case.name, "setting": setting.name, "sum": total, "sta": path.arrival,
+                     "error_pct": error, "stages": stages})
+        if abs(error) > SUM_PCT:
+            problems.append(f"{setting.name} {case.name}: sum of arcs {total * 1000:.2f} ps, "
+                            f"sta {path.arrival * 1000:.2f} ps ({error:+.2f} %)")
+    return rows, problems
+
+
+def corner_paths(project, corner, header, netlists, runner):
+    library_path = project.library(corner)
+    mapping = map_design(library_path, project.build / "mapping" / corner["name"])
+    library = read_library(library_path)
+    folder = project.build / "paths" / corner["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    results, sums, sdfs, problems = [], [], [], []
+    for setting in SETTINGS:
+        sdf = folder / f"tristate_bus.{setting.name}.sdf"
+        written = parse_sta(run_sta("write", library_path, mapping.netlist_path, setting, CASES, sdf,
+                                    folder / f"sta-write.{setting.name}.log"), CASES, ("cased", "open"))
+        read_output = run_sta("read", library_path, mapping.netlist_path, setting, CASES, sdf,
+                              folder / f"sta-read.{setting.name}.log")
+        back = parse_sta(read_output, CASES, ("open",))
+        annotation = parse_annotation(read_output, mapping.netlist, enable_pins(library))
+        problems += sdf_check(written, back, annotation, setting)
+        sdfs.append(dict(asdict(annotation), setting=setting.name, sdf=str(sdf)))
+        rows, sum_problems = sum_check(library, mapping.netlist, written, setting)
+        sums += rows
+        problems += sum_problems
+        jobs = path_jobs(project.kit, project.config, corner, header, mapping.netlist, netlists, setting, written)
+        values = runner.run(jobs, f"{corner['name']} paths {setting.name}")
+        for case, job, value in zip(CASES, jobs, values):
+            result = PathResult(corner["name"], setting.name, case, written[("cased", case.name)].arrival,
+                                value["arrival"] / TIME_UNIT)
+            result.stages = {name: value[name] / TIME_UNIT for name in job.names if name != "arrival"}
+            results.append(result)
+    return results, sums, sdfs, problems
+
+
+def table(results):
+    lines = ["| corner | setting | path | start | end | STA (ps) | ngspice (ps) | error |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        lines.append(f"| {r.corner} | {r.setting} | {r.case.path} | {r.case.start} {r.case.start_edge} "
+                     f"| {r.case.end} {r.case.end_edge} | {r.sta * 1000:.1f} | {r.spice * 1000:.1f} "
+                     f"| {r.error_pct:+.1f} % |")
+    return "\n".join(lines)
+
+
+def report(run, results, sums, sdfs):
+    settings = "; ".join(f"{s.name}: input slew {s.input_slew * 1000:g} ps, loads "
+                         + ", ".join(f"{port} {load * 1000:g} fF" for port, load in s.loads) for s in SETTINGS)
+    paths = "\n".join(f"- {name}: {text}" for name, text in PATHS.items())
+    top = worst_path(results)
+    sum_lines = "\n".join(f"| {row['setting']} | {row['case']} | {row['sum'] * 1000:.2f} | {row['sta'] * 1000:.2f} "
+                          f"| {row['error_pct']:+.3f} % |" for row in sums)
+    sdf_lines = "\n".join(f"| {s['setting']} | {s['total']} | {s['annotated']} | {s['three_state']} "
+                          f"| {len(s['other'])} |" for s in sdfs)
+    return f"""# Whole timed paths
+
+Written by `ensub check paths`. Run: {run}.
+
+synth/tristate_bus.v is mapped by Yosys (synth/map.tcl) onto the library; OpenSTA (sta/paths.tcl) times
+each case with set_case_analysis on the held inputs, set_input_transition on every input and set_load on
+the outputs. ngspice simulates the whole mapped design, every cell from its Magic netlist, with the same
+held inputs, loads and input slew (the kit's driver waveform). Arrival runs from 50 % of the start port to
+50 % of the end port; error is STA minus ngspice over ngspice; the bound is {BOUND_PCT:g} % per path.
+Settings: {settings}.
+
+Paths:
+{paths}
+
+{table(results)}
+
+Largest error: {top.error_pct:+.1f} % ({top.corner} {top.setting} {top.case.name}).
+
+## Sum of arcs
+
+The {SUM_PATH} path's arrival against the sum of its arcs, each read from the library's own tables by
+ensub.interp at the slew and net capacitance that OpenSTA reports at its pins, the edge carried from arc to
+arc by each arc's timing_sense (bound {SUM_PCT:g} %).
+
+| setting | case | sum (ps) | STA (ps) | difference |
+|---|---|---|---|---|
+{sum_lines}
+
+## SDF
+
+OpenSTA writes the SDF (write_sdf) and a second OpenSTA run reads it back (read_sdf); every arrival must
+stay within {SDF_ARRIVAL_PS:g} ps. OpenSTA 3.1.0 writes each three-state arc as an IOPATH with two values,
+which read_sdf does not annotate onto the three_state_enable and three_state_disable arcs; those arcs are
+counted here and listed in signoff/pending.
+
+| setting | cell arcs | annotated | three-state, not annotated | other, not annotated |
+|---|---|---|---|---|
+{sdf_lines}
+"""
+
+
+def main(project, arguments):
+    failures = []
+    results, sums, sdfs = [], [], []
+    try:
+        header, cells = project.kit_cells()
+        netlists = {cell.name: project.netlist(cell.name) for cell in cells}
+        missing = [str(path) for path in netlists.values() if not path.is_file()]
+        if missing:
+            raise ExtractError("netlists missing, run ensub extract: " + ", ".join(missing))
+        runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
+        for corner in project.corners():
+            try:
+                corner_results, corner_sums, corner_sdfs, problems = corner_paths(project, corner, header, netlists,
+                                                                                  runner)
+                results += corner_results
+                sums += corner_sums
+                sdfs += corner_sdfs
+                failures += [f"{corner['name']}: {problem}" for problem in problems]
+            except (PathError, MappingError, CheckError, CharacteriseError, SpiceError) as error:
+                failures.append(f"{corner['name']}: {error}")
+    except (ExtractError, KitError) as error:
+        failures.append(str(error))
+    out = project.build / "checks" / "paths.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({
+        "check": "paths", "failures": failures, "sums": sums, "sdf": sdfs,
+        "paths": [{"corner": r.corner, "setting": r.setting, "case": r.case.name, "sta": r.sta, "spice": r.spice,
+                   "error_pct": r.error_pct, "passed": r.passed, "stages": r.stages} for r in results]}, indent=1))
+    if results:
+        output = Path(arguments.output) if getattr(arguments, "output", None) else REPORT
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(report(getattr(arguments, "run", None) or "not named", results, sums, sdfs))
+        print(f"{NAME}: wrote {output}")
+    for failure in failures:
+        print(f"{NAME}: FAIL {failure}")
+    for r in results:
+        print(f"{NAME}: {'ok  ' if r.passed else 'FAIL'} {r.corner} {r.setting} {r.case.name}: "
+              f"sta {r.sta * 1000:.1f} ps, ngspice {r.spice * 1000:.1f} ps, {r.error_pct:+.1f} % "
+              f"(bound {BOUND_PCT:g} %)")
+    if results:
+        top = worst_path(results)
+        print(f"{NAME}: worst {top.corner} {top.setting} {top.case.name}: {top.error_pct:+.1f} %")
+    passed = not failures and bool(results) and all(r.passed for r in results)
+    print(f"{NAME}: {'PASS' if passed else 'FAIL'}")
+    return passed

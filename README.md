@@ -19,7 +19,7 @@ make check    # installs, runs the CI sample, sign-off, the own checks and the t
 |---|---|
 | Magic | extraction of each cell from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc |
 | ngspice | every bench, with libs.tech/combined/sky130.lib.spice |
-| OpenSTA, Yosys | reading the libraries (through `signoff`) |
+| OpenSTA, Yosys | reading the libraries (through `signoff`); Yosys maps synth/tristate_bus.v onto each library (synth/map.tcl), OpenSTA times its paths and writes and reads its SDF (sta/paths.tcl) |
 | `signoff` | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
 
 The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must hold sky130A. The Python packages (numpy, liberty-parser, tqdm, pytest) are installed from PyPI by `make`.
@@ -35,9 +35,11 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub check options` | first table point of every arc edge again with gmin, abstol and chgtol ten times smaller, against the library | build/checks/options.json |
 | `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs | build/checks/arcs.json |
 | `ensub check disable` | disable tables against direct off-grid runs, and one point against the release bench | build/checks/disable.json |
+| `ensub check mapping` | Yosys maps synth/tristate_bus.v onto every library of the configuration: tribuf, extract and techmap onto the library's cells, check -assert, stat -liberty; fails on a warning, an unmapped instance or a missing cell | build/mapping/CORNER/, build/checks/mapping.json |
+| `ensub check paths [--run TEXT] [--output F]` | four named paths of the mapped design in OpenSTA against ngspice on the whole design, 10 % per path; the SDF round trip; the data path against the sum of its arcs from the library | build/paths/CORNER/, build/checks/paths.json, reports/paths.md |
 | `ensub check coverage [--report R]` | every cell, arc and corner of the configuration written or listed with its figure, and signoff's reference check passed | build/checks/coverage.json |
 | `ensub report kit-corner --run TEXT` | median and worst error of each arc against the kit's tables | reports/kit-corner.md |
-| `ensub run` | extraction, characterisation, Liberty and the checks that need no signoff report | |
+| `ensub run` | extraction, characterisation, Liberty and the checks that need no signoff report (mapping and paths among them) | |
 | `ensub twostage` | einvp_2 driving ebufn_2 in OpenSTA, under both load conventions, against ngspice | reports/two-stage.md |
 
 `--config` selects the configuration (configs/ensub.toml, or configs/ci.toml for the CI sample) and `--workers` the number of ngspice processes. Results are cached in build/cache, keyed by the deck text.
