@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, and D1 and D2 from the first disable runs on all six cells.
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, and P1 to P3 from the first mapping and timed paths.
 
 .. list-table::
    :header-rows: 1
@@ -75,3 +75,15 @@ The plan was reviewed before design work by readings that each worked concrete f
      - medium
      - None needed: the sign check of the capacitance bench stops characterisation with the cell and pin named. The fault names that command as its catcher.
      - the ebufn_8_outcap_driver_on fault in signoff/kit.toml.
+   * - P1. Yosys 0.69 reads notif0 as notif1: an einvn stage written as notif0 maps with its enable active high, where Icarus Verilog gives the standard reading.
+     - high
+     - synth/tristate_bus.v writes active-low inverting stages as notif1 with the enable inverted; assigns of ``1'bz`` are not used either, since Yosys warns on them.
+     - ``test_design_avoids_notif0``; the mapping check fails on any Yosys warning.
+   * - P2. Yosys's check reports every shared bus as conflicting drivers, since a blackbox cell's output counts as a driver.
+     - high
+     - ensub.synth writes the library's cells as blackboxes with three-state outputs inout, read from the written library.
+     - ``test_bus_driver_without_three_state_fails_the_check``; the mapping stage in CI.
+   * - P3. OpenSTA 3.1.0 writes three-state arcs to SDF as IOPATHs with two values, which its read_sdf does not annotate: 16 of 24 cell arcs of the design unannotated.
+     - medium
+     - None in the project: the SDF is OpenSTA's. The check counts the three-state arcs left unannotated and fails on any other.
+     - ``ensub check paths``; pending row ``ensub:sdf:three_state``.

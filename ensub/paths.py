@@ -311,6 +311,8 @@ class PathResult:
     case: Case
     sta: float       # ns
     spice: float     # ns
+    kit: float = None                              # ns, OpenSTA on the kit's own library, for comparison
+    stages: dict = field(default_factory=dict)     # ngspice arrival at each net of the path, ns
 
     @property
     def error_pct(self):

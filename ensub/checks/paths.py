@@ -79,23 +79,33 @@ def corner_paths(project, corner, header, netlists, runner):
         rows, sum_problems = sum_check(library, mapping.netlist, written, setting)
         sums += rows
         problems += sum_problems
+        kit = None
+        if corner["name"] in project.kit.liberty_name:
+            kit = parse_sta(run_sta("write", project.kit.liberty, mapping.netlist_path, setting, CASES,
+                                    folder / f"kit.{setting.name}.sdf", folder / f"sta-kit.{setting.name}.log"),
+                            CASES, ("cased", "open"))
         jobs = path_jobs(project.kit, project.config, corner, header, mapping.netlist, netlists, setting, written)
         values = runner.run(jobs, f"{corner['name']} paths {setting.name}")
         for case, job, value in zip(CASES, jobs, values):
-            result = PathResult(corner["name"], setting.name, case, written[("cased", case.name)].arrival,
-                                value["arrival"] / TIME_UNIT)
-            result.stages = {name: value[name] / TIME_UNIT for name in job.names if name != "arrival"}
-            results.append(result)
+            results.append(PathResult(
+                corner["name"], setting.name, case, written[("cased", case.name)].arrival, value["arrival"] / TIME_UNIT,
+                kit[("cased", case.name)].arrival if kit else None,
+                {name: value[name] / TIME_UNIT for name in job.names if name != "arrival"}))
     return results, sums, sdfs, problems
 
 
 def table(results):
-    lines = ["| corner | setting | path | start | end | STA (ps) | ngspice (ps) | error |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | setting | path | start | end | STA (ps) | ngspice (ps) | error | STA on the kit's library (ps) "
+             "| its error |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
+        if r.kit is None:
+            kit = "| not run | |"
+        else:
+            kit = f"| {r.kit * 1000:.1f} | {(r.kit - r.spice) / r.spice * 100:+.1f} % |"
         lines.append(f"| {r.corner} | {r.setting} | {r.case.path} | {r.case.start} {r.case.start_edge} "
                      f"| {r.case.end} {r.case.end_edge} | {r.sta * 1000:.1f} | {r.spice * 1000:.1f} "
-                     f"| {r.error_pct:+.1f} % |")
+                     f"| {r.error_pct:+.1f} % {kit}")
     return "\n".join(lines)
 
 
@@ -116,7 +126,9 @@ synth/tristate_bus.v is mapped by Yosys (synth/map.tcl) onto the library; OpenST
 each case with set_case_analysis on the held inputs, set_input_transition on every input and set_load on
 the outputs. ngspice simulates the whole mapped design, every cell from its Magic netlist, with the same
 held inputs, loads and input slew (the kit's driver waveform). Arrival runs from 50 % of the start port to
-50 % of the end port; error is STA minus ngspice over ngspice; the bound is {BOUND_PCT:g} % per path.
+50 % of the end port; error is STA minus ngspice over ngspice; the bound is {BOUND_PCT:g} % per path. The
+last two columns time the same netlist with the kit's own Liberty at the kit corner, for comparison only: no
+bound is set on them.
 Settings: {settings}.
 
 Paths:
@@ -176,7 +188,8 @@ def main(project, arguments):
     out.write_text(json.dumps({
         "check": "paths", "failures": failures, "sums": sums, "sdf": sdfs,
         "paths": [{"corner": r.corner, "setting": r.setting, "case": r.case.name, "sta": r.sta, "spice": r.spice,
-                   "error_pct": r.error_pct, "passed": r.passed, "stages": r.stages} for r in results]}, indent=1))
+                   "error_pct": r.error_pct, "passed": r.passed, "kit_sta": r.kit, "stages": r.stages}
+                  for r in results]}, indent=1))
     if results:
         output = Path(arguments.output) if getattr(arguments, "output", None) else REPORT
         output.parent.mkdir(parents=True, exist_ok=True)

@@ -94,11 +94,50 @@ At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a tab
 | `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges | table between half the release delay and the release delay |
 | `ensub check options` | the first point of every arc edge, disable arcs included, with gmin, abstol and chgtol ten times smaller | 5 % or 2 ps |
 | `ensub check outcap` | Z capacitance against AC analysis at the rails | 20 % |
+| `ensub check mapping` | Yosys maps synth/tristate_bus.v onto every written library | no warning, no unmapped instance, every cell of the library used |
+| `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs | 10 % per path; 0.5 ps after read_sdf; 1 % for the sum |
 | `ensub check coverage` | every cell, arc, table and corner of the configuration in the written libraries, and signoff's reference check | nothing absent without a row that gives its figure, nothing absent at tt_025C_1v80, reference check "pass" |
 
 The release bench is the second simulation of the disable delay. Z is driven against a resistor divider between the rails with no ideal source. Its Thevenin resistance is the hold distance (0.1 VDD) over the on current, and its Thevenin voltage lies past the hold level so that it draws 10 percent of the on current there. Z crosses the hold level toward mid-rail once the cell's current there has fallen to 10 percent of the on current, which is the table's definition, but only after Z has charged its own node and the inner stack node through that resistance. The release delay is therefore later than the table, and the check requires the table to lie between half the release delay and the release delay. This fails a factor of 2 either way, and the check refuses a point where the two edges' release delays lie within that band of each other, so a swapped rise and fall fails too. In the run of the Figures section the table gave 44.7 and 286.9 ps on einvp_2 at 0.65 ns and the release bench 59.7 and 392.7 ps. A release through a single resistor to the far rail could not be made tight: with the resistor drawing the whole on current, Z departed 109 ps before the enable's 50 percent point on the gradual 0 to Z cutoff, and with 10 percent it departed 101 to 525 ps late.
 
 `ensub check coverage` accepts a row for an absent part under the keys `ensub:absent:CORNER`, `ensub:absent:CELL/CORNER`, `ensub:absent:CELL/CORNER/RELATED-PIN/TIMING_TYPE`, or signoff's own `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`. The reason must give a figure with its unit or say that the part failed.
+
+## Mapping and timed paths
+
+### The design
+
+synth/tristate_bus.v is a bus of eight drivers written as Verilog gate primitives. bus_a is shared by two non-inverting drivers with active-low enables (bufif0, ebufn), m is an inverting stage with an active-low enable between the buses (einvn), bus_b is shared by two inverting drivers with active-high enables (notif1, einvp), and a chain from bus_b through wide to the output y holds the large drivers. A driver takes the largest cell of its kind when the net it drives carries `(* ensub_drive = "largest" *)` (wide, q, y), and the smallest otherwise, so each of the six cells appears: two ebufn_2, two einvp_2, one each of ebufn_8, einvp_8, einvn_1 and einvn_4.
+
+Two readings of Yosys 0.69 shaped the text. An assign of `1'bz` makes Yosys warn that its tri-state support is limited, and the mapping fails on any warning, while the gate primitives give the same cells with no warning. Yosys reads notif0 as notif1 (enable active high), where Icarus Verilog reads it as the standard says (a trial with both on one notif0), so the einvn stages are written as notif1 with the enable inverted, and a test keeps notif0 out of synth/.
+
+### Mapping
+
+ABC cannot map onto a library of three-state cells alone, so synth/map.tcl goes through tribuf and techmap. After proc, tribuf and simplemap the design holds $_TBUF_ and $_NOT_ cells. `extract` finds the three kinds in them, each written in synth/kinds.v with the same primitives: einvn first (an inverter on A and on the enable), then ebufn and einvp, each of which is part of the einvn pattern. opt_clean is used instead of opt, whose opt_merge would share one inverter between two drivers, which no pattern then takes. setparam marks the drivers of the nets with the drive attribute, and techmap (synth/cells_map.v) puts the library's own cell names on them. The script ends with `hierarchy -check`, `check -assert -mapped`, `stat -liberty` on the written library, and write_verilog.
+
+The cells are read as blackbox modules that ensub.synth writes from the written library. A three-state output is written inout, because Yosys's check counts every output port as a driver and reports each shared bus as conflicting drivers; a pin without three_state stays an output, so a bus driver that lost its three_state attribute fails check -assert (a test). `ensub check mapping` fails on a Yosys error or warning, an instance whose type is not a library cell, a library cell that the mapped design does not use, a cell that the design needs and the library lacks (hierarchy -check), and a stat section that disagrees with the netlist or has no area.
+
+### Paths
+
+sta/paths.tcl reads the library and the mapped netlist, sets the input transition on every input and a load on each output, and reports each case with set_case_analysis on its held inputs. A case names the start port and edge and the end port and edge; OpenSTA must find exactly one path for it. The four paths and their held inputs are in ensub/paths.py:
+
+| path | through | cases |
+|---|---|---|
+| data | d0, ebufn_2 A to Z, einvn_1, einvp_2, einvn_4, q | d0 rise and fall |
+| enable | oe0_n falling, ebufn_2's three_state_enable arc, then as data | bus_a rising and falling (d0 held at 1 or 0) |
+| largest | d2, einvp_2, einvp_8, ebufn_8, y | d2 rise and fall |
+| smallest | d1, ebufn_2, einvn_1, m | d1 rise and fall |
+
+Each case runs at two settings: 100 ps input slew with 5, 10 and 20 fF on m, q and y, and 500 ps with 20, 50 and 100 fF. In every case each net has exactly one driver on; the other driver of a shared bus is disabled with its A held at 0.
+
+ngspice simulates the whole mapped design for each case and setting: every instance from its Magic netlist, the held inputs as sources, the start port ramped with the kit's driver waveform at the setting's slew, and the same loads on the outputs. An enable case first drives bus_a to its final level, disables the driver, holds bus_a at the other level through the 100 ohm switch of the enable bench for 30 intrinsic delays, and releases it at the enable edge, as the characterisation bench does. The arrival runs from 50 % of the start port to 50 % of the end port on the case's end edge; arrivals at each net of the path are kept in build/checks/paths.json. Every case must agree within 10 %, STA minus ngspice over ngspice.
+
+OpenSTA keeps the largest slew over all arcs into a driver pin. On a shared bus the three-state enable arcs of both drivers stay in that maximum under set_case_analysis on their enable pins: at 500 ps input slew the slew at bus_a is 130 ps, the enable arc's, where the data arc of d0 gives 88 ps, and the data path's next arc is 15 ps slower for it (trial with report_dcalc and report_checks on the mapped design). This is in the STA arrivals that the check compares.
+
+### Sum of arcs and SDF
+
+The data path's arrival is compared with the sum of its arcs, each looked up in the written library's tables by ensub.interp at the slew and net capacitance that OpenSTA reports at the arc's pins. The edge is carried from arc to arc by each arc's timing_sense, and an edge that OpenSTA reports differently fails. The bound is 1 %. The rise and fall tables of the first arc, ebufn_2 A to Z at 100 ps and 7.1 fF, differ by 23 ps, 3.6 % of the light data path's arrival, so a swapped edge misses the bound, and an edge that OpenSTA reports against the arc's sense fails by itself.
+
+OpenSTA writes an SDF of the mapped design and a second OpenSTA reads it back with read_sdf; the check fails on any warning or error, on an arrival that moves by more than 0.5 ps, and on an unannotated arc other than a three-state one. OpenSTA 3.1.0 writes each three_state_enable and three_state_disable arc as an IOPATH with two values, and its read_sdf does not annotate those arcs from it; a trial with the same IOPATHs rewritten with six values annotated all 24 cell arcs. The 16 unannotated three-state arcs stand in signoff/pending as `ensub:sdf:three_state`.
 
 ## Planted faults
 
