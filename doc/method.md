@@ -168,3 +168,15 @@ From the cold `make check WORKERS=2` run of reports/ci-budget.md (fresh clone at
 | planted faults | 4 of 4 caught |
 
 reports/kit-corner.md gives the median and worst error of every arc against the kit's tables from the same run. Disable arcs have a median of 27.1 % there, because the kit's own disable measure is not ours.
+
+From the cold `make check WORKERS=2` run at commit f025fe0 (reports/ci-budget.md), with the kit-library column of reports/paths.md from `ensub check paths` at 5061011 on that run's libraries:
+
+| figure | value |
+|---|---|
+| mapping of synth/tristate_bus.v | 8 instances, each of the six cells, 108.854 um2 by stat -liberty, no Yosys warning |
+| whole timed paths, 16 cases (four paths, both edges, two settings) | worst -8.4 % (smallest, d1 rise to m fall, 100 ps and 5 fF: 254.3 ps against 277.7 ps); every case within 10 % |
+| the same paths in OpenSTA with the kit's own Liberty, no bound | -9.5 % to +20.0 % against the same ngspice runs |
+| data path against the sum of its arcs from the library | within 0.010 % |
+| SDF round trip | arrivals unchanged to 0.5 ps; 8 of 24 cell arcs annotated, the 16 three-state arcs not (pending row) |
+
+Per stage, against the ngspice arrival at each net of the path (build/checks/paths.json of that run), OpenSTA's stage delays run from -15 % (bus_a rising from the enable of ebufn_2 with the other ebufn_2 disabled, its A at 0, light setting: 120.3 ps against 142.0 ps) to +16 % (bus_b falling from einvp_2 with the other einvp_2 disabled, its A at 1, and einvp_8's A on the bus, light setting: 128.5 ps against 111.3 ps). Along each path they partly cancel, leaving at most -8.4 %. Both extremes are stages into a shared bus with a disabled driver, the loading that the pending row `ensub:outcap:full_swing` describes and that bus paths with disabled drivers in each state are to measure.
