@@ -36,6 +36,14 @@ class Project:
     def netlist(self, cell):
         return self.build / "netlists" / f"{cell}.spice"
 
+    def netlists(self, cells):
+        """Netlist path of each cell; fails where one is not extracted yet."""
+        netlists = {cell.name: self.netlist(cell.name) for cell in cells}
+        missing = [str(path) for path in netlists.values() if not path.is_file()]
+        if missing:
+            raise ExtractError("netlists missing, run ensub extract: " + ", ".join(missing))
+        return netlists
+
     def library(self, corner):
         return self.build / "lib" / f"ensub__{corner['name']}.lib"
 
@@ -62,10 +70,7 @@ def command_characterise(project, arguments):
         if unknown:
             raise KitError(f"not in the configuration: {', '.join(sorted(unknown))}")
         cells = [cell for cell in cells if cell.name in arguments.cell]
-    netlists = {cell.name: project.netlist(cell.name) for cell in cells}
-    missing = [str(p) for p in netlists.values() if not p.is_file()]
-    if missing:
-        raise ExtractError("netlists missing, run ensub extract: " + ", ".join(missing))
+    netlists = project.netlists(cells)
     runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
     for corner in project.corners():
         characterise(project.kit, project.config, corner, header, cells, netlists, runner, project.build / "results")

@@ -159,13 +159,15 @@ def tcl_cases(cases):
 
 
 def run_sta(mode, library, netlist, setting, cases, sdf, log):
-    """sta/paths.tcl in write or read mode; returns the full output."""
+    """sta/paths.tcl in write, read or time mode (time: the cases with case analysis, no SDF);
+    returns the full output."""
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
     environment = dict(os.environ, ENSUB_LIBERTY=str(Path(library).resolve()),
                        ENSUB_NETLIST=str(Path(netlist).resolve()), ENSUB_INPUT_SLEW=fmt(setting.input_slew),
                        ENSUB_LOADS=" ".join(f"{port} {fmt(load)}" for port, load in setting.loads),
-                       ENSUB_CASES=tcl_cases(cases), ENSUB_SDF=str(Path(sdf).resolve()), ENSUB_MODE=mode)
+                       ENSUB_CASES=tcl_cases(cases), ENSUB_SDF=str(Path(sdf).resolve()) if sdf else "",
+                       ENSUB_MODE=mode)
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], capture_output=True, text=True,
                             env=environment)
     output = result.stdout + result.stderr
@@ -277,7 +279,8 @@ def path_deck(kit, config, corner, header, netlist, netlists, case, setting, sta
     measures = [("arrival", case.end, case.end_edge)]
     for pin, edge, *_ in sta_path.points:
         if pin.endswith("/Z"):
-            measures.append((f"stage_{node(netlist.net_of(*pin.split('/')))}", netlist.net_of(*pin.split("/")), edge))
+            net = netlist.net_of(*pin.split("/"))
+            measures.append((f"stage_{node(net)}", net, edge))
     lines = []
     for name, net, edge in measures:
         lines.append(f"meas tran {name} trig v({node(case.start)}) val={fmt(threshold(header, 'input', case.start_edge, vdd))} "

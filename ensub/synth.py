@@ -6,7 +6,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from .checks.common import CheckError, read_library
 
 SYNTH = Path(__file__).resolve().parent.parent / "synth"
 SCRIPT = SYNTH / "map.tcl"
@@ -28,25 +28,22 @@ class LibraryPin:
     three_state: bool
 
 
-def _text(value):
-    return str(value).strip('"')
-
-
-def library_pins(path):
-    """Pins of every cell of a written Liberty file: direction, and whether it is three-state."""
-    path = Path(path)
-    if not path.is_file():
-        raise MappingError(f"library missing: {path}")
-    library = parse_liberty(path.read_text())
+def library_pins(path, tables=None):
+    """Pins of every cell of a written Liberty file: direction, and whether it is three-state.
+    tables: the file as checks.common.read_library gives it, where the caller has read it already."""
+    if tables is None:
+        try:
+            tables = read_library(path)
+        except CheckError as error:
+            raise MappingError(str(error)) from None
     cells = {}
-    for cell in library.get_groups("cell"):
+    for cell, data in tables.items():
         pins = {}
-        for pin in cell.get_groups("pin"):
-            direction = pin.get("direction")
+        for pin, (direction, three_state) in data["directions"].items():
             if direction is None:
-                raise MappingError(f"{path}: pin {_text(pin.args[0])} of {_text(cell.args[0])} has no direction")
-            pins[_text(pin.args[0])] = LibraryPin(_text(direction), pin.get("three_state") is not None)
-        cells[_text(cell.args[0])] = pins
+                raise MappingError(f"{path}: pin {pin} of {cell} has no direction")
+            pins[pin] = LibraryPin(direction, three_state)
+        cells[cell] = pins
     if not cells:
         raise MappingError(f"{path}: no cells")
     return cells
@@ -174,6 +171,7 @@ def read_stat(log):
 @dataclass
 class Mapping:
     library: Path
+    tables: dict      # the library as checks.common.read_library reads it
     netlist_path: Path
     netlist: Netlist
     counts: dict
@@ -209,7 +207,11 @@ def map_design(library, folder):
     if shutil.which("yosys") is None:
         raise MappingError("yosys is not on PATH")
     library = Path(library)
-    cells = library_pins(library)
+    try:
+        tables = read_library(library)
+    except CheckError as error:
+        raise MappingError(str(error)) from None
+    cells = library_pins(library, tables)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stub_path = folder / "cells.v"
@@ -240,4 +242,4 @@ def map_design(library, folder):
     problems = check_mapped(netlist, cells, counts)
     if problems:
         raise MappingError(f"{library}: " + "; ".join(problems))
-    return Mapping(library, netlist_path, netlist, counts, area)
+    return Mapping(library, tables, netlist_path, netlist, counts, area)

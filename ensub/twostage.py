@@ -9,7 +9,6 @@ from pathlib import Path
 from .arcs import OPPOSITE
 from .benches import SUPPLY_NODES, fmt, ramp_pwl
 from .characterise import EDGE_START, TIME_UNIT, CharacteriseError, FixedRender, Job, Runner, characterise, model_lines
-from .extract import ExtractError
 from .kit import kit_subckt, read_kit_liberty
 from .liberty import write_library
 from .spice import deck_header, file_hash, template
@@ -185,10 +184,7 @@ def main(project, arguments):
     if load_index != "total":
         raise CharacteriseError(f"the configuration's load_index is {load_index}; the project library must be total")
     header, cells = read_kit_liberty(project.kit.liberty, [FIRST, SECOND])
-    netlists = {cell.name: project.netlist(cell.name) for cell in cells}
-    missing = [str(path) for path in netlists.values() if not path.is_file()]
-    if missing:
-        raise ExtractError("netlists missing, run ensub extract: " + ", ".join(missing))
+    netlists = project.netlists(cells)
     libraries = {"total": project.library(corner)}
     if not libraries["total"].is_file():
         raise CharacteriseError(f"library missing, run ensub run: {libraries['total']}")

@@ -6,7 +6,8 @@
 #   ENSUB_CASES       {name start start_edge end end_edge {held_port value ...}} for each case
 #   ENSUB_SDF         the SDF to write (write mode) or to read (read mode)
 #   ENSUB_MODE        write: cases with case analysis, then every case without it, then write_sdf;
-#                     read: read_sdf, then every case without case analysis
+#                     read: read_sdf, then every case without case analysis;
+#                     time: cases with case analysis only
 # Prints POINT (pin, edge, arrival, slew), NET (capacitance, pF) and ARRIVAL lines that ensub.paths
 # reads; a case with no path or more than one is an error.
 read_liberty $::env(ENSUB_LIBERTY)
@@ -53,7 +54,7 @@ proc report_case {tag name start start_edge end end_edge} {
 if {$::env(ENSUB_MODE) eq "read"} {
     read_sdf $::env(ENSUB_SDF)
     report_annotated_delay -report_unannotated
-} elseif {$::env(ENSUB_MODE) eq "write"} {
+} elseif {$::env(ENSUB_MODE) in {write time}} {
     foreach case $::env(ENSUB_CASES) {
         lassign $case name start start_edge end end_edge held
         foreach {port value} $held {
@@ -65,12 +66,14 @@ if {$::env(ENSUB_MODE) eq "read"} {
         }
     }
 } else {
-    error "ENSUB_MODE is neither write nor read: $::env(ENSUB_MODE)"
+    error "ENSUB_MODE is none of write, read and time: $::env(ENSUB_MODE)"
 }
 
-foreach case $::env(ENSUB_CASES) {
-    lassign $case name start start_edge end end_edge held
-    report_case open $name $start $start_edge $end $end_edge
+if {$::env(ENSUB_MODE) ne "time"} {
+    foreach case $::env(ENSUB_CASES) {
+        lassign $case name start start_edge end end_edge held
+        report_case open $name $start $start_edge $end $end_edge
+    }
 }
 
 if {$::env(ENSUB_MODE) eq "write"} {

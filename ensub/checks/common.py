@@ -50,7 +50,8 @@ def _text(value):
 
 
 def read_library(path):
-    """Cells of a written Liberty file: pin capacitances and timing tables (values in library units)."""
+    """Cells of a written Liberty file: pin capacitances, pin directions with whether each is three-state,
+    and timing tables (values in library units)."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"library missing: {path}")
@@ -63,10 +64,13 @@ def library_tables(text):
     cells = {}
     for cell in library.get_groups("cell"):
         pins = {}
+        directions = {}
         timings = []
         for pin in cell.get_groups("pin"):
             name = _text(pin.args[0])
             pins[name] = float(pin["capacitance"]) if pin.get("capacitance") is not None else None
+            direction = pin.get("direction")
+            directions[name] = (_text(direction) if direction is not None else None, pin.get("three_state") is not None)
             for timing in pin.get_groups("timing"):
                 tables = {}
                 for table in timing.groups:
@@ -79,7 +83,7 @@ def library_tables(text):
                 timings.append({"pin": name, "related_pin": _text(timing["related_pin"]),
                                 "timing_type": _text(timing["timing_type"]),
                                 "timing_sense": _text(timing["timing_sense"]), "tables": tables})
-        cells[_text(cell.args[0])] = {"pins": pins, "timings": timings}
+        cells[_text(cell.args[0])] = {"pins": pins, "directions": directions, "timings": timings}
     return cells
 
 

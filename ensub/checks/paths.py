@@ -12,7 +12,7 @@ from ..paths import (BOUND_PCT, CASES, PATHS, SDF_ARRIVAL_PS, SETTINGS, SUM_PCT,
                      parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
 from ..spice import SpiceError
 from ..synth import MappingError, map_design
-from .common import CheckError, read_library
+from .common import CheckError
 
 NAME = "check paths"
 REPORT = Path("reports/paths.md")
@@ -62,7 +62,7 @@ def sum_check(library, netlist, sta, setting):
 def corner_paths(project, corner, header, netlists, runner):
     library_path = project.library(corner)
     mapping = map_design(library_path, project.build / "mapping" / corner["name"])
-    library = read_library(library_path)
+    library = mapping.tables
     folder = project.build / "paths" / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
     results, sums, sdfs, problems = [], [], [], []
@@ -81,9 +81,8 @@ def corner_paths(project, corner, header, netlists, runner):
         problems += sum_problems
         kit = None
         if corner["name"] in project.kit.liberty_name:
-            kit = parse_sta(run_sta("write", project.kit.liberty, mapping.netlist_path, setting, CASES,
-                                    folder / f"kit.{setting.name}.sdf", folder / f"sta-kit.{setting.name}.log"),
-                            CASES, ("cased", "open"))
+            kit = parse_sta(run_sta("time", project.kit.liberty, mapping.netlist_path, setting, CASES, None,
+                                    folder / f"sta-kit.{setting.name}.log"), CASES, ("cased",))
         jobs = path_jobs(project.kit, project.config, corner, header, mapping.netlist, netlists, setting, written)
         values = runner.run(jobs, f"{corner['name']} paths {setting.name}")
         for case, job, value in zip(CASES, jobs, values):
@@ -166,10 +165,7 @@ def main(project, arguments):
     results, sums, sdfs = [], [], []
     try:
         header, cells = project.kit_cells()
-        netlists = {cell.name: project.netlist(cell.name) for cell in cells}
-        missing = [str(path) for path in netlists.values() if not path.is_file()]
-        if missing:
-            raise ExtractError("netlists missing, run ensub extract: " + ", ".join(missing))
+        netlists = project.netlists(cells)
         runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
         for corner in project.corners():
             try:
