@@ -25,6 +25,7 @@ stage extract $ensub extract
 stage characterise $ensub characterise
 stage liberty $ensub liberty
 stage outcap $ensub check outcap
+stage busload $ensub check busload
 stage options $ensub check options
 stage disable $ensub check disable
 stage mapping $ensub check mapping

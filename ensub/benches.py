@@ -248,8 +248,9 @@ def release_deck(setting, edge, slew, load, on_current, stop, first_edge, time_u
         departure_level=fmt(hold))
 
 
-def charge_deck(setting, pin, states, start_level, end_level, ramp, settle):
-    """Charge into one pin over a ramp from start_level to end_level and back, for each side state."""
+def charge_deck(setting, pin, states, start_level, end_level, ramp, settle, half=False):
+    """Charge into one pin over a ramp from start_level to end_level and back, for each side state.
+    With half, also the charge over each ramp's first half, up to the pin's midpoint."""
     t1 = settle
     t2 = t1 + ramp
     t3 = t2 + settle
@@ -258,10 +259,14 @@ def charge_deck(setting, pin, states, start_level, end_level, ramp, settle):
     levels = ((0, start_level), (t1, start_level), (t2, end_level), (t3, end_level), (t4, start_level),
               (t5, start_level))
     pwl = " ".join(f"{fmt(t)} {fmt(v)}" for t, v in levels)
-    blocks = [template("charge_state").format(
-        alters=setting.alters(state), step=fmt(ramp / 50), stop=fmt(t5), index=index,
-        first_from=fmt(t1), first_to=fmt(t3), second_from=fmt(t3), second_to=fmt(t5))
-        for index, state in enumerate(states)]
+    blocks = []
+    for index, state in enumerate(states):
+        halves = template("charge_half").format(index=index, first_from=fmt(t1), first_half=fmt(t1 + ramp / 2),
+                                                second_from=fmt(t3), second_half=fmt(t3 + ramp / 2))
+        blocks.append(template("charge_state").format(
+            alters=setting.alters(state), step=fmt(ramp / 50), stop=fmt(t5), index=index,
+            first_from=fmt(t1), first_to=fmt(t3), second_from=fmt(t3), second_to=fmt(t5),
+            half=halves.rstrip() if half else ""))
     return template("charge").format(
         header=setting.deck_start(f"charge {pin} {fmt(start_level)} to {fmt(end_level)}"),
         dut_nodes=setting.dut_nodes(), cell=setting.cell, vdd=fmt(setting.vdd),

@@ -196,9 +196,12 @@ def pin_jobs(cell, setting):
     for pin in [p.name for p in cell.pins.values()]:
         states = capacitance_states(cell, pin)
         for start, end in charge_swings(cell, pin, setting.vdd):
-            names = [f"q{part}{n}" for n in range(len(states)) for part in ("first", "second")]
+            half = cell.pins[pin].direction == "output" and is_full_swing(start, end, setting.vdd)
+            parts = ("first", "second", "halffirst", "halfsecond") if half else ("first", "second")
+            names = [f"q{part}{n}" for n in range(len(states)) for part in parts]
             jobs.append(Job(cell.name, f"capacitance {pin} from {start:g} V",
-                            FixedRender(charge_deck(setting, pin, states, start, end, CHARGE_RAMP, CHARGE_SETTLE)),
+                            FixedRender(charge_deck(setting, pin, states, start, end, CHARGE_RAMP, CHARGE_SETTLE,
+                                                    half)),
                             names, {"pin": pin, "direction": cell.pins[pin].direction, "states": states,
                                    "start": start, "end": end, "vdd": setting.vdd}))
     states = leakage_states(cell)
@@ -227,6 +230,37 @@ def input_capacitance(per_state):
             "capacitance": (rise + fall) / 2 / LOAD_UNIT}
 
 
+def bus_loads(values, states, vdd):
+    """Charge a disabled driver takes from its Z over each full-swing edge, and from the rail to the
+    midpoint, per state of its inputs, as capacitance (pF). The charge deck ramps Z from 0 to VDD and back."""
+    loads = []
+    for n, state in enumerate(states):
+        figures = {"rise_full": -values[f"qfirst{n}"] / vdd, "fall_full": values[f"qsecond{n}"] / vdd,
+                   "rise_half": -values[f"qhalffirst{n}"] / (vdd / 2), "fall_half": values[f"qhalfsecond{n}"] / (vdd / 2)}
+        wrong = [key for key, value in figures.items() if value <= 0]
+        if wrong:
+            raise CharacteriseError(f"charge of the wrong sign in state {n}: {', '.join(wrong)}")
+        loads.append(dict({key: value / LOAD_UNIT for key, value in figures.items()}, state=state))
+    return loads
+
+
+DEFINITIONS = ("rail", "mean", "max")
+
+
+def z_definition(config):
+    definition = config["simulation"].get("z_capacitance", "rail")
+    if definition not in DEFINITIONS:
+        raise CharacteriseError(f"unknown z_capacitance definition {definition}; known: {', '.join(DEFINITIONS)}")
+    return definition
+
+
+def z_capacitances(rail, loads):
+    """The Z pin capacitance under each definition: the driver-off Z node at the rails, and the mean
+    and the largest of the full-swing charges over the states and both edges."""
+    full = [entry[key] for entry in loads for key in ("rise_full", "fall_full")]
+    return {"rail": rail, "mean": sum(full) / len(full), "max": max(full)}
+
+
 def output_capacitance_at_rails(per_rail):
     """Three-state output: at each rail the smallest over driver-off states, then the larger rail.
 
@@ -236,7 +270,7 @@ def output_capacitance_at_rails(per_rail):
     return max(min((a + b) / 2 for a, b in per_state) for per_state in per_rail) / LOAD_UNIT
 
 
-def pin_results(jobs, values):
+def pin_results(jobs, values, definition="rail"):
     pins = {}
     rails = {}
     leakage = None
@@ -254,14 +288,21 @@ def pin_results(jobs, values):
                                                  "per_state_pf": {}})
         entry["per_state_pf"][f"{context['start']:g} to {context['end']:g}"] = [[a / LOAD_UNIT, b / LOAD_UNIT] for a, b in per_state]
         if context["direction"] == "output" and is_full_swing(context["start"], context["end"], context["vdd"]):
-            entry["full_swing"] = max((a + b) / 2 for a, b in per_state) / LOAD_UNIT
+            try:
+                entry["bus_load_pf"] = bus_loads(result, context["states"], context["vdd"])
+            except CharacteriseError as error:
+                raise CharacteriseError(f"{job.cell}/{context['pin']} full swing: {error}") from None
             continue
         rails.setdefault(context["pin"], []).append(per_state)
     for pin, entry in pins.items():
         if entry["direction"] == "input":
             entry.update(input_capacitance(rails[pin][0]))
-        else:
-            entry["capacitance"] = output_capacitance_at_rails(rails[pin])
+            continue
+        if "bus_load_pf" not in entry:
+            raise CharacteriseError(f"{pin}: no full-swing charge bench")
+        entry["definitions"] = z_capacitances(output_capacitance_at_rails(rails[pin]), entry["bus_load_pf"])
+        entry["definition"] = definition
+        entry["capacitance"] = entry["definitions"][definition]
     return pins, leakage
 
 
@@ -447,6 +488,7 @@ def arc_results(grids, cell_name, derate):
 
 def characterise(kit, config, corner, header, cells, netlists, runner, results_folder):
     settings = settings_for(kit, config, corner, header, cells, netlists)
+    definition = z_definition(config)
     first = {cell.name: pin_jobs(cell, settings[cell.name]) for cell in cells}
     flat = [job for cell in cells for job in first[cell.name]]
     values = runner.run(flat, f"{corner['name']} pins")
@@ -454,7 +496,7 @@ def characterise(kit, config, corner, header, cells, netlists, runner, results_f
     summary = {}
     for cell in cells:
         count = len(first[cell.name])
-        pins, leakage = pin_results(first[cell.name], values[position:position + count])
+        pins, leakage = pin_results(first[cell.name], values[position:position + count], definition)
         position += count
         summary[cell.name] = {"cell": cell.name, "corner": corner, "pins": pins, "leakage": leakage,
                               "inputs": inputs_of(cell), "netlist": str(netlists[cell.name])}

@@ -20,7 +20,11 @@ def load_config(path):
     config = tomllib.loads(path.read_text())
     if "base" in config:
         base = load_config(path.parent / config.pop("base"))
-        base.update(config)
+        for key, value in config.items():
+            if isinstance(value, dict) and isinstance(base.get(key), dict):
+                base[key] = dict(base[key], **value)
+            else:
+                base[key] = value
         config = base
     return config
 
@@ -98,10 +102,10 @@ def command_liberty(project, arguments):
 
 
 def command_check(project, arguments):
-    from .checks import arcs, coverage, disable, mapping, options, outcap, paths
+    from .checks import arcs, busload, coverage, disable, mapping, options, outcap, paths
     failed = False
-    simulated = (("outcap", outcap), ("options", options), ("arcs", arcs), ("disable", disable),
-                 ("mapping", mapping), ("paths", paths))
+    simulated = (("outcap", outcap), ("busload", busload), ("options", options), ("arcs", arcs),
+                 ("disable", disable), ("mapping", mapping), ("paths", paths))
     for name, check in simulated + (("coverage", coverage),):
         if arguments.which == name or (arguments.which == "all" and name != "coverage"):
             failed |= not check.main(project, arguments)
@@ -138,7 +142,7 @@ def main(argv=None):
                                      help="characterise only this cell of the configuration (repeatable)")
     commands.add_parser("liberty")
     check = commands.add_parser("check")
-    check.add_argument("which", choices=["outcap", "options", "arcs", "disable", "mapping", "paths", "coverage", "all"])
+    check.add_argument("which", choices=["outcap", "busload", "options", "arcs", "disable", "mapping", "paths", "coverage", "all"])
     check.add_argument("--report", default=None,
                        help="signoff report.json: arcs items for the stand-in, the reference check for coverage")
     check.add_argument("--run", default=None, help="paths: the run that made the figures, named in the report")
@@ -151,7 +155,8 @@ def main(argv=None):
     run = commands.add_parser("run")
     run.add_argument("--report", default=None)
     run.set_defaults(cell=[])
-    commands.add_parser("twostage")
+    twostage_parser = commands.add_parser("twostage")
+    twostage_parser.add_argument("--output", default=None, help="where the report goes (default reports/two-stage.md)")
     arguments = parser.parse_args(argv)
     handlers = {"extract": command_extract, "characterise": command_characterise, "liberty": command_liberty,
                 "check": command_check, "report": command_report, "run": command_run, "twostage": command_twostage}

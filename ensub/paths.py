@@ -158,12 +158,12 @@ def tcl_cases(cases):
     return " ".join(items)
 
 
-def run_sta(mode, library, netlist, setting, cases, sdf, log):
+def run_sta(mode, library, netlist, top, setting, cases, sdf, log):
     """sta/paths.tcl in write, read or time mode (time: the cases with case analysis, no SDF);
     returns the full output."""
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
-    environment = dict(os.environ, ENSUB_LIBERTY=str(Path(library).resolve()),
+    environment = dict(os.environ, ENSUB_LIBERTY=str(Path(library).resolve()), ENSUB_TOP=top,
                        ENSUB_NETLIST=str(Path(netlist).resolve()), ENSUB_INPUT_SLEW=fmt(setting.input_slew),
                        ENSUB_LOADS=" ".join(f"{port} {fmt(load)}" for port, load in setting.loads),
                        ENSUB_CASES=tcl_cases(cases), ENSUB_SDF=str(Path(sdf).resolve()) if sdf else "",
@@ -295,12 +295,12 @@ def path_deck(kit, config, corner, header, netlist, netlists, case, setting, sta
         measures="\n".join(lines)), [name for name, _, _ in measures]
 
 
-def path_jobs(kit, config, corner, header, netlist, netlists, setting, sta_paths):
+def path_jobs(kit, config, corner, header, netlist, netlists, setting, sta_paths, cases=CASES):
     jobs = []
-    for case in CASES:
+    for case in cases:
         text, names = path_deck(kit, config, corner, header, netlist, netlists, case, setting,
                                 sta_paths[("cased", case.name)])
-        jobs.append(Job("tristate_bus", f"{case.name} {setting.name}", FixedRender(text), names,
+        jobs.append(Job(netlist.module, f"{case.name} {setting.name}", FixedRender(text), names,
                         {"case": case.name, "setting": setting.name}))
     return jobs
 
@@ -316,6 +316,7 @@ class PathResult:
     spice: float     # ns
     kit: float = None                              # ns, OpenSTA on the kit's own library, for comparison
     stages: dict = field(default_factory=dict)     # ngspice arrival at each net of the path, ns
+    net_capacitance: float = None                  # pF, what OpenSTA sums on the end net
 
     @property
     def error_pct(self):

@@ -208,7 +208,8 @@ def main(project, arguments):
     command += " twostage"
     date = subprocess.run(["date"], capture_output=True, text=True, check=True).stdout.strip()
     text = report(command, date, libraries, sta, spice)
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(text)
+    output = Path(arguments.output) if getattr(arguments, "output", None) else REPORT
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
     print(text)
-    print(f"wrote {REPORT}")
+    print(f"wrote {output}")

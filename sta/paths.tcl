@@ -1,6 +1,7 @@
 # Whole timed paths of the mapped synth/tristate_bus.v: sta -no_init -no_splash -exit sta/paths.tcl
 #   ENSUB_LIBERTY     the library
-#   ENSUB_NETLIST     the mapped netlist (ensub check mapping)
+#   ENSUB_NETLIST     the mapped netlist (ensub check mapping), or a bus netlist (ensub.bus)
+#   ENSUB_TOP         its top module
 #   ENSUB_INPUT_SLEW  input transition on every input, ns
 #   ENSUB_LOADS       port load pairs, pF: {m 0.005 q 0.01 ...}
 #   ENSUB_CASES       {name start start_edge end end_edge {held_port value ...}} for each case
@@ -12,7 +13,7 @@
 # reads; a case with no path or more than one is an error.
 read_liberty $::env(ENSUB_LIBERTY)
 read_verilog $::env(ENSUB_NETLIST)
-link_design tristate_bus
+link_design $::env(ENSUB_TOP)
 set_cmd_units -time ns -capacitance pF
 
 set_input_transition $::env(ENSUB_INPUT_SLEW) [all_inputs]

@@ -1,6 +1,6 @@
 import pytest
 
-from ensub.characterise import CharacteriseError, Job, external_loads, pin_results
+from ensub.characterise import CharacteriseError, Job, external_loads, pin_results, z_definition
 
 # einvp_2 total-capacitance index in pF
 INDEX = [0.0029373, 0.00370925, 0.005673, 0.0106686, 0.0233768, 0.0557052, 0.137945]
@@ -61,21 +61,71 @@ def test_unknown_convention_raises():
 
 # OUTPUT CAPACITANCE FROM CHARGE
 
-def charge_job(start, end, per_state):
+def charge_job(start, end, per_state, falling=None, halves=None):
+    """Charges for a capacitance per state; a full swing may give its falling edge and its halves apart."""
     states = [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
     context = {"pin": "Z", "direction": "output", "states": states, "start": start, "end": end, "vdd": 1.8}
     values = {}
     for n, capacitance in enumerate(per_state):
         values[f"qfirst{n}"] = -capacitance * (end - start)
-        values[f"qsecond{n}"] = -capacitance * (start - end)
+        values[f"qsecond{n}"] = -(falling or per_state)[n] * (start - end)
+        if halves:
+            values[f"qhalffirst{n}"] = -halves[n][0] * (end - start) / 2
+            values[f"qhalfsecond{n}"] = -halves[n][1] * (start - end) / 2
     return Job("cell", f"capacitance Z from {start:g} V", None, [], context), values
 
 
-def test_output_capacitance_uses_both_rails():
-    pairs = [charge_job(0.0, 0.09, [3e-15, 4e-15]), charge_job(1.8, 1.71, [2e-15, 5e-15]),
-             charge_job(0.0, 1.8, [6e-15, 7e-15])]
+RAILS = [charge_job(0.0, 0.09, [3e-15, 4e-15]), charge_job(1.8, 1.71, [2e-15, 5e-15])]
+FULL = charge_job(0.0, 1.8, [6e-15, 7e-15], [5e-15, 8e-15], [(2e-15, 6e-15), (9e-15, 3e-15)])
+
+
+def results(pairs, definition="rail"):
     jobs = [job for job, _ in pairs] + [Job("cell", "leakage", None, [], {"when": ["A"]})]
     values = [result for _, result in pairs] + [{"leakage0": 1e-12}]
-    pins, _ = pin_results(jobs, values)
-    assert pins["Z"]["full_swing"] == pytest.approx(0.007)
+    return pin_results(jobs, values, definition)[0]
+
+
+def test_output_capacitance_uses_both_rails():
+    pins = results(RAILS + [FULL])
     assert pins["Z"]["capacitance"] == pytest.approx(0.003)
+    assert pins["Z"]["definitions"] == pytest.approx({"rail": 0.003, "mean": 0.0065, "max": 0.008})
+
+
+@pytest.mark.parametrize("definition, value", [("rail", 0.003), ("mean", 0.0065), ("max", 0.008)])
+def test_written_capacitance_follows_the_definition(definition, value):
+    pins = results(RAILS + [FULL], definition)
+    assert pins["Z"]["capacitance"] == pytest.approx(value)
+    assert pins["Z"]["definition"] == definition
+
+
+def test_bus_loads_per_state_edge_and_swing():
+    loads = results(RAILS + [FULL])["Z"]["bus_load_pf"]
+    keys = ("rise_full", "fall_full", "rise_half", "fall_half")
+    assert [entry[key] for entry in loads for key in keys] == \
+        pytest.approx([0.006, 0.005, 0.002, 0.006, 0.007, 0.008, 0.009, 0.003])
+    assert loads[1]["state"] == {"A": 1, "TE_B": 1}
+
+
+def test_largest_full_swing_in_both_orders():
+    swapped = charge_job(0.0, 1.8, [7e-15, 6e-15], [8e-15, 5e-15], [(9e-15, 3e-15), (2e-15, 6e-15)])
+    assert results(RAILS + [swapped])["Z"]["definitions"]["max"] == pytest.approx(0.008)
+
+
+def test_half_charge_of_the_wrong_sign_fails():
+    job, values = charge_job(0.0, 1.8, [6e-15, 7e-15], halves=[(2e-15, 6e-15), (9e-15, 3e-15)])
+    values["qhalfsecond1"] = -values["qhalfsecond1"]
+    with pytest.raises(CharacteriseError, match="Z full swing: charge of the wrong sign in state 1: fall_half"):
+        results(RAILS + [(job, values)])
+
+
+def test_missing_half_charge_fails():
+    job, values = charge_job(0.0, 1.8, [6e-15, 7e-15])
+    with pytest.raises(KeyError, match="qhalffirst0"):
+        results(RAILS + [(job, values)])
+
+
+def test_z_definition_from_the_configuration():
+    assert z_definition({"simulation": {}}) == "rail"
+    assert z_definition({"simulation": {"z_capacitance": "max"}}) == "max"
+    with pytest.raises(CharacteriseError, match="unknown z_capacitance definition median"):
+        z_definition({"simulation": {"z_capacitance": "median"}})

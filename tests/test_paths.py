@@ -87,7 +87,7 @@ def test_missing_sta_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(paths.shutil, "which", lambda name: None)
     setting = paths.SETTINGS[0]
     with pytest.raises(PathError, match="sta is not on PATH"):
-        run_sta("write", tmp_path / "a.lib", tmp_path / "a.v", setting, CASES, tmp_path / "a.sdf", tmp_path / "log")
+        run_sta("write", tmp_path / "a.lib", tmp_path / "a.v", "tristate_bus", setting, CASES, tmp_path / "a.sdf", tmp_path / "log")
 
 
 def test_tcl_cases_carry_the_held_inputs():

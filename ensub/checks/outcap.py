@@ -1,6 +1,6 @@
 from ..arcs import capacitance_states, outputs_of
 from ..benches import pin_ac_deck
-from ..characterise import LOAD_UNIT, FixedRender, Job
+from ..characterise import LOAD_UNIT, FixedRender, Job, z_definition
 from .common import CheckError, Comparison, run_check
 
 BOUND_PCT = 20.0
@@ -46,6 +46,11 @@ def compare(jobs, values, library):
 
 
 def main(project, arguments):
+    definition = z_definition(project.config)
+    if definition != "rail":
+        print(f"check outcap: FAIL the AC analysis measures the rail definition, the configuration writes {definition}")
+        return False
+
     def compare_corner(corner, library, cells, settings, runner, header):
         jobs = ac_jobs(cells, settings)
         return compare(jobs, runner.run(jobs, f"{corner['name']} output capacitance"), library)

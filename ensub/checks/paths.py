@@ -5,14 +5,16 @@ import json
 from dataclasses import asdict
 from pathlib import Path
 
+from ..bus import COUNTS, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, failed, judge, verilog
 from ..characterise import TIME_UNIT, CharacteriseError, Runner
 from ..extract import ExtractError
 from ..kit import KitError
 from ..paths import (BOUND_PCT, CASES, PATHS, SDF_ARRIVAL_PS, SETTINGS, SUM_PCT, PathError, PathResult, arc_sum,
                      parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
 from ..spice import SpiceError
-from ..synth import MappingError, map_design
-from .common import CheckError
+from ..synth import TOP, MappingError, map_design
+from .common import CheckError, read_library
+from .coverage import PENDING, parse_pending
 
 NAME = "check paths"
 REPORT = Path("reports/paths.md")
@@ -68,9 +70,9 @@ def corner_paths(project, corner, header, netlists, runner):
     results, sums, sdfs, problems = [], [], [], []
     for setting in SETTINGS:
         sdf = folder / f"tristate_bus.{setting.name}.sdf"
-        written = parse_sta(run_sta("write", library_path, mapping.netlist_path, setting, CASES, sdf,
+        written = parse_sta(run_sta("write", library_path, mapping.netlist_path, TOP, setting, CASES, sdf,
                                     folder / f"sta-write.{setting.name}.log"), CASES, ("cased", "open"))
-        read_output = run_sta("read", library_path, mapping.netlist_path, setting, CASES, sdf,
+        read_output = run_sta("read", library_path, mapping.netlist_path, TOP, setting, CASES, sdf,
                               folder / f"sta-read.{setting.name}.log")
         back = parse_sta(read_output, CASES, ("open",))
         annotation = parse_annotation(read_output, mapping.netlist, enable_pins(library))
@@ -81,7 +83,7 @@ def corner_paths(project, corner, header, netlists, runner):
         problems += sum_problems
         kit = None
         if corner["name"] in project.kit.liberty_name:
-            kit = parse_sta(run_sta("time", project.kit.liberty, mapping.netlist_path, setting, CASES, None,
+            kit = parse_sta(run_sta("time", project.kit.liberty, mapping.netlist_path, TOP, setting, CASES, None,
                                     folder / f"sta-kit.{setting.name}.log"), CASES, ("cased",))
         jobs = path_jobs(project.kit, project.config, corner, header, mapping.netlist, netlists, setting, written)
         values = runner.run(jobs, f"{corner['name']} paths {setting.name}")
@@ -91,6 +93,50 @@ def corner_paths(project, corner, header, netlists, runner):
                 kit[("cased", case.name)].arrival if kit else None,
                 {name: value[name] / TIME_UNIT for name in job.names if name != "arrival"}))
     return results, sums, sdfs, problems
+
+
+def corner_bus(project, corner, header, cells, netlists, runner):
+    """Every configured cell as a bus driver with one and with three disabled copies on its net."""
+    library_path = project.library(corner)
+    library = read_library(library_path)
+    folder = project.build / "paths" / corner["name"] / "bus"
+    folder.mkdir(parents=True, exist_ok=True)
+    timed = []
+    problems = []
+    for cell in cells:
+        for count in COUNTS:
+            try:
+                netlist = bus_netlist(cell, count, library)
+                path = folder / f"{netlist.module}.v"
+                path.write_text(verilog(netlist))
+                cases = bus_cases(cell, count)
+                sta = parse_sta(run_sta("time", library_path, path, netlist.module, BUS_SETTING, cases, None,
+                                        folder / f"sta.{netlist.module}.log"), cases, ("cased",))
+                kit = None
+                if corner["name"] in project.kit.liberty_name:
+                    kit = parse_sta(run_sta("time", project.kit.liberty, path, netlist.module, BUS_SETTING, cases,
+                                            None, folder / f"sta-kit.{netlist.module}.log"), cases, ("cased",))
+                jobs = path_jobs(project.kit, project.config, corner, header, netlist, netlists, BUS_SETTING, sta,
+                                 cases)
+            except PathError as error:
+                problems.append(f"{cell.name} with {count} disabled: {str(error)[:300]}")
+                continue
+            timed.append((cases, jobs, sta, kit))
+    values = runner.run([job for _, jobs, _, _ in timed for job in jobs], f"{corner['name']} bus paths")
+    results = []
+    position = 0
+    for cases, jobs, sta, kit in timed:
+        for case, job in zip(cases, jobs):
+            value = values[position]
+            position += 1
+            path = sta[("cased", case.name)]
+            if case.end not in path.nets:
+                raise PathError(f"{case.name}: sta reported no capacitance for {case.end}")
+            results.append(PathResult(
+                corner["name"], BUS_SETTING.name, case, path.arrival, value["arrival"] / TIME_UNIT,
+                kit[("cased", case.name)].arrival if kit else None,
+                {name: value[name] / TIME_UNIT for name in job.names if name != "arrival"}, path.nets[case.end]))
+    return results, problems
 
 
 def table(results):
@@ -160,9 +206,42 @@ counted here and listed in signoff/pending.
 """
 
 
-def main(project, arguments):
+def bus_table(results, judgements):
+    lines = ["| corner | cell | disabled drivers | their A | bus edge | net in STA (fF) | STA (ps) | ngspice (ps) "
+             "| error | STA on the kit's library (ps) | its error | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r, judgement in zip(results, judgements):
+        cell, count, state = r.case.path.split("/")
+        kit = "| not run | " if r.kit is None else f"| {r.kit * 1000:.1f} | {(r.kit - r.spice) / r.spice * 100:+.1f} % "
+        lines.append(f"| {r.corner} | {cell} | {count[:-3]} | {state[1:]} | {r.case.end_edge} "
+                     f"| {r.net_capacitance * 1000:.2f} | {r.sta * 1000:.1f} | {r.spice * 1000:.1f} "
+                     f"| {r.error_pct:+.1f} % {kit}| {judgement.verdict} |")
+    return "\n".join(lines)
+
+
+def bus_section(bus, judgements):
+    if not bus:
+        return ""
+    top = worst_path(bus)
+    misses = [j for j in judgements if j.verdict in ("listed miss", "miss")]
+    return f"""
+## Bus paths
+
+Each cell drives a bus net z from A (input slew {BUS_SETTING.input_slew * 1000:g} ps, {BUS_SETTING.loads[0][1] * 1000:g} fF
+on z) with its enable on, beside {" or ".join(str(c) for c in COUNTS)} disabled copies of the same cell whose A is held
+at 0 or at 1. OpenSTA sums every driver's Z pin capacitance on z; ngspice runs the extracted netlist of
+every driver. The bound is {BOUND_PCT:g} % per case. A miss stands in signoff/pending under its key
+(ensub:bus:corner/cell/Ncount off/A state/edge).
+
+{bus_table(bus, judgements)}
+
+Largest error: {top.error_pct:+.1f} % ({top.corner} {top.case.name}); {len(misses)} of {len(bus)} cases miss the bound.
+"""
+
+
+def main(project, arguments, pending=PENDING):
     failures = []
-    results, sums, sdfs = [], [], []
+    results, bus, sums, sdfs = [], [], [], []
     try:
         header, cells = project.kit_cells()
         netlists = project.netlists(cells)
@@ -177,19 +256,41 @@ def main(project, arguments):
                 failures += [f"{corner['name']}: {problem}" for problem in problems]
             except (PathError, MappingError, CheckError, CharacteriseError, SpiceError) as error:
                 failures.append(f"{corner['name']}: {error}")
+            try:
+                corner_bus_results, problems = corner_bus(project, corner, header, cells, netlists, runner)
+                bus += corner_bus_results
+                failures += [f"{corner['name']} bus paths: {problem}" for problem in problems]
+            except (PathError, CheckError, CharacteriseError, SpiceError) as error:
+                failures.append(f"{corner['name']} bus paths: {error}")
     except (ExtractError, KitError) as error:
         failures.append(str(error))
+    rows = []
+    pending = Path(pending)
+    if pending.is_file():
+        rows, problems = parse_pending(pending.read_text(), pending)
+        failures += problems
+    else:
+        failures.append(f"pending list missing: {pending}")
+    judgements = judge(bus, rows) if bus else []
     out = project.build / "checks" / "paths.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({
         "check": "paths", "failures": failures, "sums": sums, "sdf": sdfs,
         "paths": [{"corner": r.corner, "setting": r.setting, "case": r.case.name, "sta": r.sta, "spice": r.spice,
                    "error_pct": r.error_pct, "passed": r.passed, "kit_sta": r.kit, "stages": r.stages}
-                  for r in results]}, indent=1))
-    if results:
+                  for r in results],
+        "bus": [{"corner": r.corner, "case": r.case.name, "net_capacitance": r.net_capacitance, "sta": r.sta,
+                 "spice": r.spice, "error_pct": r.error_pct, "kit_sta": r.kit, "key": j.key, "verdict": j.verdict}
+                for r, j in zip(bus, judgements)]}, indent=1))
+    if results or bus:
         output = Path(arguments.output) if getattr(arguments, "output", None) else REPORT
         output.parent.mkdir(parents=True, exist_ok=True)
-        output.write_text(report(getattr(arguments, "run", None) or "not named", results, sums, sdfs))
+        run = getattr(arguments, "run", None) or "not named"
+        if results:
+            text = report(run, results, sums, sdfs)
+        else:
+            text = f"# Whole timed paths\n\nWritten by `ensub check paths`. Run: {run}.\n\nNo whole path was timed.\n"
+        output.write_text(text + bus_section(bus, judgements))
         print(f"{NAME}: wrote {output}")
     for failure in failures:
         print(f"{NAME}: FAIL {failure}")
@@ -200,6 +301,11 @@ def main(project, arguments):
     if results:
         top = worst_path(results)
         print(f"{NAME}: worst {top.corner} {top.setting} {top.case.name}: {top.error_pct:+.1f} %")
-    passed = not failures and bool(results) and all(r.passed for r in results)
+    for judgement in judgements:
+        label = {"pass": "ok  ", "listed miss": "MISS"}.get(judgement.verdict, "FAIL")
+        print(f"{NAME}: {label} bus {describe(judgement)}")
+    bus_failures = failed(judgements)
+    passed = (not failures and bool(results) and all(r.passed for r in results) and bool(bus)
+              and not bus_failures)
     print(f"{NAME}: {'PASS' if passed else 'FAIL'}")
     return passed
