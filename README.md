@@ -32,17 +32,18 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub characterise [--cell CELL]` | pin capacitance, leakage, A to Z, three_state_enable and three_state_disable tables | build/results/CORNER/CELL.json |
 | `ensub liberty` | Liberty for each corner | build/lib/ensub__CORNER.lib |
 | `ensub check outcap` | Z capacitance against AC analysis | build/checks/outcap.json |
+| `ensub check busload` | the inner stack node that a disabled einvp_2 joins to Z, estimated from its extracted netlist and the nfet_01v8 parameters, against the rail-step bench | build/checks/busload.json |
 | `ensub check options` | first table point of every arc edge again with gmin, abstol and chgtol ten times smaller, against the library | build/checks/options.json |
 | `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs | build/checks/arcs.json |
 | `ensub check disable` | disable tables against direct off-grid runs, and one point against the release bench | build/checks/disable.json |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v onto every library of the configuration: tribuf, extract and techmap onto the library's cells, check -assert, stat -liberty; fails on a warning, an unmapped instance or a missing cell | build/mapping/CORNER/, build/checks/mapping.json |
-| `ensub check paths [--run TEXT] [--output F]` | four named paths of the mapped design in OpenSTA against ngspice on the whole design, 10 % per path; the SDF round trip; the data path against the sum of its arcs from the library | build/paths/CORNER/, build/checks/paths.json, reports/paths.md |
+| `ensub check paths [--run TEXT] [--output F]` | four named paths of the mapped design in OpenSTA against ngspice on the whole design, 10 % per path; the SDF round trip; the data path against the sum of its arcs from the library; bus paths of every cell with one and three disabled copies, whose misses must stand in signoff/pending | build/paths/CORNER/, build/checks/paths.json, reports/paths.md |
 | `ensub check coverage [--report R]` | every cell, arc and corner of the configuration written or listed with its figure, and signoff's reference check passed | build/checks/coverage.json |
 | `ensub report kit-corner --run TEXT` | median and worst error of each arc against the kit's tables | reports/kit-corner.md |
 | `ensub run` | extraction, characterisation, Liberty and the checks that need no signoff report (mapping and paths among them) | |
-| `ensub twostage` | einvp_2 driving ebufn_2 in OpenSTA, under both load conventions, against ngspice | reports/two-stage.md |
+| `ensub twostage [--output F]` | einvp_2 driving ebufn_2 in OpenSTA, under both load conventions, against ngspice | reports/two-stage.md |
 
-`--config` selects the configuration (configs/ensub.toml, or configs/ci.toml for the CI sample) and `--workers` the number of ngspice processes. Results are cached in build/cache, keyed by the deck text.
+`--config` selects the configuration (configs/ensub.toml, or configs/ci.toml for the CI sample) and `--workers` the number of ngspice processes. configs/zcap_mean.toml and configs/zcap_max.toml build the CI sample under build/zcap/ with the other two Z capacitance definitions of doc/method.md, and `signoff run signoff/kit.toml -D build=build/zcap/mean` judges such a build. Results are cached in build/cache, keyed by the deck text.
 
 ## Sign-off
 

@@ -62,16 +62,62 @@ The convention was measured both ways on a two-stage path, einvp_2 driving ebufn
 
 ### Z capacitance
 
-The Z capacitance written on the pin is the capacitance of the Z node with the driver off. Z is stepped by 5 percent of VDD at each rail and the charge is integrated over the step and back. At each rail the smaller driver-off state is taken, which is the state whose series device at that rail is off, and the larger of the two rails is written. In the other state an inner stack node follows Z, so the charge over a full 0 to VDD swing is larger. The results keep that full-swing value beside the written one.
+The Z capacitance written on the pin is the capacitance of the Z node with the driver off. Z is stepped by 5 percent of VDD at each rail and the charge is integrated over the step and back. At each rail the smaller driver-off state is taken, which is the state whose series device at that rail is off, and the larger of the two rails is written. This is the "rail" definition of `[simulation] z_capacitance`, and the same value sets the load index offset of every table.
 
-| cell | C_Z written (fF) | full swing (fF) | kit pin (fF) |
-|---|---|---|---|
-| einvp_2 | 1.86 | 4.68 | 2.44 |
-| ebufn_2 | 2.25 | 5.08 | 2.75 |
+`ensub check outcap` compares the written value with an AC analysis at 1 MHz in the same states and rails. Its bound is 20 percent. The AC analysis runs at the rails rather than at VDD/2, because at 0.9 V an inner stack node is partly joined to Z in both driver-off states (5.3 fF and 4.9 fF on einvp_2 in a trial AC run), so VDD/2 measures the full-swing quantity rather than the written one. The check refuses a library written with another definition.
 
-With the full-swing value as C_Z, the load offset moved our small-load entries 2.2 fF away from the kit's and the kit median was 13.2 percent, against 5.7 percent with the rail value (both `signoff run signoff/kit.toml` on configs/ci.toml, 2026-12-19).
+### Bus loading
 
-`ensub check outcap` compares the written value with an AC analysis at 1 MHz in the same states and rails. Its bound is 20 percent. The AC analysis runs at the rails rather than at VDD/2, because at 0.9 V an inner stack node is partly joined to Z in both driver-off states (5.3 fF and 4.9 fF on einvp_2 in a trial AC run), so VDD/2 measures the full-swing quantity rather than the written one.
+In each driver-off state one of the two devices next to Z is on, since A drives one device of each stack. The inner stack node behind that device follows Z over part of the swing, and a disabled driver on a bus then loads it with more than its rail capacitance. On einvp_2 the A devices sit next to Z and the enable devices next to the rails. With A at 1 the nfet node a_204_47# follows a rising Z up to about VDD less a threshold, and with A at 0 the pfet node a_215_309# follows a falling Z down to about a threshold.
+
+The full-swing bench ramps Z of the disabled cell from 0 to VDD in 100 ps, settles for 2 ns, and ramps back. The charge is integrated over each ramp with its settling ("full swing"), and over the first half of each ramp, up to the moment Z passes VDD/2 ("rail to 50 %"). Each charge is divided by its voltage step. The results keep all four values per state (`bus_load_pf` in build/results/CORNER/CELL.json). The table below is from the characterisation of configs/ci.toml on 2026-12-19 at 23:33 UTC (`ensub --config configs/ci.toml --workers 3 characterise`, commit 66d2682 with the same benches), in fF.
+
+| cell | disabled state | rise, full swing | fall, full swing | rise, rail to 50 % | fall, rail to 50 % |
+|---|---|---|---|---|---|
+| ebufn_2 | A = 0, TE_B = 1 | 4.38 | 4.37 | 5.16 | 2.17 |
+| ebufn_2 | A = 1, TE_B = 1 | 5.36 | 4.80 | 2.20 | 5.71 |
+| ebufn_8 | A = 0, TE_B = 1 | 16.16 | 16.15 | 18.60 | 7.96 |
+| ebufn_8 | A = 1, TE_B = 1 | 19.01 | 17.35 | 8.14 | 20.90 |
+| einvn_1 | A = 0, TE_B = 1 | 3.22 | 2.99 | 1.74 | 3.48 |
+| einvn_1 | A = 1, TE_B = 1 | 2.62 | 2.62 | 3.09 | 1.76 |
+| einvn_4 | A = 0, TE_B = 1 | 9.41 | 8.47 | 3.68 | 10.41 |
+| einvn_4 | A = 1, TE_B = 1 | 7.67 | 7.66 | 9.73 | 3.71 |
+| einvp_2 | A = 0, TE = 0 | 4.95 | 4.42 | 1.86 | 5.36 |
+| einvp_2 | A = 1, TE = 0 | 3.97 | 3.97 | 5.04 | 1.88 |
+| einvp_8 | A = 0, TE = 0 | 18.52 | 16.82 | 7.64 | 20.70 |
+| einvp_8 | A = 1, TE = 0 | 15.19 | 15.16 | 19.23 | 7.71 |
+
+The rail-to-50 % column is the one that sets a 50 % delay. In one state it equals the rail value and in the other it is 2.3 to 2.7 times larger. The state that loads a rising bus is the one that leaves a falling bus light, and the other way round. The full-swing values lie between, because the inner node stops following at about a threshold from the far rail, and because the 2 ns of settling lets a node that was cut off catch up. In ebufn an internal inverter drives the output stack, so its heavy states are the opposite A values of einvn and einvp.
+
+`ensub check busload` compares one value with a hand calculation. The inner node a_204_47# of einvp_2 adds the difference between the two disabled states at the 0 V rail step, with A at 1 (node joined to Z) and A at 0 (node cut off). By hand, from the extracted netlist and the nfet_01v8 parameters of the tt bin (l 0.15 um, w 0.65 um) in continuous/models_fet.spice at zero bias, the node carries:
+
+| part | from | fF |
+|---|---|---|
+| wiring | Magic's capacitors from the node to every net but Z | 0.500 |
+| junctions | AD times cjs (1.35 fF/um2), PD less W times cjsws, W times cjswgs, at the four terminals on the node | 1.418 |
+| overlap | W times cgdo (0.245 fF/um) at the same terminals | 0.637 |
+| channel | Cox (8.33 fF/um2) times W times L less 2 dlc for the two conducting A devices | 1.409 |
+| total | | 3.965 |
+
+The bench gives 4.043 fF (5.872 fF less 1.829 fF), so the hand value is 1.9 percent low. The check's bound is 30 percent, which a factor of 2 either way fails.
+
+### Z capacitance definition
+
+OpenSTA sums the Liberty capacitance of every pin on a net, the driving pin and every other driver included. It uses the rise capacitance of each pin when the driver's output rises and the fall capacitance when it falls. It stores rise_capacitance_range and fall_capacitance_range on any pin, three-state ones too, and uses the upper end in a max analysis and the lower end in a min analysis. Case analysis on a driver's enable changes none of this. This was read in OpenSTA's source (Sdc::pinCaps and Sdc::portCapacitance, LibertyReader::visitRiseCapRange and visitFallCapRange, GraphDelayCalc::findDriverArcDelays; the stored copies of Sdc.cc and LibertyReader.cc are from a release older than 3.1.0) and tried with the local OpenSTA 3.1.0 on a small test library with two three-state drivers on one net, with and without set_case_analysis on the second driver's enable.
+
+A per-edge capacitance cannot carry the bus load, because for each edge one state of A is heavy and the other light. No Liberty attribute lets the capacitance depend on the state of another pin of the cell. A capacitance range on Z could give a bracket instead, with the rail value at the lower end for min analysis and the largest rail-to-50 % charge at the upper end for max analysis. OpenSTA would then also count the upper end on the driving cell's own pin in a max analysis, one C_Z more than the tables' index offset, which is pessimistic. We have not written ranges.
+
+Three definitions were built, each with the tables on its own index offset (configs/zcap_mean.toml and configs/zcap_max.toml, both on configs/ci.toml). Kit median is from `signoff run signoff/kit.toml --only reference -D build=BUILD`. The two-stage path is `ensub twostage --output`, with the largest error of the "total" library at out and at mid. Bus paths are those of `ensub check paths` below, 48 cases when every cell has its A to Z arcs. All runs were made on 2026-12-19 and 2026-12-20 with the benches of commit 66d2682.
+
+| definition | C_Z of einvp_2 and ebufn_2 (fF) | kit median (bound 10 %) | arcs left out of the library | two-stage path, worst at out and at mid | whole paths, 16 cases | bus cases within 10 % | bus errors |
+|---|---|---|---|---|---|---|---|
+| rail (written) | 1.86, 2.25 | 8.66 % | none | -1.9 %, +4.2 % | 16 of 16, worst -8.4 % | 26 of 48 | -42.4 % to +0.3 % |
+| mean of the full-swing charges | 4.33, 4.73 | 12.13 %, einvp_8 not compared | einvp_8 A to Z fall and TE to Z enable fall | -2.3 %, +4.0 % | not timed, einvp_8 has no A to Z fall | 18 of 40, einvp_8 not timed | -11.5 % to +51.2 % |
+| largest full-swing charge | 4.95, 5.36 | 16.88 % | einvn_4 A to Z fall, einvp_2 and einvp_8 TE to Z enable fall | -2.4 %, +4.3 % | not timed, einvn_4 has no A to Z fall | 22 of 40, einvn_4 not timed | -5.5 % to +65.1 % |
+
+On einvp_2 with one disabled copy the four bus cases give -0.1, -15.6, -21.5 and -0.2 % under the rail definition, +20.1, -3.4, -5.6 and +14.2 % under the mean, and +25.3, -0.4, -1.5 and +17.8 % under the largest (A at 0 rising and falling, then A at 1 rising and falling).
+
+The mean and largest full-swing charges move the index offset of every table. Small index points are then replaced by a raised point at C_Z + 0.5 fF, so fewer entries meet the kit's grid, and the kit median rises past its 10 percent bound. Refinement also failed on some arcs, which were left out of those libraries, so the whole paths of synth/tristate_bus.v could not be timed on them. Neither definition brings the bus cases within the bound: a single value is either too small for the heavy state or too large for the light one. We keep the rail definition, which meets the kit median, the two-stage path and the whole paths. The bus cases that miss stand in signoff/pending by name with their errors.
 
 ### Input capacitance and leakage
 
@@ -94,8 +140,9 @@ At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a tab
 | `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges | table between half the release delay and the release delay |
 | `ensub check options` | the first point of every arc edge, disable arcs included, with gmin, abstol and chgtol ten times smaller | 5 % or 2 ps |
 | `ensub check outcap` | Z capacitance against AC analysis at the rails | 20 % |
+| `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v onto every written library | no warning, no unmapped instance, every cell of the library used |
-| `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs | 10 % per path; 0.5 ps after read_sdf; 1 % for the sum |
+| `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf; 1 % for the sum |
 | `ensub check coverage` | every cell, arc, table and corner of the configuration in the written libraries, and signoff's reference check | nothing absent without a row that gives its figure, nothing absent at tt_025C_1v80, reference check "pass" |
 
 The release bench is the second simulation of the disable delay. Z is driven against a resistor divider between the rails with no ideal source. Its Thevenin resistance is the hold distance (0.1 VDD) over the on current, and its Thevenin voltage lies past the hold level so that it draws 10 percent of the on current there. Z crosses the hold level toward mid-rail once the cell's current there has fallen to 10 percent of the on current, which is the table's definition, but only after Z has charged its own node and the inner stack node through that resistance. The release delay is therefore later than the table, and the check requires the table to lie between half the release delay and the release delay. This fails a factor of 2 either way, and the check refuses a point where the two edges' release delays lie within that band of each other, so a swapped rise and fall fails too. In the run of the Figures section the table gave 44.7 and 286.9 ps on einvp_2 at 0.65 ns and the release bench 59.7 and 392.7 ps. A release through a single resistor to the far rail could not be made tight: with the resistor drawing the whole on current, Z departed 109 ps before the enable's 50 percent point on the gradual 0 to Z cutoff, and with 10 percent it departed 101 to 525 ps late.
@@ -132,6 +179,14 @@ Each case runs at two settings: 100 ps input slew with 5, 10 and 20 fF on m, q a
 ngspice simulates the whole mapped design for each case and setting: every instance from its Magic netlist, the held inputs as sources, the start port ramped with the kit's driver waveform at the setting's slew, and the same loads on the outputs. An enable case first drives bus_a to its final level, disables the driver, holds bus_a at the other level through the 100 ohm switch of the enable bench for 30 intrinsic delays, and releases it at the enable edge, as the characterisation bench does. The arrival runs from 50 % of the start port to 50 % of the end port on the case's end edge; arrivals at each net of the path are kept in build/checks/paths.json. Every case must agree within 10 %, STA minus ngspice over ngspice.
 
 OpenSTA keeps the largest slew over all arcs into a driver pin. On a shared bus the three-state enable arcs of both drivers stay in that maximum under set_case_analysis on their enable pins: at 500 ps input slew the slew at bus_a is 130 ps, the enable arc's, where the data arc of d0 gives 88 ps, and the data path's next arc is 15 ps slower for it (trial with report_dcalc and report_checks on the mapped design). This is in the STA arrivals that the check compares.
+
+### Bus paths
+
+Each cell of the configuration also drives a bus by itself. ensub.bus writes a netlist in which u0 drives z from the port a with its enable on, and one or three copies of the same cell sit on z with their enables off and their A on a_off. Each netlist has four cases: z rising and falling, with a_off held at 0 or at 1. The input slew on a is 50 ps and z carries 5 fF, as in the probe of the design review. OpenSTA times a to z with set_case_analysis on en, en_off and a_off, and ngspice runs the extracted netlist of every driver on z with the same held inputs. The disabled drivers start from the DC operating point, so their inner nodes sit where leakage leaves them on a bus held for a long time. The bound is 10 percent per case, as for the other paths. The kit's Liberty times the same netlists for comparison.
+
+A bus case that misses must stand in signoff/pending under `ensub:bus:CORNER/CELL/Noff/Astate/edge`, with its figure. The check fails on a miss without a row, on a row whose case passes, and on a row that names no case it ran.
+
+In `ensub check paths` on the rail library of the definition study (configs/ci.toml, 2026-12-19), 26 of the 48 cases are within 10 percent. Every miss is STA fast, in the state whose inner node follows z: z falling with A at 0 and rising with A at 1 on the inverting cells, and z rising with A at 0 and falling with A at 1 on ebufn. With one disabled copy 10 of 24 cases miss, from -11.7 percent (einvn_1) to -26.0 percent (einvp_8, z rising), and einvp_2 gives -15.6 and -21.5 percent, the probe's figures. The only heavy cases within the bound with one copy are ebufn falling with A at 1 (-7.1 percent on ebufn_2, -7.9 percent on ebufn_8). With three copies every heavy case misses, by -16.3 to -42.4 percent. The light states stay within 0.9 percent. The kit's Liberty gives -32.6 to +42.5 percent on the same cases. Every case is listed in reports/paths.md.
 
 ### Sum of arcs and SDF
 
@@ -179,4 +234,4 @@ From the cold `make check WORKERS=2` run at commit f025fe0 (reports/ci-budget.md
 | data path against the sum of its arcs from the library | within 0.010 % |
 | SDF round trip | arrivals unchanged to 0.5 ps; 8 of 24 cell arcs annotated, the 16 three-state arcs not (pending row) |
 
-Per stage, against the ngspice arrival at each net of the path (build/checks/paths.json of that run), OpenSTA's stage delays run from -15 % (bus_a rising from the enable of ebufn_2 with the other ebufn_2 disabled, its A at 0, light setting: 120.3 ps against 142.0 ps) to +16 % (bus_b falling from einvp_2 with the other einvp_2 disabled, its A at 1, and einvp_8's A on the bus, light setting: 128.5 ps against 111.3 ps). Along each path they partly cancel, leaving at most -8.4 %. Both extremes are stages into a shared bus with a disabled driver, the loading that the pending row `ensub:outcap:full_swing` describes and that bus paths with disabled drivers in each state are to measure.
+Per stage, against the ngspice arrival at each net of the path (build/checks/paths.json of that run), OpenSTA's stage delays run from -15 % (bus_a rising from the enable of ebufn_2 with the other ebufn_2 disabled, its A at 0, light setting: 120.3 ps against 142.0 ps) to +16 % (bus_b falling from einvp_2 with the other einvp_2 disabled, its A at 1, and einvp_8's A on the bus, light setting: 128.5 ps against 111.3 ps). Along each path they partly cancel, leaving at most -8.4 %. Both extremes are stages into a shared bus with a disabled driver, the loading that the bus paths above measure.
