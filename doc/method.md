@@ -70,7 +70,7 @@ The Z capacitance written on the pin is the capacitance of the Z node with the d
 
 In each driver-off state one of the two devices next to Z is on, since A drives one device of each stack. The inner stack node behind that device follows Z over part of the swing, and a disabled driver on a bus then loads it with more than its rail capacitance. On einvp_2 the A devices sit next to Z and the enable devices next to the rails. With A at 1 the nfet node a_204_47# follows a rising Z up to about VDD less a threshold, and with A at 0 the pfet node a_215_309# follows a falling Z down to about a threshold.
 
-The full-swing bench ramps Z of the disabled cell from 0 to VDD in 100 ps, settles for 2 ns, and ramps back. The charge is integrated over each ramp with its settling ("full swing"), and over the first half of each ramp, up to the moment Z passes VDD/2 ("rail to 50 %"). Each charge is divided by its voltage step. The results keep all four values per state (`bus_load_pf` in build/results/CORNER/CELL.json). The table below is from the characterisation of configs/ci.toml on 2026-12-19 at 23:33 UTC (`ensub --config configs/ci.toml --workers 3 characterise`, commit 66d2682 with the same benches), in fF.
+The full-swing bench ramps Z of the disabled cell from 0 to VDD in 100 ps, settles for 2 ns, and ramps back. The charge is integrated over each ramp with its settling ("full swing"), and over the first half of each ramp, up to the moment Z passes VDD/2 ("rail to 50 %"). Each charge is divided by its voltage step. The results keep all four values per state (`bus_load_pf` in build/results/CORNER/CELL.json). The table below is from the rail build of the definition study below (`ensub --config configs/ci.toml --workers 3 characterise`, 2026-12-19, with the benches of commit 66d2682), in fF.
 
 | cell | disabled state | rise, full swing | fall, full swing | rise, rail to 50 % | fall, rail to 50 % |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ OpenSTA sums the Liberty capacitance of every pin on a net, the driving pin and 
 
 A per-edge capacitance cannot carry the bus load, because for each edge one state of A is heavy and the other light. No Liberty attribute lets the capacitance depend on the state of another pin of the cell. A capacitance range on Z could give a bracket instead, with the rail value at the lower end for min analysis and the largest rail-to-50 % charge at the upper end for max analysis. OpenSTA would then also count the upper end on the driving cell's own pin in a max analysis, one C_Z more than the tables' index offset, which is pessimistic. We have not written ranges.
 
-Three definitions were built, each with the tables on its own index offset (configs/zcap_mean.toml and configs/zcap_max.toml, both on configs/ci.toml). Kit median is from `signoff run signoff/kit.toml --only reference -D build=BUILD`. The two-stage path is `ensub twostage --output`, with the largest error of the "total" library at out and at mid. Bus paths are those of `ensub check paths` below, 48 cases when every cell has its A to Z arcs. All runs were made on 2026-12-19 and 2026-12-20 with the benches of commit 66d2682.
+Three definitions were built, each with the tables on its own index offset (configs/zcap_mean.toml and configs/zcap_max.toml, both on configs/ci.toml). Kit median is from `signoff run signoff/kit.toml --only reference -D build=BUILD`. The two-stage path is `ensub twostage --output`, with the largest error of the "total" library at out and at mid. Bus paths are those of `ensub check paths` below, 48 cases when every cell has its A to Z arcs. All runs were made on 2026-12-19 with the benches of commit 66d2682.
 
 | definition | C_Z of einvp_2 and ebufn_2 (fF) | kit median (bound 10 %) | arcs left out of the library | two-stage path, worst at out and at mid | whole paths, 16 cases | bus cases within 10 % | bus errors |
 |---|---|---|---|---|---|---|---|
