@@ -227,11 +227,11 @@ def bus_section(bus, judgements):
     return f"""
 ## Bus paths
 
-Each cell drives a bus net z from A (input slew {BUS_SETTING.input_slew * 1000:g} ps, {BUS_SETTING.loads[0][1] * 1000:g} fF
-on z) with its enable on, beside {" or ".join(str(c) for c in COUNTS)} disabled copies of the same cell whose A is held
-at 0 or at 1. OpenSTA sums every driver's Z pin capacitance on z; ngspice runs the extracted netlist of
-every driver. The bound is {BOUND_PCT:g} % per case. A miss stands in signoff/pending under its key
-(ensub:bus:corner/cell/Ncount off/A state/edge).
+Each cell drives a bus net z from A with its enable on, beside {" or ".join(str(c) for c in COUNTS)} disabled copies of the
+same cell whose A is held at 0 or at 1. The input slew is {BUS_SETTING.input_slew * 1000:g} ps and z carries
+{BUS_SETTING.loads[0][1] * 1000:g} fF. OpenSTA sums every driver's Z pin capacitance on z; ngspice runs the extracted
+netlist of every driver. The bound is {BOUND_PCT:g} % per case. A miss stands in signoff/pending under
+ensub:bus:CORNER/CELL/Noff/Astate/EDGE.
 
 {bus_table(bus, judgements)}
 

@@ -1,6 +1,6 @@
 # Whole timed paths
 
-Written by `ensub check paths`. Run: `ensub --config configs/ci.toml --workers 2 check paths` at commit 5061011 in a fresh clone, on the libraries that the cold `make check WORKERS=2` run of that clone wrote at commit f025fe0 (reports/ci-budget.md), 2026-12-19.
+Written by `ensub check paths`. Run: `ensub --config configs/ci.toml --workers 6 check paths` at commit 2635ec1 on the libraries of configs/ci.toml built at 66d2682, 2026-12-19 23:36 UTC.
 
 synth/tristate_bus.v is mapped by Yosys (synth/map.tcl) onto the library; OpenSTA (sta/paths.tcl) times
 each case with set_case_analysis on the held inputs, set_input_transition on every input and set_load on
@@ -62,3 +62,64 @@ counted here and listed in signoff/pending.
 |---|---|---|---|---|
 | light | 24 | 8 | 16 | 0 |
 | heavy | 24 | 8 | 16 | 0 |
+
+## Bus paths
+
+Each cell drives a bus net z from A (input slew 50 ps, 5 fF
+on z) with its enable on, beside 1 or 3 disabled copies of the same cell whose A is held
+at 0 or at 1. OpenSTA sums every driver's Z pin capacitance on z; ngspice runs the extracted netlist of
+every driver. The bound is 10 % per case. A miss stands in signoff/pending under its key
+(ensub:bus:corner/cell/Ncount off/A state/edge).
+
+| corner | cell | disabled drivers | their A | bus edge | net in STA (fF) | STA (ps) | ngspice (ps) | error | STA on the kit's library (ps) | its error | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | ebufn_2 | 1 | 0 | rise | 9.50 | 156.9 | 183.3 | -14.4 % | 170.7 | -6.9 % | listed miss |
+| tt_025C_1v80 | ebufn_2 | 1 | 0 | fall | 9.50 | 163.7 | 163.8 | -0.1 % | 152.2 | -7.1 % | pass |
+| tt_025C_1v80 | ebufn_2 | 1 | 1 | rise | 9.50 | 156.9 | 156.8 | +0.1 % | 170.7 | +8.9 % | pass |
+| tt_025C_1v80 | ebufn_2 | 1 | 1 | fall | 9.50 | 163.7 | 176.3 | -7.1 % | 152.2 | -13.7 % | pass |
+| tt_025C_1v80 | ebufn_2 | 3 | 0 | rise | 14.00 | 193.7 | 274.5 | -29.4 % | 219.4 | -20.1 % | listed miss |
+| tt_025C_1v80 | ebufn_2 | 3 | 0 | fall | 14.00 | 178.9 | 179.2 | -0.1 % | 170.1 | -5.1 % | pass |
+| tt_025C_1v80 | ebufn_2 | 3 | 1 | rise | 14.00 | 193.7 | 193.7 | -0.0 % | 219.4 | +13.2 % | pass |
+| tt_025C_1v80 | ebufn_2 | 3 | 1 | fall | 14.00 | 178.9 | 213.7 | -16.3 % | 170.1 | -20.4 % | listed miss |
+| tt_025C_1v80 | ebufn_8 | 1 | 0 | rise | 21.78 | 124.3 | 147.4 | -15.7 % | 152.6 | +3.5 % | listed miss |
+| tt_025C_1v80 | ebufn_8 | 1 | 0 | fall | 21.78 | 153.8 | 153.5 | +0.2 % | 163.2 | +6.3 % | pass |
+| tt_025C_1v80 | ebufn_8 | 1 | 1 | rise | 21.78 | 124.3 | 123.9 | +0.3 % | 152.6 | +23.1 % | pass |
+| tt_025C_1v80 | ebufn_8 | 1 | 1 | fall | 21.78 | 153.8 | 166.9 | -7.9 % | 163.2 | -2.2 % | pass |
+| tt_025C_1v80 | ebufn_8 | 3 | 0 | rise | 38.55 | 159.6 | 232.4 | -31.3 % | 211.3 | -9.1 % | listed miss |
+| tt_025C_1v80 | ebufn_8 | 3 | 0 | fall | 38.55 | 170.5 | 170.4 | +0.0 % | 188.5 | +10.6 % | pass |
+| tt_025C_1v80 | ebufn_8 | 3 | 1 | rise | 38.55 | 159.6 | 159.2 | +0.3 % | 211.3 | +32.7 % | pass |
+| tt_025C_1v80 | ebufn_8 | 3 | 1 | fall | 38.55 | 170.5 | 203.6 | -16.3 % | 188.5 | -7.4 % | listed miss |
+| tt_025C_1v80 | einvn_1 | 1 | 0 | rise | 8.53 | 165.0 | 164.7 | +0.2 % | 154.0 | -6.5 % | pass |
+| tt_025C_1v80 | einvn_1 | 1 | 0 | fall | 8.53 | 71.4 | 80.8 | -11.7 % | 68.2 | -15.7 % | listed miss |
+| tt_025C_1v80 | einvn_1 | 1 | 1 | rise | 8.53 | 165.0 | 186.8 | -11.7 % | 154.0 | -17.5 % | listed miss |
+| tt_025C_1v80 | einvn_1 | 1 | 1 | fall | 8.53 | 71.4 | 71.5 | -0.1 % | 68.2 | -4.6 % | pass |
+| tt_025C_1v80 | einvn_1 | 3 | 0 | rise | 12.06 | 219.6 | 219.0 | +0.3 % | 211.2 | -3.6 % | pass |
+| tt_025C_1v80 | einvn_1 | 3 | 0 | fall | 12.06 | 90.5 | 120.7 | -25.0 % | 87.8 | -27.2 % | listed miss |
+| tt_025C_1v80 | einvn_1 | 3 | 1 | rise | 12.06 | 219.6 | 285.0 | -22.9 % | 211.2 | -25.9 % | listed miss |
+| tt_025C_1v80 | einvn_1 | 3 | 1 | fall | 12.06 | 90.5 | 90.9 | -0.4 % | 87.8 | -3.4 % | pass |
+| tt_025C_1v80 | einvn_4 | 1 | 0 | rise | 12.34 | 78.8 | 78.9 | -0.1 % | 90.6 | +14.9 % | pass |
+| tt_025C_1v80 | einvn_4 | 1 | 0 | fall | 12.34 | 40.0 | 48.2 | -17.1 % | 46.6 | -3.4 % | listed miss |
+| tt_025C_1v80 | einvn_4 | 1 | 1 | rise | 12.34 | 78.8 | 104.7 | -24.7 % | 90.6 | -13.5 % | listed miss |
+| tt_025C_1v80 | einvn_4 | 1 | 1 | fall | 12.34 | 40.0 | 40.3 | -0.6 % | 46.6 | +15.8 % | pass |
+| tt_025C_1v80 | einvn_4 | 3 | 0 | rise | 19.67 | 109.1 | 109.6 | -0.4 % | 132.7 | +21.1 % | pass |
+| tt_025C_1v80 | einvn_4 | 3 | 0 | fall | 19.67 | 50.4 | 77.6 | -35.0 % | 61.5 | -20.7 % | listed miss |
+| tt_025C_1v80 | einvn_4 | 3 | 1 | rise | 19.67 | 109.1 | 187.3 | -41.8 % | 132.7 | -29.1 % | listed miss |
+| tt_025C_1v80 | einvn_4 | 3 | 1 | fall | 19.67 | 50.4 | 50.8 | -0.8 % | 61.5 | +21.1 % | pass |
+| tt_025C_1v80 | einvp_2 | 1 | 0 | rise | 8.72 | 99.7 | 99.8 | -0.1 % | 103.6 | +3.8 % | pass |
+| tt_025C_1v80 | einvp_2 | 1 | 0 | fall | 8.72 | 47.6 | 56.4 | -15.6 % | 53.9 | -4.4 % | listed miss |
+| tt_025C_1v80 | einvp_2 | 1 | 1 | rise | 8.72 | 99.7 | 127.0 | -21.5 % | 103.6 | -18.4 % | listed miss |
+| tt_025C_1v80 | einvp_2 | 1 | 1 | fall | 8.72 | 47.6 | 47.7 | -0.2 % | 53.9 | +13.0 % | pass |
+| tt_025C_1v80 | einvp_2 | 3 | 0 | rise | 12.44 | 130.2 | 130.6 | -0.4 % | 142.9 | +9.4 % | pass |
+| tt_025C_1v80 | einvp_2 | 3 | 0 | fall | 12.44 | 57.9 | 87.1 | -33.6 % | 68.8 | -21.0 % | listed miss |
+| tt_025C_1v80 | einvp_2 | 3 | 1 | rise | 12.44 | 130.2 | 212.2 | -38.7 % | 142.9 | -32.6 % | listed miss |
+| tt_025C_1v80 | einvp_2 | 3 | 1 | fall | 12.44 | 57.9 | 58.3 | -0.8 % | 68.8 | +17.9 % | pass |
+| tt_025C_1v80 | einvp_8 | 1 | 0 | rise | 20.23 | 69.8 | 69.8 | +0.0 % | 92.4 | +32.4 % | pass |
+| tt_025C_1v80 | einvp_8 | 1 | 0 | fall | 20.23 | 36.7 | 45.3 | -18.9 % | 48.7 | +7.6 % | listed miss |
+| tt_025C_1v80 | einvp_8 | 1 | 1 | rise | 20.23 | 69.8 | 94.3 | -26.0 % | 92.4 | -2.0 % | listed miss |
+| tt_025C_1v80 | einvp_8 | 1 | 1 | fall | 20.23 | 36.7 | 37.1 | -0.9 % | 48.7 | +31.4 % | pass |
+| tt_025C_1v80 | einvp_8 | 3 | 0 | rise | 35.47 | 101.3 | 101.7 | -0.4 % | 144.9 | +42.5 % | pass |
+| tt_025C_1v80 | einvp_8 | 3 | 0 | fall | 35.47 | 48.3 | 74.6 | -35.3 % | 68.2 | -8.6 % | listed miss |
+| tt_025C_1v80 | einvp_8 | 3 | 1 | rise | 35.47 | 101.3 | 175.9 | -42.4 % | 144.9 | -17.6 % | listed miss |
+| tt_025C_1v80 | einvp_8 | 3 | 1 | fall | 35.47 | 48.3 | 48.6 | -0.7 % | 68.2 | +40.2 % | pass |
+
+Largest error: -42.4 % (tt_025C_1v80 einvp_8/3off/A1:a-fall:z-rise); 22 of 48 cases miss the bound.
