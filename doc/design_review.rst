@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, and P1 to P3 from the first mapping and timed paths.
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, and B1 from a probe of a shared bus (design review L6).
 
 .. list-table::
    :header-rows: 1
@@ -41,8 +41,8 @@ The plan was reviewed before design work by readings that each worked concrete f
      - netlist writer unit test; every deck.
    * - R8. With the Z capacitance taken over a full 0 to VDD swing (4.68 fF on einvp_2, against the kit pin's 2.44 fF) the load offset moved the small-load entries and the kit median was 13.2 %.
      - high
-     - The written Z capacitance is the driver-off Z node at the rails (1.86 fF). The full-swing value is kept in the results, and its absence from the pin is a pending row.
-     - ``ensub check outcap``; the kit median in signoff's reference check; pending row ``ensub:outcap:full_swing``.
+     - The written Z capacitance is the driver-off Z node at the rails (1.86 fF). The full-swing and rail-to-50 % charges of every state and edge are kept in the results, and the definition was chosen among three on the kit median, the two-stage path and the bus paths (B1).
+     - ``ensub check outcap``; the kit median in signoff's reference check; the definition table in doc/method.md.
    * - R9. ebufn_2 enable rise at 23 ps: holding Z from the DC operating point left the inner stack node charged further, 5.6 % slower than signoff's run after the C_Z offset.
      - medium
      - The enable bench first drives Z to its final level, disables, and holds Z at the other rail for 30 intrinsic delays before the edge.
@@ -87,3 +87,7 @@ The plan was reviewed before design work by readings that each worked concrete f
      - medium
      - None in the project: the SDF is OpenSTA's. The check counts the three-state arcs left unannotated and fails on any other.
      - ``ensub check paths``; pending row ``ensub:sdf:three_state``.
+   * - B1. einvp_2 at tt_025C_1v80 drives 5 fF plus one disabled einvp_2 with A at 1: Z rises in 127.0 ps, where OpenSTA with the rail Z capacitance gives 99.7 ps, 21 % fast. A single Z capacitance is either too small for the state whose inner node follows Z or too large for the other.
+     - high
+     - Bus paths with one and three disabled copies of every cell, in both states, in the path check. The mean and the largest full-swing charge as Z capacitance failed the kit median (12.1 % and 16.9 %) and left arcs out, so the rail value stays. The 22 bus cases that miss stand in the pending list with their errors.
+     - ``ensub check paths`` (bus section of reports/paths.md); ``ensub check busload``; pending rows ``ensub:bus:*``.

@@ -1,6 +1,6 @@
 """ensub check paths: whole timed paths of the mapped design in OpenSTA against ngspice on the chain
 of extracted cells, on every library of the configuration; the SDF round trip; one path's arcs summed
-from the Liberty tables."""
+from the Liberty tables; bus paths of every cell beside disabled copies of itself."""
 import json
 from dataclasses import asdict
 from pathlib import Path
