@@ -70,7 +70,7 @@ The Z capacitance written on the pin is the capacitance of the Z node with the d
 
 In each driver-off state one of the two devices next to Z is on, since A drives one device of each stack. The inner stack node behind that device follows Z over part of the swing, and a disabled driver on a bus then loads it with more than its rail capacitance. On einvp_2 the A devices sit next to Z and the enable devices next to the rails. With A at 1 the nfet node a_204_47# follows a rising Z up to about VDD less a threshold, and with A at 0 the pfet node a_215_309# follows a falling Z down to about a threshold.
 
-The full-swing bench ramps Z of the disabled cell from 0 to VDD in 100 ps, settles for 2 ns, and ramps back. The charge is integrated over each ramp with its settling ("full swing"), and over the first half of each ramp, up to the moment Z passes VDD/2 ("rail to 50 %"). Each charge is divided by its voltage step. The results keep all four values per state (`bus_load_pf` in build/results/CORNER/CELL.json). The table below is from the rail build of the definition study below (`ensub --config configs/ci.toml --workers 3 characterise`, 2026-12-19, with the benches of commit 66d2682), in fF.
+The full-swing bench ramps Z of the disabled cell from 0 to VDD in 100 ps, settles for 2 ns, and ramps back. The charge is integrated over each ramp with its settling ("full swing"), and over the first half of each ramp, up to the moment Z passes VDD/2 ("rail to 50 %"). Each charge is divided by its voltage step. The results keep all four values per state (`bus_load_pf` in build/results/CORNER/CELL.json). The table below is from the rail build of the definition study below (`ensub --config configs/ci.toml --workers 3 characterise`, 2026-12-19, with the benches of commit 66d2682), in fF. The .ci/run of bb8be70 on a fresh clone gave the same values.
 
 | cell | disabled state | rise, full swing | fall, full swing | rise, rail to 50 % | fall, rail to 50 % |
 |---|---|---|---|---|---|
@@ -186,7 +186,7 @@ Each cell of the configuration also drives a bus by itself. ensub.bus writes a n
 
 A bus case that misses must stand in signoff/pending under `ensub:bus:CORNER/CELL/Noff/Astate/edge`, with its figure. The check fails on a miss without a row, on a row whose case passes, and on a row that names no case it ran.
 
-In `ensub check paths` on the rail library of the definition study (configs/ci.toml, 2026-12-19), 26 of the 48 cases are within 10 percent. Every miss is STA fast, in the state whose inner node follows z: z falling with A at 0 and rising with A at 1 on the inverting cells, and z rising with A at 0 and falling with A at 1 on ebufn. With one disabled copy 10 of 24 cases miss, from -11.7 percent (einvn_1) to -26.0 percent (einvp_8, z rising), and einvp_2 gives -15.6 and -21.5 percent, the probe's figures. The only heavy cases within the bound with one copy are ebufn falling with A at 1 (-7.1 percent on ebufn_2, -7.9 percent on ebufn_8). With three copies every heavy case misses, by -16.3 to -42.4 percent. The light states stay within 0.9 percent. The kit's Liberty gives -32.6 to +42.5 percent on the same cases. Every case is listed in reports/paths.md.
+In `ensub check paths` on the rail library of the definition study (configs/ci.toml, 2026-12-19; the .ci/run of bb8be70 gave the same arrivals), 26 of the 48 cases are within 10 percent. Every miss is STA fast, in the state whose inner node follows z: z falling with A at 0 and rising with A at 1 on the inverting cells, and z rising with A at 0 and falling with A at 1 on ebufn. With one disabled copy 10 of 24 cases miss, from -11.7 percent (einvn_1) to -26.0 percent (einvp_8, z rising), and einvp_2 gives -15.6 and -21.5 percent, the probe's figures. The only heavy cases within the bound with one copy are ebufn falling with A at 1 (-7.1 percent on ebufn_2, -7.9 percent on ebufn_8). With three copies every heavy case misses, by -16.3 to -42.4 percent. The light states stay within 0.9 percent. The kit's Liberty gives -32.6 to +42.5 percent on the same cases. Every case is listed in reports/paths.md.
 
 ### Sum of arcs and SDF
 

@@ -1,6 +1,6 @@
 # Whole timed paths
 
-Written by `ensub check paths`. Run: `ensub --config configs/ci.toml --workers 6 check paths` at commit 2635ec1 on the libraries of configs/ci.toml built at 66d2682, 2026-12-19 23:36 UTC.
+Written by `ensub check paths`. Run: `ensub --config configs/ci.toml --workers 3 check paths` at commit 00bf70b on the libraries of configs/ci.toml built at 66d2682 (the same library file, sha256 b8117e5388d6, and the same bus arrivals as the .ci/run of bb8be70 on a fresh clone), 2026-12-19 23:44 UTC.
 
 synth/tristate_bus.v is mapped by Yosys (synth/map.tcl) onto the library; OpenSTA (sta/paths.tcl) times
 each case with set_case_analysis on the held inputs, set_input_transition on every input and set_load on
@@ -65,11 +65,11 @@ counted here and listed in signoff/pending.
 
 ## Bus paths
 
-Each cell drives a bus net z from A (input slew 50 ps, 5 fF
-on z) with its enable on, beside 1 or 3 disabled copies of the same cell whose A is held
-at 0 or at 1. OpenSTA sums every driver's Z pin capacitance on z; ngspice runs the extracted netlist of
-every driver. The bound is 10 % per case. A miss stands in signoff/pending under its key
-(ensub:bus:corner/cell/Ncount off/A state/edge).
+Each cell drives a bus net z from A with its enable on, beside 1 or 3 disabled copies of the
+same cell whose A is held at 0 or at 1. The input slew is 50 ps and z carries
+5 fF. OpenSTA sums every driver's Z pin capacitance on z; ngspice runs the extracted
+netlist of every driver. The bound is 10 % per case. A miss stands in signoff/pending under
+ensub:bus:CORNER/CELL/Noff/Astate/EDGE.
 
 | corner | cell | disabled drivers | their A | bus edge | net in STA (fF) | STA (ps) | ngspice (ps) | error | STA on the kit's library (ps) | its error | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
