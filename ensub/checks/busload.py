@@ -118,7 +118,7 @@ def compare(netlist_text, result):
     if measured <= 0:
         raise CheckError(f"the rail step gives {measured:.3g} fF for {NODE}")
     detail = ", ".join(f"{key} {value:.3f}" for key, value in parts.items())
-    return Comparison(f"{CELL} {NODE} joined to Z ({detail} fF by hand)", estimate, measured,
+    return Comparison(f"{CELL} {NODE} joined to Z (estimate: {detail} fF)", estimate, measured,
                       measured * BOUND_PCT / 100.0)
 
 

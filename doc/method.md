@@ -89,7 +89,7 @@ The full-swing bench ramps Z of the disabled cell from 0 to VDD in 100 ps, settl
 
 The rail-to-50 % column is the one that sets a 50 % delay. In one state it equals the rail value and in the other it is 2.3 to 2.7 times larger. The state that loads a rising bus is the one that leaves a falling bus light, and the other way round. The full-swing values lie between, because the inner node stops following at about a threshold from the far rail, and because the 2 ns of settling lets a node that was cut off catch up. In ebufn an internal inverter drives the output stack, so its heavy states are the opposite A values of einvn and einvp.
 
-`ensub check busload` compares one value with a hand calculation. The inner node a_204_47# of einvp_2 adds the difference between the two disabled states at the 0 V rail step, with A at 1 (node joined to Z) and A at 0 (node cut off). By hand, from the extracted netlist and the nfet_01v8 parameters of the tt bin (l 0.15 um, w 0.65 um) in continuous/models_fet.spice at zero bias, the node carries:
+`ensub check busload` compares one value with a hand calculation, which the check evaluates from the netlist. The inner node a_204_47# of einvp_2 adds the difference between the two disabled states at the 0 V rail step, with A at 1 (node joined to Z) and A at 0 (node cut off). From the extracted netlist and the nfet_01v8 parameters of the tt bin (l 0.15 um, w 0.65 um) in continuous/models_fet.spice at zero bias, the node carries:
 
 | part | from | fF |
 |---|---|---|
@@ -99,7 +99,7 @@ The rail-to-50 % column is the one that sets a 50 % delay. In one state it equal
 | channel | Cox (8.33 fF/um2) times W times L less 2 dlc for the two conducting A devices | 1.409 |
 | total | | 3.965 |
 
-The bench gives 4.043 fF (5.872 fF less 1.829 fF), so the hand value is 1.9 percent low. The check's bound is 30 percent, which a factor of 2 either way fails.
+The bench gives 4.043 fF (5.872 fF less 1.829 fF), so the calculation is 1.9 percent low. The check's bound is 30 percent, which a factor of 2 either way fails.
 
 ### Z capacitance definition
 
