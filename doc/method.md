@@ -117,7 +117,7 @@ Three definitions were built, each with the tables on its own index offset (conf
 
 On einvp_2 with one disabled copy the four bus cases give -0.1, -15.6, -21.5 and -0.2 % under the rail definition, +20.1, -3.4, -5.6 and +14.2 % under the mean, and +25.3, -0.4, -1.5 and +17.8 % under the largest (A at 0 rising and falling, then A at 1 rising and falling).
 
-The mean and largest full-swing charges move the index offset of every table. Each index point then carries less external load than the kit's entry at the same index, the small index points give way to one raised point at C_Z + 0.5 fF, and fewer entries are compared (2440 and 2090, against 3348 under the rail definition), so the kit median rises past its 10 percent bound. Refinement also failed on some arcs, which were left out of those libraries, so the whole paths of synth/tristate_bus.v could not be timed on them. Neither definition brings the bus cases within the bound: a single value is either too small for the heavy state or too large for the light one. We keep the rail definition, which meets the kit median, the two-stage path and the whole paths. The bus cases that miss stand in signoff/pending by name with their errors.
+The mean and largest full-swing charges move the index offset of every table. Each index point then carries 1.1 to 10.6 fF less external load than under the rail definition, the small index points give way to one raised point at C_Z + 0.5 fF, and fewer entries are compared (2440 and 2090, against 3348 under the rail definition), so the kit median rises past its 10 percent bound. Refinement also failed on some arcs, which were left out of those libraries, so the whole paths of synth/tristate_bus.v could not be timed on them. Neither definition brings the bus cases within the bound: a single value is either too small for the heavy state or too large for the light one. We keep the rail definition, which meets the kit median, the two-stage path and the whole paths. The bus cases that miss stand in signoff/pending by name with their errors.
 
 ### Input capacitance and leakage
 
