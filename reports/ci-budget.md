@@ -1,26 +1,27 @@
 # CI budget
 
-Stage times of `make check WORKERS=2` in a fresh clone on this machine (8 cores, two ngspice workers), 2026-12-19, at two commits. Each run started with no .venv and no build/, and covers all six cells at tt_025C_1v80. Beside the run at 3e43808 a second characterisation ran on two further cores (the per-cell runs below), so its times include some contention; beside the run at f025fe0 the session ran OpenSTA and Yosys trials. This is a benchmark, not a timed test.
+Stage times of `make check WORKERS=2` in a fresh clone on this machine (8 cores, two ngspice workers), 2026-12-19, at three commits. Each run started with no .venv and no build/, and covers all six cells at tt_025C_1v80. Beside the run at 3e43808 a second characterisation ran on two further cores (the per-cell runs below), so its times include some contention; beside the run at f025fe0 the session ran OpenSTA and Yosys trials, and beside the run at 00bf70b one `ensub check paths` with three workers and a signoff reference run. This is a benchmark, not a timed test.
 
-| stage | 3e43808 (s) | f025fe0 (s) |
-|---|---|---|
-| install (.venv, pip), the total less the stages | about 26 | about 24 |
-| extract | 3 | 4 |
-| characterise (six cells, 738 decks) | 551 | 548 |
-| liberty | 1 | 1 |
-| check outcap | 3 | 3 |
-| check options | 17 | 15 |
-| check disable | 21 | 19 |
-| check mapping | | 1 |
-| check paths (16 decks, four OpenSTA runs and one Yosys run) | | 30 |
-| signoff run signoff/kit.toml (four faults included, 101 s and 94 s) | 109 | 102 |
-| check arcs (stand-in) | 19 | 20 |
-| check coverage | 2 | 1 |
-| report kit-corner | 1 | 1 |
-| pytest (113 and 177 tests) | 4 | 5 |
-| whole `make check` | 757 | 774 |
+| stage | 3e43808 (s) | f025fe0 (s) | 00bf70b (s) |
+|---|---|---|---|
+| install (.venv, pip), the total less the stages | about 26 | about 24 | about 22 |
+| extract | 3 | 4 | 4 |
+| characterise (six cells, 738 decks) | 551 | 548 | 534 |
+| liberty | 1 | 1 | 1 |
+| check outcap | 3 | 3 | 3 |
+| check busload | | | 1 |
+| check options | 17 | 15 | 18 |
+| check disable | 21 | 19 | 22 |
+| check mapping | | 1 | 2 |
+| check paths (16 decks, four OpenSTA runs and one Yosys run; at 00bf70b also 48 bus decks and 24 OpenSTA runs) | | 30 | 81 |
+| signoff run signoff/kit.toml (four faults included, 101 s, 94 s and 116 s) | 109 | 102 | 124 |
+| check arcs (stand-in) | 19 | 20 | 22 |
+| check coverage | 2 | 1 | 1 |
+| report kit-corner | 1 | 1 | 2 |
+| pytest (113, 177 and 213 tests) | 4 | 5 | 6 |
+| whole `make check` | 757 | 774 | 843 |
 
-The CI total is 12.9 minutes on two workers at f025fe0, inside the 40 minutes that the plan allows a CI stage set. CI itself runs with one worker per core.
+The CI total is 12.9 minutes on two workers at f025fe0 and 14.1 minutes at 00bf70b, which added the bus paths and the busload check, inside the 40 minutes that the plan allows a CI stage set. CI itself runs with one worker per core.
 
 ## Per cell
 
