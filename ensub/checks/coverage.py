@@ -121,6 +121,14 @@ def parse_pending(text, source=PENDING):
     return rows, problems
 
 
+def read_pending(path=PENDING):
+    """parse_pending on the list's file; a missing file is a problem."""
+    path = Path(path)
+    if not path.is_file():
+        return [], [f"pending list missing: {path}"]
+    return parse_pending(path.read_text(), path)
+
+
 # EXPECTED AND FOUND
 
 def expected_arcs(cells):
@@ -282,14 +290,8 @@ def main(project, arguments, pending=PENDING):
     absent = []
     unread = []
     excused = []
-    rows = []
-
-    pending = Path(pending)
-    if pending.is_file():
-        rows, problems = parse_pending(pending.read_text(), pending)
-        failures += problems
-    else:
-        failures.append(f"pending list missing: {pending}")
+    rows, problems = read_pending(pending)
+    failures += problems
 
     report = Path(arguments.report) if arguments.report else project.build / "signoff" / "kit" / "report.json"
     reference = read_reference(report)

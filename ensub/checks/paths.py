@@ -14,7 +14,7 @@ from ..paths import (BOUND_PCT, CASES, PATHS, SDF_ARRIVAL_PS, SETTINGS, SUM_PCT,
 from ..spice import SpiceError
 from ..synth import TOP, MappingError, map_design
 from .common import CheckError, read_library
-from .coverage import PENDING, parse_pending
+from .coverage import PENDING, read_pending
 
 NAME = "check paths"
 REPORT = Path("reports/paths.md")
@@ -264,13 +264,8 @@ def main(project, arguments, pending=PENDING):
                 failures.append(f"{corner['name']} bus paths: {error}")
     except (ExtractError, KitError) as error:
         failures.append(str(error))
-    rows = []
-    pending = Path(pending)
-    if pending.is_file():
-        rows, problems = parse_pending(pending.read_text(), pending)
-        failures += problems
-    else:
-        failures.append(f"pending list missing: {pending}")
+    rows, problems = read_pending(pending)
+    failures += problems
     judgements = judge(bus, rows) if bus else []
     out = project.build / "checks" / "paths.json"
     out.parent.mkdir(parents=True, exist_ok=True)
