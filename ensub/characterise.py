@@ -365,11 +365,29 @@ def kit_grids(cells, settings, capacitances, edges_of):
     return grids
 
 
+def refine_rounds(grids, fill, measure, kinds=("delay", "slew")):
+    """Fill every grid's missing rows, probe the grids not yet settled, and refine where a probe misses,
+    for at most MAX_ROUNDS rounds; the last grid is probed once more.
+    fill() simulates the missing rows; measure(keys, round) returns {key: {probe: (delay, slew)}}."""
+    unverified = set(grids)
+    for round_number in range(MAX_ROUNDS + 1):
+        fill()
+        measured = measure(sorted(unverified), round_number + 1)
+        for key in unverified:
+            grids[key][2].misses = find_misses(grids[key][2], measured[key], kinds=kinds)
+        if round_number == MAX_ROUNDS:
+            break
+        unverified = {key for key in unverified if refine(grids[key][2])}
+        if not unverified:
+            break
+    return grids
+
+
 def build_grids(cells, settings, capacitances, runner, label):
     """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe."""
     grids = kit_grids(cells, settings, capacitances, edges)
-    unverified = set(grids)
-    for round_number in range(MAX_ROUNDS + 1):
+
+    def fill():
         jobs = []
         for key, (cell, edge, grid, _) in grids.items():
             for slew in grid.missing_rows():
@@ -381,8 +399,9 @@ def build_grids(cells, settings, capacitances, runner, label):
                 grid.delay[(job.context["slew"], index)] = result[f"delay{column}"] / TIME_UNIT
                 grid.slew[(job.context["slew"], index)] = result[f"slew{column}"] / TIME_UNIT
 
+    def measure(keys, round_number):
         jobs = []
-        for key in sorted(unverified):
+        for key in keys:
             cell, edge, grid, _ = grids[key]
             by_slew = {}
             for probe in probes(grid):
@@ -390,20 +409,14 @@ def build_grids(cells, settings, capacitances, runner, label):
             for slew, group in by_slew.items():
                 loads = [(probe[1], external_at(grid, probe[1])) for probe in group]
                 jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads, {"key": key, "probes": group}))
-        measured = {key: {} for key in unverified}
-        for job, result in zip(jobs, runner.run(jobs, f"{label} probes round {round_number + 1}")):
+        measured = {key: {} for key in keys}
+        for job, result in zip(jobs, runner.run(jobs, f"{label} probes round {round_number}")):
             for column, probe in enumerate(job.context["probes"]):
                 measured[job.context["key"]][probe] = (
                     result[f"delay{column}"] / TIME_UNIT, result[f"slew{column}"] / TIME_UNIT)
-        for key in unverified:
-            grids[key][2].misses = find_misses(grids[key][2], measured[key])
+        return measured
 
-        if round_number == MAX_ROUNDS:
-            break
-        unverified = {key for key in unverified if refine(grids[key][2])}
-        if not unverified:
-            break
-    return grids
+    return refine_rounds(grids, fill, measure)
 
 
 def disable_job(cell, setting, edge, slews, load, context):
@@ -422,8 +435,8 @@ def disable_job(cell, setting, edge, slews, load, context):
 def build_disable_grids(cells, settings, capacitances, runner, label):
     """Disable rows at the smallest load, written across the load index, refined along the slew axis."""
     grids = kit_grids(cells, settings, capacitances, disable_edges)
-    unverified = set(grids)
-    for round_number in range(MAX_ROUNDS + 1):
+
+    def fill():
         jobs = []
         for key, (cell, edge, grid, _) in grids.items():
             slews = grid.missing_rows()
@@ -436,25 +449,20 @@ def build_disable_grids(cells, settings, capacitances, runner, label):
                     grid.delay[(slew, index)] = result[f"delay{n}"] / TIME_UNIT
                     grid.slew[(slew, index)] = 0.0
 
+    def measure(keys, round_number):
         jobs = []
-        for key in sorted(unverified):
+        for key in keys:
             cell, edge, grid, _ = grids[key]
             group = disable_probes(grid)
             jobs.append(disable_job(cell, settings[cell.name], edge, [probe[0] for probe in group],
                                     grid.loads[0][1], {"key": key, "probes": group}))
-        measured = {key: {} for key in unverified}
-        for job, result in zip(jobs, runner.run(jobs, f"{label} disable probes round {round_number + 1}")):
+        measured = {key: {} for key in keys}
+        for job, result in zip(jobs, runner.run(jobs, f"{label} disable probes round {round_number}")):
             for n, probe in enumerate(job.context["probes"]):
                 measured[job.context["key"]][probe] = (result[f"delay{n}"] / TIME_UNIT, None)
-        for key in unverified:
-            grids[key][2].misses = find_misses(grids[key][2], measured[key], kinds=("delay",))
+        return measured
 
-        if round_number == MAX_ROUNDS:
-            break
-        unverified = {key for key in unverified if refine(grids[key][2])}
-        if not unverified:
-            break
-    return grids
+    return refine_rounds(grids, fill, measure, kinds=("delay",))
 
 
 def external_at(grid, index):
