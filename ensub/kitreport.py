@@ -9,6 +9,7 @@ from pathlib import Path
 from .checks.common import TABLE_NAMES, CheckError, library_tables, read_library
 from .interp import bilinear
 from .kit import KitError, cut_liberty
+from .measure import finite_number
 
 COMMAND = "ensub report kit-corner"
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
@@ -75,13 +76,7 @@ def entry_error(own_ps, kit_ps):
 
 
 def number(text, what, line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ReportError(f"line {line}: {what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise ReportError(f"line {line}: {what} is {text}")
-    return value
+    return finite_number(text, f"line {line}: {what}", ReportError)
 
 
 def parse_rows(text):

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +8,17 @@ DISABLE_SHARE = 0.1   # the disable delay ends where the on current has fallen t
 
 class MeasureError(ValueError):
     pass
+
+
+def finite_number(text, what, error=MeasureError):
+    """A number read from a tool's output; raises error where it is not a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise error(f"{what} is {text}")
+    return value
 
 
 def read_columns(path, count):

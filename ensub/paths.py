@@ -1,6 +1,5 @@
 """Whole timed paths of the mapped synth/tristate_bus.v: OpenSTA arrivals, the same chains in ngspice,
 the SDF round trip, and a sum of one path's arcs recomputed from the Liberty tables."""
-import math
 import os
 import re
 import shutil
@@ -12,6 +11,7 @@ from .benches import DISABLE_RAMP, HOLD_INTRINSICS, SUPPLY_NODES, fmt, ramp_pwl
 from .characterise import EDGE_START, TIME_UNIT, FixedRender, Job, model_lines
 from .interp import bilinear
 from .kit import kit_subckt
+from .measure import finite_number
 from .spice import deck_header, template
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
@@ -95,16 +95,6 @@ class StaPath:
 LINE = re.compile(r"^(POINT|NET|ARRIVAL) (\S+) (\S+) (.*)$")
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PathError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise PathError(f"{what} is {text}")
-    return value
-
-
 def parse_sta(output, cases, tags):
     """StaPath keyed by (tag, case name) from the lines of sta/paths.tcl. Every case must come back
     once under every tag; a warning, an error or a line that does not parse fails."""
@@ -127,19 +117,19 @@ def parse_sta(output, cases, tags):
         if kind == "POINT":
             if len(words) != 4 or words[1] not in ("rise", "fall"):
                 raise PathError(f"unparsed sta line: {line!r}")
-            path.points.append((words[0], words[1], _number(words[2], f"arrival at {words[0]}"),
-                                _number(words[3], f"slew at {words[0]}")))
+            path.points.append((words[0], words[1], finite_number(words[2], f"arrival at {words[0]}", PathError),
+                                finite_number(words[3], f"slew at {words[0]}", PathError)))
         elif kind == "NET":
             if len(words) != 2:
                 raise PathError(f"unparsed sta line: {line!r}")
-            path.nets[words[0]] = _number(words[1], f"capacitance of {words[0]}")
+            path.nets[words[0]] = finite_number(words[1], f"capacitance of {words[0]}", PathError)
         else:
             if len(words) != 2 or words[0] not in ("rise", "fall"):
                 raise PathError(f"unparsed sta line: {line!r}")
             if path.arrival is not None:
                 raise PathError(f"{tag} {name}: arrival reported twice")
             path.end_edge = words[0]
-            path.arrival = _number(words[1], f"arrival of {name}")
+            path.arrival = finite_number(words[1], f"arrival of {name}", PathError)
     for tag in tags:
         for case in cases:
             path = paths.get((tag, case.name))

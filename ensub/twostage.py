@@ -1,5 +1,4 @@
 import copy
-import math
 import os
 import re
 import shutil
@@ -11,6 +10,7 @@ from .benches import SUPPLY_NODES, fmt, ramp_pwl
 from .characterise import EDGE_START, TIME_UNIT, CharacteriseError, FixedRender, Job, Runner, characterise, model_lines
 from .kit import kit_subckt, read_kit_liberty
 from .liberty import write_library
+from .measure import finite_number
 from .spice import deck_header, file_hash, template
 
 FIRST = "sky130_fd_sc_hd__einvp_2"
@@ -36,12 +36,7 @@ def parse_arrivals(output):
     """Arrivals (ns) keyed by (edge of out, node) from the ARRIVAL lines of two_stage.tcl."""
     arrivals = {}
     for edge, node, text in ARRIVAL.findall(output):
-        try:
-            value = float(text)
-        except ValueError:
-            raise StaError(f"arrival {edge} {node} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise StaError(f"arrival {edge} {node} is {text}")
+        value = finite_number(text, f"arrival {edge} {node}", StaError)
         if (edge, node) in arrivals:
             raise StaError(f"arrival {edge} {node} reported twice")
         arrivals[(edge, node)] = value
