@@ -201,16 +201,18 @@ def check_mapped(netlist, cells, counts):
     return problems
 
 
-def map_design(library, folder):
+def map_design(library, folder, tables=None):
     """Run synth/map.tcl on one library. Fails on a Yosys error or warning, an unmapped instance,
-    a cell missing from the library, or a library cell that the design does not use."""
+    a cell missing from the library, or a library cell that the design does not use.
+    tables: the library as checks.common.read_library gives it, where the caller has read it already."""
     if shutil.which("yosys") is None:
         raise MappingError("yosys is not on PATH")
     library = Path(library)
-    try:
-        tables = read_library(library)
-    except CheckError as error:
-        raise MappingError(str(error)) from None
+    if tables is None:
+        try:
+            tables = read_library(library)
+        except CheckError as error:
+            raise MappingError(str(error)) from None
     cells = library_pins(library, tables)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -61,10 +61,9 @@ def sum_check(library, netlist, sta, setting):
     return rows, problems
 
 
-def corner_paths(project, corner, header, netlists, runner):
+def corner_paths(project, corner, header, netlists, runner, library):
     library_path = project.library(corner)
-    mapping = map_design(library_path, project.build / "mapping" / corner["name"])
-    library = mapping.tables
+    mapping = map_design(library_path, project.build / "mapping" / corner["name"], library)
     folder = project.build / "paths" / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
     results, sums, sdfs, problems = [], [], [], []
@@ -95,10 +94,9 @@ def corner_paths(project, corner, header, netlists, runner):
     return results, sums, sdfs, problems
 
 
-def corner_bus(project, corner, header, cells, netlists, runner):
+def corner_bus(project, corner, header, cells, netlists, runner, library):
     """Every configured cell as a bus driver with one and with three disabled copies on its net."""
     library_path = project.library(corner)
-    library = read_library(library_path)
     folder = project.build / "paths" / corner["name"] / "bus"
     folder.mkdir(parents=True, exist_ok=True)
     timed = []
@@ -248,8 +246,13 @@ def main(project, arguments, pending=PENDING):
         runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
         for corner in project.corners():
             try:
+                library = read_library(project.library(corner))
+            except CheckError as error:
+                failures.append(f"{corner['name']}: {error}")
+                continue
+            try:
                 corner_results, corner_sums, corner_sdfs, problems = corner_paths(project, corner, header, netlists,
-                                                                                  runner)
+                                                                                  runner, library)
                 results += corner_results
                 sums += corner_sums
                 sdfs += corner_sdfs
@@ -257,7 +260,8 @@ def main(project, arguments, pending=PENDING):
             except (PathError, MappingError, CheckError, CharacteriseError, SpiceError) as error:
                 failures.append(f"{corner['name']}: {error}")
             try:
-                corner_bus_results, problems = corner_bus(project, corner, header, cells, netlists, runner)
+                corner_bus_results, problems = corner_bus(project, corner, header, cells, netlists, runner,
+                                                          library)
                 bus += corner_bus_results
                 failures += [f"{corner['name']} bus paths: {problem}" for problem in problems]
             except (PathError, CheckError, CharacteriseError, SpiceError) as error:
