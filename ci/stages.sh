@@ -2,6 +2,7 @@
 set -euo pipefail
 workers=${1:-2}
 ensub=".venv/bin/ensub --config configs/ci.toml --workers $workers"
+ladder=".venv/bin/ensub --config configs/ci_ladder.toml --workers $workers"
 status=0
 
 stage() {
@@ -35,6 +36,22 @@ stage stand-in $ensub check arcs --report build/signoff/kit/report.json
 stage coverage $ensub check coverage --report build/signoff/kit/report.json
 stage kit-corner $ensub report kit-corner --report build/signoff/kit --output build/reports/kit-corner.md \
     --run "the CI run of this commit"
+stage history $ensub check history --output build/reports/history.md
+
+# LADDER CI SCOPE
+stage ladder-scope bash -c "$ladder signoff-scope ci --output build/ladder-ci.toml && diff signoff/ladder-ci.toml build/ladder-ci.toml"
+stage ladder-devices $ladder devices
+stage ladder-characterise $ladder characterise
+stage ladder-liberty $ladder liberty
+stage ladder-options $ladder check options
+stage ladder-disable $ladder check disable
+stage ladder-history $ladder check history --output build/reports/history-ladder.md
+stage ladder-mapping $ladder check mapping
+stage ladder-paths $ladder check paths --run "the CI run of this commit" --output build/reports/paths-ladder.md
+stage ladder-signoff signoff run signoff/ladder.toml -D scope=ci
+stage ladder-stand-in $ladder check arcs --report build/signoff/ladder-ci/report.json
+stage ladder-coverage $ladder check coverage
+
 stage tests .venv/bin/python -m pytest -q
 
 echo "=== signoff/pending"

@@ -24,6 +24,8 @@ class Setting:
     options: str
     header: object  # kit Liberty header
     load_index: str = "total"  # "external" places the whole index on Z, for comparison only
+    points_per_window: int = 2000
+    hold_history: str = "short"   # enable benches: "dc" holds Z at the other rail from the operating point
 
     @property
     def vdd(self):
@@ -53,6 +55,12 @@ def fmt(value):
     return f"{value:.6g}"
 
 
+def fmt_time(value):
+    """A time point of a PWL source. Six digits are not enough at a low rung, where a ramp of a few
+    picoseconds starts after a hold of microseconds and its points would print as one."""
+    return f"{value:.12g}"
+
+
 def ramp_times(waveform, slew):
     """Times of the normalized driver waveform at one input slew (all in the library time unit)."""
     slews = np.asarray(waveform["index_1"])
@@ -73,7 +81,7 @@ def ramp_pwl(waveform, slew, start, vdd, rising, time_unit):
     for level, time in zip(levels, ramp_times(waveform, slew)):
         voltage = level * vdd if rising else (1 - level) * vdd
         points.append((start + time * time_unit, voltage))
-    return " ".join(f"{fmt(t)} {fmt(v)}" for t, v in points), points[-1][0]
+    return " ".join(f"{fmt_time(t)} {fmt(v)}" for t, v in points), points[-1][0]
 
 
 def window(start, ramp, delay, intrinsic, output_slew):
@@ -86,34 +94,41 @@ class Point:
     index: int
     load: float   # external capacitor in F
     stop: float   # s
+    points: int = 2000
 
     @property
     def step(self):
-        return self.stop / 2000
+        return self.stop / self.points
 
 
-def edge_start(edge, corner, first_edge):
+def edge_start(edge, corner, first_edge, history="short"):
     """Time of the measured input edge. Enable edges first drive Z to its final level, disable, then hold
-    Z at the other rail for a settling time, so the inner stack nodes carry a recent history."""
-    if edge.hold is None or edge.disable:
+    Z at the other rail for a settling time, so the inner stack nodes carry a recent history. With the
+    "dc" history Z sits at the other rail from the operating point on, as on a bus held for long."""
+    if edge.hold is None or edge.disable or history == "dc":
         return first_edge
     return first_edge + DISABLE_RAMP + HOLD_INTRINSICS * corner["estimate"]["intrinsic_ns"] * 1e-9
 
 
 def transition_deck(setting, edge, slew, points, first_edge, time_unit):
     rising_input = edge.input_edge == "rise"
-    start = edge_start(edge, setting.corner, first_edge)
+    start = edge_start(edge, setting.corner, first_edge, setting.hold_history)
     pwl, _ = ramp_pwl(setting.header.driver_waveform, slew, start, setting.vdd, rising_input, time_unit)
     output = setting.node(edge.arc.pin)
     hold = ""
-    if edge.hold is not None:
+    if edge.hold is not None and setting.hold_history == "dc":
+        hold = template("hold_dc").format(hold_voltage=fmt(edge.hold * setting.vdd), release=fmt_time(start),
+                                          released=fmt_time(start + 1e-13), output=output)
+    elif edge.hold is not None:
         on_level = setting.vdd if rising_input else 0.0
         off_level = setting.vdd - on_level
-        pwl = (f"0 {fmt(on_level)} {fmt(first_edge)} {fmt(on_level)} {fmt(first_edge + DISABLE_RAMP)} {fmt(off_level)} "
+        pwl = (f"0 {fmt(on_level)} {fmt_time(first_edge)} {fmt(on_level)} {fmt_time(first_edge + DISABLE_RAMP)} "
+               f"{fmt(off_level)} "
                + pwl.split(" ", 2)[2])
-        hold = template("hold").format(hold_voltage=fmt(edge.hold * setting.vdd), close=fmt(first_edge + DISABLE_RAMP),
-                                       closed=fmt(first_edge + DISABLE_RAMP + 1e-13), release=fmt(start),
-                                       released=fmt(start + 1e-13), output=output)
+        hold = template("hold").format(hold_voltage=fmt(edge.hold * setting.vdd),
+                                       close=fmt_time(first_edge + DISABLE_RAMP),
+                                       closed=fmt_time(first_edge + DISABLE_RAMP + 1e-13), release=fmt_time(start),
+                                       released=fmt_time(start + 1e-13), output=output)
     if edge.output_edge == "rise":
         slew_start = setting.threshold("slew_lower", "rise")
         slew_end = setting.threshold("slew_upper", "rise")
@@ -141,10 +156,11 @@ class DisablePoint:
     slew: float   # library time unit
     load: float   # external capacitor in F
     stop: float   # s
+    points: int = 2000
 
     @property
     def step(self):
-        return self.stop / 2000
+        return self.stop / self.points
 
 
 FET_MODEL = re.compile(r"[np]fet")
@@ -266,6 +282,7 @@ def charge_deck(setting, pin, states, start_level, end_level, ramp, settle, half
         blocks.append(template("charge_state").format(
             alters=setting.alters(state), step=fmt(ramp / 50), stop=fmt(t5), index=index,
             first_from=fmt(t1), first_to=fmt(t3), second_from=fmt(t3), second_to=fmt(t5),
+            second_settled=fmt(t5 - settle / 100),
             half=halves.rstrip() if half else ""))
     return template("charge").format(
         header=setting.deck_start(f"charge {pin} {fmt(start_level)} to {fmt(end_level)}"),

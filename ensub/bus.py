@@ -1,5 +1,6 @@
 """Bus paths: one enabled three-state driver and one or three disabled drivers of the same cell on
 one net, the disabled drivers' data input held at 0 or at 1."""
+import re
 from dataclasses import dataclass
 
 from .arcs import inputs_of, outputs_of
@@ -12,6 +13,7 @@ STATES = (0, 1)            # data input of every disabled driver
 EDGES = ("rise", "fall")   # of the bus
 SETTING = Setting("bus", 0.05, (("z", 0.005),))
 ROW_PREFIX = "ensub:bus:"
+ROW_KEY = re.compile(rf"{re.escape(ROW_PREFIX)}(?P<corner>[^/\s]+)/(?P<cell>[^/\s]+)/\S+")
 
 
 def short(cell):
@@ -99,14 +101,26 @@ def row_key(corner, case):
 @dataclass
 class Judgement:
     key: str
-    verdict: str     # pass, listed miss, miss, row without a miss
+    verdict: str     # pass, listed miss, miss, row without a miss, row without a case, unreadable row
     error_pct: float = None
 
 
-def judge(results, rows):
+def judge(results, rows, corners, cells):
     """Each bus result against the bound and the pending rows: a miss is listed when a row names it,
-    and a row whose case passes, or names no case that ran, is an error."""
-    keyed = {row.key: row for row in rows if row.key.startswith(ROW_PREFIX)}
+    and a row whose case passes, or names no case that ran, is an error. Only rows of the corners and
+    cells that ran (corners: names; cells: kit names) are judged; a row of another corner or cell is
+    left alone, and a row that does not read as CORNER/CELL/... is an error."""
+    scope = {(corner, short(cell)) for corner in corners for cell in cells}
+    keyed = {}
+    unreadable = []
+    for row in rows:
+        if not row.key.startswith(ROW_PREFIX):
+            continue
+        match = ROW_KEY.fullmatch(row.key)
+        if match is None:
+            unreadable.append(row.key)
+        elif (match["corner"], match["cell"]) in scope:
+            keyed[row.key] = row
     judgements = []
     seen = set()
     for result in results:
@@ -119,6 +133,7 @@ def judge(results, rows):
         judgements.append(Judgement(key, verdict, result.error_pct))
     for key in sorted(set(keyed) - seen):
         judgements.append(Judgement(key, "row without a case"))
+    judgements += [Judgement(key, "unreadable row") for key in unreadable]
     return judgements
 
 

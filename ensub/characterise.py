@@ -11,7 +11,8 @@ from tqdm import tqdm
 from .arcs import capacitance_states, disable_edges, edges, inputs_of, leakage_states
 from .benches import (DisablePoint, Point, Setting, charge_deck, disable_deck, edge_start, leakage_deck, ramp_times,
                       transition_deck, window)
-from .grids import MAX_ROUNDS, Grid, disable_probes, find_misses, probes, refine
+from .grids import (MAX_EXTENSIONS, MAX_ROUNDS, Grid, axis_ratio, crossing_misses, crossing_probes, disable_probes,
+                    extended_slews, find_misses, highest_kept, probes, refine)
 from .kit import kit_subckt
 from .measure import MeasureError, disable_crossing, read_columns
 from .spice import Cache, SpiceError, deck_key, expand_section, run_deck
@@ -48,7 +49,8 @@ class TransitionRender:
     stretchable = True
 
     def __call__(self, stretch=1.0, only=None):
-        points = [Point(p.index, p.load, p.stop * stretch) for p in self.points if only is None or p.index in only]
+        points = [Point(p.index, p.load, p.stop * stretch, p.points) for p in self.points
+                  if only is None or p.index in only]
         return transition_deck(self.setting, self.edge, self.slew, points, EDGE_START, TIME_UNIT)
 
 
@@ -60,7 +62,7 @@ class DisableRender:
     stretchable = True
 
     def __call__(self, stretch=1.0, only=None):
-        points = [DisablePoint(p.index, p.slew, p.load, p.stop * stretch) for p in self.points
+        points = [DisablePoint(p.index, p.slew, p.load, p.stop * stretch, p.points) for p in self.points
                   if only is None or p.index in only]
         return disable_deck(self.setting, self.edge, points, EDGE_START, TIME_UNIT)
 
@@ -175,7 +177,8 @@ def settings_for(kit, config, corner, header, cells, netlists):
     lines = model_lines(kit, corner)
     return {cell.name: Setting(cell.name, kit_subckt(kit, cell.name).ports, str(netlists[cell.name]), corner,
                                lines, config["simulation"]["options"], header,
-                               config["simulation"].get("load_index", "total"))
+                               config["simulation"].get("load_index", "total"),
+                               config["simulation"]["points_per_window"])
             for cell in cells}
 
 
@@ -192,6 +195,9 @@ def is_full_swing(start, end, vdd):
 
 
 def pin_jobs(cell, setting):
+    """Charge and leakage decks of one cell. The ramp and settling time follow the corner's time scale,
+    because the inner nodes of a cell at a low rung settle orders of magnitude more slowly."""
+    scale = setting.corner.get("time_scale", 1.0)
     jobs = []
     for pin in [p.name for p in cell.pins.values()]:
         states = capacitance_states(cell, pin)
@@ -199,15 +205,32 @@ def pin_jobs(cell, setting):
             half = cell.pins[pin].direction == "output" and is_full_swing(start, end, setting.vdd)
             parts = ("first", "second", "halffirst", "halfsecond") if half else ("first", "second")
             names = [f"q{part}{n}" for n in range(len(states)) for part in parts]
+            names += [f"i{level}{n}" for n in range(len(states)) for level in ("start", "middle", "end")]
             jobs.append(Job(cell.name, f"capacitance {pin} from {start:g} V",
-                            FixedRender(charge_deck(setting, pin, states, start, end, CHARGE_RAMP, CHARGE_SETTLE,
-                                                    half)),
+                            FixedRender(charge_deck(setting, pin, states, start, end, CHARGE_RAMP * scale,
+                                                    CHARGE_SETTLE * scale, half)),
                             names, {"pin": pin, "direction": cell.pins[pin].direction, "states": states,
-                                   "start": start, "end": end, "vdd": setting.vdd}))
+                                   "start": start, "end": end, "vdd": setting.vdd, "ramp": CHARGE_RAMP * scale,
+                                   "settle": CHARGE_SETTLE * scale}))
     states = leakage_states(cell)
     jobs.append(Job(cell.name, "leakage", FixedRender(leakage_deck(setting, [s for _, s in states])),
                     [f"leakage{n}" for n in range(len(states))], {"when": [w for w, _ in states]}))
     return jobs
+
+
+def without_leakage(values, count, ramp, settle):
+    """The charges less the DC current that flows through the pin at each level (leakage of the off
+    devices), which a low rung's long settling time would otherwise count as charge. During a ramp the
+    current is taken as the mean of the two levels' currents."""
+    corrected = dict(values)
+    for n in range(count):
+        start, middle, end = (values[f"i{level}{n}"] for level in ("start", "middle", "end"))
+        corrected[f"qfirst{n}"] = values[f"qfirst{n}"] - (start + middle) / 2 * ramp - middle * settle
+        corrected[f"qsecond{n}"] = values[f"qsecond{n}"] - (middle + end) / 2 * ramp - end * settle
+        if f"qhalffirst{n}" in values:
+            corrected[f"qhalffirst{n}"] = values[f"qhalffirst{n}"] - start * ramp / 2
+            corrected[f"qhalfsecond{n}"] = values[f"qhalfsecond{n}"] - middle * ramp / 2
+    return corrected
 
 
 def charge_capacitance(values, count, start, end):
@@ -280,6 +303,7 @@ def pin_results(jobs, values, definition="rail"):
                        for n, when in enumerate(job.context["when"])]
             continue
         context = job.context
+        result = without_leakage(result, len(context["states"]), context["ramp"], context["settle"])
         try:
             per_state = charge_capacitance(result, len(context["states"]), context["start"], context["end"])
         except CharacteriseError as error:
@@ -346,8 +370,9 @@ def transition_job(cell, setting, edge, slew, loads, context):
     points = []
     for column, (_, external) in enumerate(loads):
         delay, output_slew = estimates(setting.corner, external, slew)
-        points.append(Point(column, external, window(edge_start(edge, setting.corner, EDGE_START), ramp, delay,
-                                                     intrinsic, output_slew)))
+        start = edge_start(edge, setting.corner, EDGE_START, setting.hold_history)
+        points.append(Point(column, external, window(start, ramp, delay,
+                                                     intrinsic, output_slew), setting.points_per_window))
     names = [f"{kind}{p.index}" for p in points for kind in ("delay", "slew")]
     return Job(cell.name, f"{edge.name} slew {slew:g}", TransitionRender(setting, edge, slew, points), names,
                dict(context, slew=slew, loads=loads))
@@ -383,40 +408,51 @@ def refine_rounds(grids, fill, measure, kinds=("delay", "slew")):
     return grids
 
 
+def fill_transitions(grids, settings, runner, label):
+    """Simulate every missing row of the transition grids, one deck a row."""
+    jobs = []
+    for key, (cell, edge, grid, _) in grids.items():
+        for slew in grid.missing_rows():
+            loads = [load for load in grid.loads if (slew, load[0]) not in grid.delay]
+            jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads, {"key": key}))
+    for job, result in zip(jobs, runner.run(jobs, f"{label} tables")):
+        grid = grids[job.context["key"]][2]
+        for column, (index, _) in enumerate(job.context["loads"]):
+            grid.delay[(job.context["slew"], index)] = result[f"delay{column}"] / TIME_UNIT
+            grid.slew[(job.context["slew"], index)] = result[f"slew{column}"] / TIME_UNIT
+
+
+def measure_transitions(grids, wanted, settings, runner, label):
+    """Delay and slew (ns) at the wanted probes, {key: [(slew, index, axis, interval)]}, one deck a slew."""
+    jobs = []
+    for key, group in wanted.items():
+        cell, edge, grid, _ = grids[key]
+        by_slew = {}
+        for probe in group:
+            by_slew.setdefault(probe[0], []).append(probe)
+        for slew, probes_at_slew in by_slew.items():
+            loads = [(probe[1], external_at(grid, probe[1])) for probe in probes_at_slew]
+            jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads,
+                                       {"key": key, "probes": probes_at_slew}))
+    measured = {key: {} for key in wanted}
+    for job, result in zip(jobs, runner.run(jobs, label)):
+        for column, probe in enumerate(job.context["probes"]):
+            measured[job.context["key"]][probe] = (
+                result[f"delay{column}"] / TIME_UNIT, result[f"slew{column}"] / TIME_UNIT)
+    return measured
+
+
+def refine_transitions(grids, settings, runner, label):
+    def measure(keys, round_number):
+        return measure_transitions(grids, {key: probes(grids[key][2]) for key in keys}, settings, runner,
+                                   f"{label} probes round {round_number}")
+
+    return refine_rounds(grids, lambda: fill_transitions(grids, settings, runner, label), measure)
+
+
 def build_grids(cells, settings, capacitances, runner, label):
     """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe."""
-    grids = kit_grids(cells, settings, capacitances, edges)
-
-    def fill():
-        jobs = []
-        for key, (cell, edge, grid, _) in grids.items():
-            for slew in grid.missing_rows():
-                loads = [load for load in grid.loads if (slew, load[0]) not in grid.delay]
-                jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads, {"key": key}))
-        for job, result in zip(jobs, runner.run(jobs, f"{label} tables")):
-            grid = grids[job.context["key"]][2]
-            for column, (index, _) in enumerate(job.context["loads"]):
-                grid.delay[(job.context["slew"], index)] = result[f"delay{column}"] / TIME_UNIT
-                grid.slew[(job.context["slew"], index)] = result[f"slew{column}"] / TIME_UNIT
-
-    def measure(keys, round_number):
-        jobs = []
-        for key in keys:
-            cell, edge, grid, _ = grids[key]
-            by_slew = {}
-            for probe in probes(grid):
-                by_slew.setdefault(probe[0], []).append(probe)
-            for slew, group in by_slew.items():
-                loads = [(probe[1], external_at(grid, probe[1])) for probe in group]
-                jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads, {"key": key, "probes": group}))
-        measured = {key: {} for key in keys}
-        for job, result in zip(jobs, runner.run(jobs, f"{label} probes round {round_number}")):
-            for column, probe in enumerate(job.context["probes"]):
-                measured[job.context["key"]][probe] = (
-                    result[f"delay{column}"] / TIME_UNIT, result[f"slew{column}"] / TIME_UNIT)
-        return measured
-
-    return refine_rounds(grids, fill, measure)
+    return refine_transitions(kit_grids(cells, settings, capacitances, edges), settings, runner, label)
 
 
 def disable_job(cell, setting, edge, slews, load, context):
@@ -426,43 +462,147 @@ def disable_job(cell, setting, edge, slews, load, context):
         ramp = ramp_times(setting.header.driver_waveform, slew)[-1] * TIME_UNIT
         delay, output_slew = estimates(setting.corner, load, slew)
         stop = window(EDGE_START, ramp, delay, setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT, output_slew)
-        points.append(DisablePoint(index, slew, load, stop))
+        points.append(DisablePoint(index, slew, load, stop, setting.points_per_window))
     return Job(cell.name, f"{edge.name} slews {', '.join(f'{s:g}' for s in slews)}",
                DisableRender(setting, edge, points), [f"delay{p.index}" for p in points],
                dict(context, slews=slews, load=load))
 
 
+def fill_disables(grids, settings, runner, label):
+    jobs = []
+    for key, (cell, edge, grid, _) in grids.items():
+        slews = grid.missing_rows()
+        if slews:
+            jobs.append(disable_job(cell, settings[cell.name], edge, slews, grid.loads[0][1], {"key": key}))
+    for job, result in zip(jobs, runner.run(jobs, f"{label} disable tables")):
+        grid = grids[job.context["key"]][2]
+        for n, slew in enumerate(job.context["slews"]):
+            for index in grid.index_2():
+                grid.delay[(slew, index)] = result[f"delay{n}"] / TIME_UNIT
+                grid.slew[(slew, index)] = 0.0
+
+
+def measure_disables(grids, wanted, settings, runner, label):
+    """Disable delay (ns) at the wanted probes, one deck a grid, at the grid's first load."""
+    jobs = []
+    for key, group in wanted.items():
+        if not group:
+            continue
+        cell, edge, grid, _ = grids[key]
+        jobs.append(disable_job(cell, settings[cell.name], edge, [probe[0] for probe in group],
+                                grid.loads[0][1], {"key": key, "probes": group}))
+    measured = {key: {} for key in wanted}
+    for job, result in zip(jobs, runner.run(jobs, label)):
+        for n, probe in enumerate(job.context["probes"]):
+            measured[job.context["key"]][probe] = (result[f"delay{n}"] / TIME_UNIT, None)
+    return measured
+
+
+def refine_disables(grids, settings, runner, label):
+    def measure(keys, round_number):
+        return measure_disables(grids, {key: disable_probes(grids[key][2]) for key in keys}, settings, runner,
+                                f"{label} disable probes round {round_number}")
+
+    return refine_rounds(grids, lambda: fill_disables(grids, settings, runner, label), measure, kinds=("delay",))
+
+
 def build_disable_grids(cells, settings, capacitances, runner, label):
     """Disable rows at the smallest load, written across the load index, refined along the slew axis."""
-    grids = kit_grids(cells, settings, capacitances, disable_edges)
+    return refine_disables(kit_grids(cells, settings, capacitances, disable_edges), settings, runner, label)
 
-    def fill():
-        jobs = []
+
+# LADDER RUNGS
+
+def extend_axes(data, disable, settings, runner, label, derate):
+    """Extend every input pin's slew axis at the kit's ratio until it covers the largest output slew of
+    the cell's own A to Z tables at the largest load. Each round fills the A to Z rows first, because
+    slower inputs can give slower outputs. Returns {cell: reach} with whether it was covered."""
+    combinational = {key: value for key, value in data.items() if value[1].arc.timing_type == "combinational"}
+    ratios = {key: axis_ratio(grid.slews) for key, (_, _, grid, _) in list(data.items()) + list(disable.items())}
+    reach = {}
+    for round_number in range(MAX_EXTENSIONS + 1):
+        fill_transitions(combinational, settings, runner, f"{label} A to Z round {round_number + 1}")
+        reach = {}
+        for (cell_name, _), (_, _, grid, _) in combinational.items():
+            largest = grid.index_2()[-1]
+            reach[cell_name] = max(reach.get(cell_name, 0.0), max(grid.slew[(s, largest)] * derate for s in grid.slews))
+        grew = False
+        for grids in (data, disable):
+            for key, (cell, _, grid, _) in grids.items():
+                extended = extended_slews(grid.slews, reach[cell.name], ratios[key])
+                grew |= key in combinational and len(extended) > len(grid.slews)
+                grid.slews = extended
+        if not grew:
+            return {cell: {"reach": value, "covered": True} for cell, value in reach.items()}
+    return {cell: {"reach": value, "covered": False} for cell, value in reach.items()}
+
+
+def pin_of(edge):
+    return edge.arc.related_pin
+
+
+def crossing_records(cell, edge, measured, misses, top=None):
+    """Every crossing probe with its verdict; a probe above top lies past a cut of its pin and is not judged."""
+    missed = {(miss["slew"], miss["index"]) for miss in misses}
+    records = []
+    for probe, value in sorted(measured.items()):
+        above = top is not None and probe[0] > top
+        records.append({"cell": cell.name, "arc": edge.name, "pin": pin_of(edge), "slew": probe[0],
+                        "index": probe[1], "axis": probe[2], "delay": value[0],
+                        "verdict": "above the cut" if above else "miss" if probe[:2] in missed else "pass",
+                        "missed": None if above else probe[:2] in missed})
+    return records
+
+
+def cut_pins(data, disable, measured):
+    """Apply the crossing rule. A data or enable crossing that misses ends its pin's slew axis below the
+    interval; a disable crossing that misses inside the kept axis leaves its arc out. Returns the cuts
+    {(cell, pin): cut} and every crossing probe with its verdict."""
+    cuts = {}
+    crossings = []
+    for key, (cell, edge, grid, _) in data.items():
+        misses = crossing_misses(grid, {probe: value[0] for probe, value in measured[key].items()})
+        crossings += crossing_records(cell, edge, measured[key], misses)
+        for miss in misses:
+            kept = highest_kept(grid.slews, miss)
+            pin = (cell.name, pin_of(edge))
+            rank = float("-inf") if kept is None else kept
+            if pin not in cuts or rank < cuts[pin]["rank"]:
+                cuts[pin] = {"kept": kept, "rank": rank, "arc": edge.name, "miss": miss, "top": grid.slews[-1]}
+    for grids in (data, disable):
         for key, (cell, edge, grid, _) in grids.items():
-            slews = grid.missing_rows()
-            if slews:
-                jobs.append(disable_job(cell, settings[cell.name], edge, slews, grid.loads[0][1], {"key": key}))
-        for job, result in zip(jobs, runner.run(jobs, f"{label} disable tables")):
-            grid = grids[job.context["key"]][2]
-            for n, slew in enumerate(job.context["slews"]):
-                for index in grid.index_2():
-                    grid.delay[(slew, index)] = result[f"delay{n}"] / TIME_UNIT
-                    grid.slew[(slew, index)] = 0.0
+            cut = cuts.get((cell.name, pin_of(edge)))
+            if cut is None:
+                continue
+            if cut["kept"] is None or sum(s <= cut["kept"] for s in grid.slews) < 2:
+                grid.misses = grid.misses + [dict(cut["miss"], kind="crossing below the second row")]
+                continue
+            grid.slews = [s for s in grid.slews if s <= cut["kept"]]
+    for key, (cell, edge, grid, _) in disable.items():
+        inside = {probe: value for probe, value in measured[key].items() if probe[0] <= grid.slews[-1]}
+        misses = crossing_misses(grid, {probe: value[0] for probe, value in inside.items()})
+        crossings += crossing_records(cell, edge, measured[key], misses, grid.slews[-1])
+        grid.misses = grid.misses + misses
+    return {pin: {k: v for k, v in cut.items() if k != "rank"} for pin, cut in cuts.items()}, crossings
 
-    def measure(keys, round_number):
-        jobs = []
-        for key in keys:
-            cell, edge, grid, _ = grids[key]
-            group = disable_probes(grid)
-            jobs.append(disable_job(cell, settings[cell.name], edge, [probe[0] for probe in group],
-                                    grid.loads[0][1], {"key": key, "probes": group}))
-        measured = {key: {} for key in keys}
-        for job, result in zip(jobs, runner.run(jobs, f"{label} disable probes round {round_number}")):
-            for n, probe in enumerate(job.context["probes"]):
-                measured[job.context["key"]][probe] = (result[f"delay{n}"] / TIME_UNIT, None)
-        return measured
 
-    return refine_rounds(grids, fill, measure, kinds=("delay",))
+def build_rung_grids(cells, settings, capacitances, runner, label, derate):
+    """Grids of a ladder rung: the kit's axes, each pin's slew axis extended, refinement, then a probe at
+    every crossing and the cuts that follow from it."""
+    data = kit_grids(cells, settings, capacitances, edges)
+    disable = kit_grids(cells, settings, capacitances, disable_edges)
+    reach = extend_axes(data, disable, settings, runner, label, derate)
+    refine_transitions(data, settings, runner, label)
+    refine_disables(disable, settings, runner, label)
+    measured = measure_transitions(data, {key: crossing_probes(grid) for key, (_, _, grid, _) in data.items()},
+                                   settings, runner, f"{label} crossing probes")
+    measured.update(measure_disables(disable, {key: crossing_probes(grid, one_column=True)
+                                               for key, (_, _, grid, _) in disable.items()},
+                                     settings, runner, f"{label} disable crossing probes"))
+    cuts, crossings = cut_pins(data, disable, measured)
+    grids = dict(data)
+    grids.update(disable)
+    return grids, cuts, crossings, reach
 
 
 def external_at(grid, index):
@@ -509,9 +649,17 @@ def characterise(kit, config, corner, header, cells, netlists, runner, results_f
         summary[cell.name] = {"cell": cell.name, "corner": corner, "pins": pins, "leakage": leakage,
                               "inputs": inputs_of(cell), "netlist": str(netlists[cell.name])}
     capacitances = {cell.name: output_capacitance(summary[cell.name], cell) for cell in cells}
-    grids = build_grids(cells, settings, capacitances, runner, corner["name"])
-    grids.update(build_disable_grids(cells, settings, capacitances, runner, corner["name"]))
     derate = header.attributes["slew_derate_from_library"]
+    if corner.get("rung"):
+        grids, cuts, crossings, reach = build_rung_grids(cells, settings, capacitances, runner, corner["name"], derate)
+        for cell in cells:
+            summary[cell.name]["ladder"] = {
+                "reach": reach[cell.name],
+                "cuts": [dict(cut, pin=pin) for (name, pin), cut in sorted(cuts.items()) if name == cell.name],
+                "crossings": [entry for entry in crossings if entry["cell"] == cell.name]}
+    else:
+        grids = build_grids(cells, settings, capacitances, runner, corner["name"])
+        grids.update(build_disable_grids(cells, settings, capacitances, runner, corner["name"]))
     for cell in cells:
         summary[cell.name]["arcs"] = arc_results(grids, cell.name, derate)
         path = Path(results_folder) / corner["name"] / f"{cell.name}.json"

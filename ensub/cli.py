@@ -5,10 +5,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import devices, ladder
 from .characterise import CharacteriseError, Runner, characterise
 from .extract import ExtractError, extract_cell
 from .kit import Kit, KitError, read_kit_liberty
-from .liberty import missed, write_library
+from .liberty import LibertyError, missed, write_library
 from .spice import SpiceError
 from .twostage import StaError, main as twostage
 
@@ -17,7 +18,10 @@ def load_config(path):
     path = Path(path)
     if not path.is_file():
         raise KitError(f"configuration {path} not found")
-    config = tomllib.loads(path.read_text())
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"{path}: {error}") from None
     if "base" in config:
         base = load_config(path.parent / config.pop("base"))
         for key, value in config.items():
@@ -36,6 +40,7 @@ class Project:
         self.build = Path(self.config.get("build", "build"))
         self.workers = arguments.workers or os.cpu_count()
         self.cells = self.config["cells"]
+        self._corners = None
 
     def netlist(self, cell):
         return self.build / "netlists" / f"{cell}.spice"
@@ -54,8 +59,62 @@ class Project:
     def results(self, corner, cell):
         return self.build / "results" / corner["name"] / f"{cell}.json"
 
+    def kit_corner(self):
+        """The configured corner that the kit Liberty file is named after; the rungs scale its estimate."""
+        stem = Path(self.config["kit"]["liberty"]).stem
+        found = [corner for corner in self.config["corner"] if corner["name"] in stem]
+        if len(found) != 1:
+            raise KitError(f"{len(found)} configured corners match the kit Liberty {self.config['kit']['liberty']}")
+        return found[0]
+
+    def top_rung(self):
+        return ladder.top_rung(self.kit.liberty_files(), self.kit.library)
+
+    def ladder_supplies(self):
+        """Every supply the device bench measures: the kit corner's and every listed rung."""
+        return [self.kit_corner()["vdd"]] + ladder.listed_supplies(self.config, self.top_rung())
+
+    def devices_path(self):
+        return self.build / "devices" / "devices.json"
+
+    def rungs(self):
+        if "ladder" not in self.config or not self.config["ladder"].get("enabled", True):
+            return []
+        measured = devices.read(self.devices_path())
+        on_currents = {name: entry["on_current"] for name, entry in measured.items() if name in devices.DEVICES}
+        return ladder.rung_corners(self.config, self.top_rung(), self.kit_corner(), on_currents)
+
+    def unbuilt_rungs(self):
+        """Rungs of the ladder below lowest_built, or None where the configuration selects its rungs."""
+        settings = self.config.get("ladder")
+        if not settings or not settings.get("enabled", True) or "select" in settings:
+            return None
+        top = self.top_rung()
+        built = ladder.built_supplies(self.config, top)
+        return [ladder.corner_name(settings["process"], settings["temp"], vdd)
+                for vdd in ladder.listed_supplies(self.config, top) if vdd not in built]
+
+    def cuts(self):
+        """{(corner, cell): {pin: cut}} from the results of every rung that was characterised."""
+        found = {}
+        for corner in self.corners():
+            if not corner.get("rung"):
+                continue
+            for cell in self.cells:
+                path = self.results(corner, cell)
+                if not path.is_file():
+                    continue
+                result = json.loads(path.read_text())
+                if "cuts" not in result.get("ladder", {}):
+                    raise KitError(f"{path} is a rung result without its ladder section")
+                found[(corner["name"], cell)] = {cut["pin"]: cut for cut in result["ladder"]["cuts"]}
+        return found
+
     def corners(self):
-        return self.config["corner"]
+        if self._corners is None:
+            kit = [] if self.config.get("ladder_only") else [dict(c, time_scale=1.0) for c in self.config["corner"]]
+            self._corners = kit + self.rungs()
+        return self._corners
 
     def kit_cells(self):
         return read_kit_liberty(self.kit.liberty, self.cells)
@@ -65,6 +124,26 @@ def command_extract(project, arguments):
     for cell in project.cells:
         path = extract_cell(project.kit, cell, project.build / "netlists", project.config["extract"]["parasitics"])
         print(f"extracted {path}")
+
+
+def command_devices(project, arguments):
+    if not devices.main(project, arguments):
+        raise SystemExit(1)
+
+
+def command_survey(project, arguments):
+    from . import survey
+    survey.main(project, arguments)
+
+
+def command_scope(project, arguments):
+    rungs = ladder.scope_rungs(project.config, project.top_rung())
+    if not rungs:
+        raise KitError(f"{arguments.config} builds no rung")
+    command = f"ensub --config {arguments.config} signoff-scope {arguments.name}"
+    path = Path(arguments.output or f"signoff/ladder-{arguments.name}.toml")
+    path.write_text(ladder.scope_text(arguments.name, project.cells, rungs, project.config["ladder"]["temp"], command))
+    print(f"wrote {path}")
 
 
 def command_characterise(project, arguments):
@@ -102,10 +181,10 @@ def command_liberty(project, arguments):
 
 
 def command_check(project, arguments):
-    from .checks import arcs, busload, coverage, disable, mapping, options, outcap, paths
+    from .checks import arcs, busload, coverage, disable, history, mapping, options, outcap, paths
     failed = False
     simulated = (("outcap", outcap), ("busload", busload), ("options", options), ("arcs", arcs),
-                 ("disable", disable), ("mapping", mapping), ("paths", paths))
+                 ("disable", disable), ("history", history), ("mapping", mapping), ("paths", paths))
     for name, check in simulated + (("coverage", coverage),):
         if arguments.which == name or (arguments.which == "all" and name != "coverage"):
             failed |= not check.main(project, arguments)
@@ -114,13 +193,16 @@ def command_check(project, arguments):
 
 
 def command_report(project, arguments):
-    from . import kitreport
-    if not kitreport.main(project, arguments):
+    from . import kitreport, ladderreport
+    report = {"kit-corner": kitreport, "ladder": ladderreport}[arguments.which]
+    if not report.main(project, arguments):
         raise SystemExit(1)
 
 
 def command_run(project, arguments):
     command_extract(project, arguments)
+    if "ladder" in project.config and project.config["ladder"].get("enabled", True):
+        command_devices(project, arguments)
     command_characterise(project, arguments)
     command_liberty(project, arguments)
     arguments.which = "all"
@@ -137,32 +219,41 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=None)
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("extract")
+    commands.add_parser("devices")
     characterise_parser = commands.add_parser("characterise")
     characterise_parser.add_argument("--cell", action="append", default=[],
                                      help="characterise only this cell of the configuration (repeatable)")
     commands.add_parser("liberty")
     check = commands.add_parser("check")
-    check.add_argument("which", choices=["outcap", "busload", "options", "arcs", "disable", "mapping", "paths", "coverage", "all"])
+    check.add_argument("which", choices=["outcap", "busload", "options", "arcs", "disable", "history", "mapping", "paths",
+                                         "coverage", "all"])
     check.add_argument("--report", default=None,
                        help="signoff report.json: arcs items for the stand-in, the reference check for coverage")
-    check.add_argument("--run", default=None, help="paths: the run that made the figures, named in the report")
-    check.add_argument("--output", default=None, help="paths: where the report goes (default reports/paths.md)")
+    check.add_argument("--run", default=None, help="paths, history: the run that made the figures, named in the report")
+    check.add_argument("--output", default=None,
+                       help="paths, history: where the report goes (default reports/paths.md, build/reports/history.md)")
     report = commands.add_parser("report")
-    report.add_argument("which", choices=["kit-corner"])
+    report.add_argument("which", choices=["kit-corner", "ladder"])
     report.add_argument("--report", default=None, help="signoff output folder of the kit configuration")
     report.add_argument("--run", required=True, help="the run that made the figures, named in the report")
     report.add_argument("--output", default=None)
     run = commands.add_parser("run")
     run.add_argument("--report", default=None)
     run.set_defaults(cell=[])
+    survey_parser = commands.add_parser("survey", help="sign changes of einvp_2 and einvn_1 delays at 0.50, 0.40, 0.35 V")
+    survey_parser.add_argument("--output", default=None, help="default build/survey/survey.md")
+    scope = commands.add_parser("signoff-scope", help="write the corners and cells of a ladder scope for signoff")
+    scope.add_argument("name", help="the scope, ci or full")
+    scope.add_argument("--output", default=None, help="default signoff/ladder-NAME.toml")
     twostage_parser = commands.add_parser("twostage")
     twostage_parser.add_argument("--output", default=None, help="where the report goes (default reports/two-stage.md)")
     arguments = parser.parse_args(argv)
-    handlers = {"extract": command_extract, "characterise": command_characterise, "liberty": command_liberty,
-                "check": command_check, "report": command_report, "run": command_run, "twostage": command_twostage}
+    handlers = {"extract": command_extract, "devices": command_devices, "characterise": command_characterise, "liberty": command_liberty,
+                "check": command_check, "report": command_report, "run": command_run, "twostage": command_twostage,
+                "signoff-scope": command_scope, "survey": command_survey}
     try:
         handlers[arguments.command](Project(arguments), arguments)
-    except (KitError, ExtractError, SpiceError, CharacteriseError, StaError) as error:
+    except (KitError, ExtractError, SpiceError, CharacteriseError, StaError, devices.DeviceError, LibertyError) as error:
         print(f"ensub: {error}", file=sys.stderr)
         return 1
     return 0

@@ -103,3 +103,86 @@ def refine(grid):
     grid.slews = sorted(slews)
     grid.loads = sorted(loads)
     return grew
+
+
+# LADDER AXES
+
+CROSSING_PS = 2.0      # a probe at a zero crossing is held to the floor of the bound alone
+MAX_EXTENSIONS = 4     # rounds of slew-axis extension on a rung
+
+
+def axis_ratio(slews):
+    """Mean ratio between neighbouring points of a geometric axis such as the kit's slew index."""
+    if len(slews) < 2 or slews[0] <= 0:
+        raise ValueError(f"not a slew axis: {slews}")
+    return (slews[-1] / slews[0]) ** (1 / (len(slews) - 1))
+
+
+def extended_slews(slews, reach, ratio):
+    """The axis with points above its last at the given ratio until one reaches or passes reach."""
+    if ratio <= 1:
+        raise ValueError(f"an axis ratio of {ratio} never reaches {reach}")
+    extended = list(slews)
+    while extended[-1] < reach:
+        point = float(f"{extended[-1] * ratio:.6g}")
+        if point <= extended[-1]:
+            raise ValueError(f"an axis ratio of {ratio} does not grow past {extended[-1]} at six digits")
+        extended.append(point)
+    return extended
+
+
+def crossing_probes(grid, one_column=False):
+    """A probe at the interpolated zero of every interval along either axis where the delay changes sign.
+    one_column: the rows do not depend on the load (disable tables), so only the first column is read."""
+    slews, loads = grid.slews, grid.index_2()
+    found = []
+    for index in loads[:1] if one_column else loads:
+        for k in range(len(slews) - 1):
+            first, second = grid.delay[(slews[k], index)], grid.delay[(slews[k + 1], index)]
+            if first * second < 0:
+                zero = slews[k] + (slews[k + 1] - slews[k]) * first / (first - second)
+                found.append((zero, index, "slew", k))
+    if not one_column:
+        for row, slew in enumerate(slews):
+            for k in range(len(loads) - 1):
+                first, second = grid.delay[(slew, loads[k])], grid.delay[(slew, loads[k + 1])]
+                if first * second < 0:
+                    zero = loads[k] + (loads[k + 1] - loads[k]) * first / (first - second)
+                    found.append((slew, zero, "load", row))
+    return found
+
+
+def crossing_misses(grid, measured):
+    """Crossing probes where the table is more than CROSSING_PS from the simulated delay.
+    measured maps (slew, index, axis, interval) to the delay in ns."""
+    misses = []
+    for probe, delay in sorted(measured.items()):
+        slew, index, axis, interval = probe
+        model = grid.interpolate(grid.delay, slew, index)
+        if abs(model - delay) * 1000 > CROSSING_PS:
+            misses.append({"axis": axis, "interval": interval, "kind": "crossing", "slew": slew, "index": index,
+                           "table": model, "probe": delay})
+    return misses
+
+
+def highest_kept(slews, miss):
+    """The largest slew an axis keeps below a crossing miss: the lower end of a slew interval, or the row
+    below the one whose load interval missed. None when nothing lies below."""
+    if miss["axis"] == "slew":
+        return slews[miss["interval"]]
+    row = miss["interval"]
+    return slews[row - 1] if row > 0 else None
+
+
+def max_capacitance(kit_value, loads, worst_slews, limit):
+    """The kit's max_capacitance, or the largest index load up to which every output slew stays within
+    limit where that is less. worst_slews[k] is the largest output slew at loads[k]. None when even the
+    smallest load exceeds the limit."""
+    chosen = None
+    for load, slew in zip(loads, worst_slews):
+        if slew > limit:
+            break
+        chosen = load
+    if chosen is None:
+        return None
+    return chosen if kit_value is None else min(kit_value, chosen)

@@ -1,5 +1,9 @@
 from pathlib import Path
 
+import numpy as np
+
+from .grids import max_capacitance
+
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
@@ -62,16 +66,69 @@ def library_name(library, corner):
     return f"ensub_{library}__{corner['name']}"
 
 
-def voltage_map(kit_map, vdd):
-    return {name: (vdd if value > 0 else 0.0) for name, value in kit_map.items()}
+class LibertyError(RuntimeError):
+    pass
 
 
-def write_header(out, header, corner, results):
+def voltage_map(kit_map, vdd, names):
+    """The kit's voltage_map entries that the cells' pg_pins name, at the corner's supply."""
+    missing = sorted(set(names) - set(kit_map))
+    if missing:
+        raise ValueError(f"the kit's voltage_map has no {', '.join(missing)}")
+    return {name: (vdd if value > 0 else 0.0) for name, value in kit_map.items() if name in names}
+
+
+def supply_names(cells):
+    return {pg["voltage_name"] for cell in cells for pg in cell.pg_pins if "voltage_name" in pg}
+
+
+def pin_slews(result, pin):
+    """Largest input slew of any written table of the arcs from one input pin."""
+    slews = [v for arc in result.get("arcs", []) if arc["related_pin"] == pin and not missed(arc)
+             for table in arc["tables"].values() for v in table.get("index_1", [])]
+    return max(slews) if slews else None
+
+
+def worst_output_slews(result):
+    """Largest output slew at each load index of the cell's transition tables (loads in pF, sorted)."""
+    columns = []
+    for arc in result.get("arcs", []):
+        for name, table in arc["tables"].items():
+            if name.endswith("_transition") and "index_2" in table:
+                columns.append((table["index_2"], [max(column) for column in zip(*table["values"])]))
+    loads = sorted({load for index_2, _ in columns for load in index_2})
+    return loads, [max(float(np.interp(load, index_2, worst)) for index_2, worst in columns) for load in loads]
+
+
+def rung_limits(cells, results):
+    """max_capacitance of each cell's output at a rung: the kit's value, or the largest index load whose
+    output slews all stay within the rung's smallest input max_transition where that is less."""
+    slews = [slew for cell in cells for pin in cell.pins.values() if pin.direction == "input"
+             for slew in [pin_slews(results[cell.name], pin.name)] if slew is not None]
+    if not slews:
+        raise LibertyError("no input pin of the rung has a written table, so it has no max_transition")
+    limit = min(slews)
+    limits = {}
+    for cell in cells:
+        kit = [pin.max_capacitance for pin in cell.pins.values() if pin.direction == "output"][0]
+        loads, worst = worst_output_slews(results[cell.name])
+        if not loads:
+            raise LibertyError(f"{cell.name} has no transition table to set max_capacitance from")
+        chosen = max_capacitance(kit, loads, worst, limit)
+        limits[cell.name] = {"max_capacitance": loads[0] if chosen is None else chosen, "transition_limit": limit,
+                             "within": chosen is not None}
+    return limits
+
+
+def write_header(out, header, corner, results, names, limits=None):
     for key in HEADER_STRINGS:
         out.attribute(key, header.attributes[key])
     load_value, load_unit = header.attributes["capacitive_load_unit"]
     out.line(f'capacitive_load_unit({number(load_value)}, "{load_unit}");')
     for key in HEADER_NUMBERS:
+        if key == "default_max_transition" and limits:
+            out.attribute(key, min(limit["transition_limit"] for limit in limits.values()))
+            continue
         out.attribute(key, header.attributes[key])
     out.attribute("nom_process", 1.0)
     out.attribute("nom_temperature", corner["temp"])
@@ -82,7 +139,7 @@ def write_header(out, header, corner, results):
     out.attribute("temperature", corner["temp"])
     out.attribute("voltage", corner["vdd"])
     out.close()
-    for name, value in voltage_map(header.voltage_map, corner["vdd"]).items():
+    for name, value in voltage_map(header.voltage_map, corner["vdd"], names).items():
         out.line(f'voltage_map("{name}", {number(value)});')
     used = sorted({table["template"] for result in results.values() for arc in result.get("arcs", [])
                    for table in arc["tables"].values() if table["template"] != "scalar"}
@@ -111,7 +168,7 @@ def missed(arc):
     return any(arc.get("misses", {}).values())
 
 
-def write_cell(out, cell, result):
+def write_cell(out, cell, result, limits=None):
     out.open(f'cell ("{cell.name}")')
     out.attribute("area", cell.area)
     for key, value in cell.attributes.items():
@@ -143,10 +200,12 @@ def write_cell(out, cell, result):
         arcs = [arc for arc in result.get("arcs", []) if arc["pin"] == pin.name and not missed(arc)]
         indices = [v for arc in result.get("arcs", []) for table in arc["tables"].values()
                    for v in table.get("index_1", [])]
-        if pin.direction == "input" and indices:
-            out.attribute("max_transition", max(indices))
+        if pin.direction == "input" and pin_slews(result, pin.name) is not None:
+            out.attribute("max_transition", pin_slews(result, pin.name))
         if pin.direction == "output":
-            if pin.max_capacitance is not None:
+            if limits is not None:
+                out.attribute("max_capacitance", limits["max_capacitance"])
+            elif pin.max_capacitance is not None:
                 out.attribute("max_capacitance", pin.max_capacitance)
             out.attribute("max_transition", max(indices))
         for arc in arcs:
@@ -166,9 +225,10 @@ def write_library(path, library, header, corner, cells, results):
     out = Writer()
     out.line("/* Generated by ensub liberty from ENSUB's own ngspice runs. */")
     out.open(f'library ("{library_name(library, corner)}")')
-    write_header(out, header, corner, results)
+    limits = rung_limits(cells, results) if corner.get("rung") else {}
+    write_header(out, header, corner, results, supply_names(cells), limits)
     for cell in cells:
-        write_cell(out, cell, results[cell.name])
+        write_cell(out, cell, results[cell.name], limits.get(cell.name))
     out.close()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

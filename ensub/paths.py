@@ -1,5 +1,5 @@
-"""Whole timed paths of the mapped synth/tristate_bus.v: OpenSTA arrivals, the same chains in ngspice,
-the SDF round trip, and a sum of one path's arcs recomputed from the Liberty tables."""
+"""Whole timed paths of a mapped bus design (ensub.synth.DESIGNS): OpenSTA arrivals, the same chains in
+ngspice, the SDF round trip, and a sum of one path's arcs recomputed from the Liberty tables."""
 import os
 import re
 import shutil
@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benches import DISABLE_RAMP, HOLD_INTRINSICS, SUPPLY_NODES, fmt, ramp_pwl
+from .benches import DISABLE_RAMP, HOLD_INTRINSICS, SUPPLY_NODES, fmt, fmt_time, ramp_pwl
 from .characterise import EDGE_START, TIME_UNIT, FixedRender, Job, model_lines
 from .interp import bilinear
 from .kit import kit_subckt
@@ -21,7 +21,7 @@ SUM_PCT = 1.0             # recomputed sum of arcs against OpenSTA's arrival
 WINDOW = 3e-9             # s after the input edge ends, at least
 WINDOW_INTRINSICS = 15    # per stage, in intrinsic delays of the corner estimate
 
-# Every net of the design is driven in every case: bus_a, bus_b, wide, y and q each have one driver on.
+# synth/tristate_bus.v. Every net is driven in every case: bus_a, bus_b, wide, y and q each have one driver on.
 PATHS = {
     "data": "d0 through ebufn_2, einvn_1, einvp_2 and einvn_4 to q, data arcs only",
     "enable": "oe0_n falling, through the three_state_enable arc of ebufn_2, then einvn_1, einvp_2 and einvn_4 to q",
@@ -77,9 +77,87 @@ SETTINGS = (
     Setting("heavy", 0.5, (("m", 0.02), ("q", 0.05), ("y", 0.1))),
 )
 
+# synth/tristate_bus_inverting.v. bus_b, m and q each have one driver on in every case.
+INVERTING_PATHS = {
+    "data": "d0 through einvp_2, einvn_1 and einvp_2 to q, data arcs only",
+    "enable": "te0 rising, through the three_state_enable arc of einvp_2, then einvn_1 and einvp_2 to q",
+    "stage": "en_n falling, through the three_state_enable arc of einvn_1, then einvp_2 to q",
+}
+INVERTING_DATA_HELD = {"te0": 1, "te1": 0, "d1": 0, "en_n": 0, "te2": 1}
+INVERTING_ENABLE_HELD = {key: value for key, value in INVERTING_DATA_HELD.items() if key != "te0"}
+INVERTING_STAGE_HELD = {key: value for key, value in INVERTING_DATA_HELD.items() if key != "en_n"}
+INVERTING_CASES = (
+    Case("data", "d0", "rise", "q", "fall", _held(INVERTING_DATA_HELD)),
+    Case("data", "d0", "fall", "q", "rise", _held(INVERTING_DATA_HELD)),
+    Case("enable", "te0", "rise", "q", "fall", _held(INVERTING_ENABLE_HELD, d0=1), ("bus_b", 1)),
+    Case("enable", "te0", "rise", "q", "rise", _held(INVERTING_ENABLE_HELD, d0=0), ("bus_b", 0)),
+    Case("stage", "en_n", "fall", "q", "fall", _held(INVERTING_STAGE_HELD, d0=1), ("m", 0)),
+    Case("stage", "en_n", "fall", "q", "rise", _held(INVERTING_STAGE_HELD, d0=0), ("m", 1)),
+)
+INVERTING_SETTINGS = tuple(Setting(setting.name, setting.input_slew,
+                                   tuple((port, load) for port, load in setting.loads if port in ("m", "q")))
+                           for setting in SETTINGS)
+
+
+@dataclass(frozen=True)
+class DesignPaths:
+    paths: dict        # path name -> what it crosses
+    cases: tuple
+    settings: tuple
+
+
+DESIGN_PATHS = {
+    "tristate_bus": DesignPaths(PATHS, CASES, SETTINGS),
+    "tristate_bus_inverting": DesignPaths(INVERTING_PATHS, INVERTING_CASES, INVERTING_SETTINGS),
+}
+
 
 class PathError(RuntimeError):
     pass
+
+
+def design_paths(top):
+    if top not in DESIGN_PATHS:
+        raise PathError(f"no timed paths for the design {top}")
+    return DESIGN_PATHS[top]
+
+
+def case_problems(netlist, case, pins):
+    """Where a case would leave the mapped design floating or fighting: an input that is neither held nor
+    the start port, a held port that is not an input, a driven net with no driver on, or more than one,
+    once the start port has made its edge, or an enable case that holds a net its start port does not
+    switch. pins: cell name -> ensub.bus.Pins."""
+    inputs = set(netlist.inputs)
+    held = dict(case.held)
+    problems = []
+    if case.start not in inputs:
+        problems.append(f"{case.name}: start port {case.start} is not an input")
+    if case.start in held:
+        problems.append(f"{case.name}: start port {case.start} is also held")
+    problems += [f"{case.name}: held port {port} is not an input" for port in sorted(set(held) - inputs)]
+    problems += [f"{case.name}: input {port} is neither held nor the start port"
+                 for port in sorted(inputs - set(held) - {case.start})]
+    levels = dict(held, **{case.start: 1 if case.start_edge == "rise" else 0})
+    drivers = {}
+    switched = set()
+    for instance in netlist.instances:
+        if instance.cell not in pins:
+            problems.append(f"{case.name}: {instance.name} is {instance.cell}, not a known three-state driver")
+            continue
+        cell = pins[instance.cell]
+        net = instance.pins.get(cell.output)
+        enable = instance.pins.get(cell.enable)
+        drivers.setdefault(net, 0)
+        if enable == case.start:
+            switched.add(net)
+        if enable not in levels:
+            problems.append(f"{case.name}: the enable of {instance.name} ({enable}) is not a held input")
+        elif levels[enable] == cell.enabled:
+            drivers[net] += 1
+    problems += [f"{case.name}: {net} has {count} drivers on" for net, count in sorted(drivers.items()) if count != 1]
+    if case.hold is not None and case.hold[0] not in switched:
+        problems.append(f"{case.name}: held net {case.hold[0]} is not driven from the start port's enable")
+    return problems
 
 
 # OPENSTA
@@ -250,12 +328,12 @@ def path_deck(kit, config, corner, header, netlist, netlists, case, setting, sta
         pwl, ramp_end = ramp_pwl(header.driver_waveform, setting.input_slew, start, vdd, rising, TIME_UNIT)
         on_level = vdd if rising else 0.0
         off_level = vdd - on_level
-        pwl = (f"0 {fmt(on_level)} {fmt(EDGE_START)} {fmt(on_level)} {fmt(EDGE_START + DISABLE_RAMP)} "
+        pwl = (f"0 {fmt(on_level)} {fmt_time(EDGE_START)} {fmt(on_level)} {fmt_time(EDGE_START + DISABLE_RAMP)} "
                f"{fmt(off_level)} " + pwl.split(" ", 2)[2])
         net, level = case.hold
-        hold = template("hold").format(hold_voltage=fmt(level * vdd), close=fmt(EDGE_START + DISABLE_RAMP),
-                                       closed=fmt(EDGE_START + DISABLE_RAMP + 1e-13), release=fmt(start),
-                                       released=fmt(start + 1e-13), output=node(net))
+        hold = template("hold").format(hold_voltage=fmt(level * vdd), close=fmt_time(EDGE_START + DISABLE_RAMP),
+                                       closed=fmt_time(EDGE_START + DISABLE_RAMP + 1e-13), release=fmt_time(start),
+                                       released=fmt_time(start + 1e-13), output=node(net))
         after = start - 1e-12
     else:
         start = EDGE_START

@@ -1,4 +1,5 @@
-"""Yosys mapping of synth/tristate_bus.v onto a written library, and the reader of the mapped netlist."""
+"""Yosys mapping of a bus design (synth/tristate_bus.v, or synth/tristate_bus_inverting.v on a library of
+inverting drivers) onto a written library, and the reader of the mapped netlist."""
 import os
 import re
 import shutil
@@ -10,7 +11,6 @@ from .checks.common import CheckError, read_library
 
 SYNTH = Path(__file__).resolve().parent.parent / "synth"
 SCRIPT = SYNTH / "map.tcl"
-TOP = "tristate_bus"
 # a warning with its indented detail lines (check lists the drivers of a net under its warning)
 WARNING_BLOCK = re.compile(r"^(?:\S+: )?Warning: .*(?:\n {4}.*)*", re.M)
 ERROR = re.compile(r"^ERROR: .*$", re.M)
@@ -20,6 +20,38 @@ CHIP_AREA = re.compile(r"Chip area for module '\\?(\S+)': (\S+)")
 
 class MappingError(RuntimeError):
     pass
+
+
+# DESIGNS
+
+@dataclass(frozen=True)
+class Design:
+    top: str
+    cells: frozenset      # the library cells it maps onto, every one used
+
+    @property
+    def source(self):
+        return SYNTH / f"{self.top}.v"
+
+
+def _cells(*names):
+    return frozenset(f"sky130_fd_sc_hd__{name}" for name in names)
+
+
+DESIGNS = (
+    Design("tristate_bus", _cells("ebufn_2", "ebufn_8", "einvn_1", "einvn_4", "einvp_2", "einvp_8")),
+    Design("tristate_bus_inverting", _cells("einvn_1", "einvp_2")),
+)
+
+
+def design_for(cells):
+    """The design whose cells are exactly the library's."""
+    held = frozenset(cells)
+    for design in DESIGNS:
+        if design.cells == held:
+            return design
+    known = "; ".join(f"{design.top} maps onto {', '.join(sorted(design.cells))}" for design in DESIGNS)
+    raise MappingError(f"no design maps onto the library's cells {', '.join(sorted(held)) or '(none)'} ({known})")
 
 
 @dataclass
@@ -176,6 +208,7 @@ class Mapping:
     netlist: Netlist
     counts: dict
     area: float
+    design: Design
 
 
 def check_mapped(netlist, cells, counts):
@@ -202,8 +235,9 @@ def check_mapped(netlist, cells, counts):
 
 
 def map_design(library, folder, tables=None):
-    """Run synth/map.tcl on one library. Fails on a Yosys error or warning, an unmapped instance,
-    a cell missing from the library, or a library cell that the design does not use.
+    """Run synth/map.tcl on one library with the design that its cells call for (design_for). Fails on a
+    library that no design fits, a Yosys error or warning, an unmapped instance, a cell missing from the
+    library, or a library cell that the design does not use.
     tables: the library as checks.common.read_library gives it, where the caller has read it already."""
     if shutil.which("yosys") is None:
         raise MappingError("yosys is not on PATH")
@@ -214,16 +248,17 @@ def map_design(library, folder, tables=None):
         except CheckError as error:
             raise MappingError(str(error)) from None
     cells = library_pins(library, tables)
+    design = design_for(cells)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stub_path = folder / "cells.v"
     stub_path.write_text(stubs(cells, library))
-    netlist_path = folder / f"{TOP}.v"
+    netlist_path = folder / f"{design.top}.v"
     if netlist_path.exists():
         netlist_path.unlink()
     log_path = folder / "yosys.log"
-    environment = dict(os.environ, ENSUB_STUBS=str(stub_path.resolve()), ENSUB_LIBERTY=str(library.resolve()),
-                       ENSUB_NETLIST=str(netlist_path.resolve()), TMPDIR="/tmp")
+    environment = dict(os.environ, ENSUB_DESIGN=str(design.source), ENSUB_STUBS=str(stub_path.resolve()),
+                       ENSUB_LIBERTY=str(library.resolve()), ENSUB_NETLIST=str(netlist_path.resolve()), TMPDIR="/tmp")
     result = subprocess.run(["yosys", "-q", "-l", str(log_path), "-c", str(SCRIPT)], capture_output=True, text=True,
                             env=environment)
     log = log_path.read_text() if log_path.is_file() else ""
@@ -238,10 +273,10 @@ def map_design(library, folder, tables=None):
     if not netlist_path.is_file():
         raise MappingError(f"yosys wrote no netlist for {library}")
     netlist = read_netlist(netlist_path.read_text())
-    if netlist.module != TOP:
-        raise MappingError(f"mapped module is {netlist.module}, not {TOP}")
+    if netlist.module != design.top:
+        raise MappingError(f"mapped module is {netlist.module}, not {design.top}")
     counts, area = read_stat(log)
     problems = check_mapped(netlist, cells, counts)
     if problems:
         raise MappingError(f"{library}: " + "; ".join(problems))
-    return Mapping(library, tables, netlist_path, netlist, counts, area)
+    return Mapping(library, tables, netlist_path, netlist, counts, area, design)

@@ -1,4 +1,4 @@
-# Whole timed paths of the mapped synth/tristate_bus.v: sta -no_init -no_splash -exit sta/paths.tcl
+# Whole timed paths of a mapped bus design (ensub.synth.DESIGNS): sta -no_init -no_splash -exit sta/paths.tcl
 #   ENSUB_LIBERTY     the library
 #   ENSUB_NETLIST     the mapped netlist (ensub check mapping), or a bus netlist (ensub.bus)
 #   ENSUB_TOP         its top module

@@ -6,8 +6,10 @@ from ensub.paths import Case, PathError, PathResult, worst_path
 from ensub.synth import read_netlist
 
 EINVP = "sky130_fd_sc_hd__einvp_2"
+EINVN = "sky130_fd_sc_hd__einvn_1"
 EBUFN = "sky130_fd_sc_hd__ebufn_2"
 CORNER = "tt_025C_1v80"
+RUNG = "tt_025C_0v80"
 
 
 def library(*cells):
@@ -64,24 +66,54 @@ def cases(kit_cells):
 
 @pytest.mark.parametrize("sta, verdict", [(1.0999, "pass"), (1.1001, "miss"), (0.9001, "pass"), (0.8999, "miss")])
 def test_bus_bound_just_past_ten_percent(cases, sta, verdict):
-    assert judge([result(cases[0], sta)], [])[0].verdict == verdict
+    assert judge([result(cases[0], sta)], [], [CORNER], [EINVP])[0].verdict == verdict
+
+
+def rows_of(*lines):
+    rows, problems = parse_pending("".join(f"{line}   -20.0 %\n" for line in lines))
+    assert not problems
+    return rows
 
 
 def test_listed_miss_and_stale_rows(cases):
     miss, ok = result(cases[0], 0.8), result(cases[1], 1.0)
-    gone = Case("x", "a", "rise", "z", "rise", ())
-    rows, problems = parse_pending(f"{row_key(CORNER, gone)}   gone, -20 %\n{row_key(CORNER, cases[0])}   -20.0 %\n"
-                                   f"{row_key(CORNER, cases[1])}   -3 %\n")
-    assert not problems
-    verdicts = {j.key: j.verdict for j in judge([miss, ok], rows)}
+    gone = Case("einvp_2/5off/A0", "a", "rise", "z", "rise", ())
+    rows = rows_of(row_key(CORNER, gone), row_key(CORNER, cases[0]), row_key(CORNER, cases[1]))
+    judgements = judge([miss, ok], rows, [CORNER], [EINVP, EINVN])
+    verdicts = {j.key: j.verdict for j in judgements}
     assert verdicts[row_key(CORNER, cases[0])] == "listed miss"
     assert verdicts[row_key(CORNER, cases[1])] == "row without a miss"
-    assert verdicts[f"ensub:bus:{CORNER}/x/rise"] == "row without a case"
-    assert len(failed(judge([miss, ok], rows))) == 2
+    assert verdicts[f"ensub:bus:{CORNER}/einvp_2/5off/A0/rise"] == "row without a case"
+    assert len(failed(judgements)) == 2
+    # results come first, in their own order, for the report's table
+    assert [j.key for j in judgements[:2]] == [row_key(CORNER, cases[0]), row_key(CORNER, cases[1])]
+
+
+def test_rows_of_a_corner_or_cell_not_run_are_left_alone(cases):
+    ok = result(cases[1], 1.0)
+    other_corner = row_key(RUNG, cases[0])
+    other_cell = f"ensub:bus:{CORNER}/ebufn_2/1off/A0/rise"
+    judgements = judge([ok], rows_of(other_corner, other_cell), [CORNER], [EINVP, EINVN])
+    assert [(j.key, j.verdict) for j in judgements] == [(row_key(CORNER, cases[1]), "pass")]
+    assert failed(judgements) == []
+
+
+@pytest.mark.parametrize("corners, cells", [([CORNER, RUNG], [EINVP]), ([RUNG, CORNER], [EINVN, EINVP])])
+def test_row_of_a_corner_and_cell_run_without_its_case_fails(cases, corners, cells):
+    # the result is at CORNER only, so the row of RUNG names no case that ran
+    judgements = judge([result(cases[1], 1.0)], rows_of(row_key(RUNG, cases[0])), corners, cells)
+    assert [(j.key, j.verdict) for j in failed(judgements)] == [(row_key(RUNG, cases[0]), "row without a case")]
+
+
+@pytest.mark.parametrize("key", ["ensub:bus:tt_025C_1v80", "ensub:bus:tt_025C_1v80/einvp_2",
+                                 "ensub:bus:/einvp_2/1off/A0/rise"])
+def test_unreadable_bus_row_fails(cases, key):
+    judgements = judge([result(cases[1], 1.0)], rows_of(key), [CORNER], [EINVP])
+    assert [(j.key, j.verdict) for j in failed(judgements)] == [(key, "unreadable row")]
 
 
 def test_unlisted_miss_fails(cases):
-    assert [j.verdict for j in failed(judge([result(cases[0], 0.8)], []))] == ["miss"]
+    assert [j.verdict for j in failed(judge([result(cases[0], 0.8)], [], [CORNER], [EINVP]))] == ["miss"]
 
 
 def test_worst_state_in_both_orders(cases):

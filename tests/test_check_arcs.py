@@ -98,3 +98,13 @@ def test_report_items_without_arcs(tmp_path):
     path.write_text(json.dumps({"checks": {"liberty": {"items": []}}}))
     with pytest.raises(CheckError, match="no arcs section"):
         report_items(path)
+
+
+def test_items_of_another_corner_are_left_to_their_library():
+    found = items()
+    names = ["delay/A-Z/fall", "slew/TE-Z/fall/between"]
+    chosen = [found[name] for name in names]
+    corner = parse_item(chosen[0])["corner"]
+    table = library(1.0, 1.0, 1.0)
+    assert len(compare_items(chosen, table, corner)) == 4
+    assert compare_items(chosen, table, "tt_025C_0v80") == []

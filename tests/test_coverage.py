@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ensub.checks.coverage import gives_figure, main, parse_pending
+from ensub.checks.coverage import gives_figure, judge_cuts, judge_rungs, main, parse_pending
 from ensub.kit import Cell, TableShape, Timing
 
 CASES = Path(__file__).parent / "cases" / "coverage"
@@ -115,3 +115,56 @@ def test_garbled_report_fails(tmp_path):
 
 def test_missing_report_fails(tmp_path):
     assert not run(tmp_path, COMPLETE, report=None)
+
+
+# RUNGS AND CUTS
+
+UNBUILT = "tt_025C_0v40"
+BUILT = ["tt_025C_1v28", LOW_CORNER]
+
+
+def rows_of(text):
+    rows, problems = parse_pending(text)
+    assert problems == []
+    return rows
+
+
+@pytest.mark.parametrize("pending, failure", [
+    ("", f"rung {UNBUILT} is listed, not built, and has no ensub:ladder:{UNBUILT} row"),
+    (f"ensub:ladder:{UNBUILT}   outside the CI budget, 0.40 V decks take 40 min\n", None),
+    (f"ensub:ladder:{UNBUILT}   outside the CI budget\nensub:ladder:{LOW_CORNER}   not built\n",
+     f"ensub:ladder:{LOW_CORNER} (line 2) names a rung that this configuration builds"),
+    (f"ensub:ladder:{UNBUILT}   not built yet\nensub:ladder:tt_025C_0v41   not built yet\n",
+     "ensub:ladder:tt_025C_0v41 (line 2) names no listed rung")])
+def test_judge_rungs(pending, failure):
+    assert judge_rungs([UNBUILT], BUILT, rows_of(pending)) == ([] if failure is None else [failure])
+
+
+CUT = {"kept": 3.49287, "arc": "TE-Z/three_state_enable/fall", "top": 18.6125,
+       "miss": {"slew": 5.2, "table": 0.0, "probe": 0.0031}}
+CUTS = {(LOW_CORNER, CELL): {"TE": CUT}}
+CUT_ROW = f"ensub:cut:{LOW_CORNER}/{CELL}/TE"
+
+
+@pytest.mark.parametrize("pending, failure", [
+    (f"{CUT_ROW}   enable fall crossing at 5.2 ns misses by 3.1 ps\n", None),
+    ("", "is not listed"),
+    (f"{CUT_ROW}   slow slews are cut\n", "gives no measured figure"),
+    (f"{CUT_ROW}   misses by 3.1 ps\nensub:cut:{LOW_CORNER}/{CELL}/A   misses by 2.4 ps\n", "names no cut"),
+    (f"{CUT_ROW}   misses by 3.1 ps\nensub:cut:tt_025C_0v35/{CELL}/TE   misses by 2.4 ps\n", None)])
+def test_judge_cuts(pending, failure):
+    found = judge_cuts(CUTS, rows_of(pending))
+    if failure is None:
+        assert found == []
+    else:
+        assert len(found) == 1 and failure in found[0]
+
+
+def test_a_cut_row_of_a_cell_that_ran_without_cuts_fails():
+    found = judge_cuts({(LOW_CORNER, CELL): {}}, rows_of(f"{CUT_ROW}   misses by 3.1 ps\n"))
+    assert len(found) == 1 and "names no cut" in found[0]
+
+
+def test_a_garbled_cut_row_is_named():
+    found = judge_cuts(CUTS, rows_of(f"{CUT_ROW}   misses by 3.1 ps\nensub:cut:{LOW_CORNER}   misses by 2 ps\n"))
+    assert len(found) == 1 and f"ensub:cut:{LOW_CORNER} (line 2)" in found[0]

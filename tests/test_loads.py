@@ -1,6 +1,7 @@
 import pytest
 
-from ensub.characterise import CharacteriseError, Job, external_loads, pin_results, z_definition
+from ensub.characterise import (CharacteriseError, Job, charge_capacitance, external_loads, pin_results, without_leakage,
+                               z_definition)
 
 # einvp_2 total-capacitance index in pF
 INDEX = [0.0029373, 0.00370925, 0.005673, 0.0106686, 0.0233768, 0.0557052, 0.137945]
@@ -64,9 +65,11 @@ def test_unknown_convention_raises():
 def charge_job(start, end, per_state, falling=None, halves=None):
     """Charges for a capacitance per state; a full swing may give its falling edge and its halves apart."""
     states = [{"A": 0, "TE_B": 1}, {"A": 1, "TE_B": 1}]
-    context = {"pin": "Z", "direction": "output", "states": states, "start": start, "end": end, "vdd": 1.8}
+    context = {"pin": "Z", "direction": "output", "states": states, "start": start, "end": end, "vdd": 1.8,
+               "ramp": 1e-10, "settle": 2e-9}
     values = {}
     for n, capacitance in enumerate(per_state):
+        values.update({f"istart{n}": 0.0, f"imiddle{n}": 0.0, f"iend{n}": 0.0})
         values[f"qfirst{n}"] = -capacitance * (end - start)
         values[f"qsecond{n}"] = -(falling or per_state)[n] * (start - end)
         if halves:
@@ -129,3 +132,15 @@ def test_z_definition_from_the_configuration():
     assert z_definition({"simulation": {"z_capacitance": "max"}}) == "max"
     with pytest.raises(CharacteriseError, match="unknown z_capacitance definition median"):
         z_definition({"simulation": {"z_capacitance": "median"}})
+
+
+def test_leakage_is_taken_out_of_the_charge():
+    """A steady 300 pA through the pin over a 1.1 us window outweighs the 0.18 fC of a 2 fF step, so the raw
+    charge has the wrong sign; the corrected charges give back the 2 fF."""
+    ramp, settle, leak, step = 1e-7, 1e-6, 3e-10, 0.09
+    values = {"istart0": leak, "imiddle0": leak, "iend0": leak,
+              "qfirst0": -2e-15 * step + leak * (ramp + settle), "qsecond0": 2e-15 * step + leak * (ramp + settle)}
+    corrected = without_leakage(values, 1, ramp, settle)
+    assert charge_capacitance(corrected, 1, 0.0, step) == [pytest.approx((2e-15, 2e-15), rel=1e-9)]
+    with pytest.raises(CharacteriseError, match="wrong sign"):
+        charge_capacitance(values, 1, 0.0, step)

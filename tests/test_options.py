@@ -3,7 +3,8 @@ from types import SimpleNamespace
 import pytest
 
 from ensub.checks.common import CheckError
-from ensub.checks.options import compare, tighten
+from ensub.benches import Setting
+from ensub.checks.options import variants, compare, tighten
 
 OPTIONS = "method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15 chgtol=1e-18"
 
@@ -19,7 +20,7 @@ def test_tighten_needs_every_option():
 
 def job(table_ps):
     return SimpleNamespace(cell="cell", context={"edge": SimpleNamespace(name="A-Z/combinational/rise", disable=False),
-                                                 "table": table_ps})
+                                                 "variant": "tenth step", "table": table_ps})
 
 
 def result(delay_ps, slew_ps):
@@ -36,3 +37,13 @@ def test_just_past_each_bound_fails():
 def test_slew_derate_applies_to_the_tightened_run():
     comparisons = compare([job((100.0, 40.0))], [result(100.0, 20.0)], 2.0)
     assert comparisons[1].reference == pytest.approx(40.0) and comparisons[1].passed
+
+
+def test_variants_change_one_thing_each():
+    setting = Setting("cell", [], "x.spice", {"name": "c"}, (), "method=gear gmin=1e-15 abstol=1e-15 chgtol=1e-18",
+                      None, points_per_window=2000)
+    found = variants(setting)
+    assert found["tenth step"].points_per_window == 20000
+    assert found["tenth step"].options == setting.options
+    assert found["tightened options"].points_per_window == 2000
+    assert "gmin=1e-16" in found["tightened options"].options

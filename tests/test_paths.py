@@ -1,17 +1,24 @@
+from dataclasses import replace
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from ensub import paths
+from ensub.bus import driver_pins
 from ensub.checks import paths as check_paths
-from ensub.checks.paths import sdf_check, sum_check
+from ensub.checks.common import read_library
+from ensub.checks.paths import design_section, report, sdf_check, sum_check
 from ensub.interp import bilinear
-from ensub.paths import (CASES, PathError, PathResult, StaPath, arc_sum, parse_annotation, parse_sta, run_sta,
-                         tcl_cases, worst_path)
-from ensub.synth import read_netlist
+from ensub.paths import (CASES, DESIGN_PATHS, INVERTING_CASES, PathError, PathResult, StaPath, arc_sum,
+                         case_problems, design_paths, parse_annotation, parse_sta, run_sta, tcl_cases, worst_path)
+from ensub.synth import map_design, read_netlist
 
 CASE = CASES[0]   # data: d0 rise to q fall
 OTHER = CASES[1]  # data: d0 fall to q rise
+MAPPING_CASES = Path(__file__).resolve().parent / "cases" / "mapping"
+LIBRARIES = {"tristate_bus": MAPPING_CASES / "six_cells.lib",
+             "tristate_bus_inverting": MAPPING_CASES / "two_cells.lib"}
 
 
 def result(sta, spice, case=CASE):
@@ -96,6 +103,111 @@ def test_tcl_cases_carry_the_held_inputs():
     assert "d0 1 " in text and "oe0_n" not in text.split("{", 2)[2]
 
 
+# DESIGNS AND THEIR CASES
+
+@pytest.fixture(scope="module")
+def mapped(tmp_path_factory):
+    return {top: map_design(library, tmp_path_factory.mktemp(top)) for top, library in LIBRARIES.items()}
+
+
+@pytest.fixture
+def pins(kit_cells):
+    _, cells = kit_cells
+    return {name: driver_pins(cell) for name, cell in cells.items()}
+
+
+def test_kit_corner_design_keeps_its_eight_cases():
+    assert design_paths("tristate_bus").cases is CASES
+    assert [case.name for case in CASES] == [
+        "data:d0-rise:q-fall", "data:d0-fall:q-rise", "enable:oe0_n-fall:q-fall", "enable:oe0_n-fall:q-rise",
+        "largest:d2-rise:y-rise", "largest:d2-fall:y-fall", "smallest:d1-rise:m-fall", "smallest:d1-fall:m-rise"]
+
+
+def test_unknown_design_fails():
+    with pytest.raises(PathError, match="nokit_bus"):
+        design_paths("nokit_bus")
+
+
+@pytest.mark.parametrize("top", sorted(DESIGN_PATHS))
+def test_cases_fit_the_mapped_design(mapped, pins, top):
+    mapping = mapped[top]
+    assert mapping.design.top == top
+    timed = design_paths(top)
+    for case in timed.cases:
+        assert case_problems(mapping.netlist, case, pins) == []
+    # every path both ways at its end, a data path to sum, and an enable path
+    for path in timed.paths:
+        assert sorted(case.end_edge for case in timed.cases if case.path == path) == ["fall", "rise"]
+    assert "data" in timed.paths
+    assert any(case.hold is not None for case in timed.cases)
+    # every output and only the outputs carry a load
+    for setting in timed.settings:
+        assert sorted(port for port, _ in setting.loads) == sorted(mapping.netlist.outputs)
+
+
+def test_inverting_enable_paths_start_on_an_enable_of_each_kind(mapped, pins):
+    netlist = mapped["tristate_bus_inverting"].netlist
+    started = set()
+    for case in INVERTING_CASES:
+        for instance in netlist.instances:
+            if instance.pins.get(pins[instance.cell].enable) == case.start:
+                started.add(instance.cell)
+    assert started == {"sky130_fd_sc_hd__einvp_2", "sky130_fd_sc_hd__einvn_1"}
+
+
+def held_case(case, **changes):
+    return replace(case, held=tuple(sorted(dict(case.held, **changes).items())))
+
+
+@pytest.mark.parametrize("change, problem", [
+    ({"te1": 1}, "bus_b has 2 drivers on"),
+    ({"te0": 0}, "bus_b has 0 drivers on"),
+    ({"en_n": 1}, "m has 0 drivers on"),
+    ({"nokit": 0}, "held port nokit is not an input"),
+])
+def test_case_that_floats_or_fights_is_a_problem(mapped, pins, change, problem):
+    netlist = mapped["tristate_bus_inverting"].netlist
+    found = case_problems(netlist, held_case(INVERTING_CASES[0], **change), pins)
+    assert any(problem in item for item in found), found
+
+
+def test_case_missing_a_held_input_is_a_problem(mapped, pins):
+    netlist = mapped["tristate_bus_inverting"].netlist
+    case = replace(INVERTING_CASES[0], held=tuple(item for item in INVERTING_CASES[0].held if item[0] != "d1"))
+    assert case_problems(netlist, case, pins) == [f"{case.name}: input d1 is neither held nor the start port"]
+
+
+def test_enable_case_holding_another_net_is_a_problem(mapped, pins):
+    netlist = mapped["tristate_bus_inverting"].netlist
+    case = replace(INVERTING_CASES[2], hold=("m", 1))
+    assert case_problems(netlist, case, pins) == [
+        f"{case.name}: held net m is not driven from the start port's enable"]
+
+
+def test_case_on_an_unknown_cell_is_a_problem(mapped, pins):
+    netlist = mapped["tristate_bus_inverting"].netlist
+    found = case_problems(netlist, INVERTING_CASES[0], {k: v for k, v in pins.items() if "einvn" not in k})
+    assert any("not a known three-state driver" in item for item in found)
+
+
+def test_path_check_times_the_cases_of_the_design_it_mapped(tmp_path, monkeypatch, pins):
+    # the first OpenSTA run is stopped once it has been handed its design and cases
+    handed = []
+
+    def stop(mode, library, netlist, top, setting, cases, sdf, log):
+        handed.append((top, Path(netlist).name, cases, setting))
+        raise PathError("stopped")
+
+    monkeypatch.setattr(check_paths, "run_sta", stop)
+    for top, library in LIBRARIES.items():
+        project = SimpleNamespace(build=tmp_path / top, library=lambda corner, library=library: library)
+        with pytest.raises(PathError, match="stopped"):
+            check_paths.corner_paths(project, {"name": "tt_025C_1v80"}, None, {}, None, read_library(library), pins)
+    assert [item[:3] for item in handed] == [("tristate_bus", "tristate_bus.v", CASES),
+                                             ("tristate_bus_inverting", "tristate_bus_inverting.v", INVERTING_CASES)]
+    assert [port for port, _ in handed[1][3].loads] == ["m", "q"]
+
+
 # SUM OF ARCS
 
 NETLIST = read_netlist("""module tristate_bus(d0, oe0_n, en_n, q);
@@ -163,15 +275,20 @@ def test_arc_sum_catches_a_swapped_edge():
 
 
 @pytest.mark.parametrize("scale, problems", [(1.0099, 0), (1.0101, 1), (0.9901, 0), (0.9899, 1)])
-def test_sum_check_just_past_one_percent(scale, problems, monkeypatch):
+def test_sum_check_just_past_one_percent(scale, problems):
     # the sum is scale times OpenSTA's arrival
     total, _ = arc_sum(LIBRARY, NETLIST, sum_path(), "rise")
     data = paths.Case("data", "d0", "rise", "q", "fall", ())
     sta = {("cased", data.name): sum_path(arrival=total / scale)}
-    monkeypatch.setattr(check_paths, "CASES", (data,))
-    rows, found = sum_check(LIBRARY, NETLIST, sta, SimpleNamespace(name="light"))
-    assert len(rows) == 1
+    rows, found = sum_check(LIBRARY, NETLIST, sta, SimpleNamespace(name="light"), (data,), "tt_025C_1v80")
+    assert len(rows) == 1 and rows[0]["corner"] == "tt_025C_1v80"
     assert len(found) == problems
+
+
+def test_sum_check_without_a_data_case_fails():
+    enable = paths.Case("enable", "oe0_n", "fall", "q", "fall", ())
+    with pytest.raises(PathError, match="no data case"):
+        sum_check(LIBRARY, NETLIST, {}, SimpleNamespace(name="light"), (enable,), "tt_025C_1v80")
 
 
 # SDF
@@ -213,9 +330,9 @@ def test_garbled_annotation_fails(garbled):
         parse_annotation(garbled, NETLIST, ENABLE_PINS)
 
 
-def arrivals(value):
+def arrivals(value, cases=CASES):
     found = {}
-    for case in CASES:
+    for case in cases:
         path = StaPath()
         path.arrival = value
         found[("open", case.name)] = path
@@ -228,9 +345,41 @@ def test_sdf_arrivals_just_past_half_a_picosecond(moved_ps, problems):
     after = arrivals(0.5)
     after[("open", CASES[3].name)].arrival = 0.5 + moved_ps / 1000
     annotation = parse_annotation(ANNOTATION, NETLIST, ENABLE_PINS)
-    assert len(sdf_check(before, after, annotation, SimpleNamespace(name="light"))) == problems
+    assert len(sdf_check(before, after, annotation, SimpleNamespace(name="light"), CASES)) == problems
+
+
+def test_sdf_round_trip_reads_the_cases_it_is_given():
+    annotation = parse_annotation(ANNOTATION, NETLIST, ENABLE_PINS)
+    before = arrivals(0.5, INVERTING_CASES)
+    after = arrivals(0.5, INVERTING_CASES)
+    assert sdf_check(before, after, annotation, SimpleNamespace(name="light"), INVERTING_CASES) == []
+    after[("open", INVERTING_CASES[5].name)].arrival = 0.5 + 0.51 / 1000
+    assert len(sdf_check(before, after, annotation, SimpleNamespace(name="light"), INVERTING_CASES)) == 1
 
 
 def test_sdf_other_unannotated_arc_is_a_problem():
     annotation = parse_annotation(ANNOTATION.replace("_3_/TE_B -> _3_/Z", "_3_/A -> _3_/Z"), NETLIST, ENABLE_PINS)
-    assert sdf_check(arrivals(0.5), arrivals(0.5), annotation, SimpleNamespace(name="light"))
+    assert sdf_check(arrivals(0.5), arrivals(0.5), annotation, SimpleNamespace(name="light"), CASES)
+
+
+# REPORT
+
+def used(corner, top, counts):
+    return {"corner": corner, "design": f"synth/{top}.v", "top": top, "counts": counts,
+            "paths": design_paths(top).paths}
+
+
+def test_report_names_the_design_of_each_corner():
+    designs = [used("tt_025C_1v80", "tristate_bus", {"sky130_fd_sc_hd__ebufn_2": 2}),
+               used("tt_025C_0v80", "tristate_bus_inverting",
+                    {"sky130_fd_sc_hd__einvn_1": 1, "sky130_fd_sc_hd__einvp_2": 3})]
+    text = design_section(designs)
+    assert "| tt_025C_1v80 | synth/tristate_bus.v | 2 ebufn_2 |" in text
+    assert "| tt_025C_0v80 | synth/tristate_bus_inverting.v | 1 einvn_1, 3 einvp_2 |" in text
+    assert "Paths of synth/tristate_bus_inverting.v:" in text and "- stage: en_n falling" in text
+    assert "Settings of synth/tristate_bus_inverting.v: light: input slew 100 ps, loads m 5 fF, q 10 fF" in text
+    results = [PathResult("tt_025C_0v80", "light", INVERTING_CASES[0], 1.02, 1.0),
+               PathResult("tt_025C_0v80", "light", INVERTING_CASES[2], 0.95, 1.0)]
+    whole = report("nokit run", results, [], [], designs[1:])
+    assert "| tt_025C_0v80 | synth/tristate_bus_inverting.v |" in whole
+    assert "Largest error: -5.0 % (tt_025C_0v80 light enable:te0-rise:q-fall)" in whole

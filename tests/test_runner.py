@@ -55,3 +55,49 @@ def test_runner_fails_naming_cell_arc_and_point(tmp_path, monkeypatch):
     runner = Runner(tmp_path, 1, 2)
     with pytest.raises(CharacteriseError, match=r"einvp_2 TE-Z/three_state_enable/fall slew 1.5: no value for delay3"):
         runner.run([job], "test")
+
+
+# RETRY LIMIT
+
+def test_a_value_that_needs_a_window_100_times_longer_is_found(tmp_path, monkeypatch):
+    run, calls = fake_ngspice({1.0: {"delay0": None}, 10.0: {"delay0": None}, 100.0: {"delay0": 3e-6}})
+    monkeypatch.setattr(characterise, "run_deck", run)
+    values, _, missing = run_job(Job("cell", "A-Z fall", StretchingRender(), ["delay0"]),
+                                 tmp_path / "cache", tmp_path / "runs", 2)
+    assert missing == [] and values == {"delay0": 3e-6} and len(calls) == 3
+
+
+def test_a_value_that_needs_a_window_1000_times_longer_is_missing(tmp_path, monkeypatch):
+    answers = {1.0: {"delay0": None}, 10.0: {"delay0": None}, 100.0: {"delay0": None}, 1000.0: {"delay0": 3e-5}}
+    run, calls = fake_ngspice(answers)
+    monkeypatch.setattr(characterise, "run_deck", run)
+    _, _, missing = run_job(Job("cell", "A-Z fall", StretchingRender(), ["delay0"]),
+                            tmp_path / "cache", tmp_path / "runs", 2)
+    assert missing == ["delay0"] and len(calls) == 3
+
+
+@dataclass
+class LabelledRender:
+    label: str
+    stretchable = True
+
+    def __call__(self, stretch=1.0, only=None):
+        return f"* {self.label} stretched {stretch}\n"
+
+
+def test_runner_names_only_the_point_past_the_retry_limit(tmp_path, monkeypatch):
+    # the pool forks, so the workers see the patched run_deck
+    needed = {"slow": 100.0, "slower": 1000.0}
+
+    def run(text, folder):
+        label, stretch = text.split()[1], float(text.split()[3])
+        return {"delay0": 1e-6 if stretch >= needed[label] else None}
+
+    monkeypatch.setattr(characterise, "run_deck", run)
+    jobs = [Job("sky130_fd_sc_hd__einvn_1", f"A-Z/combinational/rise {label}", LabelledRender(label), ["delay0"])
+            for label in needed]
+    with pytest.raises(CharacteriseError) as raised:
+        Runner(tmp_path, 1, 2).run(jobs, "test")
+    message = str(raised.value)
+    assert "A-Z/combinational/rise slower: no value for delay0 after 2 longer windows" in message
+    assert "rise slow:" not in message

@@ -55,11 +55,14 @@ def report_items(report_path):
             if item.get("status") == "fail" and re.search(r"/(delay|slew)/", item.get("name", ""))]
 
 
-def compare_items(items, library):
-    """Our table at the item's slew and at its load plus our Z capacitance, against the item's ngspice values."""
+def compare_items(items, library, corner=None):
+    """Our table at the item's slew and at its load plus our Z capacitance, against the item's ngspice values.
+    With a corner, the items of other corners are left to their own library."""
     comparisons = []
     for item in items:
         parsed = parse_item(item)
+        if corner is not None and parsed["corner"] != corner:
+            continue
         if parsed["cell"] not in library:
             raise CheckError(f"{parsed['cell']} is not in the library")
         cell = library[parsed["cell"]]
@@ -115,7 +118,7 @@ def compare_direct(jobs, values, derate):
 
 def main(project, arguments):
     def compare_corner(corner, library, cells, settings, runner, header):
-        comparisons = compare_items(report_items(arguments.report), library) if arguments.report else []
+        comparisons = compare_items(report_items(arguments.report), library, corner["name"]) if arguments.report else []
         jobs = direct_jobs(cells, settings, library)
         values = runner.run(jobs, f"{corner['name']} off-grid")
         return comparisons + compare_direct(jobs, values, header.attributes["slew_derate_from_library"])

@@ -124,7 +124,8 @@ def compare(netlist_text, result):
 
 def main(project, arguments):
     failures, comparisons = [], []
-    for corner in project.corners():
+    # the estimate takes the tt parameters at full gate drive, so it is made at the kit corner only
+    for corner in [corner for corner in project.corners() if not corner.get("rung")]:
         try:
             netlist = project.netlist(CELL)
             results = project.results(corner, CELL)

@@ -93,6 +93,7 @@ def run_check(project, name, compare_corner):
 
     failures = []
     comparisons = []
+    corners = []
     header, cells = project.kit_cells()
     runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
     netlists = {cell.name: project.netlist(cell.name) for cell in cells}
@@ -100,18 +101,22 @@ def run_check(project, name, compare_corner):
         try:
             library = read_library(project.library(corner))
             settings = settings_for(project.kit, project.config, corner, header, cells, netlists)
-            comparisons += compare_corner(corner, library, cells, settings, runner, header)
+            found = compare_corner(corner, library, cells, settings, runner, header)
+            comparisons += found
+            corners += [corner["name"]] * len(found)
         except CheckError as error:
-            failures.append(str(error))
-    write_report(project.build / "checks" / f"{name}.json", name, comparisons, failures)
+            failures.append(f"{corner['name']}: {error}")
+    write_report(project.build / "checks" / f"{name}.json", name, comparisons, failures, corners)
     return summarise(f"check {name}", comparisons, failures)
 
 
-def write_report(path, name, comparisons, failures):
+def write_report(path, name, comparisons, failures, corners=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    corners = corners or [None] * len(comparisons)
     path.write_text(json.dumps({"check": name, "failures": failures,
-                                "comparisons": [dict(asdict(c), share=c.share, passed=c.passed) for c in comparisons]},
+                                "comparisons": [dict(asdict(c), share=c.share, passed=c.passed, corner=corner)
+                                                for c, corner in zip(comparisons, corners)]},
                                indent=1))
 
 

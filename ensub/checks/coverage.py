@@ -282,6 +282,59 @@ def count_line(parts, absent, excused):
     return f"{found} of {len(parts)} parts found (expected {expected}); {len(excused)} absent parts excused"
 
 
+# RUNGS AND CUTS
+
+RUNG_PREFIX = "ensub:ladder:"
+CUT_PREFIX = "ensub:cut:"
+
+
+def judge_rungs(unbuilt, built, rows):
+    """Every listed rung that is not built needs a row ensub:ladder:CORNER; a row of a built rung is stale,
+    and a row naming no listed rung is an error."""
+    failures = []
+    named = {row.key[len(RUNG_PREFIX):]: row for row in rows if row.key.startswith(RUNG_PREFIX)}
+    for corner in unbuilt:
+        if corner not in named:
+            failures.append(f"rung {corner} is listed, not built, and has no {RUNG_PREFIX}{corner} row")
+    for corner, row in named.items():
+        if corner in built:
+            failures.append(f"{row.label} names a rung that this configuration builds")
+        elif corner not in unbuilt:
+            failures.append(f"{row.label} names no listed rung")
+    return failures
+
+
+def cut_key(corner, cell, pin):
+    return f"{CUT_PREFIX}{corner}/{cell}/{pin}"
+
+
+def judge_cuts(cuts, rows):
+    """cuts maps (corner, cell) that ran to {pin: cut}. Every cut needs a row that gives its figure, and a
+    row of a corner and cell that ran must name a cut found there."""
+    failures = []
+    keyed = {row.key: row for row in rows if row.key.startswith(CUT_PREFIX)}
+    found = set()
+    for (corner, cell), pins in cuts.items():
+        for pin, cut in pins.items():
+            key = cut_key(corner, cell, pin)
+            found.add(key)
+            row = keyed.get(key)
+            if row is None:
+                what = "the whole axis is" if cut["kept"] is None else f"slews above {cut['kept']:g} ns are"
+                failures.append(f"{corner} {cell} {pin}: {what} cut and {key} is not listed")
+            elif not gives_figure(row.reason):
+                failures.append(f"{row.label} gives no measured figure")
+    for key, row in keyed.items():
+        words = key[len(CUT_PREFIX):].split("/")
+        if len(words) != 3 or not all(words):
+            failures.append(f"{row.label} is not of the form {CUT_PREFIX}CORNER/CELL/PIN")
+            continue
+        corner, cell, _ = words
+        if (corner, cell) in cuts and key not in found:
+            failures.append(f"{row.label} names no cut of this run")
+    return failures
+
+
 # MAIN
 
 def main(project, arguments, pending=PENDING):
@@ -293,17 +346,32 @@ def main(project, arguments, pending=PENDING):
     rows, problems = read_pending(pending)
     failures += problems
 
+    # the reference rule belongs to the kit configuration, whose report holds the kit corner
+    ladder_only = bool(project.config.get("ladder_only"))
     report = Path(arguments.report) if arguments.report else project.build / "signoff" / "kit" / "report.json"
-    reference = read_reference(report)
-    if reference:
-        failures.append(reference)
+    if ladder_only:
+        print(f"{NAME}: the configuration builds ladder rungs only, so signoff's reference check is not read")
+    else:
+        reference = read_reference(report)
+        if reference:
+            failures.append(reference)
 
     corners = project.corners()
     kit_corner = kit_corner_name(project.config["kit"]["liberty"], corners)
     if not corners:
         failures.append("the configuration has no corners")
-    if kit_corner is None:
+    if kit_corner is None and not ladder_only:
         failures.append(f"no configured corner is the kit corner of {project.config['kit']['liberty']}")
+
+    unbuilt = project.unbuilt_rungs() if hasattr(project, "unbuilt_rungs") else None
+    if unbuilt is not None:
+        failures += judge_rungs(unbuilt, [corner["name"] for corner in corners], rows)
+    try:
+        cuts = project.cuts() if hasattr(project, "cuts") else {}
+    except KitError as error:
+        failures.append(str(error))
+        cuts = {}
+    failures += judge_cuts(cuts, rows)
 
     try:
         expected = expected_arcs(project.kit_cells()[1])

@@ -9,7 +9,7 @@ from .common import CheckError, Comparison, run_check, timing_bound
 
 DISABLE = "three_state_disable"
 RELEASE_CELL = "sky130_fd_sc_hd__einvp_2"
-RELEASE_SLEW_INDEX = -2    # second slowest kit slew, where 0 to Z and 1 to Z differ by a factor of six
+RELEASE_SLEW_INDEX = -2    # second slowest kit slew, where 0 to Z and 1 to Z differ by a factor of six at 1.8 V
 
 
 def find_disable(cell, related, pin, table):
@@ -75,8 +75,11 @@ def release_point(cells, library):
     points = []
     for edge in disable_edges(cell):
         index_1, index_2, values = find_disable(own, edge.arc.related_pin, edge.arc.pin, edge.table_names[0])
-        row = RELEASE_SLEW_INDEX % len(index_1)
-        points.append((edge, index_1[row], index_2[0], values[row][0] * 1000.0))
+        kit_slew = edge.arc.tables[edge.table_names[0]].index_1[RELEASE_SLEW_INDEX]
+        rows = [row for row, slew in enumerate(index_1) if abs(slew - kit_slew) <= 1e-9 * kit_slew]
+        if not rows:
+            raise CheckError(f"{cell.name} {edge.name}: the table has no row at the kit's slew {kit_slew:g} ns")
+        points.append((edge, index_1[rows[0]], index_2[0], values[rows[0]][0] * 1000.0))
     return cell, points
 
 

@@ -1,4 +1,5 @@
-"""ensub check mapping: Yosys maps synth/tristate_bus.v onto every library of the configuration."""
+"""ensub check mapping: Yosys maps onto every library of the configuration the design that the library's
+cells call for (ensub.synth.DESIGNS)."""
 import json
 
 from ..synth import MappingError, map_design
@@ -21,10 +22,12 @@ def main(project, arguments):
             failures.append(f"{corner['name']}: {error}")
             continue
         cells = ", ".join(f"{count} {name}" for name, count in sorted(mapping.counts.items()))
-        print(f"{NAME}: {corner['name']}: {len(mapping.netlist.instances)} instances ({cells}), "
+        design = f"synth/{mapping.design.source.name}"
+        print(f"{NAME}: {corner['name']}: {design}, {len(mapping.netlist.instances)} instances ({cells}), "
               f"area {mapping.area:.3f} um2, netlist {mapping.netlist_path}")
-        results.append({"corner": corner["name"], "library": str(library), "netlist": str(mapping.netlist_path),
-                        "counts": mapping.counts, "area": mapping.area})
+        results.append({"corner": corner["name"], "library": str(library), "design": design,
+                        "top": mapping.design.top, "netlist": str(mapping.netlist_path), "counts": mapping.counts,
+                        "area": mapping.area})
     report = project.build / "checks" / "mapping.json"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps({"check": "mapping", "failures": failures, "libraries": results}, indent=1))

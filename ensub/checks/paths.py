@@ -1,18 +1,20 @@
-"""ensub check paths: whole timed paths of the mapped design in OpenSTA against ngspice on the chain
-of extracted cells, on every library of the configuration; the SDF round trip; one path's arcs summed
-from the Liberty tables; bus paths of every cell beside disabled copies of itself."""
+"""ensub check paths: whole timed paths of the mapped design (the one that the library's cells call for)
+in OpenSTA against ngspice on the chain of extracted cells, on every library of the configuration; the SDF
+round trip; one path's arcs summed from the Liberty tables; bus paths of every cell beside disabled copies
+of itself."""
 import json
 from dataclasses import asdict
 from pathlib import Path
 
-from ..bus import COUNTS, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, failed, judge, verilog
+from ..bus import (COUNTS, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, driver_pins, failed, judge,
+                   verilog)
 from ..characterise import TIME_UNIT, CharacteriseError, Runner
 from ..extract import ExtractError
 from ..kit import KitError
-from ..paths import (BOUND_PCT, CASES, PATHS, SDF_ARRIVAL_PS, SETTINGS, SUM_PCT, PathError, PathResult, arc_sum,
-                     parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
+from ..paths import (BOUND_PCT, SDF_ARRIVAL_PS, SUM_PCT, PathError, PathResult, arc_sum, case_problems,
+                     design_paths, parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
 from ..spice import SpiceError
-from ..synth import TOP, MappingError, map_design
+from ..synth import DESIGNS, MappingError, map_design
 from .common import CheckError, read_library
 from .coverage import PENDING, read_pending
 
@@ -29,10 +31,10 @@ def enable_pins(library):
     return pins
 
 
-def sdf_check(written, back, annotation, setting):
+def sdf_check(written, back, annotation, setting, cases):
     """Problems with the SDF round trip: arrivals that moved, or unannotated arcs other than three-state ones."""
     problems = []
-    for case in CASES:
+    for case in cases:
         before = written[("open", case.name)].arrival
         after = back[("open", case.name)].arrival
         if abs(after - before) * 1000 > SDF_ARRIVAL_PS:
@@ -43,17 +45,18 @@ def sdf_check(written, back, annotation, setting):
     return problems
 
 
-def sum_check(library, netlist, sta, setting):
+def sum_check(library, netlist, sta, setting, cases, corner):
     """The data path's arrival against the sum of its arcs from the Liberty tables."""
     rows = []
     problems = []
-    for case in CASES:
-        if case.path != SUM_PATH:
-            continue
+    summed = [case for case in cases if case.path == SUM_PATH]
+    if not summed:
+        raise PathError(f"{netlist.module} has no {SUM_PATH} case to sum")
+    for case in summed:
         path = sta[("cased", case.name)]
         total, stages = arc_sum(library, netlist, path, case.start_edge)
         error = (total - path.arrival) / path.arrival * 100
-        rows.append({"case": case.name, "setting": setting.name, "sum": total, "sta": path.arrival,
+        rows.append({"corner": corner, "case": case.name, "setting": setting.name, "sum": total, "sta": path.arrival,
                      "error_pct": error, "stages": stages})
         if abs(error) > SUM_PCT:
             problems.append(f"{setting.name} {case.name}: sum of arcs {total * 1000:.2f} ps, "
@@ -61,37 +64,48 @@ def sum_check(library, netlist, sta, setting):
     return rows, problems
 
 
-def corner_paths(project, corner, header, netlists, runner, library):
+def corner_paths(project, corner, header, netlists, runner, library, pins):
+    """The design that the corner's library calls for, mapped and timed. Returns the results, the sum
+    rows, the SDF rows, the problems and the design used (a row for the report)."""
     library_path = project.library(corner)
     mapping = map_design(library_path, project.build / "mapping" / corner["name"], library)
+    top = mapping.design.top
+    timed = design_paths(top)
+    cases = timed.cases
+    problems = [problem for case in cases for problem in case_problems(mapping.netlist, case, pins)]
+    if problems:
+        raise PathError(f"the cases of {top} do not fit its mapped netlist: " + "; ".join(problems))
+    used = {"corner": corner["name"], "design": f"synth/{mapping.design.source.name}", "top": top,
+            "counts": mapping.counts, "paths": timed.paths}
     folder = project.build / "paths" / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
-    results, sums, sdfs, problems = [], [], [], []
-    for setting in SETTINGS:
-        sdf = folder / f"tristate_bus.{setting.name}.sdf"
-        written = parse_sta(run_sta("write", library_path, mapping.netlist_path, TOP, setting, CASES, sdf,
-                                    folder / f"sta-write.{setting.name}.log"), CASES, ("cased", "open"))
-        read_output = run_sta("read", library_path, mapping.netlist_path, TOP, setting, CASES, sdf,
+    results, sums, sdfs = [], [], []
+    for setting in timed.settings:
+        sdf = folder / f"{top}.{setting.name}.sdf"
+        written = parse_sta(run_sta("write", library_path, mapping.netlist_path, top, setting, cases, sdf,
+                                    folder / f"sta-write.{setting.name}.log"), cases, ("cased", "open"))
+        read_output = run_sta("read", library_path, mapping.netlist_path, top, setting, cases, sdf,
                               folder / f"sta-read.{setting.name}.log")
-        back = parse_sta(read_output, CASES, ("open",))
+        back = parse_sta(read_output, cases, ("open",))
         annotation = parse_annotation(read_output, mapping.netlist, enable_pins(library))
-        problems += sdf_check(written, back, annotation, setting)
-        sdfs.append(dict(asdict(annotation), setting=setting.name, sdf=str(sdf)))
-        rows, sum_problems = sum_check(library, mapping.netlist, written, setting)
+        problems += sdf_check(written, back, annotation, setting, cases)
+        sdfs.append(dict(asdict(annotation), corner=corner["name"], setting=setting.name, sdf=str(sdf)))
+        rows, sum_problems = sum_check(library, mapping.netlist, written, setting, cases, corner["name"])
         sums += rows
         problems += sum_problems
         kit = None
         if corner["name"] in project.kit.liberty_name:
-            kit = parse_sta(run_sta("time", project.kit.liberty, mapping.netlist_path, TOP, setting, CASES, None,
-                                    folder / f"sta-kit.{setting.name}.log"), CASES, ("cased",))
-        jobs = path_jobs(project.kit, project.config, corner, header, mapping.netlist, netlists, setting, written)
+            kit = parse_sta(run_sta("time", project.kit.liberty, mapping.netlist_path, top, setting, cases, None,
+                                    folder / f"sta-kit.{setting.name}.log"), cases, ("cased",))
+        jobs = path_jobs(project.kit, project.config, corner, header, mapping.netlist, netlists, setting, written,
+                         cases)
         values = runner.run(jobs, f"{corner['name']} paths {setting.name}")
-        for case, job, value in zip(CASES, jobs, values):
+        for case, job, value in zip(cases, jobs, values):
             results.append(PathResult(
                 corner["name"], setting.name, case, written[("cased", case.name)].arrival, value["arrival"] / TIME_UNIT,
                 kit[("cased", case.name)].arrival if kit else None,
                 {name: value[name] / TIME_UNIT for name in job.names if name != "arrival"}))
-    return results, sums, sdfs, problems
+    return results, sums, sdfs, problems, used
 
 
 def corner_bus(project, corner, header, cells, netlists, runner, library):
@@ -152,30 +166,53 @@ def table(results):
     return "\n".join(lines)
 
 
-def report(run, results, sums, sdfs):
-    settings = "; ".join(f"{s.name}: input slew {s.input_slew * 1000:g} ps, loads "
-                         + ", ".join(f"{port} {load * 1000:g} fF" for port, load in s.loads) for s in SETTINGS)
-    paths = "\n".join(f"- {name}: {text}" for name, text in PATHS.items())
+def settings_text(settings):
+    return "; ".join(f"{s.name}: input slew {s.input_slew * 1000:g} ps, loads "
+                     + ", ".join(f"{port} {load * 1000:g} fF" for port, load in s.loads) for s in settings)
+
+
+def design_section(designs):
+    """Which design each corner mapped, and the paths and settings of every design used."""
+    lines = ["| corner | design | mapped cells |", "|---|---|---|"]
+    for used in designs:
+        cells = ", ".join(f"{count} {name.split('__')[-1]}" for name, count in sorted(used["counts"].items()))
+        lines.append(f"| {used['corner']} | {used['design']} | {cells} |")
+    for design in dict.fromkeys(used["design"] for used in designs):
+        used = next(item for item in designs if item["design"] == design)
+        timed = design_paths(used["top"])
+        lines += ["", f"Paths of {design}:"]
+        lines += [f"- {name}: {text}" for name, text in timed.paths.items()]
+        lines += ["", f"Settings of {design}: {settings_text(timed.settings)}."]
+    return "\n".join(lines)
+
+
+def report(run, results, sums, sdfs, designs):
+    choices = "\n".join(f"- synth/{design.source.name}: "
+                         + ", ".join(name.split("__")[-1] for name in sorted(design.cells)) for design in DESIGNS)
     top = worst_path(results)
-    sum_lines = "\n".join(f"| {row['setting']} | {row['case']} | {row['sum'] * 1000:.2f} | {row['sta'] * 1000:.2f} "
-                          f"| {row['error_pct']:+.3f} % |" for row in sums)
-    sdf_lines = "\n".join(f"| {s['setting']} | {s['total']} | {s['annotated']} | {s['three_state']} "
+    sum_lines = "\n".join(f"| {row['corner']} | {row['setting']} | {row['case']} | {row['sum'] * 1000:.2f} "
+                          f"| {row['sta'] * 1000:.2f} | {row['error_pct']:+.3f} % |" for row in sums)
+    sdf_lines = "\n".join(f"| {s['corner']} | {s['setting']} | {s['total']} | {s['annotated']} | {s['three_state']} "
                           f"| {len(s['other'])} |" for s in sdfs)
     return f"""# Whole timed paths
 
 Written by `ensub check paths`. Run: {run}.
 
-synth/tristate_bus.v is mapped by Yosys (synth/map.tcl) onto the library; OpenSTA (sta/paths.tcl) times
-each case with set_case_analysis on the held inputs, set_input_transition on every input and set_load on
-the outputs. ngspice simulates the whole mapped design, every cell from its Magic netlist, with the same
-held inputs, loads and input slew (the kit's driver waveform). Arrival runs from 50 % of the start port to
-50 % of the end port; error is STA minus ngspice over ngspice; the bound is {BOUND_PCT:g} % per path. The
-last two columns time the same netlist with the kit's own Liberty at the kit corner, for comparison only: no
-bound is set on them.
-Settings: {settings}.
+Yosys (synth/map.tcl) maps onto each library the design whose cells are exactly the library's:
+{choices}
 
-Paths:
-{paths}
+OpenSTA (sta/paths.tcl) times each case with set_case_analysis on the held inputs, set_input_transition on
+every input and set_load on the outputs. ngspice simulates the whole mapped design, every cell from its
+Magic netlist, with the same held inputs, loads and input slew (the kit's driver waveform). Arrival runs
+from 50 % of the start port to 50 % of the end port; error is STA minus ngspice over ngspice; the bound is
+{BOUND_PCT:g} % per path. The last two columns time the same netlist with the kit's own Liberty at the kit
+corner, for comparison only: no bound is set on them.
+
+## Designs
+
+{design_section(designs)}
+
+## Paths
 
 {table(results)}
 
@@ -187,8 +224,8 @@ The {SUM_PATH} path's arrival against the sum of its arcs, each read from the li
 ensub.interp at the slew and net capacitance that OpenSTA reports at its pins, the edge carried from arc to
 arc by each arc's timing_sense (bound {SUM_PCT:g} %).
 
-| setting | case | sum (ps) | STA (ps) | difference |
-|---|---|---|---|---|
+| corner | setting | case | sum (ps) | STA (ps) | difference |
+|---|---|---|---|---|---|
 {sum_lines}
 
 ## SDF
@@ -198,8 +235,8 @@ stay within {SDF_ARRIVAL_PS:g} ps. OpenSTA 3.1.0 writes each three-state arc as 
 which read_sdf does not annotate onto the three_state_enable and three_state_disable arcs; those arcs are
 counted here and listed in signoff/pending.
 
-| setting | cell arcs | annotated | three-state, not annotated | other, not annotated |
-|---|---|---|---|---|
+| corner | setting | cell arcs | annotated | three-state, not annotated | other, not annotated |
+|---|---|---|---|---|---|
 {sdf_lines}
 """
 
@@ -239,9 +276,12 @@ Largest error: {top.error_pct:+.1f} % ({top.corner} {top.case.name}); {len(misse
 
 def main(project, arguments, pending=PENDING):
     failures = []
-    results, bus, sums, sdfs = [], [], [], []
+    results, bus, sums, sdfs, designs = [], [], [], [], []
+    ran = []
+    cells = []
     try:
         header, cells = project.kit_cells()
+        pins = {cell.name: driver_pins(cell) for cell in cells}
         netlists = project.netlists(cells)
         runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
         for corner in project.corners():
@@ -251,14 +291,16 @@ def main(project, arguments, pending=PENDING):
                 failures.append(f"{corner['name']}: {error}")
                 continue
             try:
-                corner_results, corner_sums, corner_sdfs, problems = corner_paths(project, corner, header, netlists,
-                                                                                  runner, library)
+                corner_results, corner_sums, corner_sdfs, problems, used = corner_paths(
+                    project, corner, header, netlists, runner, library, pins)
                 results += corner_results
                 sums += corner_sums
                 sdfs += corner_sdfs
+                designs.append(used)
                 failures += [f"{corner['name']}: {problem}" for problem in problems]
             except (PathError, MappingError, CheckError, CharacteriseError, SpiceError) as error:
                 failures.append(f"{corner['name']}: {error}")
+            ran.append(corner["name"])
             try:
                 corner_bus_results, problems = corner_bus(project, corner, header, cells, netlists, runner,
                                                           library)
@@ -266,15 +308,15 @@ def main(project, arguments, pending=PENDING):
                 failures += [f"{corner['name']} bus paths: {problem}" for problem in problems]
             except (PathError, CheckError, CharacteriseError, SpiceError) as error:
                 failures.append(f"{corner['name']} bus paths: {error}")
-    except (ExtractError, KitError) as error:
+    except (ExtractError, KitError, PathError) as error:
         failures.append(str(error))
     rows, problems = read_pending(pending)
     failures += problems
-    judgements = judge(bus, rows) if bus else []
+    judgements = judge(bus, rows, ran, [cell.name for cell in cells]) if bus else []
     out = project.build / "checks" / "paths.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({
-        "check": "paths", "failures": failures, "sums": sums, "sdf": sdfs,
+        "check": "paths", "failures": failures, "designs": designs, "sums": sums, "sdf": sdfs,
         "paths": [{"corner": r.corner, "setting": r.setting, "case": r.case.name, "sta": r.sta, "spice": r.spice,
                    "error_pct": r.error_pct, "passed": r.passed, "kit_sta": r.kit, "stages": r.stages}
                   for r in results],
@@ -286,13 +328,15 @@ def main(project, arguments, pending=PENDING):
         output.parent.mkdir(parents=True, exist_ok=True)
         run = getattr(arguments, "run", None) or "not named"
         if results:
-            text = report(run, results, sums, sdfs)
+            text = report(run, results, sums, sdfs, designs)
         else:
             text = f"# Whole timed paths\n\nWritten by `ensub check paths`. Run: {run}.\n\nNo whole path was timed.\n"
         output.write_text(text + bus_section(bus, judgements))
         print(f"{NAME}: wrote {output}")
     for failure in failures:
         print(f"{NAME}: FAIL {failure}")
+    for used in designs:
+        print(f"{NAME}: {used['corner']} timed {used['design']}")
     for r in results:
         print(f"{NAME}: {'ok  ' if r.passed else 'FAIL'} {r.corner} {r.setting} {r.case.name}: "
               f"sta {r.sta * 1000:.1f} ps, ngspice {r.spice * 1000:.1f} ps, {r.error_pct:+.1f} % "

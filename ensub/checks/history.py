@@ -1,0 +1,313 @@
+import dataclasses
+import json
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..arcs import edges
+from ..bus import short
+from ..characterise import TIME_UNIT, CharacteriseError, Runner, external_loads, settings_for, transition_job
+from ..extract import ExtractError
+from ..interp import bilinear
+from ..kit import KitError
+from ..spice import SpiceError
+from .arcs import SENSE_KEYS, find_timing
+from .common import ERROR_PCT, ERROR_PS, CheckError, read_library, timing_bound
+from .coverage import PENDING, gives_figure, read_pending
+
+NAME = "check history"
+REPORT = Path("build/reports/history.md")
+ENABLE = "three_state_enable"
+ROW_PREFIX = "ensub:history:"
+ROW_KEY = re.compile(rf"{re.escape(ROW_PREFIX)}(?P<corner>[^/\s]+)/(?P<cell>[^/\s]+)/[^/\s]+/(?:rise|fall)/[^/\s]+")
+SLEW_REGIONS = ("fast", "slow")     # first and last index_1
+LOAD_REGIONS = ("light", "heavy")   # first and last index_2
+
+
+@dataclass(frozen=True)
+class Known:
+    cell: str          # short name
+    related_pin: str
+    edge: str          # output edge
+    slew: float        # ns
+    index: float       # pF, total net capacitance
+    region: str = "known"
+
+
+# The long hold was first seen here (design review L5), so it is run at the kit corner whenever the cell is.
+KNOWN = Known("einvp_2", "TE", "fall", 1.302, 0.005229)
+
+
+@dataclass
+class HistoryPoint:
+    corner: str
+    cell: str          # short name
+    arc: str           # RELATED-PIN, as TE-Z
+    edge: str          # output edge
+    region: str
+    slew: float        # ns
+    index: float       # pF
+    table: float       # ps, the written table at the point
+    long: float        # ps, the enable bench after the DC hold
+
+    @property
+    def key(self):
+        return f"{ROW_PREFIX}{self.corner}/{self.cell}/{self.arc}/{self.edge}/{self.region}"
+
+    @property
+    def slower(self):
+        return self.long - self.table
+
+    @property
+    def difference_pct(self):
+        return None if self.table == 0 else self.slower / abs(self.table) * 100.0
+
+    @property
+    def allowed(self):
+        return timing_bound(self.long)
+
+    @property
+    def beyond(self):
+        """Slower than the table by more than the bound; a faster long hold always passes."""
+        return self.slower > self.allowed
+
+
+@dataclass
+class Judgement:
+    key: str
+    verdict: str       # pass, listed miss, miss, row without a figure, row without a miss, row without a point,
+                       # unreadable row
+    point: HistoryPoint = None
+
+
+# POINTS
+
+def enable_table(library, cell, edge):
+    if cell.name not in library:
+        raise CheckError(f"{cell.name} is not in the library")
+    own = library[cell.name]
+    try:
+        timing = find_timing(own, edge.arc.related_pin, edge.arc.pin, SENSE_KEYS[edge.arc.timing_sense])
+    except CheckError as error:
+        raise CheckError(f"{cell.name} {edge.name}: {error}") from None
+    name = edge.table_names[0]
+    if name not in timing["tables"]:
+        raise CheckError(f"{cell.name} {edge.name}: no {name} table in the library")
+    if edge.arc.pin not in own["pins"] or own["pins"][edge.arc.pin] is None:
+        raise CheckError(f"{cell.name}: no capacitance on {edge.arc.pin} in the library")
+    return timing["tables"][name], own["pins"][edge.arc.pin]
+
+
+def external_load(cell, edge, index, z_capacitance, convention):
+    loads, _ = external_loads([index], z_capacitance, convention)
+    if not loads or loads[0][0] != index:
+        raise CheckError(f"{cell.name} {edge.name}: index {index * 1000:.4g} fF leaves no external load beside "
+                         f"Z at {z_capacitance * 1000:.4g} fF")
+    return loads[0]
+
+
+def history_points(cells, settings, library, corner, kit_corner):
+    """Enable decks with the DC hold: one per slew region of each enable edge across both load regions,
+    and one for the known point when the corner is the kit corner (a name) and the cell is configured."""
+    jobs = []
+    for cell in cells:
+        setting = dataclasses.replace(settings[cell.name], hold_history="dc")
+        for edge in edges(cell):
+            if edge.arc.timing_type != ENABLE:
+                continue
+            (index_1, index_2, values), z_capacitance = enable_table(library, cell, edge)
+            arc = f"{edge.arc.related_pin}-{edge.arc.pin}"
+            wanted = [(slew_region, index_1[row], [(load_region, index_2[column]) for load_region, column
+                                                   in zip(LOAD_REGIONS, (0, -1))])
+                      for slew_region, row in zip(SLEW_REGIONS, (0, -1))]
+            if (corner == kit_corner and short(cell.name) == KNOWN.cell and edge.arc.related_pin == KNOWN.related_pin
+                    and edge.output_edge == KNOWN.edge):
+                wanted.append((None, KNOWN.slew, [(KNOWN.region, KNOWN.index)]))
+            for slew_region, slew, loads in wanted:
+                regions = [region if slew_region is None else f"{slew_region}-{region}" for region, _ in loads]
+                placed = [external_load(cell, edge, index, z_capacitance, setting.load_index) for _, index in loads]
+                table = [bilinear(index_1, index_2, values, slew, index) * 1000.0 for _, index in loads]
+                jobs.append(transition_job(cell, setting, edge, slew, placed, {
+                    "corner": corner, "cell": short(cell.name), "arc": arc, "edge": edge.output_edge,
+                    "regions": regions, "table": table}))
+    return jobs
+
+
+def collect(jobs, values):
+    points = []
+    for job, result in zip(jobs, values):
+        context = job.context
+        for column, ((index, _), region, table) in enumerate(zip(context["loads"], context["regions"],
+                                                                 context["table"])):
+            points.append(HistoryPoint(context["corner"], context["cell"], context["arc"], context["edge"], region,
+                                       context["slew"], index, table, result[f"delay{column}"] / TIME_UNIT * 1000.0))
+    return points
+
+
+# JUDGEMENT
+
+def judge(results, rows, ran):
+    """Each point against the bound and the pending rows. ran holds the (corner, short cell) pairs whose
+    points came back; a row of any other pair is left alone, and a row that does not read as
+    CORNER/CELL/ARC/EDGE/REGION fails."""
+    keyed = {}
+    unreadable = []
+    for row in rows:
+        if not row.key.startswith(ROW_PREFIX):
+            continue
+        match = ROW_KEY.fullmatch(row.key)
+        if match is None:
+            unreadable.append(row.key)
+        elif (match["corner"], match["cell"]) in ran:
+            keyed[row.key] = row
+    judgements = []
+    seen = set()
+    for point in results:
+        seen.add(point.key)
+        row = keyed.get(point.key)
+        if point.beyond:
+            if row is None:
+                verdict = "miss"
+            else:
+                verdict = "listed miss" if gives_figure(row.reason) else "row without a figure"
+        else:
+            verdict = "pass" if row is None else "row without a miss"
+        judgements.append(Judgement(point.key, verdict, point))
+    judgements += [Judgement(key, "row without a point") for key in sorted(set(keyed) - seen)]
+    judgements += [Judgement(key, "unreadable row") for key in unreadable]
+    return judgements
+
+
+def failed(judgements):
+    return [j for j in judgements if j.verdict not in ("pass", "listed miss")]
+
+
+def slowest(points):
+    """The point whose long hold is slowest against its table, in ps."""
+    if not points:
+        raise CheckError("no point was run")
+    return max(points, key=lambda point: point.slower)
+
+
+# REPORT
+
+def percent(value):
+    return "n/a" if value is None else f"{value:+.1f}"
+
+
+def describe(judgement):
+    point = judgement.point
+    if point is None:
+        return f"{judgement.key}: {judgement.verdict}"
+    return (f"{judgement.key}: table {point.table:.1f} ps, long hold {point.long:.1f} ps "
+            f"({point.slower:+.1f} ps, {percent(point.difference_pct)} %, bound {point.allowed:.2f} ps), "
+            f"{judgement.verdict}")
+
+
+def table(judgements):
+    lines = ["| corner | cell | arc | edge | region | slew (ns) | load (fF) | table (ps) | long hold (ps) "
+             "| difference (%) | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for judgement in judgements:
+        p = judgement.point
+        if p is None:
+            continue
+        lines.append(f"| {p.corner} | {p.cell} | {p.arc} | {p.edge} | {p.region} | {p.slew:.4g} "
+                     f"| {p.index * 1000:.4g} | {p.table:.1f} | {p.long:.1f} | {percent(p.difference_pct)} "
+                     f"| {judgement.verdict} |")
+    return "\n".join(lines)
+
+
+def report(run, judgements, failures):
+    points = [j.point for j in judgements if j.point is not None]
+    rows = [j for j in judgements if j.point is None]
+    known = (f"{KNOWN.cell} {KNOWN.related_pin}-Z {KNOWN.edge} at {KNOWN.slew:g} ns and {KNOWN.index * 1000:g} fF "
+             f"(region {KNOWN.region})")
+    text = f"""# Enable delay after a long hold
+
+Written by `ensub check history`. Run: {run}.
+
+The enable bench of the libraries holds Z at the other rail for a short time before the enable edge.
+Here the same bench holds Z there from the DC operating point, as on a bus that has been idle for long,
+and the switch opens at the start of the enable ramp. It runs at the four corners of every written
+enable table (fast and slow are the first and last slew, light and heavy the first and last load) and,
+at the kit corner, at {known}.
+The load is the index, the total net capacitance, so the bench places the index minus the written Z
+capacitance. The table value is read by bilinear interpolation, and the difference is taken over it.
+
+A point fails when the long hold is slower than the table by more than {ERROR_PCT:g} % of the long hold or
+{ERROR_PS:g} ps, whichever is larger. Such a point stands in signoff/pending under
+{ROW_PREFIX}CORNER/CELL/ARC/EDGE/REGION.
+
+"""
+    if points:
+        top = slowest(points)
+        misses = sum(point.beyond for point in points)
+        text += table(judgements) + "\n\n"
+        text += (f"{misses} of {len(points)} points are slower than the bound. The slowest against its table is "
+                 f"{top.key[len(ROW_PREFIX):]}, {top.slower:+.1f} ps ({percent(top.difference_pct)} %).\n")
+    else:
+        text += "No point was run.\n"
+    if rows:
+        text += "\nPending rows that match no point:\n\n" + "\n".join(f"- {j.key}: {j.verdict}" for j in rows) + "\n"
+    if failures:
+        text += "\nThe check could not run everywhere:\n\n" + "\n".join(f"- {failure}" for failure in failures) + "\n"
+    return text
+
+
+def record(judgement):
+    p = judgement.point
+    entry = {"key": judgement.key, "verdict": judgement.verdict}
+    if p is not None:
+        entry.update({"corner": p.corner, "cell": p.cell, "arc": p.arc, "edge": p.edge, "region": p.region,
+                      "slew": p.slew, "index": p.index, "table_ps": p.table, "long_hold_ps": p.long,
+                      "difference_pct": p.difference_pct, "allowed_ps": p.allowed})
+    return entry
+
+
+# CHECK
+
+def main(project, arguments, pending=PENDING):
+    failures = []
+    points = []
+    ran = set()
+    try:
+        header, cells = project.kit_cells()
+        netlists = project.netlists(cells)
+        kit_corner = project.kit_corner()["name"]
+        runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
+        for corner in project.corners():
+            try:
+                library = read_library(project.library(corner))
+                settings = settings_for(project.kit, project.config, corner, header, cells, netlists)
+                jobs = history_points(cells, settings, library, corner["name"], kit_corner)
+                points += collect(jobs, runner.run(jobs, f"{corner['name']} long hold"))
+                ran |= {(corner["name"], short(cell.name)) for cell in cells}
+            except (CheckError, CharacteriseError, SpiceError) as error:
+                failures.append(f"{corner['name']}: {error}")
+    except (ExtractError, KitError, CheckError) as error:
+        failures.append(str(error))
+    rows, problems = read_pending(pending)
+    failures += problems
+    judgements = judge(points, rows, ran)
+
+    out = project.build / "checks" / "history.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"check": "history", "failures": failures,
+                               "points": [record(j) for j in judgements]}, indent=1))
+    output = Path(arguments.output) if getattr(arguments, "output", None) else REPORT
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(report(getattr(arguments, "run", None) or "not named", judgements, failures))
+    print(f"{NAME}: wrote {output}")
+
+    for failure in failures:
+        print(f"{NAME}: FAIL {failure}")
+    for judgement in judgements:
+        label = {"pass": "ok  ", "listed miss": "MISS"}.get(judgement.verdict, "FAIL")
+        print(f"{NAME}: {label} {describe(judgement)}")
+    if points:
+        top = slowest(points)
+        print(f"{NAME}: slowest {top.key}: {top.slower:+.1f} ps ({percent(top.difference_pct)} %)")
+    passed = not failures and bool(points) and not failed(judgements)
+    print(f"{NAME}: {'PASS' if passed else 'FAIL'}")
+    return passed

@@ -1,0 +1,321 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .characterise import model_lines
+from .measure import MeasureError, read_columns
+from .spice import SpiceError, deck_header, ngspice_version, run_deck, template
+
+DEVICES = ("nfet_01v8", "pfet_01v8_hvt")
+POLARITY = {"nfet_01v8": 1, "pfet_01v8_hvt": -1}
+THRESHOLD_DEVICE = "nfet_01v8"   # the rung count is taken against this device
+
+# BENCH
+PROCESS = "tt"
+TEMP = 25.0           # C
+WIDTH = 1.0           # um
+LENGTH = 0.15         # um
+LINEAR_VDS = 0.05     # V
+SATURATION_VDS = 1.8  # V, also the top of the gate sweep
+SWEEP_STEP = 0.001    # V
+MAX_STEP = 0.005      # V, coarsest gate step that extract accepts
+
+# EXTRACTION
+CURRENT_PER_SQUARE = 100e-9   # A, constant-current threshold per W/L
+MIN_FIT_POINTS = 5
+HAND_LIMIT = 0.05
+
+# CODATA 2018, exact in the 2019 SI
+BOLTZMANN = 1.380649e-23             # J/K
+ELEMENTARY_CHARGE = 1.602176634e-19  # C
+ZERO_CELSIUS = 273.15                # K
+
+WAVEFORMS = ("linear.txt", "saturation.txt")
+
+
+class DeviceError(RuntimeError):
+    pass
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + ZERO_CELSIUS) / ELEMENTARY_CHARGE
+
+
+# SWEEP READING
+
+def checked_sweep(vgs, ids):
+    vgs = np.asarray(vgs, dtype=float)
+    ids = np.asarray(ids, dtype=float)
+    if vgs.ndim != 1 or vgs.shape != ids.shape or vgs.size < 3:
+        raise DeviceError(f"sweep of {vgs.size} gate voltages and {ids.size} currents")
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(ids))):
+        raise DeviceError("sweep holds a non-finite value")
+    if np.any(np.diff(vgs) <= 0):
+        raise DeviceError("gate voltages of the sweep do not rise")
+    if np.any(ids <= 0):
+        raise DeviceError("sweep holds a current magnitude of zero or below")
+    return vgs, ids
+
+
+def crossing(vgs, ids, current):
+    """Gate voltage of the first upward crossing of current, with log|ID| linear between points."""
+    if ids[0] >= current:
+        raise DeviceError(f"current {ids[0]:.4g} A at VGS {vgs[0]:g} V is already at or above {current:.4g} A")
+    rising = np.nonzero((ids[:-1] < current) & (ids[1:] >= current))[0]
+    if rising.size == 0:
+        raise DeviceError(f"current never reaches {current:.4g} A up to VGS {vgs[-1]:g} V "
+                          f"(largest {ids.max():.4g} A)")
+    k = rising[0]
+    return float(read_off(vgs[k:k + 2], ids[k:k + 2], np.log10(current), inverse=True))
+
+
+def read_off(vgs, ids, value, inverse=False):
+    """log|ID| interpolated linearly in VGS, or the VGS of a given log|ID| when inverse."""
+    logs = np.log10(ids)
+    if inverse:
+        return np.interp(value, logs, vgs)
+    if not vgs[0] <= value <= vgs[-1]:
+        raise DeviceError(f"VGS {value:.4g} V lies outside the sweep {vgs[0]:g} to {vgs[-1]:g} V")
+    return float(10 ** np.interp(value, vgs, logs))
+
+
+# THRESHOLD, SWING AND HAND CHECK
+
+def constant_current_threshold(vgs, ids, w_over_l):
+    vgs, ids = checked_sweep(vgs, ids)
+    return crossing(vgs, ids, CURRENT_PER_SQUARE * w_over_l)
+
+
+def max_gm_threshold(vgs, ids, vds):
+    """Linear-region extrapolation: where the tangent at the largest gm meets ID = 0, less VDS/2."""
+    vgs, ids = checked_sweep(vgs, ids)
+    gm = np.gradient(ids, vgs)
+    k = int(np.argmax(gm))
+    if gm[k] <= 0:
+        raise DeviceError("transconductance is nowhere positive")
+    return float(vgs[k] - ids[k] / gm[k] - vds / 2)
+
+
+def hand_check(vgs, ids, v_top, swing_mv, m, temp_c=TEMP):
+    """Currents read off the sweep one fitted swing apart below v_top, their ratio and m from them."""
+    vgs, ids = checked_sweep(vgs, ids)
+    v_bottom = v_top - swing_mv / 1000
+    i_top = read_off(vgs, ids, v_top)
+    i_bottom = read_off(vgs, ids, v_bottom)
+    ratio = i_top / i_bottom
+    if ratio <= 1:
+        raise DeviceError(f"current does not rise from {v_bottom:.4g} V to {v_top:.4g} V")
+    m_hand = (v_top - v_bottom) / (thermal_voltage(temp_c) * math.log(ratio))
+    ratio_error = ratio / 10 - 1
+    m_error = m_hand / m - 1
+    return {"v_top": v_top, "v_bottom": v_bottom, "i_top": i_top, "i_bottom": i_bottom, "ratio": ratio,
+            "ratio_error": ratio_error, "m_hand": m_hand, "m_fit": m, "m_error": m_error,
+            "passed": bool(abs(ratio_error) <= HAND_LIMIT and abs(m_error) <= HAND_LIMIT)}
+
+
+def extract(vgs, ids, w_over_l, vds, temp_c=TEMP):
+    """Thresholds, swing and slope factor of one gate sweep at low VDS; ids are magnitudes."""
+    vgs, ids = checked_sweep(vgs, ids)
+    # a sweep written with the largest step differs from it by rounding only
+    step = float(np.max(np.diff(vgs)))
+    if step > MAX_STEP * (1 + 1e-9):
+        raise DeviceError(f"gate step {step * 1000:.3g} mV is coarser than {MAX_STEP * 1000:g} mV")
+
+    current = CURRENT_PER_SQUARE * w_over_l
+    v_top = crossing(vgs, ids, current)
+    below = vgs <= v_top
+    v_bottom = crossing(vgs[below], ids[below], current / 10)
+
+    # decade fit
+    inside = (vgs >= v_bottom) & (vgs <= v_top)
+    if np.count_nonzero(inside) < MIN_FIT_POINTS:
+        raise DeviceError(f"only {np.count_nonzero(inside)} sweep points from {v_bottom:.4g} V to {v_top:.4g} V")
+    slope = np.polyfit(vgs[inside], np.log10(ids[inside]), 1)[0]
+    if slope <= 0:
+        raise DeviceError(f"log10|ID| falls over the decade below {v_top:.4g} V")
+    swing_mv = 1000 / slope
+    m = swing_mv / 1000 / (thermal_voltage(temp_c) * math.log(10))
+
+    return {"vth_cc": v_top, "vth_gm": max_gm_threshold(vgs, ids, vds), "swing_mv": swing_mv, "m": m,
+            "fit": {"vgs": [v_bottom, v_top], "current": [current / 10, current],
+                    "points": int(np.count_nonzero(inside))},
+            "hand": hand_check(vgs, ids, v_top, swing_mv, m, temp_c)}
+
+
+# BENCH
+
+def supply_key(vdd):
+    return f"{vdd:g}"
+
+
+def device_deck(device, lines, options, supplies):
+    # The pfet sources are placed from ground to the gate and drain, so that its gate and drain go
+    # below its grounded source and bulk while the swept values rise from 0 V as for the nfet.
+    def terminals(node):
+        return f"{node} 0" if POLARITY[device] > 0 else f"0 {node}"
+
+    gate = f"vg {terminals('g')} 0"
+    drain = f"vd {terminals('d')} {LINEAR_VDS:g}"
+    points = "".join(template("device_on").format(index=index, vdd=f"{vdd:g}") for index, vdd in enumerate(supplies))
+    header = deck_header(f"device bench {device} {PROCESS} {TEMP:g}C", lines, [], options, TEMP)
+    return template("device").format(header=header, model=f"sky130_fd_pr__{device}", width=f"{WIDTH:g}",
+                                     length=f"{LENGTH:g}", gate_source=gate, drain_source=drain,
+                                     top=f"{SATURATION_VDS:g}", step=f"{SWEEP_STEP:g}",
+                                     saturation=f"{SATURATION_VDS:g}", on_points=points.rstrip("\n"))
+
+
+def run_device(device, lines, options, supplies, folder):
+    folder = Path(folder)
+    for name in WAVEFORMS:
+        (folder / name).unlink(missing_ok=True)
+    values = run_deck(device_deck(device, lines, options, supplies), folder)
+    try:
+        linear = read_columns(folder / "linear.txt", 1)
+        saturation = read_columns(folder / "saturation.txt", 1)
+    except MeasureError as error:
+        raise DeviceError(f"{device}: {error}") from None
+
+    # ngspice can stop a dc sweep early and still write the rows it reached
+    rows = int(round(SATURATION_VDS / SWEEP_STEP)) + 1
+    for name, (vgs, _) in zip(WAVEFORMS, (linear, saturation)):
+        if vgs.size != rows or not math.isclose(vgs[-1], SATURATION_VDS, abs_tol=SWEEP_STEP / 10):
+            raise DeviceError(f"{device}: {name} holds {vgs.size} of {rows} points up to {vgs[-1]:g} V")
+
+    w_over_l = WIDTH / LENGTH
+    try:
+        figures = extract(linear[0], np.abs(linear[1]), w_over_l, LINEAR_VDS)
+        figures["vth_cc_sat"] = constant_current_threshold(saturation[0], np.abs(saturation[1]), w_over_l)
+    except DeviceError as error:
+        raise DeviceError(f"{device}: {error}") from None
+    figures["dibl"] = (figures["vth_cc"] - figures["vth_cc_sat"]) / (SATURATION_VDS - LINEAR_VDS)
+
+    figures["on_current"] = {}
+    for index, vdd in enumerate(supplies):
+        value = values.get(f"on{index}")
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise DeviceError(f"{device}: no on current at {vdd:g} V (read {value!r})")
+        figures["on_current"][supply_key(vdd)] = value
+    return figures
+
+
+def measure(kit, config, supplies, folder):
+    supplies = [float(vdd) for vdd in supplies]
+    if not supplies:
+        raise DeviceError("no supplies to measure the on current at")
+    outside = [vdd for vdd in supplies if not 0 < vdd <= SATURATION_VDS]
+    if outside:
+        raise DeviceError(f"supplies outside 0 to {SATURATION_VDS:g} V: {outside}")
+    if len({supply_key(vdd) for vdd in supplies}) != len(supplies):
+        raise DeviceError(f"supplies repeat: {supplies}")
+
+    lines = model_lines(kit, {"process": PROCESS})
+    options = config["simulation"]["options"]
+    devices = {"simulator": ngspice_version(), "temp": TEMP, "process": PROCESS, "width_um": WIDTH,
+               "length_um": LENGTH, "options": options}
+    for device in DEVICES:
+        devices[device] = run_device(device, lines, options, supplies, folder)
+    return devices
+
+
+# QUERIES
+
+def on_current(devices, device, vdd):
+    try:
+        return devices[device]["on_current"][supply_key(vdd)]
+    except KeyError:
+        raise DeviceError(f"no on current of {device} measured at {vdd:g} V") from None
+
+
+def weaker_device(devices, vdd):
+    return min(DEVICES, key=lambda device: on_current(devices, device, vdd))
+
+
+def rungs_below_threshold(devices, rungs):
+    threshold = devices[THRESHOLD_DEVICE]["vth_cc"]
+    return [rung for rung in rungs if rung < threshold]
+
+
+def require_rungs_below(devices, rungs, count=3):
+    below = rungs_below_threshold(devices, rungs)
+    if len(below) < count:
+        threshold = devices[THRESHOLD_DEVICE]["vth_cc"]
+        raise DeviceError(f"{len(below)} of the rungs {', '.join(f'{r:g}' for r in rungs)} V lie below the "
+                          f"{THRESHOLD_DEVICE} Vth of {threshold:.4g} V, {count} are needed")
+    return below
+
+
+# DEVICES.JSON
+
+FIGURES = ("vth_cc", "vth_gm", "vth_cc_sat", "swing_mv", "m", "dibl")
+
+
+def write(devices, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(devices, indent=1) + "\n")
+    return path
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DeviceError(f"device figures missing, run ensub devices: {path}")
+    try:
+        devices = json.loads(path.read_text())
+        for device in DEVICES:
+            figures = devices[device]
+            values = [figures[name] for name in FIGURES] + list(figures["on_current"].values())
+            if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+                raise ValueError(f"{device} holds a value that is not a finite number")
+            if not figures["on_current"] or min(figures["on_current"].values()) <= 0:
+                raise ValueError(f"{device} holds no positive on current")
+            if not isinstance(figures["hand"]["passed"], bool):
+                raise ValueError(f"{device} hand check has no outcome")
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise DeviceError(f"cannot read {path}: {error}") from None
+    return devices
+
+
+# COMMAND
+
+def summary(device, figures):
+    currents = ", ".join(f"{key} V {value * 1e6:.4g} uA" for key, value in figures["on_current"].items())
+    return (f"{device}: Vth {figures['vth_cc']:.4f} V (constant current), {figures['vth_gm']:.4f} V (max gm), "
+            f"{figures['vth_cc_sat']:.4f} V at {SATURATION_VDS:g} V, S {figures['swing_mv']:.2f} mV/decade, "
+            f"m {figures['m']:.3f}, DIBL {figures['dibl'] * 1000:.1f} mV/V, on current {currents}")
+
+
+def hand_summary(device, hand):
+    outcome = "pass" if hand["passed"] else "FAIL"
+    return (f"hand check {device}: I({hand['v_top']:.4f} V) / I({hand['v_bottom']:.4f} V) = {hand['ratio']:.4f} "
+            f"({hand['ratio_error']:+.2%}), m {hand['m_hand']:.4f} by hand against {hand['m_fit']:.4f} fitted "
+            f"({hand['m_error']:+.2%}), limit {HAND_LIMIT:.0%}: {outcome}")
+
+
+def main(project, arguments):
+    folder = Path(project.build) / "devices"
+    supplies = project.ladder_supplies()
+    try:
+        devices = measure(project.kit, project.config, supplies, folder / "run")
+    except (DeviceError, SpiceError) as error:
+        print(f"ensub devices: {error}", file=sys.stderr)
+        return False
+    print(f"wrote {write(devices, folder / 'devices.json')}")
+
+    for device in DEVICES:
+        print(summary(device, devices[device]))
+    passed = True
+    for device in DEVICES:
+        print(hand_summary(device, devices[device]["hand"]))
+        passed &= devices[device]["hand"]["passed"]
+
+    try:
+        below = require_rungs_below(devices, supplies)
+        print(f"supplies below the {THRESHOLD_DEVICE} Vth: {', '.join(f'{r:g}' for r in below)} V")
+    except DeviceError as error:
+        print(f"ensub devices: {error}", file=sys.stderr)
+        passed = False
+    return passed

@@ -1,0 +1,162 @@
+import json
+from pathlib import Path
+
+from .liberty import missed, pin_slews, rung_limits
+
+CHECKS = ("arcs", "disable", "options")
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def read_json(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{what} missing: {path}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise ReportError(f"cannot read {what} {path}: {error}") from None
+
+
+def load_results(project, corners, cells):
+    results = {}
+    for corner in corners:
+        for cell in cells:
+            results[(corner["name"], cell.name)] = read_json(project.results(corner, cell.name),
+                                                              f"results of {cell.name} at {corner['name']}")
+    return results
+
+
+def check_worst(report, corner, kind=None):
+    """The worst comparison of a check report at one corner, as (share of the bound, what); kind picks the
+    stand-in items ("stand-in", signoff item names) or the direct runs ("direct")."""
+    chosen = []
+    for comparison in report["comparisons"]:
+        if comparison.get("corner") != corner:
+            continue
+        item = "/delay/" in comparison["what"] or "/slew/" in comparison["what"]
+        if kind == "stand-in" and not item or kind == "direct" and item:
+            continue
+        chosen.append(comparison)
+    if not chosen:
+        return None
+    top = max(chosen, key=lambda c: c["share"])
+    return top["share"], top["what"], top["model"], top["reference"], len(chosen)
+
+
+def figure(found):
+    if found is None:
+        return "not run"
+    share, what, model, reference, count = found
+    return f"{share * 100:.0f} % of the bound over {count} ({what}: {model:.4g} against {reference:.4g} ps)"
+
+
+def axis_text(slews):
+    return f"{slews[0]:.4g} to {slews[-1]:.5g} ns, {len(slews)} points"
+
+
+def rung_rows(corner, cells, results):
+    by_cell = {cell.name: results[(corner["name"], cell.name)] for cell in cells}
+    limits = rung_limits(cells, by_cell) if corner.get("rung") else {}
+    rows = []
+    for cell in cells:
+        result = by_cell[cell.name]
+        inputs = [pin.name for pin in cell.pins.values() if pin.direction == "input"]
+        slews = {pin: sorted({v for arc in result["arcs"] if arc["related_pin"] == pin
+                              for table in arc["tables"].values() for v in table.get("index_1", [])})
+                 for pin in inputs}
+        sizes = sorted({(len(table["index_1"]), len(table["index_2"])) for arc in result["arcs"]
+                        for table in arc["tables"].values() if "index_2" in table})
+        left_out = [f"{arc['related_pin']}-{arc['pin']} {arc['timing_type']}" for arc in result["arcs"] if missed(arc)]
+        limit = limits.get(cell.name)
+        rows.append({
+            "cell": cell.name.split("__")[-1],
+            "axes": "; ".join(f"{pin} {axis_text(axis)}" for pin, axis in slews.items() if axis),
+            "max_transition": ", ".join(f"{pin} {pin_slews(result, pin):.5g}" for pin in inputs
+                                        if pin_slews(result, pin) is not None),
+            "max_capacitance": "kit value" if limit is None else
+            f"{limit['max_capacitance'] * 1000:.4g} fF" + ("" if limit["within"] else " (no load within the limit)"),
+            "sizes": ", ".join(f"{rows_}x{columns}" for rows_, columns in sizes),
+            "reach": result.get("ladder", {}).get("reach"),
+            "left_out": left_out,
+            "cuts": result.get("ladder", {}).get("cuts", []),
+            "crossings": result.get("ladder", {}).get("crossings", [])})
+    return rows
+
+
+def render(run, corners, cells, results, checks):
+    lines = ["# Supply ladder", "",
+             f"Written by `ensub report ladder`. Run: {run}.", "",
+             "Every rung is tt at 25 C. The slew axis of each input pin is the kit's seven points plus points at the "
+             "kit's ratio until the largest A to Z output slew at the largest load is covered. Every interval where "
+             "a delay changes sign is probed at its interpolated zero, with a 2 ps bound. A data or enable arc that "
+             "misses there ends its pin's axis below the interval, and a disable arc that misses is left out. "
+             "Figures are shares of each check's bound (5 % or 2 ps).", "",
+             "## Rungs", "",
+             "| rung | VDD (V) | time scale | weaker device | intrinsic estimate (ns) | arcs left out | cuts | crossings (missed) |",
+             "|---|---|---|---|---|---|---|---|"]
+    per_rung = {}
+    for corner in corners:
+        rows = rung_rows(corner, cells, results)
+        per_rung[corner["name"]] = rows
+        crossings = [c for row in rows for c in row["crossings"]]
+        lines.append(f"| {corner['name']} | {corner['vdd']:g} | {corner.get('time_scale', 1.0):.4g} "
+                     f"| {corner.get('weaker_device', 'kit corner')} | {corner['estimate']['intrinsic_ns']:.4g} "
+                     f"| {sum(len(r['left_out']) for r in rows)} | {sum(len(r['cuts']) for r in rows)} "
+                     f"| {len(crossings)} ({sum(c['verdict'] == 'miss' for c in crossings)}) |")
+    lines += ["", "## Axes and limits", "",
+              "| rung | cell | input slew axes | max_transition (ns) | max_capacitance of Z | table sizes (slews x loads) |",
+              "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for row in per_rung[corner["name"]]:
+            lines.append(f"| {corner['name']} | {row['cell']} | {row['axes']} | {row['max_transition']} "
+                         f"| {row['max_capacitance']} | {row['sizes']} |")
+    lines += ["", "## Crossings", "",
+              "| rung | cell | arc | slew (ns) | load (fF) | probe delay (ps) | verdict |", "|---|---|---|---|---|---|---|"]
+    count = 0
+    for corner in corners:
+        for row in per_rung[corner["name"]]:
+            for c in row["crossings"]:
+                count += 1
+                lines.append(f"| {corner['name']} | {row['cell']} | {c['arc']} | {c['slew']:.5g} | {c['index'] * 1000:.4g} "
+                             f"| {c['delay'] * 1000:.3g} | {c['verdict']} |")
+    if not count:
+        lines.append("| none | | | | | | |")
+    lines += ["", "## Named misses", ""]
+    named = []
+    for corner in corners:
+        for row in per_rung[corner["name"]]:
+            named += [f"- {corner['name']} {row['cell']}: {arc} left out" for arc in row["left_out"]]
+            named += [f"- {corner['name']} {row['cell']}: {cut['pin']} axis ends at {cut['kept']:.5g} ns "
+                      f"(was {cut['top']:.5g} ns), {cut['arc']} crossing probe at {cut['miss']['slew']:.5g} ns "
+                      f"{cut['miss']['probe'] * 1000:.3g} ps against {cut['miss']['table'] * 1000:.3g} ps"
+                      for cut in row["cuts"]]
+    lines += named or ["None."]
+    lines += ["", "## Worst figures", "",
+              "| rung | stand-in on signoff's items | off-grid direct runs | disable off-grid | options and step |",
+              "|---|---|---|---|---|"]
+    for corner in corners:
+        name = corner["name"]
+        lines.append(f"| {name} | {figure(check_worst(checks['arcs'], name, 'stand-in'))} "
+                     f"| {figure(check_worst(checks['arcs'], name, 'direct'))} "
+                     f"| {figure(check_worst(checks['disable'], name))} | {figure(check_worst(checks['options'], name))} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(project, arguments):
+    try:
+        header, cells = project.kit_cells()
+        corners = project.corners()
+        results = load_results(project, corners, cells)
+        checks = {name: read_json(project.build / "checks" / f"{name}.json", f"check {name} report") for name in CHECKS}
+        text = render(arguments.run, corners, cells, results, checks)
+    except ReportError as error:
+        print(f"ladder report: FAIL {error}")
+        return False
+    output = Path(arguments.output) if arguments.output else Path("reports/ladder.md")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"ladder report: wrote {output}")
+    return True

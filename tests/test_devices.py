@@ -1,0 +1,236 @@
+import json
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+import ensub.devices
+from ensub.devices import (DeviceError, extract, hand_check, max_gm_threshold, measure, on_current, read,
+                           require_rungs_below, rungs_below_threshold, thermal_voltage, weaker_device, write)
+from ensub.measure import read_columns
+
+VT = thermal_voltage(25.0)
+W_OVER_L = 1 / 0.15
+ITH = 100e-9 * W_OVER_L
+SUPPLIES = [1.8, 1.28, 0.8, 0.7, 0.6, 0.5, 0.45]
+
+
+def sweep(step=0.001):
+    return np.linspace(0.0, 1.8, int(round(1.8 / step)) + 1)
+
+
+def curve(vgs, threshold=0.69, n=1.4):
+    """Exponential below threshold, where the current is ITH, joined with equal slope to a square law."""
+    knee = 2 * n * VT
+    return np.where(vgs <= threshold, ITH * np.exp((vgs - threshold) / (n * VT)),
+                    ITH * ((vgs - threshold + knee) / knee) ** 2)
+
+
+def kinked(vgs, threshold, upper, lower, split):
+    """log10 ID with a swing of upper (V) for split below threshold and of lower further down."""
+    decades = np.where(vgs >= threshold - split, (vgs - threshold) / upper,
+                       -split / upper + (vgs - threshold + split) / lower)
+    return ITH * 10 ** decades
+
+
+# EXTRACTION
+
+def test_synthetic_curve_gives_its_threshold_and_slope_factor():
+    vgs = sweep()
+    figures = extract(vgs, curve(vgs), W_OVER_L, 0.05)
+    swing = 1.4 * VT * math.log(10)
+    assert figures["vth_cc"] == pytest.approx(0.69, abs=1e-6)
+    assert figures["m"] == pytest.approx(1.4, rel=1e-6)
+    assert figures["swing_mv"] == pytest.approx(swing * 1000, rel=1e-6)
+    assert figures["fit"]["vgs"] == pytest.approx([0.69 - swing, 0.69], abs=1e-6)
+    assert figures["fit"]["current"] == pytest.approx([ITH / 10, ITH])
+    assert figures["hand"]["passed"]
+    assert figures["hand"]["ratio"] == pytest.approx(10, rel=1e-6)
+
+
+def test_five_millivolt_steps_pass_and_coarser_fail():
+    vgs = np.linspace(0.0, 1.8, 361)
+    assert extract(vgs, curve(vgs), W_OVER_L, 0.05)["vth_cc"] == pytest.approx(0.69, abs=1e-6)
+    vgs = np.linspace(0.0, 1.8, 360)
+    with pytest.raises(DeviceError, match="coarser than 5 mV"):
+        extract(vgs, curve(vgs), W_OVER_L, 0.05)
+
+
+def test_a_curve_below_the_threshold_current_fails():
+    vgs = sweep()
+    with pytest.raises(DeviceError, match="never reaches"):
+        extract(vgs, curve(vgs, threshold=2.5), W_OVER_L, 0.05)
+
+
+def test_a_curve_above_the_threshold_current_at_zero_gate_voltage_fails():
+    vgs = sweep()
+    with pytest.raises(DeviceError, match="already at or above"):
+        extract(vgs, curve(vgs, threshold=-0.1), W_OVER_L, 0.05)
+
+
+@pytest.mark.parametrize("change", [
+    lambda vgs, ids: (vgs, np.where(vgs > 1.0, np.nan, ids)),
+    lambda vgs, ids: (vgs[:-1], ids),
+    lambda vgs, ids: (vgs[::-1], ids),
+    lambda vgs, ids: (vgs, np.where(vgs > 1.0, 0.0, ids)),
+])
+def test_a_garbled_sweep_fails(change):
+    vgs = sweep()
+    with pytest.raises(DeviceError):
+        extract(*change(vgs, curve(vgs)), W_OVER_L, 0.05)
+
+
+@pytest.mark.parametrize("first, second", [(1e-4, 3e-4), (3e-4, 1e-4)])
+def test_tangent_is_taken_at_the_larger_gm(first, second):
+    vgs = sweep()
+    floor = 1e-12
+    ids = floor + np.where(vgs < 0.5, 0.0, first * (vgs - 0.5))
+    ids += np.where(vgs < 1.0, 0.0, (second - first) * (vgs - 1.0))
+    if first > second:
+        expected = 0.5 - floor / first
+    else:
+        expected = 1.0 - (floor + first * 0.5) / second
+    assert max_gm_threshold(vgs, ids, 0.05) == pytest.approx(expected - 0.025, abs=1e-9)
+
+
+# HAND CHECK
+
+@pytest.mark.parametrize("upper, lower, split", [(0.15, 0.06, 0.075), (0.06, 0.15, 0.03)])
+def test_a_kinked_decade_misses_the_hand_check(upper, lower, split):
+    vgs = sweep()
+    hand = extract(vgs, kinked(vgs, 0.69, upper, lower, split), W_OVER_L, 0.05)["hand"]
+    assert not hand["passed"]
+    assert abs(hand["ratio_error"]) > 0.05
+
+
+LIMIT_CASES = [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)]
+
+
+@pytest.mark.parametrize("error, passed", LIMIT_CASES)
+def test_decade_ratio_limit(error, passed):
+    vgs = sweep()
+    swing = 1.4 * VT * math.log(10)
+    hand = hand_check(vgs, curve(vgs), 0.69, swing * math.log10(10 * (1 + error)) * 1000, 1.4)
+    assert hand["ratio_error"] == pytest.approx(error, rel=1e-6)
+    assert abs(hand["m_error"]) < 0.05
+    assert hand["passed"] is passed
+
+
+@pytest.mark.parametrize("error, passed", LIMIT_CASES)
+def test_slope_factor_limit(error, passed):
+    vgs = sweep()
+    swing = 1.4 * VT * math.log(10)
+    hand = hand_check(vgs, curve(vgs), 0.69, swing * 1000, 1.4 / (1 + error))
+    assert hand["ratio"] == pytest.approx(10, rel=1e-6)
+    assert hand["m_error"] == pytest.approx(error, rel=1e-6)
+    assert hand["passed"] is passed
+
+
+def test_hand_check_outside_the_sweep_fails():
+    vgs = sweep()
+    with pytest.raises(DeviceError, match="outside the sweep"):
+        hand_check(vgs, curve(vgs), 0.05, 100.0, 1.4)
+
+
+# QUERIES
+
+def devices(nfet_on=4e-4, pfet_on=1e-4, vth=0.694, passed=True):
+    figures = {"vth_cc": vth, "vth_gm": 0.75, "vth_cc_sat": 0.6, "swing_mv": 100.0, "m": 1.7, "dibl": 0.05,
+               "hand": {"passed": passed, "v_top": vth, "v_bottom": vth - 0.1, "i_top": ITH, "i_bottom": ITH / 10,
+                        "ratio": 10.0, "ratio_error": 0.0, "m_hand": 1.7, "m_fit": 1.7, "m_error": 0.0}}
+    return {"nfet_01v8": dict(figures, on_current={"1.8": nfet_on, "1.28": nfet_on / 2}),
+            "pfet_01v8_hvt": dict(figures, on_current={"1.8": pfet_on, "1.28": pfet_on / 2}),
+            "simulator": "ngspice-45", "temp": 25.0}
+
+
+def test_weaker_device_in_both_orders():
+    assert weaker_device(devices(4e-4, 1e-4), 1.8) == "pfet_01v8_hvt"
+    assert weaker_device(devices(1e-4, 4e-4), 1.28) == "nfet_01v8"
+
+
+def test_on_current_of_an_unmeasured_supply_fails():
+    assert on_current(devices(), "nfet_01v8", 1.28) == pytest.approx(2e-4)
+    with pytest.raises(DeviceError, match="0.95 V"):
+        on_current(devices(), "nfet_01v8", 0.95)
+
+
+def test_three_rungs_below_pass_and_two_fail():
+    assert require_rungs_below(devices(), SUPPLIES) == [0.6, 0.5, 0.45]
+    with pytest.raises(DeviceError, match=r"2 of the rungs .* Vth of 0.694 V"):
+        require_rungs_below(devices(), SUPPLIES[:-1])
+
+
+def test_a_rung_at_the_threshold_is_not_below():
+    assert rungs_below_threshold(devices(vth=0.6), SUPPLIES) == [0.5, 0.45]
+
+
+def test_supplies_outside_the_device_rating_fail():
+    with pytest.raises(DeviceError, match="outside"):
+        measure(None, {}, [1.8, 1.9], "unused")
+    with pytest.raises(DeviceError, match="repeat"):
+        measure(None, {}, [1.8, 1.80], "unused")
+
+
+# DEVICES.JSON
+
+def test_write_and_read_back(tmp_path):
+    path = write(devices(), tmp_path / "devices" / "devices.json")
+    assert read(path) == devices()
+
+
+def test_read_a_missing_file_fails(tmp_path):
+    with pytest.raises(DeviceError, match="missing"):
+        read(tmp_path / "devices.json")
+
+
+@pytest.mark.parametrize("text", [
+    "{\"nfet_01v8\": ",
+    json.dumps({"nfet_01v8": devices()["nfet_01v8"]}),
+    json.dumps(dict(devices(), pfet_01v8_hvt=dict(devices()["pfet_01v8_hvt"], vth_cc="0.9"))),
+    json.dumps(dict(devices(), nfet_01v8=dict(devices()["nfet_01v8"], on_current={}))),
+])
+def test_read_a_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "devices.json"
+    path.write_text(text)
+    with pytest.raises(DeviceError, match="cannot read"):
+        read(path)
+
+
+# COMMAND
+
+def run_main(tmp_path, monkeypatch, measured):
+    def fake_measure(kit, config, supplies, folder):
+        if isinstance(measured, Exception):
+            raise measured
+        return measured
+    monkeypatch.setattr(ensub.devices, "measure", fake_measure)
+    project = SimpleNamespace(kit=None, config={}, build=tmp_path, ladder_supplies=lambda: SUPPLIES)
+    return ensub.devices.main(project, SimpleNamespace())
+
+
+def test_command_passes_and_writes_the_figures(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, devices())
+    assert read(tmp_path / "devices" / "devices.json") == devices()
+    assert "hand check nfet_01v8" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("measured", [devices(passed=False), devices(vth=0.55), DeviceError("no on current")])
+def test_command_fails(tmp_path, monkeypatch, measured):
+    assert not run_main(tmp_path, monkeypatch, measured)
+
+
+# BENCH
+
+def test_bench_on_the_kit_models(kit, config, tmp_path):
+    measured = measure(kit, config, [1.8, 0.6], tmp_path)
+    for device in ("nfet_01v8", "pfet_01v8_hvt"):
+        figures = measured[device]
+        assert figures["hand"]["passed"]
+        assert figures["vth_cc_sat"] < figures["vth_cc"]
+        assert on_current(measured, device, 0.6) < on_current(measured, device, 1.8)
+
+    # the saturation sweep ends at the first on-current point; echo prints six digits
+    vgs, current = read_columns(tmp_path / "saturation.txt", 1)
+    assert vgs[-1] == pytest.approx(1.8)
+    assert abs(current[-1]) == pytest.approx(on_current(measured, "pfet_01v8_hvt", 1.8), rel=1e-5)

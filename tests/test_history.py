@@ -1,0 +1,236 @@
+import dataclasses
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from ensub.arcs import edges
+from ensub.benches import Point, Setting, edge_start, transition_deck
+from ensub.characterise import EDGE_START, TIME_UNIT, transition_job
+from ensub.checks.common import CheckError
+from ensub.checks.coverage import parse_pending
+from ensub.checks.history import KNOWN, HistoryPoint, failed, history_points, judge, main, slowest
+from ensub.kit import kit_subckt
+from ensub.spice import expand_section, run_deck
+
+CELL = "sky130_fd_sc_hd__einvp_2"
+CORNER = "tt_025C_1v80"
+RUNG = "tt_025C_0v80"
+NETLIST = Path(__file__).resolve().parent / "cases" / "bus" / "einvp_2_magic.spice"
+Z_CAPACITANCE = 0.00186   # pF
+
+
+def point(long, table, region="slow-light", corner=CORNER, edge="fall"):
+    return HistoryPoint(corner, "einvp_2", "TE-Z", edge, region, 1.5, 0.0029373, table, long)
+
+
+# BOUND
+
+@pytest.mark.parametrize("long, table, beyond", [
+    (100.0, 94.9, True), (100.0, 95.1, False),   # 5 % of the long hold
+    (20.0, 17.9, True), (20.0, 18.1, False),     # 2 ps floor
+])
+def test_bound_just_past_each_limit(long, table, beyond):
+    assert point(long, table).beyond is beyond
+
+
+def test_faster_long_hold_passes():
+    assert not point(30.0, 40.0).beyond
+    assert judge([point(30.0, 40.0)], [], {(CORNER, "einvp_2")})[0].verdict == "pass"
+
+
+def test_slowest_in_both_orders():
+    small = point(36.0, 35.0, "fast-light")
+    large = point(43.9, 35.2, "known")
+    assert slowest([small, large]) is large
+    assert slowest([large, small]) is large
+
+
+# JUDGEMENT
+
+def rows_of(*lines):
+    rows, problems = parse_pending("".join(f"{line}\n" for line in lines))
+    assert not problems
+    return rows
+
+
+def verdicts(judgements):
+    return {j.key: j.verdict for j in judgements}
+
+
+def test_listed_and_unlisted_misses():
+    listed = point(43.9, 35.2, "known")
+    unlisted = point(43.9, 35.2, "slow-heavy")
+    judgements = judge([listed, unlisted], rows_of(f"{listed.key}   43.9 ps after the DC hold"),
+                       {(CORNER, "einvp_2")})
+    assert verdicts(judgements) == {listed.key: "listed miss", unlisted.key: "miss"}
+    assert [j.key for j in failed(judgements)] == [unlisted.key]
+
+
+def test_row_without_a_figure_fails():
+    miss = point(43.9, 35.2, "known")
+    judgements = judge([miss], rows_of(f"{miss.key}   slower after a long hold"), {(CORNER, "einvp_2")})
+    assert [j.verdict for j in failed(judgements)] == ["row without a figure"]
+
+
+def test_stale_row_and_row_without_a_point_fail():
+    ok = point(35.5, 35.2, "fast-light")
+    absent = "ensub:history:tt_025C_1v80/einvp_2/TE-Z/fall/middle"
+    judgements = judge([ok], rows_of(f"{ok.key}   36 ps", f"{absent}   40 ps"), {(CORNER, "einvp_2")})
+    assert verdicts(judgements) == {ok.key: "row without a miss", absent: "row without a point"}
+    assert len(failed(judgements)) == 2
+
+
+def test_rows_of_a_corner_or_cell_not_run_are_left_alone():
+    ok = point(35.5, 35.2)
+    other_corner = point(50.0, 35.2, corner=RUNG).key
+    other_cell = "ensub:history:tt_025C_1v80/einvn_1/TE_B-Z/rise/fast-light"
+    judgements = judge([ok], rows_of(f"{other_corner}   50 ps", f"{other_cell}   50 ps"), {(CORNER, "einvp_2")})
+    assert [(j.key, j.verdict) for j in judgements] == [(ok.key, "pass")]
+
+
+@pytest.mark.parametrize("key", ["ensub:history:tt_025C_1v80/einvp_2",
+                                 "ensub:history:tt_025C_1v80/einvp_2/TE-Z/up/known"])
+def test_garbled_row_fails(key):
+    judgements = judge([point(35.5, 35.2)], rows_of(f"{key}   40 ps"), {(CORNER, "einvp_2")})
+    assert [(j.key, j.verdict) for j in failed(judgements)] == [(key, "unreadable row")]
+
+
+# DECKS
+
+def table_of(timing, scale):
+    tables = {}
+    for name in ("cell_rise", "cell_fall"):
+        shape = timing.tables[name]
+        tables[name] = (list(shape.index_1), list(shape.index_2),
+                        [[scale * (1 + row + 0.1 * column) for column in range(len(shape.index_2))]
+                         for row in range(len(shape.index_1))])
+    return tables
+
+
+def written(cell):
+    """A library with the kit's enable axes and made-up values, as read_library gives it."""
+    timing = next(t for t in cell.timings if t.timing_type == "three_state_enable")
+    return {CELL: {"pins": {"A": 0.002, "TE": 0.002, "Z": Z_CAPACITANCE}, "directions": {},
+                   "timings": [{"pin": "Z", "related_pin": timing.related_pin, "timing_type": timing.timing_type,
+                                "timing_sense": timing.timing_sense, "tables": table_of(timing, 0.01)}]}}
+
+
+@pytest.fixture()
+def setting(kit, config, kit_cells):
+    header, _ = kit_cells
+    corner = config["corner"][0]
+    return Setting(CELL, kit_subckt(kit, CELL).ports, str(NETLIST), corner,
+                   expand_section(str(kit.models), corner["process"]), config["simulation"]["options"], header)
+
+
+def pwl(text, source):
+    values = [float(v) for v in re.search(rf"^{source} .*pwl\(([^)]*)\)", text, re.M).group(1).split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def test_points_at_table_corners_and_the_known_point(setting, kit_cells):
+    _, cells = kit_cells
+    library = written(cells[CELL])
+    jobs = history_points([cells[CELL]], {CELL: setting}, library, CORNER, CORNER)
+    corners = [["fast-light", "fast-heavy"], ["slow-light", "slow-heavy"]]
+    assert [job.context["regions"] for job in jobs] == corners * 2 + [["known"]]
+    known = jobs[-1].context
+    assert (known["edge"], known["slew"], known["loads"][0][0]) == (KNOWN.edge, KNOWN.slew, KNOWN.index)
+    assert known["loads"][0][1] == pytest.approx((KNOWN.index - Z_CAPACITANCE) * 1e-12)
+    index_1, index_2, values = library[CELL]["timings"][0]["tables"]["cell_fall"]
+    assert jobs[3].context["table"] == pytest.approx([values[-1][0] * 1000, values[-1][-1] * 1000])
+    assert values[-2][0] * 1000 < known["table"][0] < values[-1][-1] * 1000
+    # only the kit corner gets the known point
+    assert len(history_points([cells[CELL]], {CELL: setting}, library, RUNG, CORNER)) == 4
+
+
+def test_missing_cell_or_arc_fails(setting, kit_cells):
+    _, cells = kit_cells
+    with pytest.raises(CheckError, match="not in the library"):
+        history_points([cells[CELL]], {CELL: setting}, {}, CORNER, CORNER)
+    library = written(cells[CELL])
+    library[CELL]["timings"] = []
+    with pytest.raises(CheckError, match="0 timing groups"):
+        history_points([cells[CELL]], {CELL: setting}, library, CORNER, CORNER)
+
+
+def test_checked_points_use_the_dc_hold(setting, kit_cells):
+    _, cells = kit_cells
+    jobs = history_points([cells[CELL]], {CELL: setting}, written(cells[CELL]), CORNER, CORNER)
+    assert setting.hold_history == "short"
+    assert {job.render.setting.hold_history for job in jobs} == {"dc"}
+
+
+@pytest.mark.parametrize("history", ["dc", "short"])
+def test_deck_holds_z_from_the_operating_point_only_with_dc(setting, kit_cells, history):
+    _, cells = kit_cells
+    edge = next(e for e in edges(cells[CELL]) if e.arc.timing_type == "three_state_enable" and e.output_edge == "fall")
+    text = transition_deck(dataclasses.replace(setting, hold_history=history), edge, KNOWN.slew,
+                           [Point(0, 3e-15, 2e-9)], EDGE_START, TIME_UNIT)
+    control = pwl(text, "vhold_control")
+    levels = [level for _, level in pwl(text, "vin")]
+    start = edge_start(edge, setting.corner, EDGE_START, history)
+    assert control[-2:] == [(pytest.approx(start), 1.0), (pytest.approx(start + 1e-13), 0.0)]
+    if history == "dc":
+        assert start == EDGE_START
+        assert control[0] == (0.0, 1.0)           # switch closed from the operating point on
+        assert levels == sorted(levels)           # one ramp, no disable pulse before it
+    else:
+        assert start > EDGE_START
+        assert control[0] == (0.0, 0.0)
+        assert levels[0] == setting.vdd and levels[2] == 0.0 and levels[-1] == setting.vdd
+
+
+@pytest.mark.spice
+def test_known_point_is_slower_after_the_dc_hold(setting, kit_cells, tmp_path):
+    _, cells = kit_cells
+    edge = next(e for e in edges(cells[CELL]) if e.arc.timing_type == "three_state_enable" and e.output_edge == "fall")
+    load = [(KNOWN.index, (KNOWN.index - Z_CAPACITANCE) * 1e-12)]
+    delays = {}
+    for history in ("dc", "short"):
+        job = transition_job(cells[CELL], dataclasses.replace(setting, hold_history=history), edge, KNOWN.slew, load,
+                             {})
+        delays[history] = run_deck(job.render(), tmp_path / history)["delay0"] / TIME_UNIT * 1000
+    long = HistoryPoint(CORNER, "einvp_2", "TE-Z", "fall", "known", KNOWN.slew, KNOWN.index, delays["short"],
+                        delays["dc"])
+    assert long.beyond, delays
+
+
+class Project:
+    """Enough of ensub.cli.Project for main() on one corner whose library is absent."""
+
+    def __init__(self, folder, kit_cells, corner):
+        self.build = folder / "build"
+        self.workers = 1
+        self.config = {"simulation": {"retries": 0}}
+        self.header, cells = kit_cells
+        self.cells = [cells[CELL]]
+        self.corner = corner
+
+    def kit_cells(self):
+        return self.header, self.cells
+
+    def netlists(self, cells):
+        return {cell.name: NETLIST for cell in cells}
+
+    def kit_corner(self):
+        return self.corner
+
+    def corners(self):
+        return [self.corner]
+
+    def library(self, corner):
+        return self.build / "lib" / f"ensub__{corner['name']}.lib"
+
+
+def test_missing_library_fails(tmp_path, kit_cells, config, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    project = Project(tmp_path, kit_cells, config["corner"][0])
+    arguments = type("Arguments", (), {"output": tmp_path / "history.md", "run": None})()
+    assert main(project, arguments, pending) is False
+    report = json.loads((project.build / "checks" / "history.json").read_text())
+    assert report["points"] == [] and "library missing" in report["failures"][0]
+    assert capsys.readouterr().out.splitlines()[-1] == "check history: FAIL"

@@ -1,14 +1,14 @@
 # ENSUB
 
-ENSUB characterises the three-state drivers of sky130_fd_sc_hd from the kit's own layouts. Each cell is extracted with Magic, its benches run in ngspice, and the results are written as Liberty that OpenSTA and Yosys read. The kit's typical corner, tt_025C_1v80, is built for all six cells (ebufn_2, ebufn_8, einvn_1, einvn_4, einvp_2, einvp_8) with A to Z, three_state_enable and three_state_disable arcs. The low-supply ladder and the study of the subthreshold delay model of "Analytical Delay and Variations Modeling in the Subthreshold Region" follow; every part not built yet has a row in signoff/pending.
+ENSUB characterises the three-state drivers of sky130_fd_sc_hd from the kit's own layouts. Each cell is extracted with Magic, its benches run in ngspice, and the results are written as Liberty that OpenSTA and Yosys read. The kit's typical corner, tt_025C_1v80, and a ladder of supplies at tt and 25 C from the kit's lowest shipped supply (1.28 V) down to 0.60 V are built for all six cells (ebufn_2, ebufn_8, einvn_1, einvn_4, einvp_2, einvp_8) with A to Z, three_state_enable and three_state_disable arcs. The subthreshold rungs from 0.50 to 0.35 V and the study of the delay model of "Analytical Delay and Variations Modeling in the Subthreshold Region" follow; every part not built yet has a row in signoff/pending.
 
 ## Setting up
 
 On a fresh machine two commands are enough:
 
 ```
-make run      # installs into .venv and writes build/lib/ensub__tt_025C_1v80.lib for configs/ensub.toml
-make check    # installs, runs the CI sample, sign-off, the own checks and the tests
+make run      # installs into .venv and runs `ensub run` on configs/ensub.toml: every corner, library and own check
+make check    # installs, runs the CI samples, sign-off, the own checks and the tests
 ```
 
 .ci/run calls `make check`. `make check WORKERS=2` limits the number of ngspice processes.
@@ -19,7 +19,7 @@ make check    # installs, runs the CI sample, sign-off, the own checks and the t
 |---|---|
 | Magic | extraction of each cell from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc |
 | ngspice | every bench, with libs.tech/combined/sky130.lib.spice |
-| OpenSTA, Yosys | reading the libraries (through `signoff`); Yosys maps synth/tristate_bus.v onto each library (synth/map.tcl), OpenSTA times its paths and writes and reads its SDF (sta/paths.tcl) |
+| OpenSTA, Yosys | reading the libraries (through `signoff`); Yosys maps synth/tristate_bus.v (synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone) onto each library (synth/map.tcl), OpenSTA times its paths and writes and reads its SDF (sta/paths.tcl) |
 | `signoff` | the project's sign-off; its last line decides, and only SIGNOFF PASS is signed off |
 
 The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must hold sky130A. The Python packages (numpy, liberty-parser, tqdm, pytest) are installed from PyPI by `make`.
@@ -29,25 +29,34 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | command | does | writes |
 |---|---|---|
 | `ensub extract` | Magic extraction, device check against the kit's SPICE view | build/netlists/CELL.spice |
+| `ensub devices` | nfet_01v8 and pfet_01v8_hvt: Vth by constant current and by maximum gm, S, m, DIBL, on current at every supply of the ladder, with the hand check of one decade; fails when fewer than three rungs lie below the nfet_01v8 Vth | build/devices/devices.json |
 | `ensub characterise [--cell CELL]` | pin capacitance, leakage, A to Z, three_state_enable and three_state_disable tables | build/results/CORNER/CELL.json |
 | `ensub liberty` | Liberty for each corner | build/lib/ensub__CORNER.lib |
 | `ensub check outcap` | Z capacitance against AC analysis | build/checks/outcap.json |
 | `ensub check busload` | the inner stack node that a disabled einvp_2 joins to Z, estimated from its extracted netlist and the nfet_01v8 parameters, against the rail-step bench | build/checks/busload.json |
-| `ensub check options` | first table point of every arc edge again with gmin, abstol and chgtol ten times smaller, against the library | build/checks/options.json |
+| `ensub check options` | first table point of every arc edge again with gmin, abstol and chgtol ten times smaller, and again with the step ten times smaller, against the library | build/checks/options.json |
+| `ensub check history` | every enable arc with Z held at the other rail from the DC operating point, at the four corners of its table, against the table; a point slower by more than 5 % or 2 ps must stand in signoff/pending | build/checks/history.json, build/reports/history.md |
 | `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs | build/checks/arcs.json |
 | `ensub check disable` | disable tables against direct off-grid runs, and one point against the release bench | build/checks/disable.json |
-| `ensub check mapping` | Yosys maps synth/tristate_bus.v onto every library of the configuration: tribuf, extract and techmap onto the library's cells, check -assert, stat -liberty; fails on a warning, an unmapped instance or a missing cell | build/mapping/CORNER/, build/checks/mapping.json |
+| `ensub check mapping` | Yosys maps synth/tristate_bus.v (synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone) onto every library of the configuration: tribuf, extract and techmap onto the library's cells, check -assert, stat -liberty; fails on a warning, an unmapped instance or a missing cell | build/mapping/CORNER/, build/checks/mapping.json |
 | `ensub check paths [--run TEXT] [--output F]` | four named paths of the mapped design in OpenSTA against ngspice on the whole design, 10 % per path; the SDF round trip; the data path against the sum of its arcs from the library; bus paths of every cell with one and three disabled copies, whose misses must stand in signoff/pending | build/paths/CORNER/, build/checks/paths.json, reports/paths.md |
 | `ensub check coverage [--report R]` | every cell, arc and corner of the configuration written or listed with its figure, and signoff's reference check passed | build/checks/coverage.json |
 | `ensub report kit-corner --run TEXT` | median and worst error of each arc against the kit's tables | reports/kit-corner.md |
-| `ensub run` | extraction, characterisation, Liberty and the checks that need no signoff report (mapping and paths among them) | |
+| `ensub report ladder --run TEXT` | per rung: axes, max_transition, max_capacitance, crossings, cuts, arcs left out and the worst figure of each own check | reports/ladder.md |
+| `ensub survey` | where the delays of einvp_2 and einvn_1 change sign at 0.50, 0.40 and 0.35 V, from the kit's first slew to the largest output slew | build/survey/ |
+| `ensub signoff-scope NAME` | the corners and cells of a ladder scope for signoff/ladder.toml, from the configuration | signoff/ladder-NAME.toml |
+| `ensub run` | extraction, the device bench, characterisation, Liberty and the checks that need no signoff report (mapping and paths among them) | |
 | `ensub twostage [--output F]` | einvp_2 driving ebufn_2 in OpenSTA, under both load conventions, against ngspice | reports/two-stage.md |
 
-`--config` selects the configuration (configs/ensub.toml, or configs/ci.toml for the CI sample) and `--workers` the number of ngspice processes. configs/zcap_mean.toml and configs/zcap_max.toml build the CI sample under build/zcap/ with the other two Z capacitance definitions of doc/method.md, and `signoff run signoff/kit.toml -D build=build/zcap/mean` judges such a build. Results are cached in build/cache, keyed by the deck text.
+`--config` selects the configuration: configs/ensub.toml (the full run), configs/ci.toml (the kit corner sample of CI) or configs/ci_ladder.toml (the ladder sample of CI: einvp_2 and einvn_1 at tt_025C_1v28 and tt_025C_0v80) and `--workers` the number of ngspice processes. configs/zcap_mean.toml and configs/zcap_max.toml build the CI sample under build/zcap/ with the other two Z capacitance definitions of doc/method.md, and `signoff run signoff/kit.toml -D build=build/zcap/mean` judges such a build. Results are cached in build/cache, keyed by the deck text.
 
 ## Sign-off
 
-`signoff run signoff/kit.toml` judges the library against fresh ngspice runs of the same extracted netlists and against the kit's tables, and plants the four faults of tests/faults/ in copies of the project. Its arcs items for delay and slew stand open as 'tool:' rows in signoff/pending, because signoff places the whole load index on Z while our index includes the cell's own Z capacitance (doc/method.md). `ensub check arcs --report build/signoff/kit/report.json` stands in for those items. signoff does not simulate three_state_disable tables, and `ensub check disable` covers them. A release needs SIGNOFF PASS and an empty signoff/pending.
+`signoff run signoff/kit.toml` judges the library against fresh ngspice runs of the same extracted netlists and against the kit's tables, and plants the four faults of tests/faults/ in copies of the project. Its arcs items for delay and slew stand open as 'tool:' rows in signoff/pending, because signoff places the whole load index on Z while our index includes the cell's own Z capacitance (doc/method.md). `ensub check arcs --report build/signoff/kit/report.json` stands in for those items. signoff does not simulate three_state_disable tables, and `ensub check disable` covers them.
+
+`signoff run signoff/ladder.toml -D scope=ci` and `-D scope=full` judge the ladder. signoff/ladder.toml includes signoff/ladder-ci.toml or signoff/ladder-full.toml, which `ensub signoff-scope` writes from configs/ci_ladder.toml and configs/ensub.toml, so every rung of a scope holds the same cells. The kit ships no tt table at these supplies, so the reference check is N/A there. The same load offset makes signoff's arcs items fail at every rung, and `ensub check arcs --report build/signoff/ladder-SCOPE/report.json` stands in for them.
+
+`signoff`'s last line decides: only SIGNOFF PASS is signed off. A release needs SIGNOFF PASS and an empty signoff/pending.
 
 ## Documents
 

@@ -20,6 +20,49 @@ gmin, abstol and chgtol are set far below the default so that they stay below th
 
 Thresholds, slew derate, units, templates and the normalized driver waveform are read from the header of sky130_fd_sc_hd__tt_025C_1v80.lib. Delays run from the input's 50 percent point to the output's 50 percent point. Slews run from 20 to 80 percent and are multiplied by slew_derate_from_library. The input edge is the kit's driver waveform interpolated at the table's slew, a ramp whose full swing lasts the slew divided by 0.6.
 
+## Device bench
+
+The device bench sweeps one nfet_01v8 and one pfet_01v8_hvt (W 1 um, L 0.15 um), the two device types of all six cells, from the same expanded tt includes and options as the cell decks, at 25 C. Each device has its own deck (ensub/decks/device.sp). The gate is swept from 0 to 1.8 V in 1 mV steps at |VDS| = 50 mV and again at 1.8 V, and an operating point with VGS = VDS = VDD is solved for the kit corner and every rung. The pfet's gate and drain sit below its grounded source and bulk, so every pfet figure is a magnitude. `ensub devices` writes build/devices/devices.json.
+
+- Vth (constant current) is the VGS at which |ID| = 100 nA × W/L, with log|ID| interpolated linearly between sweep points.
+- Vth (max gm) is where the tangent at the largest gm meets ID = 0, less VDS/2, at |VDS| = 50 mV.
+- S is the inverse slope of a least-squares line of log10|ID| against VGS over the sweep points from a tenth of the threshold current up to it, at 50 mV, and m = S / (VT ln 10).
+- The DIBL coefficient is the drop of the constant-current Vth from |VDS| = 50 mV to 1.8 V over 1.75 V.
+- The on current is |ID| at VGS = VDS = VDD.
+
+A hand calculation runs every time. It reads |ID| off the sweep at Vth and at Vth − S. The ratio must be 10 within 5 percent, and m computed from the two readings, (V_top − V_bottom) / (VT ln(I_top / I_bottom)), must agree with the fitted m within 5 percent. The command fails when either device misses, or when fewer than three listed rungs lie below the nfet_01v8 constant-current Vth.
+
+The decade below the constant-current Vth lies in moderate inversion, so S and m come out above their weak-inversion values. On a trial sweep of the nfet, lower decades gave 93.9, 88.6 and 86.9 mV/decade (m 1.59, 1.50 and 1.47), the last from 0.32 to 0.40 V.
+
+Figures from `ensub --config configs/ensub.toml devices`, ngspice-45, 2026-12-20:
+
+| figure | nfet_01v8 | pfet_01v8_hvt |
+|---|---|---|
+| Vth, constant current (V) | 0.694 | 0.897 |
+| Vth, max gm (V) | 0.746 | 0.863 |
+| Vth, constant current at VDS 1.8 V (V) | 0.600 | 0.769 |
+| S (mV/decade) | 108.1 | 155.9 |
+| m | 1.83 | 2.63 |
+| DIBL (mV/V) | 54.1 | 72.9 |
+| hand check, current ratio over one decade | 9.97 | 9.76 |
+| hand check, m by hand and fitted | 1.830, 1.827 | 2.663, 2.635 |
+
+| VDD (V) | nfet_01v8 on current (uA) | pfet_01v8_hvt on current (uA) |
+|---|---|---|
+| 1.8 | 476.9 | 133.7 |
+| 1.28 | 196.1 | 37.23 |
+| 1.1 | 109.1 | 14.79 |
+| 0.95 | 48.53 | 4.037 |
+| 0.8 | 11.06 | 0.509 |
+| 0.7 | 2.268 | 0.0987 |
+| 0.6 | 0.276 | 0.0163 |
+| 0.5 | 0.0225 | 0.00182 |
+| 0.45 | 0.00588 | 0.000497 |
+| 0.4 | 0.00149 | 0.000121 |
+| 0.35 | 0.000368 | 0.0000274 |
+
+Five listed supplies (0.60 V and below) lie below the nfet_01v8 Vth, and the 0.70 V rung lies 6 mV above it. pfet_01v8_hvt is the weaker device at every supply.
+
 ## Benches
 
 | bench | side state | Z before the edge | measured |
@@ -125,11 +168,22 @@ Input pins are ramped from 0 to VDD and back in 100 ps, with 2 ns of settling af
 
 ## Simulation window
 
-The window of each point is the edge start, plus the full input ramp, plus 20 times the larger of the estimated delay magnitude and the corner's intrinsic delay, plus three estimated output slews. The estimates come from a drive resistance and an intrinsic delay given per corner in configs/ensub.toml (10 kohm and 50 ps at tt_025C_1v80). The step is the window divided by 2000. A measure that does not complete is run again with a window ten times longer, at most twice. A point that still fails fails the run with the cell, arc and point named. No value is ever substituted, and failed runs are not cached.
+The window of each point is the edge start, plus the full input ramp, plus 20 times the larger of the estimated delay magnitude and the corner's intrinsic delay, plus three estimated output slews. The estimates come from a drive resistance and an intrinsic delay given for the kit corner in configs/ensub.toml (10 kohm and 50 ps at tt_025C_1v80). The step is the window divided by 2000. A measure that does not complete is run again with a window ten times longer, at most twice. A point that still fails fails the run with the cell, arc and point named. No value is ever substituted, and failed runs are not cached.
+
+On a rung both estimates are the kit corner's multiplied by (VDD / 1.8 V) times I(1.8 V) / I(VDD) of the device that is weaker at the rung, from the device bench's on currents. No estimate is typed per rung. The pin benches stretch their 100 ps ramps and 2 ns settling times by the same factor, because the inner nodes settle that much more slowly. ngspice's `stop when` on a settled output was considered, since it would let a long window cost nothing, but the retries already cover an estimate that falls short, and a window that ends at the estimate keeps the step tied to it.
 
 ## Grids
 
 At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, and so is the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index and the table is rebuilt. At most six points are added per axis, in at most three rounds, and the last grid is probed once more. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
+
+### Grids on a rung
+
+On a ladder rung the load index stays the kit's, and the slew index of each input pin grows.
+
+- The A to Z tables of each cell are first simulated on the kit's seven slews. Every input pin's axis then gains points above 1.5 ns at the kit's ratio (2.3) until it reaches the largest output slew of those tables at the largest load. The new A to Z rows are simulated and the reach is taken again, at most four times, because a slower input gives a slower output.
+- Refinement then runs as at the kit corner.
+- Every interval along either axis in which a delay changes sign gets a probe at the interpolated zero, where only the 2 ps floor applies. Where a data or enable arc misses there, every table of that pin ends at the lower end of the interval, and the cut stands in signoff/pending as `ensub:cut:CORNER/CELL/PIN` with the probe's figure. A disable arc that misses at its crossing is left out at that rung and listed under `ensub:absent:`, without cutting the axis, because its delay turns negative by nature at slow slews.
+- max_transition of each input pin is its largest slew written. max_capacitance of Z is the kit's value, or the largest index load up to which every output slew of the cell stays within the rung's smallest input max_transition where that is less.
 
 ## Own checks
 
@@ -138,10 +192,10 @@ At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a tab
 | `ensub check arcs` | signoff's failing arcs items at load plus C_Z, and direct runs at the middle of the last and of the third interval of each axis | 5 % or 2 ps, worst point |
 | `ensub check disable` | direct disable runs at the same off-grid slews and loads against the table interpolated as OpenSTA does | 5 % or 2 ps, worst point |
 | `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges | table between half the release delay and the release delay |
-| `ensub check options` | the first point of every arc edge, disable arcs included, with gmin, abstol and chgtol ten times smaller | 5 % or 2 ps |
+| `ensub check options` | the first point of every arc edge, disable arcs included, once with gmin, abstol and chgtol ten times smaller and once with the step ten times smaller | 5 % or 2 ps |
 | `ensub check outcap` | Z capacitance against AC analysis at the rails | 20 % |
 | `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
-| `ensub check mapping` | Yosys maps synth/tristate_bus.v onto every written library | no warning, no unmapped instance, every cell of the library used |
+| `ensub check mapping` | Yosys maps synth/tristate_bus.v, or synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone, onto every written library | no warning, no unmapped instance, every cell of the library used |
 | `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf; 1 % for the sum |
 | `ensub check coverage` | every cell, arc, table and corner of the configuration in the written libraries, and signoff's reference check | nothing absent without a row that gives its figure, nothing absent at tt_025C_1v80, reference check "pass" |
 
@@ -156,6 +210,8 @@ The release bench is the second simulation of the disable delay. Z is driven aga
 synth/tristate_bus.v is a bus of eight drivers written as Verilog gate primitives. bus_a is shared by two non-inverting drivers with active-low enables (bufif0, ebufn), m is an inverting stage with an active-low enable between the buses (einvn), bus_b is shared by two inverting drivers with active-high enables (notif1, einvp), and a chain from bus_b through wide to the output y holds the large drivers. A driver takes the largest cell of its kind when the net it drives carries `(* ensub_drive = "largest" *)` (wide, q, y), and the smallest otherwise, so each of the six cells appears: two ebufn_2, two einvp_2, one each of ebufn_8, einvp_8, einvn_1 and einvn_4.
 
 Two readings of Yosys 0.69 shaped the text. An assign of `1'bz` makes Yosys warn that its tri-state support is limited, and the mapping fails on any warning, while the gate primitives give the same cells with no warning. Yosys reads notif0 as notif1 (enable active high), where Icarus Verilog reads it as the standard says (a trial with both on one notif0), so the einvn stages are written as notif1 with the enable inverted, and a test keeps notif0 out of synth/.
+
+A library that holds only einvp_2 and einvn_1, as every rung of the CI ladder does, cannot map that bus, so synth/tristate_bus_inverting.v is mapped onto it instead. Two einvp_2 drivers share bus_b, an einvn_1 stage drives m from bus_b, and a third einvp_2 drives q from m. ensub.synth picks the design whose cells are exactly the library's and fails, naming the cells, on any other set. The path check times three paths on it, each to both edges at q: data (d0, data arcs only), enable (te0 rising, through the three_state_enable arc of einvp_2) and stage (en_n falling, through that of einvn_1). Before a corner is timed, every case is checked against the mapped netlist: every input must be held or be the start port, and every driven net must have exactly one driver on.
 
 ### Mapping
 
