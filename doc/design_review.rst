@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, and B1 from a probe of a shared bus (design review L6).
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), and L1 to L5 from the review of the ladder, study and CharLib plan.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The plan was reviewed before design work by readings that each worked concrete f
    * - R3. einvp_2 enable fall, last slew interval: refinement probed the flat edges and its cap blocked the range extension.
      - high
      - Probes on all four edges and at every sign change, six added points per axis, three rounds.
-     - the off-grid direct runs of ``ensub check arcs``. The range extension belongs to the ladder, not built yet.
+     - the off-grid direct runs of ``ensub check arcs``. On the ladder the slew axis is extended before refinement (L1).
    * - R4. CI over 60 minutes on two cores.
      - high
      - The CI sample is two cells at tt_025C_1v80; stages are timed in the CI log.
@@ -58,11 +58,11 @@ The plan was reviewed before design work by readings that each worked concrete f
    * - C1. At 0.35 V, default gmin and abstol carry more current than the devices' leakage.
      - high
      - gmin, abstol and chgtol are lowered in every bench, and ``ensub check options`` runs the first table point of every arc edge again with all three ten times smaller and compares it with the written value, to 5 % or 2 ps. It runs on every corner written, so the ladder rungs get it when they are built.
-     - ``ensub check options`` in CI, at tt_025C_1v80 only so far; pending row ``ensub:review:gmin``.
+     - ``ensub check options`` in CI at tt_025C_1v80, tt_025C_1v28 and tt_025C_0v80, and in the full run at every rung down to 0.60 V, now also with a step ten times smaller; pending row ``ensub:review:gmin`` for the subthreshold rungs.
    * - C2. Extended slew axes cannot meet 5 % or 2 ps where the delay crosses zero.
      - high
-     - Not built yet: the rule (end the added slew points before a sign change, probe beside the rest, list the uncovered range) goes into the ladder's grid.
-     - pending row ``ensub:review:zero_crossing``.
+     - Every interval where a delay changes sign is probed at its interpolated zero with the 2 ps floor. A data or enable arc that misses ends its pin's axis below the interval, with an ``ensub:cut:`` row; a disable arc that misses is left out with an ``ensub:absent:`` row (L1).
+     - tests/test_rung_grids.py (crossing probes, cuts); ``ensub check coverage`` on the rows; the crossings table of reports/ladder.md.
    * - C3. The last 10 % crossing of the disable current can measure the coupling spike.
      - high
      - The disable bench subtracts the current of a second copy of the cell that sees the same edge with no channel current (D1).
@@ -91,3 +91,23 @@ The plan was reviewed before design work by readings that each worked concrete f
      - high
      - Bus paths with one and three disabled copies of every cell, in both states, in the path check. The mean and the largest full-swing charge as Z capacitance failed the kit median (12.1 % and 16.9 %) and left arcs out, so the rail value stays. The 22 bus cases that miss stand in the pending list with their errors.
      - ``ensub check paths`` (bus section of reports/paths.md); ``ensub check busload``; pending rows ``ensub:bus:*``.
+   * - L1. A per-cell cut of the slew axis at the first sign change leaves the subthreshold rungs with the kit's 1.5 ns range, because the einvp_2 0 to Z delay turns negative near 0.8 ns at 0.40 V.
+     - high
+     - The slew axis is set per input pin: the kit's seven points plus points at the kit's ratio until the cell's largest A to Z output slew at the largest load is covered. Every crossing gets a probe at its interpolated zero, and the axis ends below a crossing only where a data or enable probe misses. A disable arc that misses is left out at that rung without a cut.
+     - tests/test_rung_grids.py (extension, a crossing probe that passes, one that misses, a disable miss, a disable miss above a cut); the crossing survey in doc/method.md; the crossings of every rung in reports/ladder.md.
+   * - L2. Different cells at different CI rungs break signoff, mapping and paths: signoff judges every listed cell at every corner, and a library of einvn_1 alone cannot map the bus of ebufn and einvp drivers.
+     - high
+     - Every rung of a scope holds the same cells: signoff/ladder-ci.toml and signoff/ladder-full.toml are written by ``ensub signoff-scope`` from configs/ci_ladder.toml and configs/ensub.toml, and CI compares the committed file with a fresh one. A library of einvp_2 and einvn_1 maps synth/tristate_bus_inverting.v.
+     - the CI ladder scope itself (einvp_2 and einvn_1 at tt_025C_1v28 and tt_025C_0v80); tests/test_mapping.py (design selection); tests/test_ladder.py (scope text).
+   * - L3. CharLib and the plain variant were left out of the CI budget.
+     - high
+     - Not built yet: CharLib and the plain variant come with their own issue.
+     - pending row ``ensub:charlib``.
+   * - L4. The study's load fit divides by zero on disable arcs, whose row is one run written across the load index.
+     - medium
+     - Not built yet: the study fits I0/K and C_int on A to Z and enable arcs only.
+     - pending row ``ensub:study``.
+   * - L5. einvp_2 enable fall at 1.302 ns and 5.229 fF is 35.2 ps in the table (Z held 30 intrinsic delays) and 46.3 ps when Z is held at the other rail from the DC operating point.
+     - medium
+     - The bench keeps the short hold, which agrees with the kit and with signoff's own run. ``ensub check history`` measures every enable arc with the long hold at the four corners of its table, on every corner written, and fails on a point slower by more than 5 % or 2 ps that has no ``ensub:history:`` row.
+     - tests/test_history.py; the history stages in CI; the spread table in doc/method.md.

@@ -9,6 +9,9 @@ from .spice import deck_header, netlist_copy, template
 
 DISABLE_RAMP = 20e-12
 HOLD_INTRINSICS = 30   # hold length before an enable edge, in intrinsic delays
+# The hold switch closes over 10 ps. Closing it in 0.1 ps stalled the transient ("timestep too small" in the
+# switch) on einvp_2's enable fall at 0.35 V and 136 fF.
+HOLD_CLOSING = 10e-12
 
 SUPPLY_NODES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
 
@@ -127,7 +130,7 @@ def transition_deck(setting, edge, slew, points, first_edge, time_unit):
                + pwl.split(" ", 2)[2])
         hold = template("hold").format(hold_voltage=fmt(edge.hold * setting.vdd),
                                        close=fmt_time(first_edge + DISABLE_RAMP),
-                                       closed=fmt_time(first_edge + DISABLE_RAMP + 1e-13), release=fmt_time(start),
+                                       closed=fmt_time(first_edge + DISABLE_RAMP + HOLD_CLOSING), release=fmt_time(start),
                                        released=fmt_time(start + 1e-13), output=output)
     if edge.output_edge == "rise":
         slew_start = setting.threshold("slew_lower", "rise")
