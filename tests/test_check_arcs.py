@@ -1,9 +1,11 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from ensub.checks.arcs import compare_items, parse_item, report_items
+from ensub.checks.arcs import benched_items, compare_item_runs, compare_items, item_edge, parse_item, report_items
+from ensub.checks.coverage import parse_pending
 from ensub.checks.common import CheckError, Comparison, worst
 
 REPORT = Path(__file__).parent / "fixtures" / "report_arcs.json"
@@ -108,3 +110,35 @@ def test_items_of_another_corner_are_left_to_their_library():
     table = library(1.0, 1.0, 1.0)
     assert len(compare_items(chosen, table, corner)) == 4
     assert compare_items(chosen, table, "tt_025C_0v80") == []
+
+
+# ITEMS JUDGED ON OUR OWN BENCH
+
+def test_benched_items_are_exact_tool_rows_of_arcs_only():
+    rows, problems = parse_pending(
+        f"ladder-ci:arcs:{CELL}/tt_025C_0v80/slew/TE-Z~pos/fall/between   tool: Z floats before the edge\n"
+        f"ladder-ci:arcs:{CELL}/tt_025C_0v80/delay/*   tool: load offset\n"
+        f"ladder-ci:arcs:{CELL}/tt_025C_0v80/delay/A-Z/fall   the table misses by 3 ps\n"
+        f"ladder-ci:liberty:{CELL}/tt_025C_0v80/present   tool: not read\n")
+    assert problems == []
+    assert benched_items(rows) == {f"{CELL}/tt_025C_0v80/slew/TE-Z~pos/fall/between"}
+
+
+def test_item_edge_finds_the_benched_edge(kit_cells):
+    _, cells = kit_cells
+    cell = cells[CELL]
+    enable = item_edge(cell, parse_item(items()["slew/TE-Z/fall/between"]))
+    assert (enable.arc.timing_type, enable.output_edge) == ("three_state_enable", "fall")
+    data = item_edge(cell, parse_item(items()["delay/A-Z/fall"]))
+    assert (data.arc.timing_type, data.output_edge) == ("combinational", "fall")
+
+
+@pytest.mark.parametrize("reference_ps, passed", [(100.0, True), (105.3, False), (94.9, False)])
+def test_item_against_our_bench_just_past_the_bound(reference_ps, passed):
+    edge = SimpleNamespace(table_names=("cell_fall", "fall_transition"))
+    timing = {"tables": {"fall_transition": flat(100.0)}}
+    job = SimpleNamespace(context={"edge": edge, "item": f"{CELL}/tt_025C_0v80/slew/TE-Z~pos/fall/between",
+                                   "timing": timing, "slew": 0.5, "loads": [(0.005, 3e-15)]})
+    comparison, = compare_item_runs([job], [{"delay0": 1e-9, "slew0": reference_ps * 1e-12}], 1.0)
+    assert comparison.passed is passed
+    assert comparison.model == pytest.approx(100.0)

@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 from ensub.benches import BenchError, stack_reference
-from ensub.checks.common import CheckError
-from ensub.checks.disable import compare_direct, compare_release
+from ensub.arcs import disable_edges
+from ensub.checks.common import CheckError, written_edges
+from ensub.checks.disable import compare_direct, compare_release, release_point
 from ensub.measure import MeasureError, disable_crossing, read_columns
 
 CASES = Path(__file__).parent / "cases"
@@ -130,3 +131,36 @@ def test_release_band_and_guard():
         compare_release(jobs(44.0, 50.0), values(47.0, 90.0))
     with pytest.raises(CheckError, match="not positive"):
         compare_release(jobs(44.0, 50.0), values(-1.0, 90.0))
+
+
+# RELEASE POINT AND LEFT-OUT ARCS
+
+def disable_library(cell, slews, rise, fall):
+    timings = [{"pin": "Z", "related_pin": "TE", "timing_type": "three_state_disable", "timing_sense": "negative_unate",
+                "tables": {"cell_rise": (slews, [0.003, 0.1], [[v, v] for v in rise]),
+                           "cell_fall": (slews, [0.003, 0.1], [[v, v] for v in fall])}}]
+    return {cell.name: {"pins": {"Z": 0.002}, "directions": {}, "timings": timings}}
+
+
+def test_release_point_takes_the_second_slowest_kit_slew(kit_cells):
+    _, cells = kit_cells
+    cell = cells["sky130_fd_sc_hd__einvp_2"]
+    kit_slews = [timing.tables["cell_rise"].index_1 for timing in cell.timings
+                 if timing.timing_type == "three_state_disable"][0]
+    slews = kit_slews + [kit_slews[-1] * 2.3]
+    library = disable_library(cell, slews, [0.006 - 0.01 * k for k in range(len(slews))],
+                              [0.14 + 0.1 * k for k in range(len(slews))])
+    _, points = release_point([cell], library)
+    assert {point[1] for point in points} == {kit_slews[-2]}
+    row = len(kit_slews) - 2
+    assert sorted(point[3] for point in points) == pytest.approx([6.0 - 10.0 * row, 140.0 + 100.0 * row])
+
+
+def test_a_left_out_arc_is_named_and_a_missing_cell_fails(kit_cells, capsys):
+    _, cells = kit_cells
+    cell = cells["sky130_fd_sc_hd__einvp_2"]
+    library = {cell.name: {"pins": {}, "directions": {}, "timings": []}}
+    assert written_edges(library, cell, disable_edges(cell), "check disable") == []
+    assert capsys.readouterr().out.count("is left out of the library") == 2
+    with pytest.raises(CheckError, match="not in the library"):
+        written_edges({}, cell, disable_edges(cell), "check disable")

@@ -146,14 +146,14 @@ def test_points_at_table_corners_and_the_known_point(setting, kit_cells):
     assert len(history_points([cells[CELL]], {CELL: setting}, library, RUNG, CORNER)) == 4
 
 
-def test_missing_cell_or_arc_fails(setting, kit_cells):
+def test_missing_cell_fails_and_a_left_out_arc_is_named(setting, kit_cells, capsys):
     _, cells = kit_cells
     with pytest.raises(CheckError, match="not in the library"):
         history_points([cells[CELL]], {CELL: setting}, {}, CORNER, CORNER)
     library = written(cells[CELL])
     library[CELL]["timings"] = []
-    with pytest.raises(CheckError, match="0 timing groups"):
-        history_points([cells[CELL]], {CELL: setting}, library, CORNER, CORNER)
+    assert history_points([cells[CELL]], {CELL: setting}, library, CORNER, CORNER) == []
+    assert "three_state_enable/rise is left out of the library" in capsys.readouterr().out
 
 
 def test_checked_points_use_the_dc_hold(setting, kit_cells):

@@ -5,7 +5,8 @@ from pathlib import Path
 from ..arcs import edges
 from ..characterise import LOAD_UNIT, TIME_UNIT, transition_job
 from ..interp import bilinear
-from .common import CheckError, Comparison, run_check, timing_bound
+from .common import CheckError, Comparison, run_check, timing_bound, written_edges
+from .coverage import PENDING, read_pending
 
 ITEM_NAME = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^/~-]+)-(?P<pin>[^/~]+)"
                        r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between)?$")
@@ -88,7 +89,7 @@ def direct_jobs(cells, settings, library):
     jobs = []
     for cell in cells:
         own = library[cell.name]
-        for edge in edges(cell):
+        for edge in written_edges(library, cell, edges(cell), "check arcs"):
             timing = find_timing(own, edge.arc.related_pin, edge.arc.pin, SENSE_KEYS[edge.arc.timing_sense])
             index_1, index_2, _ = timing["tables"][edge.table_names[0]]
             z_capacitance = own["pins"][edge.arc.pin]
@@ -116,11 +117,86 @@ def compare_direct(jobs, values, derate):
     return comparisons
 
 
-def main(project, arguments):
+# ITEMS THAT SIGNOFF'S OWN BENCH CANNOT JUDGE
+
+def benched_items(rows):
+    """Item names that a pending row names exactly (no wildcard) under an arcs key with a 'tool:' reason.
+    Such a row says that signoff's own bench differs from ours at that item for a reason other than the
+    load offset, so the item is judged against a direct run of our bench at its point instead."""
+    names = set()
+    for row in rows:
+        words = row.key.split(":", 2)
+        if len(words) == 3 and words[1] == "arcs" and "*" not in words[2] and row.reason.startswith("tool:"):
+            names.add(words[2])
+    return names
+
+
+def item_edge(cell, parsed):
+    """The benched edge that an arcs item names."""
+    output_edge = parsed["table"].split("_")[-1] if parsed["table"].startswith("cell_") else parsed["table"].split("_")[0]
+    found = [edge for edge in edges(cell) if edge.arc.related_pin == parsed["related"] and edge.arc.pin == parsed["pin"]
+             and edge.output_edge == output_edge
+             and (parsed["sense"] is None or edge.arc.timing_sense == SENSES[parsed["sense"]])]
+    if len(found) != 1:
+        raise CheckError(f"{len(found)} benched edges match {parsed['cell']} {parsed['related']}-{parsed['pin']} "
+                         f"{parsed['table']}")
+    return found[0]
+
+
+def item_jobs(items, cells, settings, library):
+    """A direct run of our bench at each item's slew and at its load plus our Z capacitance."""
+    by_name = {cell.name: cell for cell in cells}
+    jobs = []
+    for item in items:
+        parsed = parse_item(item)
+        if parsed["cell"] not in by_name or parsed["cell"] not in library:
+            raise CheckError(f"{item['name']}: {parsed['cell']} is not characterised here")
+        cell = by_name[parsed["cell"]]
+        edge = item_edge(cell, parsed)
+        timing = find_timing(library[cell.name], parsed["related"], parsed["pin"], parsed["sense"])
+        load = parsed["load"] + library[cell.name]["pins"][parsed["pin"]]
+        external = parsed["load"] * LOAD_UNIT
+        jobs.append(transition_job(cell, settings[cell.name], edge, parsed["slew"], [(load, external)],
+                                   {"edge": edge, "timing": timing, "item": item["name"]}))
+    return jobs
+
+
+def compare_item_runs(jobs, values, derate):
+    """The item's own table against our direct run at its point."""
+    comparisons = []
+    for job, result in zip(jobs, values):
+        edge = job.context["edge"]
+        name = job.context["item"]
+        table = edge.table_names[0] if "/delay/" in name else edge.table_names[1]
+        scale = 1.0 if "/delay/" in name else derate
+        reference = result["delay0" if "/delay/" in name else "slew0"] / TIME_UNIT * scale * 1000.0
+        index_1, index_2, values_ = job.context["timing"]["tables"][table]
+        load = job.context["loads"][0][0]
+        model = bilinear(index_1, index_2, values_, job.context["slew"], load) * 1000.0
+        comparisons.append(Comparison(f"{name} (our bench at the item's point)", model, reference,
+                                      timing_bound(reference)))
+    return comparisons
+
+
+def main(project, arguments, pending=PENDING):
+    rows, problems = read_pending(pending)
+    if problems:
+        for problem in problems:
+            print(f"check arcs: FAIL {problem}")
+        return False
+    benched = benched_items(rows)
+
     def compare_corner(corner, library, cells, settings, runner, header):
-        comparisons = compare_items(report_items(arguments.report), library, corner["name"]) if arguments.report else []
+        derate = header.attributes["slew_derate_from_library"]
+        comparisons = []
+        if arguments.report:
+            items = [item for item in report_items(arguments.report)
+                     if parse_item(item)["corner"] == corner["name"]]
+            comparisons += compare_items([item for item in items if item["name"] not in benched], library)
+            own = item_jobs([item for item in items if item["name"] in benched], cells, settings, library)
+            comparisons += compare_item_runs(own, runner.run(own, f"{corner['name']} items on our bench"), derate)
         jobs = direct_jobs(cells, settings, library)
         values = runner.run(jobs, f"{corner['name']} off-grid")
-        return comparisons + compare_direct(jobs, values, header.attributes["slew_derate_from_library"])
+        return comparisons + compare_direct(jobs, values, derate)
 
     return run_check(project, "arcs", compare_corner)

@@ -35,6 +35,22 @@ class Comparison:
         return self.error <= self.allowed
 
 
+def written_edges(library, cell, found, label):
+    """The edges whose arc the library holds. An arc left out at a corner is named here and left to
+    ensub check coverage, which requires its pending row."""
+    if cell.name not in library:
+        raise CheckError(f"{cell.name} is not in the library")
+    timings = library[cell.name]["timings"]
+    kept = []
+    for edge in found:
+        if any(t["related_pin"] == edge.arc.related_pin and t["pin"] == edge.arc.pin
+               and t["timing_type"] == edge.arc.timing_type for t in timings):
+            kept.append(edge)
+        else:
+            print(f"{label}: {cell.name} {edge.name} is left out of the library, so it is not checked here")
+    return kept
+
+
 def timing_bound(reference_ps, percent=ERROR_PCT, floor_ps=ERROR_PS):
     return max(abs(reference_ps) * percent / 100.0, floor_ps)
 

@@ -5,7 +5,7 @@ from ..benches import ramp_times, release_deck, window
 from ..characterise import EDGE_START, LOAD_UNIT, TIME_UNIT, FixedRender, Job, disable_job, estimates
 from ..interp import bilinear
 from .arcs import off_grid_points
-from .common import CheckError, Comparison, run_check, timing_bound
+from .common import CheckError, Comparison, run_check, timing_bound, written_edges
 
 DISABLE = "three_state_disable"
 RELEASE_CELL = "sky130_fd_sc_hd__einvp_2"
@@ -28,7 +28,7 @@ def direct_jobs(cells, settings, library):
         if cell.name not in library:
             raise CheckError(f"{cell.name} is not in the library")
         own = library[cell.name]
-        for edge in disable_edges(cell):
+        for edge in written_edges(library, cell, disable_edges(cell), "check disable"):
             index_1, index_2, values = find_disable(own, edge.arc.related_pin, edge.arc.pin, edge.table_names[0])
             z_capacitance = own["pins"][edge.arc.pin]
             slews = off_grid_points(index_1)
@@ -120,6 +120,13 @@ def main(project, arguments):
         jobs = direct_jobs(cells, settings, library)
         values = runner.run(jobs, f"{corner['name']} disable off-grid")
         comparisons = compare_direct(jobs, values)
+
+        # The release bench is the one-point second simulation of the disable delay, and its band was set
+        # at the kit corner. On a rung the 0 to Z delay of einvp_2 is a few picoseconds or negative at every
+        # kit slew (6.6 ps at 0.01 ns and 1.28 V), far below the time Z needs to reach the hold level.
+        if corner.get("rung"):
+            print(f"check disable: {corner['name']}: the release bench is run at the kit corner only")
+            return comparisons
 
         # the on current is the DC state before the edge, so any off-grid run of the edge gives it
         on_currents = {(job.cell, job.context["edge"].name): result["on0"] for job, result in zip(jobs, values)}

@@ -12,7 +12,7 @@ from ..interp import bilinear
 from ..kit import KitError
 from ..spice import SpiceError
 from .arcs import SENSE_KEYS, find_timing
-from .common import ERROR_PCT, ERROR_PS, CheckError, read_library, timing_bound
+from .common import ERROR_PCT, ERROR_PS, CheckError, read_library, timing_bound, written_edges
 from .coverage import PENDING, gives_figure, read_pending
 
 NAME = "check history"
@@ -112,7 +112,7 @@ def history_points(cells, settings, library, corner, kit_corner):
     jobs = []
     for cell in cells:
         setting = dataclasses.replace(settings[cell.name], hold_history="dc")
-        for edge in edges(cell):
+        for edge in written_edges(library, cell, edges(cell), "check history"):
             if edge.arc.timing_type != ENABLE:
                 continue
             (index_1, index_2, values), z_capacitance = enable_table(library, cell, edge)

@@ -5,7 +5,7 @@ from ..arcs import disable_edges, edges, outputs_of
 from ..characterise import TIME_UNIT, disable_job, external_loads, transition_job
 from .arcs import SENSE_KEYS, find_timing
 from .disable import find_disable
-from .common import CheckError, Comparison, run_check, timing_bound
+from .common import CheckError, Comparison, run_check, timing_bound, written_edges
 
 TIGHTENED = ("gmin", "abstol", "chgtol")
 
@@ -42,7 +42,7 @@ def cell_jobs(cell, setting, library, variant):
     jobs = []
     own = library[cell.name]
     capacitance = own["pins"][outputs_of(cell)[0].name]
-    for edge in edges(cell):
+    for edge in written_edges(library, cell, edges(cell), "check options"):
         timing = find_timing(own, edge.arc.related_pin, edge.arc.pin, SENSE_KEYS[edge.arc.timing_sense])
         index_1, index_2, delays = timing["tables"][edge.table_names[0]]
         slews = timing["tables"][edge.table_names[1]][2]
@@ -52,7 +52,7 @@ def cell_jobs(cell, setting, library, variant):
         jobs.append(transition_job(cell, setting, edge, index_1[0], loads,
                                    {"edge": edge, "variant": variant,
                                     "table": (delays[0][0] * 1000, slews[0][0] * 1000)}))
-    for edge in disable_edges(cell):
+    for edge in written_edges(library, cell, disable_edges(cell), "check options"):
         index_1, index_2, delays = find_disable(own, edge.arc.related_pin, edge.arc.pin, edge.table_names[0])
         loads, _ = external_loads(index_2[:1], capacitance, setting.load_index)
         jobs.append(disable_job(cell, setting, edge, index_1[:1], loads[0][1],

@@ -80,6 +80,8 @@ One deck covers one slew row of a table, and the loads are stepped with `alter` 
 
 Before the measured edge, the cell drives Z to the final level with the enable asserted. The enable is then released over 20 ps, and a 100 ohm switch holds Z at the other rail for 30 intrinsic delays (1.5 ns at tt_025C_1v80). The switch opens at the start of the enable ramp. This leaves the inner stack node at the level that a recently disabled driver has. A hold from the DC operating point instead left the node charged further and made ebufn_2's enable rise 5.6 percent slower than `signoff`'s own run at 23 ps and 3.25 fF.
 
+The switch closes over 10 ps. Closed in 0.1 ps it stopped the transient ("timestep too small" in the switch) on einvp_2's enable fall at 0.35 V and 136 fF. Every time point of a PWL source is written with twelve digits, because on a low rung a ramp of a few picoseconds starts after a hold of microseconds, and with six digits its points printed as one.
+
 ### Disable arcs
 
 One definition is used for every cell. Before the enable edge the cell drives Z, and an ideal source holds Z at the previous level moved 10 percent of the supply toward mid-rail (0.9 VDD after a high, 0.1 VDD after a low). The current into that source just before the edge is the on current. The disable delay runs from the enable pin's 50 percent point to the last instant at which the magnitude of that current falls through 10 percent of the on current. cell_rise is 0 to Z and cell_fall is 1 to Z, on the kit's del_1_7_7 template, and timing_sense is the kit's (negative_unate on einvp, positive_unate on ebufn and einvn).
@@ -164,7 +166,7 @@ The mean and largest full-swing charges move the index offset of every table. Ea
 
 ### Input capacitance and leakage
 
-Input pins are ramped from 0 to VDD and back in 100 ps, with 2 ns of settling after each ramp. rise_capacitance and fall_capacitance are the charge over each ramp, each the larger over the states of the other input, and capacitance is their mean. Leakage is the power delivered by every source in a DC operating point, in each `when` state of the kit, and cell_leakage_power is the mean over the states.
+Input pins are ramped from 0 to VDD and back in 100 ps, with 2 ns of settling after each ramp. rise_capacitance and fall_capacitance are the charge over each ramp, each the larger over the states of the other input, and capacitance is their mean. On a rung the ramp and the settling time are stretched by the rung's time scale. The DC current that flows through the pin at each level (the leakage of the off devices, read at the end of each settling time) is taken out of the charge, with the mean of the two levels' currents during the ramp. Without this, einvp_2's Z charge at 0.35 V came out with the wrong sign over the rising step, because 1.9 ms of settling integrates more leakage than the 17.5 mV step moves charge. Leakage is the power delivered by every source in a DC operating point, in each `when` state of the kit, and cell_leakage_power is the mean over the states.
 
 ## Simulation window
 
@@ -175,6 +177,24 @@ On a rung both estimates are the kit corner's multiplied by (VDD / 1.8 V) times 
 ## Grids
 
 At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, and so is the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index and the table is rebuilt. At most six points are added per axis, in at most three rounds, and the last grid is probed once more. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
+
+### Crossing survey
+
+Before the grid rule was fixed, `ensub survey` simulated einvp_2 and einvn_1 at 0.50, 0.40 and 0.35 V on the kit's slew axis from 0.01 ns, extended at the kit's ratio until the largest A to Z output slew at the largest load was covered, at the smallest and largest index load (`ensub --config configs/ensub.toml survey`, 2026-12-20, 584 decks). The slew axes reached 77.8 us, 0.95 ms and 2.2 ms. Every sign change it found:
+
+| rung | cell | arc | load (fF) | delays around the change | zero near |
+|---|---|---|---|---|---|
+| 0.50 V | einvp_2 | TE to Z disable, 0 to Z | 2.94 | +8.48 ns at 42.3 ns, -19.1 ns at 97.6 ns | 59 ns |
+| 0.50 V | einvn_1 | TE_B to Z disable, 1 to Z | 2.49 | +118 ns at 225 ns, -43.2 ns at 519 ns | 440 ns |
+| 0.40 V | einvp_2 | TE to Z disable, 0 to Z | 2.94 | +119 ns at 519 ns, -168 ns at 1.20 us | 0.80 us |
+| 0.40 V | einvn_1 | TE_B to Z disable, 1 to Z | 2.49 | +1.41 us at 2.76 us, -335 ns at 6.35 us | 5.7 us |
+| 0.40 V | einvp_2 | A to Z fall | 2.94 | +33.1 us at 413 us, -12.1 us at 953 us | 808 us |
+| 0.35 V | einvp_2 | TE to Z disable, 0 to Z | 2.94 | +133 ns at 2.76 us, -1.03 us at 6.35 us | 3.2 us |
+| 0.35 V | einvn_1 | TE_B to Z disable, 1 to Z | 2.49 | +3.70 us at 14.6 us, -4.00 us at 33.8 us | 24 us |
+| 0.35 V | einvp_2 | A to Z fall | 2.94 | +39.8 us at 953 us, -116 us at 2.20 ms | 1.27 ms |
+| 0.35 V | einvp_2 | TE to Z enable fall | 2.94 | +106 us at 953 us, -124 us at 2.20 ms | 1.52 ms |
+
+No delay changed sign at the largest load, and no A to Z or enable delay changed sign at 0.50 V, which agrees with the earlier trial of einvp_2's A to Z fall. The disable crossings come where the plan expected them in kind but not in place. The einvp_2 0 to Z crossing at 0.40 V lies near 0.8 us, not near 0.8 ns, because the enable device's current decays on the rung's own time scale, orders of magnitude slower than at 1.8 V. The A to Z and enable crossings at the light load lie near the end of each axis, where the input ramp is slower than the output. These findings fixed the rule below: a data or enable crossing ends the pin's axis only where its probe misses, and a disable crossing never cuts the axis.
 
 ### Grids on a rung
 
@@ -191,7 +211,7 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 |---|---|---|
 | `ensub check arcs` | signoff's failing arcs items at load plus C_Z, and direct runs at the middle of the last and of the third interval of each axis | 5 % or 2 ps, worst point |
 | `ensub check disable` | direct disable runs at the same off-grid slews and loads against the table interpolated as OpenSTA does | 5 % or 2 ps, worst point |
-| `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges | table between half the release delay and the release delay |
+| `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges, at tt_025C_1v80 only | table between half the release delay and the release delay |
 | `ensub check options` | the first point of every arc edge, disable arcs included, once with gmin, abstol and chgtol ten times smaller and once with the step ten times smaller | 5 % or 2 ps |
 | `ensub check outcap` | Z capacitance against AC analysis at the rails | 20 % |
 | `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
@@ -199,7 +219,7 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 | `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf; 1 % for the sum |
 | `ensub check coverage` | every cell, arc, table and corner of the configuration in the written libraries, and signoff's reference check | nothing absent without a row that gives its figure, nothing absent at tt_025C_1v80, reference check "pass" |
 
-The release bench is the second simulation of the disable delay. Z is driven against a resistor divider between the rails with no ideal source. Its Thevenin resistance is the hold distance (0.1 VDD) over the on current, and its Thevenin voltage lies past the hold level so that it draws 10 percent of the on current there. Z crosses the hold level toward mid-rail once the cell's current there has fallen to 10 percent of the on current, which is the table's definition, but only after Z has charged its own node and the inner stack node through that resistance. The release delay is therefore later than the table, and the check requires the table to lie between half the release delay and the release delay. This fails a factor of 2 either way, and the check refuses a point where the two edges' release delays lie within that band of each other, so a swapped rise and fall fails too. In the run of the Figures section the table gave 44.7 and 286.9 ps on einvp_2 at 0.65 ns and the release bench 59.7 and 392.7 ps. A release through a single resistor to the far rail could not be made tight: with the resistor drawing the whole on current, Z departed 109 ps before the enable's 50 percent point on the gradual 0 to Z cutoff, and with 10 percent it departed 101 to 525 ps late.
+The release bench is the second simulation of the disable delay. Z is driven against a resistor divider between the rails with no ideal source. Its Thevenin resistance is the hold distance (0.1 VDD) over the on current, and its Thevenin voltage lies past the hold level so that it draws 10 percent of the on current there. Z crosses the hold level toward mid-rail once the cell's current there has fallen to 10 percent of the on current, which is the table's definition, but only after Z has charged its own node and the inner stack node through that resistance. The release delay is therefore later than the table, and the check requires the table to lie between half the release delay and the release delay. This fails a factor of 2 either way, and the check refuses a point where the two edges' release delays lie within that band of each other, so a swapped rise and fall fails too. In the run of the Figures section the table gave 44.7 and 286.9 ps on einvp_2 at 0.65 ns and the release bench 59.7 and 392.7 ps. The release bench is not run on the ladder rungs. There einvp_2's 0 to Z delay is a few picoseconds or negative at every kit slew (6.6 ps at 0.01 ns and 1.28 V), while Z needs tens of picoseconds to reach the hold level through the divider (47 ps at 1.28 V, 475 ps at 0.80 V, configs/ci_ladder.toml trial of 2026-12-20), so no point of the rung tables lies inside the band. The off-grid direct runs of the disable tables run on every rung. A release through a single resistor to the far rail could not be made tight: with the resistor drawing the whole on current, Z departed 109 ps before the enable's 50 percent point on the gradual 0 to Z cutoff, and with 10 percent it departed 101 to 525 ps late.
 
 `ensub check coverage` accepts a row for an absent part under the keys `ensub:absent:CORNER`, `ensub:absent:CELL/CORNER`, `ensub:absent:CELL/CORNER/RELATED-PIN/TIMING_TYPE`, or signoff's own `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`. The reason must give a figure with its unit or say that the part failed.
 
