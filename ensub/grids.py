@@ -18,6 +18,7 @@ class Grid:
     added_slews: int = 0
     added_loads: int = 0
     misses: list = field(default_factory=list)
+    centre: bool = False   # also probe the centre of the last cell (ladder rungs)
 
     def index_2(self):
         return [index for index, _ in self.loads]
@@ -53,6 +54,8 @@ def probes(grid):
         for k in range(len(slews) - 1):
             if grid.delay[(slews[k], index)] * grid.delay[(slews[k + 1], index)] < 0:
                 found.add(((slews[k] + slews[k + 1]) / 2, index, "slew", k))
+    if grid.centre:
+        found.add(((slews[-2] + slews[-1]) / 2, (loads[-2] + loads[-1]) / 2, "centre", len(slews) - 2))
     return sorted(found)
 
 
@@ -85,16 +88,19 @@ def find_misses(grid, measured, kinds=("delay", "slew")):
 
 
 def refine(grid):
-    """Add the midpoint of every interval with a miss, within the cap; True if the grid grew."""
+    """Add the midpoint of every interval with a miss, within the cap; True if the grid grew. A miss at
+    the centre of the last cell adds the midpoints of the last slew and the last load interval."""
     grew = False
     slews = list(grid.slews)
-    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "slew"}):
+    last_load = len(grid.loads) - 2
+    centre = [m for m in grid.misses if m["axis"] == "centre"]
+    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "slew"} | {m["interval"] for m in centre}):
         if grid.added_slews < MAX_ADDED:
             slews.append((grid.slews[k] + grid.slews[k + 1]) / 2)
             grid.added_slews += 1
             grew = True
     loads = list(grid.loads)
-    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "load"}):
+    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "load"} | ({last_load} if centre else set())):
         if grid.added_loads < MAX_ADDED:
             index = (grid.loads[k][0] + grid.loads[k + 1][0]) / 2
             loads.append((index, (grid.loads[k][1] + grid.loads[k + 1][1]) / 2))

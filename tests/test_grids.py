@@ -60,3 +60,19 @@ def test_misses_name_the_table_kind():
     misses = find_misses(grid, {(0.055, 0.003, "slew", 0): (0.058, 0.2)})
     assert [m["kind"] for m in misses] == ["slew"]
     assert misses[0]["probe"] == 0.2 and misses[0]["table"] == pytest.approx(0.05)
+
+
+def test_centre_of_the_last_cell_is_probed_and_refined_in_both_axes():
+    grid = Grid([0.1, 1.0, 3.0], [(0.001, 5e-16), (0.01, 9.5e-15), (0.03, 2.95e-14)])
+    for slew in grid.slews:
+        for index in grid.index_2():
+            grid.delay[(slew, index)] = slew + index
+    assert all(probe[2] != "centre" for probe in probes(grid))
+    grid.centre = True
+    centre = [probe for probe in probes(grid) if probe[2] == "centre"]
+    assert centre == [(2.0, 0.02, "centre", 1)]
+    grid.misses = [{"axis": "centre", "interval": 1, "kind": "slew", "slew": 2.0, "index": 0.02,
+                    "table": 1.0, "probe": 1.1}]
+    assert refine(grid)
+    assert grid.slews == [0.1, 1.0, 2.0, 3.0]
+    assert grid.index_2() == [0.001, 0.01, 0.02, 0.03]

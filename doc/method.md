@@ -63,6 +63,14 @@ Figures from `ensub --config configs/ensub.toml devices`, ngspice-45, 2026-12-20
 
 Five listed supplies (0.60 V and below) lie below the nfet_01v8 Vth, and the 0.70 V rung lies 6 mV above it. pfet_01v8_hvt is the weaker device at every supply.
 
+## Supply ladder
+
+The ladder runs at tt and 25 C. Its top rung is the lowest supply of any sky130_fd_sc_hd Liberty file in the kit, read from each file's name and checked against its operating_conditions (1.28 V, from ss_n40C_1v28). configs/ensub.toml lists the rungs below it, 1.10, 0.95, 0.80, 0.70, 0.60, 0.50, 0.45, 0.40 and 0.35 V, and builds those down to 0.60 V (`lowest_built`). Corners are named as the kit names its own (tt_025C_0v60). The rungs from 0.50 V down stand in signoff/pending as not built yet, and `ensub check coverage` requires a row for every listed rung that is not built.
+
+configs/ci_ladder.toml is the CI scope: einvp_2 and einvn_1 at tt_025C_1v28 and tt_025C_0v80. Every rung of a scope holds the same cells, because signoff judges every listed cell at every corner. signoff/ladder.toml includes the scope file that `ensub signoff-scope` writes from the configuration (signoff/ladder-ci.toml, signoff/ladder-full.toml), and CI compares the committed scope file with a fresh one.
+
+A rung's library carries operating_conditions, nom_voltage and default_operating_conditions for the rung, and a voltage_map of the supplies that the cells' pg_pins name (VPWR and VPB at the rung's supply, VGND and VNB at 0). default_max_transition is the rung's smallest input max_transition.
+
 ## Benches
 
 | bench | side state | Z before the edge | measured |
