@@ -3,7 +3,7 @@ from pathlib import Path
 
 from .liberty import missed, pin_slews, rung_limits
 
-CHECKS = ("arcs", "disable", "options")
+CHECKS = ("arcs", "disable", "options", "paths", "history")
 
 
 class ReportError(RuntimeError):
@@ -142,6 +142,21 @@ def render(run, corners, cells, results, checks):
         lines.append(f"| {name} | {figure(check_worst(checks['arcs'], name, 'stand-in'))} "
                      f"| {figure(check_worst(checks['arcs'], name, 'direct'))} "
                      f"| {figure(check_worst(checks['disable'], name))} | {figure(check_worst(checks['options'], name))} |")
+    lines += ["", "## Paths, bus paths and enable history", "",
+              "Whole paths are held to 10 %. A bus case or enable history point that misses stands in signoff/pending by "
+              "name.", "",
+              "| rung | whole paths within 10 % | worst whole path | bus cases that miss | enable history points beyond 5 % or 2 ps |",
+              "|---|---|---|---|---|"]
+    for corner in corners:
+        name = corner["name"]
+        paths = [r for r in checks["paths"]["paths"] if r["corner"] == name]
+        bus = [r for r in checks["paths"]["bus"] if r["corner"] == name]
+        points = [r for r in checks["history"]["points"] if r["corner"] == name]
+        top = max(paths, key=lambda r: abs(r["error_pct"])) if paths else None
+        worst = f"{top['error_pct']:+.1f} % ({top['setting']} {top['case']})" if top else "not run"
+        lines.append(f"| {name} | {sum(r['passed'] for r in paths)} of {len(paths)} | {worst} "
+                     f"| {sum(r['verdict'] in ('miss', 'listed miss') for r in bus)} of {len(bus)} "
+                     f"| {sum(r['verdict'] in ('miss', 'listed miss') for r in points)} of {len(points)} |")
     return "\n".join(lines) + "\n"
 
 

@@ -236,9 +236,12 @@ def judge_absent(absent, rows, kit_corner, source=PENDING):
     return excused, failures
 
 
-def unused_rows(rows, absent):
+def unused_rows(rows, absent, parts=None):
+    """Rows that name a part which is present; with parts, only rows of the parts this configuration expects."""
     named = {part.named for part in absent}
-    return [row for row in rows if row.part is not None and row.part not in named]
+    expected = None if parts is None else {part.named for part in parts}
+    return [row for row in rows if row.part is not None and row.part not in named
+            and (expected is None or row.part in expected)]
 
 
 def judge_reference(report):
@@ -393,7 +396,7 @@ def main(project, arguments, pending=PENDING):
         excused, missing = judge_absent(absent, rows, kit_corner, pending)
         failures += missing
 
-    unused = unused_rows(rows, absent)
+    unused = unused_rows(rows, absent, parts)
     path = project.build / "checks" / "coverage.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({

@@ -90,6 +90,22 @@ Before the measured edge, the cell drives Z to the final level with the enable a
 
 The switch closes over 10 ps. Closed in 0.1 ps it stopped the transient ("timestep too small" in the switch) on einvp_2's enable fall at 0.35 V and 136 fF. Every time point of a PWL source is written with twelve digits, because on a low rung a ramp of a few picoseconds starts after a hold of microseconds, and with six digits its points printed as one.
 
+### Enable history
+
+The enable delay depends on how long Z sat at the other rail, because the inner stack node charges through the A device meanwhile. The bench holds Z for 30 intrinsic delays, which agrees with the kit and with signoff's own run at tt_025C_1v80. `ensub check history` runs every enable arc again with Z held at the other rail from the DC operating point (the state of a bus held for long), at the four corners of its table, and at the kit corner also at einvp_2's enable fall at 1.302 ns and 5.229 fF. A point where the long hold is slower than the table by more than 5 percent or 2 ps stands in signoff/pending as `ensub:history:CORNER/CELL/ARC/EDGE/REGION` with its figure. The spread, from `ensub --config configs/ensub.toml check history` on the full run of 2026-12-20 (build/reports/history-full.md has every point):
+
+| corner | points | beyond the bound | heavy load, long hold slower by | light load, long hold slower by | largest |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 49 | 14 | 0.3 to 1.6 % | 1.3 to 45.5 % | einvp_2 TE fall at 1.5 ns, 2.94 fF: -36.4 ps against -19.8 ps |
+| tt_025C_1v28 | 48 | 15 | 0.2 to 2.6 % | 0.9 to 13.0 % | einvn_4 TE_B rise at 0.01 ns: 107.1 ps against 121.0 ps |
+| tt_025C_1v10 | 48 | 15 | 0.2 to 3.3 % | 0.7 to 14.6 % | einvn_4 TE_B rise at 0.01 ns: 230.6 ps against 264.3 ps |
+| tt_025C_0v95 | 48 | 13 | 0.1 to 4.2 % | 0.6 to 15.7 % | ebufn_2 TE_B rise at 0.01 ns: 864.6 ps against 1001 ps |
+| tt_025C_0v80 | 48 | 13 | 0.1 to 5.1 % | 0.8 to 17.3 % | ebufn_2 TE_B rise at 0.01 ns: 5.63 ns against 6.60 ns |
+| tt_025C_0v70 | 48 | 16 | 0.1 to 4.9 % | 0.6 to 17.9 % | ebufn_2 TE_B rise at 0.01 ns: 24.6 ns against 29.0 ns |
+| tt_025C_0v60 | 48 | 15 | 0.1 to 4.0 % | 0.6 to 17.8 % | ebufn_2 TE_B rise at 0.01 ns: 122.9 ns against 144.8 ns |
+
+At the heavy load the inner node's charge is small beside the load, and the long hold is at most 5.1 percent slower. At the light load it grows to 18 percent on the rungs, mostly on the rising enable. The known einvp_2 point is 35.1 ps in the table and 46.3 ps after the long hold (+31.7 percent). At tt_025C_1v80 the einvp cells' slow enable fall is negative, so there the percentage is large while the shift is 15 to 17 ps.
+
 ### Disable arcs
 
 One definition is used for every cell. Before the enable edge the cell drives Z, and an ideal source holds Z at the previous level moved 10 percent of the supply toward mid-rail (0.9 VDD after a high, 0.1 VDD after a low). The current into that source just before the edge is the on current. The disable delay runs from the enable pin's 50 percent point to the last instant at which the magnitude of that current falls through 10 percent of the on current. cell_rise is 0 to Z and cell_fall is 1 to Z, on the kit's del_1_7_7 template, and timing_sense is the kit's (negative_unate on einvp, positive_unate on ebufn and einvn).
@@ -222,6 +238,7 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 | `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges, at tt_025C_1v80 only | table between half the release delay and the release delay |
 | `ensub check options` | the first point of every arc edge, disable arcs included, once with gmin, abstol and chgtol ten times smaller and once with the step ten times smaller | 5 % or 2 ps |
 | `ensub check outcap` | Z capacitance against AC analysis at the rails | 20 % |
+| `ensub check history` | every enable arc with Z held from the DC operating point, at the four corners of its table | 5 % or 2 ps slower, a miss listed in signoff/pending |
 | `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v, or synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone, onto every written library | no warning, no unmapped instance, every cell of the library used |
 | `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf; 1 % for the sum |
