@@ -48,7 +48,7 @@ def check_worst(report, corner, kind=None):
 
 def figure(found):
     if found is None:
-        return "not run"
+        return "nothing compared"
     share, what, model, reference, count = found
     return f"{share * 100:.0f} % of the bound over {count} ({what}: {model:.4g} against {reference:.4g} ps)"
 
@@ -93,7 +93,7 @@ def render(run, corners, cells, results, checks):
              "kit's ratio until the largest A to Z output slew at the largest load is covered. Every interval where "
              "a delay changes sign is probed at its interpolated zero, with a 2 ps bound. A data or enable arc that "
              "misses there ends its pin's axis below the interval, and a disable arc that misses is left out. "
-             "Figures are shares of each check's bound (5 % or 2 ps).", "",
+             "Figures are shares of each check's bound (5 % or 2 ps). The stand-in reads signoff's ladder report, so it has no items at tt_025C_1v80, and a rung whose disable arcs are all left out has no disable comparison.", "",
              "## Rungs", "",
              "| rung | VDD (V) | time scale | weaker device | intrinsic estimate (ns) | arcs left out | cuts | crossings (missed) |",
              "|---|---|---|---|---|---|---|---|"]

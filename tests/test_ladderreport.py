@@ -23,7 +23,7 @@ def test_worst_in_both_orders():
 
 
 def test_figure_names_a_corner_that_was_not_run():
-    assert figure(None) == "not run"
+    assert figure(None) == "nothing compared"
     assert figure((0.5, "x", 1.0, 2.0, 3)).startswith("50 % of the bound over 3")
 
 
