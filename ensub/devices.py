@@ -291,7 +291,7 @@ def summary(device, figures):
 def hand_summary(device, hand):
     outcome = "pass" if hand["passed"] else "FAIL"
     return (f"hand check {device}: I({hand['v_top']:.4f} V) / I({hand['v_bottom']:.4f} V) = {hand['ratio']:.4f} "
-            f"({hand['ratio_error']:+.2%}), m {hand['m_hand']:.4f} by hand against {hand['m_fit']:.4f} fitted "
+            f"({hand['ratio_error']:+.2%}), m {hand['m_hand']:.4f} from the two currents against {hand['m_fit']:.4f} fitted "
             f"({hand['m_error']:+.2%}), limit {HAND_LIMIT:.0%}: {outcome}")
 
 

@@ -13,6 +13,18 @@ make check    # installs, runs the CI samples, sign-off, the own checks and the 
 
 .ci/run calls `make check`. `make check WORKERS=2` limits the number of ngspice processes.
 
+The full run is `make run` followed by
+
+```
+signoff run signoff/kit.toml
+signoff run signoff/ladder.toml -D scope=full
+.venv/bin/ensub --config configs/ensub.toml check arcs --report build/signoff/ladder-full/report.json
+.venv/bin/ensub --config configs/ensub.toml check coverage --report build/signoff/kit/report.json
+.venv/bin/ensub --config configs/ensub.toml report ladder --run TEXT
+```
+
+On this machine its characterisation (six cells at tt_025C_1v80 and at the six rungs from 1.28 to 0.60 V) took 8579 decks, about an hour with five to seven workers (reports/ladder.md, 2026-12-20). `make run` ends with exit status 1 today, because `ensub check paths` fails on the six-cell design at every rung below 1.80 V (doc/method.md, Ladder).
+
 ## Tools
 
 | tool | used for |

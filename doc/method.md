@@ -45,7 +45,7 @@ Figures from `ensub --config configs/ensub.toml devices`, ngspice-45, 2026-12-20
 | m | 1.83 | 2.63 |
 | DIBL (mV/V) | 54.1 | 72.9 |
 | hand check, current ratio over one decade | 9.97 | 9.76 |
-| hand check, m by hand and fitted | 1.830, 1.827 | 2.663, 2.635 |
+| hand check, m from the two read-off currents and fitted | 1.830, 1.827 | 2.663, 2.635 |
 
 | VDD (V) | nfet_01v8 on current (uA) | pfet_01v8_hvt on current (uA) |
 |---|---|---|
@@ -121,6 +121,8 @@ The reference copy was first built as the plan gives it, with Z held exactly at 
 The load index (total_output_net_capacitance) is the whole net capacitance, which includes the driver's own Z capacitance C_Z. OpenSTA adds the Z pin capacitance to the net, so with `set_load 0` on einvp_2 it looks the kit's table up at 0.00244 pF, the kit's C_Z. The bench therefore places an external capacitor of index_2 minus our C_Z, the same value that the Z pin carries. An index point that would leave less than 0.1 fF outside the cell is replaced by one point at C_Z + 0.5 fF, and the others below it are dropped.
 
 `signoff` places the whole index_2 on Z in its arcs runs, one C_Z above our tables. Those items stand as 'tool:' rows, and `ensub check arcs` reads each one from report.json and compares our table, interpolated as OpenSTA does at the item's slew and at its load plus C_Z, with the item's ngspice values. The bound is 5 percent or 2 ps, whichever is larger. The same check runs our bench directly at fixed off-grid points of every delay and slew table: the middle of the last interval and of the third interval on each axis.
+
+On the rungs two items differ from our tables for another reason. signoff's enable bench pulls Z to the other rail, releases it, and starts the enable ramp later, so on a slow ramp Z floats for a long time before the edge. On einvp_2's enable fall at 0.80 V (129.5 ns slew) Z drooped from 0.80 to 0.78 V before the ramp, and on einvp_8's at 0.70 V (1026 ns slew) from 0.70 to 0.67 V, while our bench holds Z at the rail until the ramp starts. signoff's own decks of these items, rerun with our options and a ten times finer step, gave output slews of 13.99 and 119.9 ns, where our bench at the same points gave 13.29 and 111.6 ns and our tables 13.25 and 110.9 ns. Each such item stands in signoff/pending under its exact name with a 'tool:' reason, and `ensub check arcs` judges a so-named item against a direct run of our bench at the item's slew and at its load plus C_Z instead of signoff's value.
 
 The convention was measured both ways on a two-stage path, einvp_2 driving ebufn_2's A, with a 100 ps input slew and 2 fF or 10 fF on the output (`ensub twostage`, reports/two-stage.md, 2026-12-19). OpenSTA's arrivals were compared with ngspice on the chain of the two extracted netlists.
 
@@ -336,3 +338,25 @@ From the cold `make check WORKERS=2` run at commit f025fe0 (reports/ci-budget.md
 | SDF round trip | arrivals unchanged to 0.5 ps; 8 of 24 cell arcs annotated, the 16 three-state arcs not (pending row) |
 
 Per stage, against the ngspice arrival at each net of the path (build/checks/paths.json of that run), OpenSTA's stage delays run from -15 % (bus_a rising from the enable of ebufn_2 with the other ebufn_2 disabled, its A at 0, light setting: 120.3 ps against 142.0 ps) to +16 % (bus_b falling from einvp_2 with the other einvp_2 disabled, its A at 1, and einvp_8's A on the bus, light setting: 128.5 ps against 111.3 ps). Along each path they partly cancel, leaving at most -8.4 %. Both extremes are stages into a shared bus with a disabled driver, the loading that the bus paths above measure.
+
+### Ladder
+
+From the full run of reports/ladder.md (configs/ensub.toml, 2026-12-20): characterisation of six cells at tt_025C_1v80 and the six rungs from 1.28 to 0.60 V took 8579 decks. The first pass took 58 minutes with five workers; the centre probe of the last cell, added after its off-grid miss on ebufn_8, took 997 more decks and 5 minutes with seven workers. The own checks then ran on every library written.
+
+| figure | value |
+|---|---|
+| arcs left out | 15 three_state_disable arcs at 0.80, 0.70 and 0.60 V, 10 for their crossing probe and 5 after refinement, by the larger miss of each arc (signoff/pending) |
+| slew axes cut | none: no A to Z or enable delay changed sign on a rung down to 0.60 V |
+| stand-in on the 427 failing arcs items of `signoff run signoff/ladder.toml -D scope=full` | 2130 comparisons, worst 94 % of the bound (einvn_4 A to Z rise slew at 0.60 V) |
+| off-grid direct runs of every delay and slew table, seven corners | 1344 comparisons, worst 78 % of the bound |
+| disable tables against direct off-grid runs | 218 comparisons, worst 51 % of the bound |
+| options: gmin, abstol and chgtol ten times smaller, and the step ten times smaller | 780 comparisons, worst 25 % of the bound |
+| enable history | 101 points beyond 5 % or 2 ps, listed (Enable history above) |
+| bus paths | 119 of 336 cases beyond 10 %, listed |
+
+Whole paths hold on the CI scope and miss on the six-cell design. On synth/tristate_bus_inverting.v (einvp_2 and einvn_1, configs/ci_ladder.toml) all 12 cases are within 10 percent at 1.28 V (worst -9.4 %) and at 0.80 V (worst -6.2 %). On synth/tristate_bus.v `ensub check paths` fails at every rung:
+
+- The smallest path (d1 through ebufn_2 onto bus_a, then einvn_1 to m) is 10.1 to 11.8 percent fast from 1.28 to 0.60 V, against -8.4 percent at 1.80 V. bus_a carries a disabled ebufn_2 whose A is 0, the state in which its inner stack node follows the bus, which one Z pin capacitance cannot carry (the bus cases ensub:bus:CORNER/ebufn_2/1off/A0/rise).
+- The largest path at the heavy setting (d2 rising through einvp_2, einvp_8 and ebufn_8 into 100 fF) is 10.2 to 13.1 percent slow from 0.95 to 0.60 V. OpenSTA carries a slew at einvp_8's A that is several times the slew at einvp_2's Z on the same net (2.9 ns at the driver against 13.9 ns at the load at 0.80 V), and einvp_8's stage comes out twice as slow as in ngspice. The cause was not found in this issue.
+
+These misses of an accuracy gate are outside the CI scope and are not in signoff/pending. They stand in reports/ladder.md and in the closing note of issue 9.
