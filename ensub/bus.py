@@ -4,6 +4,7 @@ import re
 from dataclasses import dataclass
 
 from .arcs import inputs_of, outputs_of
+from .checks.coverage import scoped_rows
 from .logic import evaluate, tokens
 from .paths import BOUND_PCT, Case, PathError, Setting
 from .synth import Instance, Netlist
@@ -111,16 +112,7 @@ def judge(results, rows, corners, cells):
     cells that ran (corners: names; cells: kit names) are judged; a row of another corner or cell is
     left alone, and a row that does not read as CORNER/CELL/... is an error."""
     scope = {(corner, short(cell)) for corner in corners for cell in cells}
-    keyed = {}
-    unreadable = []
-    for row in rows:
-        if not row.key.startswith(ROW_PREFIX):
-            continue
-        match = ROW_KEY.fullmatch(row.key)
-        if match is None:
-            unreadable.append(row.key)
-        elif (match["corner"], match["cell"]) in scope:
-            keyed[row.key] = row
+    keyed, unreadable = scoped_rows(rows, ROW_PREFIX, ROW_KEY, scope)
     judgements = []
     seen = set()
     for result in results:

@@ -129,6 +129,22 @@ def read_pending(path=PENDING):
     return parse_pending(path.read_text(), path)
 
 
+def scoped_rows(rows, prefix, key_form, scope):
+    """The rows under prefix whose key reads as key_form (a regex with corner and cell groups) and whose
+    (corner, cell) lies in scope, keyed by their key, and the keys that do not read."""
+    keyed = {}
+    unreadable = []
+    for row in rows:
+        if not row.key.startswith(prefix):
+            continue
+        match = key_form.fullmatch(row.key)
+        if match is None:
+            unreadable.append(row.key)
+        elif (match["corner"], match["cell"]) in scope:
+            keyed[row.key] = row
+    return keyed, unreadable
+
+
 # EXPECTED AND FOUND
 
 def expected_arcs(cells):

@@ -13,7 +13,7 @@ from ..kit import KitError
 from ..spice import SpiceError
 from .arcs import SENSE_KEYS, find_timing
 from .common import ERROR_PCT, ERROR_PS, CheckError, read_library, timing_bound, written_edges
-from .coverage import PENDING, gives_figure, read_pending
+from .coverage import PENDING, gives_figure, read_pending, scoped_rows
 
 NAME = "check history"
 REPORT = Path("build/reports/history.md")
@@ -150,16 +150,7 @@ def judge(results, rows, ran):
     """Each point against the bound and the pending rows. ran holds the (corner, short cell) pairs whose
     points came back; a row of any other pair is left alone, and a row that does not read as
     CORNER/CELL/ARC/EDGE/REGION fails."""
-    keyed = {}
-    unreadable = []
-    for row in rows:
-        if not row.key.startswith(ROW_PREFIX):
-            continue
-        match = ROW_KEY.fullmatch(row.key)
-        if match is None:
-            unreadable.append(row.key)
-        elif (match["corner"], match["cell"]) in ran:
-            keyed[row.key] = row
+    keyed, unreadable = scoped_rows(rows, ROW_PREFIX, ROW_KEY, ran)
     judgements = []
     seen = set()
     for point in results:
