@@ -1,5 +1,45 @@
 # CI budget
 
+## With the ladder CI scope
+
+Stage times of `make check WORKERS=2` in a fresh clone at commit 22faa5d on this machine (8 cores, two ngspice workers), 2026-12-20, with no .venv and no build/. Beside it the session ran two short signoff runs of the ladder and edited files. This is a benchmark, not a timed test. Every stage passed, with SIGNOFF OPEN on signoff/kit.toml and on signoff/ladder.toml (scope ci).
+
+| stage | time (s) |
+|---|---|
+| install (.venv, pip), the total less the stages | about 42 |
+| extract | 6 |
+| characterise (six cells at tt_025C_1v80, 616 decks simulated, 122 from the cache) | 798 |
+| liberty | 2 |
+| check outcap | 4 |
+| check busload | 1 |
+| check options (now also with the step ten times smaller) | 109 |
+| check disable | 23 |
+| check mapping | 1 |
+| check paths | 82 |
+| signoff run signoff/kit.toml (four faults included) | 155 |
+| check arcs (stand-in) | 28 |
+| check coverage | 2 |
+| report kit-corner | 2 |
+| check history (25 decks) | 15 |
+| ladder: signoff-scope ci against the committed file | 1 |
+| ladder: devices | 2 |
+| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28 and tt_025C_0v80, 678 decks simulated, 100 from the cache) | 454 |
+| ladder: liberty | 2 |
+| ladder: check options | 39 |
+| ladder: check disable | 8 |
+| ladder: check history | 7 |
+| ladder: check mapping | 1 |
+| ladder: check paths (12 cases of synth/tristate_bus_inverting.v and 16 bus cases per rung) | 37 |
+| ladder: signoff run signoff/ladder.toml -D scope=ci | 5 |
+| ladder: check arcs (stand-in) | 12 |
+| ladder: check coverage | 2 |
+| pytest (428 tests) | 8 |
+| whole `make check` | 1849 |
+
+The CI total is 30.8 minutes on two workers, inside the 40 minutes that the plan allows. The ladder stages add 9.5 minutes. The kit characterisation took 798 s, against 534 s at 00bf70b for the same 738 decks. In that time the charge benches gained three current measures per state, every PWL time point went to twelve digits, and the hold switch started closing over 10 ps. The difference was not traced further.
+
+## Kit corner only (issue 8 and before)
+
 Stage times of `make check WORKERS=2` in a fresh clone on this machine (8 cores, two ngspice workers), 2026-12-19, at three commits. Each run started with no .venv and no build/, and covers all six cells at tt_025C_1v80. Beside the run at 3e43808 a second characterisation ran on two further cores (the per-cell runs below), so its times include some contention; beside the run at f025fe0 the session ran OpenSTA and Yosys trials, and beside the run at 00bf70b one `ensub check paths` with three workers and a signoff reference run. This is a benchmark, not a timed test.
 
 | stage | 3e43808 (s) | f025fe0 (s) | 00bf70b (s) |
