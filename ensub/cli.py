@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import devices, ladder
 from .characterise import CharacteriseError, Runner, characterise
+from .checks.coverage import kit_corner_name
 from .extract import ExtractError, extract_cell
 from .kit import Kit, KitError, read_kit_liberty
 from .liberty import LibertyError, missed, write_library
@@ -41,6 +42,7 @@ class Project:
         self.workers = arguments.workers or os.cpu_count()
         self.cells = self.config["cells"]
         self._corners = None
+        self._top_rung = None
 
     def netlist(self, cell):
         return self.build / "netlists" / f"{cell}.spice"
@@ -61,14 +63,16 @@ class Project:
 
     def kit_corner(self):
         """The configured corner that the kit Liberty file is named after; the rungs scale its estimate."""
-        stem = Path(self.config["kit"]["liberty"]).stem
-        found = [corner for corner in self.config["corner"] if corner["name"] in stem]
-        if len(found) != 1:
-            raise KitError(f"{len(found)} configured corners match the kit Liberty {self.config['kit']['liberty']}")
-        return found[0]
+        name = kit_corner_name(self.config["kit"]["liberty"], self.config["corner"])
+        if name is None:
+            raise KitError(f"no configured corner is the kit corner of {self.config['kit']['liberty']}")
+        return [corner for corner in self.config["corner"] if corner["name"] == name][0]
 
     def top_rung(self):
-        return ladder.top_rung(self.kit.liberty_files(), self.kit.library)
+        """Read once a command, because it reads the header of every Liberty file of the kit."""
+        if self._top_rung is None:
+            self._top_rung = ladder.top_rung(self.kit.liberty_files(), self.kit.library)
+        return self._top_rung
 
     def ladder_supplies(self):
         """Every supply the device bench measures: the kit corner's and every listed rung."""
@@ -78,7 +82,7 @@ class Project:
         return self.build / "devices" / "devices.json"
 
     def rungs(self):
-        if "ladder" not in self.config or not self.config["ladder"].get("enabled", True):
+        if not ladder.ladder_enabled(self.config):
             return []
         measured = devices.read(self.devices_path())
         on_currents = {name: entry["on_current"] for name, entry in measured.items() if name in devices.DEVICES}
@@ -86,9 +90,9 @@ class Project:
 
     def unbuilt_rungs(self):
         """Rungs of the ladder below lowest_built, or None where the configuration selects its rungs."""
-        settings = self.config.get("ladder")
-        if not settings or not settings.get("enabled", True) or "select" in settings:
+        if not ladder.ladder_enabled(self.config) or "select" in self.config["ladder"]:
             return None
+        settings = self.config["ladder"]
         top = self.top_rung()
         built = ladder.built_supplies(self.config, top)
         return [ladder.corner_name(settings["process"], settings["temp"], vdd)
@@ -201,7 +205,7 @@ def command_report(project, arguments):
 
 def command_run(project, arguments):
     command_extract(project, arguments)
-    if "ladder" in project.config and project.config["ladder"].get("enabled", True):
+    if ladder.ladder_enabled(project.config):
         command_devices(project, arguments)
     command_characterise(project, arguments)
     command_liberty(project, arguments)

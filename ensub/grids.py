@@ -34,6 +34,24 @@ class Grid:
         return bilinear(self.slews, self.index_2(), self.table(values), slew, index)
 
 
+def sign_changes(grid, one_column=False):
+    """(axis, interval, line, first, second) for every interval where the delay changes sign: along the slew
+    axis in each column (line is the column's load index), and along the load axis in each row (line is the
+    row number). one_column reads the slew axis in the first column only."""
+    slews, loads = grid.slews, grid.index_2()
+    for index in loads[:1] if one_column else loads:
+        for k in range(len(slews) - 1):
+            first, second = grid.delay[(slews[k], index)], grid.delay[(slews[k + 1], index)]
+            if first * second < 0:
+                yield "slew", k, index, first, second
+    if not one_column:
+        for row, slew in enumerate(slews):
+            for k in range(len(loads) - 1):
+                first, second = grid.delay[(slew, loads[k])], grid.delay[(slew, loads[k + 1])]
+                if first * second < 0:
+                    yield "load", k, row, first, second
+
+
 def probes(grid):
     """Probe points: interval midpoints along the four edges, and beside every sign change of the delay."""
     slews, loads = grid.slews, grid.index_2()
@@ -46,14 +64,11 @@ def probes(grid):
         middle = (loads[k] + loads[k + 1]) / 2
         for slew in (slews[0], slews[-1]):
             found.add((slew, middle, "load", k))
-    for row, slew in enumerate(slews):
-        for k in range(len(loads) - 1):
-            if grid.delay[(slew, loads[k])] * grid.delay[(slew, loads[k + 1])] < 0:
-                found.add((slew, (loads[k] + loads[k + 1]) / 2, "load", k))
-    for column, index in enumerate(loads):
-        for k in range(len(slews) - 1):
-            if grid.delay[(slews[k], index)] * grid.delay[(slews[k + 1], index)] < 0:
-                found.add(((slews[k] + slews[k + 1]) / 2, index, "slew", k))
+    for axis, k, line, _, _ in sign_changes(grid):
+        if axis == "slew":
+            found.add(((slews[k] + slews[k + 1]) / 2, line, "slew", k))
+        else:
+            found.add((slews[line], (loads[k] + loads[k + 1]) / 2, "load", k))
     if grid.centre:
         found.add(((slews[-2] + slews[-1]) / 2, (loads[-2] + loads[-1]) / 2, "centre", len(slews) - 2))
     return sorted(found)
@@ -142,19 +157,11 @@ def crossing_probes(grid, one_column=False):
     one_column: the rows do not depend on the load (disable tables), so only the first column is read."""
     slews, loads = grid.slews, grid.index_2()
     found = []
-    for index in loads[:1] if one_column else loads:
-        for k in range(len(slews) - 1):
-            first, second = grid.delay[(slews[k], index)], grid.delay[(slews[k + 1], index)]
-            if first * second < 0:
-                zero = slews[k] + (slews[k + 1] - slews[k]) * first / (first - second)
-                found.append((zero, index, "slew", k))
-    if not one_column:
-        for row, slew in enumerate(slews):
-            for k in range(len(loads) - 1):
-                first, second = grid.delay[(slew, loads[k])], grid.delay[(slew, loads[k + 1])]
-                if first * second < 0:
-                    zero = loads[k] + (loads[k + 1] - loads[k]) * first / (first - second)
-                    found.append((slew, zero, "load", row))
+    for axis, k, line, first, second in sign_changes(grid, one_column):
+        if axis == "slew":
+            found.append((slews[k] + (slews[k + 1] - slews[k]) * first / (first - second), line, "slew", k))
+        else:
+            found.append((slews[line], loads[k] + (loads[k + 1] - loads[k]) * first / (first - second), "load", line))
     return found
 
 

@@ -58,6 +58,11 @@ def top_rung(files, library):
     return min(kit_supply(path) for path in files)
 
 
+def ladder_enabled(config):
+    """Whether the configuration builds any rung: it has a [ladder] section that is not switched off."""
+    return "ladder" in config and config["ladder"].get("enabled", True)
+
+
 def ladder_settings(config):
     settings = config.get("ladder")
     if settings is None:

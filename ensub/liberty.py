@@ -66,7 +66,7 @@ def library_name(library, corner):
     return f"ensub_{library}__{corner['name']}"
 
 
-class LibertyError(RuntimeError):
+class LibertyError(ValueError):
     pass
 
 
@@ -74,7 +74,7 @@ def voltage_map(kit_map, vdd, names):
     """The kit's voltage_map entries that the cells' pg_pins name, at the corner's supply."""
     missing = sorted(set(names) - set(kit_map))
     if missing:
-        raise ValueError(f"the kit's voltage_map has no {', '.join(missing)}")
+        raise LibertyError(f"the kit's voltage_map has no {', '.join(missing)}")
     return {name: (vdd if value > 0 else 0.0) for name, value in kit_map.items() if name in names}
 
 
@@ -200,8 +200,9 @@ def write_cell(out, cell, result, limits=None):
         arcs = [arc for arc in result.get("arcs", []) if arc["pin"] == pin.name and not missed(arc)]
         indices = [v for arc in result.get("arcs", []) for table in arc["tables"].values()
                    for v in table.get("index_1", [])]
-        if pin.direction == "input" and pin_slews(result, pin.name) is not None:
-            out.attribute("max_transition", pin_slews(result, pin.name))
+        largest_slew = pin_slews(result, pin.name) if pin.direction == "input" else None
+        if largest_slew is not None:
+            out.attribute("max_transition", largest_slew)
         if pin.direction == "output":
             if limits is not None:
                 out.attribute("max_capacitance", limits["max_capacitance"])

@@ -6,6 +6,7 @@ from .arcs import disable_edges, edges
 from .characterise import (Runner, extend_axes, fill_disables, fill_transitions, kit_grids, output_capacitance,
                            pin_jobs, pin_results, settings_for, z_definition)
 from .grids import axis_ratio, crossing_probes
+from .kit import KitError
 
 CELLS = ("sky130_fd_sc_hd__einvp_2", "sky130_fd_sc_hd__einvn_1")
 SUPPLIES = (0.50, 0.40, 0.35)
@@ -80,7 +81,7 @@ def main(project, arguments):
     header, all_cells = project.kit_cells()
     cells = [cell for cell in all_cells if cell.name in CELLS]
     if len(cells) != len(CELLS):
-        raise devices.DeviceError(f"the survey needs {', '.join(CELLS)} in the configuration")
+        raise KitError(f"the survey needs {', '.join(CELLS)} in the configuration")
     netlists = project.netlists(cells)
     measured = devices.read(project.devices_path())
     on_currents = {name: entry["on_current"] for name, entry in measured.items() if name in devices.DEVICES}

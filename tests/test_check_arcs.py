@@ -4,7 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from ensub.checks.arcs import benched_items, compare_item_runs, compare_items, item_edge, parse_item, report_items
+from ensub.checks.arcs import (benched_items, compare_item_runs, compare_items, item_edge, items_of_corner, parse_item,
+                               report_items)
 from ensub.checks.coverage import parse_pending
 from ensub.checks.common import CheckError, Comparison, worst
 
@@ -107,9 +108,8 @@ def test_items_of_another_corner_are_left_to_their_library():
     names = ["delay/A-Z/fall", "slew/TE-Z/fall/between"]
     chosen = [found[name] for name in names]
     corner = parse_item(chosen[0])["corner"]
-    table = library(1.0, 1.0, 1.0)
-    assert len(compare_items(chosen, table, corner)) == 4
-    assert compare_items(chosen, table, "tt_025C_0v80") == []
+    assert items_of_corner(chosen, corner) == chosen
+    assert items_of_corner(chosen, "tt_025C_0v80") == []
 
 
 # ITEMS JUDGED ON OUR OWN BENCH

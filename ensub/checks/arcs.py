@@ -56,14 +56,16 @@ def report_items(report_path):
             if item.get("status") == "fail" and re.search(r"/(delay|slew)/", item.get("name", ""))]
 
 
-def compare_items(items, library, corner=None):
-    """Our table at the item's slew and at its load plus our Z capacitance, against the item's ngspice values.
-    With a corner, the items of other corners are left to their own library."""
+def items_of_corner(items, corner):
+    """The items of one corner; those of other corners are left to their own library."""
+    return [item for item in items if parse_item(item)["corner"] == corner]
+
+
+def compare_items(items, library):
+    """Our table at the item's slew and at its load plus our Z capacitance, against the item's ngspice values."""
     comparisons = []
     for item in items:
         parsed = parse_item(item)
-        if corner is not None and parsed["corner"] != corner:
-            continue
         if parsed["cell"] not in library:
             raise CheckError(f"{parsed['cell']} is not in the library")
         cell = library[parsed["cell"]]
@@ -185,13 +187,15 @@ def main(project, arguments, pending=PENDING):
             print(f"check arcs: FAIL {problem}")
         return False
     benched = benched_items(rows)
+    report = {}
 
     def compare_corner(corner, library, cells, settings, runner, header):
         derate = header.attributes["slew_derate_from_library"]
         comparisons = []
         if arguments.report:
-            items = [item for item in report_items(arguments.report)
-                     if parse_item(item)["corner"] == corner["name"]]
+            if "items" not in report:
+                report["items"] = report_items(arguments.report)
+            items = items_of_corner(report["items"], corner["name"])
             comparisons += compare_items([item for item in items if item["name"] not in benched], library)
             own = item_jobs([item for item in items if item["name"] in benched], cells, settings, library)
             comparisons += compare_item_runs(own, runner.run(own, f"{corner['name']} items on our bench"), derate)
