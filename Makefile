@@ -14,7 +14,7 @@ $(STAMP): pyproject.toml
 install: $(STAMP)
 
 run: install
-	$(ENSUB) --config configs/ensub.toml --workers $(WORKERS) run
+	bash ci/full_run.sh $(WORKERS)
 
 check: install
 	bash ci/stages.sh $(WORKERS)

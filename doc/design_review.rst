@@ -53,7 +53,7 @@ The plan was reviewed before design work by readings that each worked concrete f
      - the off-grid direct runs of ``ensub check arcs``.
    * - R11. ebufn_2 enable rise at 10 ps on the RC netlist: a 1 ohm hold switch with abstol 1e-15 kept ngspice stepping for over seven minutes on one deck.
      - medium
-     - The hold switch is 100 ohm. On that deck's first point it finished in seconds, 0.1 % from a run with the default abstol.
+     - The hold is 100 ohm. On that deck's first point it finished in seconds, 0.1 % from a run with the default abstol. The hold is now a conductance that follows its control voltage without a jump, since an ngspice switch stalled the transient at 0.35 V (doc/method.md, Enable arcs).
      - the RC trial recorded in signoff/pending; every enable deck.
    * - C1. At 0.35 V, default gmin and abstol carry more current than the devices' leakage.
      - high

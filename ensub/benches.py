@@ -9,9 +9,12 @@ from .spice import deck_header, netlist_copy, template
 
 DISABLE_RAMP = 20e-12
 HOLD_INTRINSICS = 30   # hold length before an enable edge, in intrinsic delays
-# The hold switch closes over 10 ps. Closing it in 0.1 ps stalled the transient ("timestep too small" in the
-# switch) on einvp_2's enable fall at 0.35 V and 136 fF.
+# The hold closes over 10 ps. It is a conductance that follows the control voltage, which starts and stops
+# without a jump. An ngspice sw switch stalled the transient ("timestep too small" in the switch) on einvp_2's
+# enable fall at 0.35 V: at 136 fF when it closed in 0.1 ps, and at 1.59 fF and a 2.2 ms slew when it closed
+# in 10 ps.
 HOLD_CLOSING = 10e-12
+HOLD_CONDUCTANCE = 1e-2   # S, the 100 ohm of the switch it replaced
 
 SUPPLY_NODES = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
 
@@ -121,7 +124,8 @@ def transition_deck(setting, edge, slew, points, first_edge, time_unit):
     hold = ""
     if edge.hold is not None and setting.hold_history == "dc":
         hold = template("hold_dc").format(hold_voltage=fmt(edge.hold * setting.vdd), release=fmt_time(start),
-                                          released=fmt_time(start + 1e-13), output=output)
+                                          released=fmt_time(start + 1e-13), output=output,
+                                          conductance=fmt(HOLD_CONDUCTANCE))
     elif edge.hold is not None:
         on_level = setting.vdd if rising_input else 0.0
         off_level = setting.vdd - on_level
@@ -131,7 +135,8 @@ def transition_deck(setting, edge, slew, points, first_edge, time_unit):
         hold = template("hold").format(hold_voltage=fmt(edge.hold * setting.vdd),
                                        close=fmt_time(first_edge + DISABLE_RAMP),
                                        closed=fmt_time(first_edge + DISABLE_RAMP + HOLD_CLOSING), release=fmt_time(start),
-                                       released=fmt_time(start + 1e-13), output=output)
+                                       released=fmt_time(start + 1e-13), output=output,
+                                       conductance=fmt(HOLD_CONDUCTANCE))
     if edge.output_edge == "rise":
         slew_start = setting.threshold("slew_lower", "rise")
         slew_end = setting.threshold("slew_upper", "rise")

@@ -11,10 +11,10 @@ from tqdm import tqdm
 from .arcs import capacitance_states, disable_edges, edges, inputs_of, leakage_states
 from .benches import (DisablePoint, Point, Setting, charge_deck, disable_deck, edge_start, leakage_deck, ramp_times,
                       transition_deck, window)
-from .grids import (MAX_EXTENSIONS, MAX_ROUNDS, Grid, axis_ratio, crossing_misses, crossing_probes, disable_probes,
-                    extended_slews, find_misses, highest_kept, probes, refine)
+from .grids import (MAX_EXTENSIONS, MAX_ROUNDS, RUNG_MAX_ADDED, RUNG_MAX_ROUNDS, Grid, axis_ratio, crossing_misses,
+                    crossing_probes, disable_probes, extended_slews, find_misses, highest_kept, probes, refine)
 from .kit import kit_subckt
-from .measure import MeasureError, disable_crossing, read_columns
+from .measure import MeasureError, disable_crossing, disable_current, read_columns
 from .spice import Cache, SpiceError, deck_key, expand_section, run_deck
 
 TIME_UNIT = 1e-9   # library time unit, s
@@ -68,24 +68,36 @@ class DisableRender:
 
     def collect(self, values, folder):
         """Disable delay of each point from the held and the rail-held currents written by the deck."""
+        return self.measure(values, folder, {"delay": True})
+
+    def measure(self, values, folder, kinds):
+        """Values named kind+index for each point; kinds maps each name to whether the rail-held copy's
+        current is subtracted before the crossing is searched."""
         for point in self.points:
-            name = f"delay{point.index}"
-            if f"middle{point.index}" not in values:
+            index = point.index
+            if f"middle{index}" not in values:
                 continue
-            middle = values[f"middle{point.index}"]
+            middle = values[f"middle{index}"]
             label = f"{self.setting.cell} {self.edge.name} at {point.slew:.4g} ns"
             try:
                 if middle is None:
                     raise MeasureError(f"{label}: the input never crossed its threshold")
-                path = Path(folder) / f"disable{point.index}.txt"
+                path = Path(folder) / f"disable{index}.txt"
                 times, held, rail = read_columns(path, 2)
                 path.unlink()
-                crossing, on = disable_crossing(times, held - rail, EDGE_START, label)
-                values[name] = crossing - middle
-                values[f"on{point.index}"] = on
             except MeasureError as error:
-                values[name] = None
-                values[f"reason{point.index}"] = str(error)
+                values.update({f"{name}{index}": None for name in kinds})
+                values[f"reason{index}"] = str(error)
+                continue
+            for name, subtract in kinds.items():
+                try:
+                    crossing, on = disable_crossing(times, disable_current(held, rail, subtract), EDGE_START, label)
+                    values[f"{name}{index}"] = crossing - middle
+                    if subtract:
+                        values[f"on{index}"] = on
+                except MeasureError as error:
+                    values[f"{name}{index}"] = None
+                    values[f"reason{index}"] = str(error)
         return values
 
 
@@ -390,17 +402,17 @@ def kit_grids(cells, settings, capacitances, edges_of):
     return grids
 
 
-def refine_rounds(grids, fill, measure, kinds=("delay", "slew")):
+def refine_rounds(grids, fill, measure, kinds=("delay", "slew"), rounds=MAX_ROUNDS):
     """Fill every grid's missing rows, probe the grids not yet settled, and refine where a probe misses,
-    for at most MAX_ROUNDS rounds; the last grid is probed once more.
+    for at most the given rounds; the last grid is probed once more.
     fill() simulates the missing rows; measure(keys, round) returns {key: {probe: (delay, slew)}}."""
     unverified = set(grids)
-    for round_number in range(MAX_ROUNDS + 1):
+    for round_number in range(rounds + 1):
         fill()
         measured = measure(sorted(unverified), round_number + 1)
         for key in unverified:
             grids[key][2].misses = find_misses(grids[key][2], measured[key], kinds=kinds)
-        if round_number == MAX_ROUNDS:
+        if round_number == rounds:
             break
         unverified = {key for key in unverified if refine(grids[key][2])}
         if not unverified:
@@ -442,12 +454,12 @@ def measure_transitions(grids, wanted, settings, runner, label):
     return measured
 
 
-def refine_transitions(grids, settings, runner, label):
+def refine_transitions(grids, settings, runner, label, rounds=MAX_ROUNDS):
     def measure(keys, round_number):
         return measure_transitions(grids, {key: probes(grids[key][2]) for key in keys}, settings, runner,
                                    f"{label} probes round {round_number}")
 
-    return refine_rounds(grids, lambda: fill_transitions(grids, settings, runner, label), measure)
+    return refine_rounds(grids, lambda: fill_transitions(grids, settings, runner, label), measure, rounds=rounds)
 
 
 def build_grids(cells, settings, capacitances, runner, label):
@@ -498,12 +510,13 @@ def measure_disables(grids, wanted, settings, runner, label):
     return measured
 
 
-def refine_disables(grids, settings, runner, label):
+def refine_disables(grids, settings, runner, label, rounds=MAX_ROUNDS):
     def measure(keys, round_number):
         return measure_disables(grids, {key: disable_probes(grids[key][2]) for key in keys}, settings, runner,
                                 f"{label} disable probes round {round_number}")
 
-    return refine_rounds(grids, lambda: fill_disables(grids, settings, runner, label), measure, kinds=("delay",))
+    return refine_rounds(grids, lambda: fill_disables(grids, settings, runner, label), measure, kinds=("delay",),
+                         rounds=rounds)
 
 
 def build_disable_grids(cells, settings, capacitances, runner, label):
@@ -578,6 +591,8 @@ def cut_pins(data, disable, measured):
                 grid.misses = grid.misses + [dict(cut["miss"], kind="crossing below the second row")]
                 continue
             grid.slews = [s for s in grid.slews if s <= cut["kept"]]
+            # a refinement miss above the kept axis lies in the range the cut removes from the table
+            grid.misses = [miss for miss in grid.misses if miss["slew"] <= cut["kept"]]
     for key, (cell, edge, grid, _) in disable.items():
         inside = {probe: value for probe, value in measured[key].items() if probe[0] <= grid.slews[-1]}
         misses = crossing_misses(grid, {probe: value[0] for probe, value in inside.items()})
@@ -595,9 +610,11 @@ def build_rung_grids(cells, settings, capacitances, runner, label, derate):
     # fall transition at 0.70 V bilinear interpolation missed it by 6 % while every edge probe passed.
     for _, _, grid, _ in data.values():
         grid.centre = True
+    for _, _, grid, _ in list(data.values()) + list(disable.values()):
+        grid.max_added = RUNG_MAX_ADDED
     reach = extend_axes(data, disable, settings, runner, label, derate)
-    refine_transitions(data, settings, runner, label)
-    refine_disables(disable, settings, runner, label)
+    refine_transitions(data, settings, runner, label, RUNG_MAX_ROUNDS)
+    refine_disables(disable, settings, runner, label, RUNG_MAX_ROUNDS)
     measured = measure_transitions(data, {key: crossing_probes(grid) for key, (_, _, grid, _) in data.items()},
                                    settings, runner, f"{label} crossing probes")
     measured.update(measure_disables(disable, {key: crossing_probes(grid, one_column=True)

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -33,7 +34,9 @@ BOLTZMANN = 1.380649e-23             # J/K
 ELEMENTARY_CHARGE = 1.602176634e-19  # C
 ZERO_CELSIUS = 273.15                # K
 
-WAVEFORMS = ("linear.txt", "saturation.txt")
+WAVEFORMS = ("linear.txt", "saturation.txt", "drain.txt")
+MARGIN_OPTIONS = ("gmin", "abstol")   # the option currents set beside the off current
+TIGHTENED = ("gmin", "abstol", "chgtol")  # ten times smaller for the off current's second operating point
 
 
 class DeviceError(RuntimeError):
@@ -145,6 +148,56 @@ def extract(vgs, ids, w_over_l, vds, temp_c=TEMP):
             "hand": hand_check(vgs, ids, v_top, swing_mv, m, temp_c)}
 
 
+# OFF CURRENT
+
+def drain_check(vds, ids, vdd, off):
+    """The off current from the operating point at vdd against the drain sweep at VGS = 0, a second
+    simulation of the same bias read through another analysis; |ID| is interpolated in log."""
+    vds = np.asarray(vds, dtype=float)
+    ids = np.abs(np.asarray(ids, dtype=float))
+    if vds.size < 3 or vds.shape != ids.shape or not np.all(np.isfinite(ids)) or np.any(np.diff(vds) <= 0):
+        raise DeviceError("drain sweep is too short, ragged, non-finite or not rising")
+    if not vds[0] <= vdd <= vds[-1]:
+        raise DeviceError(f"VDS {vdd:g} V lies outside the drain sweep {vds[0]:g} to {vds[-1]:g} V")
+    above = vds > 0
+    if np.any(ids[above] <= 0):
+        raise DeviceError("drain sweep holds a current of zero at a positive VDS")
+    swept = float(10 ** np.interp(vdd, vds[above], np.log10(ids[above])))
+    error = off / swept - 1
+    return {"vdd": vdd, "operating_point": off, "drain_sweep": swept, "error": error,
+            "passed": bool(abs(error) <= HAND_LIMIT)}
+
+
+def option_value(options, name):
+    match = re.search(rf"\b{name}=([0-9.eE+-]+)", options)
+    if not match:
+        raise DeviceError(f"simulator options lack {name}: {options}")
+    return float(match.group(1))
+
+
+def tightened(options, factor=0.1):
+    """gmin, abstol and chgtol of the options, each multiplied by factor, as an ngspice option line."""
+    return " ".join(f"{name}={option_value(options, name) * factor:g}" for name in TIGHTENED)
+
+
+def option_margins(devices, options, vdd):
+    """Each device's off current at vdd beside gmin times vdd and abstol, with their ratios."""
+    gmin, abstol = (option_value(options, name) for name in MARGIN_OPTIONS)
+    rows = []
+    for device in DEVICES:
+        try:
+            off = devices[device]["off_current"][supply_key(vdd)]
+        except KeyError:
+            raise DeviceError(f"no off current of {device} measured at {vdd:g} V") from None
+        tight = devices[device]["off_tightened"]
+        if not math.isclose(tight["vdd"], vdd):
+            raise DeviceError(f"the off current of {device} with tightened options is at {tight['vdd']:g} V, not {vdd:g} V")
+        rows.append({"device": device, "vdd": vdd, "off_current": off, "gmin_current": gmin * vdd, "abstol": abstol,
+                     "over_gmin": off / (gmin * vdd), "over_abstol": off / abstol,
+                     "tightened": tight["current"], "change": tight["current"] / off - 1})
+    return rows
+
+
 # BENCH
 
 def supply_key(vdd):
@@ -164,7 +217,8 @@ def device_deck(device, lines, options, supplies):
     return template("device").format(header=header, model=f"sky130_fd_pr__{device}", width=f"{WIDTH:g}",
                                      length=f"{LENGTH:g}", gate_source=gate, drain_source=drain,
                                      top=f"{SATURATION_VDS:g}", step=f"{SWEEP_STEP:g}",
-                                     saturation=f"{SATURATION_VDS:g}", on_points=points.rstrip("\n"))
+                                     saturation=f"{SATURATION_VDS:g}", on_points=points.rstrip("\n"),
+                                     tight_options=tightened(options), lowest=f"{min(supplies):g}")
 
 
 def run_device(device, lines, options, supplies, folder):
@@ -175,12 +229,13 @@ def run_device(device, lines, options, supplies, folder):
     try:
         linear = read_columns(folder / "linear.txt", 1)
         saturation = read_columns(folder / "saturation.txt", 1)
+        drain = read_columns(folder / "drain.txt", 1)
     except MeasureError as error:
         raise DeviceError(f"{device}: {error}") from None
 
     # ngspice can stop a dc sweep early and still write the rows it reached
     rows = int(round(SATURATION_VDS / SWEEP_STEP)) + 1
-    for name, (vgs, _) in zip(WAVEFORMS, (linear, saturation)):
+    for name, (vgs, _) in zip(WAVEFORMS, (linear, saturation, drain)):
         if vgs.size != rows or not math.isclose(vgs[-1], SATURATION_VDS, abs_tol=SWEEP_STEP / 10):
             raise DeviceError(f"{device}: {name} holds {vgs.size} of {rows} points up to {vgs[-1]:g} V")
 
@@ -198,6 +253,22 @@ def run_device(device, lines, options, supplies, folder):
         if value is None or not math.isfinite(value) or value <= 0:
             raise DeviceError(f"{device}: no on current at {vdd:g} V (read {value!r})")
         figures["on_current"][supply_key(vdd)] = value
+
+    figures["off_current"] = {}
+    for index, vdd in enumerate(supplies):
+        value = values.get(f"off{index}")
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise DeviceError(f"{device}: no off current at {vdd:g} V (read {value!r})")
+        figures["off_current"][supply_key(vdd)] = value
+    lowest = min(supplies)
+    tight = values.get("tight_off")
+    if tight is None or not math.isfinite(tight) or tight <= 0:
+        raise DeviceError(f"{device}: no off current with tightened options at {lowest:g} V (read {tight!r})")
+    figures["off_tightened"] = {"vdd": lowest, "current": tight}
+    try:
+        figures["off_check"] = drain_check(drain[0], drain[1], lowest, figures["off_current"][supply_key(lowest)])
+    except DeviceError as error:
+        raise DeviceError(f"{device}: {error}") from None
     return figures
 
 
@@ -267,13 +338,18 @@ def read(path):
         devices = json.loads(path.read_text())
         for device in DEVICES:
             figures = devices[device]
-            values = [figures[name] for name in FIGURES] + list(figures["on_current"].values())
+            values = ([figures[name] for name in FIGURES] + list(figures["on_current"].values())
+                      + list(figures["off_current"].values()))
             if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
                 raise ValueError(f"{device} holds a value that is not a finite number")
-            if not figures["on_current"] or min(figures["on_current"].values()) <= 0:
-                raise ValueError(f"{device} holds no positive on current")
-            if not isinstance(figures["hand"]["passed"], bool):
-                raise ValueError(f"{device} hand check has no outcome")
+            for kind in ("on_current", "off_current"):
+                if not figures[kind] or min(figures[kind].values()) <= 0:
+                    raise ValueError(f"{device} holds no positive {kind.replace('_', ' ')}")
+            tight = figures["off_tightened"]["current"]
+            if not isinstance(tight, (int, float)) or not math.isfinite(tight) or tight <= 0:
+                raise ValueError(f"{device} holds no positive off current with tightened options")
+            if not isinstance(figures["hand"]["passed"], bool) or not isinstance(figures["off_check"]["passed"], bool):
+                raise ValueError(f"{device} hand check or off-current check has no outcome")
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise DeviceError(f"cannot read {path}: {error}") from None
     return devices
@@ -285,7 +361,22 @@ def summary(device, figures):
     currents = ", ".join(f"{key} V {value * 1e6:.4g} uA" for key, value in figures["on_current"].items())
     return (f"{device}: Vth {figures['vth_cc']:.4f} V (constant current), {figures['vth_gm']:.4f} V (max gm), "
             f"{figures['vth_cc_sat']:.4f} V at {SATURATION_VDS:g} V, S {figures['swing_mv']:.2f} mV/decade, "
-            f"m {figures['m']:.3f}, DIBL {figures['dibl'] * 1000:.1f} mV/V, on current {currents}")
+            f"m {figures['m']:.3f}, DIBL {figures['dibl'] * 1000:.1f} mV/V, on current {currents}, off current "
+            + ", ".join(f"{key} V {value:.3g} A" for key, value in figures["off_current"].items()))
+
+
+def off_summary(device, check):
+    outcome = "pass" if check["passed"] else "FAIL"
+    return (f"off-current check {device}: {check['operating_point']:.4g} A at VGS 0, VDS {check['vdd']:g} V from the "
+            f"operating point against {check['drain_sweep']:.4g} A from the drain sweep ({check['error']:+.2%}), "
+            f"limit {HAND_LIMIT:.0%}: {outcome}")
+
+
+def margin_summary(row):
+    return (f"{row['device']} at {row['vdd']:g} V: off current {row['off_current']:.3g} A, "
+            f"{row['over_gmin']:.3g} times gmin x VDD ({row['gmin_current']:.3g} A), "
+            f"{row['over_abstol']:.3g} times abstol ({row['abstol']:.3g} A); with gmin, abstol and chgtol ten times "
+            f"smaller {row['tightened']:.3g} A ({row['change']:+.2%})")
 
 
 def hand_summary(device, hand):
@@ -310,7 +401,14 @@ def main(project, arguments):
     passed = True
     for device in DEVICES:
         print(hand_summary(device, devices[device]["hand"]))
-        passed &= devices[device]["hand"]["passed"]
+        print(off_summary(device, devices[device]["off_check"]))
+        passed &= devices[device]["hand"]["passed"] and devices[device]["off_check"]["passed"]
+    try:
+        for row in option_margins(devices, project.config["simulation"]["options"], min(supplies)):
+            print(margin_summary(row))
+    except DeviceError as error:
+        print(f"ensub devices: {error}", file=sys.stderr)
+        passed = False
 
     try:
         below = require_rungs_below(devices, supplies)

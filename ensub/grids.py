@@ -6,6 +6,11 @@ HALF_BOUND_PCT = 2.5
 HALF_BOUND_PS = 1.0
 MAX_ADDED = 6
 MAX_ROUNDS = 3
+# A rung's slew axis runs from 10 ps to the microseconds or milliseconds of its slowest output, about 25 points
+# against the kit's 7, and below threshold the enable and data delays bend down towards zero at the slowest
+# slews. With six added points in three rounds einvp_2's enable fall at 0.40 V still missed by 7.7 % at 818 us.
+RUNG_MAX_ADDED = 12
+RUNG_MAX_ROUNDS = 5
 
 
 @dataclass
@@ -19,6 +24,7 @@ class Grid:
     added_loads: int = 0
     misses: list = field(default_factory=list)
     centre: bool = False   # also probe the centre of the last cell (ladder rungs)
+    max_added: int = MAX_ADDED   # refinement points per axis
 
     def index_2(self):
         return [index for index, _ in self.loads]
@@ -110,13 +116,13 @@ def refine(grid):
     last_load = len(grid.loads) - 2
     centre = [m for m in grid.misses if m["axis"] == "centre"]
     for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "slew"} | {m["interval"] for m in centre}):
-        if grid.added_slews < MAX_ADDED:
+        if grid.added_slews < grid.max_added:
             slews.append((grid.slews[k] + grid.slews[k + 1]) / 2)
             grid.added_slews += 1
             grew = True
     loads = list(grid.loads)
     for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "load"} | ({last_load} if centre else set())):
-        if grid.added_loads < MAX_ADDED:
+        if grid.added_loads < grid.max_added:
             index = (grid.loads[k][0] + grid.loads[k + 1][0]) / 2
             loads.append((index, (grid.loads[k][1] + grid.loads[k + 1][1]) / 2))
             grid.added_loads += 1

@@ -63,3 +63,14 @@ def disable_crossing(times, current, edge_start, point, share=DISABLE_SHARE):
     k = falling[-1]
     fraction = (magnitude[k] - threshold) / (magnitude[k] - magnitude[k + 1])
     return float(times[k] + fraction * (times[k + 1] - times[k])), on
+
+
+def disable_current(held, rail, subtract=True):
+    """The current whose fall ends the disable delay: the held copy's current less the current of the copy
+    whose stack rail sits at the hold level, which carries the coupled current alone. Without the
+    subtraction it is the held copy's current, kept only to put the size of the subtraction on record."""
+    held = np.asarray(held, dtype=float)
+    rail = np.asarray(rail, dtype=float)
+    if held.shape != rail.shape:
+        raise MeasureError(f"held and rail-held currents differ in length: {held.size} and {rail.size}")
+    return held - rail if subtract else held

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benches import DISABLE_RAMP, HOLD_CLOSING, HOLD_INTRINSICS, SUPPLY_NODES, fmt, fmt_time, ramp_pwl
+from .benches import DISABLE_RAMP, HOLD_CLOSING, HOLD_CONDUCTANCE, HOLD_INTRINSICS, SUPPLY_NODES, fmt, fmt_time, ramp_pwl
 from .characterise import EDGE_START, TIME_UNIT, FixedRender, Job, model_lines
 from .interp import bilinear
 from .kit import kit_subckt
@@ -334,7 +334,8 @@ def path_deck(kit, config, corner, header, netlist, netlists, case, setting, sta
         hold = template("hold").format(hold_voltage=fmt(level * vdd), close=fmt_time(EDGE_START + DISABLE_RAMP),
                                        closed=fmt_time(EDGE_START + DISABLE_RAMP + HOLD_CLOSING),
                                        release=fmt_time(start),
-                                       released=fmt_time(start + 1e-13), output=node(net))
+                                       released=fmt_time(start + 1e-13), output=node(net),
+                                       conductance=fmt(HOLD_CONDUCTANCE))
         after = start - 1e-12
     else:
         start = EDGE_START

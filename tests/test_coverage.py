@@ -168,3 +168,55 @@ def test_a_cut_row_of_a_cell_that_ran_without_cuts_fails():
 def test_a_garbled_cut_row_is_named():
     found = judge_cuts(CUTS, rows_of(f"{CUT_ROW}   misses by 3.1 ps\nensub:cut:{LOW_CORNER}   misses by 2 ps\n"))
     assert len(found) == 1 and f"ensub:cut:{LOW_CORNER} (line 2)" in found[0]
+
+
+# THE FULL CONFIGURATION
+
+def full_rungs(lowest_built=None):
+    """The kit corner and the rungs of configs/ensub.toml, with the listed rungs that lowest_built leaves out."""
+    from ensub.cli import load_config
+    from ensub.ladder import built_supplies, corner_name, listed_supplies
+
+    config = load_config(Path(__file__).resolve().parents[1] / "configs" / "ensub.toml")
+    if lowest_built is not None:
+        config["ladder"]["lowest_built"] = lowest_built
+    settings = config["ladder"]
+    top = 1.28
+    name = lambda vdd: corner_name(settings["process"], settings["temp"], vdd)
+    built = [name(vdd) for vdd in built_supplies(config, top)]
+    unbuilt = [name(vdd) for vdd in listed_supplies(config, top) if name(vdd) not in built]
+    return config, built, unbuilt
+
+
+def run_full(tmp_path, missing=(), lowest_built=None, pending=""):
+    config, built, unbuilt = full_rungs(lowest_built)
+    corners = [{"name": KIT_CORNER}] + [{"name": name} for name in built]
+    project = SimpleNamespace(config=dict(config, kit={"liberty": f"sky130_fd_sc_hd__{KIT_CORNER}.lib"}),
+                              build=tmp_path / "build", corners=lambda: corners, unbuilt_rungs=lambda: unbuilt,
+                              kit_cells=lambda: (None, [kit_cell()]),
+                              library=lambda corner: tmp_path / "missing.lib" if corner["name"] in missing else FULL)
+    (tmp_path / "pending").write_text(pending)
+    (tmp_path / "report.json").write_text(PASSING)
+    return main(project, SimpleNamespace(report=tmp_path / "report.json"), tmp_path / "pending"), corners
+
+
+def test_the_full_configuration_builds_every_listed_rung(tmp_path):
+    _, built, unbuilt = full_rungs()
+    assert unbuilt == [] and len(built) == 10 and built[-1] == "tt_025C_0v35"
+    passed, corners = run_full(tmp_path)
+    assert passed and len(corners) == 11
+
+
+@pytest.mark.parametrize("pending, passed", [
+    ("", False),
+    ("ensub:absent:tt_025C_0v45   the rung's characterisation failed at 12 points\n", True),
+    ("ensub:absent:tt_025C_0v45   not built yet\n", False)])
+def test_the_full_configuration_with_one_absent_rung(tmp_path, pending, passed):
+    assert run_full(tmp_path, missing={"tt_025C_0v45"}, pending=pending)[0] == passed
+
+
+@pytest.mark.parametrize("pending, passed", [
+    ("", False),
+    ("ensub:ladder:tt_025C_0v35   not built yet: the lowest rung is left for a later issue\n", True)])
+def test_the_full_configuration_with_one_rung_not_built(tmp_path, pending, passed):
+    assert run_full(tmp_path, lowest_built=0.40, pending=pending)[0] == passed

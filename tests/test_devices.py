@@ -6,8 +6,9 @@ import numpy as np
 import pytest
 
 import ensub.devices
-from ensub.devices import (DeviceError, extract, hand_check, max_gm_threshold, measure, on_current, read,
-                           require_rungs_below, rungs_below_threshold, thermal_voltage, weaker_device, write)
+from ensub.devices import (DeviceError, drain_check, extract, hand_check, max_gm_threshold, measure, on_current,
+                           option_margins, read, require_rungs_below, rungs_below_threshold, thermal_voltage,
+                           tightened, weaker_device, write)
 from ensub.measure import read_columns
 
 VT = thermal_voltage(25.0)
@@ -135,12 +136,17 @@ def test_hand_check_outside_the_sweep_fails():
 
 # QUERIES
 
-def devices(nfet_on=4e-4, pfet_on=1e-4, vth=0.694, passed=True):
+def devices(nfet_on=4e-4, pfet_on=1e-4, vth=0.694, passed=True, off_passed=True):
     figures = {"vth_cc": vth, "vth_gm": 0.75, "vth_cc_sat": 0.6, "swing_mv": 100.0, "m": 1.7, "dibl": 0.05,
                "hand": {"passed": passed, "v_top": vth, "v_bottom": vth - 0.1, "i_top": ITH, "i_bottom": ITH / 10,
                         "ratio": 10.0, "ratio_error": 0.0, "m_hand": 1.7, "m_fit": 1.7, "m_error": 0.0}}
-    return {"nfet_01v8": dict(figures, on_current={"1.8": nfet_on, "1.28": nfet_on / 2}),
-            "pfet_01v8_hvt": dict(figures, on_current={"1.8": pfet_on, "1.28": pfet_on / 2}),
+    def off(current):
+        return {"off_current": {"1.8": 3 * current, "0.45": current},
+                "off_check": {"vdd": 0.45, "operating_point": current, "drain_sweep": current, "error": 0.0,
+                              "passed": off_passed},
+                "off_tightened": {"vdd": 0.45, "current": 0.97 * current}}
+    return {"nfet_01v8": dict(figures, on_current={"1.8": nfet_on, "1.28": nfet_on / 2}, **off(4e-14)),
+            "pfet_01v8_hvt": dict(figures, on_current={"1.8": pfet_on, "1.28": pfet_on / 2}, **off(1e-14)),
             "simulator": "ngspice-45", "temp": 25.0}
 
 
@@ -172,6 +178,71 @@ def test_supplies_outside_the_device_rating_fail():
         measure(None, {}, [1.8, 1.80], "unused")
 
 
+# OFF CURRENT
+
+def drain_sweep(current=1e-14):
+    """|ID| rising tenfold per volt of VDS from current at 0.35 V, with the sweep's zero at VDS = 0."""
+    vds = np.linspace(0.0, 1.8, 1801)
+    return vds, np.where(vds > 0, current * 10 ** (vds - 0.35), 0.0)
+
+
+@pytest.mark.parametrize("error, passed", LIMIT_CASES)
+def test_drain_check_limit(error, passed):
+    vds, ids = drain_sweep()
+    check = drain_check(vds, -ids, 0.35, 1e-14 * (1 + error))
+    assert check["drain_sweep"] == pytest.approx(1e-14, rel=1e-9)
+    assert check["error"] == pytest.approx(error, rel=1e-6)
+    assert check["passed"] is passed
+
+
+def test_drain_check_reads_between_points_in_log():
+    vds, ids = drain_sweep()
+    check = drain_check(vds, ids, 0.3505, 1e-14 * 10 ** 0.0005)
+    assert check["error"] == pytest.approx(0, abs=1e-9)
+
+
+def test_drain_check_fails_an_on_current_in_place_of_the_off_current():
+    vds, ids = drain_sweep()
+    assert not drain_check(vds, ids, 0.35, 2.7e-11)["passed"]
+
+
+@pytest.mark.parametrize("vds, ids, vdd, match", [
+    (np.linspace(0, 0.3, 301), np.linspace(0, 1e-14, 301), 0.35, "outside the drain sweep"),
+    (np.linspace(0, 1.8, 3)[::-1], np.array([1e-14, 1e-14, 0.0]), 0.35, "not rising"),
+    (np.linspace(0, 1.8, 1801), np.zeros(1801), 0.35, "zero at a positive VDS"),
+    (np.linspace(0, 1.8, 2), np.array([0.0, 1e-14]), 0.35, "too short"),
+])
+def test_drain_check_on_a_bad_sweep_fails(vds, ids, vdd, match):
+    with pytest.raises(DeviceError, match=match):
+        drain_check(vds, ids, vdd, 1e-14)
+
+
+OPTIONS = "method=gear reltol=1e-4 gmin=1e-15 abstol=2e-15 chgtol=1e-18"
+
+
+def test_option_margins_at_the_lowest_supply():
+    rows = {row["device"]: row for row in option_margins(devices(), OPTIONS, 0.45)}
+    nfet = rows["nfet_01v8"]
+    assert nfet["gmin_current"] == pytest.approx(0.45e-15)
+    assert nfet["over_gmin"] == pytest.approx(4e-14 / 0.45e-15)
+    assert nfet["over_abstol"] == pytest.approx(20)
+    assert rows["pfet_01v8_hvt"]["over_abstol"] == pytest.approx(5)
+    assert nfet["change"] == pytest.approx(-0.03)
+
+
+def test_option_margins_fail_without_an_option_or_a_measured_supply():
+    with pytest.raises(DeviceError, match="lack abstol"):
+        option_margins(devices(), "gmin=1e-15 chgtol=1e-18", 1.28)
+    with pytest.raises(DeviceError, match="no off current of nfet_01v8 measured at 0.35 V"):
+        option_margins(devices(), OPTIONS, 0.35)
+
+
+def test_tightened_options_are_ten_times_smaller():
+    assert tightened(OPTIONS) == "gmin=1e-16 abstol=2e-16 chgtol=1e-19"
+    with pytest.raises(DeviceError, match="lack chgtol"):
+        tightened("gmin=1e-15 abstol=1e-15")
+
+
 # DEVICES.JSON
 
 def test_write_and_read_back(tmp_path):
@@ -189,6 +260,9 @@ def test_read_a_missing_file_fails(tmp_path):
     json.dumps({"nfet_01v8": devices()["nfet_01v8"]}),
     json.dumps(dict(devices(), pfet_01v8_hvt=dict(devices()["pfet_01v8_hvt"], vth_cc="0.9"))),
     json.dumps(dict(devices(), nfet_01v8=dict(devices()["nfet_01v8"], on_current={}))),
+    json.dumps(dict(devices(), nfet_01v8=dict(devices()["nfet_01v8"], off_current={"1.28": 0.0}))),
+    json.dumps(dict(devices(), pfet_01v8_hvt={k: v for k, v in devices()["pfet_01v8_hvt"].items()
+                                              if k != "off_tightened"})),
 ])
 def test_read_a_garbled_file_fails(tmp_path, text):
     path = tmp_path / "devices.json"
@@ -205,7 +279,8 @@ def run_main(tmp_path, monkeypatch, measured):
             raise measured
         return measured
     monkeypatch.setattr(ensub.devices, "measure", fake_measure)
-    project = SimpleNamespace(kit=None, config={}, build=tmp_path, ladder_supplies=lambda: SUPPLIES)
+    project = SimpleNamespace(kit=None, config={"simulation": {"options": OPTIONS}}, build=tmp_path,
+                              ladder_supplies=lambda: SUPPLIES)
     return ensub.devices.main(project, SimpleNamespace())
 
 
@@ -215,7 +290,8 @@ def test_command_passes_and_writes_the_figures(tmp_path, monkeypatch, capsys):
     assert "hand check nfet_01v8" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("measured", [devices(passed=False), devices(vth=0.55), DeviceError("no on current")])
+@pytest.mark.parametrize("measured", [devices(passed=False), devices(off_passed=False), devices(vth=0.55),
+                                      DeviceError("no on current")])
 def test_command_fails(tmp_path, monkeypatch, measured):
     assert not run_main(tmp_path, monkeypatch, measured)
 
@@ -229,6 +305,9 @@ def test_bench_on_the_kit_models(kit, config, tmp_path):
         assert figures["hand"]["passed"]
         assert figures["vth_cc_sat"] < figures["vth_cc"]
         assert on_current(measured, device, 0.6) < on_current(measured, device, 1.8)
+        assert figures["off_check"]["passed"] and figures["off_check"]["vdd"] == 0.6
+        assert figures["off_current"]["0.6"] < 1e-6 * on_current(measured, device, 0.6)
+        assert figures["off_tightened"]["current"] == pytest.approx(figures["off_current"]["0.6"], rel=0.1)
 
     # the saturation sweep ends at the first on-current point; echo prints six digits
     vgs, current = read_columns(tmp_path / "saturation.txt", 1)

@@ -8,11 +8,12 @@ from ensub.benches import BenchError, stack_reference
 from ensub.arcs import disable_edges
 from ensub.checks.common import CheckError, written_edges
 from ensub.checks.disable import compare_direct, compare_release, release_point
-from ensub.measure import MeasureError, disable_crossing, read_columns
+from ensub.measure import MeasureError, disable_crossing, disable_current, read_columns
 
 CASES = Path(__file__).parent / "cases"
 
 EDGE = 20e-12
+EDGE_START_S = 20e-12   # ensub.characterise.EDGE_START
 ON = 1e-4
 
 
@@ -62,6 +63,30 @@ def test_no_on_current_fails():
     current[:] = 0.0
     with pytest.raises(MeasureError, match="no on current"):
         disable_crossing(times, current, EDGE, "point")
+
+
+def slow_edge(stop=12e-6, step=1e-9):
+    """A slow enable edge below threshold: the channel current of 1 nA falls linearly to zero from 1 to 4 us,
+    crossing 10 percent at 3.7 us, while the ramp to 8 us couples 0.5 nA into Z. The rail-held copy
+    carries the coupled current alone."""
+    times = np.arange(0.0, stop, step)
+    channel = np.interp(times, [0.0, 1e-6, 4e-6, stop], [1e-9, 1e-9, 0.0, 0.0])
+    coupled = np.where((times > 1.01e-6) & (times < 8e-6), 0.5e-9, 0.0)
+    return times, channel + coupled, coupled
+
+
+def test_without_the_subtraction_the_crossing_lands_at_the_ramp_end():
+    times, held, rail = slow_edge()
+    raw, on = disable_crossing(times, disable_current(held, rail, subtract=False), 1e-6, "raw")
+    assert on == pytest.approx(1e-9)
+    assert raw == pytest.approx(8e-6, abs=1e-9)
+    subtracted, _ = disable_crossing(times, disable_current(held, rail), 1e-6, "subtracted")
+    assert subtracted == pytest.approx(3.7e-6, abs=1e-9)
+
+
+def test_disable_current_of_ragged_copies_fails():
+    with pytest.raises(MeasureError, match="differ in length"):
+        disable_current(np.zeros(5), np.zeros(4))
 
 
 def test_read_columns_garbled_and_missing(tmp_path):
@@ -164,3 +189,86 @@ def test_a_left_out_arc_is_named_and_a_missing_cell_fails(kit_cells, capsys):
     assert capsys.readouterr().out.count("is left out of the library") == 2
     with pytest.raises(CheckError, match="not in the library"):
         written_edges({}, cell, disable_edges(cell), "check disable")
+
+
+# THE SUBTRACTION ON RECORD
+
+def test_subtraction_render_measures_both_and_keeps_its_own_deck(tmp_path, monkeypatch):
+    import ensub.characterise
+    from ensub.benches import DisablePoint
+    from ensub.characterise import DisableRender
+    from ensub.checks.disable import SUBTRACTION_TITLE, SubtractionRender
+
+    times, held, rail = slow_edge()
+    shift = EDGE_START_S - 1e-6   # the synthetic edge starts at 1 us, the bench's at EDGE_START
+    np.savetxt(tmp_path / "disable0.txt", np.column_stack([times + shift, held, rail]))
+    edge = SimpleNamespace(name="TE-Z/three_state_disable/rise")
+    render = SubtractionRender(SimpleNamespace(cell="sky130_fd_sc_hd__einvp_2"), edge,
+                               [DisablePoint(0, 5000.0, 1e-15, 12e-6)])
+    values = render.collect({"middle0": EDGE_START_S + 1e-6}, tmp_path)
+    assert values["delay0"] == pytest.approx(1.7e-6, abs=2e-9)
+    assert values["raw0"] == pytest.approx(6e-6, abs=2e-9)
+
+    # the same bench, one comment line apart, so the cache cannot hand the table's values to it
+    monkeypatch.setattr(ensub.characterise, "disable_deck", lambda *arguments: "* disable\n.end\n")
+    plain = DisableRender(render.setting, edge, render.points)
+    assert render() == SUBTRACTION_TITLE + plain()
+    assert SUBTRACTION_TITLE.startswith("* ") and SUBTRACTION_TITLE.count("\n") == 1
+
+
+def test_compare_subtraction_records_both_values():
+    from ensub.checks.disable import compare_subtraction, subtraction_line
+
+    job = SimpleNamespace(cell="sky130_fd_sc_hd__einvp_2",
+                          context={"edge": SimpleNamespace(name="TE-Z/three_state_disable/fall"), "slews": [4000.0],
+                                   "tables": [1000.0], "index": 0.0029373})
+    comparisons, records = compare_subtraction([job], [{"delay0": 1.04e-9, "raw0": 3.5e-9}], "tt_025C_0v40")
+    assert comparisons[0].passed and comparisons[0].reference == pytest.approx(1040.0)
+    assert records[0]["raw_ps"] == pytest.approx(3500.0)
+    assert "(table 1000 ps): 1040 ps with the subtraction, 3500 ps without (+2460 ps)" in subtraction_line(records[0])
+    comparisons, _ = compare_subtraction([job], [{"delay0": 1.06e-9, "raw0": 3.5e-9}], "tt_025C_0v40")
+    assert not comparisons[0].passed
+
+
+def test_subtraction_without_einvp_2_fails(kit_cells):
+    from ensub.checks.disable import subtraction_jobs
+
+    _, cells = kit_cells
+    cell = cells["sky130_fd_sc_hd__einvn_1"]
+    with pytest.raises(CheckError, match="einvp_2 is not characterised"):
+        subtraction_jobs([cell], {}, {}, {})
+    with pytest.raises(CheckError, match="not in the library"):
+        subtraction_jobs([cells["sky130_fd_sc_hd__einvp_2"]], {}, {}, {})
+
+
+def test_a_left_out_disable_arc_is_recorded_without_a_comparison():
+    from ensub.checks.disable import compare_subtraction, subtraction_line
+
+    job = SimpleNamespace(cell="sky130_fd_sc_hd__einvp_2",
+                          context={"edge": SimpleNamespace(name="TE-Z/three_state_disable/rise"), "slews": [100.0, 4000.0],
+                                   "tables": [None, None], "index": 0.0029373})
+    comparisons, records = compare_subtraction([job], [{"delay0": 1.0e-9, "raw0": 3.0e-9, "delay1": 2.0e-9,
+                                                         "raw1": 5.0e-9}], "tt_025C_0v40")
+    assert comparisons == [] and [r["table_ps"] for r in records] == [None, None]
+    assert [r["raw_ps"] - r["subtracted_ps"] for r in records] == pytest.approx([2000.0, 3000.0])
+    assert "(the arc is left out)" in subtraction_line(records[0])
+
+
+def test_result_axes_keep_a_left_out_arc_and_fail_without_it():
+    from ensub.checks.disable import result_axes
+
+    result = {"arcs": [{"related_pin": "TE", "timing_type": "three_state_disable",
+                        "tables": {"cell_rise": {"index_1": [0.01, 5.0], "index_2": [0.003, 0.1], "values": []}}}]}
+    assert result_axes(result, "TE", "cell_rise") == ([0.01, 5.0], [0.003, 0.1])
+    with pytest.raises(CheckError, match="no three_state_disable cell_fall table of TE"):
+        result_axes(result, "TE", "cell_fall")
+    with pytest.raises(CheckError, match="hold no"):
+        result_axes({}, "TE", "cell_rise")
+
+
+@pytest.mark.parametrize("index_1, slews", [
+    ([0.01, 1.5], [1.5]), ([0.01, 100.0], [100.0]), ([0.01, 100.0, 952800.0], [100.0, 952800.0])])
+def test_subtraction_slews_take_the_review_case_inside_the_axis(index_1, slews):
+    from ensub.checks.disable import subtraction_slews
+
+    assert subtraction_slews(index_1) == slews

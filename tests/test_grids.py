@@ -1,6 +1,6 @@
 import pytest
 
-from ensub.grids import MAX_ADDED, Grid, find_misses, misses_half_bound, probes, refine
+from ensub.grids import MAX_ADDED, RUNG_MAX_ADDED, Grid, find_misses, misses_half_bound, probes, refine
 
 
 def grid_from(slews, loads, delay):
@@ -53,6 +53,19 @@ def test_refine_stops_at_the_cap():
     assert not refine(grid)
     assert grid.slews == [0.01, 0.1]
     assert grid.misses
+
+
+def test_a_rung_grid_refines_past_the_kit_cap_up_to_its_own():
+    grid = grid_from([0.01, 0.1], [0.003, 0.1], lambda slew, load: slew + load)
+    grid.max_added = RUNG_MAX_ADDED
+    grid.added_slews = MAX_ADDED
+    grid.misses = find_misses(grid, {(0.055, 0.003, "slew", 0): (1.0, 0.05)})
+    assert refine(grid) and grid.slews == pytest.approx([0.01, 0.055, 0.1])
+    grid = grid_from([0.01, 0.1], [0.003, 0.1], lambda slew, load: slew + load)
+    grid.max_added = RUNG_MAX_ADDED
+    grid.added_slews = RUNG_MAX_ADDED
+    grid.misses = find_misses(grid, {(0.055, 0.003, "slew", 0): (1.0, 0.05)})
+    assert not refine(grid) and grid.slews == [0.01, 0.1]
 
 
 def test_misses_name_the_table_kind():

@@ -234,7 +234,7 @@ def test_garbled_base_fails(tmp_path):
 def test_ci_ladder_configuration():
     config = load_config(ROOT / "configs" / "ci_ladder.toml")
     assert len(config["cells"]) == 2 and config["ladder_only"] is True
-    assert config["ladder"]["select"] == [0.80]
+    assert config["ladder"]["select"] == [0.50, 0.40]
     assert config["ladder"]["rungs"] == load_config(ROOT / "configs" / "ensub.toml")["ladder"]["rungs"]
 
 
@@ -244,12 +244,16 @@ def project(name):
     return Project(SimpleNamespace(config=ROOT / "configs" / name, workers=1))
 
 
-def test_unbuilt_rungs_lie_below_lowest_built():
-    config = load_config(ROOT / "configs" / "ensub.toml")
-    listed = listed_supplies(config, TOP)
-    expected = [corner_name("tt", 25, vdd) for vdd in listed if vdd < config["ladder"]["lowest_built"]]
-    assert expected
-    assert project("ensub.toml").unbuilt_rungs() == expected
+def test_the_full_configuration_builds_every_rung():
+    assert load_config(ROOT / "configs" / "ensub.toml")["ladder"]["lowest_built"] == 0.35
+    assert project("ensub.toml").unbuilt_rungs() == []
+
+
+def test_unbuilt_rungs_lie_below_lowest_built(tmp_path):
+    (tmp_path / "partial.toml").write_text(f'base = "{ROOT / "configs" / "ensub.toml"}"\n\n[ladder]\nlowest_built = 0.60\n')
+    found = Project(SimpleNamespace(config=tmp_path / "partial.toml", workers=1))
+    expected = [corner_name("tt", 25, vdd) for vdd in (0.50, 0.45, 0.40, 0.35)]
+    assert found.unbuilt_rungs() == expected
 
 
 def test_selected_rungs_have_no_unbuilt_list():

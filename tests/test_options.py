@@ -47,3 +47,19 @@ def test_variants_change_one_thing_each():
     assert found["tenth step"].options == setting.options
     assert found["tightened options"].points_per_window == 2000
     assert "gmin=1e-16" in found["tightened options"].options
+
+
+def test_at_a_microsecond_delay_five_percent_governs():
+    # 1 us: the bound is 50 ns, so 5.01 percent fails and an error just past the 2 ps floor passes
+    microsecond = 1e6
+    comparisons = compare([job((1.0501 * microsecond, 0.5 * microsecond))], [result(microsecond, 0.5 * microsecond)], 1.0)
+    assert [c.passed for c in comparisons] == [False, True]
+    comparisons = compare([job((microsecond + 2.001, 0.5 * microsecond + 2.001))],
+                          [result(microsecond, 0.5 * microsecond)], 1.0)
+    assert [c.passed for c in comparisons] == [True, True]
+    assert comparisons[0].allowed == pytest.approx(0.05 * microsecond)
+
+
+def test_at_a_picosecond_delay_two_picoseconds_govern():
+    comparisons = compare([job((12.001, 11.999))], [result(10.0, 10.0)], 1.0)
+    assert [c.passed for c in comparisons] == [False, True]

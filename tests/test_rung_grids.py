@@ -322,3 +322,14 @@ def test_reach_is_the_slower_data_edge(monkeypatch, slower):
     edge = Edge(DATA, "rise", "fall", {})
     data[(CELL.name, edge.name)] = (CELL, edge, Grid(list(KIT_SLEWS), [(index, index * 1e-12) for index in PAIR]), [])
     assert extend_axes(data, disable, {}, None, "test", 1.0)[CELL.name]["reach"] == 3.0
+
+
+def test_a_refinement_miss_above_the_cut_goes_with_the_cut_range():
+    data, disable, measured = setup(POSITIVE, rows_crossing(3), POSITIVE, {"three_state_enable": 0.0021})
+    grid = grid_of((data, disable), ENABLE)
+    below = {"axis": "slew", "interval": 1, "kind": "delay", "slew": 0.55, "index": PAIR[0], "table": 1.0, "probe": 1.1}
+    above = dict(below, interval=4, slew=13.0)
+    grid.misses = [above, below]
+    cuts, _ = cut_pins(data, disable, measured)
+    assert cuts[(CELL.name, "TE")]["kept"] == 3.0
+    assert grid.misses == [below]

@@ -1,8 +1,9 @@
-from dataclasses import dataclass
+import json
+from dataclasses import dataclass, replace
 
 from ..arcs import disable_edges
 from ..benches import ramp_times, release_deck, window
-from ..characterise import EDGE_START, LOAD_UNIT, TIME_UNIT, FixedRender, Job, disable_job, estimates
+from ..characterise import EDGE_START, LOAD_UNIT, TIME_UNIT, DisableRender, FixedRender, Job, disable_job, estimates
 from ..interp import bilinear
 from .arcs import off_grid_points
 from .common import CheckError, Comparison, run_check, timing_bound, written_edges
@@ -49,6 +50,94 @@ def compare_direct(jobs, values):
             comparisons.append(Comparison(f"{job.cell} {job.context['edge'].name} at {slew:.4g} ns, {load * 1000:.4g} fF",
                                           model, reference, timing_bound(reference)))
     return comparisons
+
+
+# THE SUBTRACTION ON RECORD
+
+SUBTRACTION_CELL = "sky130_fd_sc_hd__einvp_2"
+REVIEW_SLEW_NS = 100.0   # the design review's case: 0.7 nA coupled against a 25 pA threshold at 0.40 V and 0.1 us
+SUBTRACTION_TITLE = "* disable bench measured with and without the subtraction of the rail-held copy's current\n"
+
+
+@dataclass
+class SubtractionRender(DisableRender):
+    """The disable bench, measured with the subtraction (delay) and without it (raw). The deck carries one
+    more comment line, so the cache keeps these values apart from the table's."""
+
+    def __call__(self, stretch=1.0, only=None):
+        return SUBTRACTION_TITLE + super().__call__(stretch, only)
+
+    def collect(self, values, folder):
+        return self.measure(values, folder, {"delay": True, "raw": False})
+
+
+def result_axes(result, related, table):
+    """Slew and load axes of a disable table in a cell's results, which keep an arc left out of the library."""
+    for arc in result.get("arcs", []):
+        if arc.get("related_pin") == related and arc.get("timing_type") == DISABLE and table in arc.get("tables", {}):
+            entry = arc["tables"][table]
+            return entry["index_1"], entry["index_2"]
+    raise CheckError(f"the results hold no {DISABLE} {table} table of {related}")
+
+
+def subtraction_slews(index_1):
+    """The slews of the record: the review's case of 0.1 us where the axis holds it, and the axis's largest."""
+    inside = [REVIEW_SLEW_NS] if index_1[0] < REVIEW_SLEW_NS < index_1[-1] else []
+    return inside + [index_1[-1]]
+
+
+def subtraction_jobs(cells, settings, library, result):
+    """One deck per disable edge of einvp_2 at its table's smallest load, at subtraction_slews of its axis. The
+    axes come from the cell's results, so an arc left out of the library still gets its record."""
+    chosen = [cell for cell in cells if cell.name == SUBTRACTION_CELL]
+    if not chosen:
+        raise CheckError(f"{SUBTRACTION_CELL} is not characterised, so the subtraction has no point")
+    cell = chosen[0]
+    own = library.get(cell.name)
+    if own is None:
+        raise CheckError(f"{cell.name} is not in the library")
+    jobs = []
+    for edge in disable_edges(cell):
+        index_1, index_2 = result_axes(result, edge.arc.related_pin, edge.table_names[0])
+        slews = subtraction_slews(index_1)
+        tables = [None] * len(slews)
+        if any(t["timing_type"] == DISABLE and t["related_pin"] == edge.arc.related_pin for t in own["timings"]):
+            written_1, written_2, values = find_disable(own, edge.arc.related_pin, edge.arc.pin, edge.table_names[0])
+            if written_1[-1] != index_1[-1] or written_2[0] != index_2[0]:
+                raise CheckError(f"{cell.name} {edge.name}: the library's axes differ from the results'")
+            tables = [bilinear(written_1, written_2, values, slew, index_2[0]) * 1000.0 for slew in slews]
+        external = (index_2[0] - own["pins"][edge.arc.pin]) * LOAD_UNIT
+        job = disable_job(cell, settings[cell.name], edge, slews, external,
+                          {"edge": edge, "tables": tables, "index": index_2[0]})
+        jobs.append(replace(job, render=SubtractionRender(job.render.setting, job.render.edge, job.render.points),
+                            names=[f"{kind}{n}" for n in range(len(slews)) for kind in ("delay", "raw")]))
+    return jobs
+
+
+def compare_subtraction(jobs, values, corner):
+    """The subtracted delay against the table, and the records of both values."""
+    comparisons = []
+    records = []
+    for job, result in zip(jobs, values):
+        edge = job.context["edge"]
+        for n, (slew, table) in enumerate(zip(job.context["slews"], job.context["tables"])):
+            subtracted = result[f"delay{n}"] / TIME_UNIT * 1000.0
+            raw = result[f"raw{n}"] / TIME_UNIT * 1000.0
+            if table is not None:
+                comparisons.append(Comparison(f"{job.cell} {edge.name} at {slew:.4g} ns, "
+                                              f"{job.context['index'] * 1000:.4g} fF, subtracted, against the table",
+                                              table, subtracted, timing_bound(subtracted)))
+            records.append({"corner": corner, "cell": job.cell, "edge": edge.name, "slew_ns": slew,
+                            "load_pf": job.context["index"], "table_ps": table,
+                            "subtracted_ps": subtracted, "raw_ps": raw})
+    return comparisons, records
+
+
+def subtraction_line(record):
+    table = "the arc is left out" if record["table_ps"] is None else f"table {record['table_ps']:.5g} ps"
+    return (f"{record['corner']} {record['cell']} {record['edge']} at {record['slew_ns']:.4g} ns ({table}): "
+            f"{record['subtracted_ps']:.5g} ps with the subtraction, {record['raw_ps']:.5g} ps without "
+            f"({record['raw_ps'] - record['subtracted_ps']:+.4g} ps)")
 
 
 # RELEASE BENCH
@@ -116,10 +205,24 @@ def compare_release(jobs, values):
 
 
 def main(project, arguments):
+    records = []
+
     def compare_corner(corner, library, cells, settings, runner, header):
         jobs = direct_jobs(cells, settings, library)
         values = runner.run(jobs, f"{corner['name']} disable off-grid")
         comparisons = compare_direct(jobs, values)
+
+        path = project.results(corner, SUBTRACTION_CELL)
+        if not path.is_file():
+            raise CheckError(f"no results of {SUBTRACTION_CELL} at {corner['name']}: {path}")
+        subtraction = subtraction_jobs(cells, settings, library, json.loads(path.read_text()))
+        found, recorded = compare_subtraction(subtraction, runner.run(subtraction, f"{corner['name']} disable "
+                                                                       "with and without the subtraction"),
+                                              corner["name"])
+        comparisons += found
+        records.extend(recorded)
+        for record in recorded:
+            print(f"check disable: {subtraction_line(record)}")
 
         # The release bench is the one-point second simulation of the disable delay, and its band was set
         # at the kit corner. On a rung the 0 to Z delay of einvp_2 is a few picoseconds or negative at every
@@ -137,4 +240,7 @@ def main(project, arguments):
                                 [on_currents[(cell.name, edge.name)] for edge, _, _, _ in points])
         return comparisons + compare_release(releases, runner.run(releases, f"{corner['name']} disable release"))
 
-    return run_check(project, "disable", compare_corner)
+    passed = run_check(project, "disable", compare_corner)
+    path = project.build / "checks" / "disable-subtraction.json"
+    path.write_text(json.dumps({"points": records}, indent=1) + "\n")
+    return passed

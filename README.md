@@ -1,29 +1,22 @@
 # ENSUB
 
-ENSUB characterises the three-state drivers of sky130_fd_sc_hd from the kit's own layouts. Each cell is extracted with Magic, its benches run in ngspice, and the results are written as Liberty that OpenSTA and Yosys read. The kit's typical corner, tt_025C_1v80, and a ladder of supplies at tt and 25 C from the kit's lowest shipped supply (1.28 V) down to 0.60 V are built for all six cells (ebufn_2, ebufn_8, einvn_1, einvn_4, einvp_2, einvp_8) with A to Z, three_state_enable and three_state_disable arcs. The subthreshold rungs from 0.50 to 0.35 V and the study of the delay model of "Analytical Delay and Variations Modeling in the Subthreshold Region" follow; every part not built yet has a row in signoff/pending.
+ENSUB characterises the three-state drivers of sky130_fd_sc_hd from the kit's own layouts. Each cell is extracted with Magic, its benches run in ngspice, and the results are written as Liberty that OpenSTA and Yosys read. The kit's typical corner, tt_025C_1v80, and a ladder of ten supplies at tt and 25 C from the kit's lowest shipped supply (1.28 V) down to 0.35 V, five of them below the nfet_01v8 threshold, are built for all six cells (ebufn_2, ebufn_8, einvn_1, einvn_4, einvp_2, einvp_8) with A to Z, three_state_enable and three_state_disable arcs. The study of the delay model of "Analytical Delay and Variations Modeling in the Subthreshold Region" follows; every part not built yet, and every arc, cut and figure that misses, has a row in signoff/pending.
 
 ## Setting up
 
-On a fresh machine two commands are enough:
+The project's main job is the full run:
 
 ```
-make run      # installs into .venv and runs `ensub run` on configs/ensub.toml: every corner, library and own check
+make run      # installs into .venv and runs ci/full_run.sh: every corner, library and own check, then both sign-offs
+```
+
+It extracts the six cells, runs the device bench, characterises them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, writes every library, runs every own check, then `signoff run signoff/kit.toml` and `signoff run signoff/ladder.toml -D scope=full`, the stand-in on both reports, `ensub check coverage` and `ensub report ladder`. Every stage runs, and the exit status is 1 when any failed. A cold run on this machine (8 cores, `make run`, WORKERS=6) simulated {DECKS} decks and took {WALL} (reports/ladder.md names the run). It ends with exit status 1 today, because `ensub check paths` fails on the six-cell design at the rungs below 1.80 V (doc/method.md, Ladder).
+
+```
 make check    # installs, runs the CI samples, sign-off, the own checks and the tests
 ```
 
-.ci/run calls `make check`. `make check WORKERS=2` limits the number of ngspice processes.
-
-The full run is `make run` followed by
-
-```
-signoff run signoff/kit.toml
-signoff run signoff/ladder.toml -D scope=full
-.venv/bin/ensub --config configs/ensub.toml check arcs --report build/signoff/ladder-full/report.json
-.venv/bin/ensub --config configs/ensub.toml check coverage --report build/signoff/kit/report.json
-.venv/bin/ensub --config configs/ensub.toml report ladder --run TEXT
-```
-
-On this machine its characterisation (six cells at tt_025C_1v80 and at the six rungs from 1.28 to 0.60 V) took 8579 decks, about an hour with five to seven workers (reports/ladder.md, 2026-12-20). `make run` ends with exit status 1 today, because `ensub check paths` fails on the six-cell design at every rung below 1.80 V (doc/method.md, Ladder).
+.ci/run calls `make check`. `make check WORKERS=2` and `make run WORKERS=2` limit the number of ngspice processes.
 
 ## Tools
 
@@ -41,7 +34,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | command | does | writes |
 |---|---|---|
 | `ensub extract` | Magic extraction, device check against the kit's SPICE view | build/netlists/CELL.spice |
-| `ensub devices` | nfet_01v8 and pfet_01v8_hvt: Vth by constant current and by maximum gm, S, m, DIBL, on current at every supply of the ladder, with the hand check of one decade; fails when fewer than three rungs lie below the nfet_01v8 Vth | build/devices/devices.json |
+| `ensub devices` | nfet_01v8 and pfet_01v8_hvt: Vth by constant current and by maximum gm, S, m, DIBL, on and off current at every supply of the ladder, with the hand check of one decade and the off current read again from a drain sweep; prints the off currents at the lowest rung beside gmin × VDD and abstol; fails when a check misses or fewer than three rungs lie below the nfet_01v8 Vth | build/devices/devices.json |
 | `ensub characterise [--cell CELL]` | pin capacitance, leakage, A to Z, three_state_enable and three_state_disable tables | build/results/CORNER/CELL.json |
 | `ensub liberty` | Liberty for each corner | build/lib/ensub__CORNER.lib |
 | `ensub check outcap` | Z capacitance against AC analysis | build/checks/outcap.json |
@@ -49,7 +42,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub check options` | first table point of every arc edge again with gmin, abstol and chgtol ten times smaller, and again with the step ten times smaller, against the library | build/checks/options.json |
 | `ensub check history` | every enable arc with Z held at the other rail from the DC operating point, at the four corners of its table, against the table; a point slower by more than 5 % or 2 ps must stand in signoff/pending | build/checks/history.json, build/reports/history.md |
 | `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs | build/checks/arcs.json |
-| `ensub check disable` | disable tables against direct off-grid runs, and one point against the release bench | build/checks/disable.json |
+| `ensub check disable` | disable tables against direct off-grid runs, one point against the release bench at the kit corner, and einvp_2's disable edges at 0.1 us and at the largest slew measured with and without the subtraction of the coupled current | build/checks/disable.json, build/checks/disable-subtraction.json |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v (synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone) onto every library of the configuration: tribuf, extract and techmap onto the library's cells, check -assert, stat -liberty; fails on a warning, an unmapped instance or a missing cell | build/mapping/CORNER/, build/checks/mapping.json |
 | `ensub check paths [--run TEXT] [--output F]` | four named paths of the mapped design in OpenSTA against ngspice on the whole design, 10 % per path; the SDF round trip; the data path against the sum of its arcs from the library; bus paths of every cell with one and three disabled copies, whose misses must stand in signoff/pending | build/paths/CORNER/, build/checks/paths.json, reports/paths.md |
 | `ensub check coverage [--report R]` | every cell, arc and corner of the configuration written or listed with its figure, and signoff's reference check passed | build/checks/coverage.json |
@@ -60,7 +53,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub run` | extraction, the device bench, characterisation, Liberty and the checks that need no signoff report (mapping and paths among them) | |
 | `ensub twostage [--output F]` | einvp_2 driving ebufn_2 in OpenSTA, under both load conventions, against ngspice | reports/two-stage.md |
 
-`--config` selects the configuration: configs/ensub.toml (the full run), configs/ci.toml (the kit corner sample of CI) or configs/ci_ladder.toml (the ladder sample of CI: einvp_2 and einvn_1 at tt_025C_1v28 and tt_025C_0v80) and `--workers` the number of ngspice processes. configs/zcap_mean.toml and configs/zcap_max.toml build the CI sample under build/zcap/ with the other two Z capacitance definitions of doc/method.md, and `signoff run signoff/kit.toml -D build=build/zcap/mean` judges such a build. Results are cached in build/cache, keyed by the deck text.
+`--config` selects the configuration: configs/ensub.toml (the full run), configs/ci.toml (the kit corner sample of CI) or configs/ci_ladder.toml (the ladder sample of CI: einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40) and `--workers` the number of ngspice processes. configs/zcap_mean.toml and configs/zcap_max.toml build the CI sample under build/zcap/ with the other two Z capacitance definitions of doc/method.md, and `signoff run signoff/kit.toml -D build=build/zcap/mean` judges such a build. Results are cached in build/cache, keyed by the deck text.
 
 ## Sign-off
 

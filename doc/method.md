@@ -16,7 +16,14 @@ Every deck loads the tt section of libs.tech/combined/sky130.lib.spice through i
 .option method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15 chgtol=1e-18
 ```
 
-gmin, abstol and chgtol are set far below the default so that they stay below the off currents of the low-supply rungs. `ensub check options` runs the first table point of every arc edge (smallest slew and load) again with all three ten times smaller and requires the written table value to agree within 5 percent or 2 ps. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder.
+gmin, abstol and chgtol are set far below the default so that they stay below the devices' own currents at the lowest rung. The device bench (below) gives, for a 1 um device at 0.35 V (`ensub --config configs/ensub.toml devices`, ngspice-45, 2026-12-20):
+
+| device, W 1 um, L 0.15 um | off current, VGS 0, VDS 0.35 V | on current, VGS = VDS = 0.35 V | gmin × 0.35 V | abstol | off current with gmin, abstol and chgtol ten times smaller |
+|---|---|---|---|---|---|
+| nfet_01v8 | 4.47e-14 A | 3.68e-10 A | 3.5e-16 A (1/128 of the off current) | 1e-15 A (1/45) | 4.44e-14 A (−0.7 %) |
+| pfet_01v8_hvt | 1.13e-14 A | 2.74e-11 A | 3.5e-16 A (1/32) | 1e-15 A (1/11) | 1.09e-14 A (−2.8 %) |
+
+The currents that move Z are the on currents, 27 000 times abstol and more. The off currents set the leakage and the tail of the disable current, and there the margin is one to two decades: ngspice places gmin across every junction, so the pfet_01v8_hvt off current moves by 2.8 percent when the three options are ten times smaller. Cell leakage is not rerun with the tighter options; the device figures suggest a shift of a few percent at 0.35 V. `ensub check options` runs the first table point of every arc edge (smallest slew and load) again with all three ten times smaller and requires the written table value to agree within 5 percent or 2 ps. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder.
 
 Thresholds, slew derate, units, templates and the normalized driver waveform are read from the header of sky130_fd_sc_hd__tt_025C_1v80.lib. Delays run from the input's 50 percent point to the output's 50 percent point. Slews run from 20 to 80 percent and are multiplied by slew_derate_from_library. The input edge is the kit's driver waveform interpolated at the table's slew, a ramp whose full swing lasts the slew divided by 0.6.
 
@@ -29,8 +36,9 @@ The device bench sweeps one nfet_01v8 and one pfet_01v8_hvt (W 1 um, L 0.15 um),
 - S is the inverse slope of a least-squares line of log10|ID| against VGS over the sweep points from a tenth of the threshold current up to it, at 50 mV, and m = S / (VT ln 10).
 - The DIBL coefficient is the drop of the constant-current Vth from |VDS| = 50 mV to 1.8 V over 1.75 V.
 - The on current is |ID| at VGS = VDS = VDD.
+- The off current is |ID| at VGS = 0 and VDS = VDD, from an operating point at every supply. At the lowest rung the operating point is solved once more with gmin, abstol and chgtol ten times smaller.
 
-A hand calculation runs every time. It reads |ID| off the sweep at Vth and at Vth − S. The ratio must be 10 within 5 percent, and m computed from the two readings, (V_top − V_bottom) / (VT ln(I_top / I_bottom)), must agree with the fitted m within 5 percent. The command fails when either device misses, or when fewer than three listed rungs lie below the nfet_01v8 constant-current Vth.
+A hand calculation runs every time. It reads |ID| off the sweep at Vth and at Vth − S. The ratio must be 10 within 5 percent, and m computed from the two readings, (V_top − V_bottom) / (VT ln(I_top / I_bottom)), must agree with the fitted m within 5 percent. A second simulation reads the off current at the lowest rung: a DC sweep of the drain from 0 to 1.8 V at VGS = 0, read with log|ID| interpolated, must agree with the operating point within 5 percent (it agrees to 0.002 percent on both devices, so a swapped gate level or device would show). The command fails when either device misses either check, or when fewer than three listed rungs lie below the nfet_01v8 constant-current Vth.
 
 The decade below the constant-current Vth lies in moderate inversion, so S and m come out above their weak-inversion values. On a trial sweep of the nfet, lower decades gave 93.9, 88.6 and 86.9 mV/decade (m 1.59, 1.50 and 1.47), the last from 0.32 to 0.40 V.
 
@@ -47,27 +55,27 @@ Figures from `ensub --config configs/ensub.toml devices`, ngspice-45, 2026-12-20
 | hand check, current ratio over one decade | 9.97 | 9.76 |
 | hand check, m from the two read-off currents and fitted | 1.830, 1.827 | 2.663, 2.635 |
 
-| VDD (V) | nfet_01v8 on current (uA) | pfet_01v8_hvt on current (uA) |
-|---|---|---|
-| 1.8 | 476.9 | 133.7 |
-| 1.28 | 196.1 | 37.23 |
-| 1.1 | 109.1 | 14.79 |
-| 0.95 | 48.53 | 4.037 |
-| 0.8 | 11.06 | 0.509 |
-| 0.7 | 2.268 | 0.0987 |
-| 0.6 | 0.276 | 0.0163 |
-| 0.5 | 0.0225 | 0.00182 |
-| 0.45 | 0.00588 | 0.000497 |
-| 0.4 | 0.00149 | 0.000121 |
-| 0.35 | 0.000368 | 0.0000274 |
+| VDD (V) | nfet_01v8 on current (uA) | pfet_01v8_hvt on current (uA) | nfet_01v8 off current (A) | pfet_01v8_hvt off current (A) |
+|---|---|---|---|---|
+| 1.8 | 476.9 | 133.7 | 2.17e-13 | 1.52e-12 |
+| 1.28 | 196.1 | 37.23 | 1.36e-13 | 2.82e-14 |
+| 1.1 | 109.1 | 14.79 | 1.14e-13 | 1.46e-14 |
+| 0.95 | 48.53 | 4.037 | 9.70e-14 | 1.30e-14 |
+| 0.8 | 11.06 | 0.509 | 8.18e-14 | 1.25e-14 |
+| 0.7 | 2.268 | 0.0987 | 7.25e-14 | 1.22e-14 |
+| 0.6 | 0.276 | 0.0163 | 6.38e-14 | 1.19e-14 |
+| 0.5 | 0.0225 | 0.00182 | 5.58e-14 | 1.16e-14 |
+| 0.45 | 0.00588 | 0.000497 | 5.19e-14 | 1.15e-14 |
+| 0.4 | 0.00149 | 0.000121 | 4.82e-14 | 1.14e-14 |
+| 0.35 | 0.000368 | 0.0000274 | 4.47e-14 | 1.13e-14 |
 
 Five listed supplies (0.60 V and below) lie below the nfet_01v8 Vth, and the 0.70 V rung lies 6 mV above it. pfet_01v8_hvt is the weaker device at every supply.
 
 ## Supply ladder
 
-The ladder runs at tt and 25 C. Its top rung is the lowest supply of any sky130_fd_sc_hd Liberty file in the kit, read from each file's name and checked against its operating_conditions (1.28 V, from ss_n40C_1v28). configs/ensub.toml lists the rungs below it, 1.10, 0.95, 0.80, 0.70, 0.60, 0.50, 0.45, 0.40 and 0.35 V, and builds those down to 0.60 V (`lowest_built`). Corners are named as the kit names its own (tt_025C_0v60). The rungs from 0.50 V down stand in signoff/pending as not built yet, and `ensub check coverage` requires a row for every listed rung that is not built.
+The ladder runs at tt and 25 C. Its top rung is the lowest supply of any sky130_fd_sc_hd Liberty file in the kit, read from each file's name and checked against its operating_conditions (1.28 V, from ss_n40C_1v28). configs/ensub.toml lists the rungs below it, 1.10, 0.95, 0.80, 0.70, 0.60, 0.50, 0.45, 0.40 and 0.35 V, and builds all of them (`lowest_built = 0.35`). Corners are named as the kit names its own (tt_025C_0v60). `ensub check coverage` requires an `ensub:ladder:` row for every listed rung that a configuration does not build, and there is none in the full configuration.
 
-configs/ci_ladder.toml is the CI scope: einvp_2 and einvn_1 at tt_025C_1v28 and tt_025C_0v80. Every rung of a scope holds the same cells, because signoff judges every listed cell at every corner. signoff/ladder.toml includes the scope file that `ensub signoff-scope` writes from the configuration (signoff/ladder-ci.toml, signoff/ladder-full.toml), and CI compares the committed scope file with a fresh one.
+configs/ci_ladder.toml is the CI scope: einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40, the top rung and the two rungs that the study fits on. Every rung of a scope holds the same cells, because signoff judges every listed cell at every corner. signoff/ladder.toml includes the scope file that `ensub signoff-scope` writes from the configuration (signoff/ladder-ci.toml, signoff/ladder-full.toml), and CI compares the committed scope file with a fresh one.
 
 A rung's library carries operating_conditions, nom_voltage and default_operating_conditions for the rung, and a voltage_map of the supplies that the cells' pg_pins name (VPWR and VPB at the rung's supply, VGND and VNB at 0). default_max_transition is the rung's smallest input max_transition.
 
@@ -86,9 +94,9 @@ One deck covers one slew row of a table, and the loads are stepped with `alter` 
 
 ### Enable arcs
 
-Before the measured edge, the cell drives Z to the final level with the enable asserted. The enable is then released over 20 ps, and a 100 ohm switch holds Z at the other rail for 30 intrinsic delays (1.5 ns at tt_025C_1v80). The switch opens at the start of the enable ramp. This leaves the inner stack node at the level that a recently disabled driver has. A hold from the DC operating point instead left the node charged further and made ebufn_2's enable rise 5.6 percent slower than `signoff`'s own run at 23 ps and 3.25 fF.
+Before the measured edge, the cell drives Z to the final level with the enable asserted. The enable is then released over 20 ps, and a 100 ohm hold conductance holds Z at the other rail for 30 intrinsic delays (1.5 ns at tt_025C_1v80). The hold opens at the start of the enable ramp. This leaves the inner stack node at the level that a recently disabled driver has. A hold from the DC operating point instead left the node charged further and made ebufn_2's enable rise 5.6 percent slower than `signoff`'s own run at 23 ps and 3.25 fF.
 
-The switch closes over 10 ps. Closed in 0.1 ps it stopped the transient ("timestep too small" in the switch) on einvp_2's enable fall at 0.35 V and 136 fF. Every time point of a PWL source is written with twelve digits, because on a low rung a ramp of a few picoseconds starts after a hold of microseconds, and with six digits its points printed as one.
+The hold closes over 10 ps and opens over 0.1 ps. It is a voltage-controlled current source, I = g(t) (V(Z) − V_hold), whose conductance g follows a PWL control from 0 to 10 mS, so it starts and stops without a jump (ensub/decks/hold.sp). It replaced an ngspice `sw` switch of 100 ohm, which stopped the transient ("timestep too small" in the switch) on einvp_2's enable fall at 0.35 V twice: at 136 fF when it closed in 0.1 ps, and at 1.59 fF and a 2.2 ms slew when it closed in 10 ps. On that deck the conductance gave the six other points within 0.03 percent of the switch's values. Every time point of a PWL source is written with twelve digits, because on a low rung a ramp of a few picoseconds starts after a hold of microseconds, and with six digits its points printed as one.
 
 ### Enable history
 
@@ -227,7 +235,8 @@ No delay changed sign at the largest load, and no A to Z or enable delay changed
 On a ladder rung the load index stays the kit's, and the slew index of each input pin grows.
 
 - The A to Z tables of each cell are first simulated on the kit's seven slews. Every input pin's axis then gains points above 1.5 ns at the kit's ratio (2.3) until it reaches the largest output slew of those tables at the largest load. The new A to Z rows are simulated and the reach is taken again, at most four times, because a slower input gives a slower output.
-- Refinement then runs as at the kit corner.
+- Refinement then runs as at the kit corner, with up to twelve added points per axis in up to five rounds. A rung's slew axis has about 25 points against the kit's seven, and below threshold the data and enable delays bend down towards zero at the slowest slews, where the input moves slower than the output. With the kit's six points and three rounds, einvp_2's enable fall at 0.40 V still missed its probes at 548 us and 818 us by 5.4 and 7.7 percent (table 53.9 and 25.3 us, ngspice 56.8 and 27.3 us), and its A to Z fall at 0.35 V missed by 3 percent; with twelve and five, every data and enable table of einvp_2 and einvn_1 at 0.40 and 0.35 V passed (trial of 2026-12-20 on configs/ci_ladder.toml's cells, 393 more decks).
+- A refinement miss above a cut lies in the range that the cut removes and is dropped with it.
 - Every interval along either axis in which a delay changes sign gets a probe at the interpolated zero, where only the 2 ps floor applies. Where a data or enable arc misses there, every table of that pin ends at the lower end of the interval, and the cut stands in signoff/pending as `ensub:cut:CORNER/CELL/PIN` with the probe's figure. A disable arc that misses at its crossing is left out at that rung and listed under `ensub:absent:`, without cutting the axis, because its delay turns negative by nature at slow slews.
 - max_transition of each input pin is its largest slew written. max_capacitance of Z is the kit's value, or the largest index load up to which every output slew of the cell stays within the rung's smallest input max_transition where that is less.
 
@@ -279,7 +288,7 @@ sta/paths.tcl reads the library and the mapped netlist, sets the input transitio
 
 Each case runs at two settings: 100 ps input slew with 5, 10 and 20 fF on m, q and y, and 500 ps with 20, 50 and 100 fF. In every case each net has exactly one driver on; the other driver of a shared bus is disabled with its A held at 0.
 
-ngspice simulates the whole mapped design for each case and setting: every instance from its Magic netlist, the held inputs as sources, the start port ramped with the kit's driver waveform at the setting's slew, and the same loads on the outputs. An enable case first drives bus_a to its final level, disables the driver, holds bus_a at the other level through the 100 ohm switch of the enable bench for 30 intrinsic delays, and releases it at the enable edge, as the characterisation bench does. The arrival runs from 50 % of the start port to 50 % of the end port on the case's end edge; arrivals at each net of the path are kept in build/checks/paths.json. Every case must agree within 10 %, STA minus ngspice over ngspice.
+ngspice simulates the whole mapped design for each case and setting: every instance from its Magic netlist, the held inputs as sources, the start port ramped with the kit's driver waveform at the setting's slew, and the same loads on the outputs. An enable case first drives bus_a to its final level, disables the driver, holds bus_a at the other level through the 100 ohm hold conductance of the enable bench for 30 intrinsic delays, and releases it at the enable edge, as the characterisation bench does. The arrival runs from 50 % of the start port to 50 % of the end port on the case's end edge; arrivals at each net of the path are kept in build/checks/paths.json. Every case must agree within 10 %, STA minus ngspice over ngspice.
 
 OpenSTA keeps the largest slew over all arcs into a driver pin. On a shared bus the three-state enable arcs of both drivers stay in that maximum under set_case_analysis on their enable pins: at 500 ps input slew the slew at bus_a is 130 ps, the enable arc's, where the data arc of d0 gives 88 ps, and the data path's next arc is 15 ps slower for it (trial with report_dcalc and report_checks on the mapped design). This is in the STA arrivals that the check compares.
 
