@@ -21,7 +21,7 @@ The plan was reviewed before design work by readings that each worked concrete f
      - window unit test; einvp_8's enable fall at 1.5 ns is simulated in every CI run.
    * - R3. einvp_2 enable fall, last slew interval: refinement probed the flat edges and its cap blocked the range extension.
      - high
-     - Probes on all four edges and at every sign change, six added points per axis, three rounds.
+     - Probes on all four edges and at every sign change, six added points per axis, three rounds at the kit corner; twelve and five on a rung, whose axis has about 25 points (doc/method.md, Grids on a rung).
      - the off-grid direct runs of ``ensub check arcs``. On the ladder the slew axis is extended before refinement (L1).
    * - R4. CI over 60 minutes on two cores.
      - high
@@ -58,7 +58,7 @@ The plan was reviewed before design work by readings that each worked concrete f
    * - C1. At 0.35 V, default gmin and abstol carry more current than the devices' leakage.
      - high
      - gmin, abstol and chgtol are lowered in every bench, and ``ensub check options`` runs the first table point of every arc edge again with all three ten times smaller and compares it with the written value, to 5 % or 2 ps. It runs on every corner written, so the ladder rungs get it when they are built.
-     - ``ensub check options`` in CI at tt_025C_1v80, tt_025C_1v28 and tt_025C_0v80, and in the full run at every rung down to 0.60 V, now also with a step ten times smaller; pending row ``ensub:review:gmin`` for the subthreshold rungs.
+     - ``ensub check options`` in CI at tt_025C_1v80, tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40, and in the full run at every rung down to 0.35 V, also with a step ten times smaller (1156 comparisons, worst 25 % of the bound, 16 % at 0.35 V, full run of 2026-12-20); the device bench's off currents at 0.35 V beside gmin × VDD and abstol in doc/method.md (Simulation).
    * - C2. Extended slew axes cannot meet 5 % or 2 ps where the delay crosses zero.
      - high
      - Every interval where a delay changes sign is probed at its interpolated zero with the 2 ps floor. A data or enable arc that misses ends its pin's axis below the interval, with an ``ensub:cut:`` row; a disable arc that misses is left out with an ``ensub:absent:`` row (L1).
@@ -66,7 +66,7 @@ The plan was reviewed before design work by readings that each worked concrete f
    * - C3. The last 10 % crossing of the disable current can measure the coupling spike.
      - high
      - The disable bench subtracts the current of a second copy of the cell that sees the same edge with no channel current (D1).
-     - the spike test in tests/test_disable.py; the case at 0.40 V waits for the ladder, pending row ``ensub:review:disable_spike``.
+     - the spike test and the subtraction test in tests/test_disable.py; ``ensub check disable`` measures the case at 0.40 V and 0.1 us on every run with and without the subtraction (218.6 ns against 590.9 ns on einvp_2's 0 to Z edge, doc/method.md, Disable arcs).
    * - D1. ebufn_8 1 to Z with the reference copy's Z held exactly at the previous rail: the delay steps from 13.3 ps to 5.1 ps between 10.8 and 11.0 ps of input slew, because a bump of the subtracted current peaks at 10.0 % of the on current. einvn_4 and ebufn_2 step the same way and refinement cannot remove it.
      - high
      - The reference copy holds Z at the same level as the measured copy and moves only its output stack's rail to that level, so the coupled charge leaves both copies alike and the internal inverters keep the true supply.
@@ -98,7 +98,7 @@ The plan was reviewed before design work by readings that each worked concrete f
    * - L2. Different cells at different CI rungs break signoff, mapping and paths: signoff judges every listed cell at every corner, and a library of einvn_1 alone cannot map the bus of ebufn and einvp drivers.
      - high
      - Every rung of a scope holds the same cells: signoff/ladder-ci.toml and signoff/ladder-full.toml are written by ``ensub signoff-scope`` from configs/ci_ladder.toml and configs/ensub.toml, and CI compares the committed file with a fresh one. A library of einvp_2 and einvn_1 maps synth/tristate_bus_inverting.v.
-     - the CI ladder scope itself (einvp_2 and einvn_1 at tt_025C_1v28 and tt_025C_0v80); tests/test_mapping.py (design selection); tests/test_ladder.py (scope text).
+     - the CI ladder scope itself (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40); tests/test_mapping.py (design selection); tests/test_ladder.py (scope text).
    * - L3. CharLib and the plain variant were left out of the CI budget.
      - high
      - Not built yet: CharLib and the plain variant come with their own issue.

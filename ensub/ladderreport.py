@@ -53,6 +53,32 @@ def figure(found):
     return f"{share * 100:.0f} % of the bound over {count} ({what}: {model:.4g} against {reference:.4g} ps)"
 
 
+def miss_share(miss):
+    """A refinement or crossing miss as a share of the bound it missed: 2 ps at a crossing, half the check's
+    bound (2.5 % or 1 ps) in refinement. Table and probe are in ns."""
+    error = abs(miss["probe"] - miss["table"]) * 1000
+    if miss["kind"].startswith("crossing"):
+        return error / 2.0
+    return error / max(abs(miss["probe"]) * 1000 * 0.025, 1.0)
+
+
+def worst_miss(arc):
+    """The miss of a left-out arc with the largest share of its bound, over both edges."""
+    misses = [miss for edge in arc.get("misses", {}).values() for miss in edge]
+    if not misses:
+        raise ReportError(f"{arc['related_pin']}-{arc['pin']} {arc['timing_type']} is left out with no miss")
+    return max(misses, key=miss_share)
+
+
+def miss_text(miss):
+    where = f"{miss['slew']:.5g} ns and {miss['index'] * 1000:.4g} fF"
+    table, probe = miss["table"] * 1000, miss["probe"] * 1000
+    if miss["kind"].startswith("crossing"):
+        return f"{miss['kind']} probe at {where} gives {probe:.4g} ps where the table is zero (bound 2 ps)"
+    return (f"{miss['kind']} probe at {where}: table {table:.5g} ps, ngspice {probe:.5g} ps "
+            f"({(table - probe) / abs(probe) * 100:+.1f} %, refinement bound 2.5 % or 1 ps)")
+
+
 def axis_text(slews):
     return f"{slews[0]:.4g} to {slews[-1]:.5g} ns, {len(slews)} points"
 
@@ -69,7 +95,8 @@ def rung_rows(corner, cells, results):
                  for pin in inputs}
         sizes = sorted({(len(table["index_1"]), len(table["index_2"])) for arc in result["arcs"]
                         for table in arc["tables"].values() if "index_2" in table})
-        left_out = [f"{arc['related_pin']}-{arc['pin']} {arc['timing_type']}" for arc in result["arcs"] if missed(arc)]
+        left_out = [f"{arc['related_pin']}-{arc['pin']} {arc['timing_type']}: {miss_text(worst_miss(arc))}"
+                    for arc in result["arcs"] if missed(arc)]
         limit = limits.get(cell.name)
         rows.append({
             "cell": cell.name.split("__")[-1],
@@ -86,11 +113,12 @@ def rung_rows(corner, cells, results):
     return rows
 
 
-def render(run, corners, cells, results, checks):
+def render(run, corners, cells, results, checks, subtraction=()):
     lines = ["# Supply ladder", "",
              f"Written by `ensub report ladder`. Run: {run}.", "",
              "Every rung is tt at 25 C. The slew axis of each input pin is the kit's seven points plus points at the "
-             "kit's ratio until the largest A to Z output slew at the largest load is covered. Every interval where "
+             "kit's ratio until the largest A to Z output slew at the largest load is covered, and refinement adds up "
+             "to twelve points per axis in up to five rounds. Every interval where "
              "a delay changes sign is probed at its interpolated zero, with a 2 ps bound. A data or enable arc that "
              "misses there ends its pin's axis below the interval, and a disable arc that misses is left out. "
              "Figures are shares of each check's bound (5 % or 2 ps). The stand-in reads signoff's ladder report, so it has no items at tt_025C_1v80, and a rung whose disable arcs are all left out has no disable comparison.", "",
@@ -142,6 +170,17 @@ def render(run, corners, cells, results, checks):
         lines.append(f"| {name} | {figure(check_worst(checks['arcs'], name, 'stand-in'))} "
                      f"| {figure(check_worst(checks['arcs'], name, 'direct'))} "
                      f"| {figure(check_worst(checks['disable'], name))} | {figure(check_worst(checks['options'], name))} |")
+    lines += ["", "## Disable subtraction", "",
+              "einvp_2's disable edges at the design review's 0.1 us (where the axis holds it) and at the largest slew "
+              "of the axis, at the smallest load, measured with the coupled current of the rail-held copy subtracted "
+              "(the table's measure) and without it (`ensub check disable`, build/checks/disable-subtraction.json).", "",
+              "| rung | edge | slew (ns) | table (ps) | with the subtraction (ps) | without (ps) |", "|---|---|---|---|---|---|"]
+    for record in subtraction:
+        table = "left out" if record["table_ps"] is None else f"{record['table_ps']:.5g}"
+        lines.append(f"| {record['corner']} | {record['edge']} | {record['slew_ns']:.5g} | {table} "
+                     f"| {record['subtracted_ps']:.5g} | {record['raw_ps']:.5g} |")
+    if not subtraction:
+        lines.append("| none | | | | | |")
     lines += ["", "## Paths, bus paths and enable history", "",
               "Whole paths are held to 10 %. A bus case or enable history point that misses stands in signoff/pending by "
               "name.", "",
@@ -166,7 +205,9 @@ def main(project, arguments):
         corners = project.corners()
         results = load_results(project, corners, cells)
         checks = {name: read_json(project.build / "checks" / f"{name}.json", f"check {name} report") for name in CHECKS}
-        text = render(arguments.run, corners, cells, results, checks)
+        subtraction = read_json(project.build / "checks" / "disable-subtraction.json",
+                                "disable subtraction record")["points"]
+        text = render(arguments.run, corners, cells, results, checks, subtraction)
     except ReportError as error:
         print(f"ladder report: FAIL {error}")
         return False

@@ -314,6 +314,19 @@ def threshold(header, kind, edge, vdd):
     return header.attributes[f"{kind}_threshold_pct_{edge}"] / 100.0 * vdd
 
 
+def measure_lines(measures, case, after, header, vdd):
+    """One meas per (name, net, edge) from the start port's edge, both searched after the time after. The
+    time prints with twelve digits: at a low rung the edge follows a hold of a millisecond, and six digits
+    put td past the edge (1.4226 ms against an edge at 1.4225969 ms at 0.35 V)."""
+    lines = []
+    for name, net, edge in measures:
+        lines.append(f"meas tran {name} trig v({node(case.start)}) val={fmt(threshold(header, 'input', case.start_edge, vdd))} "
+                     f"td={fmt_time(after)} {case.start_edge}=1 targ v({node(net)}) "
+                     f"val={fmt(threshold(header, 'output', edge, vdd))} td={fmt_time(after)} {edge}=1")
+        lines.append(f"echo ENSUB {name} $&{name}")
+    return lines
+
+
 def path_deck(kit, config, corner, header, netlist, netlists, case, setting, sta_path):
     """ngspice deck of the whole mapped design for one case: the start port ramps with the kit's
     driver waveform at the setting's slew, the others are held, the outputs carry the setting's loads.
@@ -351,12 +364,7 @@ def path_deck(kit, config, corner, header, netlist, netlists, case, setting, sta
         if pin.endswith("/Z"):
             net = netlist.net_of(*pin.split("/"))
             measures.append((f"stage_{node(net)}", net, edge))
-    lines = []
-    for name, net, edge in measures:
-        lines.append(f"meas tran {name} trig v({node(case.start)}) val={fmt(threshold(header, 'input', case.start_edge, vdd))} "
-                     f"td={fmt(after)} {case.start_edge}=1 targ v({node(net)}) "
-                     f"val={fmt(threshold(header, 'output', edge, vdd))} td={fmt(after)} {edge}=1")
-        lines.append(f"echo ENSUB {name} $&{name}")
+    lines = measure_lines(measures, case, after, header, vdd)
     return template("path").format(
         header=deck_header(title, model_lines(kit, corner), [netlists[cell] for cell in cells],
                            config["simulation"]["options"], corner["temp"]),

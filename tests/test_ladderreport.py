@@ -1,6 +1,6 @@
 import pytest
 
-from ensub.ladderreport import ReportError, check_worst, figure, read_json
+from ensub.ladderreport import ReportError, check_worst, figure, miss_share, miss_text, read_json, worst_miss
 
 REPORT = {"comparisons": [
     {"corner": "tt_025C_0v80", "what": "cell/tt_025C_0v80/delay/A-Z/fall", "share": 0.4, "model": 1.0, "reference": 1.1},
@@ -34,3 +34,30 @@ def test_missing_and_garbled_reports_fail(tmp_path):
     garbled.write_text("{\"comparisons\": [")
     with pytest.raises(ReportError, match="cannot read"):
         read_json(garbled, "check arcs report")
+
+
+CROSSING = {"kind": "crossing", "axis": "slew", "interval": 3, "slew": 772.4, "index": 0.0029373, "table": 0.0,
+            "probe": -0.006085}
+DELAY = {"kind": "delay", "axis": "slew", "interval": 26, "slew": 548214.0, "index": 0.0029373, "table": 53905.8,
+         "probe": 56835.4}
+
+
+def test_miss_shares_use_the_bound_each_miss_was_held_to():
+    assert miss_share(CROSSING) == pytest.approx(6.085 / 2)
+    assert miss_share(DELAY) == pytest.approx((56835.4 - 53905.8) / (56835.4 * 0.025))
+    assert miss_share(dict(DELAY, table=0.0105, probe=0.0100)) == pytest.approx(0.5)   # the 1 ps floor
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_miss_in_both_orders(order):
+    arc = {"related_pin": "TE", "pin": "Z", "timing_type": "three_state_enable",
+           "misses": {"rise": [CROSSING, DELAY][::order], "fall": []}}
+    assert worst_miss(arc) is CROSSING
+    assert miss_text(DELAY) == ("delay probe at 5.4821e+05 ns and 2.937 fF: table 5.3906e+07 ps, ngspice 5.6835e+07 ps "
+                                "(-5.2 %, refinement bound 2.5 % or 1 ps)")
+    assert "gives -6.085 ps where the table is zero" in miss_text(CROSSING)
+
+
+def test_a_left_out_arc_without_a_miss_fails():
+    with pytest.raises(ReportError, match="left out with no miss"):
+        worst_miss({"related_pin": "A", "pin": "Z", "timing_type": "combinational", "misses": {"rise": []}})

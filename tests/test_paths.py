@@ -383,3 +383,17 @@ def test_report_names_the_design_of_each_corner():
     whole = report("nokit run", results, [], [], designs[1:])
     assert "| tt_025C_0v80 | synth/tristate_bus_inverting.v |" in whole
     assert "Largest error: -5.0 % (tt_025C_0v80 light enable:te0-rise:q-fall)" in whole
+
+
+def test_measure_delay_starts_before_an_edge_after_a_millisecond_hold():
+    import re
+    from types import SimpleNamespace
+    from ensub.paths import measure_lines
+
+    header = SimpleNamespace(attributes={"input_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0})
+    case = SimpleNamespace(start="oe0_n", start_edge="fall")
+    edge_start = 0.00142259692269
+    lines = measure_lines([("arrival", "q", "rise")], case, edge_start - 1e-12, header, 0.35)
+    delays = [float(v) for v in re.findall(r"td=([0-9.e+-]+)", lines[0])]
+    assert len(delays) == 2 and all(edge_start - 2e-12 < td < edge_start for td in delays)
+    assert lines[1] == "echo ENSUB arrival $&arrival"

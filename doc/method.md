@@ -124,6 +124,17 @@ The table load sits in parallel with an ideal source and cannot change the resul
 
 The reference copy was first built as the plan gives it, with Z held exactly at the previous rail. On ebufn_8 the 1 to Z delay then jumped from 13.3 ps to 5.1 ps between input slews of 10.8 and 11.0 ps, because the subtracted current showed a bump after the cutoff that peaked at 10.0 percent of the on current. The bump came from the coupled charge leaving the two copies at different rates (their inner stack nodes sat at different voltages). einvn_4 and ebufn_2 showed the same step, and refinement could not remove it. Moving the whole supply of the second copy to the hold level removed the step but shifted the internal inverter, which moved einvp_2's 1 to Z delay at 1.5 ns from 448 to 717 ps. With only the stack rail moved, all twelve disable tables are smooth and pass refinement. Without any subtraction, the raw current gave steps of up to 40 ps on ebufn_8 (trial runs of 2026-12-19 on the configs/ci.toml netlists).
 
+Below threshold the coupled current is a large share of the on current for the whole ramp. `ensub check disable` measures einvp_2's two disable edges at the smallest load, at 0.1 us (the design review's case) and at the largest slew of the rung's axis, once with the subtraction and once with the held copy's current alone, and writes both (build/checks/disable-subtraction.json, and the Disable subtraction table of reports/ladder.md for every rung). At 0.40 V (`ensub --config configs/ci_ladder.toml check disable`, build of 2026-12-20 with the decks of the full run):
+
+| edge | input slew | with the subtraction | without it |
+|---|---|---|---|
+| 0 to Z (cell_rise) | 0.1 us | 218.6 ns | 590.9 ns |
+| 1 to Z (cell_fall) | 0.1 us | 5.153 us | 11.64 us |
+| 0 to Z (cell_rise) | 952.8 us | -357.7 us | -357.3 us |
+| 1 to Z (cell_fall) | 952.8 us | 239.8 us | 242.0 us |
+
+At 0.1 us the held copy's current alone stays above 10 percent of the on current after the ramp has ended, and the delay comes out 2.3 to 2.7 times longer. At the slowest slew the channel current falls during the ramp and the coupled share is small beside it. Both disable arcs of einvp_2 are left out at 0.40 V for their crossing probes (Grids on a rung), so none of these points is in a written table there; at 1.28 V, where the arcs are written, the subtracted value at the largest slew equals the table's.
+
 ### Load convention
 
 The load index (total_output_net_capacitance) is the whole net capacitance, which includes the driver's own Z capacitance C_Z. OpenSTA adds the Z pin capacitance to the net, so with `set_load 0` on einvp_2 it looks the kit's table up at 0.00244 pF, the kit's C_Z. The bench therefore places an external capacitor of index_2 minus our C_Z, the same value that the Z pin carries. An index point that would leave less than 0.1 fF outside the cell is replaced by one point at C_Z + 0.5 fF, and the others below it are dropped.

@@ -1,6 +1,45 @@
 # CI budget
 
-## With the ladder CI scope
+## With the ladder CI scope at 1v28, 0v50 and 0v40
+
+Stage times of `make check WORKERS=2` in a fresh clone at commit 0779425 on this machine (8 cores, two ngspice workers), 2026-12-20, with no .venv and no build/. Beside it the full run of configs/ensub.toml characterised with six workers, so the machine had all eight cores busy and these times include that contention. This is a benchmark, not a timed test. Every stage passed and `make check` exited 0, with SIGNOFF OPEN on signoff/kit.toml (faults 4 of 4) and on signoff/ladder.toml (scope ci), arcs open on 'tool:' rows only.
+
+| stage | time (s) |
+|---|---|
+| install (.venv, pip), the total less the stages | about 17 |
+| extract | 3 |
+| characterise (six cells at tt_025C_1v80, 616 decks simulated, 122 from the cache) | 383 |
+| liberty | 1 |
+| check outcap | 3 |
+| check busload | 0 |
+| check options | 57 |
+| check disable | 13 |
+| check mapping | 1 |
+| check paths | 51 |
+| signoff run signoff/kit.toml (four faults included, 109 s) | 118 |
+| check arcs (stand-in) | 17 |
+| check coverage | 2 |
+| report kit-corner | 1 |
+| check history | 10 |
+| ladder: signoff-scope ci against the committed file | 1 |
+| ladder: devices | 2 |
+| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40, 1564 decks simulated, 485 from the cache) | 520 |
+| ladder: liberty | 1 |
+| ladder: check options | 27 |
+| ladder: check disable (with the subtraction record) | 8 |
+| ladder: check history | 7 |
+| ladder: check mapping | 1 |
+| ladder: check paths (12 cases of synth/tristate_bus_inverting.v and 16 bus cases per rung) | 39 |
+| ladder: signoff run signoff/ladder.toml -D scope=ci | 5 |
+| ladder: check arcs (stand-in) | 15 |
+| ladder: check coverage | 1 |
+| pytest (465 tests) | 8 |
+| whole `make check` | 1312 |
+
+The CI total is 21.9 minutes on two workers, inside the 40 minutes that the plan allows. The kit characterisation took 383 s, against 798 s at 22faa5d for 738 decks: the hold of the enable bench became a conductance that follows its control voltage (doc/method.md, Enable arcs) instead of an ngspice switch. The ladder stages take 10.5 minutes for three rungs, against 9.5 minutes for two at 22faa5d.
+
+## With the ladder CI scope at 1v28 and 0v80 (issue 9)
+
 
 Stage times of `make check WORKERS=2` in a fresh clone at commit 22faa5d on this machine (8 cores, two ngspice workers), 2026-12-20, with no .venv and no build/. Beside it the session ran two short signoff runs of the ladder and edited files. This is a benchmark, not a timed test. Every stage passed, with SIGNOFF OPEN on signoff/kit.toml and on signoff/ladder.toml (scope ci).
 
