@@ -11,6 +11,7 @@ from .benches import DISABLE_RAMP, HOLD_CLOSING, HOLD_CONDUCTANCE, HOLD_INTRINSI
 from .characterise import EDGE_START, TIME_UNIT, FixedRender, Job, model_lines
 from .interp import bilinear
 from .kit import kit_subckt
+from .logic import TOKEN, evaluate
 from .measure import finite_number
 from .spice import deck_header, template
 
@@ -218,23 +219,48 @@ def parse_sta(output, cases, tags):
     return paths
 
 
-def tcl_cases(cases):
+def disabled_drivers(netlist, cells, held):
+    """Instances whose three-state output is off under the held ports: every pin that the output's three_state
+    condition names sits on a held port, and the condition is true there. OpenSTA cannot tell that such a
+    driver is off, and it keeps the largest slew of all drivers of a net, so sta/paths.tcl disables their A to
+    Z arcs for the case."""
+    values = dict(held)
+    by_name = {cell.name: cell for cell in cells}
+    off = []
+    for instance in netlist.instances:
+        if instance.cell not in by_name:
+            raise PathError(f"{instance.name} is a {instance.cell}, which the configuration does not hold")
+        cell = by_name[instance.cell]
+        for pin in cell.pins.values():
+            if pin.direction != "output" or not pin.three_state:
+                continue
+            names = {token for token in TOKEN.findall(pin.three_state) if token in cell.pins}
+            if not names or any(instance.pins.get(name) not in values for name in names):
+                continue
+            if evaluate(pin.three_state, {name: values[instance.pins[name]] for name in names}):
+                off.append(instance.name)
+    return sorted(set(off))
+
+
+def tcl_cases(cases, disabled=None):
+    """The cases for sta/paths.tcl: name, start, edges, held ports and the instances whose arcs are disabled."""
     items = []
     for case in cases:
         held = " ".join(f"{port} {value}" for port, value in case.held)
-        items.append(f"{{{case.name} {case.start} {case.start_edge} {case.end} {case.end_edge} {{{held}}}}}")
+        off = " ".join((disabled or {}).get(case.name, ()))
+        items.append(f"{{{case.name} {case.start} {case.start_edge} {case.end} {case.end_edge} {{{held}}} {{{off}}}}}")
     return " ".join(items)
 
 
-def run_sta(mode, library, netlist, top, setting, cases, sdf, log):
-    """sta/paths.tcl in write, read or time mode (time: the cases with case analysis, no SDF);
-    returns the full output."""
+def run_sta(mode, library, netlist, top, setting, cases, sdf, log, disabled=None):
+    """sta/paths.tcl in write, read or time mode (time: the cases with case analysis, no SDF), with the
+    instances of disabled (case name to instances) disabled for their case; returns the full output."""
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
     environment = dict(os.environ, ENSUB_LIBERTY=str(Path(library).resolve()), ENSUB_TOP=top,
                        ENSUB_NETLIST=str(Path(netlist).resolve()), ENSUB_INPUT_SLEW=fmt(setting.input_slew),
                        ENSUB_LOADS=" ".join(f"{port} {fmt(load)}" for port, load in setting.loads),
-                       ENSUB_CASES=tcl_cases(cases), ENSUB_SDF=str(Path(sdf).resolve()) if sdf else "",
+                       ENSUB_CASES=tcl_cases(cases, disabled), ENSUB_SDF=str(Path(sdf).resolve()) if sdf else "",
                        ENSUB_MODE=mode)
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], capture_output=True, text=True,
                             env=environment)

@@ -12,7 +12,7 @@ from ..characterise import TIME_UNIT, CharacteriseError, Runner
 from ..extract import ExtractError
 from ..kit import KitError
 from ..paths import (BOUND_PCT, SDF_ARRIVAL_PS, SUM_PCT, PathError, PathResult, arc_sum, case_problems,
-                     design_paths, parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
+                     design_paths, disabled_drivers, parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
 from ..spice import SpiceError
 from ..synth import DESIGNS, MappingError, map_design
 from .common import CheckError, read_library
@@ -64,7 +64,7 @@ def sum_check(library, netlist, sta, setting, cases, corner):
     return rows, problems
 
 
-def corner_paths(project, corner, header, netlists, runner, library, pins):
+def corner_paths(project, corner, header, netlists, runner, library, pins, cells):
     """The design that the corner's library calls for, mapped and timed. Returns the results, the sum
     rows, the SDF rows, the problems and the design used (a row for the report)."""
     library_path = project.library(corner)
@@ -79,11 +79,12 @@ def corner_paths(project, corner, header, netlists, runner, library, pins):
             "counts": mapping.counts, "paths": timed.paths}
     folder = project.build / "paths" / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
+    disabled = {case.name: disabled_drivers(mapping.netlist, cells, case.held) for case in cases}
     results, sums, sdfs = [], [], []
     for setting in timed.settings:
         sdf = folder / f"{top}.{setting.name}.sdf"
         written = parse_sta(run_sta("write", library_path, mapping.netlist_path, top, setting, cases, sdf,
-                                    folder / f"sta-write.{setting.name}.log"), cases, ("cased", "open"))
+                                    folder / f"sta-write.{setting.name}.log", disabled), cases, ("cased", "open"))
         read_output = run_sta("read", library_path, mapping.netlist_path, top, setting, cases, sdf,
                               folder / f"sta-read.{setting.name}.log")
         back = parse_sta(read_output, cases, ("open",))
@@ -96,7 +97,7 @@ def corner_paths(project, corner, header, netlists, runner, library, pins):
         kit = None
         if corner["name"] in project.kit.liberty_name:
             kit = parse_sta(run_sta("time", project.kit.liberty, mapping.netlist_path, top, setting, cases, None,
-                                    folder / f"sta-kit.{setting.name}.log"), cases, ("cased",))
+                                    folder / f"sta-kit.{setting.name}.log", disabled), cases, ("cased",))
         jobs = path_jobs(project.kit, project.config, corner, header, mapping.netlist, netlists, setting, written,
                          cases)
         values = runner.run(jobs, f"{corner['name']} paths {setting.name}")
@@ -122,12 +123,14 @@ def corner_bus(project, corner, header, cells, netlists, runner, library):
                 path = folder / f"{netlist.module}.v"
                 path.write_text(verilog(netlist))
                 cases = bus_cases(cell, count)
+                disabled = {case.name: disabled_drivers(netlist, cells, case.held) for case in cases}
                 sta = parse_sta(run_sta("time", library_path, path, netlist.module, BUS_SETTING, cases, None,
-                                        folder / f"sta.{netlist.module}.log"), cases, ("cased",))
+                                        folder / f"sta.{netlist.module}.log", disabled), cases, ("cased",))
                 kit = None
                 if corner["name"] in project.kit.liberty_name:
                     kit = parse_sta(run_sta("time", project.kit.liberty, path, netlist.module, BUS_SETTING, cases,
-                                            None, folder / f"sta-kit.{netlist.module}.log"), cases, ("cased",))
+                                            None, folder / f"sta-kit.{netlist.module}.log", disabled), cases,
+                                    ("cased",))
                 jobs = path_jobs(project.kit, project.config, corner, header, netlist, netlists, BUS_SETTING, sta,
                                  cases)
             except PathError as error:
@@ -292,7 +295,7 @@ def main(project, arguments, pending=PENDING):
                 continue
             try:
                 corner_results, corner_sums, corner_sdfs, problems, used = corner_paths(
-                    project, corner, header, netlists, runner, library, pins)
+                    project, corner, header, netlists, runner, library, pins, cells)
                 results += corner_results
                 sums += corner_sums
                 sdfs += corner_sdfs

@@ -303,6 +303,8 @@ ngspice simulates the whole mapped design for each case and setting: every insta
 
 OpenSTA keeps the largest slew over all arcs into a driver pin. On a shared bus the three-state enable arcs of both drivers stay in that maximum under set_case_analysis on their enable pins: at 500 ps input slew the slew at bus_a is 130 ps, the enable arc's, where the data arc of d0 gives 88 ps, and the data path's next arc is 15 ps slower for it (trial with report_dcalc and report_checks on the mapped design). This is in the STA arrivals that the check compares.
 
+Each case also disables the A to Z arc of every driver that its held enable turns off (`set_disable_timing -from A -to Z`, the instances found from each cell's three_state condition by `disabled_drivers` in ensub/paths.py). OpenSTA cannot tell that such a driver is off, and before this its data arc put its own slew into the maximum at the bus. On the largest path at 0.35 V and the heavy setting the slew at einvp_8's A was 181 us, from the disabled einvp_2 whose A is m, against 39 us at the Z of the einvp_2 that drives the bus, and the path came out 22.2 percent slow; with the arc disabled it is 1.9 percent fast (`ensub check paths` on the full run's libraries, 2026-12-20). Disabling the whole instance instead gave the driving einvp_2 zero delay and slew in OpenSTA 3.1.0. The enable arcs of held enables stay in the maximum, as above.
+
 ### Bus paths
 
 Each cell of the configuration also drives a bus by itself. ensub.bus writes a netlist in which u0 drives z from the port a with its enable on, and one or three copies of the same cell sit on z with their enables off and their A on a_off. Each netlist has four cases: z rising and falling, with a_off held at 0 or at 1. The input slew on a is 50 ps and z carries 5 fF, as in the probe of the design review. OpenSTA times a to z with set_case_analysis on en, en_off and a_off, and ngspice runs the extracted netlist of every driver on z with the same held inputs. The disabled drivers start from the DC operating point, so their inner nodes sit where leakage leaves them on a bus held for a long time. The bound is 10 percent per case, as for the other paths. The kit's Liberty times the same netlists for comparison.
@@ -357,7 +359,7 @@ From the cold `make check WORKERS=2` run at commit f025fe0 (reports/ci-budget.md
 | data path against the sum of its arcs from the library | within 0.010 % |
 | SDF round trip | arrivals unchanged to 0.5 ps; 8 of 24 cell arcs annotated, the 16 three-state arcs not (pending row) |
 
-Per stage, against the ngspice arrival at each net of the path (build/checks/paths.json of that run), OpenSTA's stage delays run from -15 % (bus_a rising from the enable of ebufn_2 with the other ebufn_2 disabled, its A at 0, light setting: 120.3 ps against 142.0 ps) to +16 % (bus_b falling from einvp_2 with the other einvp_2 disabled, its A at 1, and einvp_8's A on the bus, light setting: 128.5 ps against 111.3 ps). Along each path they partly cancel, leaving at most -8.4 %. Both extremes are stages into a shared bus with a disabled driver, the loading that the bus paths above measure.
+Per stage, against the ngspice arrival at each net of the path (build/checks/paths.json of that run), OpenSTA's stage delays run from -15 % (bus_a rising from the enable of ebufn_2 with the other ebufn_2 disabled, its A at 0, light setting: 120.3 ps against 142.0 ps) to +16 % (bus_b falling from einvp_2 with the other einvp_2 disabled, its A at 1, and einvp_8's A on the bus, light setting: 128.5 ps against 111.3 ps). Along each path they partly cancel, leaving at most -8.4 %. Both extremes are stages into a shared bus with a disabled driver, the loading that the bus paths above measure. These per-stage figures are from before the A to Z arcs of disabled drivers were disabled in OpenSTA (Paths above), and were not taken again.
 
 ### Ladder
 

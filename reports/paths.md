@@ -18,14 +18,15 @@ corner, for comparison only: no bound is set on them.
 | corner | design | mapped cells |
 |---|---|---|
 | tt_025C_1v80 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
-| tt_025C_1v28 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_1v10 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_0v95 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_0v80 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_0v70 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_0v60 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_0v50 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
+| tt_025C_0v45 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_0v40 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
+| tt_025C_0v35 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 
 Paths of synth/tristate_bus.v:
 - data: d0 through ebufn_2, einvn_1, einvp_2 and einvn_4 to q, data arcs only
@@ -55,22 +56,6 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_1v80 | heavy | largest | d2 fall | y fall | 744.4 | 762.4 | -2.4 % | 763.1 | +0.1 % |
 | tt_025C_1v80 | heavy | smallest | d1 rise | m fall | 428.9 | 444.9 | -3.6 % | 434.3 | -2.4 % |
 | tt_025C_1v80 | heavy | smallest | d1 fall | m rise | 780.0 | 786.6 | -0.8 % | 714.9 | -9.1 % |
-| tt_025C_1v28 | light | data | d0 rise | q fall | 1739.8 | 1832.8 | -5.1 % | not run | |
-| tt_025C_1v28 | light | data | d0 fall | q rise | 1799.4 | 1837.1 | -2.0 % | not run | |
-| tt_025C_1v28 | light | enable | oe0_n fall | q fall | 1665.4 | 1750.4 | -4.9 % | not run | |
-| tt_025C_1v28 | light | enable | oe0_n fall | q rise | 1717.9 | 1743.3 | -1.5 % | not run | |
-| tt_025C_1v28 | light | largest | d2 rise | y rise | 813.3 | 804.5 | +1.1 % | not run | |
-| tt_025C_1v28 | light | largest | d2 fall | y fall | 1467.5 | 1506.3 | -2.6 % | not run | |
-| tt_025C_1v28 | light | smallest | d1 rise | m fall | 587.4 | 653.1 | -10.1 % | not run | |
-| tt_025C_1v28 | light | smallest | d1 fall | m rise | 984.6 | 984.4 | +0.0 % | not run | |
-| tt_025C_1v28 | heavy | data | d0 rise | q fall | 2420.7 | 2612.1 | -7.3 % | not run | |
-| tt_025C_1v28 | heavy | data | d0 fall | q rise | 3581.7 | 3612.7 | -0.9 % | not run | |
-| tt_025C_1v28 | heavy | enable | oe0_n fall | q fall | 2387.6 | 2560.9 | -6.8 % | not run | |
-| tt_025C_1v28 | heavy | enable | oe0_n fall | q rise | 3501.6 | 3519.2 | -0.5 % | not run | |
-| tt_025C_1v28 | heavy | largest | d2 rise | y rise | 1563.0 | 1471.6 | +6.2 % | not run | |
-| tt_025C_1v28 | heavy | largest | d2 fall | y fall | 1805.5 | 1833.5 | -1.5 % | not run | |
-| tt_025C_1v28 | heavy | smallest | d1 rise | m fall | 941.3 | 1020.3 | -7.7 % | not run | |
-| tt_025C_1v28 | heavy | smallest | d1 fall | m rise | 1894.1 | 1897.1 | -0.2 % | not run | |
 | tt_025C_1v10 | light | data | d0 rise | q fall | 3811.5 | 3964.1 | -3.9 % | not run | |
 | tt_025C_1v10 | light | data | d0 fall | q rise | 3875.4 | 3929.8 | -1.4 % | not run | |
 | tt_025C_1v10 | light | enable | oe0_n fall | q fall | 3674.9 | 3810.3 | -3.6 % | not run | |
@@ -167,6 +152,22 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v50 | heavy | largest | d2 fall | y fall | 12471482.4 | 12460600.0 | +0.1 % | not run | |
 | tt_025C_0v50 | heavy | smallest | d1 rise | m fall | 4740906.7 | 5167970.0 | -8.3 % | not run | |
 | tt_025C_0v50 | heavy | smallest | d1 fall | m rise | 12775486.3 | 12571000.0 | +1.6 % | not run | |
+| tt_025C_0v45 | light | data | d0 rise | q fall | 42124929.7 | 43499800.0 | -3.2 % | not run | |
+| tt_025C_0v45 | light | data | d0 fall | q rise | 42601093.8 | 42965500.0 | -0.8 % | not run | |
+| tt_025C_0v45 | light | enable | oe0_n fall | q fall | 40497363.3 | 41752100.0 | -3.0 % | not run | |
+| tt_025C_0v45 | light | enable | oe0_n fall | q rise | 42032828.1 | 42285500.0 | -0.6 % | not run | |
+| tt_025C_0v45 | light | largest | d2 rise | y rise | 16666785.2 | 16086500.0 | +3.6 % | not run | |
+| tt_025C_0v45 | light | largest | d2 fall | y fall | 37456933.6 | 37922400.0 | -1.2 % | not run | |
+| tt_025C_0v45 | light | smallest | d1 rise | m fall | 12751607.4 | 14125000.0 | -9.7 % | not run | |
+| tt_025C_0v45 | light | smallest | d1 fall | m rise | 20706546.9 | 20032700.0 | +3.4 % | not run | |
+| tt_025C_0v45 | heavy | data | d0 rise | q fall | 51972316.4 | 55674400.0 | -6.6 % | not run | |
+| tt_025C_0v45 | heavy | data | d0 fall | q rise | 92876507.8 | 92845500.0 | +0.0 % | not run | |
+| tt_025C_0v45 | heavy | enable | oe0_n fall | q fall | 50344714.8 | 53702500.0 | -6.3 % | not run | |
+| tt_025C_0v45 | heavy | enable | oe0_n fall | q rise | 92308093.8 | 92135500.0 | +0.2 % | not run | |
+| tt_025C_0v45 | heavy | largest | d2 rise | y rise | 33936269.5 | 29378000.0 | +15.5 % | not run | |
+| tt_025C_0v45 | heavy | largest | d2 fall | y fall | 39794175.8 | 39833200.0 | -0.1 % | not run | |
+| tt_025C_0v45 | heavy | smallest | d1 rise | m fall | 15769578.1 | 17219500.0 | -8.4 % | not run | |
+| tt_025C_0v45 | heavy | smallest | d1 fall | m rise | 41334918.0 | 40691300.0 | +1.6 % | not run | |
 | tt_025C_0v40 | light | data | d0 rise | q fall | 145110046.9 | 149815000.0 | -3.1 % | not run | |
 | tt_025C_0v40 | light | data | d0 fall | q rise | 148209750.0 | 148652000.0 | -0.3 % | not run | |
 | tt_025C_0v40 | light | enable | oe0_n fall | q fall | 139222593.8 | 143523000.0 | -3.0 % | not run | |
@@ -183,8 +184,24 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v40 | heavy | largest | d2 fall | y fall | 136375156.2 | 136646000.0 | -0.2 % | not run | |
 | tt_025C_0v40 | heavy | smallest | d1 rise | m fall | 55325250.0 | 60836300.0 | -9.1 % | not run | |
 | tt_025C_0v40 | heavy | smallest | d1 fall | m rise | 145734031.2 | 143402000.0 | +1.6 % | not run | |
+| tt_025C_0v35 | light | data | d0 rise | q fall | 512013875.0 | 530820000.0 | -3.5 % | not run | |
+| tt_025C_0v35 | light | data | d0 fall | q rise | 534763250.0 | 532762000.0 | +0.4 % | not run | |
+| tt_025C_0v35 | light | enable | oe0_n fall | q fall | 491126750.0 | 508454000.0 | -3.4 % | not run | |
+| tt_025C_0v35 | light | enable | oe0_n fall | q rise | 529553812.5 | 526664000.0 | +0.5 % | not run | |
+| tt_025C_0v35 | light | largest | d2 rise | y rise | 218716812.5 | 201610000.0 | +8.5 % | not run | |
+| tt_025C_0v35 | light | largest | d2 fall | y fall | 449408031.2 | 456612000.0 | -1.6 % | not run | |
+| tt_025C_0v35 | light | smallest | d1 rise | m fall | 163599250.0 | 182916000.0 | -10.6 % | not run | |
+| tt_025C_0v35 | light | smallest | d1 fall | m rise | 264286343.8 | 254702000.0 | +3.8 % | not run | |
+| tt_025C_0v35 | heavy | data | d0 rise | q fall | 644823687.5 | 688670000.0 | -6.4 % | not run | |
+| tt_025C_0v35 | heavy | data | d0 fall | q rise | 1162262500.0 | 1147770000.0 | +1.3 % | not run | |
+| tt_025C_0v35 | heavy | enable | oe0_n fall | q fall | 623935937.5 | 664901000.0 | -6.2 % | not run | |
+| tt_025C_0v35 | heavy | enable | oe0_n fall | q rise | 1157052875.0 | 1141330000.0 | +1.4 % | not run | |
+| tt_025C_0v35 | heavy | largest | d2 rise | y rise | 461858062.5 | 377870000.0 | +22.2 % | not run | |
+| tt_025C_0v35 | heavy | largest | d2 fall | y fall | 480106406.2 | 483470000.0 | -0.7 % | not run | |
+| tt_025C_0v35 | heavy | smallest | d1 rise | m fall | 199691515.6 | 221396000.0 | -9.8 % | not run | |
+| tt_025C_0v35 | heavy | smallest | d1 fall | m rise | 539321312.5 | 529820000.0 | +1.8 % | not run | |
 
-Largest error: +18.3 % (tt_025C_0v40 heavy largest:d2-rise:y-rise).
+Largest error: +22.2 % (tt_025C_0v35 heavy largest:d2-rise:y-rise).
 
 ## Sum of arcs
 
@@ -198,10 +215,6 @@ arc by each arc's timing_sense (bound 1 %).
 | tt_025C_1v80 | light | data:d0-fall:q-rise | 682.75 | 682.72 | +0.004 % |
 | tt_025C_1v80 | heavy | data:d0-rise:q-fall | 961.48 | 961.42 | +0.007 % |
 | tt_025C_1v80 | heavy | data:d0-fall:q-rise | 1333.01 | 1332.98 | +0.002 % |
-| tt_025C_1v28 | light | data:d0-rise:q-fall | 1739.76 | 1739.75 | +0.001 % |
-| tt_025C_1v28 | light | data:d0-fall:q-rise | 1799.46 | 1799.44 | +0.001 % |
-| tt_025C_1v28 | heavy | data:d0-rise:q-fall | 2420.66 | 2420.65 | +0.000 % |
-| tt_025C_1v28 | heavy | data:d0-fall:q-rise | 3581.68 | 3581.66 | +0.001 % |
 | tt_025C_1v10 | light | data:d0-rise:q-fall | 3811.53 | 3811.50 | +0.001 % |
 | tt_025C_1v10 | light | data:d0-fall:q-rise | 3875.47 | 3875.44 | +0.001 % |
 | tt_025C_1v10 | heavy | data:d0-rise:q-fall | 4905.02 | 4904.99 | +0.001 % |
@@ -226,10 +239,18 @@ arc by each arc's timing_sense (bound 1 %).
 | tt_025C_0v50 | light | data:d0-fall:q-rise | 13226662.62 | 13226359.38 | +0.002 % |
 | tt_025C_0v50 | heavy | data:d0-rise:q-fall | 15902509.08 | 15902375.00 | +0.001 % |
 | tt_025C_0v50 | heavy | data:d0-fall:q-rise | 28808021.09 | 28807458.98 | +0.002 % |
+| tt_025C_0v45 | light | data:d0-rise:q-fall | 42125032.63 | 42124929.69 | +0.000 % |
+| tt_025C_0v45 | light | data:d0-fall:q-rise | 42601504.30 | 42601093.75 | +0.001 % |
+| tt_025C_0v45 | heavy | data:d0-rise:q-fall | 51972416.72 | 51972316.41 | +0.000 % |
+| tt_025C_0v45 | heavy | data:d0-fall:q-rise | 92877284.10 | 92876507.81 | +0.001 % |
 | tt_025C_0v40 | light | data:d0-rise:q-fall | 145110980.88 | 145110046.88 | +0.001 % |
 | tt_025C_0v40 | light | data:d0-fall:q-rise | 148210644.70 | 148209750.00 | +0.001 % |
 | tt_025C_0v40 | heavy | data:d0-rise:q-fall | 180366427.80 | 180365531.25 | +0.000 % |
 | tt_025C_0v40 | heavy | data:d0-fall:q-rise | 323190889.78 | 323189187.50 | +0.001 % |
+| tt_025C_0v35 | light | data:d0-rise:q-fall | 512016426.19 | 512013875.00 | +0.000 % |
+| tt_025C_0v35 | light | data:d0-fall:q-rise | 534774770.84 | 534763250.00 | +0.002 % |
+| tt_025C_0v35 | heavy | data:d0-rise:q-fall | 644826213.81 | 644823687.50 | +0.000 % |
+| tt_025C_0v35 | heavy | data:d0-fall:q-rise | 1162286362.52 | 1162262500.00 | +0.002 % |
 
 ## SDF
 
@@ -242,8 +263,6 @@ counted here and listed in signoff/pending.
 |---|---|---|---|---|---|
 | tt_025C_1v80 | light | 24 | 8 | 16 | 0 |
 | tt_025C_1v80 | heavy | 24 | 8 | 16 | 0 |
-| tt_025C_1v28 | light | 24 | 8 | 16 | 0 |
-| tt_025C_1v28 | heavy | 24 | 8 | 16 | 0 |
 | tt_025C_1v10 | light | 24 | 8 | 16 | 0 |
 | tt_025C_1v10 | heavy | 24 | 8 | 16 | 0 |
 | tt_025C_0v95 | light | 24 | 8 | 16 | 0 |
@@ -256,8 +275,12 @@ counted here and listed in signoff/pending.
 | tt_025C_0v60 | heavy | 16 | 8 | 8 | 0 |
 | tt_025C_0v50 | light | 16 | 8 | 8 | 0 |
 | tt_025C_0v50 | heavy | 16 | 8 | 8 | 0 |
+| tt_025C_0v45 | light | 16 | 8 | 8 | 0 |
+| tt_025C_0v45 | heavy | 16 | 8 | 8 | 0 |
 | tt_025C_0v40 | light | 16 | 8 | 8 | 0 |
 | tt_025C_0v40 | heavy | 16 | 8 | 8 | 0 |
+| tt_025C_0v35 | light | 15 | 8 | 7 | 0 |
+| tt_025C_0v35 | heavy | 15 | 8 | 7 | 0 |
 
 ## Bus paths
 
@@ -605,19 +628,19 @@ ensub:bus:CORNER/CELL/Noff/Astate/EDGE.
 | tt_025C_0v60 | einvp_8 | 3 | 0 | fall | 37.64 | 31986.1 | 37366.1 | -14.4 % | not run | | listed miss |
 | tt_025C_0v60 | einvp_8 | 3 | 1 | rise | 37.64 | 294118.2 | 415862.0 | -29.3 % | not run | | listed miss |
 | tt_025C_0v60 | einvp_8 | 3 | 1 | fall | 37.64 | 31986.1 | 31832.3 | +0.5 % | not run | | pass |
-| tt_025C_0v50 | ebufn_2 | 1 | 0 | rise | 9.81 | 2684702.1 | 3030100.0 | -11.4 % | not run | | miss |
+| tt_025C_0v50 | ebufn_2 | 1 | 0 | rise | 9.81 | 2684702.1 | 3030100.0 | -11.4 % | not run | | listed miss |
 | tt_025C_0v50 | ebufn_2 | 1 | 0 | fall | 9.81 | 1702077.1 | 1701990.0 | +0.0 % | not run | | pass |
 | tt_025C_0v50 | ebufn_2 | 1 | 1 | rise | 9.81 | 2684702.1 | 2683230.0 | +0.1 % | not run | | pass |
 | tt_025C_0v50 | ebufn_2 | 1 | 1 | fall | 9.81 | 1702077.1 | 1725870.0 | -1.4 % | not run | | pass |
-| tt_025C_0v50 | ebufn_2 | 3 | 0 | rise | 14.62 | 3667206.5 | 4756180.0 | -22.9 % | not run | | miss |
+| tt_025C_0v50 | ebufn_2 | 3 | 0 | rise | 14.62 | 3667206.5 | 4756180.0 | -22.9 % | not run | | listed miss |
 | tt_025C_0v50 | ebufn_2 | 3 | 0 | fall | 14.62 | 1845006.2 | 1841840.0 | +0.2 % | not run | | pass |
 | tt_025C_0v50 | ebufn_2 | 3 | 1 | rise | 14.62 | 3667206.5 | 3660750.0 | +0.2 % | not run | | pass |
 | tt_025C_0v50 | ebufn_2 | 3 | 1 | fall | 14.62 | 1845006.2 | 1919500.0 | -3.9 % | not run | | pass |
-| tt_025C_0v50 | ebufn_8 | 1 | 0 | rise | 23.02 | 1732768.6 | 2026790.0 | -14.5 % | not run | | miss |
+| tt_025C_0v50 | ebufn_8 | 1 | 0 | rise | 23.02 | 1732768.6 | 2026790.0 | -14.5 % | not run | | listed miss |
 | tt_025C_0v50 | ebufn_8 | 1 | 0 | fall | 23.02 | 2810404.3 | 2808140.0 | +0.1 % | not run | | pass |
 | tt_025C_0v50 | ebufn_8 | 1 | 1 | rise | 23.02 | 1732768.6 | 1730140.0 | +0.2 % | not run | | pass |
 | tt_025C_0v50 | ebufn_8 | 1 | 1 | fall | 23.02 | 2810404.3 | 2846500.0 | -1.3 % | not run | | pass |
-| tt_025C_0v50 | ebufn_8 | 3 | 0 | rise | 41.04 | 2659027.1 | 3596880.0 | -26.1 % | not run | | miss |
+| tt_025C_0v50 | ebufn_8 | 3 | 0 | rise | 41.04 | 2659027.1 | 3596880.0 | -26.1 % | not run | | listed miss |
 | tt_025C_0v50 | ebufn_8 | 3 | 0 | fall | 41.04 | 3010057.1 | 3017870.0 | -0.3 % | not run | | pass |
 | tt_025C_0v50 | ebufn_8 | 3 | 1 | rise | 41.04 | 2659027.1 | 2652530.0 | +0.2 % | not run | | pass |
 | tt_025C_0v50 | ebufn_8 | 3 | 1 | fall | 41.04 | 3010057.1 | 3101650.0 | -3.0 % | not run | | pass |
@@ -631,11 +654,11 @@ ensub:bus:CORNER/CELL/Noff/Astate/EDGE.
 | tt_025C_0v50 | einvn_1 | 3 | 1 | fall | 12.48 | 795716.0 | 793890.0 | +0.2 % | not run | | pass |
 | tt_025C_0v50 | einvn_4 | 1 | 0 | rise | 12.96 | 1557620.1 | 1555100.0 | +0.2 % | not run | | pass |
 | tt_025C_0v50 | einvn_4 | 1 | 0 | fall | 12.96 | 213734.7 | 228624.0 | -6.5 % | not run | | pass |
-| tt_025C_0v50 | einvn_4 | 1 | 1 | rise | 12.96 | 1557620.1 | 1854940.0 | -16.0 % | not run | | miss |
+| tt_025C_0v50 | einvn_4 | 1 | 1 | rise | 12.96 | 1557620.1 | 1854940.0 | -16.0 % | not run | | listed miss |
 | tt_025C_0v50 | einvn_4 | 1 | 1 | fall | 12.96 | 213734.7 | 213027.0 | +0.3 % | not run | | pass |
 | tt_025C_0v50 | einvn_4 | 3 | 0 | rise | 20.91 | 2364648.9 | 2356810.0 | +0.3 % | not run | | pass |
-| tt_025C_0v50 | einvn_4 | 3 | 0 | fall | 20.91 | 328996.7 | 387971.0 | -15.2 % | not run | | miss |
-| tt_025C_0v50 | einvn_4 | 3 | 1 | rise | 20.91 | 2364648.9 | 3327590.0 | -28.9 % | not run | | miss |
+| tt_025C_0v50 | einvn_4 | 3 | 0 | fall | 20.91 | 328996.7 | 387971.0 | -15.2 % | not run | | listed miss |
+| tt_025C_0v50 | einvn_4 | 3 | 1 | rise | 20.91 | 2364648.9 | 3327590.0 | -28.9 % | not run | | listed miss |
 | tt_025C_0v50 | einvn_4 | 3 | 1 | fall | 20.91 | 328996.7 | 326989.0 | +0.6 % | not run | | pass |
 | tt_025C_0v50 | einvp_2 | 1 | 0 | rise | 9.03 | 2080777.6 | 2078290.0 | +0.1 % | not run | | pass |
 | tt_025C_0v50 | einvp_2 | 1 | 0 | fall | 9.03 | 311360.6 | 331354.0 | -6.0 % | not run | | pass |
@@ -647,25 +670,25 @@ ensub:bus:CORNER/CELL/Noff/Astate/EDGE.
 | tt_025C_0v50 | einvp_2 | 3 | 1 | fall | 13.06 | 430576.9 | 429210.0 | +0.3 % | not run | | pass |
 | tt_025C_0v50 | einvp_8 | 1 | 0 | rise | 21.48 | 1352056.6 | 1349460.0 | +0.2 % | not run | | pass |
 | tt_025C_0v50 | einvp_8 | 1 | 0 | fall | 21.48 | 204050.7 | 218089.0 | -6.4 % | not run | | pass |
-| tt_025C_0v50 | einvp_8 | 1 | 1 | rise | 21.48 | 1352056.6 | 1623130.0 | -16.7 % | not run | | miss |
+| tt_025C_0v50 | einvp_8 | 1 | 1 | rise | 21.48 | 1352056.6 | 1623130.0 | -16.7 % | not run | | listed miss |
 | tt_025C_0v50 | einvp_8 | 1 | 1 | fall | 21.48 | 204050.7 | 203608.0 | +0.2 % | not run | | pass |
 | tt_025C_0v50 | einvp_8 | 3 | 0 | rise | 37.96 | 2188263.9 | 2180500.0 | +0.4 % | not run | | pass |
-| tt_025C_0v50 | einvp_8 | 3 | 0 | fall | 37.96 | 326107.9 | 382040.0 | -14.6 % | not run | | miss |
-| tt_025C_0v50 | einvp_8 | 3 | 1 | rise | 37.96 | 2188263.9 | 3076160.0 | -28.9 % | not run | | miss |
+| tt_025C_0v50 | einvp_8 | 3 | 0 | fall | 37.96 | 326107.9 | 382040.0 | -14.6 % | not run | | listed miss |
+| tt_025C_0v50 | einvp_8 | 3 | 1 | rise | 37.96 | 2188263.9 | 3076160.0 | -28.9 % | not run | | listed miss |
 | tt_025C_0v50 | einvp_8 | 3 | 1 | fall | 37.96 | 326107.9 | 324795.0 | +0.4 % | not run | | pass |
-| tt_025C_0v45 | ebufn_2 | 1 | 0 | rise | 9.84 | 8947734.4 | 10106000.0 | -11.5 % | not run | | miss |
+| tt_025C_0v45 | ebufn_2 | 1 | 0 | rise | 9.84 | 8947734.4 | 10106000.0 | -11.5 % | not run | | listed miss |
 | tt_025C_0v45 | ebufn_2 | 1 | 0 | fall | 9.84 | 5045646.0 | 5044090.0 | +0.0 % | not run | | pass |
 | tt_025C_0v45 | ebufn_2 | 1 | 1 | rise | 9.84 | 8947734.4 | 8941600.0 | +0.1 % | not run | | pass |
 | tt_025C_0v45 | ebufn_2 | 1 | 1 | fall | 9.84 | 5045646.0 | 5125790.0 | -1.6 % | not run | | pass |
-| tt_025C_0v45 | ebufn_2 | 3 | 0 | rise | 14.68 | 12171093.8 | 15832500.0 | -23.1 % | not run | | miss |
+| tt_025C_0v45 | ebufn_2 | 3 | 0 | rise | 14.68 | 12171093.8 | 15832500.0 | -23.1 % | not run | | listed miss |
 | tt_025C_0v45 | ebufn_2 | 3 | 0 | fall | 14.68 | 5534989.7 | 5523570.0 | +0.2 % | not run | | pass |
 | tt_025C_0v45 | ebufn_2 | 3 | 1 | rise | 14.68 | 12171093.8 | 12148800.0 | +0.2 % | not run | | pass |
 | tt_025C_0v45 | ebufn_2 | 3 | 1 | fall | 14.68 | 5534989.7 | 5792550.0 | -4.4 % | not run | | pass |
-| tt_025C_0v45 | ebufn_8 | 1 | 0 | rise | 23.13 | 5712837.4 | 6692880.0 | -14.6 % | not run | | miss |
+| tt_025C_0v45 | ebufn_8 | 1 | 0 | rise | 23.13 | 5712837.4 | 6692880.0 | -14.6 % | not run | | listed miss |
 | tt_025C_0v45 | ebufn_8 | 1 | 0 | fall | 23.13 | 8958787.1 | 8950030.0 | +0.1 % | not run | | pass |
 | tt_025C_0v45 | ebufn_8 | 1 | 1 | rise | 23.13 | 5712837.4 | 5703300.0 | +0.2 % | not run | | pass |
 | tt_025C_0v45 | ebufn_8 | 1 | 1 | fall | 23.13 | 8958787.1 | 9086230.0 | -1.4 % | not run | | pass |
-| tt_025C_0v45 | ebufn_8 | 3 | 0 | rise | 41.25 | 8752371.1 | 11892300.0 | -26.4 % | not run | | miss |
+| tt_025C_0v45 | ebufn_8 | 3 | 0 | rise | 41.25 | 8752371.1 | 11892300.0 | -26.4 % | not run | | listed miss |
 | tt_025C_0v45 | ebufn_8 | 3 | 0 | fall | 41.25 | 9647440.4 | 9673650.0 | -0.3 % | not run | | pass |
 | tt_025C_0v45 | ebufn_8 | 3 | 1 | rise | 41.25 | 8752371.1 | 8729900.0 | +0.3 % | not run | | pass |
 | tt_025C_0v45 | ebufn_8 | 3 | 1 | fall | 41.25 | 9647440.4 | 9968560.0 | -3.2 % | not run | | pass |
@@ -675,45 +698,45 @@ ensub:bus:CORNER/CELL/Noff/Astate/EDGE.
 | tt_025C_0v45 | einvn_1 | 1 | 1 | fall | 8.76 | 1955616.0 | 1953320.0 | +0.1 % | not run | | pass |
 | tt_025C_0v45 | einvn_1 | 3 | 0 | rise | 12.51 | 18215334.0 | 18157700.0 | +0.3 % | not run | | pass |
 | tt_025C_0v45 | einvn_1 | 3 | 0 | fall | 12.51 | 2714256.6 | 3008700.0 | -9.8 % | not run | | pass |
-| tt_025C_0v45 | einvn_1 | 3 | 1 | rise | 12.51 | 18215334.0 | 21267900.0 | -14.4 % | not run | | miss |
+| tt_025C_0v45 | einvn_1 | 3 | 1 | rise | 12.51 | 18215334.0 | 21267900.0 | -14.4 % | not run | | listed miss |
 | tt_025C_0v45 | einvn_1 | 3 | 1 | fall | 12.51 | 2714256.6 | 2707640.0 | +0.2 % | not run | | pass |
 | tt_025C_0v45 | einvn_4 | 1 | 0 | rise | 13.01 | 5071536.1 | 5063020.0 | +0.2 % | not run | | pass |
 | tt_025C_0v45 | einvn_4 | 1 | 0 | fall | 13.01 | 733097.7 | 784194.0 | -6.5 % | not run | | pass |
-| tt_025C_0v45 | einvn_4 | 1 | 1 | rise | 13.01 | 5071536.1 | 6066390.0 | -16.4 % | not run | | miss |
+| tt_025C_0v45 | einvn_4 | 1 | 1 | rise | 13.01 | 5071536.1 | 6066390.0 | -16.4 % | not run | | listed miss |
 | tt_025C_0v45 | einvn_4 | 1 | 1 | fall | 13.01 | 733097.7 | 730698.0 | +0.3 % | not run | | pass |
 | tt_025C_0v45 | einvn_4 | 3 | 0 | rise | 21.02 | 7720568.8 | 7694720.0 | +0.3 % | not run | | pass |
-| tt_025C_0v45 | einvn_4 | 3 | 0 | fall | 21.02 | 1128619.0 | 1332200.0 | -15.3 % | not run | | miss |
-| tt_025C_0v45 | einvn_4 | 3 | 1 | rise | 21.02 | 7720568.8 | 10951600.0 | -29.5 % | not run | | miss |
+| tt_025C_0v45 | einvn_4 | 3 | 0 | fall | 21.02 | 1128619.0 | 1332200.0 | -15.3 % | not run | | listed miss |
+| tt_025C_0v45 | einvn_4 | 3 | 1 | rise | 21.02 | 7720568.8 | 10951600.0 | -29.5 % | not run | | listed miss |
 | tt_025C_0v45 | einvn_4 | 3 | 1 | fall | 21.02 | 1128619.0 | 1122790.0 | +0.5 % | not run | | pass |
 | tt_025C_0v45 | einvp_2 | 1 | 0 | rise | 9.05 | 6775991.7 | 6767700.0 | +0.1 % | not run | | pass |
 | tt_025C_0v45 | einvp_2 | 1 | 0 | fall | 9.05 | 1058762.8 | 1127250.0 | -6.1 % | not run | | pass |
-| tt_025C_0v45 | einvp_2 | 1 | 1 | rise | 9.05 | 6775991.7 | 7886600.0 | -14.1 % | not run | | miss |
+| tt_025C_0v45 | einvp_2 | 1 | 1 | rise | 9.05 | 6775991.7 | 7886600.0 | -14.1 % | not run | | listed miss |
 | tt_025C_0v45 | einvp_2 | 1 | 1 | fall | 9.05 | 1058762.8 | 1057070.0 | +0.2 % | not run | | pass |
 | tt_025C_0v45 | einvp_2 | 3 | 0 | rise | 13.11 | 9456905.3 | 9431610.0 | +0.3 % | not run | | pass |
-| tt_025C_0v45 | einvp_2 | 3 | 0 | fall | 13.11 | 1467836.2 | 1714140.0 | -14.4 % | not run | | miss |
-| tt_025C_0v45 | einvp_2 | 3 | 1 | rise | 13.11 | 9456905.3 | 13001400.0 | -27.3 % | not run | | miss |
+| tt_025C_0v45 | einvp_2 | 3 | 0 | fall | 13.11 | 1467836.2 | 1714140.0 | -14.4 % | not run | | listed miss |
+| tt_025C_0v45 | einvp_2 | 3 | 1 | rise | 13.11 | 9456905.3 | 13001400.0 | -27.3 % | not run | | listed miss |
 | tt_025C_0v45 | einvp_2 | 3 | 1 | fall | 13.11 | 1467836.2 | 1463000.0 | +0.3 % | not run | | pass |
 | tt_025C_0v45 | einvp_8 | 1 | 0 | rise | 21.58 | 4401104.5 | 4392360.0 | +0.2 % | not run | | pass |
 | tt_025C_0v45 | einvp_8 | 1 | 0 | fall | 21.58 | 693260.8 | 740872.0 | -6.4 % | not run | | pass |
-| tt_025C_0v45 | einvp_8 | 1 | 1 | rise | 21.58 | 4401104.5 | 5306220.0 | -17.1 % | not run | | miss |
+| tt_025C_0v45 | einvp_8 | 1 | 1 | rise | 21.58 | 4401104.5 | 5306220.0 | -17.1 % | not run | | listed miss |
 | tt_025C_0v45 | einvp_8 | 1 | 1 | fall | 21.58 | 693260.8 | 691659.0 | +0.2 % | not run | | pass |
 | tt_025C_0v45 | einvp_8 | 3 | 0 | rise | 38.17 | 7145389.6 | 7119670.0 | +0.4 % | not run | | pass |
-| tt_025C_0v45 | einvp_8 | 3 | 0 | fall | 38.17 | 1112343.8 | 1302450.0 | -14.6 % | not run | | miss |
-| tt_025C_0v45 | einvp_8 | 3 | 1 | rise | 38.17 | 7145389.6 | 10119100.0 | -29.4 % | not run | | miss |
+| tt_025C_0v45 | einvp_8 | 3 | 0 | fall | 38.17 | 1112343.8 | 1302450.0 | -14.6 % | not run | | listed miss |
+| tt_025C_0v45 | einvp_8 | 3 | 1 | rise | 38.17 | 7145389.6 | 10119100.0 | -29.4 % | not run | | listed miss |
 | tt_025C_0v45 | einvp_8 | 3 | 1 | fall | 38.17 | 1112343.8 | 1107260.0 | +0.5 % | not run | | pass |
-| tt_025C_0v40 | ebufn_2 | 1 | 0 | rise | 9.87 | 32071033.2 | 36403200.0 | -11.9 % | not run | | miss |
+| tt_025C_0v40 | ebufn_2 | 1 | 0 | rise | 9.87 | 32071033.2 | 36403200.0 | -11.9 % | not run | | listed miss |
 | tt_025C_0v40 | ebufn_2 | 1 | 0 | fall | 9.87 | 16463869.1 | 16457800.0 | +0.0 % | not run | | pass |
 | tt_025C_0v40 | ebufn_2 | 1 | 1 | rise | 9.87 | 32071033.2 | 32048100.0 | +0.1 % | not run | | pass |
 | tt_025C_0v40 | ebufn_2 | 1 | 1 | fall | 9.87 | 16463869.1 | 16748000.0 | -1.7 % | not run | | pass |
-| tt_025C_0v40 | ebufn_2 | 3 | 0 | rise | 14.74 | 43598507.8 | 57300600.0 | -23.9 % | not run | | miss |
+| tt_025C_0v40 | ebufn_2 | 3 | 0 | rise | 14.74 | 43598507.8 | 57300600.0 | -23.9 % | not run | | listed miss |
 | tt_025C_0v40 | ebufn_2 | 3 | 0 | fall | 14.74 | 18172621.1 | 18135800.0 | +0.2 % | not run | | pass |
 | tt_025C_0v40 | ebufn_2 | 3 | 1 | rise | 14.74 | 43598507.8 | 43529400.0 | +0.2 % | not run | | pass |
 | tt_025C_0v40 | ebufn_2 | 3 | 1 | fall | 14.74 | 18172621.1 | 19087800.0 | -4.8 % | not run | | pass |
-| tt_025C_0v40 | ebufn_8 | 1 | 0 | rise | 23.25 | 20225752.0 | 23869800.0 | -15.3 % | not run | | miss |
+| tt_025C_0v40 | ebufn_8 | 1 | 0 | rise | 23.25 | 20225752.0 | 23869800.0 | -15.3 % | not run | | listed miss |
 | tt_025C_0v40 | ebufn_8 | 1 | 0 | fall | 23.25 | 30884123.0 | 30845600.0 | +0.1 % | not run | | pass |
 | tt_025C_0v40 | ebufn_8 | 1 | 1 | rise | 23.25 | 20225752.0 | 20184600.0 | +0.2 % | not run | | pass |
 | tt_025C_0v40 | ebufn_8 | 1 | 1 | fall | 23.25 | 30884123.0 | 31381800.0 | -1.6 % | not run | | pass |
-| tt_025C_0v40 | ebufn_8 | 3 | 0 | rise | 41.50 | 31105505.9 | 42809400.0 | -27.3 % | not run | | miss |
+| tt_025C_0v40 | ebufn_8 | 3 | 0 | rise | 41.50 | 31105505.9 | 42809400.0 | -27.3 % | not run | | listed miss |
 | tt_025C_0v40 | ebufn_8 | 3 | 0 | fall | 41.50 | 33430828.1 | 33541600.0 | -0.3 % | not run | | pass |
 | tt_025C_0v40 | ebufn_8 | 3 | 1 | rise | 41.50 | 31105505.9 | 31021200.0 | +0.3 % | not run | | pass |
 | tt_025C_0v40 | ebufn_8 | 3 | 1 | fall | 41.50 | 33430828.1 | 34671500.0 | -3.6 % | not run | | pass |
@@ -727,11 +750,11 @@ ensub:bus:CORNER/CELL/Noff/Astate/EDGE.
 | tt_025C_0v40 | einvn_1 | 3 | 1 | fall | 12.55 | 9404700.2 | 9377710.0 | +0.3 % | not run | | pass |
 | tt_025C_0v40 | einvn_4 | 1 | 0 | rise | 13.07 | 18011585.9 | 17977500.0 | +0.2 % | not run | | pass |
 | tt_025C_0v40 | einvn_4 | 1 | 0 | fall | 13.07 | 2543961.7 | 2720000.0 | -6.5 % | not run | | pass |
-| tt_025C_0v40 | einvn_4 | 1 | 1 | rise | 13.07 | 18011585.9 | 21725800.0 | -17.1 % | not run | | miss |
+| tt_025C_0v40 | einvn_4 | 1 | 1 | rise | 13.07 | 18011585.9 | 21725800.0 | -17.1 % | not run | | listed miss |
 | tt_025C_0v40 | einvn_4 | 1 | 1 | fall | 13.07 | 2543961.7 | 2536540.0 | +0.3 % | not run | | pass |
 | tt_025C_0v40 | einvn_4 | 3 | 0 | rise | 21.14 | 27497820.3 | 27400200.0 | +0.4 % | not run | | pass |
-| tt_025C_0v40 | einvn_4 | 3 | 0 | fall | 21.14 | 3924219.2 | 4627900.0 | -15.2 % | not run | | miss |
-| tt_025C_0v40 | einvn_4 | 3 | 1 | rise | 21.14 | 27497820.3 | 39565400.0 | -30.5 % | not run | | miss |
+| tt_025C_0v40 | einvn_4 | 3 | 0 | fall | 21.14 | 3924219.2 | 4627900.0 | -15.2 % | not run | | listed miss |
+| tt_025C_0v40 | einvn_4 | 3 | 1 | rise | 21.14 | 27497820.3 | 39565400.0 | -30.5 % | not run | | listed miss |
 | tt_025C_0v40 | einvn_4 | 3 | 1 | fall | 21.14 | 3924219.2 | 3900950.0 | +0.6 % | not run | | pass |
 | tt_025C_0v40 | einvp_2 | 1 | 0 | rise | 9.09 | 24065720.7 | 24033500.0 | +0.1 % | not run | | pass |
 | tt_025C_0v40 | einvp_2 | 1 | 0 | fall | 9.09 | 3657434.1 | 3892970.0 | -6.1 % | not run | | pass |
@@ -743,25 +766,25 @@ ensub:bus:CORNER/CELL/Noff/Astate/EDGE.
 | tt_025C_0v40 | einvp_2 | 3 | 1 | fall | 13.17 | 5082858.9 | 5064330.0 | +0.4 % | not run | | pass |
 | tt_025C_0v40 | einvp_8 | 1 | 0 | rise | 21.71 | 15635898.4 | 15599400.0 | +0.2 % | not run | | pass |
 | tt_025C_0v40 | einvp_8 | 1 | 0 | fall | 21.71 | 2394021.7 | 2554820.0 | -6.3 % | not run | | pass |
-| tt_025C_0v40 | einvp_8 | 1 | 1 | rise | 21.71 | 15635898.4 | 19010100.0 | -17.7 % | not run | | miss |
+| tt_025C_0v40 | einvp_8 | 1 | 1 | rise | 21.71 | 15635898.4 | 19010100.0 | -17.7 % | not run | | listed miss |
 | tt_025C_0v40 | einvp_8 | 1 | 1 | fall | 21.71 | 2394021.7 | 2387120.0 | +0.3 % | not run | | pass |
 | tt_025C_0v40 | einvp_8 | 3 | 0 | rise | 38.42 | 25461220.7 | 25360800.0 | +0.4 % | not run | | pass |
-| tt_025C_0v40 | einvp_8 | 3 | 0 | fall | 38.42 | 3853818.8 | 4510620.0 | -14.6 % | not run | | miss |
-| tt_025C_0v40 | einvp_8 | 3 | 1 | rise | 38.42 | 25461220.7 | 36552400.0 | -30.3 % | not run | | miss |
+| tt_025C_0v40 | einvp_8 | 3 | 0 | fall | 38.42 | 3853818.8 | 4510620.0 | -14.6 % | not run | | listed miss |
+| tt_025C_0v40 | einvp_8 | 3 | 1 | rise | 38.42 | 25461220.7 | 36552400.0 | -30.3 % | not run | | listed miss |
 | tt_025C_0v40 | einvp_8 | 3 | 1 | fall | 38.42 | 3853818.8 | 3834270.0 | +0.5 % | not run | | pass |
-| tt_025C_0v35 | ebufn_2 | 1 | 0 | rise | 10.01 | 119865296.9 | 136623000.0 | -12.3 % | not run | | miss |
+| tt_025C_0v35 | ebufn_2 | 1 | 0 | rise | 10.01 | 119865296.9 | 136623000.0 | -12.3 % | not run | | listed miss |
 | tt_025C_0v35 | ebufn_2 | 1 | 0 | fall | 10.01 | 57203976.6 | 57105800.0 | +0.2 % | not run | | pass |
 | tt_025C_0v35 | ebufn_2 | 1 | 1 | rise | 10.01 | 119865296.9 | 119288000.0 | +0.5 % | not run | | pass |
 | tt_025C_0v35 | ebufn_2 | 1 | 1 | fall | 10.01 | 57203976.6 | 58167800.0 | -1.7 % | not run | | pass |
-| tt_025C_0v35 | ebufn_2 | 3 | 0 | rise | 15.02 | 164119765.6 | 217227000.0 | -24.4 % | not run | | miss |
+| tt_025C_0v35 | ebufn_2 | 3 | 0 | rise | 15.02 | 164119765.6 | 217227000.0 | -24.4 % | not run | | listed miss |
 | tt_025C_0v35 | ebufn_2 | 3 | 0 | fall | 15.02 | 63359929.7 | 63022300.0 | +0.5 % | not run | | pass |
 | tt_025C_0v35 | ebufn_2 | 3 | 1 | rise | 15.02 | 164119765.6 | 162547000.0 | +1.0 % | not run | | pass |
 | tt_025C_0v35 | ebufn_2 | 3 | 1 | fall | 15.02 | 63359929.7 | 66436800.0 | -4.6 % | not run | | pass |
-| tt_025C_0v35 | ebufn_8 | 1 | 0 | rise | 23.87 | 74865687.5 | 88830500.0 | -15.7 % | not run | | miss |
+| tt_025C_0v35 | ebufn_8 | 1 | 0 | rise | 23.87 | 74865687.5 | 88830500.0 | -15.7 % | not run | | listed miss |
 | tt_025C_0v35 | ebufn_8 | 1 | 0 | fall | 23.87 | 110681570.3 | 110353000.0 | +0.3 % | not run | | pass |
 | tt_025C_0v35 | ebufn_8 | 1 | 1 | rise | 23.87 | 74865687.5 | 74199000.0 | +0.9 % | not run | | pass |
 | tt_025C_0v35 | ebufn_8 | 1 | 1 | fall | 23.87 | 110681570.3 | 112617000.0 | -1.7 % | not run | | pass |
-| tt_025C_0v35 | ebufn_8 | 3 | 0 | rise | 42.75 | 116870414.1 | 161735000.0 | -27.7 % | not run | | miss |
+| tt_025C_0v35 | ebufn_8 | 3 | 0 | rise | 42.75 | 116870414.1 | 161735000.0 | -27.7 % | not run | | listed miss |
 | tt_025C_0v35 | ebufn_8 | 3 | 0 | fall | 42.75 | 120860218.8 | 120907000.0 | -0.0 % | not run | | pass |
 | tt_025C_0v35 | ebufn_8 | 3 | 1 | rise | 42.75 | 116870414.1 | 115034000.0 | +1.6 % | not run | | pass |
 | tt_025C_0v35 | ebufn_8 | 3 | 1 | fall | 42.75 | 120860218.8 | 125518000.0 | -3.7 % | not run | | pass |
@@ -771,31 +794,31 @@ ensub:bus:CORNER/CELL/Noff/Astate/EDGE.
 | tt_025C_0v35 | einvn_1 | 1 | 1 | fall | 8.87 | 23502578.1 | 23386800.0 | +0.5 % | not run | | pass |
 | tt_025C_0v35 | einvn_1 | 3 | 0 | rise | 12.73 | 245552453.1 | 243446000.0 | +0.9 % | not run | | pass |
 | tt_025C_0v35 | einvn_1 | 3 | 0 | fall | 12.73 | 32861628.9 | 36257900.0 | -9.4 % | not run | | pass |
-| tt_025C_0v35 | einvn_1 | 3 | 1 | rise | 12.73 | 245552453.1 | 288369000.0 | -14.8 % | not run | | miss |
+| tt_025C_0v35 | einvn_1 | 3 | 1 | rise | 12.73 | 245552453.1 | 288369000.0 | -14.8 % | not run | | listed miss |
 | tt_025C_0v35 | einvn_1 | 3 | 1 | fall | 12.73 | 32861628.9 | 32518100.0 | +1.1 % | not run | | pass |
 | tt_025C_0v35 | einvn_4 | 1 | 0 | rise | 13.40 | 67704617.2 | 67019800.0 | +1.0 % | not run | | pass |
 | tt_025C_0v35 | einvn_4 | 1 | 0 | fall | 13.40 | 8909631.8 | 9427490.0 | -5.5 % | not run | | pass |
-| tt_025C_0v35 | einvn_4 | 1 | 1 | rise | 13.40 | 67704617.2 | 81949300.0 | -17.4 % | not run | | miss |
+| tt_025C_0v35 | einvn_4 | 1 | 1 | rise | 13.40 | 67704617.2 | 81949300.0 | -17.4 % | not run | | listed miss |
 | tt_025C_0v35 | einvn_4 | 1 | 1 | fall | 13.40 | 8909631.8 | 8803960.0 | +1.2 % | not run | | pass |
 | tt_025C_0v35 | einvn_4 | 3 | 0 | rise | 21.79 | 104478343.8 | 102524000.0 | +1.9 % | not run | | pass |
-| tt_025C_0v35 | einvn_4 | 3 | 0 | fall | 21.79 | 13860904.3 | 16069100.0 | -13.7 % | not run | | miss |
-| tt_025C_0v35 | einvn_4 | 3 | 1 | rise | 21.79 | 104478343.8 | 150834000.0 | -30.7 % | not run | | miss |
+| tt_025C_0v35 | einvn_4 | 3 | 0 | fall | 21.79 | 13860904.3 | 16069100.0 | -13.7 % | not run | | listed miss |
+| tt_025C_0v35 | einvn_4 | 3 | 1 | rise | 21.79 | 104478343.8 | 150834000.0 | -30.7 % | not run | | listed miss |
 | tt_025C_0v35 | einvn_4 | 3 | 1 | fall | 21.79 | 13860904.3 | 13547500.0 | +2.3 % | not run | | pass |
 | tt_025C_0v35 | einvp_2 | 1 | 0 | rise | 9.24 | 90260242.2 | 89609600.0 | +0.7 % | not run | | pass |
 | tt_025C_0v35 | einvp_2 | 1 | 0 | fall | 9.24 | 12726607.4 | 13459500.0 | -5.4 % | not run | | pass |
-| tt_025C_0v35 | einvp_2 | 1 | 1 | rise | 9.24 | 90260242.2 | 106233000.0 | -15.0 % | not run | | miss |
+| tt_025C_0v35 | einvp_2 | 1 | 1 | rise | 9.24 | 90260242.2 | 106233000.0 | -15.0 % | not run | | listed miss |
 | tt_025C_0v35 | einvp_2 | 1 | 1 | fall | 9.24 | 12726607.4 | 12623000.0 | +0.8 % | not run | | pass |
 | tt_025C_0v35 | einvp_2 | 3 | 0 | rise | 13.49 | 127435460.9 | 125579000.0 | +1.5 % | not run | | pass |
-| tt_025C_0v35 | einvp_2 | 3 | 0 | fall | 13.49 | 17856179.7 | 20620400.0 | -13.4 % | not run | | miss |
-| tt_025C_0v35 | einvp_2 | 3 | 1 | rise | 13.49 | 127435460.9 | 178497000.0 | -28.6 % | not run | | miss |
+| tt_025C_0v35 | einvp_2 | 3 | 0 | fall | 13.49 | 17856179.7 | 20620400.0 | -13.4 % | not run | | listed miss |
+| tt_025C_0v35 | einvp_2 | 3 | 1 | rise | 13.49 | 127435460.9 | 178497000.0 | -28.6 % | not run | | listed miss |
 | tt_025C_0v35 | einvp_2 | 3 | 1 | fall | 13.49 | 17856179.7 | 17552700.0 | +1.7 % | not run | | pass |
 | tt_025C_0v35 | einvp_8 | 1 | 0 | rise | 22.35 | 58876296.9 | 58178200.0 | +1.2 % | not run | | pass |
 | tt_025C_0v35 | einvp_8 | 1 | 0 | fall | 22.35 | 8357686.5 | 8820230.0 | -5.2 % | not run | | pass |
-| tt_025C_0v35 | einvp_8 | 1 | 1 | rise | 22.35 | 58876296.9 | 71768400.0 | -18.0 % | not run | | miss |
+| tt_025C_0v35 | einvp_8 | 1 | 1 | rise | 22.35 | 58876296.9 | 71768400.0 | -18.0 % | not run | | listed miss |
 | tt_025C_0v35 | einvp_8 | 1 | 1 | fall | 22.35 | 8357686.5 | 8252660.0 | +1.3 % | not run | | pass |
 | tt_025C_0v35 | einvp_8 | 3 | 0 | rise | 39.70 | 96895882.8 | 94931400.0 | +2.1 % | not run | | pass |
-| tt_025C_0v35 | einvp_8 | 3 | 0 | fall | 39.70 | 13618284.2 | 15646900.0 | -13.0 % | not run | | miss |
-| tt_025C_0v35 | einvp_8 | 3 | 1 | rise | 39.70 | 96895882.8 | 139355000.0 | -30.5 % | not run | | miss |
+| tt_025C_0v35 | einvp_8 | 3 | 0 | fall | 39.70 | 13618284.2 | 15646900.0 | -13.0 % | not run | | listed miss |
+| tt_025C_0v35 | einvp_8 | 3 | 1 | rise | 39.70 | 96895882.8 | 139355000.0 | -30.5 % | not run | | listed miss |
 | tt_025C_0v35 | einvp_8 | 3 | 1 | fall | 39.70 | 13618284.2 | 13296600.0 | +2.4 % | not run | | pass |
 
 Largest error: -42.4 % (tt_025C_1v80 einvp_8/3off/A1:a-fall:z-rise); 175 of 528 cases miss the bound.
