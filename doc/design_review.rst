@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), and L1 to L5 from the review of the ladder, study and CharLib plan.
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, and S1 to S3 from the first runs of the subthreshold rungs.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +111,15 @@ The plan was reviewed before design work by readings that each worked concrete f
      - medium
      - The bench keeps the short hold, which agrees with the kit and with signoff's own run. ``ensub check history`` measures every enable arc with the long hold at the four corners of its table, on every corner written, and fails on a point slower by more than 5 % or 2 ps that has no ``ensub:history:`` row.
      - tests/test_history.py; the history stages in CI; the spread table in doc/method.md.
+   * - S1. einvp_2 enable fall at 0.35 V, 1.59 fF and a 2.2 ms slew: the ngspice switch that holds Z before the edge stalled the transient ("timestep too small") although it closed over 10 ps.
+     - high
+     - The hold is a conductance that follows its control voltage without a jump (ensub/decks/hold.sp); on that deck the six other points moved by 0.03 % at most. The kit characterisation in CI took 383 s, against 798 s at 22faa5d for the same 738 decks, whose only change is the hold.
+     - every enable deck; the 0.35 V rung of the full run; reports/ci-budget.md.
+   * - S2. einvp_2's enable fall at 0.40 V missed its refinement probes at 548 and 818 us by 5.4 and 7.7 % after six added points in three rounds, so the arc was left out and the CI path through it could not be timed.
+     - high
+     - On a rung refinement adds up to twelve points per axis in up to five rounds; a refinement miss above a cut goes with the cut range.
+     - tests/test_grids.py and tests/test_rung_grids.py; the CI rungs tt_025C_0v50 and tt_025C_0v40.
+   * - S3. The largest path of synth/tristate_bus.v at 0.35 V was 22.2 % slow: OpenSTA gave einvp_8's A a slew of 181 us from the data arc of the disabled einvp_2 on bus_b, against 39 us at the driving einvp_2's Z.
+     - high
+     - The path check disables the A to Z arc of every driver that a case's held enable turns off; the largest path is within 4.6 % at every corner.
+     - tests/test_paths.py (disabled_drivers, the case list handed to OpenSTA); ``ensub check paths``.

@@ -10,7 +10,7 @@ The project's main job is the full run:
 make run      # installs into .venv and runs ci/full_run.sh: every corner, library and own check, then both sign-offs
 ```
 
-It extracts the six cells, runs the device bench, characterises them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, writes every library, runs every own check, then `signoff run signoff/kit.toml` and `signoff run signoff/ladder.toml -D scope=full`, the stand-in on both reports, `ensub check coverage` and `ensub report ladder`. Every stage runs, and the exit status is 1 when any failed. A cold run on this machine (8 cores, `make run`, WORKERS=6) simulated {DECKS} decks and took {WALL} (reports/ladder.md names the run). It ends with exit status 1 today, because `ensub check paths` fails on the six-cell design at the rungs below 1.80 V (doc/method.md, Ladder).
+It extracts the six cells, runs the device bench, characterises them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, writes every library, runs every own check, then `signoff run signoff/kit.toml` and `signoff run signoff/ladder.toml -D scope=full`, the stand-in on both reports, `ensub check coverage` and `ensub report ladder`. Every stage runs, and the exit status is 1 when any failed. On this machine (8 cores) a cold run with six workers took about 65 minutes: `ensub run` simulated 14 699 decks and took 63 minutes, 54 of them in characterisation, and the sign-off stages after it about 2 minutes (reports/ladder.md and doc/method.md, Ladder, name the run of 2026-12-20). It ends with exit status 1 today, because `ensub check paths` finds the smallest path of the six-cell design 10 to 12 percent fast at eight of the ten rungs (doc/method.md, Ladder).
 
 ```
 make check    # installs, runs the CI samples, sign-off, the own checks and the tests
@@ -44,7 +44,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs | build/checks/arcs.json |
 | `ensub check disable` | disable tables against direct off-grid runs, one point against the release bench at the kit corner, and einvp_2's disable edges at 0.1 us and at the largest slew measured with and without the subtraction of the coupled current | build/checks/disable.json, build/checks/disable-subtraction.json |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v (synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone) onto every library of the configuration: tribuf, extract and techmap onto the library's cells, check -assert, stat -liberty; fails on a warning, an unmapped instance or a missing cell | build/mapping/CORNER/, build/checks/mapping.json |
-| `ensub check paths [--run TEXT] [--output F]` | four named paths of the mapped design in OpenSTA against ngspice on the whole design, 10 % per path; the SDF round trip; the data path against the sum of its arcs from the library; bus paths of every cell with one and three disabled copies, whose misses must stand in signoff/pending | build/paths/CORNER/, build/checks/paths.json, reports/paths.md |
+| `ensub check paths [--run TEXT] [--output F]` | four named paths of the mapped design in OpenSTA (with the A to Z arc of every driver that a case holds off disabled) against ngspice on the whole design, 10 % per path; the SDF round trip; the data path against the sum of its arcs from the library; bus paths of every cell with one and three disabled copies, whose misses must stand in signoff/pending | build/paths/CORNER/, build/checks/paths.json, reports/paths.md |
 | `ensub check coverage [--report R]` | every cell, arc and corner of the configuration written or listed with its figure, and signoff's reference check passed | build/checks/coverage.json |
 | `ensub report kit-corner --run TEXT` | median and worst error of each arc against the kit's tables | reports/kit-corner.md |
 | `ensub report ladder --run TEXT` | per rung: axes, max_transition, max_capacitance, crossings, cuts, arcs left out and the worst figure of each own check | reports/ladder.md |

@@ -124,7 +124,7 @@ The table load sits in parallel with an ideal source and cannot change the resul
 
 The reference copy was first built as the plan gives it, with Z held exactly at the previous rail. On ebufn_8 the 1 to Z delay then jumped from 13.3 ps to 5.1 ps between input slews of 10.8 and 11.0 ps, because the subtracted current showed a bump after the cutoff that peaked at 10.0 percent of the on current. The bump came from the coupled charge leaving the two copies at different rates (their inner stack nodes sat at different voltages). einvn_4 and ebufn_2 showed the same step, and refinement could not remove it. Moving the whole supply of the second copy to the hold level removed the step but shifted the internal inverter, which moved einvp_2's 1 to Z delay at 1.5 ns from 448 to 717 ps. With only the stack rail moved, all twelve disable tables are smooth and pass refinement. Without any subtraction, the raw current gave steps of up to 40 ps on ebufn_8 (trial runs of 2026-12-19 on the configs/ci.toml netlists).
 
-Below threshold the coupled current is a large share of the on current for the whole ramp. `ensub check disable` measures einvp_2's two disable edges at the smallest load, at 0.1 us (the design review's case) and at the largest slew of the rung's axis, once with the subtraction and once with the held copy's current alone, and writes both (build/checks/disable-subtraction.json, and the Disable subtraction table of reports/ladder.md for every rung). At 0.40 V (`ensub --config configs/ci_ladder.toml check disable`, build of 2026-12-20 with the decks of the full run):
+Below threshold the coupled current is a large share of the on current for the whole ramp. `ensub check disable` measures einvp_2's two disable edges at the smallest load, at 0.1 us (the design review's case) and at the largest slew of the rung's axis, once with the subtraction and once with the held copy's current alone, and writes both (build/checks/disable-subtraction.json, and the Disable subtraction table of reports/ladder.md for every rung). At 0.40 V (`ensub check disable` in the full run of reports/ladder.md, 2026-12-20; the CI scope gives the same values):
 
 | edge | input slew | with the subtraction | without it |
 |---|---|---|---|
@@ -363,22 +363,22 @@ Per stage, against the ngspice arrival at each net of the path (build/checks/pat
 
 ### Ladder
 
-From the full run of reports/ladder.md (configs/ensub.toml, 2026-12-20): characterisation of six cells at tt_025C_1v80 and the six rungs from 1.28 to 0.60 V took 8579 decks. The first pass took 58 minutes with five workers; the centre probe of the last cell, added after its off-grid miss on ebufn_8, took 997 more decks and 5 minutes with seven workers. The own checks then ran on every library written.
+From the cold full run of reports/ladder.md (configs/ensub.toml, 2026-12-20): `ensub run` with six workers at commit 0779425 extracted the six cells, ran the device bench, characterised them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, wrote eleven libraries and ran the own checks in 63 minutes. Characterisation simulated 14 699 decks in 54 minutes (4 582 more came from the cache, repeats within the run). `bash ci/full_run.sh 6` then ran the two sign-offs, the stand-ins, coverage and the report on the same build in about 2 minutes, after the path check was run again with the changes of 45f2140 and 4bb4037 (Paths above).
 
 | figure | value |
 |---|---|
-| arcs left out | 15 three_state_disable arcs at 0.80, 0.70 and 0.60 V, 10 for their crossing probe and 5 after refinement, by the larger miss of each arc (signoff/pending) |
-| slew axes cut | none: no A to Z or enable delay changed sign on a rung down to 0.60 V |
-| stand-in on the 427 failing arcs items of `signoff run signoff/ladder.toml -D scope=full` | 2130 comparisons, worst 94 % of the bound (einvn_4 A to Z rise slew at 0.60 V) |
-| off-grid direct runs of every delay and slew table, seven corners | 1344 comparisons, worst 78 % of the bound |
-| disable tables against direct off-grid runs | 218 comparisons, worst 51 % of the bound |
-| options: gmin, abstol and chgtol ten times smaller, and the step ten times smaller | 780 comparisons, worst 25 % of the bound |
-| enable history | 101 points beyond 5 % or 2 ps, listed (Enable history above) |
-| bus paths | 119 of 336 cases beyond 10 %, listed |
+| arcs left out | 40, each with a row in signoff/pending: 39 three_state_disable arcs (4 at 0.80 V, 5 at 0.70 V, all six cells' at every rung from 0.60 V down), 36 for their crossing probe and 3 after refinement, and einvp_8's three_state_enable arc at 0.35 V, whose enable fall missed a probe at 1.34 ms by 2.8 % after refinement (bound 2.5 %) |
+| slew axes cut | 6, each with an `ensub:cut:` row: einvp_2's A at 0.40 V above 0.835 ms; einvp_2's A and TE, einvp_8's A and TE and einvn_4's A at 0.35 V above 1.26, 1.65, 1.11, 1.42 and 1.11 ms |
+| crossings (missed) per rung | 6 (0) at 1.28, 1.10 and 0.95 V; 6 (3) at 0.80 V; 6 (5) at 0.70 V; 6 (6) at 0.60 and 0.50 V; 6 (5) at 0.45 V; 13 (13) at 0.40 V; 65 (65) at 0.35 V |
+| stand-in on the 684 failing arcs items of `signoff run signoff/ladder.toml -D scope=full` | 3431 comparisons, worst 99 % of the bound (einvn_4 TE_B to Z fall slew at 0.35 V, between points: 29.95 against 31.51 us); 33 items judged against our own bench under exact 'tool:' rows |
+| off-grid direct runs of every delay and slew table, eleven corners | 2096 comparisons, worst 78 % of the bound (+4.35 %, einvp_8 A to Z fall transition at 1.28 V); worst at 0.35 V 52 % |
+| disable tables against direct off-grid runs | 230 comparisons down to 0.70 V, worst 51 % of the bound; below 0.70 V every disable arc is left out, so there is no table to compare |
+| options: gmin, abstol and chgtol ten times smaller, and the step ten times smaller | 1156 comparisons on every corner, worst 25 % of the bound; 12 % at 0.40 V and 16 % at 0.35 V |
+| enable history | 147 of 521 points beyond 5 % or 2 ps, listed |
+| bus paths | 175 of 528 cases beyond 10 %, listed |
 
-Whole paths hold on the CI scope and miss on the six-cell design. On synth/tristate_bus_inverting.v (einvp_2 and einvn_1, configs/ci_ladder.toml) all 12 cases are within 10 percent at 1.28 V (worst -9.4 %) and at 0.80 V (worst -6.2 %). On synth/tristate_bus.v `ensub check paths` fails at every rung:
+The 33 exact-item rows name arcs items whose signoff run differs from our bench for a reason other than the load offset. All but the two at 0.80 and 0.70 V lie at 0.50 V and below. signoff runs its arcs decks at reltol 1e-3 and abstol 9.52e-15 A, which is about the pfet_01v8_hvt off current there, and its enable bench lets Z float before the enable ramp; at 0.35 V Z drifts by up to 158 mV in its runs before the edge, against at most 13 mV when the same decks run with our options. Each row gives signoff's value, the value of the same deck rerun with our options and a ten times finer step, and our table's, and `ensub check arcs` judges the item against a direct run of our bench.
 
-- The smallest path (d1 through ebufn_2 onto bus_a, then einvn_1 to m) is 10.1 to 11.8 percent fast from 1.28 to 0.60 V, against -8.4 percent at 1.80 V. bus_a carries a disabled ebufn_2 whose A is 0, the state in which its inner stack node follows the bus, which one Z pin capacitance cannot carry (the bus cases ensub:bus:CORNER/ebufn_2/1off/A0/rise).
-- The largest path at the heavy setting (d2 rising through einvp_2, einvp_8 and ebufn_8 into 100 fF) is 10.2 to 13.1 percent slow from 0.95 to 0.60 V. OpenSTA carries a slew at einvp_8's A that is several times the slew at einvp_2's Z on the same net (2.9 ns at the driver against 13.9 ns at the load at 0.80 V), and einvp_8's stage comes out twice as slow as in ngspice. The cause was not found in this issue.
+Whole paths hold on the CI scope and on the six-cell design except one path. On synth/tristate_bus_inverting.v (einvp_2 and einvn_1, configs/ci_ladder.toml) all 12 cases are within 10 percent at 1.28 V (worst -9.4 %), 0.50 V (worst -8.7 %) and 0.40 V (worst -7.9 %) (`ensub check paths` on that configuration's libraries at 4bb4037, 2026-12-20). On synth/tristate_bus.v the smallest path (d1 through ebufn_2 onto bus_a, then einvn_1 to m) is 10.1 to 11.8 percent fast at eight of the ten rungs (-9.6 and -9.7 % at 0.50 and 0.45 V), against -8.4 percent at 1.80 V. bus_a carries a disabled ebufn_2 whose A is 0, the state in which its inner stack node follows the bus, which one Z pin capacitance cannot carry (the bus cases ensub:bus:CORNER/ebufn_2/1off/A0/rise). The largest path, 10.2 to 22.2 percent slow from 0.95 V down in the first pass, is within 4.6 percent at every corner now that the A to Z arc of the disabled einvp_2 on bus_b is disabled in OpenSTA (Paths above).
 
-These misses of an accuracy gate are outside the CI scope and are not in signoff/pending. They stand in reports/ladder.md and in the closing note of issue 9.
+This miss of an accuracy gate is outside the CI scope and is not in signoff/pending, so `make run` ends with exit status 1. It stands in reports/ladder.md, reports/paths.md and the closing note of issue 10.

@@ -1,6 +1,6 @@
 # Supply ladder
 
-Written by `ensub report ladder`. Run: the cold full run of 2026-12-20 on this machine: ensub run on configs/ensub.toml with six workers at commit 0779425 (14699 decks simulated, 63 minutes), then bash ci/full_run.sh 6 at commit 45f2140 on the same build (its path decks of enable cases simulated again after the td fix, signoff on the kit and the whole ladder, the stand-ins and coverage).
+Written by `ensub report ladder`. Run: the cold full run of 2026-12-20 on this machine: ensub run on configs/ensub.toml with six workers at commit 0779425 (14699 decks simulated, 63 minutes), then bash ci/full_run.sh 6 at commit 4bb4037 on the same build (the path decks of the enable cases simulated again after the td fix of 45f2140, the OpenSTA path cases with the A to Z arcs of disabled drivers disabled, signoff on the kit and the whole ladder, the stand-ins and coverage).
 
 Every rung is tt at 25 C. The slew axis of each input pin is the kit's seven points plus points at the kit's ratio until the largest A to Z output slew at the largest load is covered, and refinement adds up to twelve points per axis in up to five rounds. Every interval where a delay changes sign is probed at its interpolated zero, with a 2 ps bound. A data or enable arc that misses there ends its pin's axis below the interval, and a disable arc that misses is left out. Figures are shares of each check's bound (5 % or 2 ps). The stand-in reads signoff's ladder report, so it has no items at tt_025C_1v80, and a rung whose disable arcs are all left out has no disable comparison.
 
@@ -337,13 +337,13 @@ Whole paths are held to 10 %. A bus case or enable history point that misses sta
 | rung | whole paths within 10 % | worst whole path | bus cases that miss | enable history points beyond 5 % or 2 ps |
 |---|---|---|---|---|
 | tt_025C_1v80 | 16 of 16 | -8.4 % (light smallest:d1-rise:m-fall) | 22 of 48 | 14 of 49 |
-| tt_025C_1v28 | 0 of 0 | not run | 21 of 48 | 15 of 48 |
+| tt_025C_1v28 | 15 of 16 | -10.1 % (light smallest:d1-rise:m-fall) | 21 of 48 | 15 of 48 |
 | tt_025C_1v10 | 15 of 16 | -10.7 % (light smallest:d1-rise:m-fall) | 18 of 48 | 15 of 48 |
-| tt_025C_0v95 | 13 of 16 | -11.3 % (light smallest:d1-rise:m-fall) | 15 of 48 | 13 of 48 |
-| tt_025C_0v80 | 13 of 16 | +12.8 % (heavy largest:d2-rise:y-rise) | 15 of 48 | 13 of 48 |
-| tt_025C_0v70 | 13 of 16 | +13.1 % (heavy largest:d2-rise:y-rise) | 14 of 48 | 16 of 48 |
-| tt_025C_0v60 | 14 of 16 | +13.0 % (heavy largest:d2-rise:y-rise) | 14 of 48 | 15 of 48 |
-| tt_025C_0v50 | 15 of 16 | +13.8 % (heavy largest:d2-rise:y-rise) | 14 of 48 | 13 of 48 |
-| tt_025C_0v45 | 15 of 16 | +15.5 % (heavy largest:d2-rise:y-rise) | 14 of 48 | 12 of 48 |
-| tt_025C_0v40 | 14 of 16 | +18.3 % (heavy largest:d2-rise:y-rise) | 14 of 48 | 12 of 48 |
-| tt_025C_0v35 | 14 of 16 | +22.2 % (heavy largest:d2-rise:y-rise) | 14 of 48 | 9 of 40 |
+| tt_025C_0v95 | 14 of 16 | -11.3 % (light smallest:d1-rise:m-fall) | 15 of 48 | 13 of 48 |
+| tt_025C_0v80 | 14 of 16 | -11.8 % (light smallest:d1-rise:m-fall) | 15 of 48 | 13 of 48 |
+| tt_025C_0v70 | 14 of 16 | -11.2 % (light smallest:d1-rise:m-fall) | 14 of 48 | 16 of 48 |
+| tt_025C_0v60 | 15 of 16 | -10.3 % (light smallest:d1-rise:m-fall) | 14 of 48 | 15 of 48 |
+| tt_025C_0v50 | 16 of 16 | -9.6 % (light smallest:d1-rise:m-fall) | 14 of 48 | 13 of 48 |
+| tt_025C_0v45 | 16 of 16 | -9.7 % (light smallest:d1-rise:m-fall) | 14 of 48 | 12 of 48 |
+| tt_025C_0v40 | 15 of 16 | -10.3 % (light smallest:d1-rise:m-fall) | 14 of 48 | 12 of 48 |
+| tt_025C_0v35 | 15 of 16 | -10.6 % (light smallest:d1-rise:m-fall) | 14 of 48 | 9 of 40 |

@@ -1,6 +1,6 @@
 # Whole timed paths
 
-Written by `ensub check paths`. Run: not named.
+Written by `ensub check paths`. Run: the cold full run of 2026-12-20 on this machine: ensub run on configs/ensub.toml with six workers at commit 0779425 (14699 decks simulated, 63 minutes), then bash ci/full_run.sh 6 at commit 4bb4037 on the same build (the path decks of the enable cases simulated again after the td fix of 45f2140, the OpenSTA path cases with the A to Z arcs of disabled drivers disabled, signoff on the kit and the whole ladder, the stand-ins and coverage).
 
 Yosys (synth/map.tcl) maps onto each library the design whose cells are exactly the library's:
 - synth/tristate_bus.v: ebufn_2, ebufn_8, einvn_1, einvn_4, einvp_2, einvp_8
@@ -18,6 +18,7 @@ corner, for comparison only: no bound is set on them.
 | corner | design | mapped cells |
 |---|---|---|
 | tt_025C_1v80 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
+| tt_025C_1v28 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_1v10 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_0v95 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
 | tt_025C_0v80 | synth/tristate_bus.v | 2 ebufn_2, 1 ebufn_8, 1 einvn_1, 1 einvn_4, 2 einvp_2, 1 einvp_8 |
@@ -44,23 +45,39 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_1v80 | light | data | d0 fall | q rise | 682.7 | 696.0 | -1.9 % | 641.0 | -7.9 % |
 | tt_025C_1v80 | light | enable | oe0_n fall | q fall | 598.3 | 641.1 | -6.7 % | 594.4 | -7.3 % |
 | tt_025C_1v80 | light | enable | oe0_n fall | q rise | 647.2 | 657.1 | -1.5 % | 612.5 | -6.8 % |
-| tt_025C_1v80 | light | largest | d2 rise | y rise | 353.6 | 338.8 | +4.4 % | 396.6 | +17.0 % |
+| tt_025C_1v80 | light | largest | d2 rise | y rise | 346.2 | 338.8 | +2.2 % | 389.5 | +15.0 % |
 | tt_025C_1v80 | light | largest | d2 fall | y fall | 509.1 | 533.5 | -4.6 % | 511.6 | -4.1 % |
 | tt_025C_1v80 | light | smallest | d1 rise | m fall | 254.3 | 277.7 | -8.4 % | 260.1 | -6.4 % |
 | tt_025C_1v80 | light | smallest | d1 fall | m rise | 386.5 | 386.6 | -0.0 % | 351.0 | -9.2 % |
-| tt_025C_1v80 | heavy | data | d0 rise | q fall | 961.4 | 1025.3 | -6.2 % | 942.9 | -8.0 % |
+| tt_025C_1v80 | heavy | data | d0 rise | q fall | 956.1 | 1025.3 | -6.8 % | 937.4 | -8.6 % |
 | tt_025C_1v80 | heavy | data | d0 fall | q rise | 1333.0 | 1350.1 | -1.3 % | 1266.7 | -6.2 % |
-| tt_025C_1v80 | heavy | enable | oe0_n fall | q fall | 967.7 | 1046.9 | -7.6 % | 947.1 | -9.5 % |
+| tt_025C_1v80 | heavy | enable | oe0_n fall | q fall | 962.4 | 1046.9 | -8.1 % | 941.6 | -10.1 % |
 | tt_025C_1v80 | heavy | enable | oe0_n fall | q rise | 1273.8 | 1285.6 | -0.9 % | 1211.6 | -5.8 % |
-| tt_025C_1v80 | heavy | largest | d2 rise | y rise | 642.4 | 621.6 | +3.4 % | 745.9 | +20.0 % |
+| tt_025C_1v80 | heavy | largest | d2 rise | y rise | 638.3 | 621.6 | +2.7 % | 744.8 | +19.8 % |
 | tt_025C_1v80 | heavy | largest | d2 fall | y fall | 744.4 | 762.4 | -2.4 % | 763.1 | +0.1 % |
 | tt_025C_1v80 | heavy | smallest | d1 rise | m fall | 428.9 | 444.9 | -3.6 % | 434.3 | -2.4 % |
 | tt_025C_1v80 | heavy | smallest | d1 fall | m rise | 780.0 | 786.6 | -0.8 % | 714.9 | -9.1 % |
+| tt_025C_1v28 | light | data | d0 rise | q fall | 1739.8 | 1832.8 | -5.1 % | not run | |
+| tt_025C_1v28 | light | data | d0 fall | q rise | 1799.4 | 1837.1 | -2.0 % | not run | |
+| tt_025C_1v28 | light | enable | oe0_n fall | q fall | 1665.4 | 1750.4 | -4.9 % | not run | |
+| tt_025C_1v28 | light | enable | oe0_n fall | q rise | 1717.9 | 1743.3 | -1.5 % | not run | |
+| tt_025C_1v28 | light | largest | d2 rise | y rise | 782.7 | 804.5 | -2.7 % | not run | |
+| tt_025C_1v28 | light | largest | d2 fall | y fall | 1467.5 | 1506.3 | -2.6 % | not run | |
+| tt_025C_1v28 | light | smallest | d1 rise | m fall | 587.4 | 653.1 | -10.1 % | not run | |
+| tt_025C_1v28 | light | smallest | d1 fall | m rise | 984.6 | 984.4 | +0.0 % | not run | |
+| tt_025C_1v28 | heavy | data | d0 rise | q fall | 2420.7 | 2612.1 | -7.3 % | not run | |
+| tt_025C_1v28 | heavy | data | d0 fall | q rise | 3581.7 | 3612.7 | -0.9 % | not run | |
+| tt_025C_1v28 | heavy | enable | oe0_n fall | q fall | 2387.6 | 2560.9 | -6.8 % | not run | |
+| tt_025C_1v28 | heavy | enable | oe0_n fall | q rise | 3501.6 | 3519.2 | -0.5 % | not run | |
+| tt_025C_1v28 | heavy | largest | d2 rise | y rise | 1463.7 | 1471.6 | -0.5 % | not run | |
+| tt_025C_1v28 | heavy | largest | d2 fall | y fall | 1805.5 | 1833.5 | -1.5 % | not run | |
+| tt_025C_1v28 | heavy | smallest | d1 rise | m fall | 941.3 | 1020.3 | -7.7 % | not run | |
+| tt_025C_1v28 | heavy | smallest | d1 fall | m rise | 1894.1 | 1897.1 | -0.2 % | not run | |
 | tt_025C_1v10 | light | data | d0 rise | q fall | 3811.5 | 3964.1 | -3.9 % | not run | |
 | tt_025C_1v10 | light | data | d0 fall | q rise | 3875.4 | 3929.8 | -1.4 % | not run | |
 | tt_025C_1v10 | light | enable | oe0_n fall | q fall | 3674.9 | 3810.3 | -3.6 % | not run | |
 | tt_025C_1v10 | light | enable | oe0_n fall | q rise | 3721.2 | 3748.8 | -0.7 % | not run | |
-| tt_025C_1v10 | light | largest | d2 rise | y rise | 1586.0 | 1571.2 | +0.9 % | not run | |
+| tt_025C_1v10 | light | largest | d2 rise | y rise | 1509.5 | 1571.2 | -3.9 % | not run | |
 | tt_025C_1v10 | light | largest | d2 fall | y fall | 3318.8 | 3380.2 | -1.8 % | not run | |
 | tt_025C_1v10 | light | smallest | d1 rise | m fall | 1164.1 | 1303.8 | -10.7 % | not run | |
 | tt_025C_1v10 | light | smallest | d1 fall | m rise | 2085.6 | 2068.2 | +0.8 % | not run | |
@@ -68,7 +85,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_1v10 | heavy | data | d0 fall | q rise | 7850.4 | 7891.5 | -0.5 % | not run | |
 | tt_025C_1v10 | heavy | enable | oe0_n fall | q fall | 4805.7 | 5140.8 | -6.5 % | not run | |
 | tt_025C_1v10 | heavy | enable | oe0_n fall | q rise | 7696.4 | 7705.5 | -0.1 % | not run | |
-| tt_025C_1v10 | heavy | largest | d2 rise | y rise | 3104.5 | 2880.7 | +7.8 % | not run | |
+| tt_025C_1v10 | heavy | largest | d2 rise | y rise | 2824.2 | 2880.7 | -2.0 % | not run | |
 | tt_025C_1v10 | heavy | largest | d2 fall | y fall | 3760.7 | 3793.5 | -0.9 % | not run | |
 | tt_025C_1v10 | heavy | smallest | d1 rise | m fall | 1670.0 | 1829.1 | -8.7 % | not run | |
 | tt_025C_1v10 | heavy | smallest | d1 fall | m rise | 3910.2 | 3900.4 | +0.3 % | not run | |
@@ -76,7 +93,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v95 | light | data | d0 fall | q rise | 11945.7 | 12041.3 | -0.8 % | not run | |
 | tt_025C_0v95 | light | enable | oe0_n fall | q fall | 11579.6 | 11889.9 | -2.6 % | not run | |
 | tt_025C_0v95 | light | enable | oe0_n fall | q rise | 11545.2 | 11562.2 | -0.1 % | not run | |
-| tt_025C_0v95 | light | largest | d2 rise | y rise | 4414.0 | 4270.6 | +3.4 % | not run | |
+| tt_025C_0v95 | light | largest | d2 rise | y rise | 4110.9 | 4270.6 | -3.7 % | not run | |
 | tt_025C_0v95 | light | largest | d2 fall | y fall | 10783.9 | 10972.7 | -1.7 % | not run | |
 | tt_025C_0v95 | light | smallest | d1 rise | m fall | 3317.9 | 3742.3 | -11.3 % | not run | |
 | tt_025C_0v95 | light | smallest | d1 fall | m rise | 6353.5 | 6212.8 | +2.3 % | not run | |
@@ -84,7 +101,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v95 | heavy | data | d0 fall | q rise | 25030.8 | 25113.8 | -0.3 % | not run | |
 | tt_025C_0v95 | heavy | enable | oe0_n fall | q fall | 13933.1 | 14817.5 | -6.0 % | not run | |
 | tt_025C_0v95 | heavy | enable | oe0_n fall | q rise | 24626.0 | 24612.1 | +0.1 % | not run | |
-| tt_025C_0v95 | heavy | largest | d2 rise | y rise | 8956.3 | 8127.5 | +10.2 % | not run | |
+| tt_025C_0v95 | heavy | largest | d2 rise | y rise | 7969.4 | 8127.5 | -1.9 % | not run | |
 | tt_025C_0v95 | heavy | largest | d2 fall | y fall | 11504.9 | 11578.6 | -0.6 % | not run | |
 | tt_025C_0v95 | heavy | smallest | d1 rise | m fall | 4171.3 | 4649.7 | -10.3 % | not run | |
 | tt_025C_0v95 | heavy | smallest | d1 fall | m rise | 11917.3 | 11798.9 | +1.0 % | not run | |
@@ -92,7 +109,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v80 | light | data | d0 fall | q rise | 76125.2 | 76273.4 | -0.2 % | not run | |
 | tt_025C_0v80 | light | enable | oe0_n fall | q fall | 73682.5 | 75239.6 | -2.1 % | not run | |
 | tt_025C_0v80 | light | enable | oe0_n fall | q rise | 73908.9 | 73487.2 | +0.6 % | not run | |
-| tt_025C_0v80 | light | largest | d2 rise | y rise | 25590.1 | 23918.3 | +7.0 % | not run | |
+| tt_025C_0v80 | light | largest | d2 rise | y rise | 23345.1 | 23918.3 | -2.4 % | not run | |
 | tt_025C_0v80 | light | largest | d2 fall | y fall | 70942.4 | 72007.1 | -1.5 % | not run | |
 | tt_025C_0v80 | light | smallest | d1 rise | m fall | 19736.6 | 22389.7 | -11.8 % | not run | |
 | tt_025C_0v80 | light | smallest | d1 fall | m rise | 40380.7 | 38981.6 | +3.6 % | not run | |
@@ -100,15 +117,15 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v80 | heavy | data | d0 fall | q rise | 164060.9 | 164423.0 | -0.2 % | not run | |
 | tt_025C_0v80 | heavy | enable | oe0_n fall | q fall | 83950.7 | 89031.9 | -5.7 % | not run | |
 | tt_025C_0v80 | heavy | enable | oe0_n fall | q rise | 161826.7 | 161550.0 | +0.2 % | not run | |
-| tt_025C_0v80 | heavy | largest | d2 rise | y rise | 54475.3 | 48306.6 | +12.8 % | not run | |
+| tt_025C_0v80 | heavy | largest | d2 rise | y rise | 47719.7 | 48306.6 | -1.2 % | not run | |
 | tt_025C_0v80 | heavy | largest | d2 fall | y fall | 73740.3 | 73991.6 | -0.3 % | not run | |
 | tt_025C_0v80 | heavy | smallest | d1 rise | m fall | 22629.9 | 25579.1 | -11.5 % | not run | |
 | tt_025C_0v80 | heavy | smallest | d1 fall | m rise | 76707.3 | 75407.6 | +1.7 % | not run | |
 | tt_025C_0v70 | light | data | d0 rise | q fall | 327822.8 | 336775.0 | -2.7 % | not run | |
 | tt_025C_0v70 | light | data | d0 fall | q rise | 338418.1 | 339396.0 | -0.3 % | not run | |
-| tt_025C_0v70 | light | enable | oe0_n fall | q fall | 322912.9 | 330680.0 | -2.3 % | not run | |
+| tt_025C_0v70 | light | enable | oe0_n fall | q fall | 322913.0 | 330680.0 | -2.3 % | not run | |
 | tt_025C_0v70 | light | enable | oe0_n fall | q rise | 329028.1 | 327403.0 | +0.5 % | not run | |
-| tt_025C_0v70 | light | largest | d2 rise | y rise | 112408.5 | 105189.0 | +6.9 % | not run | |
+| tt_025C_0v70 | light | largest | d2 rise | y rise | 102976.7 | 105189.0 | -2.1 % | not run | |
 | tt_025C_0v70 | light | largest | d2 fall | y fall | 313479.5 | 317291.0 | -1.2 % | not run | |
 | tt_025C_0v70 | light | smallest | d1 rise | m fall | 87313.1 | 98350.2 | -11.2 % | not run | |
 | tt_025C_0v70 | light | smallest | d1 fall | m rise | 179064.3 | 172466.0 | +3.8 % | not run | |
@@ -116,7 +133,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v70 | heavy | data | d0 fall | q rise | 734224.6 | 735083.0 | -0.1 % | not run | |
 | tt_025C_0v70 | heavy | enable | oe0_n fall | q fall | 367946.5 | 391848.0 | -6.1 % | not run | |
 | tt_025C_0v70 | heavy | enable | oe0_n fall | q rise | 724816.8 | 722841.0 | +0.3 % | not run | |
-| tt_025C_0v70 | heavy | largest | d2 rise | y rise | 240532.2 | 212594.0 | +13.1 % | not run | |
+| tt_025C_0v70 | heavy | largest | d2 rise | y rise | 210306.1 | 212594.0 | -1.1 % | not run | |
 | tt_025C_0v70 | heavy | largest | d2 fall | y fall | 325718.3 | 326003.0 | -0.1 % | not run | |
 | tt_025C_0v70 | heavy | smallest | d1 rise | m fall | 99619.2 | 111755.0 | -10.9 % | not run | |
 | tt_025C_0v70 | heavy | smallest | d1 fall | m rise | 340295.8 | 333984.0 | +1.9 % | not run | |
@@ -124,7 +141,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v60 | light | data | d0 fall | q rise | 1763269.5 | 1775300.0 | -0.7 % | not run | |
 | tt_025C_0v60 | light | enable | oe0_n fall | q fall | 1676474.5 | 1722950.0 | -2.7 % | not run | |
 | tt_025C_0v60 | light | enable | oe0_n fall | q rise | 1721575.8 | 1723790.0 | -0.1 % | not run | |
-| tt_025C_0v60 | light | largest | d2 rise | y rise | 616078.9 | 587940.0 | +4.8 % | not run | |
+| tt_025C_0v60 | light | largest | d2 rise | y rise | 572459.1 | 587940.0 | -2.6 % | not run | |
 | tt_025C_0v60 | light | largest | d2 fall | y fall | 1601949.5 | 1625220.0 | -1.4 % | not run | |
 | tt_025C_0v60 | light | smallest | d1 rise | m fall | 475693.9 | 530492.0 | -10.3 % | not run | |
 | tt_025C_0v60 | light | smallest | d1 fall | m rise | 905726.7 | 872789.0 | +3.8 % | not run | |
@@ -132,7 +149,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v60 | heavy | data | d0 fall | q rise | 3830865.0 | 3840070.0 | -0.2 % | not run | |
 | tt_025C_0v60 | heavy | enable | oe0_n fall | q fall | 1968975.6 | 2103510.0 | -6.4 % | not run | |
 | tt_025C_0v60 | heavy | enable | oe0_n fall | q rise | 3789157.5 | 3787250.0 | +0.1 % | not run | |
-| tt_025C_0v60 | heavy | largest | d2 rise | y rise | 1283264.5 | 1135960.0 | +13.0 % | not run | |
+| tt_025C_0v60 | heavy | largest | d2 rise | y rise | 1120405.5 | 1135960.0 | -1.4 % | not run | |
 | tt_025C_0v60 | heavy | largest | d2 fall | y fall | 1675460.8 | 1680390.0 | -0.3 % | not run | |
 | tt_025C_0v60 | heavy | smallest | d1 rise | m fall | 563309.2 | 621299.0 | -9.3 % | not run | |
 | tt_025C_0v60 | heavy | smallest | d1 fall | m rise | 1735811.6 | 1704540.0 | +1.8 % | not run | |
@@ -140,7 +157,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v50 | light | data | d0 fall | q rise | 13226359.4 | 13348400.0 | -0.9 % | not run | |
 | tt_025C_0v50 | light | enable | oe0_n fall | q fall | 12660806.6 | 12996800.0 | -2.6 % | not run | |
 | tt_025C_0v50 | light | enable | oe0_n fall | q rise | 13009761.7 | 13088500.0 | -0.6 % | not run | |
-| tt_025C_0v50 | light | largest | d2 rise | y rise | 5020067.9 | 4866620.0 | +3.2 % | not run | |
+| tt_025C_0v50 | light | largest | d2 rise | y rise | 4699740.2 | 4866620.0 | -3.4 % | not run | |
 | tt_025C_0v50 | light | largest | d2 fall | y fall | 11790748.0 | 11917700.0 | -1.1 % | not run | |
 | tt_025C_0v50 | light | smallest | d1 rise | m fall | 3854023.9 | 4261930.0 | -9.6 % | not run | |
 | tt_025C_0v50 | light | smallest | d1 fall | m rise | 6493847.2 | 6277820.0 | +3.4 % | not run | |
@@ -148,7 +165,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v50 | heavy | data | d0 fall | q rise | 28807459.0 | 28837100.0 | -0.1 % | not run | |
 | tt_025C_0v50 | heavy | enable | oe0_n fall | q fall | 15452625.0 | 16499600.0 | -6.3 % | not run | |
 | tt_025C_0v50 | heavy | enable | oe0_n fall | q rise | 28590847.7 | 28567200.0 | +0.1 % | not run | |
-| tt_025C_0v50 | heavy | largest | d2 rise | y rise | 10177304.7 | 8943660.0 | +13.8 % | not run | |
+| tt_025C_0v50 | heavy | largest | d2 rise | y rise | 8781836.9 | 8943660.0 | -1.8 % | not run | |
 | tt_025C_0v50 | heavy | largest | d2 fall | y fall | 12471482.4 | 12460600.0 | +0.1 % | not run | |
 | tt_025C_0v50 | heavy | smallest | d1 rise | m fall | 4740906.7 | 5167970.0 | -8.3 % | not run | |
 | tt_025C_0v50 | heavy | smallest | d1 fall | m rise | 12775486.3 | 12571000.0 | +1.6 % | not run | |
@@ -156,7 +173,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v45 | light | data | d0 fall | q rise | 42601093.8 | 42965500.0 | -0.8 % | not run | |
 | tt_025C_0v45 | light | enable | oe0_n fall | q fall | 40497363.3 | 41752100.0 | -3.0 % | not run | |
 | tt_025C_0v45 | light | enable | oe0_n fall | q rise | 42032828.1 | 42285500.0 | -0.6 % | not run | |
-| tt_025C_0v45 | light | largest | d2 rise | y rise | 16666785.2 | 16086500.0 | +3.6 % | not run | |
+| tt_025C_0v45 | light | largest | d2 rise | y rise | 15491991.2 | 16086500.0 | -3.7 % | not run | |
 | tt_025C_0v45 | light | largest | d2 fall | y fall | 37456933.6 | 37922400.0 | -1.2 % | not run | |
 | tt_025C_0v45 | light | smallest | d1 rise | m fall | 12751607.4 | 14125000.0 | -9.7 % | not run | |
 | tt_025C_0v45 | light | smallest | d1 fall | m rise | 20706546.9 | 20032700.0 | +3.4 % | not run | |
@@ -164,7 +181,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v45 | heavy | data | d0 fall | q rise | 92876507.8 | 92845500.0 | +0.0 % | not run | |
 | tt_025C_0v45 | heavy | enable | oe0_n fall | q fall | 50344714.8 | 53702500.0 | -6.3 % | not run | |
 | tt_025C_0v45 | heavy | enable | oe0_n fall | q rise | 92308093.8 | 92135500.0 | +0.2 % | not run | |
-| tt_025C_0v45 | heavy | largest | d2 rise | y rise | 33936269.5 | 29378000.0 | +15.5 % | not run | |
+| tt_025C_0v45 | heavy | largest | d2 rise | y rise | 28804871.1 | 29378000.0 | -2.0 % | not run | |
 | tt_025C_0v45 | heavy | largest | d2 fall | y fall | 39794175.8 | 39833200.0 | -0.1 % | not run | |
 | tt_025C_0v45 | heavy | smallest | d1 rise | m fall | 15769578.1 | 17219500.0 | -8.4 % | not run | |
 | tt_025C_0v45 | heavy | smallest | d1 fall | m rise | 41334918.0 | 40691300.0 | +1.6 % | not run | |
@@ -172,15 +189,15 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v40 | light | data | d0 fall | q rise | 148209750.0 | 148652000.0 | -0.3 % | not run | |
 | tt_025C_0v40 | light | enable | oe0_n fall | q fall | 139222593.8 | 143523000.0 | -3.0 % | not run | |
 | tt_025C_0v40 | light | enable | oe0_n fall | q rise | 146551750.0 | 146685000.0 | -0.1 % | not run | |
-| tt_025C_0v40 | light | largest | d2 rise | y rise | 59199804.7 | 56190800.0 | +5.4 % | not run | |
-| tt_025C_0v40 | light | largest | d2 fall | y fall | 127984609.4 | 129613000.0 | -1.3 % | not run | |
+| tt_025C_0v40 | light | largest | d2 rise | y rise | 54093699.2 | 56190800.0 | -3.7 % | not run | |
+| tt_025C_0v40 | light | largest | d2 fall | y fall | 127984578.1 | 129613000.0 | -1.3 % | not run | |
 | tt_025C_0v40 | light | smallest | d1 rise | m fall | 44878113.3 | 50011500.0 | -10.3 % | not run | |
 | tt_025C_0v40 | light | smallest | d1 fall | m rise | 72128554.7 | 69704700.0 | +3.5 % | not run | |
 | tt_025C_0v40 | heavy | data | d0 rise | q fall | 180365531.2 | 193022000.0 | -6.6 % | not run | |
 | tt_025C_0v40 | heavy | data | d0 fall | q rise | 323189187.5 | 321136000.0 | +0.6 % | not run | |
 | tt_025C_0v40 | heavy | enable | oe0_n fall | q fall | 174478046.9 | 186179000.0 | -6.3 % | not run | |
 | tt_025C_0v40 | heavy | enable | oe0_n fall | q rise | 321531906.2 | 319073000.0 | +0.8 % | not run | |
-| tt_025C_0v40 | heavy | largest | d2 rise | y rise | 122333882.8 | 103437000.0 | +18.3 % | not run | |
+| tt_025C_0v40 | heavy | largest | d2 rise | y rise | 101406234.4 | 103437000.0 | -2.0 % | not run | |
 | tt_025C_0v40 | heavy | largest | d2 fall | y fall | 136375156.2 | 136646000.0 | -0.2 % | not run | |
 | tt_025C_0v40 | heavy | smallest | d1 rise | m fall | 55325250.0 | 60836300.0 | -9.1 % | not run | |
 | tt_025C_0v40 | heavy | smallest | d1 fall | m rise | 145734031.2 | 143402000.0 | +1.6 % | not run | |
@@ -188,7 +205,7 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v35 | light | data | d0 fall | q rise | 534763250.0 | 532762000.0 | +0.4 % | not run | |
 | tt_025C_0v35 | light | enable | oe0_n fall | q fall | 491126750.0 | 508454000.0 | -3.4 % | not run | |
 | tt_025C_0v35 | light | enable | oe0_n fall | q rise | 529553812.5 | 526664000.0 | +0.5 % | not run | |
-| tt_025C_0v35 | light | largest | d2 rise | y rise | 218716812.5 | 201610000.0 | +8.5 % | not run | |
+| tt_025C_0v35 | light | largest | d2 rise | y rise | 194325234.4 | 201610000.0 | -3.6 % | not run | |
 | tt_025C_0v35 | light | largest | d2 fall | y fall | 449408031.2 | 456612000.0 | -1.6 % | not run | |
 | tt_025C_0v35 | light | smallest | d1 rise | m fall | 163599250.0 | 182916000.0 | -10.6 % | not run | |
 | tt_025C_0v35 | light | smallest | d1 fall | m rise | 264286343.8 | 254702000.0 | +3.8 % | not run | |
@@ -196,12 +213,12 @@ Settings of synth/tristate_bus.v: light: input slew 100 ps, loads m 5 fF, q 10 f
 | tt_025C_0v35 | heavy | data | d0 fall | q rise | 1162262500.0 | 1147770000.0 | +1.3 % | not run | |
 | tt_025C_0v35 | heavy | enable | oe0_n fall | q fall | 623935937.5 | 664901000.0 | -6.2 % | not run | |
 | tt_025C_0v35 | heavy | enable | oe0_n fall | q rise | 1157052875.0 | 1141330000.0 | +1.4 % | not run | |
-| tt_025C_0v35 | heavy | largest | d2 rise | y rise | 461858062.5 | 377870000.0 | +22.2 % | not run | |
+| tt_025C_0v35 | heavy | largest | d2 rise | y rise | 370781375.0 | 377870000.0 | -1.9 % | not run | |
 | tt_025C_0v35 | heavy | largest | d2 fall | y fall | 480106406.2 | 483470000.0 | -0.7 % | not run | |
 | tt_025C_0v35 | heavy | smallest | d1 rise | m fall | 199691515.6 | 221396000.0 | -9.8 % | not run | |
 | tt_025C_0v35 | heavy | smallest | d1 fall | m rise | 539321312.5 | 529820000.0 | +1.8 % | not run | |
 
-Largest error: +22.2 % (tt_025C_0v35 heavy largest:d2-rise:y-rise).
+Largest error: -11.8 % (tt_025C_0v80 light smallest:d1-rise:m-fall).
 
 ## Sum of arcs
 
@@ -213,8 +230,12 @@ arc by each arc's timing_sense (bound 1 %).
 |---|---|---|---|---|---|
 | tt_025C_1v80 | light | data:d0-rise:q-fall | 632.32 | 632.25 | +0.010 % |
 | tt_025C_1v80 | light | data:d0-fall:q-rise | 682.75 | 682.72 | +0.004 % |
-| tt_025C_1v80 | heavy | data:d0-rise:q-fall | 961.48 | 961.42 | +0.007 % |
+| tt_025C_1v80 | heavy | data:d0-rise:q-fall | 956.20 | 956.13 | +0.007 % |
 | tt_025C_1v80 | heavy | data:d0-fall:q-rise | 1333.01 | 1332.98 | +0.002 % |
+| tt_025C_1v28 | light | data:d0-rise:q-fall | 1739.76 | 1739.75 | +0.001 % |
+| tt_025C_1v28 | light | data:d0-fall:q-rise | 1799.46 | 1799.44 | +0.001 % |
+| tt_025C_1v28 | heavy | data:d0-rise:q-fall | 2420.66 | 2420.65 | +0.000 % |
+| tt_025C_1v28 | heavy | data:d0-fall:q-rise | 3581.68 | 3581.66 | +0.001 % |
 | tt_025C_1v10 | light | data:d0-rise:q-fall | 3811.53 | 3811.50 | +0.001 % |
 | tt_025C_1v10 | light | data:d0-fall:q-rise | 3875.47 | 3875.44 | +0.001 % |
 | tt_025C_1v10 | heavy | data:d0-rise:q-fall | 4905.02 | 4904.99 | +0.001 % |
@@ -227,7 +248,7 @@ arc by each arc's timing_sense (bound 1 %).
 | tt_025C_0v80 | light | data:d0-fall:q-rise | 76126.52 | 76125.15 | +0.002 % |
 | tt_025C_0v80 | heavy | data:d0-rise:q-fall | 85107.60 | 85107.47 | +0.000 % |
 | tt_025C_0v80 | heavy | data:d0-fall:q-rise | 164063.54 | 164060.93 | +0.002 % |
-| tt_025C_0v70 | light | data:d0-rise:q-fall | 327823.75 | 327822.75 | +0.000 % |
+| tt_025C_0v70 | light | data:d0-rise:q-fall | 327823.78 | 327822.78 | +0.000 % |
 | tt_025C_0v70 | light | data:d0-fall:q-rise | 338422.44 | 338418.09 | +0.001 % |
 | tt_025C_0v70 | heavy | data:d0-rise:q-fall | 372932.18 | 372931.27 | +0.000 % |
 | tt_025C_0v70 | heavy | data:d0-fall:q-rise | 734232.84 | 734224.61 | +0.001 % |
@@ -263,6 +284,8 @@ counted here and listed in signoff/pending.
 |---|---|---|---|---|---|
 | tt_025C_1v80 | light | 24 | 8 | 16 | 0 |
 | tt_025C_1v80 | heavy | 24 | 8 | 16 | 0 |
+| tt_025C_1v28 | light | 24 | 8 | 16 | 0 |
+| tt_025C_1v28 | heavy | 24 | 8 | 16 | 0 |
 | tt_025C_1v10 | light | 24 | 8 | 16 | 0 |
 | tt_025C_1v10 | heavy | 24 | 8 | 16 | 0 |
 | tt_025C_0v95 | light | 24 | 8 | 16 | 0 |
