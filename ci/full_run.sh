@@ -6,24 +6,7 @@ set -uo pipefail
 workers=${1:-2}
 ensub=".venv/bin/ensub --config configs/ensub.toml --workers $workers"
 run=${RUN:-"make run at $(git rev-parse --short HEAD 2>/dev/null || echo 'an unknown commit'), $(date -u +%F)"}
-status=0
-
-stage() {
-    local name=$1
-    shift
-    local begin=$SECONDS
-    echo "=== $name"
-    if "$@"; then
-        echo "=== $name done in $((SECONDS - begin)) s"
-    else
-        echo "=== $name FAILED after $((SECONDS - begin)) s"
-        status=1
-    fi
-}
-
-for tool in magic ngspice sta yosys signoff; do
-    command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
-done
+source "$(dirname "$0")/stage.sh"
 
 stage run $ensub run
 stage signoff-kit signoff run signoff/kit.toml

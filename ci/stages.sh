@@ -3,24 +3,7 @@ set -euo pipefail
 workers=${1:-2}
 ensub=".venv/bin/ensub --config configs/ci.toml --workers $workers"
 ladder=".venv/bin/ensub --config configs/ci_ladder.toml --workers $workers"
-status=0
-
-stage() {
-    local name=$1
-    shift
-    local begin=$SECONDS
-    echo "=== $name"
-    if "$@"; then
-        echo "=== $name done in $((SECONDS - begin)) s"
-    else
-        echo "=== $name FAILED after $((SECONDS - begin)) s"
-        status=1
-    fi
-}
-
-for tool in magic ngspice sta yosys signoff; do
-    command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
-done
+source "$(dirname "$0")/stage.sh"
 
 stage extract $ensub extract
 stage characterise $ensub characterise

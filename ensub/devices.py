@@ -247,19 +247,13 @@ def run_device(device, lines, options, supplies, folder):
         raise DeviceError(f"{device}: {error}") from None
     figures["dibl"] = (figures["vth_cc"] - figures["vth_cc_sat"]) / (SATURATION_VDS - LINEAR_VDS)
 
-    figures["on_current"] = {}
-    for index, vdd in enumerate(supplies):
-        value = values.get(f"on{index}")
-        if value is None or not math.isfinite(value) or value <= 0:
-            raise DeviceError(f"{device}: no on current at {vdd:g} V (read {value!r})")
-        figures["on_current"][supply_key(vdd)] = value
-
-    figures["off_current"] = {}
-    for index, vdd in enumerate(supplies):
-        value = values.get(f"off{index}")
-        if value is None or not math.isfinite(value) or value <= 0:
-            raise DeviceError(f"{device}: no off current at {vdd:g} V (read {value!r})")
-        figures["off_current"][supply_key(vdd)] = value
+    for kind in ("on", "off"):
+        figures[f"{kind}_current"] = {}
+        for index, vdd in enumerate(supplies):
+            value = values.get(f"{kind}{index}")
+            if value is None or not math.isfinite(value) or value <= 0:
+                raise DeviceError(f"{device}: no {kind} current at {vdd:g} V (read {value!r})")
+            figures[f"{kind}_current"][supply_key(vdd)] = value
     lowest = min(supplies)
     tight = values.get("tight_off")
     if tight is None or not math.isfinite(tight) or tight <= 0:
