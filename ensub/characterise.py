@@ -554,12 +554,15 @@ def pin_of(edge):
     return edge.arc.related_pin
 
 
-def crossing_records(cell, edge, measured, misses, top=None):
-    """Every crossing probe with its verdict; a probe above top lies past a cut of its pin and is not judged."""
+def crossing_records(cell, edge, measured, misses, top=None, slews=None):
+    """Every crossing probe with its verdict; a probe above top lies past a cut of its pin and is not judged.
+    With slews (the axis the probes were placed on), a slew-axis probe is above top when its whole interval
+    is, so a crossing in the interval that set the cut keeps its verdict."""
     missed = {(miss["slew"], miss["index"]) for miss in misses}
     records = []
     for probe, value in sorted(measured.items()):
-        above = top is not None and probe[0] > top
+        start = slews[probe[3]] if slews is not None and probe[2] == "slew" else probe[0]
+        above = top is not None and start > top
         records.append({"cell": cell.name, "arc": edge.name, "pin": pin_of(edge), "slew": probe[0],
                         "index": probe[1], "axis": probe[2], "delay": value[0],
                         "verdict": "above the cut" if above else "miss" if probe[:2] in missed else "pass",
@@ -572,16 +575,22 @@ def cut_pins(data, disable, measured):
     interval; a disable crossing that misses inside the kept axis leaves its arc out. Returns the cuts
     {(cell, pin): cut} and every crossing probe with its verdict."""
     cuts = {}
-    crossings = []
+    found = []
     for key, (cell, edge, grid, _) in data.items():
         misses = crossing_misses(grid, {probe: value[0] for probe, value in measured[key].items()})
-        crossings += crossing_records(cell, edge, measured[key], misses)
+        found.append((cell, edge, key, misses, list(grid.slews)))
         for miss in misses:
             kept = highest_kept(grid.slews, miss)
             pin = (cell.name, pin_of(edge))
             rank = float("-inf") if kept is None else kept
             if pin not in cuts or rank < cuts[pin]["rank"]:
                 cuts[pin] = {"kept": kept, "rank": rank, "arc": edge.name, "miss": miss, "top": grid.slews[-1]}
+    # a data or enable crossing in an interval above its pin's cut lies in the range the cut removes
+    crossings = []
+    for cell, edge, key, misses, slews in found:
+        cut = cuts.get((cell.name, pin_of(edge)))
+        top = None if cut is None or cut["kept"] is None else cut["kept"]
+        crossings += crossing_records(cell, edge, measured[key], misses, top, slews)
     for grids in (data, disable):
         for key, (cell, edge, grid, _) in grids.items():
             cut = cuts.get((cell.name, pin_of(edge)))

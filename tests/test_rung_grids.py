@@ -333,3 +333,13 @@ def test_a_refinement_miss_above_the_cut_goes_with_the_cut_range():
     cuts, _ = cut_pins(data, disable, measured)
     assert cuts[(CELL.name, "TE")]["kept"] == 3.0
     assert grid.misses == [below]
+
+
+def test_a_crossing_in_an_interval_above_the_cut_is_not_judged():
+    # the enable delay changes sign in interval 1 and again in interval 4; both probes miss by 2.1 ps
+    twice = [[0.02, 0.03] if n <= 1 or n >= 5 else [-0.02, -0.01] for n in range(len(SLOW))]
+    data, disable, measured = setup(POSITIVE, twice, POSITIVE, {"three_state_enable": 0.0021})
+    cuts, crossings = cut_pins(data, disable, measured)
+    assert cuts[(CELL.name, "TE")]["kept"] == SLOW[1]
+    verdicts = sorted((entry["slew"] > SLOW[4], entry["verdict"]) for entry in crossings)
+    assert verdicts == [(False, "miss"), (False, "miss"), (True, "above the cut"), (True, "above the cut")]
