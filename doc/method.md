@@ -369,7 +369,7 @@ From the cold full run of reports/ladder.md (configs/ensub.toml, 2026-12-20): `e
 |---|---|
 | arcs left out | 40, each with a row in signoff/pending: 39 three_state_disable arcs (4 at 0.80 V, 5 at 0.70 V, all six cells' at every rung from 0.60 V down), 36 for their crossing probe and 3 after refinement, and einvp_8's three_state_enable arc at 0.35 V, whose enable fall missed a probe at 1.34 ms by 2.8 % after refinement (bound 2.5 %) |
 | slew axes cut | 6, each with an `ensub:cut:` row: einvp_2's A at 0.40 V above 0.835 ms; einvp_2's A and TE, einvp_8's A and TE and einvn_4's A at 0.35 V above 1.26, 1.65, 1.11, 1.42 and 1.11 ms |
-| crossings (missed) per rung | 6 (0) at 1.28, 1.10 and 0.95 V; 6 (3) at 0.80 V; 6 (5) at 0.70 V; 6 (6) at 0.60 and 0.50 V; 6 (5) at 0.45 V; 13 (13) at 0.40 V; 65 (65) at 0.35 V |
+| crossings (missed) per rung | 6 (0) at 1.28, 1.10 and 0.95 V; 6 (3) at 0.80 V; 6 (5) at 0.70 V; 6 (6) at 0.60 and 0.50 V; 6 (5) at 0.45 V; 13 (7, and 6 above a cut) at 0.40 V; 65 (15, and 50 above a cut) at 0.35 V |
 | stand-in on the 684 failing arcs items of `signoff run signoff/ladder.toml -D scope=full` | 3431 comparisons, worst 99 % of the bound (einvn_4 TE_B to Z fall slew at 0.35 V, between points: 29.95 against 31.51 us); 33 items judged against our own bench under exact 'tool:' rows |
 | off-grid direct runs of every delay and slew table, eleven corners | 2096 comparisons, worst 78 % of the bound (+4.35 %, einvp_8 A to Z fall transition at 1.28 V); worst at 0.35 V 52 % |
 | disable tables against direct off-grid runs | 230 comparisons down to 0.70 V, worst 51 % of the bound; below 0.70 V every disable arc is left out, so there is no table to compare |

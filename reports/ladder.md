@@ -1,6 +1,6 @@
 # Supply ladder
 
-Written by `ensub report ladder`. Run: the cold full run of 2026-12-20 on this machine: ensub run on configs/ensub.toml with six workers at commit 0779425 (14699 decks simulated, 63 minutes), then bash ci/full_run.sh 6 at commit 4bb4037 on the same build (the path decks of the enable cases simulated again after the td fix of 45f2140, the OpenSTA path cases with the A to Z arcs of disabled drivers disabled, signoff on the kit and the whole ladder, the stand-ins and coverage).
+Written by `ensub report ladder`. Run: the cold full run of 2026-12-20 on this machine: ensub run on configs/ensub.toml with six workers at commit 0779425 (14699 decks simulated, 63 minutes), then bash ci/full_run.sh 6 at commit 4bb4037 on the same build (the path decks of the enable cases simulated again after the td fix of 45f2140, the OpenSTA path cases with the A to Z arcs of disabled drivers disabled, signoff on the kit and the whole ladder, the stand-ins and coverage), then ensub characterise from the cache (no deck simulated, libraries unchanged) and this report at commit 8fb1866 for the crossing verdicts.
 
 Every rung is tt at 25 C. The slew axis of each input pin is the kit's seven points plus points at the kit's ratio until the largest A to Z output slew at the largest load is covered, and refinement adds up to twelve points per axis in up to five rounds. Every interval where a delay changes sign is probed at its interpolated zero, with a 2 ps bound. A data or enable arc that misses there ends its pin's axis below the interval, and a disable arc that misses is left out. Figures are shares of each check's bound (5 % or 2 ps). The stand-in reads signoff's ladder report, so it has no items at tt_025C_1v80, and a rung whose disable arcs are all left out has no disable comparison.
 
@@ -17,8 +17,8 @@ Every rung is tt at 25 C. The slew axis of each input pin is the kit's seven poi
 | tt_025C_0v60 | 0.6 | 2732 | pfet_01v8_hvt | 136.6 | 6 | 0 | 6 (6) |
 | tt_025C_0v50 | 0.5 | 2.037e+04 | pfet_01v8_hvt | 1018 | 6 | 0 | 6 (6) |
 | tt_025C_0v45 | 0.45 | 6.726e+04 | pfet_01v8_hvt | 3363 | 6 | 0 | 6 (5) |
-| tt_025C_0v40 | 0.4 | 2.453e+05 | pfet_01v8_hvt | 1.227e+04 | 6 | 1 | 13 (13) |
-| tt_025C_0v35 | 0.35 | 9.484e+05 | pfet_01v8_hvt | 4.742e+04 | 7 | 5 | 65 (65) |
+| tt_025C_0v40 | 0.4 | 2.453e+05 | pfet_01v8_hvt | 1.227e+04 | 6 | 1 | 13 (7) |
+| tt_025C_0v35 | 0.35 | 9.484e+05 | pfet_01v8_hvt | 4.742e+04 | 7 | 5 | 65 (15) |
 
 ## Axes and limits
 
@@ -148,78 +148,78 @@ Every rung is tt at 25 C. The slew axis of each input pin is the kit's seven poi
 | tt_025C_0v40 | einvn_1 | TE_B-Z/three_state_disable/fall | 5624 | 2.493 | -1.8e+03 | miss |
 | tt_025C_0v40 | einvn_4 | TE_B-Z/three_state_disable/fall | 5229.6 | 5.18 | -3.43e+03 | miss |
 | tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 8.3705e+05 | 2.937 | 2.93e+03 | miss |
-| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 8.5165e+05 | 2.992 | 1.16e+04 | miss |
-| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 8.6296e+05 | 3.034 | 1.34e+04 | miss |
-| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 8.8537e+05 | 3.117 | 5.16e+03 | miss |
-| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 8.8902e+05 | 3.13 | 9.32e+03 | miss |
-| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 9.4087e+05 | 3.323 | 2.69e+04 | miss |
-| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 9.528e+05 | 3.368 | 4.08e+04 | miss |
+| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 8.5165e+05 | 2.992 | 1.16e+04 | above the cut |
+| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 8.6296e+05 | 3.034 | 1.34e+04 | above the cut |
+| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 8.8537e+05 | 3.117 | 5.16e+03 | above the cut |
+| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 8.8902e+05 | 3.13 | 9.32e+03 | above the cut |
+| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 9.4087e+05 | 3.323 | 2.69e+04 | above the cut |
+| tt_025C_0v40 | einvp_2 | A-Z/combinational/fall | 9.528e+05 | 3.368 | 4.08e+04 | above the cut |
 | tt_025C_0v40 | einvp_2 | TE-Z/three_state_disable/rise | 772.41 | 2.937 | -6.09 | miss |
 | tt_025C_0v40 | einvp_8 | TE-Z/three_state_disable/rise | 663.25 | 9.984 | -1.37e+03 | miss |
 | tt_025C_0v35 | ebufn_2 | TE_B-Z/three_state_disable/fall | 27614 | 3.254 | 360 | miss |
 | tt_025C_0v35 | ebufn_8 | TE_B-Z/three_state_disable/fall | 20388 | 10.25 | -1.1e+04 | miss |
 | tt_025C_0v35 | einvn_1 | TE_B-Z/three_state_disable/fall | 23473 | 2.493 | -1.29e+04 | miss |
 | tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.1771e+06 | 5.18 | 2.09e+05 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.2637e+06 | 5.571 | 4.04e+04 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.2764e+06 | 5.631 | 8.86e+04 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.3705e+06 | 6.083 | 5.61e+05 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.5093e+06 | 6.717 | 4.33e+05 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.5745e+06 | 7 | 1.43e+04 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.5815e+06 | 7.034 | 4.52e+04 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.6475e+06 | 7.351 | 3.8e+05 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.7845e+06 | 7.985 | 4.55e+05 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.8854e+06 | 8.434 | 8.85e+04 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.9245e+06 | 8.619 | 1.93e+05 | miss |
-| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 2.1963e+06 | 9.886 | 5.85e+05 | miss |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.2637e+06 | 5.571 | 4.04e+04 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.2764e+06 | 5.631 | 8.86e+04 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.3705e+06 | 6.083 | 5.61e+05 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.5093e+06 | 6.717 | 4.33e+05 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.5745e+06 | 7 | 1.43e+04 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.5815e+06 | 7.034 | 4.52e+04 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.6475e+06 | 7.351 | 3.8e+05 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.7845e+06 | 7.985 | 4.55e+05 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.8854e+06 | 8.434 | 8.85e+04 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 1.9245e+06 | 8.619 | 1.93e+05 | above the cut |
+| tt_025C_0v35 | einvn_4 | A-Z/combinational/fall | 2.1963e+06 | 9.886 | 5.85e+05 | above the cut |
 | tt_025C_0v35 | einvn_4 | TE_B-Z/three_state_disable/fall | 21809 | 5.18 | -60.1 | miss |
 | tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.3324e+06 | 2.937 | 1.76e+05 | miss |
 | tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.4178e+06 | 3.13 | 6.87e+03 | miss |
-| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.4191e+06 | 3.133 | 4.24e+03 | miss |
-| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.5004e+06 | 3.323 | 1.62e+05 | miss |
-| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.5745e+06 | 3.491 | 2.41e+04 | miss |
-| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.5851e+06 | 3.516 | 6.92e+04 | miss |
-| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.6658e+06 | 3.709 | 4.41e+05 | miss |
-| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.8828e+06 | 4.2 | 1.78e+04 | miss |
-| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.8854e+06 | 4.206 | 1.15e+04 | miss |
-| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 2.0927e+06 | 4.691 | 4.17e+05 | miss |
-| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 2.1963e+06 | 4.922 | 1.47e+04 | miss |
+| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.4191e+06 | 3.133 | 4.24e+03 | above the cut |
+| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.5004e+06 | 3.323 | 1.62e+05 | above the cut |
+| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.5745e+06 | 3.491 | 2.41e+04 | above the cut |
+| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.5851e+06 | 3.516 | 6.92e+04 | above the cut |
+| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.6658e+06 | 3.709 | 4.41e+05 | above the cut |
+| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.8828e+06 | 4.2 | 1.78e+04 | above the cut |
+| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 1.8854e+06 | 4.206 | 1.15e+04 | above the cut |
+| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 2.0927e+06 | 4.691 | 4.17e+05 | above the cut |
+| tt_025C_0v35 | einvp_2 | A-Z/combinational/fall | 2.1963e+06 | 4.922 | 1.47e+04 | above the cut |
 | tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.6534e+06 | 2.937 | 5.42e+03 | miss |
 | tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.7263e+06 | 3.13 | 1.48e+04 | miss |
-| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.73e+06 | 3.14 | 1.66e+04 | miss |
-| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.7974e+06 | 3.323 | 3.47e+05 | miss |
-| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.8712e+06 | 3.516 | 1.3e+05 | miss |
-| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.8854e+06 | 3.553 | 6.96e+04 | miss |
-| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.9427e+06 | 3.709 | 3.15e+05 | miss |
-| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 2.0362e+06 | 3.955 | 4.05e+04 | miss |
-| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 2.0408e+06 | 3.967 | 3.03e+04 | miss |
-| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 2.1268e+06 | 4.2 | 3.07e+05 | miss |
-| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 2.1963e+06 | 4.383 | 9.62e+04 | miss |
+| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.73e+06 | 3.14 | 1.66e+04 | above the cut |
+| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.7974e+06 | 3.323 | 3.47e+05 | above the cut |
+| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.8712e+06 | 3.516 | 1.3e+05 | above the cut |
+| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.8854e+06 | 3.553 | 6.96e+04 | above the cut |
+| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 1.9427e+06 | 3.709 | 3.15e+05 | above the cut |
+| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 2.0362e+06 | 3.955 | 4.05e+04 | above the cut |
+| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 2.0408e+06 | 3.967 | 3.03e+04 | above the cut |
+| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 2.1268e+06 | 4.2 | 3.07e+05 | above the cut |
+| tt_025C_0v35 | einvp_2 | TE-Z/three_state_enable/fall | 2.1963e+06 | 4.383 | 9.62e+04 | above the cut |
 | tt_025C_0v35 | einvp_2 | TE-Z/three_state_disable/rise | 3108.6 | 2.937 | -1.03e+03 | miss |
 | tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.1472e+06 | 9.984 | 1.45e+05 | miss |
 | tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.2598e+06 | 11.01 | 2.23e+04 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.2637e+06 | 11.05 | 2.4e+04 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.4246e+06 | 12.58 | 6.45e+05 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.5114e+06 | 13.36 | 4.3e+05 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.5745e+06 | 13.91 | 4.82e+04 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.5988e+06 | 14.14 | 1.49e+05 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.8579e+06 | 16.53 | 1.8e+05 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.8854e+06 | 16.77 | 7.13e+04 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.9857e+06 | 17.72 | 3.94e+05 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 2.1157e+06 | 18.92 | 3.58e+05 | miss |
-| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 2.1963e+06 | 19.64 | 8.44e+04 | miss |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.2637e+06 | 11.05 | 2.4e+04 | above the cut |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.4246e+06 | 12.58 | 6.45e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.5114e+06 | 13.36 | 4.3e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.5745e+06 | 13.91 | 4.82e+04 | above the cut |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.5988e+06 | 14.14 | 1.49e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.8579e+06 | 16.53 | 1.8e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.8854e+06 | 16.77 | 7.13e+04 | above the cut |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 1.9857e+06 | 17.72 | 3.94e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 2.1157e+06 | 18.92 | 3.58e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | A-Z/combinational/fall | 2.1963e+06 | 19.64 | 8.44e+04 | above the cut |
 | tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.4208e+06 | 9.984 | 1.77e+04 | miss |
 | tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.5157e+06 | 11.01 | 3.94e+05 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.5745e+06 | 11.62 | 7.71e+04 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.5905e+06 | 11.79 | 1.39e+05 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.6629e+06 | 12.58 | 3.61e+05 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.73e+06 | 13.29 | 3.65e+05 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.8095e+06 | 14.14 | 3.39e+05 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.8854e+06 | 14.94 | 1.76e+05 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.9215e+06 | 15.33 | 2.33e+05 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 2.0337e+06 | 16.53 | 6.71e+04 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 2.0408e+06 | 16.6 | 5.51e+04 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 2.1437e+06 | 17.72 | 2.79e+05 | miss |
-| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 2.1963e+06 | 18.28 | 1.8e+05 | miss |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.5745e+06 | 11.62 | 7.71e+04 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.5905e+06 | 11.79 | 1.39e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.6629e+06 | 12.58 | 3.61e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.73e+06 | 13.29 | 3.65e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.8095e+06 | 14.14 | 3.39e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.8854e+06 | 14.94 | 1.76e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 1.9215e+06 | 15.33 | 2.33e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 2.0337e+06 | 16.53 | 6.71e+04 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 2.0408e+06 | 16.6 | 5.51e+04 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 2.1437e+06 | 17.72 | 2.79e+05 | above the cut |
+| tt_025C_0v35 | einvp_8 | TE-Z/three_state_enable/fall | 2.1963e+06 | 18.28 | 1.8e+05 | above the cut |
 | tt_025C_0v35 | einvp_8 | TE-Z/three_state_disable/rise | 2671.2 | 9.984 | -6.39e+03 | miss |
 
 ## Named misses
