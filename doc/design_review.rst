@@ -122,4 +122,4 @@ The plan was reviewed before design work by readings that each worked concrete f
    * - S3. The largest path of synth/tristate_bus.v at 0.35 V was 22.2 % slow: OpenSTA gave einvp_8's A a slew of 181 us from the data arc of the disabled einvp_2 on bus_b, against 39 us at the driving einvp_2's Z.
      - high
      - The path check disables the A to Z arc of every driver that a case's held enable turns off; the largest path is within 4.6 % at every corner.
-     - tests/test_paths.py (disabled_drivers, the case list handed to OpenSTA); ``ensub check paths``.
+     - tests/test_paths.py (disabled_arcs, the case list handed to OpenSTA); ``ensub check paths``.

@@ -116,6 +116,17 @@ def edge_start(edge, corner, first_edge, history="short"):
     return first_edge + DISABLE_RAMP + HOLD_INTRINSICS * corner["estimate"]["intrinsic_ns"] * 1e-9
 
 
+def hold_source(output, hold_voltage, release, close=None):
+    """The source that holds output at hold_voltage until release: from the operating point when close is
+    None, else closing over HOLD_CLOSING from close."""
+    times = dict(release=fmt_time(release), released=fmt_time(release + 1e-13))
+    if close is None:
+        return template("hold_dc").format(hold_voltage=fmt(hold_voltage), output=output,
+                                          conductance=fmt(HOLD_CONDUCTANCE), **times)
+    return template("hold").format(hold_voltage=fmt(hold_voltage), output=output, conductance=fmt(HOLD_CONDUCTANCE),
+                                   close=fmt_time(close), closed=fmt_time(close + HOLD_CLOSING), **times)
+
+
 def transition_deck(setting, edge, slew, points, first_edge, time_unit):
     rising_input = edge.input_edge == "rise"
     start = edge_start(edge, setting.corner, first_edge, setting.hold_history)
@@ -123,20 +134,14 @@ def transition_deck(setting, edge, slew, points, first_edge, time_unit):
     output = setting.node(edge.arc.pin)
     hold = ""
     if edge.hold is not None and setting.hold_history == "dc":
-        hold = template("hold_dc").format(hold_voltage=fmt(edge.hold * setting.vdd), release=fmt_time(start),
-                                          released=fmt_time(start + 1e-13), output=output,
-                                          conductance=fmt(HOLD_CONDUCTANCE))
+        hold = hold_source(output, edge.hold * setting.vdd, start)
     elif edge.hold is not None:
         on_level = setting.vdd if rising_input else 0.0
         off_level = setting.vdd - on_level
         pwl = (f"0 {fmt(on_level)} {fmt_time(first_edge)} {fmt(on_level)} {fmt_time(first_edge + DISABLE_RAMP)} "
                f"{fmt(off_level)} "
                + pwl.split(" ", 2)[2])
-        hold = template("hold").format(hold_voltage=fmt(edge.hold * setting.vdd),
-                                       close=fmt_time(first_edge + DISABLE_RAMP),
-                                       closed=fmt_time(first_edge + DISABLE_RAMP + HOLD_CLOSING), release=fmt_time(start),
-                                       released=fmt_time(start + 1e-13), output=output,
-                                       conductance=fmt(HOLD_CONDUCTANCE))
+        hold = hold_source(output, edge.hold * setting.vdd, start, first_edge + DISABLE_RAMP)
     if edge.output_edge == "rise":
         slew_start = setting.threshold("slew_lower", "rise")
         slew_end = setting.threshold("slew_upper", "rise")

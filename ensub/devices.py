@@ -1,6 +1,5 @@
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -8,7 +7,7 @@ import numpy as np
 
 from .characterise import model_lines
 from .measure import MeasureError, read_columns
-from .spice import SpiceError, deck_header, ngspice_version, run_deck, template
+from .spice import SpiceError, deck_header, ngspice_version, option_value, run_deck, template, tighten
 
 DEVICES = ("nfet_01v8", "pfet_01v8_hvt")
 POLARITY = {"nfet_01v8": 1, "pfet_01v8_hvt": -1}
@@ -36,7 +35,6 @@ ZERO_CELSIUS = 273.15                # K
 
 WAVEFORMS = ("linear.txt", "saturation.txt", "drain.txt")
 MARGIN_OPTIONS = ("gmin", "abstol")   # the option currents set beside the off current
-TIGHTENED = ("gmin", "abstol", "chgtol")  # ten times smaller for the off current's second operating point
 
 
 class DeviceError(RuntimeError):
@@ -168,21 +166,12 @@ def drain_check(vds, ids, vdd, off):
             "passed": bool(abs(error) <= HAND_LIMIT)}
 
 
-def option_value(options, name):
-    match = re.search(rf"\b{name}=([0-9.eE+-]+)", options)
-    if not match:
-        raise DeviceError(f"simulator options lack {name}: {options}")
-    return float(match.group(1))
-
-
-def tightened(options, factor=0.1):
-    """gmin, abstol and chgtol of the options, each multiplied by factor, as an ngspice option line."""
-    return " ".join(f"{name}={option_value(options, name) * factor:g}" for name in TIGHTENED)
-
-
 def option_margins(devices, options, vdd):
     """Each device's off current at vdd beside gmin times vdd and abstol, with their ratios."""
-    gmin, abstol = (option_value(options, name) for name in MARGIN_OPTIONS)
+    try:
+        gmin, abstol = (option_value(options, name) for name in MARGIN_OPTIONS)
+    except SpiceError as error:
+        raise DeviceError(str(error)) from None
     rows = []
     for device in DEVICES:
         try:
@@ -218,7 +207,7 @@ def device_deck(device, lines, options, supplies):
                                      length=f"{LENGTH:g}", gate_source=gate, drain_source=drain,
                                      top=f"{SATURATION_VDS:g}", step=f"{SWEEP_STEP:g}",
                                      saturation=f"{SATURATION_VDS:g}", on_points=points.rstrip("\n"),
-                                     tight_options=tightened(options), lowest=f"{min(supplies):g}")
+                                     tight_options=tighten(options), lowest=f"{min(supplies):g}")
 
 
 def run_device(device, lines, options, supplies, folder):

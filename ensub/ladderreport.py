@@ -1,6 +1,7 @@
 import json
 from pathlib import Path
 
+from .grids import CROSSING_PS, HALF_BOUND_PCT, HALF_BOUND_PS
 from .liberty import missed, pin_slews, rung_limits
 
 CHECKS = ("arcs", "disable", "options", "paths", "history")
@@ -58,8 +59,8 @@ def miss_share(miss):
     bound (2.5 % or 1 ps) in refinement. Table and probe are in ns."""
     error = abs(miss["probe"] - miss["table"]) * 1000
     if miss["kind"].startswith("crossing"):
-        return error / 2.0
-    return error / max(abs(miss["probe"]) * 1000 * 0.025, 1.0)
+        return error / CROSSING_PS
+    return error / max(abs(miss["probe"]) * 1000 * HALF_BOUND_PCT / 100, HALF_BOUND_PS)
 
 
 def worst_miss(arc):

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benches import DISABLE_RAMP, HOLD_CLOSING, HOLD_CONDUCTANCE, HOLD_INTRINSICS, SUPPLY_NODES, fmt, fmt_time, ramp_pwl
+from .benches import DISABLE_RAMP, HOLD_INTRINSICS, SUPPLY_NODES, fmt, fmt_time, hold_source, ramp_pwl
 from .characterise import EDGE_START, TIME_UNIT, FixedRender, Job, model_lines
 from .interp import bilinear
 from .kit import kit_subckt
@@ -219,14 +219,14 @@ def parse_sta(output, cases, tags):
     return paths
 
 
-def disabled_drivers(netlist, cells, held):
-    """Instances whose three-state output is off under the held ports: every pin that the output's three_state
-    condition names sits on a held port, and the condition is true there. OpenSTA cannot tell that such a
-    driver is off, and it keeps the largest slew of all drivers of a net, so sta/paths.tcl disables their A to
-    Z arcs for the case."""
+def disabled_arcs(netlist, cells, held):
+    """(instance, input, output) for the data arcs of every three-state output that the held ports turn off:
+    every pin that the output's three_state condition names sits on a held port, and the condition is true
+    there; the data inputs are the cell's other inputs. OpenSTA cannot tell that such a driver is off, and
+    it keeps the largest slew of all drivers of a net, so sta/paths.tcl disables these arcs for the case."""
     values = dict(held)
     by_name = {cell.name: cell for cell in cells}
-    off = []
+    arcs = []
     for instance in netlist.instances:
         if instance.cell not in by_name:
             raise PathError(f"{instance.name} is a {instance.cell}, which the configuration does not hold")
@@ -238,23 +238,24 @@ def disabled_drivers(netlist, cells, held):
             if not names or any(instance.pins.get(name) not in values for name in names):
                 continue
             if evaluate(pin.three_state, {name: values[instance.pins[name]] for name in names}):
-                off.append(instance.name)
-    return sorted(set(off))
+                arcs += [(instance.name, data.name, pin.name) for data in cell.pins.values()
+                         if data.direction == "input" and data.name not in names]
+    return sorted(set(arcs))
 
 
 def tcl_cases(cases, disabled=None):
-    """The cases for sta/paths.tcl: name, start, edges, held ports and the instances whose arcs are disabled."""
+    """The cases for sta/paths.tcl: name, start, edges, held ports and the arcs (instance, from, to) disabled."""
     items = []
     for case in cases:
         held = " ".join(f"{port} {value}" for port, value in case.held)
-        off = " ".join((disabled or {}).get(case.name, ()))
+        off = " ".join(" ".join(arc) for arc in (disabled or {}).get(case.name, ()))
         items.append(f"{{{case.name} {case.start} {case.start_edge} {case.end} {case.end_edge} {{{held}}} {{{off}}}}}")
     return " ".join(items)
 
 
 def run_sta(mode, library, netlist, top, setting, cases, sdf, log, disabled=None):
     """sta/paths.tcl in write, read or time mode (time: the cases with case analysis, no SDF), with the
-    instances of disabled (case name to instances) disabled for their case; returns the full output."""
+    arcs of disabled (case name to (instance, from, to)) disabled for their case; returns the full output."""
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
     environment = dict(os.environ, ENSUB_LIBERTY=str(Path(library).resolve()), ENSUB_TOP=top,
@@ -370,11 +371,7 @@ def path_deck(kit, config, corner, header, netlist, netlists, case, setting, sta
         pwl = (f"0 {fmt(on_level)} {fmt_time(EDGE_START)} {fmt(on_level)} {fmt_time(EDGE_START + DISABLE_RAMP)} "
                f"{fmt(off_level)} " + pwl.split(" ", 2)[2])
         net, level = case.hold
-        hold = template("hold").format(hold_voltage=fmt(level * vdd), close=fmt_time(EDGE_START + DISABLE_RAMP),
-                                       closed=fmt_time(EDGE_START + DISABLE_RAMP + HOLD_CLOSING),
-                                       release=fmt_time(start),
-                                       released=fmt_time(start + 1e-13), output=node(net),
-                                       conductance=fmt(HOLD_CONDUCTANCE))
+        hold = hold_source(node(net), level * vdd, start, EDGE_START + DISABLE_RAMP)
         after = start - 1e-12
     else:
         start = EDGE_START

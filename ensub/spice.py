@@ -61,6 +61,25 @@ def expand_section(library, section):
     raise SpiceError(f"no section {section} in {library}")
 
 
+TIGHTENED = ("gmin", "abstol", "chgtol")   # the options that set the smallest currents ngspice resolves
+
+
+def option_value(options, name):
+    """The value of one option in an option string; a missing option is an error."""
+    match = re.search(rf"\b{name}=([0-9.eE+-]+)", options)
+    if not match:
+        raise SpiceError(f"simulator options lack {name}: {options}")
+    return float(match.group(1))
+
+
+def tighten(options, factor=0.1):
+    """The option string with gmin, abstol and chgtol multiplied by factor; each must be present."""
+    for name in TIGHTENED:
+        value = option_value(options, name)
+        options = re.sub(rf"\b{name}=[0-9.eE+-]+", f"{name}={value * factor:g}", options)
+    return options
+
+
 def template(name):
     return resources.files("ensub.decks").joinpath(f"{name}.sp").read_text()
 

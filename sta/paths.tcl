@@ -62,14 +62,14 @@ if {$::env(ENSUB_MODE) eq "read"} {
             set_case_analysis $value [get_ports $port]
         }
         # a driver that the held enable turns off carries no transition onto its net; OpenSTA keeps the
-        # largest slew of all drivers of a net, so its A to Z arc is disabled for the case (disabling the
+        # largest slew of all drivers of a net, so its data arcs are disabled for the case (disabling the
         # whole instance gave zero delay and slew to the other driver of the bus)
-        foreach instance $disabled {
-            set_disable_timing -from A -to Z [get_cells $instance]
+        foreach {instance from to} $disabled {
+            set_disable_timing -from $from -to $to [get_cells $instance]
         }
         report_case cased $name $start $start_edge $end $end_edge
-        foreach instance $disabled {
-            unset_disable_timing -from A -to Z [get_cells $instance]
+        foreach {instance from to} $disabled {
+            unset_disable_timing -from $from -to $to [get_cells $instance]
         }
         foreach {port value} $held {
             unset_case_analysis [get_ports $port]

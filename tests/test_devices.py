@@ -8,7 +8,7 @@ import pytest
 import ensub.devices
 from ensub.devices import (DeviceError, drain_check, extract, hand_check, max_gm_threshold, measure, on_current,
                            option_margins, read, require_rungs_below, rungs_below_threshold, thermal_voltage,
-                           tightened, weaker_device, write)
+                           weaker_device, write)
 from ensub.measure import read_columns
 
 VT = thermal_voltage(25.0)
@@ -238,9 +238,11 @@ def test_option_margins_fail_without_an_option_or_a_measured_supply():
 
 
 def test_tightened_options_are_ten_times_smaller():
-    assert tightened(OPTIONS) == "gmin=1e-16 abstol=2e-16 chgtol=1e-19"
-    with pytest.raises(DeviceError, match="lack chgtol"):
-        tightened("gmin=1e-15 abstol=1e-15")
+    from ensub.spice import SpiceError, tighten
+
+    assert tighten(OPTIONS) == "method=gear reltol=1e-4 gmin=1e-16 abstol=2e-16 chgtol=1e-19"
+    with pytest.raises(SpiceError, match="lack chgtol"):
+        tighten("gmin=1e-15 abstol=1e-15")
 
 
 # DEVICES.JSON

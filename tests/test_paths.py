@@ -11,7 +11,7 @@ from ensub.checks.common import read_library
 from ensub.checks.paths import design_section, report, sdf_check, sum_check
 from ensub.interp import bilinear
 from ensub.paths import (CASES, DESIGN_PATHS, INVERTING_CASES, PathError, PathResult, StaPath, arc_sum,
-                         case_problems, design_paths, disabled_drivers, parse_annotation, parse_sta, run_sta, tcl_cases, worst_path)
+                         case_problems, design_paths, disabled_arcs, parse_annotation, parse_sta, run_sta, tcl_cases, worst_path)
 from ensub.synth import map_design, read_netlist
 
 CASE = CASES[0]   # data: d0 rise to q fall
@@ -211,26 +211,28 @@ def test_path_check_times_the_cases_of_the_design_it_mapped(tmp_path, monkeypatc
     # the largest path holds te0 and oe1_n off: the einvp_2 on bus_b that m drives, and the ebufn_2 of d1
     largest = handed[0][4]["largest:d2-rise:y-rise"]
     assert len(largest) == 2 and set(largest) == set(handed[0][4]["largest:d2-fall:y-fall"])
+    assert all(arc[1:] == ("A", "Z") for arc in largest)
 
 
-def test_disabled_drivers_follow_each_cells_three_state_condition(kit_cells):
+def test_disabled_arcs_follow_each_cells_three_state_condition(kit_cells):
     cells = list(kit_cells[1].values())
-    assert disabled_drivers(NETLIST, cells, (("d0", 0), ("en_n", 0), ("oe0_n", 1))) == ["_2_"]
-    assert disabled_drivers(NETLIST, cells, (("d0", 0), ("en_n", 1), ("oe0_n", 0))) == ["_3_"]
-    assert disabled_drivers(NETLIST, cells, (("d0", 0), ("en_n", 1), ("oe0_n", 1))) == ["_2_", "_3_"]
+    assert disabled_arcs(NETLIST, cells, (("d0", 0), ("en_n", 0), ("oe0_n", 1))) == [("_2_", "A", "Z")]
+    assert disabled_arcs(NETLIST, cells, (("d0", 0), ("en_n", 1), ("oe0_n", 0))) == [("_3_", "A", "Z")]
+    assert disabled_arcs(NETLIST, cells, (("d0", 0), ("en_n", 1), ("oe0_n", 1))) == [("_2_", "A", "Z"),
+                                                                                  ("_3_", "A", "Z")]
     # an enable that is not held leaves its driver timed
-    assert disabled_drivers(NETLIST, cells, (("d0", 0),)) == []
+    assert disabled_arcs(NETLIST, cells, (("d0", 0),)) == []
 
 
-def test_disabled_drivers_of_an_unknown_cell_fail(kit_cells):
+def test_disabled_arcs_of_an_unknown_cell_fail(kit_cells):
     cells = [kit_cells[1]["sky130_fd_sc_hd__einvn_1"]]
     with pytest.raises(PathError, match="_2_ is a sky130_fd_sc_hd__ebufn_2"):
-        disabled_drivers(NETLIST, cells, (("oe0_n", 1),))
+        disabled_arcs(NETLIST, cells, (("oe0_n", 1),))
 
 
-def test_tcl_cases_carry_the_disabled_instances():
-    text = tcl_cases(CASES[:1], {CASES[0].name: ["_0_", "_7_"]})
-    assert text.endswith("{_0_ _7_}}")
+def test_tcl_cases_carry_the_disabled_arcs():
+    text = tcl_cases(CASES[:1], {CASES[0].name: [("_0_", "A", "Z"), ("_7_", "A", "Z")]})
+    assert text.endswith("{_0_ A Z _7_ A Z}}")
     assert tcl_cases(CASES[:1]).endswith("{}}")
 
 

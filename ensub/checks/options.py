@@ -1,24 +1,19 @@
 import dataclasses
-import re
 
 from ..arcs import disable_edges, edges, outputs_of
+from .. import spice
 from ..characterise import TIME_UNIT, disable_job, external_loads, transition_job
+from ..spice import SpiceError
 from .arcs import SENSE_KEYS, find_timing
 from .disable import find_disable
 from .common import CheckError, Comparison, run_check, timing_bound, written_edges
 
-TIGHTENED = ("gmin", "abstol", "chgtol")
-
-
 def tighten(options, factor=0.1):
     """The option string with gmin, abstol and chgtol multiplied by factor; each must be present."""
-    for name in TIGHTENED:
-        pattern = rf"\b{name}=([0-9.eE+-]+)"
-        match = re.search(pattern, options)
-        if not match:
-            raise CheckError(f"simulator options lack {name}: {options}")
-        options = re.sub(pattern, f"{name}={float(match.group(1)) * factor:g}", options)
-    return options
+    try:
+        return spice.tighten(options, factor)
+    except SpiceError as error:
+        raise CheckError(str(error)) from None
 
 
 def variants(setting):

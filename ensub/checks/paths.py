@@ -12,7 +12,7 @@ from ..characterise import TIME_UNIT, CharacteriseError, Runner
 from ..extract import ExtractError
 from ..kit import KitError
 from ..paths import (BOUND_PCT, SDF_ARRIVAL_PS, SUM_PCT, PathError, PathResult, arc_sum, case_problems,
-                     design_paths, disabled_drivers, parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
+                     design_paths, disabled_arcs, parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
 from ..spice import SpiceError
 from ..synth import DESIGNS, MappingError, map_design
 from .common import CheckError, read_library
@@ -79,7 +79,7 @@ def corner_paths(project, corner, header, netlists, runner, library, pins, cells
             "counts": mapping.counts, "paths": timed.paths}
     folder = project.build / "paths" / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
-    disabled = {case.name: disabled_drivers(mapping.netlist, cells, case.held) for case in cases}
+    disabled = {case.name: disabled_arcs(mapping.netlist, cells, case.held) for case in cases}
     results, sums, sdfs = [], [], []
     for setting in timed.settings:
         sdf = folder / f"{top}.{setting.name}.sdf"
@@ -123,7 +123,7 @@ def corner_bus(project, corner, header, cells, netlists, runner, library):
                 path = folder / f"{netlist.module}.v"
                 path.write_text(verilog(netlist))
                 cases = bus_cases(cell, count)
-                disabled = {case.name: disabled_drivers(netlist, cells, case.held) for case in cases}
+                disabled = {case.name: disabled_arcs(netlist, cells, case.held) for case in cases}
                 sta = parse_sta(run_sta("time", library_path, path, netlist.module, BUS_SETTING, cases, None,
                                         folder / f"sta.{netlist.module}.log", disabled), cases, ("cased",))
                 kit = None

@@ -303,7 +303,7 @@ ngspice simulates the whole mapped design for each case and setting: every insta
 
 OpenSTA keeps the largest slew over all arcs into a driver pin. On a shared bus the three-state enable arcs of both drivers stay in that maximum under set_case_analysis on their enable pins: at 500 ps input slew the slew at bus_a is 130 ps, the enable arc's, where the data arc of d0 gives 88 ps, and the data path's next arc is 15 ps slower for it (trial with report_dcalc and report_checks on the mapped design). This is in the STA arrivals that the check compares.
 
-Each case also disables the A to Z arc of every driver that its held enable turns off (`set_disable_timing -from A -to Z`, the instances found from each cell's three_state condition by `disabled_drivers` in ensub/paths.py). OpenSTA cannot tell that such a driver is off, and before this its data arc put its own slew into the maximum at the bus. On the largest path at 0.35 V and the heavy setting the slew at einvp_8's A was 181 us, from the disabled einvp_2 whose A is m, against 39 us at the Z of the einvp_2 that drives the bus, and the path came out 22.2 percent slow; with the arc disabled it is 1.9 percent fast (`ensub check paths` on the full run's libraries, 2026-12-20). Disabling the whole instance instead gave the driving einvp_2 zero delay and slew in OpenSTA 3.1.0. The enable arcs of held enables stay in the maximum, as above.
+Each case also disables the A to Z arc of every driver that its held enable turns off (`set_disable_timing -from A -to Z`, the arcs found from each cell's three_state condition by `disabled_arcs` in ensub/paths.py). OpenSTA cannot tell that such a driver is off, and before this its data arc put its own slew into the maximum at the bus. On the largest path at 0.35 V and the heavy setting the slew at einvp_8's A was 181 us, from the disabled einvp_2 whose A is m, against 39 us at the Z of the einvp_2 that drives the bus, and the path came out 22.2 percent slow; with the arc disabled it is 1.9 percent fast (`ensub check paths` on the full run's libraries, 2026-12-20). Disabling the whole instance instead gave the driving einvp_2 zero delay and slew in OpenSTA 3.1.0. The enable arcs of held enables stay in the maximum, as above.
 
 ### Bus paths
 
