@@ -34,6 +34,7 @@ ELEMENTARY_CHARGE = 1.602176634e-19  # C
 ZERO_CELSIUS = 273.15                # K
 
 WAVEFORMS = ("linear.txt", "saturation.txt", "drain.txt")
+WINDOW_WAVEFORMS = ("window_high.txt", "window_low.txt")   # |VDS| at VDD1, at VDD2
 MARGIN_OPTIONS = ("gmin", "abstol")   # the option currents set beside the off current
 
 
@@ -146,6 +147,71 @@ def extract(vgs, ids, w_over_l, vds, temp_c=TEMP):
             "hand": hand_check(vgs, ids, v_top, swing_mv, m, temp_c)}
 
 
+# STUDY WINDOW
+
+def study_fit(config):
+    """VDD1 and VDD2 of the [study] fit, or None without a [study] section."""
+    if "study" not in config:
+        return None
+    fit = config["study"].get("fit")
+    if not isinstance(fit, list) or len(fit) != 2:
+        raise DeviceError(f"[study] fit must hold two supplies, VDD1 and VDD2: {fit!r}")
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in fit):
+        raise DeviceError(f"[study] fit holds a value that is not a number: {fit!r}")
+    vdd1, vdd2 = (float(v) for v in fit)
+    if not SATURATION_VDS >= vdd1 > vdd2 > 0:
+        raise DeviceError(f"[study] fit must satisfy {SATURATION_VDS:g} V >= VDD1 > VDD2 > 0: {fit!r}")
+    return vdd1, vdd2
+
+
+def window_hand_check(vgs, ids, vdd1, vdd2, m, eta, on_ratio, temp_c=TEMP):
+    """m from the currents at the window ends of the VDS = VDD2 sweep, and the on-current ratio
+    from the operating points against the ratio the window figures predict."""
+    vgs, ids = checked_sweep(vgs, ids)
+    vt = thermal_voltage(temp_c)
+    i_top = read_off(vgs, ids, vdd1)
+    i_bottom = read_off(vgs, ids, vdd2)
+    if i_top <= i_bottom:
+        raise DeviceError(f"current does not rise from {vdd2:.4g} V to {vdd1:.4g} V")
+    m_hand = (vdd1 - vdd2) / (vt * math.log(i_top / i_bottom))
+    m_error = m_hand / m - 1
+    predicted = math.exp((1 + eta) * (vdd1 - vdd2) / (m * vt))
+    ratio_error = on_ratio / predicted - 1
+    return {"i_top": i_top, "i_bottom": i_bottom, "m_hand": m_hand, "m_fit": m, "m_error": m_error,
+            "on_ratio": on_ratio, "predicted_ratio": predicted, "ratio_error": ratio_error,
+            "passed": bool(abs(m_error) <= HAND_LIMIT and abs(ratio_error) <= HAND_LIMIT)}
+
+
+def window(high, low, vdd1, vdd2, on_ratio, temp_c=TEMP):
+    """m and the DIBL coefficient between VDD2 and VDD1 from gate sweeps at |VDS| = VDD1 (high) and
+    VDD2 (low); each sweep is a pair of gate voltages and current magnitudes."""
+    vgs, ids_high = checked_sweep(*high)
+    vgs_low, ids_low = checked_sweep(*low)
+    if vgs_low.shape != vgs.shape or not np.allclose(vgs_low, vgs, rtol=0, atol=1e-9):
+        raise DeviceError("the two window sweeps do not share their gate voltages")
+
+    # ngspice writes the sweep values with rounding, so the window ends get a microvolt of slack
+    inside = (vgs >= vdd2 - 1e-6) & (vgs <= vdd1 + 1e-6)
+    points = int(np.count_nonzero(inside))
+    if points < MIN_FIT_POINTS:
+        raise DeviceError(f"only {points} sweep points from {vdd2:.4g} V to {vdd1:.4g} V")
+
+    # slope factor at VDS = VDD2
+    vt = thermal_voltage(temp_c)
+    slope = np.polyfit(vgs[inside], np.log10(ids_low[inside]), 1)[0]
+    if slope <= 0:
+        raise DeviceError(f"log10|ID| falls from {vdd2:.4g} V to {vdd1:.4g} V")
+    m = 1 / (slope * vt * math.log(10))
+
+    # DIBL coefficient
+    etas = m * vt * np.log(ids_high[inside] / ids_low[inside]) / (vdd1 - vdd2)
+    eta = float(np.mean(etas))
+
+    return {"vdd1": vdd1, "vdd2": vdd2, "points": points, "m": m, "dibl": eta,
+            "dibl_spread": [float(etas.min()), float(etas.max())],
+            "hand": window_hand_check(vgs, ids_low, vdd1, vdd2, m, eta, on_ratio, temp_c)}
+
+
 # OFF CURRENT
 
 def drain_check(vds, ids, vdd, off):
@@ -193,7 +259,7 @@ def supply_key(vdd):
     return f"{vdd:g}"
 
 
-def device_deck(device, lines, options, supplies):
+def device_deck(device, lines, options, supplies, fit=None):
     # The pfet sources are placed from ground to the gate and drain, so that its gate and drain go
     # below its grounded source and bulk while the swept values rise from 0 V as for the nfet.
     def terminals(node):
@@ -202,29 +268,34 @@ def device_deck(device, lines, options, supplies):
     gate = f"vg {terminals('g')} 0"
     drain = f"vd {terminals('d')} {LINEAR_VDS:g}"
     points = "".join(template("device_on").format(index=index, vdd=f"{vdd:g}") for index, vdd in enumerate(supplies))
+    sweeps = ""
+    if fit is not None:
+        sweeps = template("device_window").format(vdd1=f"{fit[0]:g}", vdd2=f"{fit[1]:g}", top=f"{SATURATION_VDS:g}",
+                                                  step=f"{SWEEP_STEP:g}")
     header = deck_header(f"device bench {device} {PROCESS} {TEMP:g}C", lines, [], options, TEMP)
     return template("device").format(header=header, model=f"sky130_fd_pr__{device}", width=f"{WIDTH:g}",
                                      length=f"{LENGTH:g}", gate_source=gate, drain_source=drain,
                                      top=f"{SATURATION_VDS:g}", step=f"{SWEEP_STEP:g}",
-                                     saturation=f"{SATURATION_VDS:g}", on_points=points.rstrip("\n"),
+                                     saturation=f"{SATURATION_VDS:g}", window_sweeps=sweeps.rstrip("\n"),
+                                     on_points=points.rstrip("\n"),
                                      tight_options=tighten(options), lowest=f"{min(supplies):g}")
 
 
-def run_device(device, lines, options, supplies, folder):
+def run_device(device, lines, options, supplies, folder, fit=None):
     folder = Path(folder)
-    for name in WAVEFORMS:
+    for name in WAVEFORMS + WINDOW_WAVEFORMS:
         (folder / name).unlink(missing_ok=True)
-    values = run_deck(device_deck(device, lines, options, supplies), folder)
+    values = run_deck(device_deck(device, lines, options, supplies, fit), folder)
+    names = WAVEFORMS + (WINDOW_WAVEFORMS if fit is not None else ())
     try:
-        linear = read_columns(folder / "linear.txt", 1)
-        saturation = read_columns(folder / "saturation.txt", 1)
-        drain = read_columns(folder / "drain.txt", 1)
+        waves = {name: read_columns(folder / name, 1) for name in names}
     except MeasureError as error:
         raise DeviceError(f"{device}: {error}") from None
+    linear, saturation, drain = (waves[name] for name in WAVEFORMS)
 
     # ngspice can stop a dc sweep early and still write the rows it reached
     rows = int(round(SATURATION_VDS / SWEEP_STEP)) + 1
-    for name, (vgs, _) in zip(WAVEFORMS, (linear, saturation, drain)):
+    for name, (vgs, _) in waves.items():
         if vgs.size != rows or not math.isclose(vgs[-1], SATURATION_VDS, abs_tol=SWEEP_STEP / 10):
             raise DeviceError(f"{device}: {name} holds {vgs.size} of {rows} points up to {vgs[-1]:g} V")
 
@@ -252,6 +323,16 @@ def run_device(device, lines, options, supplies, folder):
         figures["off_check"] = drain_check(drain[0], drain[1], lowest, figures["off_current"][supply_key(lowest)])
     except DeviceError as error:
         raise DeviceError(f"{device}: {error}") from None
+
+    # study window
+    if fit is not None:
+        vdd1, vdd2 = fit
+        on_ratio = figures["on_current"][supply_key(vdd1)] / figures["on_current"][supply_key(vdd2)]
+        high, low = ((waves[name][0], np.abs(waves[name][1])) for name in WINDOW_WAVEFORMS)
+        try:
+            figures["window"] = window(high, low, vdd1, vdd2, on_ratio)
+        except DeviceError as error:
+            raise DeviceError(f"{device}: {error}") from None
     return figures
 
 
@@ -264,13 +345,18 @@ def measure(kit, config, supplies, folder):
         raise DeviceError(f"supplies outside 0 to {SATURATION_VDS:g} V: {outside}")
     if len({supply_key(vdd) for vdd in supplies}) != len(supplies):
         raise DeviceError(f"supplies repeat: {supplies}")
+    fit = study_fit(config)
+    if fit is not None:
+        missing = [vdd for vdd in fit if supply_key(vdd) not in {supply_key(v) for v in supplies}]
+        if missing:
+            raise DeviceError(f"[study] fit supplies {missing} V are not among the measured supplies")
 
     lines = model_lines(kit, {"process": PROCESS})
     options = config["simulation"]["options"]
     devices = {"simulator": ngspice_version(), "temp": TEMP, "process": PROCESS, "width_um": WIDTH,
                "length_um": LENGTH, "options": options}
     for device in DEVICES:
-        devices[device] = run_device(device, lines, options, supplies, folder)
+        devices[device] = run_device(device, lines, options, supplies, folder, fit)
     return devices
 
 
@@ -304,6 +390,12 @@ def require_rungs_below(devices, rungs, count=3):
 # DEVICES.JSON
 
 FIGURES = ("vth_cc", "vth_gm", "vth_cc_sat", "swing_mv", "m", "dibl")
+WINDOW_FIGURES = ("vdd1", "vdd2", "points", "m", "dibl")
+WINDOW_HAND_FIGURES = ("i_top", "i_bottom", "m_hand", "m_fit", "m_error", "on_ratio", "predicted_ratio", "ratio_error")
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def write(devices, path):
@@ -333,9 +425,20 @@ def read(path):
                 raise ValueError(f"{device} holds no positive off current with tightened options")
             if not isinstance(figures["hand"]["passed"], bool) or not isinstance(figures["off_check"]["passed"], bool):
                 raise ValueError(f"{device} hand check or off-current check has no outcome")
+            if "window" in figures:
+                check_window(device, figures["window"])
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise DeviceError(f"cannot read {path}: {error}") from None
     return devices
+
+
+def check_window(device, figures):
+    values = ([figures[name] for name in WINDOW_FIGURES] + list(figures["dibl_spread"])
+              + [figures["hand"][name] for name in WINDOW_HAND_FIGURES])
+    if len(figures["dibl_spread"]) != 2 or not all(finite(v) for v in values):
+        raise ValueError(f"{device} window holds a value that is not a finite number")
+    if not isinstance(figures["hand"]["passed"], bool):
+        raise ValueError(f"{device} window check has no outcome")
 
 
 # COMMAND
@@ -369,6 +472,17 @@ def hand_summary(device, hand):
             f"({hand['m_error']:+.2%}), limit {HAND_LIMIT:.0%}: {outcome}")
 
 
+def window_summary(device, figures):
+    hand = figures["hand"]
+    outcome = "pass" if hand["passed"] else "FAIL"
+    low, high = figures["dibl_spread"]
+    return (f"window {device} {figures['vdd2']:g} to {figures['vdd1']:g} V: m {figures['m']:.4f} over "
+            f"{figures['points']} points, DIBL coefficient {figures['dibl']:.4f} ({low:.4f} to {high:.4f}), "
+            f"m {hand['m_hand']:.4f} from the currents at the window ends ({hand['m_error']:+.2%}), on-current "
+            f"ratio {hand['on_ratio']:.4f} from the operating points against {hand['predicted_ratio']:.4f} from m and "
+            f"the DIBL coefficient ({hand['ratio_error']:+.2%}), limit {HAND_LIMIT:.0%}: {outcome}")
+
+
 def main(project, arguments):
     folder = Path(project.build) / "devices"
     supplies = project.ladder_supplies()
@@ -386,6 +500,9 @@ def main(project, arguments):
         print(hand_summary(device, devices[device]["hand"]))
         print(off_summary(device, devices[device]["off_check"]))
         passed &= devices[device]["hand"]["passed"] and devices[device]["off_check"]["passed"]
+        if "window" in devices[device]:
+            print(window_summary(device, devices[device]["window"]))
+            passed &= devices[device]["window"]["hand"]["passed"]
     try:
         for row in option_margins(devices, project.config["simulation"]["options"], min(supplies)):
             print(margin_summary(row))

@@ -7,8 +7,8 @@ import pytest
 
 import ensub.devices
 from ensub.devices import (DeviceError, drain_check, extract, hand_check, max_gm_threshold, measure, on_current,
-                           option_margins, read, require_rungs_below, rungs_below_threshold, thermal_voltage,
-                           weaker_device, write)
+                           option_margins, read, require_rungs_below, rungs_below_threshold, study_fit,
+                           thermal_voltage, weaker_device, window, window_hand_check, write)
 from ensub.measure import read_columns
 
 VT = thermal_voltage(25.0)
@@ -134,7 +134,117 @@ def test_hand_check_outside_the_sweep_fails():
         hand_check(vgs, curve(vgs), 0.05, 100.0, 1.4)
 
 
+# STUDY WINDOW
+
+def subthreshold(vgs, vds, m=1.5, eta=0.06):
+    """Weak-inversion current with slope factor m and DIBL coefficient eta, ITH at VGS 0.69 V and VDS 0."""
+    return ITH * np.exp((vgs - 0.69 + eta * vds) / (m * VT))
+
+
+def window_sweeps(m=1.5, eta=0.06, vdd1=0.5, vdd2=0.4):
+    vgs = sweep()
+    return (vgs, subthreshold(vgs, vdd1, m, eta)), (vgs, subthreshold(vgs, vdd2, m, eta))
+
+
+def on_ratio(m=1.5, eta=0.06, vdd1=0.5, vdd2=0.4):
+    return subthreshold(vdd1, vdd1, m, eta) / subthreshold(vdd2, vdd2, m, eta)
+
+
+def test_synthetic_window_gives_its_slope_factor_and_dibl():
+    figures = window(*window_sweeps(1.55, 0.07), 0.5, 0.4, on_ratio(1.55, 0.07))
+    assert figures["points"] == 101
+    assert figures["m"] == pytest.approx(1.55, rel=1e-6)
+    assert figures["dibl"] == pytest.approx(0.07, rel=1e-6)
+    assert figures["dibl_spread"] == pytest.approx([0.07, 0.07], rel=1e-6)
+    assert figures["hand"]["m_hand"] == pytest.approx(1.55, rel=1e-6)
+    assert figures["hand"]["ratio_error"] == pytest.approx(0, abs=1e-6)
+    assert figures["hand"]["passed"]
+
+
+def test_window_dibl_spread_follows_the_gate_voltage():
+    high, low = window_sweeps()
+    vgs = high[0]
+    # eta rising from 0.06 at 0.40 V to 0.08 at 0.50 V
+    high = (vgs, high[1] * np.exp(0.2 * (vgs - 0.4) * 0.1 / (1.5 * VT)))
+    figures = window(high, low, 0.5, 0.4, on_ratio(eta=0.06))
+    assert figures["dibl_spread"] == pytest.approx([0.06, 0.08], rel=1e-6)
+    assert figures["dibl"] == pytest.approx(0.07, rel=1e-6)
+
+
+@pytest.mark.parametrize("error, passed", LIMIT_CASES)
+def test_window_ratio_limit(error, passed):
+    vgs, ids = window_sweeps()[1]
+    hand = window_hand_check(vgs, ids, 0.5, 0.4, 1.5, 0.06, on_ratio() * (1 + error))
+    assert hand["m_error"] == pytest.approx(0, abs=1e-6)
+    assert hand["ratio_error"] == pytest.approx(error, rel=1e-6)
+    assert hand["passed"] is passed
+
+
+@pytest.mark.parametrize("error, passed", LIMIT_CASES)
+def test_window_slope_factor_limit(error, passed):
+    vgs, ids = window_sweeps()[1]
+    m = 1.5 / (1 + error)
+    hand = window_hand_check(vgs, ids, 0.5, 0.4, m, 0.06, on_ratio(m=m))
+    assert hand["m_error"] == pytest.approx(error, rel=1e-6)
+    assert hand["ratio_error"] == pytest.approx(0, abs=1e-6)
+    assert hand["passed"] is passed
+
+
+def test_a_narrow_window_fails():
+    with pytest.raises(DeviceError, match="only 4 sweep points"):
+        window(*window_sweeps(vdd1=0.403), 0.403, 0.4, on_ratio(vdd1=0.403))
+
+
+def test_a_falling_window_current_fails():
+    high, low = window_sweeps()
+    with pytest.raises(DeviceError, match="falls"):
+        window((high[0], high[1][::-1]), (low[0], low[1][::-1]), 0.5, 0.4, on_ratio())
+
+
+def test_window_sweeps_on_other_gate_voltages_fail():
+    high, low = window_sweeps()
+    with pytest.raises(DeviceError, match="share"):
+        window(high, (low[0] + 0.0005, low[1]), 0.5, 0.4, on_ratio())
+
+
+def test_study_fit():
+    assert study_fit({}) is None
+    assert study_fit({"study": {"fit": [0.5, 0.4]}}) == (0.5, 0.4)
+
+
+@pytest.mark.parametrize("study, match", [
+    ({"fit": [0.4, 0.5]}, "VDD1 > VDD2"),
+    ({"fit": [0.5, 0.5]}, "VDD1 > VDD2"),
+    ({"fit": [1.9, 0.4]}, "VDD1 > VDD2"),
+    ({"fit": [0.5, 0.0]}, "VDD1 > VDD2"),
+    ({"fit": [0.5]}, "two supplies"),
+    ({"fit": [0.5, "0.4"]}, "not a number"),
+    ({}, "two supplies"),
+])
+def test_a_bad_study_fit_fails(study, match):
+    with pytest.raises(DeviceError, match=match):
+        study_fit({"study": study})
+
+
+def test_study_fit_off_the_supplies_fails():
+    with pytest.raises(DeviceError, match="not among the measured supplies"):
+        measure(None, {"study": {"fit": [0.5, 0.4]}}, [1.8, 0.5], "unused")
+    with pytest.raises(DeviceError, match="VDD1 > VDD2"):
+        measure(None, {"study": {"fit": [0.4, 0.5]}}, [1.8, 0.5, 0.4], "unused")
+
+
 # QUERIES
+
+def window_figures(passed=True):
+    return {"vdd1": 0.5, "vdd2": 0.4, "points": 101, "m": 1.51, "dibl": 0.057, "dibl_spread": [0.056, 0.059],
+            "hand": {"i_top": 2e-8, "i_bottom": 1.5e-9, "m_hand": 1.51, "m_fit": 1.51, "m_error": 0.0,
+                     "on_ratio": 15.1, "predicted_ratio": 15.2, "ratio_error": -0.005, "passed": passed}}
+
+
+def with_window(measured, passed=True):
+    return dict(measured, **{device: dict(measured[device], window=window_figures(passed))
+                             for device in ("nfet_01v8", "pfet_01v8_hvt")})
+
 
 def devices(nfet_on=4e-4, pfet_on=1e-4, vth=0.694, passed=True, off_passed=True):
     figures = {"vth_cc": vth, "vth_gm": 0.75, "vth_cc_sat": 0.6, "swing_mv": 100.0, "m": 1.7, "dibl": 0.05,
@@ -250,6 +360,8 @@ def test_tightened_options_are_ten_times_smaller():
 def test_write_and_read_back(tmp_path):
     path = write(devices(), tmp_path / "devices" / "devices.json")
     assert read(path) == devices()
+    path = write(with_window(devices()), tmp_path / "devices" / "devices.json")
+    assert read(path) == with_window(devices())
 
 
 def test_read_a_missing_file_fails(tmp_path):
@@ -273,6 +385,28 @@ def test_read_a_garbled_file_fails(tmp_path, text):
         read(path)
 
 
+def garbled_window(**change):
+    figures = window_figures()
+    hand = dict(figures["hand"], **change.pop("hand", {}))
+    return json.dumps(dict(devices(), nfet_01v8=dict(devices()["nfet_01v8"], window=dict(figures, hand=hand, **change))))
+
+
+@pytest.mark.parametrize("text", [
+    garbled_window(m="1.51"),
+    garbled_window(dibl=None),
+    garbled_window(dibl_spread=[0.056, float("nan")]),
+    garbled_window(dibl_spread=[0.056]),
+    garbled_window(hand={"ratio_error": True}),
+    garbled_window(hand={"passed": "yes"}),
+    json.dumps(dict(devices(), nfet_01v8=dict(devices()["nfet_01v8"], window={"m": 1.51}))),
+])
+def test_read_a_garbled_window_fails(tmp_path, text):
+    path = tmp_path / "devices.json"
+    path.write_text(text)
+    with pytest.raises(DeviceError, match="cannot read"):
+        read(path)
+
+
 # COMMAND
 
 def run_main(tmp_path, monkeypatch, measured):
@@ -289,11 +423,17 @@ def run_main(tmp_path, monkeypatch, measured):
 def test_command_passes_and_writes_the_figures(tmp_path, monkeypatch, capsys):
     assert run_main(tmp_path, monkeypatch, devices())
     assert read(tmp_path / "devices" / "devices.json") == devices()
-    assert "hand check nfet_01v8" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "hand check nfet_01v8" in out and "window" not in out
+
+
+def test_command_prints_the_window(tmp_path, monkeypatch, capsys):
+    assert run_main(tmp_path, monkeypatch, with_window(devices()))
+    assert "window pfet_01v8_hvt 0.4 to 0.5 V: m 1.5100" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("measured", [devices(passed=False), devices(off_passed=False), devices(vth=0.55),
-                                      DeviceError("no on current")])
+                                      with_window(devices(), passed=False), DeviceError("no on current")])
 def test_command_fails(tmp_path, monkeypatch, measured):
     assert not run_main(tmp_path, monkeypatch, measured)
 
@@ -301,15 +441,21 @@ def test_command_fails(tmp_path, monkeypatch, measured):
 # BENCH
 
 def test_bench_on_the_kit_models(kit, config, tmp_path):
-    measured = measure(kit, config, [1.8, 0.6], tmp_path)
+    assert study_fit(config) == (0.5, 0.4)
+    measured = measure(kit, config, [1.8, 0.6, 0.5, 0.4], tmp_path)
     for device in ("nfet_01v8", "pfet_01v8_hvt"):
         figures = measured[device]
         assert figures["hand"]["passed"]
         assert figures["vth_cc_sat"] < figures["vth_cc"]
         assert on_current(measured, device, 0.6) < on_current(measured, device, 1.8)
-        assert figures["off_check"]["passed"] and figures["off_check"]["vdd"] == 0.6
+        assert figures["off_check"]["passed"] and figures["off_check"]["vdd"] == 0.4
         assert figures["off_current"]["0.6"] < 1e-6 * on_current(measured, device, 0.6)
-        assert figures["off_tightened"]["current"] == pytest.approx(figures["off_current"]["0.6"], rel=0.1)
+        assert figures["off_tightened"]["current"] == pytest.approx(figures["off_current"]["0.4"], rel=0.1)
+
+        # study window
+        assert 1 < figures["window"]["m"] < 3
+        assert 0 < figures["window"]["dibl"] < 0.5
+        assert figures["window"]["hand"]["passed"]
 
     # the saturation sweep ends at the first on-current point; echo prints six digits
     vgs, current = read_columns(tmp_path / "saturation.txt", 1)

@@ -12,6 +12,7 @@ wrdata saturation.txt i(vd)
 alter vg dc = 0
 dc vd 0 {top} {step}
 wrdata drain.txt i(vd)
+{window_sweeps}
 destroy all
 {on_points}
 option {tight_options}

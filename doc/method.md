@@ -42,6 +42,13 @@ A hand calculation runs every time. It reads |ID| off the sweep at Vth and at Vt
 
 The decade below the constant-current Vth lies in moderate inversion, so S and m come out above their weak-inversion values. On a trial sweep of the nfet, lower decades gave 93.9, 88.6 and 86.9 mV/decade (m 1.59, 1.50 and 1.47), the last from 0.32 to 0.40 V.
 
+The model study fits its delay ratio between VDD1 = 0.50 V and VDD2 = 0.40 V (`fit` under [study] in the configuration), where the cell's devices run at VGS = VDS = VDD, well below Vth. The figures from the decade below Vth do not hold there, so with a [study] section the bench sweeps the gate twice more, at |VDS| = VDD1 and at |VDS| = VDD2, and takes window figures from the sweep points with VDD2 ≤ VGS ≤ VDD1:
+
+- The window m is 1 / (VT ln 10) over the slope of a least-squares line of log10|ID| against VGS, at |VDS| = VDD2.
+- The window DIBL coefficient η is m VT ln(I(VDD1) / I(VDD2)) / (VDD1 − VDD2), with both currents taken at the same VGS from the two sweeps and averaged over the window. Its spread over the points is kept beside it.
+
+Two further checks run on the window with the same 5 percent limit. m computed from |ID| read off the VDD2 sweep at the two window ends must agree with the fitted m. The on-current ratio I(VDD1) / I(VDD2) from the operating points at VGS = VDS = VDD must agree with exp((1 + η)(VDD1 − VDD2) / (m VT)), which is predicted from the sweeps alone. The command fails when either device misses either window check. Without a [study] section the window sweeps are not run and devices.json has no window figures.
+
 Figures from `ensub --config configs/ensub.toml devices`, ngspice-45, 2026-12-20:
 
 | figure | nfet_01v8 | pfet_01v8_hvt |
@@ -54,6 +61,11 @@ Figures from `ensub --config configs/ensub.toml devices`, ngspice-45, 2026-12-20
 | DIBL (mV/V) | 54.1 | 72.9 |
 | hand check, current ratio over one decade | 9.97 | 9.76 |
 | hand check, m from the two read-off currents and fitted | 1.830, 1.827 | 2.663, 2.635 |
+| m, 0.40 to 0.50 V at VDS 0.40 V | 1.513 | 1.512 |
+| DIBL coefficient η, 0.40 to 0.50 V (mV/V) | 57.6 | 56.3 |
+| η over the window points (mV/V) | 56.3 to 58.9 | 55.0 to 57.3 |
+| window check, m from the currents at 0.40 and 0.50 V and fitted | 1.514, 1.513 | 1.514, 1.512 |
+| window check, on-current ratio I(0.50 V) / I(0.40 V) from the operating points and predicted | 15.11, 15.19 | 15.06, 15.18 |
 
 | VDD (V) | nfet_01v8 on current (uA) | pfet_01v8_hvt on current (uA) | nfet_01v8 off current (A) | pfet_01v8_hvt off current (A) |
 |---|---|---|---|---|
