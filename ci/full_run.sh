@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # The full run, `make run`: every corner and rung of configs/ensub.toml, every library, the own checks, then
-# signoff on the kit corner and on the whole ladder, and the readers of their reports. Every stage runs;
+# signoff on the kit corner and on the whole ladder, the readers of their reports, and the model study. Every stage runs;
 # the exit status is 1 when any stage failed.
 set -uo pipefail
 workers=${1:-2}
@@ -15,6 +15,7 @@ stage stand-in-kit $ensub check arcs --report build/signoff/kit/report.json
 stage stand-in-ladder $ensub check arcs --report build/signoff/ladder-full/report.json
 stage coverage $ensub check coverage --report build/signoff/kit/report.json
 stage report-ladder $ensub report ladder --run "$run"
+stage study $ensub study --run "$run"
 
 echo "=== signoff/pending"
 cat signoff/pending

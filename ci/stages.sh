@@ -34,6 +34,8 @@ stage ladder-paths $ladder check paths --run "the CI run of this commit" --outpu
 stage ladder-signoff signoff run signoff/ladder.toml -D scope=ci
 stage ladder-stand-in $ladder check arcs --report build/signoff/ladder-ci/report.json
 stage ladder-coverage $ladder check coverage
+stage ladder-study $ladder study --run "the CI run of this commit" --output build/reports/study-ladder.md \
+    --plots build/reports/study-ladder
 
 stage tests .venv/bin/python -m pytest -q
 

@@ -33,8 +33,8 @@ The plan was reviewed before design work by readings that each worked concrete f
      - tests/test_coverage.py (absent arc with and without a row, a row without a figure, the kit corner, N/A, a garbled and a missing report.json); the coverage stage in CI.
    * - R6. ln(tau2/tau1) undefined for negative delays.
      - medium
-     - Not built yet: the model study.
-     - pending row ``ensub:study``.
+     - ``ensub study`` fits and predicts only where both delays are positive, and counts and prints the points it leaves out per arc, corner and column.
+     - tests/test_study.py (a negative point on a fit rung and on a target rung); the Fits and error tables of reports/study.md.
    * - R7. ``**FLOATING`` tags refused by ngspice, and 8.6 s to load models through ``.lib``.
      - medium
      - The writer strips the tag and every deck uses the expanded tt section.
@@ -105,8 +105,8 @@ The plan was reviewed before design work by readings that each worked concrete f
      - pending row ``ensub:charlib``.
    * - L4. The study's load fit divides by zero on disable arcs, whose row is one run written across the load index.
      - medium
-     - Not built yet: the study fits I0/K and C_int on A to Z and enable arcs only.
-     - pending row ``ensub:study``.
+     - ``ensub study`` fits I0/K and C_int on A to Z and enable arcs only, and reports the slope of a data or enable row that does not rise with load instead of dividing by it.
+     - tests/test_study.py (a constant disable row and the same row on a data arc).
    * - L5. einvp_2 enable fall at 1.302 ns and 5.229 fF is 35.2 ps in the table (Z held 30 intrinsic delays) and 46.3 ps when Z is held at the other rail from the DC operating point.
      - medium
      - The bench keeps the short hold, which agrees with the kit and with signoff's own run. ``ensub check history`` measures every enable arc with the long hold at the four corners of its table, on every corner written, and fails on a point slower by more than 5 % or 2 ps that has no ``ensub:history:`` row.

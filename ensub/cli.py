@@ -213,6 +213,12 @@ def command_run(project, arguments):
     command_check(project, arguments)
 
 
+def command_study(project, arguments):
+    from . import study
+    if not study.main(project, arguments):
+        raise SystemExit(1)
+
+
 def command_twostage(project, arguments):
     twostage(project, arguments)
 
@@ -249,12 +255,16 @@ def main(argv=None):
     scope = commands.add_parser("signoff-scope", help="write the corners and cells of a ladder scope for signoff")
     scope.add_argument("name", help="the scope, ci or full")
     scope.add_argument("--output", default=None, help="default signoff/ladder-NAME.toml")
+    study_parser = commands.add_parser("study", help="fit and test the supply ratios of Eq. 10, 11 and 13 on the rungs")
+    study_parser.add_argument("--run", required=True, help="the run that made the figures, named in the report")
+    study_parser.add_argument("--output", default=None, help="default reports/study.md")
+    study_parser.add_argument("--plots", default=None, help="folder of the PNG plots (default beside the report, study/)")
     twostage_parser = commands.add_parser("twostage")
     twostage_parser.add_argument("--output", default=None, help="where the report goes (default reports/two-stage.md)")
     arguments = parser.parse_args(argv)
     handlers = {"extract": command_extract, "devices": command_devices, "characterise": command_characterise, "liberty": command_liberty,
                 "check": command_check, "report": command_report, "run": command_run, "twostage": command_twostage,
-                "signoff-scope": command_scope, "survey": command_survey}
+                "signoff-scope": command_scope, "survey": command_survey, "study": command_study}
     try:
         handlers[arguments.command](Project(arguments), arguments)
     except (KitError, ExtractError, SpiceError, CharacteriseError, StaError, devices.DeviceError, LibertyError) as error:

@@ -1,6 +1,6 @@
 # ENSUB
 
-ENSUB characterises the three-state drivers of sky130_fd_sc_hd from the kit's own layouts. Each cell is extracted with Magic, its benches run in ngspice, and the results are written as Liberty that OpenSTA and Yosys read. The kit's typical corner, tt_025C_1v80, and a ladder of ten supplies at tt and 25 C from the kit's lowest shipped supply (1.28 V) down to 0.35 V, five of them below the nfet_01v8 threshold, are built for all six cells (ebufn_2, ebufn_8, einvn_1, einvn_4, einvp_2, einvp_8) with A to Z, three_state_enable and three_state_disable arcs. The study of the delay model of "Analytical Delay and Variations Modeling in the Subthreshold Region" follows; every part not built yet, and every arc, cut and figure that misses, has a row in signoff/pending.
+ENSUB characterises the three-state drivers of sky130_fd_sc_hd from the kit's own layouts. Each cell is extracted with Magic, its benches run in ngspice, and the results are written as Liberty that OpenSTA and Yosys read. The kit's typical corner, tt_025C_1v80, and a ladder of ten supplies at tt and 25 C from the kit's lowest shipped supply (1.28 V) down to 0.35 V, five of them below the nfet_01v8 threshold, are built for all six cells (ebufn_2, ebufn_8, einvn_1, einvn_4, einvp_2, einvp_8) with A to Z, three_state_enable and three_state_disable arcs. `ensub study` fits the supply ratios of "Analytical Delay and Variations Modeling in the Subthreshold Region" (section 3.2.1, Eq. 10, 11 and 13) on the 0.50 and 0.40 V tables and predicts every other corner from them (doc/study.md, reports/study.md). Every part not built yet, and every arc, cut and figure that misses, has a row in signoff/pending.
 
 ## Setting up
 
@@ -10,7 +10,7 @@ The project's main job is the full run:
 make run      # installs into .venv and runs ci/full_run.sh: every corner, library and own check, then both sign-offs
 ```
 
-It extracts the six cells, runs the device bench, characterises them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, writes every library, runs every own check, then `signoff run signoff/kit.toml` and `signoff run signoff/ladder.toml -D scope=full`, the stand-in on both reports, `ensub check coverage` and `ensub report ladder`. Every stage runs, and the exit status is 1 when any failed. On this machine (8 cores) a cold run with six workers took about 65 minutes: `ensub run` simulated 14 699 decks and took 63 minutes, 54 of them in characterisation, and the sign-off stages after it about 2 minutes (reports/ladder.md and doc/method.md, Ladder, name the run of 2026-12-20). It ends with exit status 1 today, because `ensub check paths` finds the smallest path of the six-cell design 10 to 12 percent fast at eight of the ten rungs (doc/method.md, Ladder).
+It extracts the six cells, runs the device bench, characterises them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, writes every library, runs every own check, then `signoff run signoff/kit.toml` and `signoff run signoff/ladder.toml -D scope=full`, the stand-in on both reports, `ensub check coverage`, `ensub report ladder` and `ensub study`. Every stage runs, and the exit status is 1 when any failed. On this machine (8 cores) a cold run with six workers took about 65 minutes: `ensub run` simulated 14 699 decks and took 63 minutes, 54 of them in characterisation, and the sign-off stages after it about 2 minutes (reports/ladder.md and doc/method.md, Ladder, name the run of 2026-12-20). It ends with exit status 1 today, because `ensub check paths` finds the smallest path of the six-cell design 10 to 12 percent fast at eight of the ten rungs (doc/method.md, Ladder).
 
 ```
 make check    # installs, runs the CI samples, sign-off, the own checks and the tests
@@ -34,7 +34,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | command | does | writes |
 |---|---|---|
 | `ensub extract` | Magic extraction, device check against the kit's SPICE view | build/netlists/CELL.spice |
-| `ensub devices` | nfet_01v8 and pfet_01v8_hvt: Vth by constant current and by maximum gm, S, m, DIBL, on and off current at every supply of the ladder, with the hand check of one decade and the off current read again from a drain sweep; prints the off currents at the lowest rung beside gmin × VDD and abstol; fails when a check misses or fewer than three rungs lie below the nfet_01v8 Vth | build/devices/devices.json |
+| `ensub devices` | nfet_01v8 and pfet_01v8_hvt: Vth by constant current and by maximum gm, S, m, DIBL, m and DIBL in the study window, on and off current at every supply of the ladder, with the hand check of one decade and the off current read again from a drain sweep; prints the off currents at the lowest rung beside gmin × VDD and abstol; fails when a check misses or fewer than three rungs lie below the nfet_01v8 Vth | build/devices/devices.json |
 | `ensub characterise [--cell CELL]` | pin capacitance, leakage, A to Z, three_state_enable and three_state_disable tables | build/results/CORNER/CELL.json |
 | `ensub liberty` | Liberty for each corner | build/lib/ensub__CORNER.lib |
 | `ensub check outcap` | Z capacitance against AC analysis | build/checks/outcap.json |
@@ -48,6 +48,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub check coverage [--report R]` | every cell, arc and corner of the configuration written or listed with its figure, and signoff's reference check passed | build/checks/coverage.json |
 | `ensub report kit-corner --run TEXT` | median and worst error of each arc against the kit's tables | reports/kit-corner.md |
 | `ensub report ladder --run TEXT` | per rung: axes, max_transition, max_capacitance, crossings, cuts, arcs left out and the worst figure of each own check | reports/ladder.md |
+| `ensub study --run TEXT [--output F] [--plots D]` | lambda/m of Eq. 11 and Eq. 13 fitted per cell, arc and edge on the [study] fit rungs, I0/K and C_int of Eq. 6, and every other corner predicted from VDD1 and from the rung above with Eq. 10, 11, 13 and the zero-fit ratio of the device bench; text histograms, PNG plots; study figures, never compared with a bound | reports/study.md, reports/study/, build/study/study.json |
 | `ensub survey` | where the delays of einvp_2 and einvn_1 change sign at 0.50, 0.40 and 0.35 V, from the kit's first slew to the largest output slew | build/survey/ |
 | `ensub signoff-scope NAME` | the corners and cells of a ladder scope for signoff/ladder.toml, from the configuration | signoff/ladder-NAME.toml |
 | `ensub run` | extraction, the device bench, characterisation, Liberty and the checks that need no signoff report (mapping and paths among them) | |
@@ -66,6 +67,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 ## Documents
 
 - doc/method.md: benches, definitions, options and the measured figures.
+- doc/study.md: the model study, its equations as implemented and their assumptions.
 - doc/design_review.rst: the review findings and what covers each.
 - doc/references/: the reference papers, cited by title and section.
 - libs/: a small sample of the written Liberty, reports/: short reports, each naming the run that made it.
