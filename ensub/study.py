@@ -34,6 +34,7 @@ PAPER = {"table1": {"average": 0.165, "worst": 0.334},
          "eq11": {"average": 0.274, "best": 0.004, "worst": 1.317},
          "eq13": {"average": 0.146, "best": 0.001, "worst": 0.791}}
 PAPER_LAMBDA = 0.1
+PAPER_STEP = 0.05   # V, the largest supply step of its Fig. 3
 
 
 class StudyError(RuntimeError):
@@ -388,13 +389,13 @@ def run_study(corners, cells, tables, figures, v1, v2):
             arcs.append(dict(fit, cell=cell, arc=arc, edge=edge, kind=kind, left_out=left_out))
 
             for corner in corners:
-                if corner["name"] == first["name"]:
-                    continue
                 try:
                     target, left_target = tables[(corner["name"], cell)][(arc, edge)]
                 except KeyError:
                     raise StudyError(f"{cell} {arc} {edge} has no table at {corner['name']}") from None
-                sources = [("VDD1", first, base, False), ("scaled", first, base, True)]
+                sources = []
+                if corner["name"] != first["name"]:
+                    sources += [("VDD1", first, base, False), ("scaled", first, base, True)]
                 if corner["name"] in above:
                     upper = above[corner["name"]]
                     sources.append(("above", upper, tables[(upper["name"], cell)][(arc, edge)][0], False))
@@ -405,7 +406,8 @@ def run_study(corners, cells, tables, figures, v1, v2):
                         record["eq6"] = eq6_errors(fit, target, corner["vdd"], vt)
                     predictions.append(dict(record, cell=cell, arc=arc, edge=edge, kind=kind, source=source,
                                             base=origin["name"], corner=corner["name"], vdd=corner["vdd"],
-                                            fit_rung=corner["name"] == second["name"], left_out=left_target))
+                                            fit_rung=corner["name"] in (first["name"], second["name"]),
+                                            left_out=left_target))
     return {"vdd1": v1, "vdd2": v2, "vt": vt, "threshold": threshold, "corners": corners, "arcs": arcs,
             "predictions": predictions}
 

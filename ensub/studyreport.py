@@ -2,7 +2,7 @@ import os
 from collections import defaultdict
 from pathlib import Path
 
-from .study import (BIN_EDGES, EQUATIONS, PAPER, PAPER_LAMBDA, STAND_IN, TITLES, StudyError, bin_labels, histogram,
+from .study import (BIN_EDGES, EQUATIONS, PAPER, PAPER_LAMBDA, PAPER_STEP, STAND_IN, TITLES, StudyError, bin_labels, histogram,
                     mean_magnitude, median, stands_in, summary, text_histogram, worst)
 
 KIND_ORDER = ("data", "enable", "disable")
@@ -136,9 +136,16 @@ def below(study):
     return [c["name"] for c in study["corners"] if c["vdd"] < study["threshold"] and c["vdd"] != study["vdd1"]]
 
 
+def paper_step(study, record):
+    """Whether a prediction from the rung above spans no more than the paper's largest supply step."""
+    supply = {c["name"]: c["vdd"] for c in study["corners"]}
+    return supply[record["base"]] - record["vdd"] <= PAPER_STEP + 1e-9
+
+
 def paper_lines(study):
     names = set(below(study))
-    chosen = [r for r in study["predictions"] if r["corner"] in names and not r["fit_rung"]]
+    chosen = [r for r in study["predictions"] if r["corner"] in names and not r["fit_rung"]
+              and (r["source"] != "above" or paper_step(study, r))]
     table1 = [e for r in chosen if r["source"] == "VDD1" and r["eq6"] for e in r["eq6"]]
     named = {}
     for name in ("eq11", "eq13"):
@@ -147,7 +154,7 @@ def paper_lines(study):
     magnitude = {"average": mean_magnitude, "best": lambda e: min(map(abs, e)) if e else None,
                  "worst": lambda e: max(map(abs, e)) if e else None}
     lines = ["| figure | paper (PTM 16 nm inverter) | ours from VDD1 | ours from VDD1, smallest slew and load "
-             "| ours from the rung above |", "|---|---|---|---|---|"]
+             f"| ours from the rung above, {PAPER_STEP * 1000:g} mV steps |", "|---|---|---|---|---|"]
     for figure in ("average", "worst"):
         lines.append(f"| Table 1, Eq. 6 {figure} | {PAPER['table1'][figure] * 100:.1f} % "
                      f"| {percent(magnitude[figure](table1), False)} % ({len(table1)} points at the smallest slew) "
@@ -234,7 +241,7 @@ def render(run, study, figures, plots, folder):
     lines += error_table(study, "scaled")
     lines += ["", "## Errors from the rung above", "",
               f"Every corner below the nfet_01v8 Vth ({study['threshold']:.3f} V) predicted point by point from the "
-              "corner just above it, with the same fitted lambda/m.", ""]
+              "corner just above it, with the same fitted lambda/m. (fit) marks a target that is a fit rung.", ""]
     lines += error_table(study, "above")
 
     counts, total = stand_in_counts(study, "VDD1")
@@ -260,7 +267,8 @@ def render(run, study, figures, plots, folder):
               "supply steps up to 50 mV (Table 1 over 0.2 to 0.4 V). They are set beside ours for comparison only. Its "
               "Table 2 heads the supply models Eq. (5) and Eq. (6) with compensation factor, which the text of its section "
               "4 gives as Eq. 11 and Eq. 13. Ours are magnitudes over every point of the rungs below the nfet_01v8 Vth "
-              f"other than the fit rungs. Eq. 6 is taken at the smallest slew with the load fit of {vdd1:g} V.", ""]
+              f"other than the fit rungs, and from the rung above only where it lies at most {PAPER_STEP * 1000:g} mV "
+              f"higher. Eq. 6 is taken at the smallest slew with the load fit of {vdd1:g} V.", ""]
     lines += paper_lines(study)
 
     lines += ["", "## The fitted lambda", "",

@@ -110,6 +110,14 @@ def test_a_constant_disable_row_gives_a_slope_and_no_load_fit():
     assert data["load"]["fitted"] is False and "does not grow" in data["load"]["reason"]
 
 
+@pytest.mark.parametrize("rise, fitted", [(0.9e-6, False), (1.1e-6, True)])
+def test_a_row_just_flatter_than_the_limit_has_no_load_fit(rise, fitted):
+    # the row rises by rise times its mean over the load axis
+    span = LOADS[-1] - LOADS[0]
+    row = grid(lambda s, c: 100.0 * (1 + rise * (c - LOADS[0]) / span))
+    assert study.load_fit(row, V1, 1.3, VT)["fitted"] is fitted
+
+
 def test_load_fit_by_hand():
     # Eq. 6 at 0.5 V with lambda/m 1.3, I0/K 2e-13 A and C_int 1.5 fF; delay in ns, loads in pF
     slope, i0, c_int = 1.3, 2e-13, 0.0015
