@@ -248,6 +248,7 @@ def fit_arc(first, second, kind, edge, v1, v2, vt, figures):
     # the paper's own setting: a step input and the lightest load
     step_pair = [pair for pair in pairs if pair[0] == first.slews[0] and pair[1] == first.loads[0]]
     fit["step_slope_eq11"] = fit_slope(step_pair, v1, v2, vt, False) if step_pair else None
+    fit["step_slope_eq13"] = fit_slope(step_pair, v1, v2, vt, True) if step_pair else None
     fit["residual"] = {name: summary([tau1 * ratio / tau2 - 1 for _, _, tau1, tau2 in pairs])
                        for name, ratio in ratios(fit, v1, v2, vt).items() if ratio is not None}
     # a disable row is one run written across the loads, so it has no load slope (design review L4)

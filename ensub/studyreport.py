@@ -70,6 +70,32 @@ def error_table(study, source):
     return lines
 
 
+def named_errors(records, name):
+    return [point["predicted"][name] / point["simulated"] - 1 for r in records for point in [r["named"]]
+            if point and point["simulated"] > 0 and point["predicted"][name]]
+
+
+def named_table(study):
+    """Median and worst error at the smallest slew and load of each arc, predicted from VDD1."""
+    groups = grouped(study["predictions"], "VDD1")
+    lines = ["| corner | kind | arcs | " + " | ".join(f"{TITLES[name]} median, worst (%)" for name in EQUATIONS) + " |",
+             "|" + "---|" * (3 + len(EQUATIONS))]
+    for corner in study["corners"]:
+        for kind in KIND_ORDER:
+            records = groups.get((corner["name"], kind))
+            if not records:
+                continue
+            name = corner["name"] + (" (fit)" if records[0]["fit_rung"] else "")
+            cells = []
+            for equation in EQUATIONS:
+                errors = named_errors(records, equation)
+                cells.append(f"{percent(median(errors))}, {percent(worst(errors))}")
+            lines.append(f"| {name} | {kind} | {len(named_errors(records, 'eq13'))} | " + " | ".join(cells) + " |")
+    if len(lines) == 2:
+        lines.append("| none |" + " |" * (2 + len(EQUATIONS)))
+    return lines
+
+
 def verdict_entry(record):
     passing = [TITLES[name].replace("Eq. ", "") for name in ("eq10", "eq11", "eq13", "zero") if stands_in(record, name)]
     worst11, worst13 = worst(record["errors"]["eq11"]), worst(record["errors"]["eq13"])
@@ -147,10 +173,7 @@ def paper_lines(study):
     chosen = [r for r in study["predictions"] if r["corner"] in names and not r["fit_rung"]
               and (r["source"] != "above" or paper_step(study, r))]
     table1 = [e for r in chosen if r["source"] == "VDD1" and r["eq6"] for e in r["eq6"]]
-    named = {}
-    for name in ("eq11", "eq13"):
-        named[name] = [point["predicted"][name] / point["simulated"] - 1 for r in chosen if r["source"] == "VDD1"
-                       for point in [r["named"]] if point and point["simulated"] > 0 and point["predicted"][name]]
+    named = {name: named_errors([r for r in chosen if r["source"] == "VDD1"], name) for name in ("eq11", "eq13")}
     magnitude = {"average": mean_magnitude, "best": lambda e: min(map(abs, e)) if e else None,
                  "worst": lambda e: max(map(abs, e)) if e else None}
     lines = ["| figure | paper (PTM 16 nm inverter) | ours from VDD1 | ours from VDD1, smallest slew and load "
@@ -180,10 +203,12 @@ def lambda_lines(study, figures):
         lam11 = median([a["lambda_eq11"] for a in arcs])
         lam13 = median([a["lambda_eq13"] for a in arcs])
         implied = 2 * (1 + eta)
+        steps = [a["step_slope_eq13"] * a["m"] for a in arcs if a["step_slope_eq13"] is not None]
+        step = f"{median(steps):.3g} ({median(steps) / implied:.3g})" if steps else "none"
         lines.append(f"| {device} | {len(arcs)} | {min(a['lambda_eq11'] for a in arcs):.3g} to "
                      f"{max(a['lambda_eq11'] for a in arcs):.3g} (median {lam11:.3g}) | "
                      f"{min(a['lambda_eq13'] for a in arcs):.3g} to {max(a['lambda_eq13'] for a in arcs):.3g} "
-                     f"(median {lam13:.3g}) | {eta:.4f} | {implied:.3g} | {lam13 / implied:.3g} | "
+                     f"(median {lam13:.3g}) | {eta:.4f} | {implied:.3g} | {lam13 / implied:.3g} | {step} | "
                      f"{lam11 / PAPER_LAMBDA:.3g} |")
     return lines
 
@@ -244,6 +269,11 @@ def render(run, study, figures, plots, folder):
               "corner just above it, with the same fitted lambda/m. (fit) marks a target that is a fit rung.", ""]
     lines += error_table(study, "above")
 
+    lines += ["", "## At the smallest slew and load", "",
+              "The one point of each arc closest to the paper's own simulations (a step input and a light load), at the "
+              f"target's smallest slew and load, predicted from {vdd1:g} V.", ""]
+    lines += named_table(study)
+
     counts, total = stand_in_counts(study, "VDD1")
     scaled, _ = stand_in_counts(study, "scaled")
     lines += ["", "## Verdicts", "",
@@ -277,8 +307,8 @@ def render(run, study, figures, plots, folder):
               "in which the 1 is the gate drive and eta the DIBL coefficient. The last column sets the Eq. 11 median "
               f"beside the paper's PTM value of {PAPER_LAMBDA:g}.", "",
               "| device | arcs | lambda, Eq. 11 | lambda, Eq. 13 | eta, window | 2 (1 + eta) | Eq. 13 median over 2 (1 + eta) "
-              "| Eq. 11 median over the paper's lambda |",
-              "|---|---|---|---|---|---|---|---|"]
+              "| Eq. 13 median at the smallest slew and load (over 2 (1 + eta)) | Eq. 11 median over the paper's lambda |",
+              "|---|---|---|---|---|---|---|---|---|"]
     lines += lambda_lines(study, figures)
 
     lines += ["", "## Plots", "",

@@ -259,7 +259,7 @@ def test_study_on_three_corners_writes_every_section(tmp_path):
     assert all(arc["slope_eq13"] == pytest.approx(1.3, rel=1e-4) for arc in found["arcs"])
     text = studyreport.render("a test", found, FIGURES, tmp_path / "plots", tmp_path)
     for section in ("## Devices", "## Fits", "## Errors from VDD1", "## Errors from VDD1 with the slew axis scaled",
-                    "## Errors from the rung above", "## Verdicts", "## Histograms", "## Beside the paper",
+                    "## Errors from the rung above", "## At the smallest slew and load", "## Verdicts", "## Histograms", "## Beside the paper",
                     "## The fitted lambda", "## Plots"):
         assert section in text
     assert "disable, not fitted" in text
