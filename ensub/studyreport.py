@@ -34,6 +34,16 @@ def grouped(predictions, source):
     return groups
 
 
+def corner_groups(study, source):
+    """(corner, kind, records) of one source, in corner and kind order, where the kind has records."""
+    groups = grouped(study["predictions"], source)
+    for corner in study["corners"]:
+        for kind in KIND_ORDER:
+            records = groups.get((corner["name"], kind))
+            if records:
+                yield corner, kind, records
+
+
 def pooled(records, name):
     return [e for record in records for e in record["errors"][name]]
 
@@ -41,30 +51,25 @@ def pooled(records, name):
 def error_table(study, source):
     """Median and worst error per corner and kind; the counts are Eq. 13's, and another column's count is
     given beside it where it differs."""
-    groups = grouped(study["predictions"], source)
     header = "| corner | from | kind | points | outside | excluded | " + " | ".join(
         f"{TITLES[name]} median, worst (%)" for name in EQUATIONS) + " |"
     lines = [header, "|" + "---|" * (6 + len(EQUATIONS))]
-    for corner in study["corners"]:
-        for kind in KIND_ORDER:
-            records = groups.get((corner["name"], kind))
-            if not records:
-                continue
-            first = records[0]
-            name = corner["name"] + (" (fit)" if first["fit_rung"] else "")
-            count = {key: {eq: sum(r[key][eq] for r in records) for eq in EQUATIONS}
-                     for key in ("points", "outside", "excluded", "undefined")}
-            cells = []
-            for equation in EQUATIONS:
-                errors = pooled(records, equation)
-                text = f"{percent(median(errors))}, {percent(worst(errors))}"
-                if count["undefined"][equation]:
-                    text += f" ({count['undefined'][equation]} undefined)"
-                elif count["points"][equation] != count["points"]["eq13"]:
-                    text += f" ({count['points'][equation]} points)"
-                cells.append(text)
-            lines.append(f"| {name} | {first['base']} | {kind} | {count['points']['eq13']} | {count['outside']['eq13']} "
-                         f"| {count['excluded']['eq13']} | " + " | ".join(cells) + " |")
+    for corner, kind, records in corner_groups(study, source):
+        first = records[0]
+        name = corner["name"] + (" (fit)" if first["fit_rung"] else "")
+        count = {key: {eq: sum(r[key][eq] for r in records) for eq in EQUATIONS}
+                 for key in ("points", "outside", "excluded", "undefined")}
+        cells = []
+        for equation in EQUATIONS:
+            errors = pooled(records, equation)
+            text = f"{percent(median(errors))}, {percent(worst(errors))}"
+            if count["undefined"][equation]:
+                text += f" ({count['undefined'][equation]} undefined)"
+            elif count["points"][equation] != count["points"]["eq13"]:
+                text += f" ({count['points'][equation]} points)"
+            cells.append(text)
+        lines.append(f"| {name} | {first['base']} | {kind} | {count['points']['eq13']} | {count['outside']['eq13']} "
+                     f"| {count['excluded']['eq13']} | " + " | ".join(cells) + " |")
     if len(lines) == 2:
         lines.append("| none |" + " |" * (5 + len(EQUATIONS)))
     return lines
@@ -77,20 +82,15 @@ def named_errors(records, name):
 
 def named_table(study):
     """Median and worst error at the smallest slew and load of each arc, predicted from VDD1."""
-    groups = grouped(study["predictions"], "VDD1")
     lines = ["| corner | kind | arcs | " + " | ".join(f"{TITLES[name]} median, worst (%)" for name in EQUATIONS) + " |",
              "|" + "---|" * (3 + len(EQUATIONS))]
-    for corner in study["corners"]:
-        for kind in KIND_ORDER:
-            records = groups.get((corner["name"], kind))
-            if not records:
-                continue
-            name = corner["name"] + (" (fit)" if records[0]["fit_rung"] else "")
-            cells = []
-            for equation in EQUATIONS:
-                errors = named_errors(records, equation)
-                cells.append(f"{percent(median(errors))}, {percent(worst(errors))}")
-            lines.append(f"| {name} | {kind} | {len(named_errors(records, 'eq13'))} | " + " | ".join(cells) + " |")
+    for corner, kind, records in corner_groups(study, "VDD1"):
+        name = corner["name"] + (" (fit)" if records[0]["fit_rung"] else "")
+        cells = []
+        for equation in EQUATIONS:
+            errors = named_errors(records, equation)
+            cells.append(f"{percent(median(errors))}, {percent(worst(errors))}")
+        lines.append(f"| {name} | {kind} | {len(named_errors(records, 'eq13'))} | " + " | ".join(cells) + " |")
     if len(lines) == 2:
         lines.append("| none |" + " |" * (2 + len(EQUATIONS)))
     return lines
@@ -131,30 +131,20 @@ def verdict_lines(study):
 
 
 def histogram_rows(study):
-    groups = grouped(study["predictions"], "VDD1")
     lines = ["| corner | kind | equation | " + " | ".join(bin_labels()) + " |", "|" + "---|" * (3 + len(BIN_EDGES) + 1)]
-    for corner in study["corners"]:
-        for kind in KIND_ORDER:
-            records = groups.get((corner["name"], kind))
-            if not records:
-                continue
-            for name in ("eq11", "eq13"):
-                counts = histogram(pooled(records, name))
-                lines.append(f"| {corner['name']} | {kind} | {TITLES[name]} | " + " | ".join(map(str, counts)) + " |")
+    for corner, kind, records in corner_groups(study, "VDD1"):
+        for name in ("eq11", "eq13"):
+            counts = histogram(pooled(records, name))
+            lines.append(f"| {corner['name']} | {kind} | {TITLES[name]} | " + " | ".join(map(str, counts)) + " |")
     return lines
 
 
 def histogram_text(study):
-    groups = grouped(study["predictions"], "VDD1")
     blocks = []
-    for corner in study["corners"]:
-        for kind in KIND_ORDER:
-            records = groups.get((corner["name"], kind))
-            if not records:
-                continue
-            for name in ("eq11", "eq13"):
-                title = f"{corner['name']} {kind} {TITLES[name]}, signed error predicted from {records[0]['base']}"
-                blocks.append(text_histogram(title, pooled(records, name)))
+    for corner, kind, records in corner_groups(study, "VDD1"):
+        for name in ("eq11", "eq13"):
+            title = f"{corner['name']} {kind} {TITLES[name]}, signed error predicted from {records[0]['base']}"
+            blocks.append(text_histogram(title, pooled(records, name)))
     return "\n\n".join(blocks)
 
 
