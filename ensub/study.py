@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import devices
+from . import devices, ladder
 from .interp import bilinear
 from .liberty import missed
 
@@ -409,7 +409,7 @@ def run_study(corners, cells, tables, figures, v1, v2):
                                             base=origin["name"], corner=corner["name"], vdd=corner["vdd"],
                                             fit_rung=corner["name"] in (first["name"], second["name"]),
                                             left_out=left_target))
-    return {"vdd1": v1, "vdd2": v2, "vt": vt, "threshold": threshold, "corners": corners, "arcs": arcs,
+    return {"vdd1": v1, "vdd2": v2, "base": first["name"], "vt": vt, "threshold": threshold, "corners": corners, "arcs": arcs,
             "predictions": predictions}
 
 
@@ -435,6 +435,8 @@ def load_tables(project, corners, cells):
 
 def study_corners(project):
     """Every corner of the configuration at the ladder's process and temperature."""
+    if not ladder.ladder_enabled(project.config):
+        raise StudyError("the configuration builds no supply ladder to study")
     settings = project.config["ladder"]
     return [corner for corner in project.corners()
             if corner["process"] == settings["process"] and corner["temp"] == settings["temp"]]

@@ -121,7 +121,7 @@ def stand_in_counts(study, source):
 
 
 def verdict_lines(study):
-    corners = [c for c in study["corners"] if c["vdd"] != study["vdd1"]]
+    corners = [c for c in study["corners"] if c["name"] != study["base"]]
     records = {(r["cell"], r["arc"], r["edge"], r["corner"]): r for r in study["predictions"] if r["source"] == "VDD1"}
     lines = ["| cell | arc | edge | " + " | ".join(c["name"] for c in corners) + " |", "|" + "---|" * (3 + len(corners))]
     for arc in study["arcs"]:
@@ -149,7 +149,7 @@ def histogram_text(study):
 
 
 def below(study):
-    return [c["name"] for c in study["corners"] if c["vdd"] < study["threshold"] and c["vdd"] != study["vdd1"]]
+    return [c["name"] for c in study["corners"] if c["vdd"] < study["threshold"] and c["name"] != study["base"]]
 
 
 def paper_step(study, record):
@@ -340,10 +340,9 @@ def plot(study, folder):
             for row, edge in enumerate(("cell_rise", "cell_fall")):
                 axis = axes[row][column]
                 fit = next(arc for arc in arcs if arc["arc"] == name and arc["edge"] == edge)
-                base = next((c for c in corners if c["vdd"] == study["vdd1"]))
                 simulated, predicted = [], defaultdict(list)
                 for corner in corners:
-                    if corner["name"] == base["name"]:
+                    if corner["name"] == study["base"]:
                         continue
                     point = records[(cell, name, edge, corner["name"])]["named"]
                     if point is None:
@@ -413,5 +412,5 @@ def record(study):
         predictions.append(entry)
     if not predictions:
         raise StudyError("the study predicted nothing")
-    return {key: study[key] for key in ("vdd1", "vdd2", "vt", "threshold", "arcs")} | {
+    return {key: study[key] for key in ("vdd1", "vdd2", "base", "vt", "threshold", "arcs")} | {
         "corners": [c["name"] for c in study["corners"]], "predictions": predictions}

@@ -298,3 +298,11 @@ def test_a_garbled_result_file_fails_naming_the_file(tmp_path, text):
 def test_fit_supplies_must_be_two_falling_supplies(config, match):
     with pytest.raises(StudyError, match=match):
         study.fit_supplies(config)
+
+
+def test_a_configuration_without_a_ladder_fails():
+    class Bare:
+        config = {"cells": ["cell"]}
+
+    with pytest.raises(StudyError, match="no supply ladder"):
+        study.study_corners(Bare())
