@@ -20,12 +20,15 @@ DEVICE = {("data", "cell_rise"): "pfet_01v8_hvt", ("data", "cell_fall"): "nfet_0
           ("enable", "cell_rise"): "pfet_01v8_hvt", ("enable", "cell_fall"): "nfet_01v8",
           ("disable", "cell_rise"): "nfet_01v8", ("disable", "cell_fall"): "pfet_01v8_hvt"}
 
-EQUATIONS = ("eq10", "eq11", "eq13", "zero")
-TITLES = {"eq10": "Eq. 10", "eq11": "Eq. 11", "eq13": "Eq. 13", "zero": "zero-fit"}
+EQUATIONS = ("eq10", "eq11", "eq13", "eq13t", "zero")
+TITLES = {"eq10": "Eq. 10", "eq11": "Eq. 11", "eq13": "Eq. 13", "eq13t": "Eq. 13 time-scaled fit", "zero": "zero-fit"}
+PAPER_COLUMNS = ("eq10", "eq11", "eq13", "eq13t")   # the paper's ratios, whatever their fit
 STAND_IN = 0.10            # every point of an arc and rung within this, the model can stand in there
 BIN_EDGES = (-0.50, -0.25, -0.10, -0.05, 0.0, 0.05, 0.10, 0.25, 0.50, 1.00)   # signed error, bins closed below
 SAME = 1e-9                # relative tolerance of a common grid point
 FLAT = 1e-6                # a delay row that rises less than this share over the load axis has no load fit
+TIME_BRACKET = (math.log(1.0001), math.log(1e4))   # ln of the delay ratio searched by the time-scaled fit
+TIME_STEPS = 50                                     # bisections, ln R to 2e-15 of the bracket
 BAR = 40                   # characters of the longest histogram bar
 
 # "Analytical Delay and Variations Modeling in the Subthreshold Region", Table 1 (Eq. 6 against the
@@ -153,6 +156,7 @@ def ratios(fit, v1, v2, vt):
     return {"eq10": eq10(fit["lambda_eq11"], fit["m"], v1, v2, vt),
             "eq11": eq11(fit["slope_eq11"], v1, v2, vt),
             "eq13": eq13(fit["slope_eq13"], v1, v2, vt),
+            "eq13t": None if fit["slope_time"] is None else eq13(fit["slope_time"], v1, v2, vt),
             "zero": zero_fit(fit["m"], fit["eta"], v1, v2, vt)}
 
 
@@ -185,6 +189,46 @@ def fit_slope(pairs, v1, v2, vt, compensated):
     offset = math.log(v2 / v1) if compensated else 0.0
     y = [math.log(tau2 / tau1) - offset for _, _, tau1, tau2 in pairs]
     return sum(x * value for value in y) / (len(y) * x * x)
+
+
+def scaled_residuals(first, second, ratio):
+    """ln(ratio tau1(slew / ratio) / tau2(slew)) over the grid points of the second table whose scaled slew lies
+    inside the first and whose delays are positive."""
+    residuals = []
+    for slew, load, tau2 in second.points():
+        origin = slew / ratio
+        if tau2 <= 0 or not first.inside(origin, load):
+            continue
+        tau1 = first.at(origin, load)
+        if tau1 > 0:
+            residuals.append(math.log(ratio * tau1 / tau2))
+    return residuals
+
+
+def fit_time_scaled(first, second, v1, v2, vt):
+    """lambda/m of Eq. 13 for a table scaled in time: the ratio R at which R tau1(slew / R) matches tau2 on the
+    mean of the log residuals, by bisection in ln R. Returns (slope, points, None), or (None, 0, reason) where
+    the mean does not change sign over the bracket."""
+    def mean(log_ratio):
+        residuals = scaled_residuals(first, second, math.exp(log_ratio))
+        return sum(residuals) / len(residuals) if residuals else None
+
+    low, high = TIME_BRACKET
+    at_low, at_high = mean(low), mean(high)
+    if at_low is None or at_high is None or not at_low < 0 < at_high:
+        return None, 0, "no change of sign over the bracket"
+    for _ in range(TIME_STEPS):
+        middle = (low + high) / 2
+        value = mean(middle)
+        if value is None:
+            return None, 0, f"no point at a ratio of {math.exp(middle):.4g}"
+        if value < 0:
+            low = middle
+        else:
+            high = middle
+    log_ratio = (low + high) / 2
+    return ((log_ratio - math.log(v2 / v1)) / step(v1, v2, vt),
+            len(scaled_residuals(first, second, math.exp(log_ratio))), None)
 
 
 def load_fit(table, vdd, slope, vt):
@@ -243,8 +287,10 @@ def fit_arc(first, second, kind, edge, v1, v2, vt, figures):
     pairs, excluded = common_points(first, second)
     slope11 = fit_slope(pairs, v1, v2, vt, False)
     slope13 = fit_slope(pairs, v1, v2, vt, True)
+    slope_time, time_points, time_reason = fit_time_scaled(first, second, v1, v2, vt)
     fit = {"device": device, "m": m, "eta": eta, "slope_eq11": slope11, "slope_eq13": slope13,
-           "lambda_eq11": slope11 * m, "lambda_eq13": slope13 * m, "points": len(pairs), "excluded": excluded}
+           "lambda_eq11": slope11 * m, "lambda_eq13": slope13 * m, "points": len(pairs), "excluded": excluded,
+           "slope_time": slope_time, "time_points": time_points, "time_reason": time_reason}
     # the paper's own setting: a step input and the lightest load
     step_pair = [pair for pair in pairs if pair[0] == first.slews[0] and pair[1] == first.loads[0]]
     fit["step_slope_eq11"] = fit_slope(step_pair, v1, v2, vt, False) if step_pair else None

@@ -2,10 +2,11 @@ import os
 from collections import defaultdict
 from pathlib import Path
 
-from .study import (BIN_EDGES, EQUATIONS, PAPER, PAPER_LAMBDA, PAPER_STEP, STAND_IN, TITLES, StudyError, bin_labels, histogram,
+from .study import (BIN_EDGES, EQUATIONS, PAPER, PAPER_COLUMNS, PAPER_LAMBDA, PAPER_STEP, STAND_IN, TITLES, StudyError, bin_labels, histogram,
                     mean_magnitude, median, stands_in, summary, text_histogram, worst)
 
 KIND_ORDER = ("data", "enable", "disable")
+MARKS = {"eq10": "10", "eq11": "11", "eq13": "13", "eq13t": "13t", "zero": "zero-fit"}
 ARC_KIND = {"combinational": "data", "three_state_enable": "enable", "three_state_disable": "disable"}
 
 
@@ -13,6 +14,12 @@ def percent(value, sign=True):
     if value is None:
         return "none"
     return f"{value * 100:+.1f}" if sign else f"{value * 100:.1f}"
+
+
+def time_text(arc):
+    if arc["slope_time"] is None:
+        return f"none: {arc['time_reason']}"
+    return f"{arc['slope_time']:.4g} ({arc['time_points']} points)"
 
 
 def residual_text(found):
@@ -97,7 +104,7 @@ def named_table(study):
 
 
 def verdict_entry(record):
-    passing = [TITLES[name].replace("Eq. ", "") for name in ("eq10", "eq11", "eq13", "zero") if stands_in(record, name)]
+    passing = [MARKS[name] for name in EQUATIONS if stands_in(record, name)]
     worst11, worst13 = worst(record["errors"]["eq11"]), worst(record["errors"]["eq13"])
     if worst11 is None:
         return "no points"
@@ -116,7 +123,7 @@ def stand_in_counts(study, source):
         flags = {name: stands_in(record, name) for name in EQUATIONS}
         for name, flag in flags.items():
             counts[name] += flag
-        counts["paper"] += flags["eq10"] or flags["eq11"] or flags["eq13"]
+        counts["paper"] += any(flags[name] for name in PAPER_COLUMNS)
     return counts, total
 
 
@@ -195,6 +202,8 @@ def lambda_lines(study, figures):
         implied = 2 * (1 + eta)
         steps = [a["step_slope_eq13"] * a["m"] for a in arcs if a["step_slope_eq13"] is not None]
         step = f"{median(steps):.3g} ({median(steps) / implied:.3g})" if steps else "none"
+        scaled = [a["slope_time"] * a["m"] for a in arcs if a["slope_time"] is not None]
+        step += f" | {median(scaled):.3g} ({median(scaled) / implied:.3g})" if scaled else " | none"
         lines.append(f"| {device} | {len(arcs)} | {min(a['lambda_eq11'] for a in arcs):.3g} to "
                      f"{max(a['lambda_eq11'] for a in arcs):.3g} (median {lam11:.3g}) | "
                      f"{min(a['lambda_eq13'] for a in arcs):.3g} to {max(a['lambda_eq13'] for a in arcs):.3g} "
@@ -225,11 +234,13 @@ def render(run, study, figures, plots, folder):
               "lambda with the window m of the edge's device, I0/K and C_int from a line of delay against load at the "
               "smallest slew of VDD1 (A to Z and enable arcs only). The Eq. 11 slope is also given from the one point at "
               "the smallest slew and load, the step input and light load of the paper's own simulations. The Eq. 13 residual is the median and worst "
-              "in-sample error of Eq. 13 at VDD2, and the line residual the worst of the load line at VDD1. Left out names the fit rungs at which the arc is left out of the library.", "",
+              "in-sample error of Eq. 13 at VDD2, and the line residual the worst of the load line at VDD1. The time-scaled "
+              "fit is the Eq. 13 slope at which the VDD1 table, with its slews and delays both multiplied by the ratio, "
+              "matches the VDD2 table on the mean of ln(predicted/simulated), found by bisection in ln R. Left out names the fit rungs at which the arc is left out of the library.", "",
               "| cell | arc | edge | device | lambda/m Eq. 11 | lambda Eq. 11 | lambda/m Eq. 13 | lambda Eq. 13 "
-              "| lambda/m Eq. 11, smallest slew and load | I0/K (A) "
+              "| lambda/m Eq. 11, smallest slew and load | lambda/m Eq. 13, time-scaled fit | I0/K (A) "
               "| C_int (fF) | line residual | points | excluded | Eq. 13 residual (%) | left out |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for arc in study["arcs"]:
         load = arc["load"]
         if load is None:
@@ -240,7 +251,8 @@ def render(run, study, figures, plots, folder):
             i0, c_int, residual = f"{load['i0_over_k']:.4g}", f"{load['c_int_ff']:.4g}", f"{load['worst_residual'] * 100:.1f} %"
         lines.append(f"| {short(arc['cell'])} | {arc['arc']} | {arc['edge']} | {arc['device']} | {arc['slope_eq11']:.4g} "
                      f"| {arc['lambda_eq11']:.4g} | {arc['slope_eq13']:.4g} | {arc['lambda_eq13']:.4g} "
-                     f"| {'none' if arc['step_slope_eq11'] is None else format(arc['step_slope_eq11'], '.4g')} | {i0} | {c_int} "
+                     f"| {'none' if arc['step_slope_eq11'] is None else format(arc['step_slope_eq11'], '.4g')} "
+                     f"| {time_text(arc)} | {i0} | {c_int} "
                      f"| {residual} | {arc['points']} | {arc['excluded']} | {residual_text(arc['residual'].get('eq13'))} "
                      f"| {', '.join(arc['left_out']) or 'no'} |")
 
@@ -268,13 +280,15 @@ def render(run, study, figures, plots, folder):
     scaled, _ = stand_in_counts(study, "scaled")
     lines += ["", "## Verdicts", "",
               f"Each entry is the worst Eq. 11 and Eq. 13 error (%) at that corner, predicted point by point from "
-              f"{vdd1:g} V. The columns in brackets (10, 11, 13, zero-fit) have every point within {STAND_IN * 100:g} "
-              "percent, so the model can stand in there. L marks an arc left out of that corner's library (its table "
-              "is still ngspice's).", "",
-              f"Outside the fit rungs the paper's model (Eq. 10, 11 or 13) can stand in at {counts['paper']} of {total} "
-              f"arc and corner pairs: Eq. 10 at {counts['eq10']}, Eq. 11 at {counts['eq11']}, Eq. 13 at "
-              f"{counts['eq13']}, and the zero-fit ratio at {counts['zero']}. With the slew axis scaled: Eq. 10 at "
-              f"{scaled['eq10']}, Eq. 11 at {scaled['eq11']}, Eq. 13 at {scaled['eq13']}, zero-fit at {scaled['zero']}.", ""]
+              f"{vdd1:g} V. The columns in brackets (10, 11, 13, 13t for the time-scaled fit, zero-fit) have every point "
+              f"within {STAND_IN * 100:g} percent, so the model can stand in there. L marks an arc left out of that "
+              "corner's library (its table is still ngspice's).", "",
+              f"Outside the fit rungs the paper's model (Eq. 10, 11 or 13 with either fit) can stand in at "
+              f"{counts['paper']} of {total} arc and corner pairs point by point, and at {scaled['paper']} with the slew "
+              "axis scaled.", "",
+              "| column | " + " | ".join(TITLES[name] for name in EQUATIONS) + " |", "|" + "---|" * (1 + len(EQUATIONS)),
+              "| point by point | " + " | ".join(str(counts[name]) for name in EQUATIONS) + " |",
+              "| slew axis scaled | " + " | ".join(str(scaled[name]) for name in EQUATIONS) + " |", ""]
     lines += verdict_lines(study)
 
     lines += ["", "## Histograms", "",
@@ -297,8 +311,9 @@ def render(run, study, figures, plots, folder):
               "in which the 1 is the gate drive and eta the DIBL coefficient. The last column sets the Eq. 11 median "
               f"beside the paper's PTM value of {PAPER_LAMBDA:g}.", "",
               "| device | arcs | lambda, Eq. 11 | lambda, Eq. 13 | eta, window | 2 (1 + eta) | Eq. 13 median over 2 (1 + eta) "
-              "| Eq. 13 median at the smallest slew and load (over 2 (1 + eta)) | Eq. 11 median over the paper's lambda |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "| Eq. 13 median at the smallest slew and load (over 2 (1 + eta)) "
+              "| Eq. 13 median, time-scaled fit (over 2 (1 + eta)) | Eq. 11 median over the paper's lambda |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
     lines += lambda_lines(study, figures)
 
     lines += ["", "## Plots", "",
@@ -317,7 +332,8 @@ def plot_names(study):
                                                                if any(a["kind"] == kind for a in study["arcs"])]
 
 
-STYLE = {"eq10": ("tab:gray", ":"), "eq11": ("tab:blue", "--"), "eq13": ("tab:red", "-"), "zero": ("tab:green", "-.")}
+STYLE = {"eq10": ("tab:gray", ":"), "eq11": ("tab:blue", "--"), "eq13": ("tab:red", "-"), "eq13t": ("tab:purple", "-"),
+         "zero": ("tab:green", "-.")}
 
 
 def plot(study, folder):

@@ -80,6 +80,40 @@ def test_an_eq11_table_is_not_an_eq13_table():
     assert abs(study.fit_slope(pairs, V1, V2, VT, True) - 1.2) > 0.1
 
 
+def time_scaled(first_slews, slews, ratio):
+    first = grid(line, slews=first_slews)
+    second = grid(lambda s, c: ratio * line(s / ratio, c), slews=slews)
+    return first, second
+
+
+def test_a_table_scaled_in_time_gives_its_slope_back():
+    # slope 1.3: R = 0.8 exp(1.3 x 1.946055) = 10.077; the second table's slews over R lie inside the first
+    ratio = study.eq13(1.3, V1, V2, VT)
+    first, second = time_scaled(SLEWS, [0.5, 5.0, 50.0, 500.0], ratio)
+    slope, points, reason = study.fit_time_scaled(first, second, V1, V2, VT)
+    assert slope == pytest.approx(1.3, rel=1e-9) and points == 12 and reason is None
+    # the same tables read point by point give another slope
+    pairs, _ = study.common_points(first, grid(lambda s, c: ratio * line(s / ratio, c)))
+    assert abs(study.fit_slope(pairs, V1, V2, VT, True) - 1.3) > 0.005
+
+
+@pytest.mark.parametrize("ratio, found", [(0.9e4, True), (1.1e4, False)])
+def test_time_scaled_fit_just_inside_and_past_its_bracket(ratio, found):
+    first, second = time_scaled([0.01, 1.0, 100.0, 1e6], [200.0, 2e4, 2e5], ratio)
+    slope, points, reason = study.fit_time_scaled(first, second, V1, V2, VT)
+    assert (slope is not None) is found
+    if found:
+        assert math.exp(slope * (V1 - V2) / (2 * VT)) * V2 / V1 == pytest.approx(ratio, rel=1e-9)
+    else:
+        assert points == 0 and "no change of sign" in reason
+
+
+def test_time_scaled_fit_without_a_positive_delay_gives_no_slope():
+    first = grid(line)
+    second = grid(lambda s, c: -1.0)
+    assert study.fit_time_scaled(first, second, V1, V2, VT) == (None, 0, "no change of sign over the bracket")
+
+
 def test_a_negative_point_on_a_fit_rung_is_excluded_and_counted():
     first = grid(line)
     values = [[line(s, c) * 10 for c in LOADS] for s in SLEWS]
@@ -163,7 +197,7 @@ def test_table_reads_off_the_grid_in_the_last_interval_and_never_extrapolates():
 
 
 def test_point_by_point_and_scaled_prediction():
-    fit = {"slope_eq11": 1.2, "slope_eq13": 1.3, "lambda_eq11": 1.8, "m": 1.5, "eta": 0.06}
+    fit = {"slope_eq11": 1.2, "slope_eq13": 1.3, "slope_time": 1.35, "lambda_eq11": 1.8, "m": 1.5, "eta": 0.06}
     base = grid(line)
     ratio = study.eq13(1.3, V1, V2, VT)
     target = Table([0.05, 50.0, 500.0], LOADS, [[line(s, c) * ratio for c in LOADS] for s in (0.05, 50.0, 500.0)])
@@ -178,7 +212,7 @@ def test_point_by_point_and_scaled_prediction():
 
 
 def test_a_negative_target_point_is_excluded():
-    fit = {"slope_eq11": 1.2, "slope_eq13": 1.3, "lambda_eq11": 1.8, "m": 1.5, "eta": 0.06}
+    fit = {"slope_eq11": 1.2, "slope_eq13": 1.3, "slope_time": 1.35, "lambda_eq11": 1.8, "m": 1.5, "eta": 0.06}
     values = [[line(s, c) for c in LOADS] for s in SLEWS]
     values[1][1] = -0.1
     record = study.predict(grid(line), Table(SLEWS, LOADS, values), fit, V1, V2, VT)
