@@ -48,7 +48,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub check coverage [--report R]` | every cell, arc and corner of the configuration written or listed with its figure, and signoff's reference check passed | build/checks/coverage.json |
 | `ensub report kit-corner --run TEXT` | median and worst error of each arc against the kit's tables | reports/kit-corner.md |
 | `ensub report ladder --run TEXT` | per rung: axes, max_transition, max_capacitance, crossings, cuts, arcs left out and the worst figure of each own check | reports/ladder.md |
-| `ensub study --run TEXT [--output F] [--plots D]` | lambda/m of Eq. 11 and Eq. 13 fitted per cell, arc and edge on the [study] fit rungs, I0/K and C_int of Eq. 6, and every other corner predicted from VDD1 and from the rung above with Eq. 10, 11, 13 and the zero-fit ratio of the device bench; text histograms, PNG plots; study figures, never compared with a bound | reports/study.md, reports/study/, build/study/study.json |
+| `ensub study --run TEXT [--output F] [--plots D]` | lambda/m of Eq. 11 and Eq. 13 fitted per cell, arc and edge on the [study] fit rungs (and of Eq. 13 on the table scaled in time), I0/K and C_int of Eq. 6, and every other corner predicted from VDD1 (point by point and with the slew axis scaled) and from the rung above with Eq. 10, 11, 13 and the zero-fit ratio of the device bench; text histograms, PNG plots; study figures, never compared with a bound | reports/study.md, reports/study/, build/study/study.json |
 | `ensub survey` | where the delays of einvp_2 and einvn_1 change sign at 0.50, 0.40 and 0.35 V, from the kit's first slew to the largest output slew | build/survey/ |
 | `ensub signoff-scope NAME` | the corners and cells of a ladder scope for signoff/ladder.toml, from the configuration | signoff/ladder-NAME.toml |
 | `ensub run` | extraction, the device bench, characterisation, Liberty and the checks that need no signoff report (mapping and paths among them) | |
