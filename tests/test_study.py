@@ -340,3 +340,29 @@ def test_a_configuration_without_a_ladder_fails():
 
     with pytest.raises(StudyError, match="no supply ladder"):
         study.study_corners(Bare())
+
+
+# REPORT
+
+@pytest.mark.parametrize("base, inside", [(0.50, True), (0.5001, False)])
+def test_the_paper_column_keeps_steps_up_to_50_mv(base, inside):
+    found = {"corners": [{"name": "upper", "vdd": base}, {"name": "lower", "vdd": 0.45}]}
+    assert studyreport.paper_step(found, {"base": "upper", "vdd": 0.45}) is inside
+
+
+def test_stand_in_counts_leave_the_fit_rungs_out():
+    def record(corner, fit_rung, errors):
+        return {"source": "VDD1", "corner": corner, "fit_rung": fit_rung,
+                "errors": {name: errors for name in study.EQUATIONS},
+                "undefined": {name: 0 for name in study.EQUATIONS}}
+    found = {"predictions": [record("a", False, [0.05]), record("b", False, [0.2]), record("c", True, [0.01])]}
+    counts, total = studyreport.stand_in_counts(found, "VDD1")
+    assert total == 2 and counts["eq13"] == 1 and counts["paper"] == 1
+
+
+def test_verdict_entry_names_the_columns_within_the_limit():
+    errors = {"eq10": [0.5], "eq11": [-0.08, 0.02], "eq13": [0.12], "eq13t": [0.03], "zero": [-0.2]}
+    record = {"errors": errors, "undefined": {name: 0 for name in study.EQUATIONS}, "left_out": True}
+    assert studyreport.verdict_entry(record) == "-8.0 / +12.0 (11, 13t) L"
+    record["errors"] = {name: [] for name in study.EQUATIONS}
+    assert studyreport.verdict_entry(record) == "no points"
