@@ -36,9 +36,9 @@ Stage times of `make check WORKERS=2` in a fresh clone at commit 0779425 on this
 | pytest (465 tests) | 8 |
 | whole `make check` | 1312 |
 
-The ladder study stage (`ensub study` on the CI scope, issue 11) came after these figures. It took 3 s in the `.ci/run` of commit 7397004 on a fresh clone with eight workers, and the device bench's two extra window sweeps per device kept the ladder devices stage at 1 s there.
-
 The CI total is 21.9 minutes on two workers, inside the 40 minutes that the plan allows. The kit characterisation took 383 s, against 798 s at 22faa5d for the same 738 decks, whose only change is the hold of the enable bench: a conductance that follows its control voltage (doc/method.md, Enable arcs) instead of an ngspice switch. The ladder stages take 10.5 minutes for three rungs, against 9.5 minutes for two at 22faa5d.
+
+The ladder study stage (`ensub study` on the CI scope, issue 11) came after these figures. It took 3 s in the `.ci/run` of commit 7397004 on a fresh clone with eight workers, and the device bench's two extra window sweeps per device kept the ladder devices stage at 1 s there.
 
 ## With the ladder CI scope at 1v28 and 0v80 (issue 9)
 
