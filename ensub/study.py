@@ -28,7 +28,7 @@ BIN_EDGES = (-0.50, -0.25, -0.10, -0.05, 0.0, 0.05, 0.10, 0.25, 0.50, 1.00)   # 
 SAME = 1e-9                # relative tolerance of a common grid point
 FLAT = 1e-6                # a delay row that rises less than this share over the load axis has no load fit
 TIME_BRACKET = (math.log(1.0001), math.log(1e4))   # ln of the delay ratio searched by the time-scaled fit
-TIME_STEPS = 50                                     # bisections, ln R to 2e-15 of the bracket
+TIME_STEPS = 50                                     # bisections, ln R to 1e-14
 BAR = 40                   # characters of the longest histogram bar
 
 # "Analytical Delay and Variations Modeling in the Subthreshold Region", Table 1 (Eq. 6 against the
