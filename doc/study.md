@@ -8,8 +8,8 @@ VT = kT/q at the corners' temperature (25.693 mV at 25 C), and x = (VDD1 − VDD
 
 | column | ratio τ2/τ1 | from the cell | from the device bench |
 |---|---|---|---|
-| Eq. 11 | exp((λ/m) x) | λ/m | m |
-| Eq. 13 | (VDD2/VDD1) exp((λ/m) x) | λ/m | m |
+| Eq. 11 | exp((λ/m) x) | λ/m | m, to report λ only |
+| Eq. 13 | (VDD2/VDD1) exp((λ/m) x) | λ/m | m, to report λ only |
 | Eq. 13, time-scaled fit | (VDD2/VDD1) exp((λ/m) x) | λ/m of the table scaled in time | nothing |
 | Eq. 10 | VDD1 B(VDD2) / (VDD2 B(VDD1)) | λ of the Eq. 11 fit | m |
 | zero-fit | (VDD2/VDD1) exp((1 + η)(VDD1 − VDD2) / (m VT)) | nothing | m and η |
@@ -18,7 +18,7 @@ B(V) = (λV + m VT) [1/2 − exp(−λV / (2 m VT)) − exp(−λV / (m VT))] is
 
 - λ/m is fitted by least squares of ln(τ2/τ1), less ln(VDD2/VDD1) for Eq. 13, against x through zero, over the grid points that both fit tables hold. λ is λ/m times the window m of the edge's device, and both values of λ are reported.
 - The time-scaled fit finds the ratio R at which the VDD1 table, with slews and delays both multiplied by R, matches the VDD2 table: the mean of ln(R τ1(s/R) / τ2(s)) over the VDD2 grid points whose scaled slew lies inside the VDD1 table is brought to zero by bisection in ln R between 1.0001 and 10^4, and λ/m follows from R through Eq. 13. Where that mean does not change sign over the bracket, the arc has no such fit and the column is undefined for it.
-- m and η are the device bench's window figures (doc/method.md, Device bench), measured between 0.40 and 0.50 V at VDS = VDD. The decade below Vth gives m = 1.83 and 2.63, which is moderate inversion and does not describe the fit range.
+- m and η are the device bench's window figures (doc/method.md, Device bench), measured over VGS from 0.40 to 0.50 V, m at |VDS| = 0.40 V and η between the sweeps at |VDS| = 0.40 and 0.50 V. The decade below Vth gives m = 1.83 and 2.63, which is moderate inversion and does not describe the fit range.
 - Eq. 6 is fitted at VDD1 on A to Z and enable arcs only, as a line of delay against load on the smallest slew. Its slope gives I0/K and its intercept over the slope gives C_int. The exponent of Eq. 6 takes half the Eq. 13 slope, because that is the one choice under which Eq. 6 scales between supplies as Eq. 13 does (the paper's Eq. 6 and Eq. 11 differ by that factor 2). A disable row is one run written across the loads, so disable arcs get λ/m alone (design review L4).
 
 | edge | device | reason |
