@@ -156,7 +156,7 @@ def study_fit(config):
     fit = config["study"].get("fit")
     if not isinstance(fit, list) or len(fit) != 2:
         raise DeviceError(f"[study] fit must hold two supplies, VDD1 and VDD2: {fit!r}")
-    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in fit):
+    if not all(finite(v) for v in fit):
         raise DeviceError(f"[study] fit holds a value that is not a number: {fit!r}")
     vdd1, vdd2 = (float(v) for v in fit)
     if not SATURATION_VDS >= vdd1 > vdd2 > 0:
@@ -415,13 +415,13 @@ def read(path):
             figures = devices[device]
             values = ([figures[name] for name in FIGURES] + list(figures["on_current"].values())
                       + list(figures["off_current"].values()))
-            if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            if not all(finite(v) for v in values):
                 raise ValueError(f"{device} holds a value that is not a finite number")
             for kind in ("on_current", "off_current"):
                 if not figures[kind] or min(figures[kind].values()) <= 0:
                     raise ValueError(f"{device} holds no positive {kind.replace('_', ' ')}")
             tight = figures["off_tightened"]["current"]
-            if not isinstance(tight, (int, float)) or not math.isfinite(tight) or tight <= 0:
+            if not finite(tight) or tight <= 0:
                 raise ValueError(f"{device} holds no positive off current with tightened options")
             if not isinstance(figures["hand"]["passed"], bool) or not isinstance(figures["off_check"]["passed"], bool):
                 raise ValueError(f"{device} hand check or off-current check has no outcome")

@@ -8,6 +8,7 @@ import numpy as np
 
 from . import devices, ladder
 from .interp import bilinear
+from .ladderreport import ReportError, read_json
 from .liberty import missed
 
 KINDS = {"combinational": "data", "three_state_enable": "enable", "three_state_disable": "disable"}
@@ -83,16 +84,6 @@ def index_of(axis, value):
     if k >= 0 and math.isclose(axis[k], value, rel_tol=SAME):
         return k
     return None
-
-
-def read_result(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"results missing: {path}")
-    try:
-        return json.loads(path.read_text())
-    except ValueError as error:
-        raise StudyError(f"cannot read {path}: {error}") from None
 
 
 def delay_tables(result, path):
@@ -187,8 +178,8 @@ def fit_slope(pairs, v1, v2, vt, compensated):
     if x <= 0:
         raise StudyError(f"VDD1 {v1:g} V must lie above VDD2 {v2:g} V")
     offset = math.log(v2 / v1) if compensated else 0.0
-    y = [math.log(tau2 / tau1) - offset for _, _, tau1, tau2 in pairs]
-    return sum(x * value for value in y) / (len(y) * x * x)
+    # through zero with one x for every point, the least-squares slope is the mean of y over x
+    return statistics.fmean(math.log(tau2 / tau1) - offset for _, _, tau1, tau2 in pairs) / x
 
 
 def scaled_residuals(first, second, ratio):
@@ -211,24 +202,22 @@ def fit_time_scaled(first, second, v1, v2, vt):
     the mean does not change sign over the bracket."""
     def mean(log_ratio):
         residuals = scaled_residuals(first, second, math.exp(log_ratio))
-        return sum(residuals) / len(residuals) if residuals else None
+        return (statistics.fmean(residuals) if residuals else None), len(residuals)
 
     low, high = TIME_BRACKET
-    at_low, at_high = mean(low), mean(high)
+    (at_low, _), (at_high, _) = mean(low), mean(high)
     if at_low is None or at_high is None or not at_low < 0 < at_high:
         return None, 0, "no change of sign over the bracket"
     for _ in range(TIME_STEPS):
         middle = (low + high) / 2
-        value = mean(middle)
+        value, points = mean(middle)
         if value is None:
             return None, 0, f"no point at a ratio of {math.exp(middle):.4g}"
         if value < 0:
             low = middle
         else:
             high = middle
-    log_ratio = (low + high) / 2
-    return ((log_ratio - math.log(v2 / v1)) / step(v1, v2, vt),
-            len(scaled_residuals(first, second, math.exp(log_ratio))), None)
+    return (middle - math.log(v2 / v1)) / step(v1, v2, vt), points, None
 
 
 def load_fit(table, vdd, slope, vt):
@@ -314,15 +303,18 @@ def predict(base, target, fit, v_base, v_target, vt, scaled=False):
               **{key: {name: 0 for name in EQUATIONS} for key in ("points", "outside", "excluded", "undefined")},
               "errors": {name: [] for name in EQUATIONS}}
     for slew, load, simulated in target.points():
+        readings = {}   # point by point every column reads the base at the same slew
         for name, ratio in columns.items():
             if ratio is None:
                 record["undefined"][name] += 1
                 continue
             origin = slew / ratio if scaled else slew
-            if not base.inside(origin, load):
+            if origin not in readings:
+                readings[origin] = base.at(origin, load) if base.inside(origin, load) else None
+            tau = readings[origin]
+            if tau is None:
                 record["outside"][name] += 1
                 continue
-            tau = base.at(origin, load)
             if tau <= 0 or simulated <= 0:
                 record["excluded"][name] += 1
                 continue
@@ -475,7 +467,11 @@ def load_tables(project, corners, cells):
     for corner in corners:
         for cell in cells:
             path = project.results(corner, cell)
-            tables[(corner["name"], cell)] = delay_tables(read_result(path), path)
+            try:
+                result = read_json(path, f"results of {cell} at {corner['name']}")
+            except ReportError as error:
+                raise StudyError(str(error)) from None
+            tables[(corner["name"], cell)] = delay_tables(result, path)
     return tables
 
 
