@@ -17,7 +17,7 @@ VT = kT/q at the corners' temperature (25.693 mV at 25 C), and x = (VDD1 − VDD
 B(V) = (λV + m VT) [1/2 − exp(−λV / (2 m VT)) − exp(−λV / (m VT))] is the bracket of Eq. 9 as printed in the paper's text. The outer fraction of Eq. 9 and Eq. 10 in that text has no denominator, so the bracket is taken as it stands. Where B is zero or negative at either supply, Eq. 10 gives no ratio and the point is counted as undefined.
 
 - λ/m is fitted by least squares of ln(τ2/τ1), less ln(VDD2/VDD1) for Eq. 13, against x through zero, over the grid points that both fit tables hold. λ is λ/m times the window m of the edge's device, and both values of λ are reported.
-- The time-scaled fit finds the ratio R at which the VDD1 table, with slews and delays both multiplied by R, matches the VDD2 table: the mean of ln(R τ1(s/R) / τ2(s)) over the VDD2 grid points whose scaled slew lies inside the VDD1 table is brought to zero by bisection in ln R between 1.0001 and 10^4, and λ/m follows from R through Eq. 13. Where that mean does not change sign over the bracket, the arc has no such fit and the column is undefined for it.
+- The time-scaled fit finds the ratio R at which the VDD1 table, with slews and delays both multiplied by R, matches the VDD2 table: the mean of ln(R τ1(s/R) / τ2(s)) over the VDD2 grid points whose scaled slew lies inside the VDD1 table is brought to zero by bisection in ln R between 1.0001 and 10^4, and λ/m follows from R through Eq. 13. Where that mean does not change sign over the bracket, the arc has no such fit and the column is undefined for it. The mean jumps where a point's scaled slew crosses the edge of the VDD1 table, and on einvn_1's 0 to Z disable edge the bisection ends at such a jump, so its count of fit points (147 or 154) and its predictions at 0.40 V with the slew axis scaled depend on the last 1e-14 of ln R. Its slope does not (1.402).
 - m and η are the device bench's window figures (doc/method.md, Device bench), measured over VGS from 0.40 to 0.50 V, m at |VDS| = 0.40 V and η between the sweeps at |VDS| = 0.40 and 0.50 V. The decade below Vth gives m = 1.83 and 2.63, which is moderate inversion and does not describe the fit range.
 - Eq. 6 is fitted at VDD1 on A to Z and enable arcs only, as a line of delay against load on the smallest slew. Its slope gives I0/K and its intercept over the slope gives C_int. The exponent of Eq. 6 takes half the Eq. 13 slope, because that is the one choice under which Eq. 6 scales between supplies as Eq. 13 does (the paper's Eq. 6 and Eq. 11 differ by that factor 2). A disable row is one run written across the loads, so disable arcs get λ/m alone (design review L4).
 
@@ -48,7 +48,7 @@ An arc and corner pair "can stand in" for a column when every one of its points 
 
 ## Results
 
-From reports/study.md, `ensub study` at commit 0a3878b on the build of the cold full run of 2026-12-20 (six cells, every rung and the kit corner).
+From reports/study.md, `ensub study` at commit 6079421 on the build of the cold full run of 2026-12-20 (six cells, every rung and the kit corner).
 
 - The fitted λ is not a DIBL coefficient. The point-by-point Eq. 11 fit gives λ = 1.47 to 2.08, 15 to 17 times the paper's PTM value of 0.1. At the smallest slew and load the Eq. 13 fit gives a median λ of 2.09 (nfet_01v8 edges) and 2.08 (pfet_01v8_hvt edges), within 1.6 percent of 2 (1 + η) = 2.12 and 2.11 from the device bench. The fitted λ is therefore the gate drive (the 1) and the factor 2 of Eq. 11, and the DIBL share, 2η = 0.115 on nfet_01v8, is about 5 percent of it.
 - Over whole tables the model cannot stand in. Point by point from 0.50 V, no arc and corner pair outside the fit rungs has every point within 10 percent for any column (0 of 324). With the slew axis scaled, Eq. 11 stands in at 11 pairs, Eq. 13 at 12, Eq. 13 with the time-scaled fit at 20 (all at 0.45 V, inside the fit range) and the zero-fit ratio at 19 (16 at 0.45 V and 3 at 0.35 V). Even the time-scaled fit leaves 0.35 V about 9 percent fast in the median and 0.60 V 21 to 30 percent fast, because the delay's supply sensitivity is not one constant over the ladder.

@@ -1,6 +1,6 @@
 # Model study
 
-Written by `ensub study`. Run: ensub study at commit 0a3878b on the build of the cold full run of 2026-12-20 (reports/ladder.md names it), with build/devices/devices.json rewritten by ensub devices at 43369a2 for the study window (on currents unchanged).
+Written by `ensub study`. Run: ensub study at commit 6079421 on the build of the cold full run of 2026-12-20 (reports/ladder.md names it), with build/devices/devices.json rewritten by ensub devices at 43369a2 for the study window (on currents unchanged).
 
 Every cell, arc and edge is fitted on VDD1 = 0.5 V and VDD2 = 0.4 V at VT = 25.693 mV. The signed error is predicted over simulated delay less one, so a negative error is a model faster than ngspice. A point enters only where both delays are positive, and a predicted point must lie inside the table it is predicted from. The method is in doc/study.md. These are study figures and no bound of CI is set on them.
 
@@ -33,7 +33,7 @@ lambda/m by least squares of ln(tau2/tau1) over the grid points common to 0.5 an
 | einvn_1 | A-Z combinational | cell_fall | nfet_01v8 | 1.004 | 1.519 | 1.118 | 1.692 | 1.264 | 1.324 (275 points) | 1.589e-13 | 0.9304 | 1.5 % | 168 | 0 | -38.5, +304.0 | no |
 | einvn_1 | TE_B-Z three_state_enable | cell_rise | pfet_01v8_hvt | 1.129 | 1.706 | 1.243 | 1.879 | 1.268 | 1.375 (198 points) | 6.673e-15 | 0.3421 | 0.2 % | 160 | 0 | -23.1, +443.1 | no |
 | einvn_1 | TE_B-Z three_state_enable | cell_fall | nfet_01v8 | 1.022 | 1.547 | 1.137 | 1.72 | 1.175 | 1.312 (154 points) | 1.325e-13 | 14.74 | 0.3 % | 140 | 0 | -26.2, +339.0 | no |
-| einvn_1 | TE_B-Z three_state_disable | cell_rise | nfet_01v8 | 0.9902 | 1.498 | 1.105 | 1.672 | 1.392 | 1.402 (147 points) | disable, not fitted |  |  | 140 | 0 | -44.0, +303.6 | tt_025C_0v50, tt_025C_0v40 |
+| einvn_1 | TE_B-Z three_state_disable | cell_rise | nfet_01v8 | 0.9902 | 1.498 | 1.105 | 1.672 | 1.392 | 1.402 (154 points) | disable, not fitted |  |  | 140 | 0 | -44.0, +303.6 | tt_025C_0v50, tt_025C_0v40 |
 | einvn_1 | TE_B-Z three_state_disable | cell_fall | pfet_01v8_hvt | 1.295 | 1.957 | 1.41 | 2.131 | 1.261 | 1.39 (105 points) | disable, not fitted |  |  | 91 | 49 | +6.4, -36.2 | tt_025C_0v50, tt_025C_0v40 |
 | einvn_4 | A-Z combinational | cell_rise | pfet_01v8_hvt | 1.135 | 1.715 | 1.249 | 1.888 | 1.249 | 1.366 (152 points) | 2.597e-14 | 2.412 | 0.4 % | 152 | 0 | -20.3, +428.3 | no |
 | einvn_4 | A-Z combinational | cell_fall | nfet_01v8 | 1.01 | 1.528 | 1.125 | 1.702 | 1.268 | 1.332 (264 points) | 5.993e-13 | 1.57 | 3.8 % | 160 | 0 | -38.4, +309.8 | no |
@@ -123,7 +123,7 @@ The same predictions with the 0.5 V table read at the target slew divided by the
 | tt_025C_0v45 | tt_025C_0v50 | disable | 1428 | 224 | 385 | -69.1, -91.9 (1274 points) | -1.9, +316.1 | -1.8, +354.7 | +4.9, +177.6 | +3.8, +65.1 |
 | tt_025C_0v40 (fit) | tt_025C_0v50 | data | 2353 | 510 | 0 | -90.9, -91.7 (2180 points) | -21.5, +97.3 | -21.5, +97.3 | -1.2, +548.5 (2431 points) | +5.0, +51901.0 (2461 points) |
 | tt_025C_0v40 (fit) | tt_025C_0v50 | enable | 2102 | 454 | 0 | -90.9, -91.8 (1941 points) | -21.8, +51.4 | -21.8, +51.4 | -0.5, +241.0 (2145 points) | +4.5, +968.3 (2171 points) |
-| tt_025C_0v40 (fit) | tt_025C_0v50 | disable | 1393 | 357 | 357 | -91.4, -97.7 (1253 points) | -6.4, +96.5 | -6.4, +96.5 | +0.5, +64.8 (1428 points) | +1.0, -79.1 (1449 points) |
+| tt_025C_0v40 (fit) | tt_025C_0v50 | disable | 1393 | 357 | 357 | -91.4, -97.7 (1253 points) | -6.4, +96.5 | -6.4, +96.5 | +0.6, +83.9 (1435 points) | +1.0, -79.1 (1449 points) |
 | tt_025C_0v35 | tt_025C_0v50 | data | 2989 | 811 | 0 | -97.4, -97.7 (2585 points) | -36.0, +2098.0 | -37.4, +2061.4 | -9.4, +7751.1 (3110 points) | +4.7, +8758.4 (3110 points) |
 | tt_025C_0v35 | tt_025C_0v50 | enable | 2537 | 789 | 0 | -97.4, -97.8 (2220 points) | -36.2, +289.2 | -37.5, +284.0 | -9.8, +181887.6 (2621 points) | +1.4, +204143.2 (2649 points) |
 | tt_025C_0v35 | tt_025C_0v50 | disable | 1407 | 511 | 385 | -97.8, -100.0 (1260 points) | -13.8, -88.3 (1414 points) | -14.6, -71.3 | -9.3, +207.8 (1442 points) | -8.9, +212.8 (1442 points) |
