@@ -2,12 +2,11 @@ import os
 from collections import defaultdict
 from pathlib import Path
 
-from .study import (BIN_EDGES, EQUATIONS, PAPER, PAPER_COLUMNS, PAPER_LAMBDA, PAPER_STEP, STAND_IN, TITLES, StudyError, bin_labels, histogram,
+from .study import (BIN_EDGES, EQUATIONS, PAPER, PAPER_COLUMNS, PAPER_LAMBDA, PAPER_STEP, STAND_IN, TITLES, StudyError, bin_labels, histogram, kind_of,
                     mean_magnitude, median, stands_in, summary, text_histogram, worst)
 
 KIND_ORDER = ("data", "enable", "disable")
 MARKS = {"eq10": "10", "eq11": "11", "eq13": "13", "eq13t": "13t", "zero": "zero-fit"}
-ARC_KIND = {"combinational": "data", "three_state_enable": "enable", "three_state_disable": "disable"}
 
 
 def percent(value, sign=True):
@@ -350,7 +349,7 @@ def plot(study, folder):
     # ladders
     for cell in sorted({arc["cell"] for arc in study["arcs"]}):
         arcs = [arc for arc in study["arcs"] if arc["cell"] == cell]
-        names = sorted({arc["arc"] for arc in arcs}, key=lambda a: KIND_ORDER.index(ARC_KIND[a.split(" ", 1)[1]]))
+        names = sorted({arc["arc"] for arc in arcs}, key=lambda a: KIND_ORDER.index(kind_of(a)))
         figure, axes = plt.subplots(2, len(names), figsize=(4.2 * len(names), 7), squeeze=False)
         for column, name in enumerate(names):
             for row, edge in enumerate(("cell_rise", "cell_fall")):
