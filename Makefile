@@ -1,6 +1,7 @@
 VENV := .venv
 ENSUB := $(VENV)/bin/ensub
 WORKERS ?= $(shell nproc)
+REPORTS ?= build/reports
 STAMP := $(VENV)/.installed
 
 .PHONY: install run check clean
@@ -14,7 +15,7 @@ $(STAMP): pyproject.toml
 install: $(STAMP)
 
 run: install
-	bash ci/full_run.sh $(WORKERS)
+	REPORTS=$(REPORTS) bash ci/full_run.sh $(WORKERS)
 
 check: install
 	bash ci/stages.sh $(WORKERS)

@@ -4,9 +4,9 @@ import re
 from dataclasses import dataclass
 
 from .arcs import inputs_of, outputs_of
-from .checks.coverage import scoped_rows
 from .logic import evaluate, tokens
 from .paths import BOUND_PCT, Case, PathError, Setting
+from .pending import scoped_rows
 from .synth import Instance, Netlist
 
 COUNTS = (1, 3)            # disabled drivers on the bus
@@ -53,7 +53,7 @@ def driver_pins(cell):
 
 def bus_netlist(cell, count, library):
     """u0 enabled drives z from a; u1 onwards are disabled, their data input on a_off.
-    library: the written library as checks.common.read_library gives it."""
+    library: the written library as libread.read_library gives it."""
     if cell.name not in library:
         raise PathError(f"bus netlist: {cell.name} is not in the library")
     pins = driver_pins(cell)

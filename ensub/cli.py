@@ -6,11 +6,12 @@ import tomllib
 from pathlib import Path
 
 from . import devices, ladder
-from .characterise import CharacteriseError, Runner, characterise
-from .checks.coverage import kit_corner_name
+from .characterise import CharacteriseError, characterise
 from .extract import ExtractError, extract_cell
-from .kit import Kit, KitError, read_kit_liberty
-from .liberty import LibertyError, missed, write_library
+from .kit import Kit, KitError, kit_corner_name, read_kit_liberty
+from .liberty import LibertyError, missed, write_library, write_sample
+from .outputs import OutputError
+from .runner import Runner, RunError
 from .spice import SpiceError
 from .twostage import StaError, main as twostage
 
@@ -57,6 +58,13 @@ class Project:
 
     def library(self, corner):
         return self.build / "lib" / f"ensub__{corner['name']}.lib"
+
+    def sample(self, corner):
+        return self.build / "lib" / "sample" / f"ensub__{corner['name']}.lib"
+
+    def samples(self):
+        """Cells of the committed Liberty sample of each corner, by corner name."""
+        return self.config.get("liberty", {}).get("sample", {})
 
     def results(self, corner, cell):
         return self.build / "results" / corner["name"] / f"{cell}.json"
@@ -146,7 +154,8 @@ def command_scope(project, arguments):
         raise KitError(f"{arguments.config} builds no rung")
     command = f"ensub --config {arguments.config} signoff-scope {arguments.name}"
     path = Path(arguments.output or f"signoff/ladder-{arguments.name}.toml")
-    path.write_text(ladder.scope_text(arguments.name, project.cells, rungs, project.config["ladder"]["temp"], command))
+    path.write_text(ladder.scope_text(arguments.name, project.cells, rungs, project.config["ladder"]["temp"], command,
+                                      project.samples()))
     print(f"wrote {path}")
 
 
@@ -166,6 +175,7 @@ def command_characterise(project, arguments):
 
 def command_liberty(project, arguments):
     header, cells = project.kit_cells()
+    samples = project.samples()
     for corner in project.corners():
         results = {}
         for cell in cells:
@@ -175,6 +185,8 @@ def command_liberty(project, arguments):
             results[cell.name] = json.loads(path.read_text())
         path = write_library(project.library(corner), project.kit.library, header, corner, cells, results)
         print(f"wrote {path}")
+        if corner["name"] in samples:
+            print(f"wrote {write_sample(project.sample(corner), path, samples[corner['name']])}")
         for name, result in results.items():
             for arc in filter(missed, result["arcs"]):
                 for edge, misses in arc["misses"].items():
@@ -190,8 +202,12 @@ def command_check(project, arguments):
     simulated = (("outcap", outcap), ("busload", busload), ("options", options), ("arcs", arcs),
                  ("disable", disable), ("history", history), ("mapping", mapping), ("paths", paths))
     for name, check in simulated + (("coverage", coverage),):
-        if arguments.which == name or (arguments.which == "all" and name != "coverage"):
+        if arguments.which == name:
             failed |= not check.main(project, arguments)
+        elif arguments.which == "all" and name != "coverage":
+            # --output names the paths report; history keeps its own under the build folder
+            own = arguments if name == "paths" else argparse.Namespace(**dict(vars(arguments), output=None))
+            failed |= not check.main(project, own)
     if failed:
         raise SystemExit(1)
 
@@ -241,14 +257,17 @@ def main(argv=None):
                        help="signoff report.json: arcs items for the stand-in, the reference check for coverage")
     check.add_argument("--run", default=None, help="paths, history: the run that made the figures, named in the report")
     check.add_argument("--output", default=None,
-                       help="paths, history: where the report goes (default reports/paths.md, build/reports/history.md)")
+                       help="paths, history: where the report goes (default build/reports/paths.md, history.md); "
+                            "a file outside the build folder needs --run")
     report = commands.add_parser("report")
     report.add_argument("which", choices=["kit-corner", "ladder"])
     report.add_argument("--report", default=None, help="signoff output folder of the kit configuration")
     report.add_argument("--run", required=True, help="the run that made the figures, named in the report")
-    report.add_argument("--output", default=None)
+    report.add_argument("--output", default=None, help="default build/reports/kit-corner.md, ladder.md")
     run = commands.add_parser("run")
     run.add_argument("--report", default=None)
+    run.add_argument("--run", default=None, help="the run that made the figures, named in the check reports")
+    run.add_argument("--output", default=None, help="where check paths writes its report (default build/reports/paths.md)")
     run.set_defaults(cell=[])
     survey_parser = commands.add_parser("survey", help="sign changes of einvp_2 and einvn_1 delays at 0.50, 0.40, 0.35 V")
     survey_parser.add_argument("--output", default=None, help="default build/survey/survey.md")
@@ -257,17 +276,21 @@ def main(argv=None):
     scope.add_argument("--output", default=None, help="default signoff/ladder-NAME.toml")
     study_parser = commands.add_parser("study", help="fit and test the supply ratios of Eq. 10, 11 and 13 on the rungs")
     study_parser.add_argument("--run", required=True, help="the run that made the figures, named in the report")
-    study_parser.add_argument("--output", default=None, help="default reports/study.md")
+    study_parser.add_argument("--output", default=None, help="default build/reports/study.md")
     study_parser.add_argument("--plots", default=None, help="folder of the PNG plots (default beside the report, study/)")
     twostage_parser = commands.add_parser("twostage")
-    twostage_parser.add_argument("--output", default=None, help="where the report goes (default reports/two-stage.md)")
+    twostage_parser.add_argument("--run", default=None, help="the run that made the figures, named in the report")
+    twostage_parser.add_argument("--output", default=None,
+                                 help="where the report goes (default build/reports/two-stage.md); a file outside "
+                                      "the build folder needs --run")
     arguments = parser.parse_args(argv)
     handlers = {"extract": command_extract, "devices": command_devices, "characterise": command_characterise, "liberty": command_liberty,
                 "check": command_check, "report": command_report, "run": command_run, "twostage": command_twostage,
                 "signoff-scope": command_scope, "survey": command_survey, "study": command_study}
     try:
         handlers[arguments.command](Project(arguments), arguments)
-    except (KitError, ExtractError, SpiceError, CharacteriseError, StaError, devices.DeviceError, LibertyError) as error:
+    except (KitError, ExtractError, SpiceError, RunError, StaError, devices.DeviceError, LibertyError,
+            OutputError) as error:
         print(f"ensub: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,9 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .characterise import model_lines
 from .measure import MeasureError, read_columns
-from .spice import SpiceError, deck_header, ngspice_version, option_value, run_deck, template, tighten
+from .spice import SpiceError, deck_header, model_lines, ngspice_version, option_value, run_deck, template, tighten
 
 DEVICES = ("nfet_01v8", "pfet_01v8_hvt")
 POLARITY = {"nfet_01v8": 1, "pfet_01v8_hvt": -1}

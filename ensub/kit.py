@@ -176,7 +176,7 @@ def cut_liberty(text, cells):
     for cell in cells:
         match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
         if not match:
-            raise KitError(f"{cell} not in the kit Liberty")
+            raise KitError(f"{cell} not in the Liberty file")
         depth = 0
         for position in range(match.end() - 1, len(text)):
             if text[position] == "{":
@@ -344,3 +344,9 @@ def read_kit_liberty(path, cells):
         found[cell.name] = cell
     return header, [found[name] for name in cells]
 
+
+def kit_corner_name(liberty_name, corners):
+    """The configured corner named in the kit Liberty file name; the longest name wins."""
+    stem = Path(liberty_name).stem
+    names = [corner["name"] for corner in corners if corner["name"] in stem]
+    return max(names, key=len) if names else None

@@ -6,10 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 
-from .checks.common import TABLE_NAMES, CheckError, library_tables, read_library
 from .interp import bilinear
 from .kit import KitError, cut_liberty
+from .libread import TABLE_NAMES, LibraryError, library_tables, read_library
 from .measure import finite_number
+from .outputs import report_path
 
 COMMAND = "ensub report kit-corner"
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
@@ -380,14 +381,14 @@ def collect(project, arguments):
 
 
 def main(project, arguments):
+    output = report_path(arguments.output, project.build / "reports" / "kit-corner.md", project.build, arguments.run)
     try:
         note = collect(project, arguments)
-    except (ReportError, CheckError, KitError) as error:
+    except (ReportError, LibraryError, KitError) as error:
         print(f"kit-corner: FAIL {error}")
         return False
 
     # write
-    output = Path(arguments.output) if arguments.output else Path("reports/kit-corner.md")
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(render_markdown(note))
     figures = project.build / "checks" / "kit-corner.json"

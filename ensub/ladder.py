@@ -136,12 +136,17 @@ def rung_corners(config, top, reference, on_currents):
 
 # SIGN-OFF SCOPES
 
-def scope_text(name, cells, rungs, temp, command):
-    """The corners and cells of one ladder scope, for signoff/ladder.toml to include."""
+def scope_text(name, cells, rungs, temp, command, samples=None):
+    """The corners and cells of one ladder scope, for signoff/ladder.toml to include, and the committed
+    Liberty sample of each of its corners that has one."""
     lines = [f"# Ladder scope {name}. Written by `{command}`; edit the configuration, not this file.", ""]
     for corner, vdd in rungs:
         lines += ["[[corner]]", f'name = "{corner}"', f"vdd = {vdd:g}", f"temp = {temp:g}",
                   f'lib = ["$build/lib/ensub__{corner}.lib"]', ""]
+    for corner, _ in rungs:
+        if corner in (samples or {}):
+            lines += ["[[rebuilt]]", f'committed = "libs/ensub__{corner}.lib"',
+                      f'built = "$build/lib/sample/ensub__{corner}.lib"', ""]
     lines += ["[library]", "cells = ["] + [f'    "{cell}",' for cell in cells] + ["]",
               'extracted = "$build/netlists/{cell}.spice"']
     return "\n".join(lines) + "\n"

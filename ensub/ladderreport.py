@@ -3,6 +3,7 @@ from pathlib import Path
 
 from .grids import CROSSING_PS, HALF_BOUND_PCT, HALF_BOUND_PS
 from .liberty import missed, pin_slews, rung_limits
+from .outputs import report_path
 
 CHECKS = ("arcs", "disable", "options", "paths", "history")
 
@@ -201,6 +202,7 @@ def render(run, corners, cells, results, checks, subtraction=()):
 
 
 def main(project, arguments):
+    output = report_path(arguments.output, project.build / "reports" / "ladder.md", project.build, arguments.run)
     try:
         header, cells = project.kit_cells()
         corners = project.corners()
@@ -212,7 +214,6 @@ def main(project, arguments):
     except ReportError as error:
         print(f"ladder report: FAIL {error}")
         return False
-    output = Path(arguments.output) if arguments.output else Path("reports/ladder.md")
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     print(f"ladder report: wrote {output}")

@@ -3,6 +3,7 @@ from pathlib import Path
 import numpy as np
 
 from .grids import max_capacitance
+from .kit import KitError, cut_liberty
 
 TABLE_ORDER = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -220,6 +221,21 @@ def write_cell(out, cell, result, limits=None):
             out.close()
         out.close()
     out.close()
+
+
+def write_sample(path, library_path, cells):
+    """The header and the named cell groups of a written library, in the given order, as a committed
+    sample holds them."""
+    if not Path(library_path).is_file():
+        raise LibertyError(f"sample of {library_path}: the library is missing")
+    try:
+        text = cut_liberty(Path(library_path).read_text(), cells)
+    except KitError as error:
+        raise LibertyError(f"sample of {library_path}: {error}") from None
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
 
 
 def write_library(path, library, header, corner, cells, results):

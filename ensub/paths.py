@@ -8,12 +8,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .benches import DISABLE_RAMP, HOLD_INTRINSICS, SUPPLY_NODES, fmt, fmt_time, hold_source, ramp_pwl
-from .characterise import EDGE_START, TIME_UNIT, FixedRender, Job, model_lines
 from .interp import bilinear
 from .kit import kit_subckt
 from .logic import TOKEN, evaluate
 from .measure import finite_number
-from .spice import deck_header, template
+from .runner import EDGE_START, TIME_UNIT, FixedRender, Job
+from .spice import deck_header, model_lines, template
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
 BOUND_PCT = 10.0          # whole timed paths, the brief's bound

@@ -64,6 +64,10 @@ def expand_section(library, section):
 TIGHTENED = ("gmin", "abstol", "chgtol")   # the options that set the smallest currents ngspice resolves
 
 
+def model_lines(kit, corner):
+    return expand_section(str(kit.models), corner["process"])
+
+
 def option_value(options, name):
     """The value of one option in an option string; a missing option is an error."""
     match = re.search(rf"\b{name}=([0-9.eE+-]+)", options)

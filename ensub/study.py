@@ -10,6 +10,7 @@ from . import devices, ladder
 from .interp import bilinear
 from .ladderreport import ReportError, read_json
 from .liberty import missed
+from .outputs import report_path
 
 KINDS = {"combinational": "data", "three_state_enable": "enable", "three_state_disable": "disable"}
 EDGES = ("cell_rise", "cell_fall")
@@ -486,13 +487,13 @@ def study_corners(project):
 
 def main(project, arguments):
     from . import studyreport
+    output = report_path(arguments.output, project.build / "reports" / "study.md", project.build, arguments.run)
     try:
         v1, v2 = fit_supplies(project.config)
         figures = devices.read(project.devices_path())
         corners = study_corners(project)
         tables = load_tables(project, corners, project.cells)
         study = run_study(corners, project.cells, tables, figures, v1, v2)
-        output = Path(arguments.output) if arguments.output else Path("reports/study.md")
         plots = Path(arguments.plots) if arguments.plots else output.parent / "study"
         text = studyreport.render(arguments.run, study, figures, plots, output.parent)
         summary_record = studyreport.record(study)

@@ -1,12 +1,13 @@
 import json
-from pathlib import Path
 
 from . import devices, ladder
 from .arcs import disable_edges, edges
-from .characterise import (Runner, extend_axes, fill_disables, fill_transitions, kit_grids, output_capacitance,
-                           pin_jobs, pin_results, settings_for, z_definition)
+from .characterise import (extend_axes, fill_disables, fill_transitions, kit_grids, output_capacitance, pin_jobs,
+                           pin_results, settings_for, z_definition)
 from .grids import axis_ratio, crossing_probes
 from .kit import KitError
+from .outputs import report_path
+from .runner import Runner
 
 CELLS = ("sky130_fd_sc_hd__einvp_2", "sky130_fd_sc_hd__einvn_1")
 SUPPLIES = (0.50, 0.40, 0.35)
@@ -78,6 +79,8 @@ def table(rows):
 
 
 def main(project, arguments):
+    folder = project.build / "survey"
+    output = report_path(getattr(arguments, "output", None), folder / "survey.md", project.build, None)
     header, all_cells = project.kit_cells()
     cells = [cell for cell in all_cells if cell.name in CELLS]
     if len(cells) != len(CELLS):
@@ -89,10 +92,8 @@ def main(project, arguments):
     rows = []
     for vdd in SUPPLIES:
         rows += run_rung(project, vdd, header, cells, netlists, runner, on_currents)
-    folder = project.build / "survey"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "survey.json").write_text(json.dumps(rows, indent=1))
-    output = Path(arguments.output) if getattr(arguments, "output", None) else folder / "survey.md"
     output.write_text(table(rows) + "\n")
     print(table(rows))
     print(f"wrote {output}")

@@ -7,7 +7,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .checks.common import CheckError, read_library
+from .libread import LibraryError, read_library
 
 SYNTH = Path(__file__).resolve().parent.parent / "synth"
 SCRIPT = SYNTH / "map.tcl"
@@ -62,11 +62,11 @@ class LibraryPin:
 
 def library_pins(path, tables=None):
     """Pins of every cell of a written Liberty file: direction, and whether it is three-state.
-    tables: the file as checks.common.read_library gives it, where the caller has read it already."""
+    tables: the file as libread.read_library gives it, where the caller has read it already."""
     if tables is None:
         try:
             tables = read_library(path)
-        except CheckError as error:
+        except LibraryError as error:
             raise MappingError(str(error)) from None
     cells = {}
     for cell, data in tables.items():
@@ -203,7 +203,7 @@ def read_stat(log):
 @dataclass
 class Mapping:
     library: Path
-    tables: dict      # the library as checks.common.read_library reads it
+    tables: dict      # the library as libread.read_library reads it
     netlist_path: Path
     netlist: Netlist
     counts: dict
@@ -238,14 +238,14 @@ def map_design(library, folder, tables=None):
     """Run synth/map.tcl on one library with the design that its cells call for (design_for). Fails on a
     library that no design fits, a Yosys error or warning, an unmapped instance, a cell missing from the
     library, or a library cell that the design does not use.
-    tables: the library as checks.common.read_library gives it, where the caller has read it already."""
+    tables: the library as libread.read_library gives it, where the caller has read it already."""
     if shutil.which("yosys") is None:
         raise MappingError("yosys is not on PATH")
     library = Path(library)
     if tables is None:
         try:
             tables = read_library(library)
-        except CheckError as error:
+        except LibraryError as error:
             raise MappingError(str(error)) from None
     cells = library_pins(library, tables)
     design = design_for(cells)

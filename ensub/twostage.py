@@ -7,11 +7,13 @@ from pathlib import Path
 
 from .arcs import OPPOSITE
 from .benches import SUPPLY_NODES, fmt, ramp_pwl
-from .characterise import EDGE_START, TIME_UNIT, CharacteriseError, FixedRender, Job, Runner, characterise, model_lines
+from .characterise import CharacteriseError, characterise
 from .kit import kit_subckt, read_kit_liberty
 from .liberty import write_library
 from .measure import finite_number
-from .spice import deck_header, file_hash, template
+from .outputs import report_path
+from .runner import EDGE_START, TIME_UNIT, FixedRender, Job, Runner
+from .spice import deck_header, file_hash, model_lines, template
 
 FIRST = "sky130_fd_sc_hd__einvp_2"
 SECOND = "sky130_fd_sc_hd__ebufn_2"
@@ -24,7 +26,6 @@ EDGES = ("rise", "fall")  # of out, and of mid
 NODES = ("mid", "out")
 WINDOW = 3e-9             # s after the input edge ends
 SCRIPT = Path("sta/two_stage.tcl")
-REPORT = Path("reports/two-stage.md")
 ARRIVAL = re.compile(r"^ARRIVAL\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.M)
 
 
@@ -146,7 +147,7 @@ def worst(sta, spice, convention):
                for load in LOADS for edge in EDGES for node in NODES)
 
 
-def report(command, date, libraries, sta, spice):
+def report(command, date, libraries, sta, spice, run=None):
     listed = ", ".join(f"{convention} `{path}` (sha256 {file_hash(path)[:12]})"
                        for convention, path in libraries.items())
     return f"""# Two-stage path and the load index convention
@@ -157,7 +158,7 @@ place index_2 minus C_Z on Z, the "external" library's place the whole index_2; 
 capacitance to each net under both. The reference is ngspice on the chain of the two Magic netlists, input shaped by
 the kit's driver waveform. Arrivals run from 50 % of in to 50 % of the node; error is STA minus ngspice over ngspice.
 
-Run: `{command}`, {date}.
+Run: {run + ' (' if run else ''}`{command}`, {date}{')' if run else ''}.
 Libraries: {listed}.
 
 ## Arrival at out
@@ -174,6 +175,8 @@ external {worst(sta, spice, "external"):.1f} %.
 
 
 def main(project, arguments):
+    run = getattr(arguments, "run", None)
+    output = report_path(getattr(arguments, "output", None), project.build / "reports" / "two-stage.md", project.build, run)
     corner = find_corner(project)
     load_index = project.config["simulation"].get("load_index", "total")
     if load_index != "total":
@@ -202,8 +205,7 @@ def main(project, arguments):
         command += f" --workers {arguments.workers}"
     command += " twostage"
     date = subprocess.run(["date"], capture_output=True, text=True, check=True).stdout.strip()
-    text = report(command, date, libraries, sta, spice)
-    output = Path(arguments.output) if getattr(arguments, "output", None) else REPORT
+    text = report(command, date, libraries, sta, spice, run)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
     print(text)

@@ -1,7 +1,7 @@
 import pytest
 
 from ensub.bus import (COUNTS, bus_cases, bus_netlist, driver_pins, failed, judge, row_key, verilog)
-from ensub.checks.coverage import parse_pending
+from ensub.pending import parse_pending
 from ensub.paths import Case, PathError, PathResult, worst_path
 from ensub.synth import read_netlist
 

@@ -6,7 +6,7 @@ import pytest
 
 from ensub.checks.arcs import (benched_items, compare_item_runs, compare_items, item_edge, items_of_corner, parse_item,
                                report_items)
-from ensub.checks.coverage import parse_pending
+from ensub.pending import parse_pending
 from ensub.checks.common import CheckError, Comparison, worst
 
 REPORT = Path(__file__).parent / "fixtures" / "report_arcs.json"

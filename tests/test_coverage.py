@@ -4,7 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from ensub.checks.coverage import gives_figure, judge_cuts, judge_rungs, main, parse_pending
+from ensub.checks.coverage import judge_cuts, judge_rungs, main
+from ensub.pending import gives_figure, parse_pending
 from ensub.kit import Cell, TableShape, Timing
 
 CASES = Path(__file__).parent / "cases" / "coverage"

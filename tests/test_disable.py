@@ -13,7 +13,7 @@ from ensub.measure import MeasureError, disable_crossing, disable_current, read_
 CASES = Path(__file__).parent / "cases"
 
 EDGE = 20e-12
-EDGE_START_S = 20e-12   # ensub.characterise.EDGE_START
+EDGE_START_S = 20e-12   # ensub.runner.EDGE_START
 ON = 1e-4
 
 
@@ -194,10 +194,10 @@ def test_a_left_out_arc_is_named_and_a_missing_cell_fails(kit_cells, capsys):
 # THE SUBTRACTION ON RECORD
 
 def test_subtraction_render_measures_both_and_keeps_its_own_deck(tmp_path, monkeypatch):
-    import ensub.characterise
+    import ensub.runner
     from ensub.benches import DisablePoint
-    from ensub.characterise import DisableRender
     from ensub.checks.disable import SUBTRACTION_TITLE, SubtractionRender
+    from ensub.runner import DisableRender
 
     times, held, rail = slow_edge()
     shift = EDGE_START_S - 1e-6   # the synthetic edge starts at 1 us, the bench's at EDGE_START
@@ -210,7 +210,7 @@ def test_subtraction_render_measures_both_and_keeps_its_own_deck(tmp_path, monke
     assert values["raw0"] == pytest.approx(6e-6, abs=2e-9)
 
     # the same bench, one comment line apart, so the cache cannot hand the table's values to it
-    monkeypatch.setattr(ensub.characterise, "disable_deck", lambda *arguments: "* disable\n.end\n")
+    monkeypatch.setattr(ensub.runner, "disable_deck", lambda *arguments: "* disable\n.end\n")
     plain = DisableRender(render.setting, edge, render.points)
     assert render() == SUBTRACTION_TITLE + plain()
     assert SUBTRACTION_TITLE.startswith("* ") and SUBTRACTION_TITLE.count("\n") == 1

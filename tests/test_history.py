@@ -7,11 +7,12 @@ import pytest
 
 from ensub.arcs import edges
 from ensub.benches import Point, Setting, edge_start, transition_deck
-from ensub.characterise import EDGE_START, TIME_UNIT, transition_job
+from ensub.characterise import transition_job
 from ensub.checks.common import CheckError
-from ensub.checks.coverage import parse_pending
-from ensub.checks.history import KNOWN, HistoryPoint, failed, history_points, judge, main, slowest
+from ensub.checks.history import FIXED, ROW_KEY, HistoryPoint, failed, history_points, judge, main, slowest
 from ensub.kit import kit_subckt
+from ensub.pending import parse_pending
+from ensub.runner import EDGE_START, TIME_UNIT
 from ensub.spice import expand_section, run_deck
 
 CELL = "sky130_fd_sc_hd__einvp_2"
@@ -19,6 +20,7 @@ CORNER = "tt_025C_1v80"
 RUNG = "tt_025C_0v80"
 NETLIST = Path(__file__).resolve().parent / "cases" / "bus" / "einvp_2_magic.spice"
 Z_CAPACITANCE = 0.00186   # pF
+KNOWN = FIXED[0]          # einvp_2 TE-Z fall at 1.302 ns, 5.229 fF
 
 
 def point(long, table, region="slow-light", corner=CORNER, edge="fall"):
@@ -112,7 +114,8 @@ def table_of(timing, scale):
 def written(cell):
     """A library with the kit's enable axes and made-up values, as read_library gives it."""
     timing = next(t for t in cell.timings if t.timing_type == "three_state_enable")
-    return {CELL: {"pins": {"A": 0.002, "TE": 0.002, "Z": Z_CAPACITANCE}, "directions": {},
+    pins = {name: Z_CAPACITANCE if name == "Z" else 0.002 for name in cell.pins}
+    return {cell.name: {"pins": pins, "directions": {},
                    "timings": [{"pin": "Z", "related_pin": timing.related_pin, "timing_type": timing.timing_type,
                                 "timing_sense": timing.timing_sense, "tables": table_of(timing, 0.01)}]}}
 
@@ -135,7 +138,7 @@ def test_points_at_table_corners_and_the_known_point(setting, kit_cells):
     library = written(cells[CELL])
     jobs = history_points([cells[CELL]], {CELL: setting}, library, CORNER, CORNER)
     corners = [["fast-light", "fast-heavy"], ["slow-light", "slow-heavy"]]
-    assert [job.context["regions"] for job in jobs] == corners * 2 + [["known"]]
+    assert [job.context["regions"] for job in jobs] == corners * 2 + [["1.302ns-5.229fF"]]
     known = jobs[-1].context
     assert (known["edge"], known["slew"], known["loads"][0][0]) == (KNOWN.edge, KNOWN.slew, KNOWN.index)
     assert known["loads"][0][1] == pytest.approx((KNOWN.index - Z_CAPACITANCE) * 1e-12)
@@ -144,6 +147,18 @@ def test_points_at_table_corners_and_the_known_point(setting, kit_cells):
     assert values[-2][0] * 1000 < known["table"][0] < values[-1][-1] * 1000
     # only the kit corner gets the known point
     assert len(history_points([cells[CELL]], {CELL: setting}, library, RUNG, CORNER)) == 4
+
+
+def test_each_fixed_point_runs_on_its_own_cell_and_edge(kit, config, kit_cells):
+    header, cells = kit_cells
+    name = "sky130_fd_sc_hd__einvn_4"
+    setting = Setting(name, kit_subckt(kit, name).ports, "einvn_4.spice", config["corner"][0], [],
+                      config["simulation"]["options"], header)
+    jobs = history_points([cells[name]], {name: setting}, written(cells[name]), CORNER, CORNER)
+    fixed = [job.context for job in jobs if job.context["regions"] == ["0.1015ns-6.918fF"]]
+    assert [(c["arc"], c["edge"], c["slew"], c["loads"][0][0]) for c in fixed] == [("TE_B-Z", "rise", 0.1015, 0.006918)]
+    assert len(jobs) == 5
+    assert ROW_KEY.fullmatch(f"ensub:history:{CORNER}/einvn_4/TE_B-Z/rise/0.1015ns-6.918fF")
 
 
 def test_missing_cell_fails_and_a_left_out_arc_is_named(setting, kit_cells, capsys):
@@ -229,7 +244,7 @@ def test_missing_library_fails(tmp_path, kit_cells, config, capsys):
     pending = tmp_path / "pending"
     pending.write_text("")
     project = Project(tmp_path, kit_cells, config["corner"][0])
-    arguments = type("Arguments", (), {"output": tmp_path / "history.md", "run": None})()
+    arguments = type("Arguments", (), {"output": None, "run": None})()
     assert main(project, arguments, pending) is False
     report = json.loads((project.build / "checks" / "history.json").read_text())
     assert report["points"] == [] and "library missing" in report["failures"][0]

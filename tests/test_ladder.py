@@ -208,6 +208,15 @@ def test_scope_text_lists_each_rung_and_cell():
     assert [(corner["name"], corner["vdd"]) for corner in scope["corner"]] == rungs
     assert scope["corner"][1]["lib"] == ["$build/lib/ensub__tt_025C_0v80.lib"]
     assert scope["library"]["cells"] == cells
+    assert "rebuilt" not in scope
+
+
+def test_scope_text_names_the_sample_of_a_corner_in_scope_only():
+    rungs = scope_rungs(ladder_config(select=[0.80]), TOP)
+    samples = {"tt_025C_0v80": ["sky130_fd_sc_hd__einvn_1"], "tt_025C_0v60": ["sky130_fd_sc_hd__einvn_1"]}
+    scope = tomllib.loads(scope_text("ci", ["sky130_fd_sc_hd__einvn_1"], rungs, 25, "ensub signoff-scope ci", samples))
+    assert scope["rebuilt"] == [{"committed": "libs/ensub__tt_025C_0v80.lib",
+                                 "built": "$build/lib/sample/ensub__tt_025C_0v80.lib"}]
 
 
 # CONFIGURATION

@@ -1,10 +1,13 @@
+import dataclasses
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from ensub.checks.common import read_library
 from ensub.kit import Cell, Header, Pin
-from ensub.liberty import LibertyError, rung_limits, supply_names, voltage_map, worst_output_slews, write_library
+from ensub.libread import read_library
+from ensub.liberty import (LibertyError, rung_limits, supply_names, voltage_map, worst_output_slews, write_library,
+                           write_sample)
 
 CELL = "sky130_fd_sc_hd__einvp_2"
 CORNER = {"name": "tt_025C_1v80", "vdd": 1.8, "temp": 25}
@@ -85,6 +88,28 @@ def test_read_library(written):
     assert index_1 == [0.01, 1.5]
     assert index_2 == [0.0034, 0.137945]
     assert values == DELAY
+
+
+def test_sample_holds_the_header_and_the_named_cells_in_their_order(tmp_path):
+    other = dataclasses.replace(cell(), name="sky130_fd_sc_hd__einvp_1")
+    data = results()
+    data[other.name] = dict(data[CELL], pins=dict(data[CELL]["pins"], Z={"capacitance": 0.0011}))
+    library = write_library(tmp_path / "ensub.lib", "sky130_fd_sc_hd", header(), CORNER, [cell(), other], data)
+    sample = write_sample(tmp_path / "sample" / "ensub.lib", library, [other.name, CELL])
+    text = sample.read_text()
+    names = [str(group.args[0]).strip('"') for group in parse_liberty(text).get_groups("cell")]
+    assert names == [other.name, CELL]
+    full = library.read_text()
+    assert text[:text.index("cell (")].rstrip() == full[:full.index("cell (")].rstrip()
+    assert read_library(sample) == {name: read_library(library)[name] for name in (other.name, CELL)}
+
+
+def test_sample_of_a_cell_the_library_lacks_or_of_a_missing_library_fails(tmp_path, written):
+    with pytest.raises(LibertyError, match="sky130_fd_sc_hd__einvn_1 not in the Liberty file"):
+        write_sample(tmp_path / "sample.lib", written, [CELL, "sky130_fd_sc_hd__einvn_1"])
+    with pytest.raises(LibertyError, match="the library is missing"):
+        write_sample(tmp_path / "sample.lib", tmp_path / "absent.lib", [CELL])
+    assert not (tmp_path / "sample.lib").exists()
 
 
 def test_an_arc_that_still_misses_is_left_out(tmp_path):

@@ -1,7 +1,8 @@
 import pytest
 
-from ensub.characterise import (CharacteriseError, Job, charge_capacitance, external_loads, pin_results, without_leakage,
+from ensub.characterise import (CharacteriseError, charge_capacitance, external_loads, pin_results, without_leakage,
                                z_definition)
+from ensub.runner import Job
 
 # einvp_2 total-capacitance index in pF
 INDEX = [0.0029373, 0.00370925, 0.005673, 0.0106686, 0.0233768, 0.0557052, 0.137945]

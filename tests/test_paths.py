@@ -7,9 +7,9 @@ import pytest
 from ensub import paths
 from ensub.bus import driver_pins
 from ensub.checks import paths as check_paths
-from ensub.checks.common import read_library
 from ensub.checks.paths import design_section, report, sdf_check, sum_check
 from ensub.interp import bilinear
+from ensub.libread import read_library
 from ensub.paths import (CASES, DESIGN_PATHS, INVERTING_CASES, PathError, PathResult, StaPath, arc_sum,
                          case_problems, design_paths, disabled_arcs, parse_annotation, parse_sta, run_sta, tcl_cases, worst_path)
 from ensub.synth import map_design, read_netlist

@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 import pytest
 
-import ensub.characterise as characterise
-from ensub.characterise import CharacteriseError, Job, Runner, run_job
+import ensub.runner as runner_module
+from ensub.runner import Job, Runner, RunError, run_job
 
 
 @dataclass
@@ -27,7 +27,7 @@ def fake_ngspice(answers):
 
 def test_a_failed_measure_is_rerun_with_a_longer_window(tmp_path, monkeypatch):
     run, calls = fake_ngspice({1.0: {"delay0": 1e-11, "slew0": None}, 10.0: {"slew0": 2e-11}})
-    monkeypatch.setattr(characterise, "run_deck", run)
+    monkeypatch.setattr(runner_module, "run_deck", run)
     job = Job("cell", "A-Z rise", StretchingRender(), ["delay0", "slew0"])
     values, hit, missing = run_job(job, tmp_path / "cache", tmp_path / "runs", 2)
     assert missing == [] and not hit
@@ -40,7 +40,7 @@ def test_a_failed_measure_is_rerun_with_a_longer_window(tmp_path, monkeypatch):
 
 def test_a_point_that_never_completes_is_named_and_not_cached(tmp_path, monkeypatch):
     run, calls = fake_ngspice({1.0: {"delay3": None}, 10.0: {"delay3": None}, 100.0: {"delay3": None}})
-    monkeypatch.setattr(characterise, "run_deck", run)
+    monkeypatch.setattr(runner_module, "run_deck", run)
     job = Job("sky130_fd_sc_hd__einvp_2", "TE-Z/three_state_enable/fall slew 1.5", StretchingRender(), ["delay3"])
     values, hit, missing = run_job(job, tmp_path / "cache", tmp_path / "runs", 2)
     assert missing == ["delay3"] and len(calls) == 3
@@ -50,10 +50,10 @@ def test_a_point_that_never_completes_is_named_and_not_cached(tmp_path, monkeypa
 def test_runner_fails_naming_cell_arc_and_point(tmp_path, monkeypatch):
     # the pool forks, so the workers see the patched run_deck
     run, _ = fake_ngspice({1.0: {"delay3": None}, 10.0: {"delay3": None}, 100.0: {"delay3": None}})
-    monkeypatch.setattr(characterise, "run_deck", run)
+    monkeypatch.setattr(runner_module, "run_deck", run)
     job = Job("sky130_fd_sc_hd__einvp_2", "TE-Z/three_state_enable/fall slew 1.5", StretchingRender(), ["delay3"])
     runner = Runner(tmp_path, 1, 2)
-    with pytest.raises(CharacteriseError, match=r"einvp_2 TE-Z/three_state_enable/fall slew 1.5: no value for delay3"):
+    with pytest.raises(RunError, match=r"einvp_2 TE-Z/three_state_enable/fall slew 1.5: no value for delay3"):
         runner.run([job], "test")
 
 
@@ -61,7 +61,7 @@ def test_runner_fails_naming_cell_arc_and_point(tmp_path, monkeypatch):
 
 def test_a_value_that_needs_a_window_100_times_longer_is_found(tmp_path, monkeypatch):
     run, calls = fake_ngspice({1.0: {"delay0": None}, 10.0: {"delay0": None}, 100.0: {"delay0": 3e-6}})
-    monkeypatch.setattr(characterise, "run_deck", run)
+    monkeypatch.setattr(runner_module, "run_deck", run)
     values, _, missing = run_job(Job("cell", "A-Z fall", StretchingRender(), ["delay0"]),
                                  tmp_path / "cache", tmp_path / "runs", 2)
     assert missing == [] and values == {"delay0": 3e-6} and len(calls) == 3
@@ -70,7 +70,7 @@ def test_a_value_that_needs_a_window_100_times_longer_is_found(tmp_path, monkeyp
 def test_a_value_that_needs_a_window_1000_times_longer_is_missing(tmp_path, monkeypatch):
     answers = {1.0: {"delay0": None}, 10.0: {"delay0": None}, 100.0: {"delay0": None}, 1000.0: {"delay0": 3e-5}}
     run, calls = fake_ngspice(answers)
-    monkeypatch.setattr(characterise, "run_deck", run)
+    monkeypatch.setattr(runner_module, "run_deck", run)
     _, _, missing = run_job(Job("cell", "A-Z fall", StretchingRender(), ["delay0"]),
                             tmp_path / "cache", tmp_path / "runs", 2)
     assert missing == ["delay0"] and len(calls) == 3
@@ -93,10 +93,10 @@ def test_runner_names_only_the_point_past_the_retry_limit(tmp_path, monkeypatch)
         label, stretch = text.split()[1], float(text.split()[3])
         return {"delay0": 1e-6 if stretch >= needed[label] else None}
 
-    monkeypatch.setattr(characterise, "run_deck", run)
+    monkeypatch.setattr(runner_module, "run_deck", run)
     jobs = [Job("sky130_fd_sc_hd__einvn_1", f"A-Z/combinational/rise {label}", LabelledRender(label), ["delay0"])
             for label in needed]
-    with pytest.raises(CharacteriseError) as raised:
+    with pytest.raises(RunError) as raised:
         Runner(tmp_path, 1, 2).run(jobs, "test")
     message = str(raised.value)
     assert "A-Z/combinational/rise slower: no value for delay0 after 2 longer windows" in message

@@ -3,10 +3,11 @@ import re
 from pathlib import Path
 
 from ..arcs import edges
-from ..characterise import LOAD_UNIT, TIME_UNIT, transition_job
+from ..characterise import transition_job
 from ..interp import bilinear
+from ..pending import PENDING, read_pending
+from ..runner import LOAD_UNIT, TIME_UNIT
 from .common import CheckError, Comparison, run_check, timing_bound, written_edges
-from .coverage import PENDING, read_pending
 
 ITEM_NAME = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^/~-]+)-(?P<pin>[^/~]+)"
                        r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between)?$")

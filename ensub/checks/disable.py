@@ -3,8 +3,9 @@ from dataclasses import dataclass, replace
 
 from ..arcs import disable_edges
 from ..benches import ramp_times, release_deck, window
-from ..characterise import EDGE_START, LOAD_UNIT, TIME_UNIT, DisableRender, FixedRender, Job, disable_job, estimates
+from ..characterise import disable_job, estimates
 from ..interp import bilinear
+from ..runner import EDGE_START, LOAD_UNIT, TIME_UNIT, DisableRender, FixedRender, Job
 from .arcs import off_grid_points
 from .common import CheckError, Comparison, run_check, timing_bound, written_edges
 

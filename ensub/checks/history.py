@@ -2,21 +2,22 @@ import dataclasses
 import json
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from ..arcs import edges
 from ..bus import short
-from ..characterise import TIME_UNIT, CharacteriseError, Runner, external_loads, settings_for, transition_job
+from ..characterise import external_loads, settings_for, transition_job
 from ..extract import ExtractError
 from ..interp import bilinear
 from ..kit import KitError
+from ..libread import LibraryError, read_library
+from ..outputs import report_path
+from ..pending import PENDING, gives_figure, read_pending, scoped_rows
+from ..runner import TIME_UNIT, Runner, RunError
 from ..spice import SpiceError
 from .arcs import SENSE_KEYS, find_timing
-from .common import ERROR_PCT, ERROR_PS, CheckError, read_library, timing_bound, written_edges
-from .coverage import PENDING, gives_figure, read_pending, scoped_rows
+from .common import ERROR_PCT, ERROR_PS, CheckError, timing_bound, written_edges
 
 NAME = "check history"
-REPORT = Path("build/reports/history.md")
 ENABLE = "three_state_enable"
 ROW_PREFIX = "ensub:history:"
 ROW_KEY = re.compile(rf"{re.escape(ROW_PREFIX)}(?P<corner>[^/\s]+)/(?P<cell>[^/\s]+)/[^/\s]+/(?:rise|fall)/[^/\s]+")
@@ -25,17 +26,26 @@ LOAD_REGIONS = ("light", "heavy")   # first and last index_2
 
 
 @dataclass(frozen=True)
-class Known:
+class Fixed:
     cell: str          # short name
     related_pin: str
     edge: str          # output edge
     slew: float        # ns
     index: float       # pF, total net capacitance
-    region: str = "known"
+
+    @property
+    def region(self):
+        return f"{self.slew:g}ns-{self.index * 1000:g}fF"
+
+    def matches(self, cell, edge):
+        return (short(cell.name) == self.cell and edge.arc.related_pin == self.related_pin
+                and edge.output_edge == self.edge)
 
 
-# The long hold was first seen here (design review L5), so it is run at the kit corner whenever the cell is.
-KNOWN = Known("einvp_2", "TE", "fall", 1.302, 0.005229)
+# Off-grid points whose long hold was slower than the table at two reviews (design review L5 and the review
+# of 53cd31e). They run at the kit corner whenever their cell is configured.
+FIXED = (Fixed("einvp_2", "TE", "fall", 1.302, 0.005229),
+         Fixed("einvn_4", "TE_B", "rise", 0.1015, 0.006918))
 
 
 @dataclass
@@ -108,7 +118,7 @@ def external_load(cell, edge, index, z_capacitance, convention):
 
 def history_points(cells, settings, library, corner, kit_corner):
     """Enable decks with the DC hold: one per slew region of each enable edge across both load regions,
-    and one for the known point when the corner is the kit corner (a name) and the cell is configured."""
+    and one for each fixed point of the edge when the corner is the kit corner (a name)."""
     jobs = []
     for cell in cells:
         setting = dataclasses.replace(settings[cell.name], hold_history="dc")
@@ -120,9 +130,9 @@ def history_points(cells, settings, library, corner, kit_corner):
             wanted = [(slew_region, index_1[row], [(load_region, index_2[column]) for load_region, column
                                                    in zip(LOAD_REGIONS, (0, -1))])
                       for slew_region, row in zip(SLEW_REGIONS, (0, -1))]
-            if (corner == kit_corner and short(cell.name) == KNOWN.cell and edge.arc.related_pin == KNOWN.related_pin
-                    and edge.output_edge == KNOWN.edge):
-                wanted.append((None, KNOWN.slew, [(KNOWN.region, KNOWN.index)]))
+            if corner == kit_corner:
+                wanted += [(None, fixed.slew, [(fixed.region, fixed.index)]) for fixed in FIXED
+                           if fixed.matches(cell, edge)]
             for slew_region, slew, loads in wanted:
                 regions = [region if slew_region is None else f"{slew_region}-{region}" for region, _ in loads]
                 placed = [external_load(cell, edge, index, z_capacitance, setting.load_index) for _, index in loads]
@@ -212,8 +222,8 @@ def table(judgements):
 def report(run, judgements, failures):
     points = [j.point for j in judgements if j.point is not None]
     rows = [j for j in judgements if j.point is None]
-    known = (f"{KNOWN.cell} {KNOWN.related_pin}-Z {KNOWN.edge} at {KNOWN.slew:g} ns and {KNOWN.index * 1000:g} fF "
-             f"(region {KNOWN.region})")
+    fixed = " and ".join(f"{point.cell} {point.related_pin}-Z {point.edge} at {point.slew:g} ns and "
+                         f"{point.index * 1000:g} fF" for point in FIXED)
     text = f"""# Enable delay after a long hold
 
 Written by `ensub check history`. Run: {run}.
@@ -222,7 +232,7 @@ The enable bench of the libraries holds Z at the other rail for a short time bef
 Here the same bench holds Z there from the DC operating point, as on a bus that has been idle for long,
 and the switch opens at the start of the enable ramp. It runs at the four corners of every written
 enable table (fast and slow are the first and last slew, light and heavy the first and last load) and,
-at the kit corner, at {known}.
+at the kit corner, at the fixed off-grid points {fixed}, whose region is their slew and load.
 The load is the index, the total net capacitance, so the bench places the index minus the written Z
 capacitance. The table value is read by bilinear interpolation, and the difference is taken over it.
 
@@ -259,6 +269,8 @@ def record(judgement):
 # CHECK
 
 def main(project, arguments, pending=PENDING):
+    run = getattr(arguments, "run", None)
+    output = report_path(getattr(arguments, "output", None), project.build / "reports" / "history.md", project.build, run)
     failures = []
     points = []
     ran = set()
@@ -274,7 +286,7 @@ def main(project, arguments, pending=PENDING):
                 jobs = history_points(cells, settings, library, corner["name"], kit_corner)
                 points += collect(jobs, runner.run(jobs, f"{corner['name']} long hold"))
                 ran |= {(corner["name"], short(cell.name)) for cell in cells}
-            except (CheckError, CharacteriseError, SpiceError) as error:
+            except (CheckError, LibraryError, RunError, SpiceError) as error:
                 failures.append(f"{corner['name']}: {error}")
     except (ExtractError, KitError, CheckError) as error:
         failures.append(str(error))
@@ -286,9 +298,8 @@ def main(project, arguments, pending=PENDING):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"check": "history", "failures": failures,
                                "points": [record(j) for j in judgements]}, indent=1))
-    output = Path(arguments.output) if getattr(arguments, "output", None) else REPORT
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(report(getattr(arguments, "run", None) or "not named", judgements, failures))
+    output.write_text(report(run or "not named", judgements, failures))
     print(f"{NAME}: wrote {output}")
 
     for failure in failures:

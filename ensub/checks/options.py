@@ -2,7 +2,8 @@ import dataclasses
 
 from ..arcs import disable_edges, edges, outputs_of
 from .. import spice
-from ..characterise import TIME_UNIT, disable_job, external_loads, transition_job
+from ..characterise import disable_job, external_loads, transition_job
+from ..runner import TIME_UNIT
 from ..spice import SpiceError
 from .arcs import SENSE_KEYS, find_timing
 from .disable import find_disable

@@ -1,6 +1,7 @@
 from ..arcs import capacitance_states, outputs_of
 from ..benches import pin_ac_deck
-from ..characterise import LOAD_UNIT, FixedRender, Job, z_definition
+from ..characterise import z_definition
+from ..runner import LOAD_UNIT, FixedRender, Job
 from .common import CheckError, Comparison, run_check
 
 BOUND_PCT = 20.0

@@ -4,22 +4,22 @@ round trip; one path's arcs summed from the Liberty tables; bus paths of every c
 of itself."""
 import json
 from dataclasses import asdict
-from pathlib import Path
 
 from ..bus import (COUNTS, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, driver_pins, failed, judge,
                    verilog)
-from ..characterise import TIME_UNIT, CharacteriseError, Runner
 from ..extract import ExtractError
 from ..kit import KitError
+from ..libread import LibraryError, read_library
+from ..outputs import report_path
+from ..pending import PENDING, read_pending
 from ..paths import (BOUND_PCT, SDF_ARRIVAL_PS, SUM_PCT, PathError, PathResult, arc_sum, case_problems,
                      design_paths, disabled_arcs, parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
+from ..runner import TIME_UNIT, Runner, RunError
 from ..spice import SpiceError
 from ..synth import DESIGNS, MappingError, map_design
-from .common import CheckError, read_library
-from .coverage import PENDING, read_pending
+from .common import CheckError
 
 NAME = "check paths"
-REPORT = Path("reports/paths.md")
 SUM_PATH = "data"
 
 
@@ -278,6 +278,8 @@ Largest error: {top.error_pct:+.1f} % ({top.corner} {top.case.name}); {len(misse
 
 
 def main(project, arguments, pending=PENDING):
+    run = getattr(arguments, "run", None)
+    output = report_path(getattr(arguments, "output", None), project.build / "reports" / "paths.md", project.build, run)
     failures = []
     results, bus, sums, sdfs, designs = [], [], [], [], []
     ran = []
@@ -290,7 +292,7 @@ def main(project, arguments, pending=PENDING):
         for corner in project.corners():
             try:
                 library = read_library(project.library(corner))
-            except CheckError as error:
+            except LibraryError as error:
                 failures.append(f"{corner['name']}: {error}")
                 continue
             try:
@@ -301,7 +303,7 @@ def main(project, arguments, pending=PENDING):
                 sdfs += corner_sdfs
                 designs.append(used)
                 failures += [f"{corner['name']}: {problem}" for problem in problems]
-            except (PathError, MappingError, CheckError, CharacteriseError, SpiceError) as error:
+            except (PathError, MappingError, CheckError, RunError, SpiceError) as error:
                 failures.append(f"{corner['name']}: {error}")
             ran.append(corner["name"])
             try:
@@ -309,7 +311,7 @@ def main(project, arguments, pending=PENDING):
                                                           library)
                 bus += corner_bus_results
                 failures += [f"{corner['name']} bus paths: {problem}" for problem in problems]
-            except (PathError, CheckError, CharacteriseError, SpiceError) as error:
+            except (PathError, CheckError, RunError, SpiceError) as error:
                 failures.append(f"{corner['name']} bus paths: {error}")
     except (ExtractError, KitError, PathError) as error:
         failures.append(str(error))
@@ -327,13 +329,11 @@ def main(project, arguments, pending=PENDING):
                  "spice": r.spice, "error_pct": r.error_pct, "kit_sta": r.kit, "key": j.key, "verdict": j.verdict}
                 for r, j in zip(bus, judgements)]}, indent=1))
     if results or bus:
-        output = Path(arguments.output) if getattr(arguments, "output", None) else REPORT
         output.parent.mkdir(parents=True, exist_ok=True)
-        run = getattr(arguments, "run", None) or "not named"
         if results:
-            text = report(run, results, sums, sdfs, designs)
+            text = report(run or "not named", results, sums, sdfs, designs)
         else:
-            text = f"# Whole timed paths\n\nWritten by `ensub check paths`. Run: {run}.\n\nNo whole path was timed.\n"
+            text = f"# Whole timed paths\n\nWritten by `ensub check paths`. Run: {run or 'not named'}.\n\nNo whole path was timed.\n"
         output.write_text(text + bus_section(bus, judgements))
         print(f"{NAME}: wrote {output}")
     for failure in failures:

@@ -1,0 +1,170 @@
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tqdm import tqdm
+
+from .benches import DisablePoint, Point, Setting, disable_deck, transition_deck
+from .measure import MeasureError, disable_crossing, disable_current, read_columns
+from .spice import Cache, SpiceError, deck_key, run_deck
+
+TIME_UNIT = 1e-9   # library time unit, s
+LOAD_UNIT = 1e-12  # library capacitance unit, F
+EDGE_START = 20e-12
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclass
+class Job:
+    cell: str
+    what: str
+    render: object   # callable(stretch) -> deck text, picklable
+    names: list      # values that must come back
+    context: dict = field(default_factory=dict)
+
+
+@dataclass
+class TransitionRender:
+    setting: Setting
+    edge: object
+    slew: float
+    points: list
+    stretchable = True
+
+    def __call__(self, stretch=1.0, only=None):
+        points = [Point(p.index, p.load, p.stop * stretch, p.points) for p in self.points
+                  if only is None or p.index in only]
+        return transition_deck(self.setting, self.edge, self.slew, points, EDGE_START, TIME_UNIT)
+
+
+@dataclass
+class DisableRender:
+    setting: Setting
+    edge: object
+    points: list   # DisablePoint
+    stretchable = True
+
+    def __call__(self, stretch=1.0, only=None):
+        points = [DisablePoint(p.index, p.slew, p.load, p.stop * stretch, p.points) for p in self.points
+                  if only is None or p.index in only]
+        return disable_deck(self.setting, self.edge, points, EDGE_START, TIME_UNIT)
+
+    def collect(self, values, folder):
+        """Disable delay of each point from the held and the rail-held currents written by the deck."""
+        return self.measure(values, folder, {"delay": True})
+
+    def measure(self, values, folder, kinds):
+        """Values named kind+index for each point; kinds maps each name to whether the rail-held copy's
+        current is subtracted before the crossing is searched."""
+        for point in self.points:
+            index = point.index
+            if f"middle{index}" not in values:
+                continue
+            middle = values[f"middle{index}"]
+            label = f"{self.setting.cell} {self.edge.name} at {point.slew:.4g} ns"
+            try:
+                if middle is None:
+                    raise MeasureError(f"{label}: the input never crossed its threshold")
+                path = Path(folder) / f"disable{index}.txt"
+                times, held, rail = read_columns(path, 2)
+                path.unlink()
+            except MeasureError as error:
+                values.update({f"{name}{index}": None for name in kinds})
+                values[f"reason{index}"] = str(error)
+                continue
+            for name, subtract in kinds.items():
+                try:
+                    crossing, on = disable_crossing(times, disable_current(held, rail, subtract), EDGE_START, label)
+                    values[f"{name}{index}"] = crossing - middle
+                    if subtract:
+                        values[f"on{index}"] = on
+                except MeasureError as error:
+                    values[f"{name}{index}"] = None
+                    values[f"reason{index}"] = str(error)
+        return values
+
+
+@dataclass
+class FixedRender:
+    text: str
+    stretchable = False
+
+    def __call__(self, stretch=1.0, only=None):
+        return self.text
+
+
+def run_job(job, cache_folder, run_root, retries):
+    """One deck, from the cache when its text was run before. Returns (values, hit, missing)."""
+    cache = Cache(cache_folder)
+    text = job.render()
+    key = deck_key(text)
+    cached = cache.get(key)
+    if cached is not None:
+        return cached, True, []
+    folder = Path(run_root) / f"worker-{os.getpid()}"
+    collect = getattr(job.render, "collect", lambda values, folder: values)
+    values = collect(run_deck(text, folder), folder)
+    missing = [n for n in job.names if values.get(n) is None]
+    stretch = 1.0
+    for _ in range(retries):
+        if not missing or not job.render.stretchable:
+            break
+        stretch *= 10
+        indices = {point_index(n) for n in missing}
+        again = collect(run_deck(job.render(stretch, indices), folder), folder)
+        values.update({n: v for n, v in again.items()
+                       if n in missing or (n not in job.names and point_index(n) in indices)})
+        missing = [n for n in job.names if values.get(n) is None]
+    if not missing:
+        values = {n: v for n, v in values.items() if not n.startswith("reason")}
+        cache.put(key, values)
+    return values, False, missing
+
+
+def point_index(name):
+    match = re.search(r"\d+$", name)
+    return int(match.group()) if match else None
+
+
+class Runner:
+    def __init__(self, build, workers, retries):
+        self.cache = Path(build) / "cache"
+        self.runs = Path(build) / "runs"
+        self.workers = workers
+        self.retries = retries
+        self.simulated = 0
+        self.hits = 0
+
+    def run(self, jobs, label):
+        results = [None] * len(jobs)
+        failures = []
+        with ProcessPoolExecutor(max_workers=self.workers) as pool, \
+                tqdm(total=len(jobs), desc=label, unit="deck", mininterval=0.1 if sys.stderr.isatty() else 30) as bar:
+            futures = {pool.submit(run_job, job, self.cache, self.runs, self.retries): n for n, job in enumerate(jobs)}
+            for future in as_completed(futures):
+                n = futures[future]
+                try:
+                    values, hit, missing = future.result()
+                except SpiceError as error:
+                    failures.append(f"{jobs[n].cell} {jobs[n].what}: {error}")
+                    bar.update(1)
+                    continue
+                self.hits += hit
+                self.simulated += not hit
+                if missing:
+                    reasons = sorted({values[f"reason{point_index(m)}"] for m in missing
+                                      if values.get(f"reason{point_index(m)}")})
+                    failures.append(f"{jobs[n].cell} {jobs[n].what}: no value for {', '.join(missing)} "
+                                    f"after {self.retries} longer windows" + "".join(f"; {r}" for r in reasons))
+                results[n] = values
+                bar.update(1)
+                bar.set_postfix(simulated=self.simulated, cached=self.hits, refresh=False)
+        if failures:
+            raise RunError("failed points, no value substituted:\n  " + "\n  ".join(failures))
+        return results
