@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, and S1 to S3 from the first runs of the subthreshold rungs.
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, and V1 to V4 from the review of main at 53cd31e.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +123,19 @@ The plan was reviewed before design work by readings that each worked concrete f
      - high
      - The path check disables the A to Z arc of every driver that a case's held enable turns off; the largest path is within 4.6 % at every corner.
      - tests/test_paths.py (disabled_arcs, the case list handed to OpenSTA); ``ensub check paths``.
+   * - V1. einvn_4 TE_B to Z enable rise at 0.1015 ns and 6.918 fF is 87.96 ps in the table and 92.75 ps with Z held from the DC operating point (+5.2 %), the one miss of 144 off-grid points drawn at random at review.
+     - medium
+     - The point is a second fixed off-grid point of ``ensub check history`` at the kit corner, beside L5's, and both stand in signoff/pending with their figures (93.6 ps here, +6.5 %).
+     - tests/test_history.py (each fixed point on its own cell and edge); the history stage in CI.
+   * - V2. ensub/synth.py and ensub/kitreport.py read Liberty through ensub/checks, and ensub/paths.py took the runner from ensub/characterise.py.
+     - low
+     - ensub/libread.py holds the reader, ensub/runner.py the jobs, renders, runner and units, ensub/pending.py the pending list reader, and kit_corner_name is in ensub/kit.py. Only the command line imports the check modules, to run them.
+     - a cached rebuild of configs/ci.toml after the move: 0 decks simulated and the library's sha256 unchanged.
+   * - V3. ``make run`` on a fresh clone rewrote the committed reports/paths.md with "Run: not named.", so the checkout was left modified.
+     - medium
+     - Every report goes under build/reports/ by default, and a report outside the build folder is refused unless ``--run`` names its run. ``make run REPORTS=reports`` writes the committed reports.
+     - tests/test_outputs.py; ``git status`` after ``make run`` on a fresh clone.
+   * - V4. libs/ensub__tt_025C_1v80.lib held two cells from an earlier run, and nothing compared it with what CI builds.
+     - medium
+     - ``ensub liberty`` cuts the cells of ``[liberty.sample]`` from each library into build/lib/sample/, and signoff's rebuilt item compares each committed sample with it (signoff/kit.toml, and the full ladder scope for tt_025C_0v60).
+     - signoff's rebuilt item in CI and in ``make run``; tests/test_liberty.py (the sample cut); tests/test_ladder.py (the scope's rebuilt entry).

@@ -10,7 +10,7 @@ from .characterise import CharacteriseError, characterise
 from .extract import ExtractError, extract_cell
 from .kit import Kit, KitError, kit_corner_name, read_kit_liberty
 from .liberty import LibertyError, missed, write_library, write_sample
-from .outputs import OutputError
+from .outputs import OutputError, report_path
 from .runner import Runner, RunError
 from .spice import SpiceError
 from .twostage import StaError, main as twostage
@@ -220,6 +220,8 @@ def command_report(project, arguments):
 
 
 def command_run(project, arguments):
+    # refuse a paths report that needs a run before the hour of characterisation, not after it
+    report_path(arguments.output, project.build / "reports" / "paths.md", project.build, arguments.run)
     command_extract(project, arguments)
     if ladder.ladder_enabled(project.config):
         command_devices(project, arguments)

@@ -29,3 +29,10 @@ def test_a_check_refuses_a_committed_report_without_a_run_before_it_runs(tmp_pat
     assert main(["--config", str(ROOT / "configs" / "ci.toml"), "check", "paths", "--output", str(output)]) == 1
     assert "must name its run (--run)" in capsys.readouterr().err
     assert not output.exists()
+
+
+def test_the_main_job_refuses_it_before_it_extracts(tmp_path, capsys):
+    output = tmp_path / "paths.md"
+    assert main(["--config", str(ROOT / "configs" / "ci.toml"), "run", "--output", str(output)]) == 1
+    captured = capsys.readouterr()
+    assert "must name its run (--run)" in captured.err and "extracted" not in captured.out

@@ -112,7 +112,7 @@ The hold closes over 10 ps and opens over 0.1 ps. It is a voltage-controlled cur
 
 ### Enable history
 
-The enable delay depends on how long Z sat at the other rail, because the inner stack node charges through the A device meanwhile. The bench holds Z for 30 intrinsic delays, which agrees with the kit and with signoff's own run at tt_025C_1v80. `ensub check history` runs every enable arc again with Z held at the other rail from the DC operating point (the state of a bus held for long), at the four corners of its table, and at the kit corner also at einvp_2's enable fall at 1.302 ns and 5.229 fF. A point where the long hold is slower than the table by more than 5 percent or 2 ps stands in signoff/pending as `ensub:history:CORNER/CELL/ARC/EDGE/REGION` with its figure. The spread, from `ensub --config configs/ensub.toml check history` on the full run of 2026-12-20 (build/reports/history-full.md has every point):
+The enable delay depends on how long Z sat at the other rail, because the inner stack node charges through the A device meanwhile. The bench holds Z for 30 intrinsic delays, which agrees with the kit and with signoff's own run at tt_025C_1v80. `ensub check history` runs every enable arc again with Z held at the other rail from the DC operating point (the state of a bus held for long), at the four corners of its table, and at the kit corner also at two fixed off-grid points whose long hold was slower than the table at review: einvp_2's enable fall at 1.302 ns and 5.229 fF (design review L5) and einvn_4's enable rise at 0.1015 ns and 6.918 fF (V1). A fixed point's region is its slew and load, as in `1.302ns-5.229fF`. A point where the long hold is slower than the table by more than 5 percent or 2 ps stands in signoff/pending as `ensub:history:CORNER/CELL/ARC/EDGE/REGION` with its figure. The spread, from `ensub --config configs/ensub.toml check history` on the full run of 2026-12-20 (build/reports/history-full.md has every point):
 
 | corner | points | beyond the bound | heavy load, long hold slower by | light load, long hold slower by | largest |
 |---|---|---|---|---|---|
@@ -124,7 +124,7 @@ The enable delay depends on how long Z sat at the other rail, because the inner 
 | tt_025C_0v70 | 48 | 16 | 0.1 to 4.9 % | 0.6 to 17.9 % | ebufn_2 TE_B rise at 0.01 ns: 24.6 ns against 29.0 ns |
 | tt_025C_0v60 | 48 | 15 | 0.1 to 4.0 % | 0.6 to 17.8 % | ebufn_2 TE_B rise at 0.01 ns: 122.9 ns against 144.8 ns |
 
-At the heavy load the inner node's charge is small beside the load, and the long hold is at most 5.1 percent slower. At the light load it grows to 18 percent on the rungs, mostly on the rising enable. The known einvp_2 point is 35.1 ps in the table and 46.3 ps after the long hold (+31.7 percent). At tt_025C_1v80 the einvp cells' slow enable fall is negative, so there the percentage is large while the shift is 15 to 17 ps.
+At the heavy load the inner node's charge is small beside the load, and the long hold is at most 5.1 percent slower. At the light load it grows to 18 percent on the rungs, mostly on the rising enable. The fixed einvp_2 point is 35.1 ps in the table and 46.3 ps after the long hold (+31.7 percent). The fixed einvn_4 point is 87.9 ps in the table and 93.6 ps after the long hold (+6.5 percent, 5.70 ps against a bound of 4.68 ps; `ensub --config configs/ci.toml check history`, 2026-12-20), against 92.75 ps in the review's own run. Both stand in signoff/pending. At tt_025C_1v80 the einvp cells' slow enable fall is negative, so there the percentage is large while the shift is 15 to 17 ps.
 
 ### Disable arcs
 
@@ -272,7 +272,7 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 | `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges, at tt_025C_1v80 only | table between half the release delay and the release delay |
 | `ensub check options` | the first point of every arc edge, disable arcs included, once with gmin, abstol and chgtol ten times smaller and once with the step ten times smaller | 5 % or 2 ps |
 | `ensub check outcap` | Z capacitance against AC analysis at the rails | 20 % |
-| `ensub check history` | every enable arc with Z held from the DC operating point, at the four corners of its table | 5 % or 2 ps slower, a miss listed in signoff/pending |
+| `ensub check history` | every enable arc with Z held from the DC operating point, at the four corners of its table, and two fixed off-grid points at the kit corner | 5 % or 2 ps slower, a miss listed in signoff/pending |
 | `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v, or synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone, onto every written library | no warning, no unmapped instance, every cell of the library used |
 | `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf; 1 % for the sum |
