@@ -116,7 +116,7 @@ The enable delay depends on how long Z sat at the other rail, because the inner 
 
 | corner | points | beyond the bound | heavy load, long hold slower by | light load, long hold slower by | largest |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 49 | 14 | 0.3 to 1.6 % | 1.3 to 45.5 % | einvp_2 TE fall at 1.5 ns, 2.94 fF: -36.4 ps against -19.8 ps |
+| tt_025C_1v80 | 50 | 15 | 0.3 to 1.6 % | 1.3 to 45.5 % | einvp_2 TE fall at 1.5 ns, 2.94 fF: -36.4 ps against -19.8 ps |
 | tt_025C_1v28 | 48 | 15 | 0.2 to 2.6 % | 0.9 to 13.0 % | einvn_4 TE_B rise at 0.01 ns: 107.1 ps against 121.0 ps |
 | tt_025C_1v10 | 48 | 15 | 0.2 to 3.3 % | 0.7 to 14.6 % | einvn_4 TE_B rise at 0.01 ns: 230.6 ps against 264.3 ps |
 | tt_025C_0v95 | 48 | 13 | 0.1 to 4.2 % | 0.6 to 15.7 % | ebufn_2 TE_B rise at 0.01 ns: 864.6 ps against 1001 ps |
@@ -124,7 +124,7 @@ The enable delay depends on how long Z sat at the other rail, because the inner 
 | tt_025C_0v70 | 48 | 16 | 0.1 to 4.9 % | 0.6 to 17.9 % | ebufn_2 TE_B rise at 0.01 ns: 24.6 ns against 29.0 ns |
 | tt_025C_0v60 | 48 | 15 | 0.1 to 4.0 % | 0.6 to 17.8 % | ebufn_2 TE_B rise at 0.01 ns: 122.9 ns against 144.8 ns |
 
-At the heavy load the inner node's charge is small beside the load, and the long hold is at most 5.1 percent slower. At the light load it grows to 18 percent on the rungs, mostly on the rising enable. The fixed einvp_2 point is 35.1 ps in the table and 46.3 ps after the long hold (+31.7 percent). The fixed einvn_4 point is 87.9 ps in the table and 93.6 ps after the long hold (+6.5 percent, 5.70 ps against a bound of 4.68 ps; `ensub --config configs/ci.toml check history`, 2026-12-20), against 92.75 ps in the review's own run. Both stand in signoff/pending. At tt_025C_1v80 the einvp cells' slow enable fall is negative, so there the percentage is large while the shift is 15 to 17 ps.
+The kit corner's row counts the fixed einvn_4 point (`make run` at 8959259, 2026-12-20). Every other figure of that run's history check is the same as above. At the heavy load the inner node's charge is small beside the load, and the long hold is at most 5.1 percent slower. At the light load it grows to 18 percent on the rungs, mostly on the rising enable. The fixed einvp_2 point is 35.1 ps in the table and 46.3 ps after the long hold (+31.7 percent). The fixed einvn_4 point is 87.9 ps in the table and 93.6 ps after the long hold (+6.5 percent, 5.70 ps against a bound of 4.68 ps; `ensub --config configs/ci.toml check history`, 2026-12-20), against 92.75 ps in the review's own run. Both stand in signoff/pending. At tt_025C_1v80 the einvp cells' slow enable fall is negative, so there the percentage is large while the shift is 15 to 17 ps.
 
 ### Disable arcs
 
@@ -136,7 +136,7 @@ The table load sits in parallel with an ideal source and cannot change the resul
 
 The reference copy was first built as the plan gives it, with Z held exactly at the previous rail. On ebufn_8 the 1 to Z delay then jumped from 13.3 ps to 5.1 ps between input slews of 10.8 and 11.0 ps, because the subtracted current showed a bump after the cutoff that peaked at 10.0 percent of the on current. The bump came from the coupled charge leaving the two copies at different rates (their inner stack nodes sat at different voltages). einvn_4 and ebufn_2 showed the same step, and refinement could not remove it. Moving the whole supply of the second copy to the hold level removed the step but shifted the internal inverter, which moved einvp_2's 1 to Z delay at 1.5 ns from 448 to 717 ps. With only the stack rail moved, all twelve disable tables are smooth and pass refinement. Without any subtraction, the raw current gave steps of up to 40 ps on ebufn_8 (trial runs of 2026-12-19 on the configs/ci.toml netlists).
 
-Below threshold the coupled current is a large share of the on current for the whole ramp. `ensub check disable` measures einvp_2's two disable edges at the smallest load, at 0.1 us (the design review's case) and at the largest slew of the rung's axis, once with the subtraction and once with the held copy's current alone, and writes both (build/checks/disable-subtraction.json, and the Disable subtraction table of reports/ladder.md for every rung). At 0.40 V (`ensub check disable` in the full run of reports/ladder.md, 2026-12-20; the CI scope gives the same values):
+Below threshold the coupled current is a large share of the on current for the whole ramp. `ensub check disable` measures einvp_2's two disable edges at the smallest load, at 0.1 us (the design review's case) and at the largest slew of the rung's axis, once with the subtraction and once with the held copy's current alone, and writes both (build/checks/disable-subtraction.json, and the Disable subtraction table of reports/ladder.md for every rung). At 0.40 V (`ensub check disable` in the first full run at 0779425 and again in `make run` at 8959259, 2026-12-20, with the same values; the CI scope gives them too):
 
 | edge | input slew | with the subtraction | without it |
 |---|---|---|---|
@@ -375,7 +375,9 @@ Per stage, against the ngspice arrival at each net of the path (build/checks/pat
 
 ### Ladder
 
-From the cold full run of reports/ladder.md (configs/ensub.toml, 2026-12-20): `ensub run` with six workers at commit 0779425 extracted the six cells, ran the device bench, characterised them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, wrote eleven libraries and ran the own checks in 63 minutes. Characterisation simulated 14 699 decks in 54 minutes (4 582 more came from the cache, repeats within the run). `bash ci/full_run.sh 6` then ran the two sign-offs, the stand-ins, coverage and the report on the same build in about 2 minutes, after the path check was run again with the changes of 45f2140 and 4bb4037 (Paths above).
+From the first cold full run (configs/ensub.toml, 2026-12-20): `ensub run` with six workers at commit 0779425 extracted the six cells, ran the device bench, characterised them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, wrote eleven libraries and ran the own checks in 63 minutes. Characterisation simulated 14 699 decks in 54 minutes (4 582 more came from the cache, repeats within the run). `bash ci/full_run.sh 6` then ran the two sign-offs, the stand-ins, coverage and the report on the same build in about 2 minutes, after the path check was run again with the changes of 45f2140 and 4bb4037 (Paths above).
+
+`make run WORKERS=6` on a fresh clone at 8959259 (2026-12-20, empty HOME) simulated the same 14 699 decks, and its paths report, its study report (plots included) and its ladder report came out the same as those of the first run but for the run line and the history count at tt_025C_1v80 (50 points, 15 beyond, with the fixed einvn_4 point). Its `ensub run` stage took 163 minutes, with a two-worker `make check` on the other cores for the first 53 of them. The run left `git status` clean. reports/ladder.md, reports/paths.md and reports/study.md are that run's reports.
 
 | figure | value |
 |---|---|
@@ -386,7 +388,7 @@ From the cold full run of reports/ladder.md (configs/ensub.toml, 2026-12-20): `e
 | off-grid direct runs of every delay and slew table, eleven corners | 2096 comparisons, worst 78 % of the bound (+4.35 %, einvp_8 A to Z fall transition at 1.28 V); worst at 0.35 V 52 % |
 | disable tables against direct off-grid runs | 230 comparisons down to 0.70 V, worst 51 % of the bound; below 0.70 V every disable arc is left out, so there is no table to compare |
 | options: gmin, abstol and chgtol ten times smaller, and the step ten times smaller | 1156 comparisons on every corner, worst 25 % of the bound; 12 % at 0.40 V and 16 % at 0.35 V |
-| enable history | 147 of 521 points beyond 5 % or 2 ps, listed |
+| enable history | 148 of 522 points beyond 5 % or 2 ps, listed (`make run` at 8959259, with the fixed einvn_4 point of design review V1; 147 of 521 before it) |
 | bus paths | 175 of 528 cases beyond 10 %, listed |
 
 The 33 exact-item rows name arcs items whose signoff run differs from our bench for a reason other than the load offset. All but the two at 0.80 and 0.70 V lie at 0.50 V and below. signoff runs its arcs decks at reltol 1e-3 and abstol 9.52e-15 A, which is about the pfet_01v8_hvt off current there, and its enable bench lets Z float before the enable ramp; at 0.35 V Z drifts by up to 158 mV in its runs before the edge, against at most 13 mV when the same decks run with our options. Each row gives signoff's value, the value of the same deck rerun with our options and a ten times finer step, and our table's, and `ensub check arcs` judges the item against a direct run of our bench.

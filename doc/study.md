@@ -48,7 +48,7 @@ An arc and corner pair "can stand in" for a column when every one of its points 
 
 ## Results
 
-From reports/study.md, `ensub study` at commit 6079421 on the build of the cold full run of 2026-12-20 (six cells, every rung and the kit corner).
+From reports/study.md, written by `make run` at 8959259 (2026-12-20, six cells, every rung and the kit corner). `ensub study` at commit 6079421 on the build of the first cold full run of 2026-12-20 gave the same report.
 
 - The fitted λ is not a DIBL coefficient. The point-by-point Eq. 11 fit gives λ = 1.47 to 2.08, 15 to 17 times the paper's PTM value of 0.1. At the smallest slew and load the Eq. 13 fit gives a median λ of 2.09 (nfet_01v8 edges) and 2.08 (pfet_01v8_hvt edges), within 1.6 percent of 2 (1 + η) = 2.12 and 2.11 from the device bench. The fitted λ is therefore the gate drive (the 1) and the factor 2 of Eq. 11, and the DIBL share, 2η = 0.115 on nfet_01v8, is about 5 percent of it.
 - Over whole tables the model cannot stand in. Point by point from 0.50 V, no arc and corner pair outside the fit rungs has every point within 10 percent for any column (0 of 324). With the slew axis scaled, Eq. 11 stands in at 11 pairs, Eq. 13 at 12, Eq. 13 with the time-scaled fit at 20 (all at 0.45 V, inside the fit range) and the zero-fit ratio at 19 (16 at 0.45 V and 3 at 0.35 V). Even the time-scaled fit leaves 0.35 V about 9 percent fast in the median and 0.60 V 21 to 30 percent fast, because the delay's supply sensitivity is not one constant over the ladder.

@@ -1,5 +1,10 @@
 # Liberty samples
 
-ensub__tt_025C_1v80.lib holds sky130_fd_sc_hd__einvp_2 and sky130_fd_sc_hd__ebufn_2 as `ensub liberty` wrote them in the cold `make check WORKERS=2` run of reports/ci-budget.md (fresh clone at commit 3e43808, 2026-12-19, configs/ci.toml). The two cell groups and the header were cut from the six-cell library of that run with `ensub.kit.cut_liberty`, and nothing else was changed. Each cell has its A to Z, three_state_enable and three_state_disable tables, pin capacitances and leakage. `signoff run signoff/kit.toml` gave SIGNOFF OPEN on the whole library, with only the arcs items that stand as 'tool:' rows in signoff/pending open.
+Each file holds a few cells of one written library with its header, cut by `ensub liberty` into build/lib/sample/ for the cells that `[liberty.sample]` of configs/ensub.toml names, in that order. Nothing else is changed. signoff's rebuilt item compares each committed file with the one just cut (Liberty figures within 1 %), so a sample that no longer matches the build fails sign-off: signoff/kit.toml holds the kit corner's pair in every CI run and full run, and signoff/ladder-full.toml (written by `ensub signoff-scope full`) holds the rung's pair in the full run.
 
-ensub__tt_025C_0v60.lib holds sky130_fd_sc_hd__einvn_1 at the lowest rung built, tt_025C_0v60 (tt, 25 C, 0.60 V), as `ensub liberty` wrote it in the full run of reports/ladder.md (configs/ensub.toml, 2026-12-20). The cell group and the header were cut from the six-cell library of that run with `ensub.kit.cut_liberty`. Its slew axes run from 0.01 ns to 6.35 us, its three_state_disable arc is left out (the probe at its 1 to Z crossing missed, as signoff/pending lists), and max_capacitance and default_max_transition are those of the six-cell rung.
+| file | cells | copied from |
+|---|---|---|
+| ensub__tt_025C_1v80.lib | sky130_fd_sc_hd__einvp_2, sky130_fd_sc_hd__ebufn_2 | build/lib/sample/ of `ensub --config configs/ci.toml liberty` at commit 8959259, 2026-12-20, on the characterisation of 11fdb21 from its cache (0 decks simulated, the six-cell library's sha256 unchanged) |
+| ensub__tt_025C_0v60.lib | sky130_fd_sc_hd__einvn_1 | build/lib/sample/ of `make run` on a fresh clone at commit 8959259, 2026-12-20 (configs/ensub.toml) |
+
+Each cell has its A to Z, three_state_enable and three_state_disable tables, pin capacitances and leakage, except where a table stands in signoff/pending as left out. On the rung, max_capacitance and default_max_transition are those of the six-cell library.

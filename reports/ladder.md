@@ -1,6 +1,6 @@
 # Supply ladder
 
-Written by `ensub report ladder`. Run: the cold full run of 2026-12-20 on this machine: ensub run on configs/ensub.toml with six workers at commit 0779425 (14699 decks simulated, 63 minutes), then bash ci/full_run.sh 6 at commit 4bb4037 on the same build (the path decks of the enable cases simulated again after the td fix of 45f2140, the OpenSTA path cases with the A to Z arcs of disabled drivers disabled, signoff on the kit and the whole ladder, the stand-ins and coverage), then ensub characterise from the cache (no deck simulated, libraries unchanged) and this report at commit 8fb1866 for the crossing verdicts.
+Written by `ensub report ladder`. Run: make run at 8959259, 2026-12-20.
 
 Every rung is tt at 25 C. The slew axis of each input pin is the kit's seven points plus points at the kit's ratio until the largest A to Z output slew at the largest load is covered, and refinement adds up to twelve points per axis in up to five rounds. Every interval where a delay changes sign is probed at its interpolated zero, with a 2 ps bound. A data or enable arc that misses there ends its pin's axis below the interval, and a disable arc that misses is left out. Figures are shares of each check's bound (5 % or 2 ps). The stand-in reads signoff's ladder report, so it has no items at tt_025C_1v80, and a rung whose disable arcs are all left out has no disable comparison.
 
@@ -336,7 +336,7 @@ Whole paths are held to 10 %. A bus case or enable history point that misses sta
 
 | rung | whole paths within 10 % | worst whole path | bus cases that miss | enable history points beyond 5 % or 2 ps |
 |---|---|---|---|---|
-| tt_025C_1v80 | 16 of 16 | -8.4 % (light smallest:d1-rise:m-fall) | 22 of 48 | 14 of 49 |
+| tt_025C_1v80 | 16 of 16 | -8.4 % (light smallest:d1-rise:m-fall) | 22 of 48 | 15 of 50 |
 | tt_025C_1v28 | 15 of 16 | -10.1 % (light smallest:d1-rise:m-fall) | 21 of 48 | 15 of 48 |
 | tt_025C_1v10 | 15 of 16 | -10.7 % (light smallest:d1-rise:m-fall) | 18 of 48 | 15 of 48 |
 | tt_025C_0v95 | 14 of 16 | -11.3 % (light smallest:d1-rise:m-fall) | 15 of 48 | 13 of 48 |

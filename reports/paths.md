@@ -1,6 +1,6 @@
 # Whole timed paths
 
-Written by `ensub check paths`. Run: the cold full run of 2026-12-20 on this machine: ensub run on configs/ensub.toml with six workers at commit 0779425 (14699 decks simulated, 63 minutes), then bash ci/full_run.sh 6 at commit 4bb4037 on the same build (the path decks of the enable cases simulated again after the td fix of 45f2140, the OpenSTA path cases with the A to Z arcs of disabled drivers disabled, signoff on the kit and the whole ladder, the stand-ins and coverage).
+Written by `ensub check paths`. Run: make run at 8959259, 2026-12-20.
 
 Yosys (synth/map.tcl) maps onto each library the design whose cells are exactly the library's:
 - synth/tristate_bus.v: ebufn_2, ebufn_8, einvn_1, einvn_4, einvp_2, einvp_8

@@ -1,6 +1,6 @@
 # Model study
 
-Written by `ensub study`. Run: ensub study at commit 6079421 on the build of the cold full run of 2026-12-20 (reports/ladder.md names it), with build/devices/devices.json rewritten by ensub devices at 43369a2 for the study window (on currents unchanged).
+Written by `ensub study`. Run: make run at 8959259, 2026-12-20.
 
 Every cell, arc and edge is fitted on VDD1 = 0.5 V and VDD2 = 0.4 V at VT = 25.693 mV. The signed error is predicted over simulated delay less one, so a negative error is a model faster than ngspice. A point enters only where both delays are positive, and a predicted point must lie inside the table it is predicted from. The method is in doc/study.md. These are study figures and no bound of CI is set on them.
 
