@@ -221,7 +221,7 @@ def command_report(project, arguments):
 
 def command_run(project, arguments):
     # refuse a paths report that needs a run before the hour of characterisation, not after it
-    report_path(arguments.output, project.build / "reports" / "paths.md", project.build, arguments.run)
+    report_path(arguments.output, project.build, "paths.md", arguments.run)
     command_extract(project, arguments)
     if ladder.ladder_enabled(project.config):
         command_devices(project, arguments)

@@ -381,7 +381,7 @@ def collect(project, arguments):
 
 
 def main(project, arguments):
-    output = report_path(arguments.output, project.build / "reports" / "kit-corner.md", project.build, arguments.run)
+    output = report_path(arguments.output, project.build, "kit-corner.md", arguments.run)
     try:
         note = collect(project, arguments)
     except (ReportError, LibraryError, KitError) as error:

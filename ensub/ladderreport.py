@@ -202,7 +202,7 @@ def render(run, corners, cells, results, checks, subtraction=()):
 
 
 def main(project, arguments):
-    output = report_path(arguments.output, project.build / "reports" / "ladder.md", project.build, arguments.run)
+    output = report_path(arguments.output, project.build, "ladder.md", arguments.run)
     try:
         header, cells = project.kit_cells()
         corners = project.corners()

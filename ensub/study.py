@@ -487,7 +487,7 @@ def study_corners(project):
 
 def main(project, arguments):
     from . import studyreport
-    output = report_path(arguments.output, project.build / "reports" / "study.md", project.build, arguments.run)
+    output = report_path(arguments.output, project.build, "study.md", arguments.run)
     try:
         v1, v2 = fit_supplies(project.config)
         figures = devices.read(project.devices_path())

@@ -80,7 +80,7 @@ def table(rows):
 
 def main(project, arguments):
     folder = project.build / "survey"
-    output = report_path(getattr(arguments, "output", None), folder / "survey.md", project.build, None)
+    output = report_path(getattr(arguments, "output", None), project.build, "survey.md", None, folder="survey")
     header, all_cells = project.kit_cells()
     cells = [cell for cell in all_cells if cell.name in CELLS]
     if len(cells) != len(CELLS):

@@ -148,6 +148,7 @@ def worst(sta, spice, convention):
 
 
 def report(command, date, libraries, sta, spice, run=None):
+    made = f"{run} (`{command}`, {date})" if run else f"`{command}`, {date}"
     listed = ", ".join(f"{convention} `{path}` (sha256 {file_hash(path)[:12]})"
                        for convention, path in libraries.items())
     return f"""# Two-stage path and the load index convention
@@ -158,7 +159,7 @@ place index_2 minus C_Z on Z, the "external" library's place the whole index_2; 
 capacitance to each net under both. The reference is ngspice on the chain of the two Magic netlists, input shaped by
 the kit's driver waveform. Arrivals run from 50 % of in to 50 % of the node; error is STA minus ngspice over ngspice.
 
-Run: {run + ' (' if run else ''}`{command}`, {date}{')' if run else ''}.
+Run: {made}.
 Libraries: {listed}.
 
 ## Arrival at out
@@ -176,7 +177,7 @@ external {worst(sta, spice, "external"):.1f} %.
 
 def main(project, arguments):
     run = getattr(arguments, "run", None)
-    output = report_path(getattr(arguments, "output", None), project.build / "reports" / "two-stage.md", project.build, run)
+    output = report_path(getattr(arguments, "output", None), project.build, "two-stage.md", run)
     corner = find_corner(project)
     load_index = project.config["simulation"].get("load_index", "total")
     if load_index != "total":

@@ -270,7 +270,7 @@ def record(judgement):
 
 def main(project, arguments, pending=PENDING):
     run = getattr(arguments, "run", None)
-    output = report_path(getattr(arguments, "output", None), project.build / "reports" / "history.md", project.build, run)
+    output = report_path(getattr(arguments, "output", None), project.build, "history.md", run)
     failures = []
     points = []
     ran = set()

@@ -279,7 +279,7 @@ Largest error: {top.error_pct:+.1f} % ({top.corner} {top.case.name}); {len(misse
 
 def main(project, arguments, pending=PENDING):
     run = getattr(arguments, "run", None)
-    output = report_path(getattr(arguments, "output", None), project.build / "reports" / "paths.md", project.build, run)
+    output = report_path(getattr(arguments, "output", None), project.build, "paths.md", run)
     failures = []
     results, bus, sums, sdfs, designs = [], [], [], [], []
     ran = []
