@@ -20,6 +20,7 @@ stage coverage $ensub check coverage --report build/signoff/kit/report.json
 stage kit-corner $ensub report kit-corner --report build/signoff/kit --output build/reports/kit-corner.md \
     --run "the CI run of this commit"
 stage history $ensub check history --output build/reports/history.md
+stage resistance $ensub check resistance
 
 # LADDER CI SCOPE
 stage ladder-scope bash -c "$ladder signoff-scope ci --output build/ladder-ci.toml && diff signoff/ladder-ci.toml build/ladder-ci.toml"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, and V1 to V4 from the review of main at 53cd31e.
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, V1 to V4 from the review of main at 53cd31e, and X1 to X4 from the review of the resistance change.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,19 @@ The plan was reviewed before design work by readings that each worked concrete f
      - medium
      - ``ensub liberty`` cuts the cells of ``[liberty.sample]`` from each library into build/lib/sample/, and signoff's rebuilt item compares each committed sample with it (signoff/kit.toml, and the full ladder scope for tt_025C_0v60).
      - signoff's rebuilt item in CI and in ``make run``; tests/test_liberty.py (the sample cut); tests/test_ladder.py (the scope's rebuilt entry).
+   * - X1. A resistance extraction renames device terminals (einvp_2: ``X1 a_204_47.t3 A.t0 Z.t1 VNB.t4``), so the disable bench's reference copy raised "no transistor of the Z stack reaches VPWR" and the busload estimate found no terminal on a_204_47#.
+     - high
+     - ensub/nets.py joins the nodes of each resistor network into a net named after its port or its stem. The reference copy, the busload estimate and the output-stack walk of the resistance check resolve every terminal to its net, and the reference copy moves only the device terminal and keeps the resistors.
+     - tests/test_nets.py on tests/cases/einvp_2_rc.spice (nets of renamed terminals and of plain names, an unknown name, a resistor on an unknown node and a garbled value, the reference copy of both stacks, the busload estimate on both extractions); the six cells characterised on each resistance candidate.
+   * - X2. The einvn_1 pull-down fault patch doubled L where a drain or source was literally Z, which matched no device line of a resistance extraction, so the faulted copy equalled the real build.
+     - high
+     - The patch looks the terminal's net up with ensub.nets.
+     - tests/test_nets.py (the patch applied to a copy changes exactly X1 and X3 of the resistance-extracted einvp_2 case); signoff's fault item in CI.
+   * - X3. A plain sum of the 112 resistors between VPWR and Z of ebufn_8 (13.2 kohm) predicts 18 times the measured slowdown, and nodal resistances with a hand formula pass only by cancellation between nets.
+     - medium
+     - ``ensub check resistance`` checks each nodal resistance against an ngspice DC run of its net and puts the three as lumped resistors into a C-only extraction; the lumped slew increase must agree with the configured netlist's within 25 %.
+     - tests/test_resistance.py (nodal resistance on small networks, the lumped copy, the 25 % bound just inside and just past on both sides); the resistance stage in CI.
+   * - X4. A rule that rejected any netlist leaving a cell above 10 % would keep the C-only netlists, worse on both counts than a variant that lowers the median and leaves one cell at 11 %.
+     - medium
+     - Every candidate is held to the same rule: among those that leave no cell's data median above 10 % the lower kit median is taken, and where none does, the lower kit median is taken and the report names the cells above 10 %. Of five candidates none kept every cell within 10 %, and rc_wires (6.26 %) was taken over C-only (8.67 %).
+     - tests/test_resistance.py (the choice with unequal medians in both orders, a candidate with a cell just above 10 %, every candidate above); reports/netlists.md.

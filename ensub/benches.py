@@ -5,6 +5,7 @@ import numpy as np
 
 from .kit import join_continuations
 from .measure import DISABLE_SHARE
+from .nets import NetlistError, Nets
 from .spice import deck_header, netlist_copy, template
 
 DISABLE_RAMP = 20e-12
@@ -186,10 +187,17 @@ class BenchError(ValueError):
 def stack_reference(netlist, cell, output, supply):
     """Copy of the cell whose output stack takes its supply-side rail from an extra last port, STACK.
 
-    The stack is every transistor reached from the output through drains and sources short of the
-    rails. Only its connections to the given supply move, so internal stages keep the true supply.
+    The stack is every transistor reached from the output net through drains and sources short of the
+    rails. Only their terminals on the given supply move, so internal stages keep the true supply and
+    the supply's extracted resistors stay as they are.
     """
     lines = join_continuations(netlist)
+    try:
+        nets = Nets("\n".join(lines), f"{cell} netlist")
+        for net in (output, supply):
+            nets.net(net)
+    except NetlistError as error:
+        raise BenchError(str(error)) from None
     devices = {}
     for number, line in enumerate(lines):
         words = line.split()
@@ -201,14 +209,14 @@ def stack_reference(netlist, cell, output, supply):
     while grown:
         grown = False
         for number, words in devices.items():
-            ends = (words[1], words[3])
+            ends = (nets.net(words[1]), nets.net(words[3]))
             if not group.intersection(ends):
                 continue
-            for node in ends:
-                if node == supply:
+            for net in ends:
+                if net == supply:
                     moved.add(number)
-                elif node not in group and node not in SUPPLY_NODES:
-                    group.add(node)
+                elif net not in group and net not in SUPPLY_NODES:
+                    group.add(net)
                     grown = True
     if not moved:
         raise BenchError(f"{cell}: no transistor of the {output} stack reaches {supply}")
@@ -220,7 +228,8 @@ def stack_reference(netlist, cell, output, supply):
                 raise BenchError(f"netlist holds {words[1]}, not {cell}")
             line = " ".join([words[0], f"{cell}_stack"] + words[2:] + ["STACK"])
         elif number in moved:
-            line = " ".join(["STACK" if k in (1, 3) and word == supply else word for k, word in enumerate(words)])
+            line = " ".join(["STACK" if k in (1, 3) and nets.net(word) == supply else word
+                             for k, word in enumerate(words)])
         copied.append(line)
     return "\n".join(copied)
 

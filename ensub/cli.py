@@ -134,7 +134,9 @@ class Project:
 
 def command_extract(project, arguments):
     for cell in project.cells:
-        path = extract_cell(project.kit, cell, project.build / "netlists", project.config["extract"]["parasitics"])
+        setting = project.config["extract"]
+        path = extract_cell(project.kit, cell, project.build / "netlists", setting["parasitics"],
+                            setting.get("merge_ohms", 0.0))
         print(f"extracted {path}")
 
 
@@ -170,7 +172,14 @@ def command_characterise(project, arguments):
     runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
     for corner in project.corners():
         characterise(project.kit, project.config, corner, header, cells, netlists, runner, project.build / "results")
-    print(f"decks simulated {runner.simulated}, from cache {runner.hits}")
+    per_deck = f", {runner.cpu_seconds / runner.simulated:.2f} s a deck" if runner.simulated else ""
+    print(f"decks simulated {runner.simulated}, from cache {runner.hits}, ngspice CPU {runner.cpu_seconds:.0f} s{per_deck}")
+    # the figures of the last run that simulated, so that a run from the cache keeps the time of the decks
+    record = project.build / "checks" / "characterise.json"
+    record.parent.mkdir(parents=True, exist_ok=True)
+    if runner.simulated:
+        record.write_text(json.dumps({"cells": [cell.name for cell in cells], "simulated": runner.simulated,
+                                      "cached": runner.hits, "cpu_seconds": runner.cpu_seconds}, indent=1))
 
 
 def command_liberty(project, arguments):
@@ -197,10 +206,11 @@ def command_liberty(project, arguments):
 
 
 def command_check(project, arguments):
-    from .checks import arcs, busload, coverage, disable, history, mapping, options, outcap, paths
+    from .checks import arcs, busload, coverage, disable, history, mapping, options, outcap, paths, resistance
     failed = False
     simulated = (("outcap", outcap), ("busload", busload), ("options", options), ("arcs", arcs),
-                 ("disable", disable), ("history", history), ("mapping", mapping), ("paths", paths))
+                 ("disable", disable), ("history", history), ("mapping", mapping), ("paths", paths),
+                 ("resistance", resistance))
     for name, check in simulated + (("coverage", coverage),):
         if arguments.which == name:
             failed |= not check.main(project, arguments)
@@ -213,8 +223,9 @@ def command_check(project, arguments):
 
 
 def command_report(project, arguments):
-    from . import kitreport, ladderreport
-    report = {"kit-corner": kitreport, "ladder": ladderreport}[arguments.which]
+    from . import candidates, kitreport, ladderreport, resistancereport
+    report = {"kit-corner": kitreport, "ladder": ladderreport, "netlists": candidates,
+              "resistance": resistancereport}[arguments.which]
     if not report.main(project, arguments):
         raise SystemExit(1)
 
@@ -254,7 +265,7 @@ def main(argv=None):
     commands.add_parser("liberty")
     check = commands.add_parser("check")
     check.add_argument("which", choices=["outcap", "busload", "options", "arcs", "disable", "history", "mapping", "paths",
-                                         "coverage", "all"])
+                                         "resistance", "coverage", "all"])
     check.add_argument("--report", default=None,
                        help="signoff report.json: arcs items for the stand-in, the reference check for coverage")
     check.add_argument("--run", default=None, help="paths, history: the run that made the figures, named in the report")
@@ -262,10 +273,12 @@ def main(argv=None):
                        help="paths, history: where the report goes (default build/reports/paths.md, history.md); "
                             "a file outside the build folder needs --run")
     report = commands.add_parser("report")
-    report.add_argument("which", choices=["kit-corner", "ladder"])
+    report.add_argument("which", choices=["kit-corner", "ladder", "netlists", "resistance"])
     report.add_argument("--report", default=None, help="signoff output folder of the kit configuration")
+    report.add_argument("--candidate", action="append", default=[],
+                        help="netlists: NAME=BUILD_FOLDER of a candidate whose checks have run (repeatable)")
     report.add_argument("--run", required=True, help="the run that made the figures, named in the report")
-    report.add_argument("--output", default=None, help="default build/reports/kit-corner.md, ladder.md")
+    report.add_argument("--output", default=None, help="default build/reports/kit-corner.md, ladder.md, netlists.md, resistance.md")
     run = commands.add_parser("run")
     run.add_argument("--report", default=None)
     run.add_argument("--run", default=None, help="the run that made the figures, named in the check reports")

@@ -21,6 +21,7 @@ KIT_FLOOR_PS = 1e-3
 REPRODUCED_PCT = 0.01
 NO_DISABLE = "our library has no disable table"
 NO_ENTRIES = "signoff's CSV holds no entries"
+CELL_BOUND_PCT = 10.0   # the specification's kit median, held by each cell's data entries too
 
 
 class ReportError(RuntimeError):
@@ -144,6 +145,42 @@ def summarise(entries):
     return [Summary(*key, count=len(group), median=statistics.median(entry.error for entry in group),
                     worst=max(group, key=lambda entry: entry.error))
             for key, group in groups.items()]
+
+
+def cell_medians(entries, cells):
+    """Median error of each cell's data entries, enable entries and both together (signoff's entries)."""
+    medians = {}
+    for cell in cells:
+        data = [entry.error for entry in entries if entry.cell == cell and entry.timing_type == "combinational"]
+        enable = [entry.error for entry in entries if entry.cell == cell and entry.timing_type == "three_state_enable"]
+        medians[cell] = {"data_pct": statistics.median(data) if data else None,
+                         "enable_pct": statistics.median(enable) if enable else None,
+                         "both_pct": statistics.median(data + enable) if data + enable else None,
+                         "entries": len(data) + len(enable)}
+    return medians
+
+
+def above_bound(medians, bound=CELL_BOUND_PCT):
+    """{cell: data median} of the cells whose data median lies above the bound; a cell without one fails."""
+    missing = [cell for cell, figures in medians.items() if figures["data_pct"] is None]
+    if missing:
+        raise ReportError(f"no data entries for {', '.join(missing)}")
+    return {cell: figures["data_pct"] for cell, figures in medians.items() if figures["data_pct"] > bound}
+
+
+def choose(candidates, bound=CELL_BOUND_PCT):
+    """The netlist variant to build the libraries from, and the cells it leaves above the bound.
+
+    candidates maps a variant to (overall median, {cell: medians}). Among the variants that leave no
+    cell's data median above the bound the lower overall median is taken; where every variant leaves
+    one, the lower overall median is taken all the same.
+    """
+    if not candidates:
+        raise ReportError("no candidate netlists")
+    above = {name: above_bound(cells, bound) for name, (_, cells) in candidates.items()}
+    clean = [name for name in candidates if not above[name]]
+    best = min(clean or candidates, key=lambda name: (candidates[name][0], name))
+    return best, above[best]
 
 
 def compare_disable(cell, related_pin, pin, kit_tables, own_tables):
@@ -281,6 +318,17 @@ def render_markdown(note):
         lines += [f"## {TITLES[name]} ({timing_type})", ""]
         lines += table_lines(classes[name]["arcs"])
         lines.append("")
+    lines += ["## Cells", "",
+              "Medians over each cell's entries of signoff's CSV.", "",
+              "| Cell | Entries | Data median % | Enable median % | Both % |",
+              "|---|---|---|---|---|"]
+    for cell, figures in note["cell_medians"].items():
+        lines.append(f"| {short(cell)} | {figures['entries']} | {percent_or_none(figures['data_pct'])} | "
+                     f"{percent_or_none(figures['enable_pct'])} | {percent_or_none(figures['both_pct'])} |")
+    above = note["cells_above"]
+    lines += ["", (f"The data median of {len(above)} cells lies above {CELL_BOUND_PCT:g} %: "
+                   + ", ".join(f"{short(cell)} {value:.2f} %" for cell, value in above.items()) + ".")
+              if above else f"No cell's data median lies above {CELL_BOUND_PCT:g} %.", ""]
     lines += ["## Medians", "",
               "| Class | Entries | Median % |",
               "|---|---|---|"]
@@ -297,6 +345,10 @@ def render_markdown(note):
         lines += [f"- {failure}" for failure in note["failures"]]
         lines.append("")
     return "\n".join(lines)
+
+
+def percent_or_none(value):
+    return "none" if value is None else percent(value)
 
 
 def class_line(name, figures):
@@ -374,7 +426,14 @@ def collect(project, arguments):
         classes[name] = {"timing_type": timing_type, "entries": len(errors),
                          "median_pct": statistics.median(errors) if errors else None,
                          "arcs": [record(summary) for summary in chosen]}
+    medians = cell_medians(entries, cells)
+    try:
+        cells_above = above_bound(medians)
+    except ReportError as error:
+        failures.append(str(error))
+        cells_above = {}
     return {"command": COMMAND, "run": arguments.run, "corner": corner["name"], "signoff": str(folder),
+            "parasitics": project.config["extract"]["parasitics"], "cell_medians": medians, "cells_above": cells_above,
             "csv": str(path), "library": str(library_path), "kit_liberty": project.kit.liberty.name,
             "cells": cells, "disable_from_kit": from_kit, "classes": classes, "csv_entries": len(rows),
             "csv_median_pct": csv_median, "signoff_median_pct": signoff_pct, "failures": failures}

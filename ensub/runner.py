@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
@@ -127,6 +128,14 @@ def run_job(job, cache_folder, run_root, retries):
     return values, False, missing
 
 
+def timed_job(job, cache_folder, run_root, retries):
+    """run_job, and the CPU seconds of the ngspice runs it waited for."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values, hit, missing = run_job(job, cache_folder, run_root, retries)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return values, hit, missing, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
 def point_index(name):
     match = re.search(r"\d+$", name)
     return int(match.group()) if match else None
@@ -140,23 +149,25 @@ class Runner:
         self.retries = retries
         self.simulated = 0
         self.hits = 0
+        self.cpu_seconds = 0.0   # ngspice CPU time of the simulated decks
 
     def run(self, jobs, label):
         results = [None] * len(jobs)
         failures = []
         with ProcessPoolExecutor(max_workers=self.workers) as pool, \
                 tqdm(total=len(jobs), desc=label, unit="deck", mininterval=0.1 if sys.stderr.isatty() else 30) as bar:
-            futures = {pool.submit(run_job, job, self.cache, self.runs, self.retries): n for n, job in enumerate(jobs)}
+            futures = {pool.submit(timed_job, job, self.cache, self.runs, self.retries): n for n, job in enumerate(jobs)}
             for future in as_completed(futures):
                 n = futures[future]
                 try:
-                    values, hit, missing = future.result()
+                    values, hit, missing, seconds = future.result()
                 except SpiceError as error:
                     failures.append(f"{jobs[n].cell} {jobs[n].what}: {error}")
                     bar.update(1)
                     continue
                 self.hits += hit
                 self.simulated += not hit
+                self.cpu_seconds += seconds
                 if missing:
                     reasons = sorted({values[f"reason{point_index(m)}"] for m in missing
                                       if values.get(f"reason{point_index(m)}")})

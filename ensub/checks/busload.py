@@ -3,6 +3,7 @@ netlist and the nfet_01v8 capacitance parameters, against the rail-step bench.""
 import json
 import re
 
+from ..nets import NetlistError, Nets
 from .common import CheckError, Comparison, summarise, write_report
 
 NAME = "busload"
@@ -34,7 +35,12 @@ PARAMETER = re.compile(r"(\w+)=(\S+)")
 
 
 def read_devices(text):
-    """Transistors (drain, gate, source, model, parameters) and capacitors (a, b, fF) of a Magic netlist."""
+    """Transistors (drain, gate, source, model, parameters) and capacitors (a, b, fF) of a Magic netlist,
+    each node given as its net."""
+    try:
+        nets = Nets(text)
+    except NetlistError as error:
+        raise CheckError(str(error)) from None
     devices, capacitors = [], []
     for line in text.splitlines():
         if line.startswith("X"):
@@ -49,7 +55,7 @@ def read_devices(text):
             missing = {"w", "l", "ad", "as", "pd", "ps"} - set(parameters)
             if missing:
                 raise CheckError(f"device without {', '.join(sorted(missing))}: {line!r}")
-            devices.append((drain, gate, source, model, parameters))
+            devices.append((nets.net(drain), nets.net(gate), nets.net(source), model, parameters))
         elif line.startswith("C"):
             match = CAPACITOR.match(line)
             if not match:
@@ -58,7 +64,7 @@ def read_devices(text):
                 value = float(match.group(3)) * (1.0 if match.group(4) else 1e15)
             except ValueError:
                 raise CheckError(f"unparsed capacitor line: {line!r}") from None
-            capacitors.append((match.group(1), match.group(2), value))
+            capacitors.append((nets.net(match.group(1)), nets.net(match.group(2)), value))
     if not devices:
         raise CheckError("no devices in the netlist")
     return devices, capacitors

@@ -80,6 +80,9 @@ def run_check(project, name, compare_corner):
         except (CheckError, LibraryError) as error:
             failures.append(f"{corner['name']}: {error}")
     write_report(project.build / "checks" / f"{name}.json", name, comparisons, failures, corners)
+    if runner.simulated:
+        print(f"check {name}: decks simulated {runner.simulated}, from cache {runner.hits}, ngspice CPU "
+              f"{runner.cpu_seconds:.1f} s, {runner.cpu_seconds / runner.simulated:.2f} s a deck")
     return summarise(f"check {name}", comparisons, failures)
 
 
