@@ -47,6 +47,17 @@ def test_parse_item():
     assert parse_item(items()["slew/TE-Z/fall/between"])["table"] == "fall_transition"
 
 
+def test_parse_item_at_a_bend():
+    # signoff's item at a sharp bend of an rc_wires table of einvp_8 (2026-12-20)
+    item = dict(items()["delay/A-Z/fall"], name=f"{CELL}/tt_025C_1v80/delay/A-Z/fall/bend1",
+                text="the table gives 19.77 ps at slew 10 ps (the library's driver waveform), load 9.984 fF; "
+                     "ngspice 28.26 ps (-30.1%, allowed 2 ps) from A=0 TE=1")
+    parsed = parse_item(item)
+    assert (parsed["table"], parsed["slew"], parsed["load"]) == ("cell_fall", pytest.approx(0.01), pytest.approx(0.009984))
+    with pytest.raises(CheckError, match="cannot read arcs item"):
+        parse_item(dict(item, name=item["name"].replace("bend1", "bend")))
+
+
 def test_garbled_item_raises():
     item = dict(items()["delay/A-Z/fall"])
     item["text"] = item["text"].replace("load", "cap")

@@ -10,7 +10,7 @@ from ..runner import LOAD_UNIT, TIME_UNIT
 from .common import CheckError, Comparison, run_check, timing_bound, written_edges
 
 ITEM_NAME = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<related>[^/~-]+)-(?P<pin>[^/~]+)"
-                       r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<between>/between)?$")
+                       r"(?:~(?P<sense>pos|neg))?/(?P<edge>rise|fall)(?P<off_grid>/between|/bend\d+)?$")
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 ITEM_TEXT = re.compile(rf"the table gives (?P<table>{NUMBER}) ps at slew (?P<slew>{NUMBER}) ps \([^)]*\), "
                        rf"load (?P<load>{NUMBER}) fF")

@@ -4,9 +4,60 @@ This note gives the benches and definitions that ENSUB uses for every cell and c
 
 ## Netlists
 
-Each cell is extracted from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc. The libraries use Magic's capacitance-only extraction (`extract all`, `ext2spice lvs`, `ext2spice cthresh 0`). The writer keeps the one subcircuit, puts its ports in the order of the kit's SPICE view, strips the `**FLOATING` tags that ngspice refuses, and compares device count, model, W and L with the kit's SPICE view. Any difference stops the run.
+Each cell is extracted from libs.ref/sky130_fd_sc_hd/mag with the kit's magicrc. The libraries use Magic's resistance extraction without the diffusion contacts (`[extract] parasitics = "rc_wires"`). Magic runs `extract do resistance`, `extresist all` and `ext2spice extresist on` with a copy of the kit's technology file in which the contact resistance of n+ and p+ diffusion is zero, so the netlist keeps the resistance of the diffusion sheet, poly, li1, mcon and met1 and every capacitor of the extraction. The writer keeps the one subcircuit, puts its ports in the order of the kit's SPICE view, strips the `**FLOATING` tags that ngspice refuses, and compares device count, model, W and L with the kit's SPICE view. Any difference stops the run. The same netlist is handed to `signoff` as `extracted`.
 
-Resistance extraction (`extract do resistance`, `extresist all`, `ext2spice extresist on`) is built in as `[extract] parasitics = "rc"`. It adds the contact resistances of the Magic technology file (185 ohm per n+ diffusion contact and 585 ohm per p+ contact) and diffusion and local interconnect resistance. Against the shipped tables the kit median was 12.8 percent over 1158 entries with it (configs/rc.toml, `signoff run signoff/kit.toml --only reference`, 2026-12-19), over the 10 percent bound, against 5.8 percent with the C-only netlists. The libraries are therefore written from the C-only netlists, and the same netlist is handed to `signoff` as `extracted`. The RC trial keeps abstol and chgtol at the ngspice defaults, because the sub-ohm resistors of the RC netlists kept the transient stepping for minutes at 1e-15.
+| setting | Magic | resistance classes set to zero |
+|---|---|---|
+| `c` | `extract all`, `ext2spice lvs`, `ext2spice cthresh 0` | every resistor left out |
+| `rc` | as `c`, with `extract do resistance`, `extresist all`, `ext2spice extresist on` | none |
+| `rc_wires` | as `rc` | n+ and p+ diffusion contacts |
+| `rc_ncontacts` | as `rc` | p+ diffusion contacts |
+| `rc_pcontacts` | as `rc` | n+ diffusion contacts |
+
+### Where the resistance sits
+
+A resistance extraction slows the large drivers by the resistance in series with their output stack. We measure it as the nodal resistance of each net of the stack: the stack current is split evenly over the output fingers, and the figure is the mean voltage of the terminals on one side less that of the other side, over the current. `ensub report resistance` extracts each cell once with every class and once for each class alone (the others set to zero in the copy of the technology file). reports/resistance.md holds the whole table (run of 2026-12-20 at 0321d8c). The pull-up of ebufn_8 and the pull-down of einvp_2 read, in ohm:
+
+| cell, stack | net | every class | diffusion contacts | li1 | diffusion | mcon |
+|---|---|---|---|---|---|---|
+| ebufn_8 pull-up | Z | 151.0 | 146.2 | 1.4 | 3.3 | 0.0 |
+| ebufn_8 pull-up | a_407_309# | 305.7 | 178.2 | 110.6 | 10.2 | 0.0 |
+| ebufn_8 pull-up | VPWR | 155.7 | 146.2 | 3.6 | 3.5 | 0.4 |
+| einvp_2 pull-down | Z | 197.7 | 185.0 | 0.2 | 12.5 | 0.0 |
+| einvp_2 pull-down | a_204_47# | 405.5 | 277.5 | 93.1 | 34.8 | 0.0 |
+| einvp_2 pull-down | VGND | 128.2 | 92.5 | 3.5 | 29.0 | 1.3 |
+
+Poly, met1 and the wells add nothing to these nets. The diffusion contacts carry most of the resistance, at the technology file's 185 ohm for each n+ cut and 585 ohm for each p+ cut, and li1 carries the rest on the inner node, where one strip joins the fingers. The nfet_01v8 and pfet_01v8_hvt cards of the tt corner (libs.ref/sky130_fd_pr/spice, `*__tt.pm3.spice`) use rdsmod = 0, so their source and drain resistance, rdsw = 65.97 ohm um for the nfet and 531.92 ohm um for the pfet, sits inside the channel current. Their sheet term rsh = 1 ohm is multiplied by nrd and nrs, which the extracted device lines do not set, so it is zero. The cards have no contact term. They were fitted to measured transistors, whose contacted diffusion lies inside the measured current, so a contact resistance from the extractor may be counted twice, and the card alone cannot say how much. The choice below was made on the kit's tables.
+
+The resistance extraction also writes the capacitance differently. Magic spreads the capacitance of each net that it splits over the net's nodes as capacitance to VNB, so an inner net's coupling to its neighbours is grounded, and ports keep their coupling capacitors. einvp_2's a_27_47# carries 1.07 fF in all with `c` and 0.92 fF to VNB alone with `rc`. The Z capacitance that the rail-step bench measures at tt_025C_1v80 moves from 1.77 to 2.22 fF on einvn_1, from 1.86 to 2.01 fF on einvp_2 and from 8.39 to 8.69 fF on ebufn_8 (the kit's Liberty gives 1.99, 2.44 and 9.75 fF), alike with `rc` and `rc_wires`, so the candidates below differ from `c` in that as well as in their resistors.
+
+### Choice of netlist
+
+Five candidates were built in build folders of their own at tt_025C_1v80 (configs/variant_*.toml, `ci/candidate.sh CONFIG`, 2026-12-20, on the tree of 0321d8c) and compared with `ensub report netlists` (reports/netlists.md). Every candidate is held to the same rule: among the candidates that leave no cell's data median above 10 %, the lower kit median is taken, and where every candidate leaves one, the lower kit median is taken all the same. The kit median is signoff's reference figure over the data and enable entries.
+
+| candidate | kit median % | ebufn_2 | ebufn_8 | einvn_1 | einvn_4 | einvp_2 | einvp_8 |
+|---|---|---|---|---|---|---|---|
+| c | 8.67 | 6.08 | 13.58 | 9.83 | 6.84 | 5.47 | 16.10 |
+| rc | 11.60 | 12.79 | 3.80 | 16.87 | 13.80 | 12.98 | 7.11 |
+| rc_wires | 6.26 | 4.95 | 9.20 | 12.34 | 3.90 | 3.89 | 8.68 |
+| rc_ncontacts | 10.39 | 8.15 | 5.25 | 13.57 | 11.34 | 10.96 | 9.53 |
+| rc_pcontacts | 7.71 | 9.34 | 4.47 | 14.84 | 7.40 | 4.82 | 5.14 |
+
+The cell columns are data medians in percent. Every candidate leaves a cell above 10 %, so the lowest kit median decides, and `rc_wires` is taken. It leaves einvn_1 at 12.34 %, which reports/kit-corner.md names and signoff/pending's `ensub:extract:resistance` row carries. With every resistor the x8 drivers come to 3.8 and 7.1 % of the kit, but the four smaller cells go to 12.8 to 16.9 %, slower than the kit, so the full network fits the x8 drivers only. At the review's point (ebufn_8 A rise at 0.05313 ns and 0.3906 pF, kit rise_transition 1510.3 ps) `ensub check resistance` gave a slew of 1057.0 ps with `c`, 1160.1 ps with `rc_wires` and 1447.2 ps with `rc` (configs/variant_rc_wires.toml and configs/variant_rc.toml, 2026-12-20).
+
+### Network size and options
+
+The options stay as they are for every candidate. `ensub check options` on the full network (`rc`, 2026-12-20) ran the first point of every arc edge, enable and disable benches included, once with gmin, abstol and chgtol ten times smaller and once with a ten times smaller step: all 72 decks gave their values, worst 4 % of the bound, at 5.98 s of ngspice CPU a deck. `rc_wires` gave the same count at 5.58 s a deck, worst 4 % of the bound. The stall of design review R11 came from the 1 ohm switch that held Z, which the enable bench no longer has, so the network is not reduced. The writer can short every resistor below `[extract] merge_ohms` (a merged node keeps the name of a port, then of a device terminal), and the configuration leaves it unset. Only 21 of the 320 resistors of ebufn_8's full network lie below 1 ohm.
+
+The resistors cost time. Characterisation of the six cells at tt_025C_1v80 took 2.39 s of ngspice CPU a deck with `c` and 4.62 s with `rc_wires` (5.01, 5.06 and 5.17 s with `rc`, `rc_ncontacts` and `rc_pcontacts`), each from an empty cache with up to eight ngspice processes on the eight cores (reports/netlists.md). Both libraries came out the same to the byte when `rc` and `rc_wires` were characterised a second time.
+
+### Nets of a resistance extraction
+
+A resistance extraction renames device terminals (einvp_2: `X1 a_204_47.t3 A.t0 Z.t1 VNB.t4 ...`), so no terminal is named Z or VPWR. ensub.nets joins the nodes of each resistor network into one net, named after its port (Z) or after the stem of its nodes with Magic's `#` (a_204_47#). A resistor on a node that no device, capacitor or other resistor touches, or with an unreadable value, fails with the file and line. The disable bench's reference copy, `ensub check busload` and the pull-down fault patch look terminals up by net. The reference copy moves only the device terminal to its extra rail and keeps the supply's resistors.
+
+### Second simulation of the resistance
+
+`ensub check resistance` checks the pull-up resistance of ebufn_8 at A rise, 0.05313 ns and 0.3906 pF. It computes the nodal resistance of Z, the inner node a_407_309# and VPWR in the configured netlist and checks each against an ngspice DC run of that net's resistors with the same currents (within 0.5 %). It then adds the three as lumped resistors to a C-only extraction of the cell, in series with the same device terminals, and simulates the point on the C-only, the configured and the lumped netlists. The lumped netlist's slew increase over C-only must agree with the configured netlist's within 25 %, which fails a factor of 2. On the chosen netlists (configs/variant_rc_wires.toml, 2026-12-20) the nets gave 4.74, 127.43 and 9.43 ohm, the same to 0.01 ohm in the DC runs, and the slew rose by 99.4 ps lumped against 103.1 ps extracted. With every resistor (configs/variant_rc.toml) they gave 151.0, 305.7 and 155.7 ohm, and the slew rose by 389.3 ps lumped against 390.2 ps extracted. A plain sum of the resistors between VPWR and Z is no such check: it is 13.2 kohm over 112 resistors on that network and predicts 18 times the measured shift.
 
 ## Simulation
 
