@@ -206,12 +206,12 @@ The load index (total_output_net_capacitance) is the whole net capacitance, whic
 
 On the rungs two items differ from our tables for another reason. signoff's enable bench pulls Z to the other rail, releases it, and starts the enable ramp later, so on a slow ramp Z floats for a long time before the edge. On einvp_2's enable fall at 0.80 V (129.5 ns slew) Z drooped from 0.80 to 0.78 V before the ramp, and on einvp_8's at 0.70 V (1026 ns slew) from 0.70 to 0.67 V, while our bench holds Z at the rail until the ramp starts. signoff's own decks of these items, rerun with our options and a ten times finer step, gave output slews of 13.99 and 119.9 ns, where our bench at the same points gave 13.29 and 111.6 ns and our tables 13.25 and 110.9 ns. Each such item stands in signoff/pending under its exact name with a 'tool:' reason, and `ensub check arcs` judges a so-named item against a direct run of our bench at the item's slew and at its load plus C_Z instead of signoff's value.
 
-The convention was measured both ways on a two-stage path, einvp_2 driving ebufn_2's A, with a 100 ps input slew and 2 fF or 10 fF on the output (`ensub twostage`, reports/two-stage.md, 2026-12-19). OpenSTA's arrivals were compared with ngspice on the chain of the two extracted netlists.
+The convention was measured both ways on a two-stage path, einvp_2 driving ebufn_2's A, with a 100 ps input slew and 2 fF or 10 fF on the output (`ensub twostage`). OpenSTA's arrivals were compared with ngspice on the chain of the two extracted netlists. The C-only netlists were measured on 2026-12-19, and the `rc_wires` netlists at cb67474 on 2026-12-20 (reports/two-stage.md).
 
-| library | worst error at the output | worst error at the first stage |
-|---|---|---|
-| index minus C_Z on Z (ours) | -1.9 % | +4.2 % |
-| whole index on Z (signoff's arcs runs) | +19.2 % | +29.0 % |
+| library | worst error at the output, C-only | first stage, C-only | output, rc_wires | first stage, rc_wires |
+|---|---|---|---|---|
+| index minus C_Z on Z (ours) | -1.9 % | +4.2 % | -2.5 % | +1.8 % |
+| whole index on Z (signoff's arcs runs) | +19.2 % | +29.0 % | +19.7 % | +25.2 % |
 
 ### Z capacitance
 
