@@ -13,8 +13,8 @@ class ResistanceError(ValueError):
 class Stage:
     """One net of an output stack and the device terminals on it that carry the stack current."""
     net: str
-    inward: list = field(default_factory=list)    # nodes where the stack current enters the net
-    outward: list = field(default_factory=list)   # nodes where it leaves
+    inward: list = field(default_factory=list)    # nodes on the supply side of the current path through the net
+    outward: list = field(default_factory=list)   # nodes on the output side
     inward_at: list = field(default_factory=list)    # (device, word position) of each inward device terminal
     outward_at: list = field(default_factory=list)
 

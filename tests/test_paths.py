@@ -11,7 +11,8 @@ from ensub.checks.paths import design_section, report, sdf_check, sum_check
 from ensub.interp import bilinear
 from ensub.libread import read_library
 from ensub.paths import (CASES, DESIGN_PATHS, INVERTING_CASES, PathError, PathResult, StaPath, arc_sum,
-                         case_problems, design_paths, disabled_arcs, parse_annotation, parse_sta, run_sta, tcl_cases, worst_path)
+                         case_problems, design_paths, disabled_arcs, parse_annotation, parse_sta, run_sta, sdf_bound_ps,
+                         tcl_cases, worst_path)
 from ensub.synth import map_design, read_netlist
 
 CASE = CASES[0]   # data: d0 rise to q fall
@@ -374,6 +375,22 @@ def test_sdf_arrivals_just_past_half_a_picosecond(moved_ps, problems):
     after[("open", CASES[3].name)].arrival = 0.5 + moved_ps / 1000
     annotation = parse_annotation(ANNOTATION, NETLIST, ENABLE_PINS)
     assert len(sdf_check(before, after, annotation, SimpleNamespace(name="light"), CASES)) == problems
+
+
+@pytest.mark.parametrize("moved_ps, problems", [(15.5, 0), (15.7, 1), (-15.7, 1)])
+def test_sdf_arrival_of_75_us_within_two_float_spacings(moved_ps, problems):
+    # a 32-bit float holds 75498.7 ns to 2**-7 ns, 7.8125 ps
+    before = arrivals(75498.71094)
+    after = arrivals(75498.71094)
+    after[("open", CASES[3].name)].arrival = 75498.71094 + moved_ps / 1000
+    annotation = parse_annotation(ANNOTATION, NETLIST, ENABLE_PINS)
+    assert len(sdf_check(before, after, annotation, SimpleNamespace(name="light"), CASES)) == problems
+
+
+def test_sdf_bound_is_half_a_picosecond_below_4_us():
+    assert sdf_bound_ps(1.0) == 0.5 and sdf_bound_ps(3000.0) == 0.5
+    assert sdf_bound_ps(75498.7) == pytest.approx(2 * 7.8125)
+    assert sdf_bound_ps(-75498.7) == sdf_bound_ps(75498.7)
 
 
 def test_sdf_round_trip_reads_the_cases_it_is_given():

@@ -12,7 +12,7 @@ from ..kit import KitError
 from ..libread import LibraryError, read_library
 from ..outputs import report_path
 from ..pending import PENDING, read_pending
-from ..paths import (BOUND_PCT, SDF_ARRIVAL_PS, SUM_PCT, PathError, PathResult, arc_sum, case_problems,
+from ..paths import (BOUND_PCT, FLOAT_SPACINGS, SDF_ARRIVAL_PS, SUM_PCT, sdf_bound_ps, PathError, PathResult, arc_sum, case_problems,
                      design_paths, disabled_arcs, parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
 from ..runner import TIME_UNIT, Runner, RunError
 from ..spice import SpiceError
@@ -37,9 +37,9 @@ def sdf_check(written, back, annotation, setting, cases):
     for case in cases:
         before = written[("open", case.name)].arrival
         after = back[("open", case.name)].arrival
-        if abs(after - before) * 1000 > SDF_ARRIVAL_PS:
+        if abs(after - before) * 1000 > sdf_bound_ps(before):
             problems.append(f"{setting.name} {case.name}: arrival {before * 1000:.2f} ps before read_sdf, "
-                            f"{after * 1000:.2f} ps after")
+                            f"{after * 1000:.2f} ps after (bound {sdf_bound_ps(before):.2f} ps)")
     if annotation.other:
         problems.append(f"{setting.name}: arcs not annotated from the SDF: {', '.join(annotation.other)}")
     return problems
@@ -234,7 +234,8 @@ arc by each arc's timing_sense (bound {SUM_PCT:g} %).
 ## SDF
 
 OpenSTA writes the SDF (write_sdf) and a second OpenSTA run reads it back (read_sdf); every arrival must
-stay within {SDF_ARRIVAL_PS:g} ps. OpenSTA 3.1.0 writes each three-state arc as an IOPATH with two values,
+stay within {SDF_ARRIVAL_PS:g} ps, or within {FLOAT_SPACINGS} spacings of a 32-bit float at the arrival where that
+is more, because OpenSTA's arrivals come back on that spacing of the value in ns (7.8 ps at 75 us). OpenSTA 3.1.0 writes each three-state arc as an IOPATH with two values,
 which read_sdf does not annotate onto the three_state_enable and three_state_disable arcs; those arcs are
 counted here and listed in signoff/pending.
 
