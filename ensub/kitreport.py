@@ -326,7 +326,8 @@ def render_markdown(note):
         lines.append(f"| {short(cell)} | {figures['entries']} | {percent_or_none(figures['data_pct'])} | "
                      f"{percent_or_none(figures['enable_pct'])} | {percent_or_none(figures['both_pct'])} |")
     above = note["cells_above"]
-    lines += ["", (f"The data median of {len(above)} cells lies above {CELL_BOUND_PCT:g} %: "
+    counted = "one cell" if len(above) == 1 else f"{len(above)} cells"
+    lines += ["", (f"The data median of {counted} lies above {CELL_BOUND_PCT:g} %: "
                    + ", ".join(f"{short(cell)} {value:.2f} %" for cell, value in above.items()) + ".")
               if above else f"No cell's data median lies above {CELL_BOUND_PCT:g} %.", ""]
     lines += ["## Medians", "",

@@ -3,7 +3,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ensub.kitreport import Entry, compare_disable, entry_error, main, summarise
+from ensub.kitreport import Entry, cell_medians, compare_disable, entry_error, main, summarise
 
 CELL = "sky130_fd_sc_hd__einvp_2"
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -64,3 +64,15 @@ def test_missing_or_garbled_csv_fails(tmp_path, capsys, text, message):
     assert main(project, arguments) is False
     assert message in capsys.readouterr().out
     assert not output.exists() and not Path(project.build).exists()
+
+
+def test_cell_medians_keep_data_and_enable_apart():
+    entries = [entry(110.0), entry(130.0), entry(105.0),
+               Entry(CELL, "TE", "Z", "three_state_enable", "cell_rise", 0.1, 0.01, 150.0, 100.0),
+               Entry(CELL, "TE", "Z", "three_state_disable", "cell_rise", 0.1, 0.01, 400.0, 100.0)]
+    medians = cell_medians(entries, [CELL, "sky130_fd_sc_hd__nokit_1"])
+    assert medians[CELL]["data_pct"] == pytest.approx(10.0)
+    assert medians[CELL]["enable_pct"] == pytest.approx(50.0)
+    assert medians[CELL]["both_pct"] == pytest.approx(20.0)
+    assert medians[CELL]["entries"] == 4
+    assert medians["sky130_fd_sc_hd__nokit_1"]["data_pct"] is None

@@ -329,7 +329,7 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 | `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf, or two spacings of a 32-bit float at the arrival where that is more; 1 % for the sum |
 | `ensub check coverage` | every cell, arc, table and corner of the configuration in the written libraries, and signoff's reference check | nothing absent without a row that gives its figure, nothing absent at tt_025C_1v80, reference check "pass" |
 
-The release bench is the second simulation of the disable delay. Z is driven against a resistor divider between the rails with no ideal source. Its Thevenin resistance is the hold distance (0.1 VDD) over the on current, and its Thevenin voltage lies past the hold level so that it draws 10 percent of the on current there. Z crosses the hold level toward mid-rail once the cell's current there has fallen to 10 percent of the on current, which is the table's definition, but only after Z has charged its own node and the inner stack node through that resistance. The release delay is therefore later than the table, and the check requires the table to lie between half the release delay and the release delay. This fails a factor of 2 either way, and the check refuses a point where the two edges' release delays lie within that band of each other, so a swapped rise and fall fails too. In the run of the Figures section the table gave 44.7 and 286.9 ps on einvp_2 at 0.65 ns and the release bench 59.7 and 392.7 ps. The release bench is not run on the ladder rungs. There einvp_2's 0 to Z delay is a few picoseconds or negative at every kit slew (6.6 ps at 0.01 ns and 1.28 V), while Z needs tens of picoseconds to reach the hold level through the divider (47 ps at 1.28 V, 475 ps at 0.80 V, configs/ci_ladder.toml trial of 2026-12-20), so no point of the rung tables lies inside the band. The off-grid direct runs of the disable tables run on every rung. A release through a single resistor to the far rail could not be made tight: with the resistor drawing the whole on current, Z departed 109 ps before the enable's 50 percent point on the gradual 0 to Z cutoff, and with 10 percent it departed 101 to 525 ps late.
+The release bench is the second simulation of the disable delay. Z is driven against a resistor divider between the rails with no ideal source. Its Thevenin resistance is the hold distance (0.1 VDD) over the on current, and its Thevenin voltage lies past the hold level so that it draws 10 percent of the on current there. Z crosses the hold level toward mid-rail once the cell's current there has fallen to 10 percent of the on current, which is the table's definition, but only after Z has charged its own node and the inner stack node through that resistance. The release delay is therefore later than the table, and the check requires the table to lie between half the release delay and the release delay. This fails a factor of 2 either way, and the check refuses a point where the two edges' release delays lie within that band of each other, so a swapped rise and fall fails too. In the run of the Figures section the table gave 50.8 and 284.4 ps on einvp_2 at 0.65 ns and the release bench 68.7 and 374.8 ps. The release bench is not run on the ladder rungs. There einvp_2's 0 to Z delay is a few picoseconds or negative at every kit slew (6.6 ps at 0.01 ns and 1.28 V), while Z needs tens of picoseconds to reach the hold level through the divider (47 ps at 1.28 V, 475 ps at 0.80 V, configs/ci_ladder.toml trial of 2026-12-20), so no point of the rung tables lies inside the band. The off-grid direct runs of the disable tables run on every rung. A release through a single resistor to the far rail could not be made tight: with the resistor drawing the whole on current, Z departed 109 ps before the enable's 50 percent point on the gradual 0 to Z cutoff, and with 10 percent it departed 101 to 525 ps late.
 
 `ensub check coverage` accepts a row for an absent part under the keys `ensub:absent:CORNER`, `ensub:absent:CELL/CORNER`, `ensub:absent:CELL/CORNER/RELATED-PIN/TIMING_TYPE`, or signoff's own `NAME:liberty:CELL/CORNER/present` and `NAME:liberty:CORNER/present`. The reason must give a figure with its unit or say that the part failed.
 
@@ -397,20 +397,22 @@ Only the sense fault is caught by a signoff item. The delay and slew items of ei
 
 ## Figures
 
-From the cold `make check WORKERS=2` run of reports/ci-budget.md (fresh clone at commit 3e43808, 2026-12-19, configs/ci.toml, all six cells):
+From the cold `make check WORKERS=2` run of reports/ci-budget.md (fresh clone at commit 0321d8c, 2026-12-20, configs/ci.toml, all six cells on the `rc_wires` netlists). Its stand-in stage failed on signoff's items at a table bend, which 4e151db reads; the stand-in figure below is from `ensub check arcs` on the same items of the `rc_wires` candidate run (reports/netlists.md), whose libraries are the same.
 
 | figure | value |
 |---|---|
-| kit median, extracted, six cells (signoff's reference check, data and enable entries) | 8.66 % over 3348 entries, einvp_8 furthest at 16.1 % |
-| stand-in on signoff's 78 failing arcs items, at load plus C_Z | worst 53 % of the bound |
-| direct runs at 192 off-grid points of the delay and slew tables | worst 74 % of the bound |
-| disable tables against 48 direct off-grid runs | worst 44 % of the bound (einvn_4 TE_B to Z cell_rise at 0.0878 ns, 170.5 fF: 59.82 ps against 61.17 ps) |
-| release bench, einvp_2 at 0.6507 ns and 2.94 fF | table 44.7 ps and 286.9 ps against 59.7 ps and 392.7 ps, both inside the band |
-| Z capacitance against AC | worst 9 % of the bound |
-| one point per arc edge, disable arcs included, with gmin, abstol and chgtol ten times smaller | worst 6 % of the bound |
-| planted faults | 4 of 4 caught |
+| kit median, extracted, six cells (signoff's reference check, data and enable entries) | 6.26 % over 3380 entries, einvn_1 furthest at 11.8 % (data median 12.34 %) |
+| stand-in on signoff's 87 failing arcs items, at load plus C_Z | worst 46 % of the bound |
+| direct runs at 192 off-grid points of the delay and slew tables | worst 72 % of the bound (einvp_8 A to Z rise_transition at 1.075 ns, 277.5 fF: 913.7 ps against 882.0 ps) |
+| disable tables against 52 direct off-grid runs | worst 48 % of the bound (einvn_1 TE_B to Z fall at 0.0878 ns, 6.362 fF: 14.87 ps against 13.90 ps) |
+| release bench, einvp_2 at 0.6507 ns and 2.94 fF | table 50.8 ps and 284.4 ps against 68.7 ps and 374.8 ps, both inside the band |
+| Z capacitance against AC | worst 8 % of the bound |
+| one point per arc edge, disable arcs included, with gmin, abstol and chgtol ten times smaller, and with a ten times smaller step | worst 4 % of the bound |
+| ebufn_8 pull-up resistance, lumped against extracted (`ensub check resistance`) | slew increase 99.4 ps against 103.1 ps at 0.05313 ns and 0.3906 pF |
 
-reports/kit-corner.md gives the median and worst error of every arc against the kit's tables from the same run. Disable arcs have a median of 27.1 % there, because the kit's own disable measure is not ours.
+The C-only netlists gave a kit median of 8.66 % over 3348 entries (einvp_8 furthest at 16.1 %), a stand-in worst of 53 % and direct runs worst of 74 % of the bound, in the cold run at 3e43808 (2026-12-19).
+
+reports/kit-corner.md gives the median and worst error of every arc against the kit's tables from the same run. Disable arcs have a median of 25.6 % there (27.1 % with the C-only netlists), because the kit's own disable measure is not ours.
 
 From the cold `make check WORKERS=2` run at commit f025fe0 (reports/ci-budget.md), with the kit-library column of reports/paths.md from `ensub check paths` at 5061011 on that run's libraries:
 
