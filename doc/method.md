@@ -430,7 +430,7 @@ Per stage, against the ngspice arrival at each net of the path (build/checks/pat
 
 From the first cold full run (configs/ensub.toml, 2026-12-20): `ensub run` with six workers at commit 0779425 extracted the six cells, ran the device bench, characterised them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, wrote eleven libraries and ran the own checks in 63 minutes. Characterisation simulated 14 699 decks in 54 minutes (4 582 more came from the cache, repeats within the run). `bash ci/full_run.sh 6` then ran the two sign-offs, the stand-ins, coverage and the report on the same build in about 2 minutes, after the path check was run again with the changes of 45f2140 and 4bb4037 (Paths above).
 
-`make run WORKERS=6` on a fresh clone at 8959259 (2026-12-20, empty HOME) simulated the same 14 699 decks, and its paths report, its study report (plots included) and its ladder report came out the same as those of the first run but for the run line and the history count at tt_025C_1v80 (50 points, 15 beyond, with the fixed einvn_4 point). Its `ensub run` stage took 163 minutes, with a two-worker `make check` on the other cores for the first 53 of them. The run left `git status` clean. reports/ladder.md, reports/paths.md and reports/study.md are that run's reports.
+`make run WORKERS=6` on a fresh clone at 8959259 (2026-12-20, empty HOME) simulated the same 14 699 decks, and its paths report, its study report (plots included) and its ladder report came out the same as those of the first run but for the run line and the history count at tt_025C_1v80 (50 points, 15 beyond, with the fixed einvn_4 point). Its `ensub run` stage took 163 minutes, with a two-worker `make check` on the other cores for the first 53 of them. The run left `git status` clean. reports/ladder.md, reports/paths.md and reports/study.md are that run's reports. Both full runs used the C-only netlists, and none has been made on the `rc_wires` netlists yet. CI's ladder scope (einvn_1 and einvp_2 at 1.28, 0.50 and 0.40 V) runs on them.
 
 | figure | value |
 |---|---|
