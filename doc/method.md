@@ -327,6 +327,7 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 | `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v, or synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone, onto every written library | no warning, no unmapped instance, every cell of the library used |
 | `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf, or two spacings of a 32-bit float at the arrival where that is more; 1 % for the sum |
+| `ensub check resistance` | ebufn_8's pull-up nodal resistances against ngspice DC runs of their nets, and the slew increase at A rise, 0.05313 ns and 0.3906 pF, of a C-only extraction with the three as lumped resistors against the configured netlist's | 0.5 % for each resistance, 25 % for the increase |
 | `ensub check coverage` | every cell, arc, table and corner of the configuration in the written libraries, and signoff's reference check | nothing absent without a row that gives its figure, nothing absent at tt_025C_1v80, reference check "pass" |
 
 The release bench is the second simulation of the disable delay. Z is driven against a resistor divider between the rails with no ideal source. Its Thevenin resistance is the hold distance (0.1 VDD) over the on current, and its Thevenin voltage lies past the hold level so that it draws 10 percent of the on current there. Z crosses the hold level toward mid-rail once the cell's current there has fallen to 10 percent of the on current, which is the table's definition, but only after Z has charged its own node and the inner stack node through that resistance. The release delay is therefore later than the table, and the check requires the table to lie between half the release delay and the release delay. This fails a factor of 2 either way, and the check refuses a point where the two edges' release delays lie within that band of each other, so a swapped rise and fall fails too. In the run of the Figures section the table gave 50.8 and 284.4 ps on einvp_2 at 0.65 ns and the release bench 68.7 and 374.8 ps. The release bench is not run on the ladder rungs. There einvp_2's 0 to Z delay is a few picoseconds or negative at every kit slew (6.6 ps at 0.01 ns and 1.28 V), while Z needs tens of picoseconds to reach the hold level through the divider (47 ps at 1.28 V, 475 ps at 0.80 V, configs/ci_ladder.toml trial of 2026-12-20), so no point of the rung tables lies inside the band. The off-grid direct runs of the disable tables run on every rung. A release through a single resistor to the far rail could not be made tight: with the resistor drawing the whole on current, Z departed 109 ps before the enable's 50 percent point on the gradual 0 to Z cutoff, and with 10 percent it departed 101 to 525 ps late.

@@ -1,5 +1,44 @@
 # CI budget
 
+## With the rc_wires netlists (issue 18)
+
+Stage times of `make check WORKERS=2` in a fresh clone at commit 0321d8c on this machine (8 cores, two ngspice workers), 2026-12-20, with no .venv, no build/ and an empty HOME, beside the same `.ci/run` at eight workers on the tree of d1de4c0 in another fresh clone. Beside the two-worker run the session also characterised two netlist candidates from an empty cache with six workers in its first 11 minutes, ran CI's ladder scope with five workers from minute 19 to 33, and ran the eight-worker `.ci/run` from minute 46 to the end, so both columns include contention. This is a benchmark, not a timed test. The two-worker run at 0321d8c failed five stages, each fixed before d1de4c0: signoff's fault item and the stand-in (signoff's items at a table bend, read since cb67474), the kit history (three new misses, listed since c5dcef9), and the ladder history and paths (two rows that rc_wires meets, and the SDF round trip at 75 us, since 4e151db). The eight-worker run at d1de4c0 passed every stage and exited 0, with SIGNOFF OPEN on signoff/kit.toml (faults 4 of 4, rebuilt passed) and on signoff/ladder.toml (scope ci).
+
+| stage | 2 workers at 0321d8c (s) | 8 workers at d1de4c0 (s) |
+|---|---|---|
+| extract | 5 | 8 |
+| characterise (six cells at tt_025C_1v80, 606 decks) | 1554 | 708 |
+| liberty | 2 | 3 |
+| check outcap | 6 | 4 |
+| check busload | 1 | 1 |
+| check options | 215 | 118 |
+| check disable | 52 | 31 |
+| check mapping | 2 | 2 |
+| check paths | 272 | 154 |
+| signoff run signoff/kit.toml (four faults included) | 151 (fault item failed) | 288 |
+| check arcs (stand-in) | 2 (failed) | 23 |
+| check coverage | 2 | 3 |
+| report kit-corner | 3 | 3 |
+| check history | 30 (failed) | 14 |
+| check resistance | 6 | 6 |
+| ladder: signoff-scope ci against the committed file | 1 | 2 |
+| ladder: devices | 3 | 3 |
+| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40, 1555 decks) | 1772 | 720 |
+| ladder: liberty | 2 | 2 |
+| ladder: check options | 69 | 25 |
+| ladder: check disable | 15 | 10 |
+| ladder: check history | 19 (failed) | 7 |
+| ladder: check mapping | 2 | 2 |
+| ladder: check paths | 132 (failed) | 41 |
+| ladder: signoff run signoff/ladder.toml -D scope=ci | 15 | 9 |
+| ladder: check arcs (stand-in) | 46 | 13 |
+| ladder: check coverage | 3 | 2 |
+| ladder: study | 16 | 12 |
+| pytest (597 and 603 tests) | 34 | 23 |
+| whole run | 4476 | 2298 |
+
+The kit characterisation took 1554 s at two workers, against 383 s for the C-only netlists at 7370006, and the ladder characterisation 1772 s against 520 s. The resistance netlists cost about twice the ngspice time a deck at the kit corner (reports/netlists.md: 4.62 s against 2.39 s with every core busy), and the rest of the difference is the contention above. The eight-worker total, 38.3 minutes, is inside the 60 minutes that CI allows but past the 30 minutes at which the plan asks for faster decks, so it stands in signoff/pending as `ensub:ci:budget`.
+
 ## With the ladder CI scope at 1v28, 0v50 and 0v40
 
 Stage times of `make check WORKERS=2` in a fresh clone at commit 0779425 on this machine (8 cores, two ngspice workers), 2026-12-20, with no .venv and no build/. Beside it the full run of configs/ensub.toml characterised with six workers, so the machine had all eight cores busy and these times include that contention. This is a benchmark, not a timed test. Every stage passed and `make check` exited 0, with SIGNOFF OPEN on signoff/kit.toml (faults 4 of 4) and on signoff/ladder.toml (scope ci), arcs open on 'tool:' rows only.
