@@ -368,21 +368,14 @@ def arrivals(value, cases=CASES):
     return found
 
 
-@pytest.mark.parametrize("moved_ps, problems", [(0.49, 0), (0.51, 1), (-0.51, 1)])
-def test_sdf_arrivals_just_past_half_a_picosecond(moved_ps, problems):
-    before = arrivals(0.5)
-    after = arrivals(0.5)
-    after[("open", CASES[3].name)].arrival = 0.5 + moved_ps / 1000
-    annotation = parse_annotation(ANNOTATION, NETLIST, ENABLE_PINS)
-    assert len(sdf_check(before, after, annotation, SimpleNamespace(name="light"), CASES)) == problems
-
-
-@pytest.mark.parametrize("moved_ps, problems", [(15.5, 0), (15.7, 1), (-15.7, 1)])
-def test_sdf_arrival_of_75_us_within_two_float_spacings(moved_ps, problems):
-    # a 32-bit float holds 75498.7 ns to 2**-7 ns, 7.8125 ps
-    before = arrivals(75498.71094)
-    after = arrivals(75498.71094)
-    after[("open", CASES[3].name)].arrival = 75498.71094 + moved_ps / 1000
+# a 32-bit float holds 75498.7 ns to 2**-7 ns, 7.8125 ps, so there two spacings are allowed
+@pytest.mark.parametrize("arrival_ns, moved_ps, problems", [(0.5, 0.49, 0), (0.5, 0.51, 1), (0.5, -0.51, 1),
+                                                            (75498.71094, 15.5, 0), (75498.71094, 15.7, 1),
+                                                            (75498.71094, -15.7, 1)])
+def test_sdf_arrivals_just_past_the_bound(arrival_ns, moved_ps, problems):
+    before = arrivals(arrival_ns)
+    after = arrivals(arrival_ns)
+    after[("open", CASES[3].name)].arrival = arrival_ns + moved_ps / 1000
     annotation = parse_annotation(ANNOTATION, NETLIST, ENABLE_PINS)
     assert len(sdf_check(before, after, annotation, SimpleNamespace(name="light"), CASES)) == problems
 
