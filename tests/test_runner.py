@@ -1,9 +1,11 @@
+import subprocess
+import sys
 from dataclasses import dataclass
 
 import pytest
 
 import ensub.runner as runner_module
-from ensub.runner import Job, Runner, RunError, run_job
+from ensub.runner import Job, Runner, RunError, run_job, timed_job
 
 
 @dataclass
@@ -101,3 +103,16 @@ def test_runner_names_only_the_point_past_the_retry_limit(tmp_path, monkeypatch)
     message = str(raised.value)
     assert "A-Z/combinational/rise slower: no value for delay0 after 2 longer windows" in message
     assert "rise slow:" not in message
+
+
+def test_timed_job_counts_the_cpu_of_child_processes_only(tmp_path, monkeypatch):
+    def run(text, folder):
+        subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+        return {"delay0": 1e-11}
+    monkeypatch.setattr(runner_module, "run_deck", run)
+    job = Job("cell", "A-Z rise", StretchingRender(), ["delay0"])
+    values, hit, missing, seconds = timed_job(job, tmp_path / "cache", tmp_path / "runs", 2)
+    assert values == {"delay0": 1e-11} and not hit and not missing
+    assert seconds > 0.05
+    _, hit, _, seconds = timed_job(job, tmp_path / "cache", tmp_path / "runs", 2)
+    assert hit and seconds == 0.0
