@@ -7,8 +7,6 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from .benches import DISABLE_RAMP, HOLD_INTRINSICS, SUPPLY_NODES, fmt, fmt_time, hold_source, ramp_pwl
 from .interp import bilinear
 from .kit import kit_subckt
@@ -20,7 +18,6 @@ from .spice import deck_header, model_lines, template
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
 BOUND_PCT = 10.0          # whole timed paths, the brief's bound
 SDF_ARRIVAL_PS = 0.5      # arrivals before and after read_sdf, SDF written with 5 digits in ns
-FLOAT_SPACINGS = 2         # of a 32-bit float at the arrival, where that is more than SDF_ARRIVAL_PS
 SUM_PCT = 1.0             # recomputed sum of arcs against OpenSTA's arrival
 WINDOW = 3e-9             # s after the input edge ends, at least
 WINDOW_INTRINSICS = 15    # per stage, in intrinsic delays of the corner estimate
@@ -490,10 +487,3 @@ def arc_sum(library, netlist, sta_path, start_edge):
     if not stages:
         raise PathError("no arcs on the path")
     return total, stages
-
-
-def sdf_bound_ps(arrival_ns):
-    """How far an arrival may move over the SDF round trip (ps). OpenSTA's arrivals come back on the
-    spacing of a 32-bit float of the value in ns, 7.8 ps at 75 us, so on the low rungs the bound follows it."""
-    spacing_ps = float(np.spacing(np.float32(abs(arrival_ns)))) * 1000.0
-    return max(SDF_ARRIVAL_PS, FLOAT_SPACINGS * spacing_ps)

@@ -7,12 +7,13 @@ import pytest
 from ensub import paths
 from ensub.bus import driver_pins
 from ensub.checks import paths as check_paths
-from ensub.checks.paths import design_section, report, sdf_check, sum_check
+from ensub.checks.paths import design_section, judge_sdf, report, sdf_check, sum_check
+from ensub.pending import parse_pending
 from ensub.interp import bilinear
 from ensub.libread import read_library
 from ensub.paths import (CASES, DESIGN_PATHS, INVERTING_CASES, PathError, PathResult, StaPath, arc_sum,
-                         case_problems, design_paths, disabled_arcs, parse_annotation, parse_sta, run_sta, sdf_bound_ps,
-                         tcl_cases, worst_path)
+                         case_problems, design_paths, disabled_arcs, parse_annotation, parse_sta, run_sta, tcl_cases,
+                         worst_path)
 from ensub.synth import map_design, read_netlist
 
 CASE = CASES[0]   # data: d0 rise to q fall
@@ -368,36 +369,58 @@ def arrivals(value, cases=CASES):
     return found
 
 
-# a 32-bit float holds 75498.7 ns to 2**-7 ns, 7.8125 ps, so there two spacings are allowed
-@pytest.mark.parametrize("arrival_ns, moved_ps, problems", [(0.5, 0.49, 0), (0.5, 0.51, 1), (0.5, -0.51, 1),
-                                                            (75498.71094, 15.5, 0), (75498.71094, 15.7, 1),
-                                                            (75498.71094, -15.7, 1)])
-def test_sdf_arrivals_just_past_the_bound(arrival_ns, moved_ps, problems):
-    before = arrivals(arrival_ns)
-    after = arrivals(arrival_ns)
-    after[("open", CASES[3].name)].arrival = arrival_ns + moved_ps / 1000
+def sdf_entry(before_ns, after_ns, cases=CASES, corner="tt_025C_0v40", moved_case=3):
     annotation = parse_annotation(ANNOTATION, NETLIST, ENABLE_PINS)
-    assert len(sdf_check(before, after, annotation, SimpleNamespace(name="light"), CASES)) == problems
+    before, after = arrivals(before_ns, cases), arrivals(before_ns, cases)
+    after[("open", cases[moved_case].name)].arrival = after_ns
+    found, problems = sdf_check(before, after, annotation, SimpleNamespace(name="light"), cases)
+    assert problems == []
+    return [{"corner": corner, "setting": "light", "arrivals": found}]
 
 
-def test_sdf_bound_is_half_a_picosecond_below_4_us():
-    assert sdf_bound_ps(1.0) == 0.5 and sdf_bound_ps(3000.0) == 0.5
-    assert sdf_bound_ps(75498.7) == pytest.approx(2 * 7.8125)
-    assert sdf_bound_ps(-75498.7) == sdf_bound_ps(75498.7)
+def rows(text):
+    found, problems = parse_pending(text)
+    assert problems == []
+    return found
+
+
+@pytest.mark.parametrize("moved_ps, verdict", [(0.49, "pass"), (0.51, "miss"), (-0.51, "miss")])
+def test_sdf_arrivals_just_past_half_a_picosecond(moved_ps, verdict):
+    judgements = judge_sdf(sdf_entry(0.5, 0.5 + moved_ps / 1000), [])
+    assert sorted({j.verdict for j in judgements}) == sorted({"pass", verdict})
+    assert [j.verdict for j in judgements].count(verdict) == (1 if verdict == "miss" else len(CASES))
+
+
+def test_a_listed_sdf_miss_needs_its_row_and_figure():
+    # OpenSTA gave 75498710.94 ps before read_sdf and 75498703.12 ps after at tt_025C_0v40 (2026-12-20)
+    entry = sdf_entry(75498.71094, 75498.70312)
+    key = f"ensub:sdf-arrival:tt_025C_0v40/light/{CASES[3].name}"
+    listed = judge_sdf(entry, rows(f"{key}   7.82 ps moved (bound 0.5 ps): one float spacing\n"))
+    assert [j.verdict for j in listed if j.key == key] == ["listed miss"]
+    assert judge_sdf(entry, rows(f"{key}   moved: one float spacing\n"))[3].verdict == "row without a figure"
+    assert [j.verdict for j in judge_sdf(entry, []) if j.key == key] == ["miss"]
+
+
+def test_sdf_rows_that_name_no_miss_fail_and_other_corners_are_left_alone():
+    entry = sdf_entry(0.5, 0.5)
+    key = f"ensub:sdf-arrival:tt_025C_0v40/light/{CASES[3].name}"
+    assert [j.verdict for j in judge_sdf(entry, rows(f"{key}   7.82 ps moved\n")) if j.key == key] == \
+        ["row without a miss"]
+    stray = "ensub:sdf-arrival:tt_025C_0v40/light/nokit:case"
+    assert judge_sdf(entry, rows(f"{stray}   7.82 ps moved\n"))[-1].verdict == "row without an arrival"
+    other = "ensub:sdf-arrival:tt_025C_0v35/light/nokit:case"
+    assert all(j.verdict == "pass" for j in judge_sdf(entry, rows(f"{other}   7.82 ps moved\n")))
 
 
 def test_sdf_round_trip_reads_the_cases_it_is_given():
-    annotation = parse_annotation(ANNOTATION, NETLIST, ENABLE_PINS)
-    before = arrivals(0.5, INVERTING_CASES)
-    after = arrivals(0.5, INVERTING_CASES)
-    assert sdf_check(before, after, annotation, SimpleNamespace(name="light"), INVERTING_CASES) == []
-    after[("open", INVERTING_CASES[5].name)].arrival = 0.5 + 0.51 / 1000
-    assert len(sdf_check(before, after, annotation, SimpleNamespace(name="light"), INVERTING_CASES)) == 1
+    judgements = judge_sdf(sdf_entry(0.5, 0.5 + 0.51 / 1000, INVERTING_CASES, moved_case=5), [])
+    assert len(judgements) == len(INVERTING_CASES)
+    assert [j.key.split("/")[-1] for j in judgements if j.verdict == "miss"] == [INVERTING_CASES[5].name]
 
 
 def test_sdf_other_unannotated_arc_is_a_problem():
     annotation = parse_annotation(ANNOTATION.replace("_3_/TE_B -> _3_/Z", "_3_/A -> _3_/Z"), NETLIST, ENABLE_PINS)
-    assert sdf_check(arrivals(0.5), arrivals(0.5), annotation, SimpleNamespace(name="light"), CASES)
+    assert sdf_check(arrivals(0.5), arrivals(0.5), annotation, SimpleNamespace(name="light"), CASES)[1]
 
 
 # REPORT

@@ -3,7 +3,7 @@ in OpenSTA against ngspice on the chain of extracted cells, on every library of 
 round trip; one path's arcs summed from the Liberty tables; bus paths of every cell beside disabled copies
 of itself."""
 import json
-from dataclasses import asdict
+from dataclasses import asdict, dataclass
 
 from ..bus import (COUNTS, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, driver_pins, failed, judge,
                    verilog)
@@ -11,8 +11,8 @@ from ..extract import ExtractError
 from ..kit import KitError
 from ..libread import LibraryError, read_library
 from ..outputs import report_path
-from ..pending import PENDING, read_pending
-from ..paths import (BOUND_PCT, FLOAT_SPACINGS, SDF_ARRIVAL_PS, SUM_PCT, sdf_bound_ps, PathError, PathResult, arc_sum, case_problems,
+from ..pending import PENDING, gives_figure, read_pending
+from ..paths import (BOUND_PCT, SDF_ARRIVAL_PS, SUM_PCT, PathError, PathResult, arc_sum, case_problems,
                      design_paths, disabled_arcs, parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
 from ..runner import TIME_UNIT, Runner, RunError
 from ..spice import SpiceError
@@ -31,18 +31,62 @@ def enable_pins(library):
     return pins
 
 
+SDF_ROW = "ensub:sdf-arrival:"
+
+
+@dataclass
+class SdfJudgement:
+    key: str
+    verdict: str     # pass, listed miss, miss, row without a figure, row without a miss, row without an arrival
+    moved_ps: float = None
+    before_ps: float = None
+    after_ps: float = None
+
+
 def sdf_check(written, back, annotation, setting, cases):
-    """Problems with the SDF round trip: arrivals that moved, or unannotated arcs other than three-state ones."""
+    """Each case's arrival before and after read_sdf (ns), and the unannotated arcs other than three-state
+    ones as problems."""
+    arrivals = [{"case": case.name, "before": written[("open", case.name)].arrival,
+                 "after": back[("open", case.name)].arrival} for case in cases]
     problems = []
-    for case in cases:
-        before = written[("open", case.name)].arrival
-        after = back[("open", case.name)].arrival
-        if abs(after - before) * 1000 > sdf_bound_ps(before):
-            problems.append(f"{setting.name} {case.name}: arrival {before * 1000:.2f} ps before read_sdf, "
-                            f"{after * 1000:.2f} ps after (bound {sdf_bound_ps(before):.2f} ps)")
     if annotation.other:
         problems.append(f"{setting.name}: arcs not annotated from the SDF: {', '.join(annotation.other)}")
-    return problems
+    return arrivals, problems
+
+
+def sdf_key(corner, setting, case):
+    return f"{SDF_ROW}{corner}/{setting}/{case}"
+
+
+def judge_sdf(sdfs, rows):
+    """Each arrival of the SDF round trip against SDF_ARRIVAL_PS. A move beyond it is a listed miss when a
+    row with a figure names it, a row whose arrival stays within it is an error, and so is a row of a
+    checked corner that names no arrival; rows of corners that were not checked are left alone."""
+    checked = {sdf["corner"] for sdf in sdfs}
+    listed = {row.key: row for row in rows if row.key.startswith(SDF_ROW)}
+    judgements = []
+    for sdf in sdfs:
+        for arrival in sdf["arrivals"]:
+            key = sdf_key(sdf["corner"], sdf["setting"], arrival["case"])
+            moved = abs(arrival["after"] - arrival["before"]) * 1000
+            if moved <= SDF_ARRIVAL_PS:
+                verdict = "row without a miss" if key in listed else "pass"
+            elif key not in listed:
+                verdict = "miss"
+            else:
+                verdict = "listed miss" if gives_figure(listed[key].reason) else "row without a figure"
+            judgements.append(SdfJudgement(key, verdict, moved, arrival["before"] * 1000, arrival["after"] * 1000))
+    seen = {judgement.key for judgement in judgements}
+    judgements += [SdfJudgement(key, "row without an arrival") for key in sorted(listed)
+                   if key not in seen and key[len(SDF_ROW):].split("/")[0] in checked]
+    return judgements
+
+
+def describe_sdf(judgement):
+    if judgement.moved_ps is None:
+        return f"{judgement.key}: {judgement.verdict}"
+    return (f"{judgement.key}: {judgement.verdict}, moved {judgement.moved_ps:.2f} ps ({judgement.before_ps:.2f} ps "
+            f"before read_sdf, {judgement.after_ps:.2f} ps after, bound {SDF_ARRIVAL_PS:g} ps)")
 
 
 def sum_check(library, netlist, sta, setting, cases, corner):
@@ -89,8 +133,10 @@ def corner_paths(project, corner, header, netlists, runner, library, pins, cells
                               folder / f"sta-read.{setting.name}.log")
         back = parse_sta(read_output, cases, ("open",))
         annotation = parse_annotation(read_output, mapping.netlist, enable_pins(library))
-        problems += sdf_check(written, back, annotation, setting, cases)
-        sdfs.append(dict(asdict(annotation), corner=corner["name"], setting=setting.name, sdf=str(sdf)))
+        arrivals, sdf_problems = sdf_check(written, back, annotation, setting, cases)
+        problems += sdf_problems
+        sdfs.append(dict(asdict(annotation), corner=corner["name"], setting=setting.name, sdf=str(sdf),
+                         arrivals=arrivals))
         rows, sum_problems = sum_check(library, mapping.netlist, written, setting, cases, corner["name"])
         sums += rows
         problems += sum_problems
@@ -189,7 +235,7 @@ def design_section(designs):
     return "\n".join(lines)
 
 
-def report(run, results, sums, sdfs, designs):
+def report(run, results, sums, sdfs, designs, sdf_judgements=()):
     choices = "\n".join(f"- synth/{design.source.name}: "
                          + ", ".join(name.split("__")[-1] for name in sorted(design.cells)) for design in DESIGNS)
     top = worst_path(results)
@@ -197,6 +243,9 @@ def report(run, results, sums, sdfs, designs):
                           f"| {row['sta'] * 1000:.2f} | {row['error_pct']:+.3f} % |" for row in sums)
     sdf_lines = "\n".join(f"| {s['corner']} | {s['setting']} | {s['total']} | {s['annotated']} | {s['three_state']} "
                           f"| {len(s['other'])} |" for s in sdfs)
+    moved = [j for j in sdf_judgements if j.verdict != "pass"]
+    sdf_moves = ("\nArrivals that moved further than the bound:\n\n" + "\n".join(f"- {describe_sdf(j)}" for j in moved)
+                 + "\n") if moved else ""
     return f"""# Whole timed paths
 
 Written by `ensub check paths`. Run: {run}.
@@ -234,15 +283,15 @@ arc by each arc's timing_sense (bound {SUM_PCT:g} %).
 ## SDF
 
 OpenSTA writes the SDF (write_sdf) and a second OpenSTA run reads it back (read_sdf); every arrival must
-stay within {SDF_ARRIVAL_PS:g} ps, or within {FLOAT_SPACINGS} spacings of a 32-bit float at the arrival where that
-is more, because OpenSTA's arrivals come back on that spacing of the value in ns (7.8 ps at 75 us). OpenSTA 3.1.0 writes each three-state arc as an IOPATH with two values,
+stay within {SDF_ARRIVAL_PS:g} ps, and an arrival that moves further stands in signoff/pending under
+{SDF_ROW}CORNER/SETTING/CASE with its figure. OpenSTA 3.1.0 writes each three-state arc as an IOPATH with two values,
 which read_sdf does not annotate onto the three_state_enable and three_state_disable arcs; those arcs are
 counted here and listed in signoff/pending.
 
 | corner | setting | cell arcs | annotated | three-state, not annotated | other, not annotated |
 |---|---|---|---|---|---|
 {sdf_lines}
-"""
+{sdf_moves}"""
 
 
 def bus_table(results, judgements):
@@ -319,10 +368,12 @@ def main(project, arguments, pending=PENDING):
     rows, problems = read_pending(pending)
     failures += problems
     judgements = judge(bus, rows, ran, [cell.name for cell in cells]) if bus else []
+    sdf_judgements = judge_sdf(sdfs, rows)
     out = project.build / "checks" / "paths.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({
         "check": "paths", "failures": failures, "designs": designs, "sums": sums, "sdf": sdfs,
+        "sdf_arrivals": [asdict(judgement) for judgement in sdf_judgements],
         "paths": [{"corner": r.corner, "setting": r.setting, "case": r.case.name, "sta": r.sta, "spice": r.spice,
                    "error_pct": r.error_pct, "passed": r.passed, "kit_sta": r.kit, "stages": r.stages}
                   for r in results],
@@ -332,7 +383,7 @@ def main(project, arguments, pending=PENDING):
     if results or bus:
         output.parent.mkdir(parents=True, exist_ok=True)
         if results:
-            text = report(run or "not named", results, sums, sdfs, designs)
+            text = report(run or "not named", results, sums, sdfs, designs, sdf_judgements)
         else:
             text = f"# Whole timed paths\n\nWritten by `ensub check paths`. Run: {run or 'not named'}.\n\nNo whole path was timed.\n"
         output.write_text(text + bus_section(bus, judgements))
@@ -351,8 +402,13 @@ def main(project, arguments, pending=PENDING):
     for judgement in judgements:
         label = {"pass": "ok  ", "listed miss": "MISS"}.get(judgement.verdict, "FAIL")
         print(f"{NAME}: {label} bus {describe(judgement)}")
+    for judgement in sdf_judgements:
+        if judgement.verdict != "pass":
+            label = "MISS" if judgement.verdict == "listed miss" else "FAIL"
+            print(f"{NAME}: {label} sdf {describe_sdf(judgement)}")
     bus_failures = failed(judgements)
+    sdf_failures = [j for j in sdf_judgements if j.verdict not in ("pass", "listed miss")]
     passed = (not failures and bool(results) and all(r.passed for r in results) and bool(bus)
-              and not bus_failures)
+              and not bus_failures and not sdf_failures)
     print(f"{NAME}: {'PASS' if passed else 'FAIL'}")
     return passed

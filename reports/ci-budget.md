@@ -2,7 +2,7 @@
 
 ## With the rc_wires netlists (issue 18)
 
-Stage times of `make check WORKERS=2` in a fresh clone at commit 0321d8c on this machine (8 cores, two ngspice workers), 2026-12-20, with no .venv, no build/ and an empty HOME, beside the same `.ci/run` at eight workers on the tree of d1de4c0 in another fresh clone. Beside the two-worker run the session also characterised two netlist candidates from an empty cache with six workers in its first 11 minutes, ran CI's ladder scope with five workers from minute 19 to 33, and ran the eight-worker `.ci/run` from minute 46 to the end, so both columns include contention. This is a benchmark, not a timed test. The two-worker run at 0321d8c failed five stages, each fixed before d1de4c0: signoff's fault item and the stand-in (signoff's items at a table bend, read since cb67474), the kit history (three new misses, listed since c5dcef9), and the ladder history and paths (two rows that rc_wires meets, and the SDF round trip at 75 us, since 4e151db). The eight-worker run at d1de4c0 passed every stage and exited 0, with SIGNOFF OPEN on signoff/kit.toml (faults 4 of 4, rebuilt passed) and on signoff/ladder.toml (scope ci).
+Stage times of `make check WORKERS=2` in a fresh clone at commit 0321d8c on this machine (8 cores, two ngspice workers), 2026-12-20, with no .venv, no build/ and an empty HOME, beside the same `.ci/run` at eight workers on the tree of d1de4c0 in another fresh clone. Beside the two-worker run the session also characterised two netlist candidates from an empty cache with six workers in its first 11 minutes, ran CI's ladder scope with five workers from minute 19 to 33, and ran the eight-worker `.ci/run` from minute 46 to the end, so both columns include contention. This is a benchmark, not a timed test. The two-worker run at 0321d8c failed five stages, each fixed before d1de4c0: signoff's fault item and the stand-in (signoff's items at a table bend, read since cb67474), the kit history (three new misses, listed since c5dcef9), and the ladder history and paths (two rows that rc_wires meets, removed in 4e151db, and three arrivals of 52 to 81 us that moved by one float spacing over the SDF round trip). d1de4c0 let those arrivals pass on a bound of two float spacings; that bound was taken back afterwards, and the three moves stand in signoff/pending against the 0.5 ps bound. The eight-worker run at d1de4c0 passed every stage and exited 0, with SIGNOFF OPEN on signoff/kit.toml (faults 4 of 4, rebuilt passed) and on signoff/ladder.toml (scope ci).
 
 | stage | 2 workers at 0321d8c (s) | 8 workers at d1de4c0 (s) |
 |---|---|---|
