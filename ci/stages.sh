@@ -5,6 +5,7 @@ ensub=".venv/bin/ensub --config configs/ci.toml --workers $workers"
 ladder=".venv/bin/ensub --config configs/ci_ladder.toml --workers $workers"
 source "$(dirname "$0")/stage.sh"
 
+stage signoff-options $ensub check signoff-options
 stage extract $ensub extract
 stage characterise $ensub characterise
 stage liberty $ensub liberty

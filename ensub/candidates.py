@@ -1,6 +1,8 @@
 import json
 from pathlib import Path
 
+from .cli import checks_folder, load_config
+from .kit import KitError
 from .kitreport import CELL_BOUND_PCT, ReportError, choose, short
 from .outputs import report_path
 
@@ -32,9 +34,13 @@ def worst_error(cases, path, what):
     return {"error_pct": top["error_pct"], "case": f"{top['corner']} {top['case']}"}
 
 
-def candidate(name, build):
-    """Figures of one candidate netlist from the check files of its build folder."""
-    checks = Path(build) / "checks"
+def candidate(name, config):
+    """Figures of one candidate netlist from the check files that its configuration wrote."""
+    try:
+        build = load_config(config).get("build", "build")
+    except KitError as error:
+        raise ReportError(f"{name}: {error}") from None
+    checks = checks_folder(build, config)
     kit = read_json(checks / "kit-corner.json")
     if kit.get("failures"):
         raise ReportError(f"{name}: the kit-corner report failed: {'; '.join(kit['failures'])}")
@@ -85,10 +91,10 @@ def main(project, arguments):
     try:
         found = []
         for entry in arguments.candidate:
-            name, _, build = entry.partition("=")
-            if not build:
-                raise ReportError(f"a candidate is NAME=BUILD_FOLDER, not {entry!r}")
-            found.append(candidate(name, build))
+            name, _, config = entry.partition("=")
+            if not config:
+                raise ReportError(f"a candidate is NAME=CONFIG, not {entry!r}")
+            found.append(candidate(name, config))
         chosen, above = choose({item["name"]: (item["median_pct"], item["cells"]) for item in found})
     except ReportError as error:
         print(f"netlists: FAIL {error}")

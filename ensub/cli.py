@@ -35,11 +35,18 @@ def load_config(path):
     return config
 
 
+def checks_folder(build, config):
+    """build/checks/CONFIG, CONFIG the configuration file's name without .toml."""
+    return Path(build) / "checks" / Path(config).stem
+
+
 class Project:
     def __init__(self, arguments):
         self.config = load_config(arguments.config)
         self.kit = Kit.from_config(self.config)
         self.build = Path(self.config.get("build", "build"))
+        # check files of this configuration: two configurations may share one build folder
+        self.checks = checks_folder(self.build, arguments.config)
         self.workers = arguments.workers or os.cpu_count()
         self.cells = self.config["cells"]
         self._corners = None
@@ -157,7 +164,7 @@ def command_scope(project, arguments):
     command = f"ensub --config {arguments.config} signoff-scope {arguments.name}"
     path = Path(arguments.output or f"signoff/ladder-{arguments.name}.toml")
     path.write_text(ladder.scope_text(arguments.name, project.cells, rungs, project.config["ladder"]["temp"], command,
-                                      project.samples()))
+                                      project.config["simulation"]["options"], project.samples()))
     print(f"wrote {path}")
 
 
@@ -175,7 +182,7 @@ def command_characterise(project, arguments):
     per_deck = f", {runner.cpu_seconds / runner.simulated:.2f} s a deck" if runner.simulated else ""
     print(f"decks simulated {runner.simulated}, from cache {runner.hits}, ngspice CPU {runner.cpu_seconds:.0f} s{per_deck}")
     # the figures of the last run that simulated, so that a run from the cache keeps the time of the decks
-    record = project.build / "checks" / "characterise.json"
+    record = project.checks / "characterise.json"
     record.parent.mkdir(parents=True, exist_ok=True)
     if runner.simulated:
         record.write_text(json.dumps({"cells": [cell.name for cell in cells], "simulated": runner.simulated,
@@ -206,9 +213,10 @@ def command_liberty(project, arguments):
 
 
 def command_check(project, arguments):
-    from .checks import arcs, busload, coverage, disable, history, mapping, options, outcap, paths, resistance
+    from .checks import (arcs, busload, coverage, disable, history, mapping, options, outcap, paths, resistance,
+                         signoffoptions)
     failed = False
-    simulated = (("outcap", outcap), ("busload", busload), ("options", options), ("arcs", arcs),
+    simulated = (("signoff-options", signoffoptions), ("outcap", outcap), ("busload", busload), ("options", options), ("arcs", arcs),
                  ("disable", disable), ("history", history), ("mapping", mapping), ("paths", paths),
                  ("resistance", resistance))
     for name, check in simulated + (("coverage", coverage),):
@@ -223,8 +231,8 @@ def command_check(project, arguments):
 
 
 def command_report(project, arguments):
-    from . import candidates, kitreport, ladderreport, resistancereport
-    report = {"kit-corner": kitreport, "ladder": ladderreport, "netlists": candidates,
+    from . import candidates, centres, kitreport, ladderreport, resistancereport
+    report = {"centres": centres, "kit-corner": kitreport, "ladder": ladderreport, "netlists": candidates,
               "resistance": resistancereport}[arguments.which]
     if not report.main(project, arguments):
         raise SystemExit(1)
@@ -264,8 +272,8 @@ def main(argv=None):
                                      help="characterise only this cell of the configuration (repeatable)")
     commands.add_parser("liberty")
     check = commands.add_parser("check")
-    check.add_argument("which", choices=["outcap", "busload", "options", "arcs", "disable", "history", "mapping", "paths",
-                                         "resistance", "coverage", "all"])
+    check.add_argument("which", choices=["signoff-options", "outcap", "busload", "options", "arcs", "disable", "history",
+                                         "mapping", "paths", "resistance", "coverage", "all"])
     check.add_argument("--report", default=None,
                        help="signoff report.json: arcs items for the stand-in, the reference check for coverage")
     check.add_argument("--run", default=None, help="paths, history: the run that made the figures, named in the report")
@@ -273,10 +281,10 @@ def main(argv=None):
                        help="paths, history: where the report goes (default build/reports/paths.md, history.md); "
                             "a file outside the build folder needs --run")
     report = commands.add_parser("report")
-    report.add_argument("which", choices=["kit-corner", "ladder", "netlists", "resistance"])
+    report.add_argument("which", choices=["centres", "kit-corner", "ladder", "netlists", "resistance"])
     report.add_argument("--report", default=None, help="signoff output folder of the kit configuration")
     report.add_argument("--candidate", action="append", default=[],
-                        help="netlists: NAME=BUILD_FOLDER of a candidate whose checks have run (repeatable)")
+                        help="netlists: NAME=CONFIG of a candidate whose checks have run (repeatable)")
     report.add_argument("--run", required=True, help="the run that made the figures, named in the report")
     report.add_argument("--output", default=None, help="default build/reports/kit-corner.md, ladder.md, netlists.md, resistance.md")
     run = commands.add_parser("run")

@@ -451,7 +451,7 @@ def main(project, arguments):
     # write
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(render_markdown(note))
-    figures = project.build / "checks" / "kit-corner.json"
+    figures = project.checks / "kit-corner.json"
     figures.parent.mkdir(parents=True, exist_ok=True)
     figures.write_text(json.dumps(dict(note, passed=not note["failures"]), indent=1))
 

@@ -136,9 +136,9 @@ def rung_corners(config, top, reference, on_currents):
 
 # SIGN-OFF SCOPES
 
-def scope_text(name, cells, rungs, temp, command, samples=None):
-    """The corners and cells of one ladder scope, for signoff/ladder.toml to include, and the committed
-    Liberty sample of each of its corners that has one."""
+def scope_text(name, cells, rungs, temp, command, options, samples=None):
+    """The corners and cells of one ladder scope, for signoff/ladder.toml to include, the committed Liberty
+    sample of each of its corners that has one, and our simulator options for signoff's own decks."""
     lines = [f"# Ladder scope {name}. Written by `{command}`; edit the configuration, not this file.", ""]
     for corner, vdd in rungs:
         lines += ["[[corner]]", f'name = "{corner}"', f"vdd = {vdd:g}", f"temp = {temp:g}",
@@ -148,7 +148,9 @@ def scope_text(name, cells, rungs, temp, command, samples=None):
             lines += ["[[rebuilt]]", f'committed = "libs/ensub__{corner}.lib"',
                       f'built = "$build/lib/sample/ensub__{corner}.lib"', ""]
     lines += ["[library]", "cells = ["] + [f'    "{cell}",' for cell in cells] + ["]",
-              'extracted = "$build/netlists/{cell}.spice"']
+              'extracted = "$build/netlists/{cell}.spice"', "",
+              "# our benches' simulator options ([simulation] options), so that signoff's decks run at the same gmin",
+              "[spice]", f'options = "{options}"']
     return "\n".join(lines) + "\n"
 
 

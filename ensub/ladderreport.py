@@ -207,8 +207,8 @@ def main(project, arguments):
         header, cells = project.kit_cells()
         corners = project.corners()
         results = load_results(project, corners, cells)
-        checks = {name: read_json(project.build / "checks" / f"{name}.json", f"check {name} report") for name in CHECKS}
-        subtraction = read_json(project.build / "checks" / "disable-subtraction.json",
+        checks = {name: read_json(project.checks / f"{name}.json", f"check {name} report") for name in CHECKS}
+        subtraction = read_json(project.checks / "disable-subtraction.json",
                                 "disable subtraction record")["points"]
         text = render(arguments.run, corners, cells, results, checks, subtraction)
     except ReportError as error:

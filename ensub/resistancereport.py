@@ -64,7 +64,7 @@ def main(project, arguments):
         return False
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(render(arguments.run, found))
-    figures = project.build / "checks" / "resistance-layers.json"
+    figures = project.checks / "resistance-layers.json"
     figures.parent.mkdir(parents=True, exist_ok=True)
     figures.write_text(json.dumps(found, indent=1))
     for cell, stacks in found.items():

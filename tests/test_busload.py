@@ -72,7 +72,7 @@ def test_missing_results_fail(tmp_path, capsys):
     netlist = tmp_path / "netlists" / f"{busload.CELL}.spice"
     netlist.parent.mkdir()
     netlist.write_text(NETLIST)
-    project = SimpleNamespace(build=tmp_path, corners=lambda: [{"name": "tt_025C_1v80"}],
+    project = SimpleNamespace(build=tmp_path, checks=tmp_path / "checks" / "ci", corners=lambda: [{"name": "tt_025C_1v80"}],
                               netlist=lambda cell: tmp_path / "netlists" / f"{cell}.spice",
                               results=lambda corner, cell: tmp_path / "results" / corner["name"] / f"{cell}.json")
     assert busload.main(project, SimpleNamespace()) is False

@@ -32,7 +32,8 @@ def run(tmp_path, libraries, pending="", report=PASSING):
     """main on a two-corner project; a library of None and a report of None are missing files."""
     config = {"kit": {"liberty": f"sky130_fd_sc_hd__{KIT_CORNER}.lib"}}
     corners = [{"name": KIT_CORNER}, {"name": LOW_CORNER}]
-    project = SimpleNamespace(config=config, build=tmp_path / "build", corners=lambda: corners,
+    project = SimpleNamespace(config=config, build=tmp_path / "build", checks=tmp_path / "build" / "checks" / "ci",
+                              corners=lambda: corners,
                               kit_cells=lambda: (None, [kit_cell()]),
                               library=lambda corner: libraries[corner["name"]] or tmp_path / "missing.lib")
     (tmp_path / "pending").write_text(pending)
@@ -89,7 +90,7 @@ def test_missing_library_of_a_corner(tmp_path, pending, passed):
 
 def test_complete_libraries_pass_and_are_recorded(tmp_path):
     assert run(tmp_path, COMPLETE)
-    written = json.loads((tmp_path / "build" / "checks" / "coverage.json").read_text())
+    written = json.loads((tmp_path / "build" / "checks" / "ci" / "coverage.json").read_text())
     assert len(written["found"]) == len(written["expected"]) == 2 * (1 + 1 + 3 + 12)
     assert written["failures"] == []
 
@@ -193,7 +194,8 @@ def run_full(tmp_path, missing=(), lowest_built=None, pending=""):
     config, built, unbuilt = full_rungs(lowest_built)
     corners = [{"name": KIT_CORNER}] + [{"name": name} for name in built]
     project = SimpleNamespace(config=dict(config, kit={"liberty": f"sky130_fd_sc_hd__{KIT_CORNER}.lib"}),
-                              build=tmp_path / "build", corners=lambda: corners, unbuilt_rungs=lambda: unbuilt,
+                              build=tmp_path / "build", checks=tmp_path / "build" / "checks" / "ci",
+                              corners=lambda: corners, unbuilt_rungs=lambda: unbuilt,
                               kit_cells=lambda: (None, [kit_cell()]),
                               library=lambda corner: tmp_path / "missing.lib" if corner["name"] in missing else FULL)
     (tmp_path / "pending").write_text(pending)

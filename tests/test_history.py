@@ -9,7 +9,8 @@ from ensub.arcs import edges
 from ensub.benches import Point, Setting, edge_start, transition_deck
 from ensub.characterise import transition_job
 from ensub.checks.common import CheckError
-from ensub.checks.history import FIXED, ROW_KEY, HistoryPoint, failed, history_points, judge, main, slowest
+from ensub.checks.history import (FIXED, ROW_KEY, HistoryPoint, collect, failed, furthest, history_points, judge, main,
+                                  slowest)
 from ensub.kit import kit_subckt
 from ensub.pending import parse_pending
 from ensub.runner import EDGE_START, TIME_UNIT
@@ -23,8 +24,8 @@ Z_CAPACITANCE = 0.00186   # pF
 KNOWN = FIXED[0]          # einvp_2 TE-Z fall at 1.302 ns, 5.229 fF
 
 
-def point(long, table, region="slow-light", corner=CORNER, edge="fall"):
-    return HistoryPoint(corner, "einvp_2", "TE-Z", edge, region, 1.5, 0.0029373, table, long)
+def point(long, table, region="slow-light", corner=CORNER, edge="fall", kind="delay"):
+    return HistoryPoint(corner, "einvp_2", "TE-Z", edge, region, 1.5, 0.0029373, table, long, kind)
 
 
 # BOUND
@@ -35,6 +36,37 @@ def point(long, table, region="slow-light", corner=CORNER, edge="fall"):
 ])
 def test_bound_just_past_each_limit(long, table, beyond):
     assert point(long, table).beyond is beyond
+
+
+@pytest.mark.parametrize("long, table, beyond", [
+    (100.0, 94.9, True), (100.0, 95.1, False), (100.0, 105.1, True), (100.0, 104.9, False),   # 5 %, both ways
+    (20.0, 17.9, True), (20.0, 18.1, False), (20.0, 22.1, True), (20.0, 21.9, False),         # 2 ps floor
+])
+def test_slew_bound_just_past_each_limit_in_both_directions(long, table, beyond):
+    assert point(long, table, kind="slew").beyond is beyond
+
+
+def test_slew_key_and_row():
+    slew = point(100.0, 121.6, "3475ns-3.033fF", kind="slew")
+    assert slew.key == "ensub:history:tt_025C_1v80/einvp_2/TE-Z/fall/3475ns-3.033fF/slew"
+    assert ROW_KEY.fullmatch(slew.key)
+    delay = point(100.0, 121.6, "3475ns-3.033fF")
+    judgements = judge([slew, delay], rows_of(f"{slew.key}   +21.6 % (table 121.6 ps, long hold 100 ps)"),
+                       {(CORNER, "einvp_2")})
+    assert verdicts(judgements) == {slew.key: "listed miss", delay.key: "pass"}
+
+
+def test_furthest_slew_in_both_orders_and_either_sign():
+    near = point(100.0, 104.0, "fast-light", kind="slew")
+    far = point(100.0, 121.6, "known", kind="slew")
+    below = point(100.0, 85.0, "slow-heavy", kind="slew")
+    assert furthest([near, far]) is far and furthest([far, near]) is far
+    assert furthest([near, below]) is below and furthest([below, near]) is below
+    assert furthest([far, point(500.0, 100.0)]) is far        # delays are not slews
+    with pytest.raises(CheckError):
+        furthest([point(500.0, 100.0)])
+    with pytest.raises(CheckError):
+        slowest([far])
 
 
 def test_faster_long_hold_passes():
@@ -103,11 +135,11 @@ def test_garbled_row_fails(key):
 
 def table_of(timing, scale):
     tables = {}
-    for name in ("cell_rise", "cell_fall"):
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         shape = timing.tables[name]
         tables[name] = (list(shape.index_1), list(shape.index_2),
-                        [[scale * (1 + row + 0.1 * column) for column in range(len(shape.index_2))]
-                         for row in range(len(shape.index_1))])
+                        [[scale * (1 + row + 0.1 * column) * (2 if "transition" in name else 1)
+                          for column in range(len(shape.index_2))] for row in range(len(shape.index_1))])
     return tables
 
 
@@ -145,8 +177,34 @@ def test_points_at_table_corners_and_the_known_point(setting, kit_cells):
     index_1, index_2, values = library[CELL]["timings"][0]["tables"]["cell_fall"]
     assert jobs[3].context["table"] == pytest.approx([values[-1][0] * 1000, values[-1][-1] * 1000])
     assert values[-2][0] * 1000 < known["table"][0] < values[-1][-1] * 1000
+    # the transition table is read at the same points
+    slews = library[CELL]["timings"][0]["tables"]["fall_transition"][2]
+    assert jobs[3].context["table_slew"] == pytest.approx([slews[-1][0] * 1000, slews[-1][-1] * 1000])
     # only the kit corner gets the known point
     assert len(history_points([cells[CELL]], {CELL: setting}, library, RUNG, CORNER)) == 4
+
+
+def test_a_fixed_point_of_a_rung_runs_at_that_rung_only(setting, kit_cells):
+    _, cells = kit_cells
+    library = written(cells[CELL])
+    rung = "tt_025C_0v50"
+    regions = [job.context["regions"] for job in history_points([cells[CELL]], {CELL: setting}, library, rung,
+                                                                 CORNER)]
+    assert regions.count(["5.038ns-8.425fF"]) == 1 and len(regions) == 5
+    at_kit = [job.context["regions"] for job in history_points([cells[CELL]], {CELL: setting}, library, CORNER, CORNER)]
+    assert ["5.038ns-8.425fF"] not in at_kit and len(at_kit) == 5
+    assert {fixed.corner for fixed in FIXED} == {None, "tt_025C_0v50", "tt_025C_0v60", "tt_025C_0v35"}
+
+
+def test_collect_gives_a_delay_and_a_derated_slew_per_load(setting, kit_cells):
+    _, cells = kit_cells
+    jobs = history_points([cells[CELL]], {CELL: setting}, written(cells[CELL]), CORNER, CORNER)[:1]
+    values = [{"delay0": 50e-12, "slew0": 100e-12, "delay1": 70e-12, "slew1": 300e-12}]   # s, as ngspice gives them
+    points = collect(jobs, values, 0.5)
+    assert [(p.region, p.kind) for p in points] == [("fast-light", "delay"), ("fast-light", "slew"),
+                                                    ("fast-heavy", "delay"), ("fast-heavy", "slew")]
+    assert [p.long for p in points] == pytest.approx([50.0, 50.0, 70.0, 150.0])
+    assert points[1].table == pytest.approx(jobs[0].context["table_slew"][0])
 
 
 def test_each_fixed_point_runs_on_its_own_cell_and_edge(kit, config, kit_cells):
@@ -218,6 +276,7 @@ class Project:
 
     def __init__(self, folder, kit_cells, corner):
         self.build = folder / "build"
+        self.checks = self.build / "checks" / "ci"
         self.workers = 1
         self.config = {"simulation": {"retries": 0}}
         self.header, cells = kit_cells
@@ -246,6 +305,6 @@ def test_missing_library_fails(tmp_path, kit_cells, config, capsys):
     project = Project(tmp_path, kit_cells, config["corner"][0])
     arguments = type("Arguments", (), {"output": None, "run": None})()
     assert main(project, arguments, pending) is False
-    report = json.loads((project.build / "checks" / "history.json").read_text())
+    report = json.loads((project.checks / "history.json").read_text())
     assert report["points"] == [] and "library missing" in report["failures"][0]
     assert capsys.readouterr().out.splitlines()[-1] == "check history: FAIL"

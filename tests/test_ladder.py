@@ -204,8 +204,9 @@ def test_scope_text_lists_each_rung_and_cell():
     rungs = scope_rungs(ladder_config(select=[0.80]), TOP)
     assert rungs == [("tt_025C_1v28", TOP), ("tt_025C_0v80", 0.80)]
     cells = ["sky130_fd_sc_hd__einvn_1", "sky130_fd_sc_hd__einvp_2"]
-    scope = tomllib.loads(scope_text("ci", cells, rungs, 25, "ensub signoff-scope ci"))
+    scope = tomllib.loads(scope_text("ci", cells, rungs, 25, "ensub signoff-scope ci", "reltol=1e-4 gmin=1e-15"))
     assert [(corner["name"], corner["vdd"]) for corner in scope["corner"]] == rungs
+    assert scope["spice"] == {"options": "reltol=1e-4 gmin=1e-15"}
     assert scope["corner"][1]["lib"] == ["$build/lib/ensub__tt_025C_0v80.lib"]
     assert scope["library"]["cells"] == cells
     assert "rebuilt" not in scope
@@ -214,7 +215,8 @@ def test_scope_text_lists_each_rung_and_cell():
 def test_scope_text_names_the_sample_of_a_corner_in_scope_only():
     rungs = scope_rungs(ladder_config(select=[0.80]), TOP)
     samples = {"tt_025C_0v80": ["sky130_fd_sc_hd__einvn_1"], "tt_025C_0v60": ["sky130_fd_sc_hd__einvn_1"]}
-    scope = tomllib.loads(scope_text("ci", ["sky130_fd_sc_hd__einvn_1"], rungs, 25, "ensub signoff-scope ci", samples))
+    scope = tomllib.loads(scope_text("ci", ["sky130_fd_sc_hd__einvn_1"], rungs, 25, "ensub signoff-scope ci", "gmin=1e-15",
+                                  samples))
     assert scope["rebuilt"] == [{"committed": "libs/ensub__tt_025C_0v80.lib",
                                  "built": "$build/lib/sample/ensub__tt_025C_0v80.lib"}]
 

@@ -143,7 +143,7 @@ def main(project, arguments):
             failures.append(f"{corner['name']}: {error}")
         except json.JSONDecodeError as error:
             failures.append(f"{corner['name']}: results of {CELL} unreadable: {error}")
-    write_report(project.build / "checks" / f"{NAME}.json", NAME, comparisons, failures)
+    write_report(project.checks / f"{NAME}.json", NAME, comparisons, failures)
     for comparison in comparisons:
         print(f"check {NAME}: {comparison.what}: {comparison.model:.3f} fF against the bench's {comparison.reference:.3f} fF")
     return summarise(f"check {NAME}", comparisons, failures)

@@ -273,7 +273,7 @@ def main(project, arguments, pending=PENDING):
         failures += missing
 
     unused = unused_rows(rows, absent, parts)
-    path = project.build / "checks" / "coverage.json"
+    path = project.checks / "coverage.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({
         "check": "coverage", "kit_corner": kit_corner, "report": str(report),

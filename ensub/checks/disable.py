@@ -242,6 +242,6 @@ def main(project, arguments):
         return comparisons + compare_release(releases, runner.run(releases, f"{corner['name']} disable release"))
 
     passed = run_check(project, "disable", compare_corner)
-    path = project.build / "checks" / "disable-subtraction.json"
+    path = project.checks / "disable-subtraction.json"
     path.write_text(json.dumps({"points": records}, indent=1) + "\n")
     return passed

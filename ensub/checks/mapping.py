@@ -28,7 +28,7 @@ def main(project, arguments):
         results.append({"corner": corner["name"], "library": str(library), "design": design,
                         "top": mapping.design.top, "netlist": str(mapping.netlist_path), "counts": mapping.counts,
                         "area": mapping.area})
-    report = project.build / "checks" / "mapping.json"
+    report = project.checks / "mapping.json"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(json.dumps({"check": "mapping", "failures": failures, "libraries": results}, indent=1))
     for failure in failures:

@@ -369,7 +369,7 @@ def main(project, arguments, pending=PENDING):
     failures += problems
     judgements = judge(bus, rows, ran, [cell.name for cell in cells]) if bus else []
     sdf_judgements = judge_sdf(sdfs, rows)
-    out = project.build / "checks" / "paths.json"
+    out = project.checks / "paths.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({
         "check": "paths", "failures": failures, "designs": designs, "sums": sums, "sdf": sdfs,

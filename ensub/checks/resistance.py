@@ -85,7 +85,7 @@ def slew_comparison(measured, parasitics, resistances):
 def main(project, arguments):
     failures, comparisons = [], []
     figures = {}
-    folder = project.build / "checks" / NAME
+    folder = project.checks / NAME
     try:
         parasitics = project.config["extract"]["parasitics"]
         if VARIANTS.get(parasitics) is None:
