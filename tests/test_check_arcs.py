@@ -153,3 +153,87 @@ def test_item_against_our_bench_just_past_the_bound(reference_ps, passed):
     comparison, = compare_item_runs([job], [{"delay0": 1e-9, "slew0": reference_ps * 1e-12}], 1.0)
     assert comparison.passed is passed
     assert comparison.model == pytest.approx(100.0)
+
+
+# FIXED OFF-GRID CASES
+
+EBUFN_8 = "sky130_fd_sc_hd__ebufn_8"
+RUNG = "tt_025C_0v35"
+
+
+def ebufn_8_library():
+    tables = {name: ([1.0, 2.0e6], [0.01, 0.4], [[1.0, 2.0], [3.0, 5.0]])
+              for name in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")}
+    timing = {"pin": "Z", "related_pin": "A", "timing_type": "combinational", "timing_sense": "positive_unate",
+              "tables": tables}
+    return {EBUFN_8: {"pins": {"A": 0.002, "TE_B": 0.003, "Z": 0.0087}, "timings": [timing]}}
+
+
+@pytest.fixture()
+def ebufn_8_setting(kit, config, kit_cells):
+    from ensub.benches import Setting
+    from ensub.kit import kit_subckt
+    header, _ = kit_cells
+    return Setting(EBUFN_8, kit_subckt(kit, EBUFN_8).ports, "ebufn_8.spice", config["corner"][0], [],
+                   config["simulation"]["options"], header)
+
+
+def test_a_fixed_case_runs_at_its_corner_only(kit_cells, ebufn_8_setting, capsys):
+    from ensub.checks.arcs import FIXED, FIXED_KEY, compare_direct, fixed_jobs
+    _, cells = kit_cells
+    library = ebufn_8_library()
+    settings = {EBUFN_8: ebufn_8_setting}
+    assert fixed_jobs([cells[EBUFN_8]], settings, library, "tt_025C_0v40") == []
+    job, = fixed_jobs([cells[EBUFN_8]], settings, library, RUNG)
+    assert (job.context["slew"], job.context["edge"].output_edge) == (1.17e6, "fall")
+    assert job.context["loads"][0][0] == 0.2122
+    assert job.context["loads"][0][1] == pytest.approx((0.2122 - 0.0087) * 1e-12)
+    delay, slew = compare_direct([job], [{"delay0": 2.0e-9, "slew0": 4.0e-9}], 1.0)
+    assert delay.key == f"ensub:offgrid:{RUNG}/ebufn_8/A-Z/fall/cell_fall/1.17e+06ns-212.2fF"
+    assert slew.key == delay.key.replace("cell_fall", "fall_transition")
+    assert FIXED_KEY.fullmatch(delay.key) and FIXED_KEY.fullmatch(slew.key)
+    assert delay.what.endswith("(fixed case)")
+    assert [fixed.corner for fixed in FIXED] == [RUNG]
+
+
+def fixed_comparison(model, reference, key=f"ensub:offgrid:{RUNG}/ebufn_8/A-Z/fall/fall_transition/1.17e+06ns-212.2fF"):
+    from ensub.checks.common import timing_bound
+    return Comparison("fixed", model, reference, timing_bound(reference), key=key)
+
+
+def judged(comparisons, *lines, ran=((RUNG, "ebufn_8"),)):
+    from ensub.checks.arcs import judge_fixed
+    rows, problems = parse_pending("".join(f"{line}\n" for line in lines))
+    assert problems == []
+    return judge_fixed(comparisons, rows, set(ran))
+
+
+def test_a_listed_fixed_miss_passes_the_check_and_an_unlisted_one_fails(capsys):
+    from ensub.checks.common import summarise
+    miss = fixed_comparison(115.68, 107.57)
+    assert judged([miss], f"{miss.key}   +7.5 % (table 115.68 us, direct 107.57 us)") == []
+    assert miss.listed and not miss.passed
+    assert summarise("check arcs", [miss], []) is True
+    assert "MISS (listed as" in capsys.readouterr().out
+    unlisted = fixed_comparison(115.68, 107.57)
+    assert judged([unlisted]) == [] and not unlisted.listed
+    assert summarise("check arcs", [unlisted], []) is False
+
+
+@pytest.mark.parametrize("model, stale", [(107.57 * 1.049, True), (107.57 * 1.051, False)])
+def test_a_row_whose_case_passes_fails_just_inside_the_bound(model, stale):
+    case = fixed_comparison(model, 107.57)
+    problems = judged([case], f"{case.key}   +7.5 %")
+    assert bool(problems) is stale
+    assert case.listed is not stale
+
+
+def test_rows_without_a_figure_a_case_or_a_reading_fail_and_other_corners_are_left_alone():
+    case = fixed_comparison(115.68, 107.57)
+    assert "without a figure" in judged([case], f"{case.key}   slower after the hold")[0]
+    absent = case.key.replace("1.17e+06ns", "9ns")
+    assert judged([case], f"{absent}   +7 %") == [f"{absent}: pending row without a fixed case"]
+    garbled = f"ensub:offgrid:{RUNG}/ebufn_8/A-Z/fall/slew/1ns-2fF"
+    assert "does not read" in judged([case], f"{garbled}   +7 %")[0]
+    elsewhere = case.key.replace(RUNG, "tt_025C_0v40")
+    assert judged([case], f"{elsewhere}   +7 %") == []

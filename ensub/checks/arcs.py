@@ -1,11 +1,13 @@
 import json
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from ..arcs import edges
 from ..characterise import transition_job
 from ..interp import bilinear
-from ..pending import PENDING, read_pending
+from ..bus import short
+from ..pending import PENDING, gives_figure, read_pending, scoped_rows
 from ..runner import LOAD_UNIT, TIME_UNIT
 from .common import CheckError, Comparison, run_check, timing_bound, written_edges
 
@@ -81,6 +83,83 @@ def compare_items(items, library):
     return comparisons
 
 
+# FIXED OFF-GRID CASES
+
+FIXED_PREFIX = "ensub:offgrid:"
+FIXED_KEY = re.compile(rf"{re.escape(FIXED_PREFIX)}(?P<corner>[^/\s]+)/(?P<cell>[^/\s]+)/[^/\s]+/(?:rise|fall)/"
+                       r"(?:cell_rise|cell_fall|rise_transition|fall_transition)/[^/\s]+")
+
+
+@dataclass(frozen=True)
+class FixedCase:
+    corner: str
+    cell: str          # short name
+    related_pin: str
+    edge: str          # output edge
+    slew: float        # ns
+    index: float       # pF, total net capacitance
+
+    @property
+    def region(self):
+        return f"{self.slew:g}ns-{self.index * 1000:g}fF"
+
+    def matches(self, cell, edge, corner):
+        return (corner == self.corner and short(cell.name) == self.cell and edge.arc.related_pin == self.related_pin
+                and edge.output_edge == self.edge and edge.arc.timing_type == "combinational")
+
+    def key(self, edge, table):
+        return f"{FIXED_PREFIX}{self.corner}/{self.cell}/{edge.arc.related_pin}-{edge.arc.pin}/{self.edge}/{table}/{self.region}"
+
+
+# Data-arc points of the review of 11fdb21 (seed 20261222) whose table missed a separate script's run by
+# more than 5 % or 2 ps; the enable points of that review run with the long hold in ensub check history.
+FIXED = (FixedCase("tt_025C_0v35", "ebufn_8", "A", "fall", 1.17e6, 0.2122),)
+
+
+def fixed_jobs(cells, settings, library, corner):
+    """A direct run at each fixed case of this corner whose cell and arc the library holds."""
+    jobs = []
+    for cell in cells:
+        for edge in written_edges(library, cell, edges(cell), "check arcs"):
+            for fixed in FIXED:
+                if not fixed.matches(cell, edge, corner):
+                    continue
+                own = library[cell.name]
+                timing = find_timing(own, edge.arc.related_pin, edge.arc.pin, SENSE_KEYS[edge.arc.timing_sense])
+                external = (fixed.index - own["pins"][edge.arc.pin]) * LOAD_UNIT
+                if external <= 0:
+                    raise CheckError(f"{fixed.key(edge, edge.table_names[0])}: the index lies below the Z capacitance")
+                jobs.append(transition_job(cell, settings[cell.name], edge, fixed.slew, [(fixed.index, external)],
+                                           {"edge": edge, "timing": timing, "fixed": fixed}))
+    return jobs
+
+
+def judge_fixed(comparisons, rows, ran):
+    """Mark each fixed case's miss that a pending row lists with a figure; the problems are a row whose case
+    passes, a row without a figure, a row of a corner and cell that ran with no such case, and a row that
+    does not read."""
+    keyed, unreadable = scoped_rows(rows, FIXED_PREFIX, FIXED_KEY, ran)
+    problems = [f"{key}: pending row does not read as {FIXED_PREFIX}CORNER/CELL/ARC/EDGE/TABLE/REGION"
+                for key in unreadable]
+    seen = set()
+    for comparison in comparisons:
+        if comparison.key is None:
+            continue
+        seen.add(comparison.key)
+        row = keyed.get(comparison.key)
+        if row is None:
+            continue
+        if comparison.passed:
+            problems.append(f"{comparison.key}: pending row, but the case is within its bound "
+                            f"({comparison.share * 100:.0f} % of it)")
+        elif not gives_figure(row.reason):
+            problems.append(f"{comparison.key}: pending row without a figure")
+        else:
+            comparison.listed = True
+    problems += [f"{key}: pending row without a fixed case" for key in sorted(set(keyed) - seen)]
+    return problems
+
+
 def off_grid_points(axis, interior=2):
     """Midpoint of the last interval and of one interior interval."""
     if len(axis) < 3:
@@ -108,6 +187,7 @@ def compare_direct(jobs, values, derate):
     for job, result in zip(jobs, values):
         edge = job.context["edge"]
         tables = job.context["timing"]["tables"]
+        fixed = job.context.get("fixed")
         for column, (load, _) in enumerate(job.context["loads"]):
             measured = {edge.table_names[0]: result[f"delay{column}"] / TIME_UNIT,
                         edge.table_names[1]: result[f"slew{column}"] / TIME_UNIT * derate}
@@ -116,7 +196,9 @@ def compare_direct(jobs, values, derate):
                 model = bilinear(index_1, index_2, table, job.context["slew"], load) * 1000.0
                 reference *= 1000.0
                 comparisons.append(Comparison(f"{job.cell} {edge.name} {name} at {job.context['slew']:.4g} ns, "
-                                              f"{load * 1000:.4g} fF", model, reference, timing_bound(reference)))
+                                              f"{load * 1000:.4g} fF" + (" (fixed case)" if fixed else ""),
+                                              model, reference, timing_bound(reference),
+                                              key=fixed.key(edge, name) if fixed else None))
     return comparisons
 
 
@@ -189,6 +271,7 @@ def main(project, arguments, pending=PENDING):
         return False
     benched = benched_items(rows)
     report = {}
+    row_problems = []
 
     def compare_corner(corner, library, cells, settings, runner, header):
         derate = header.attributes["slew_derate_from_library"]
@@ -200,8 +283,10 @@ def main(project, arguments, pending=PENDING):
             comparisons += compare_items([item for item in items if item["name"] not in benched], library)
             own = item_jobs([item for item in items if item["name"] in benched], cells, settings, library)
             comparisons += compare_item_runs(own, runner.run(own, f"{corner['name']} items on our bench"), derate)
-        jobs = direct_jobs(cells, settings, library)
+        jobs = direct_jobs(cells, settings, library) + fixed_jobs(cells, settings, library, corner["name"])
         values = runner.run(jobs, f"{corner['name']} off-grid")
-        return comparisons + compare_direct(jobs, values, derate)
+        direct = compare_direct(jobs, values, derate)
+        row_problems.extend(judge_fixed(direct, rows, {(corner["name"], short(cell.name)) for cell in cells}))
+        return comparisons + direct
 
-    return run_check(project, "arcs", compare_corner)
+    return run_check(project, "arcs", compare_corner, row_problems)

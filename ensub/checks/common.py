@@ -18,6 +18,8 @@ class Comparison:
     model: float       # ps, or the figure's unit
     reference: float
     allowed: float
+    key: str = None       # the pending row that may list a miss of a fixed case
+    listed: bool = False  # a miss that such a row lists with its figure: printed, and it fails nothing
 
     @property
     def error(self):
@@ -59,8 +61,9 @@ def worst(comparisons):
     return max(comparisons, key=lambda c: c.share)
 
 
-def run_check(project, name, compare_corner):
-    """Run compare_corner(corner, library, cells, settings, runner, header) on every corner and report."""
+def run_check(project, name, compare_corner, problems=None):
+    """Run compare_corner(corner, library, cells, settings, runner, header) on every corner and report.
+    problems is a list that compare_corner may fill with failures that belong to no one comparison."""
     from ..characterise import settings_for
     from ..runner import Runner
 
@@ -79,7 +82,8 @@ def run_check(project, name, compare_corner):
             corners += [corner["name"]] * len(found)
         except (CheckError, LibraryError) as error:
             failures.append(f"{corner['name']}: {error}")
-    write_report(project.build / "checks" / f"{name}.json", name, comparisons, failures, corners)
+    failures += problems or []
+    write_report(project.checks / f"{name}.json", name, comparisons, failures, corners)
     if runner.simulated:
         print(f"check {name}: decks simulated {runner.simulated}, from cache {runner.hits}, ngspice CPU "
               f"{runner.cpu_seconds:.1f} s, {runner.cpu_seconds / runner.simulated:.2f} s a deck")
@@ -101,12 +105,13 @@ def summarise(name, comparisons, failures):
         print(f"{name}: FAIL {failure}")
     for comparison in comparisons:
         if not comparison.passed:
-            print(f"{name}: FAIL {comparison.what}: model {comparison.model:.4g}, reference {comparison.reference:.4g}, "
-                  f"error {comparison.error:.3g} of {comparison.allowed:.3g} allowed")
+            label = f"MISS (listed as {comparison.key})" if comparison.listed else "FAIL"
+            print(f"{name}: {label} {comparison.what}: model {comparison.model:.4g}, reference "
+                  f"{comparison.reference:.4g}, error {comparison.error:.3g} of {comparison.allowed:.3g} allowed")
     if comparisons:
         top = worst(comparisons)
         print(f"{name}: {sum(c.passed for c in comparisons)} of {len(comparisons)} within bound; worst {top.what}: "
               f"model {top.model:.4g}, reference {top.reference:.4g}, error {top.error:.3g} of {top.allowed:.3g} allowed")
-    passed = not failures and bool(comparisons) and all(c.passed for c in comparisons)
+    passed = not failures and bool(comparisons) and all(c.passed or c.listed for c in comparisons)
     print(f"{name}: {'PASS' if passed else 'FAIL'}")
     return passed

@@ -78,6 +78,12 @@ The currents that move Z are the on currents, 27 000 times abstol and more. The 
 
 Thresholds, slew derate, units, templates and the normalized driver waveform are read from the header of sky130_fd_sc_hd__tt_025C_1v80.lib. Delays run from the input's 50 percent point to the output's 50 percent point. Slews run from 20 to 80 percent and are multiplied by slew_derate_from_library. The input edge is the kit's driver waveform interpolated at the table's slew, a ramp whose full swing lasts the slew divided by 0.6.
 
+### Sign-off options
+
+signoff's own decks take the options of a configuration's `[spice] options`, and without them ngspice's defaults, among them gmin 1e-12 S. Every signoff configuration that names corners (signoff/kit.toml, signoff/ladder-ci.toml, signoff/ladder-full.toml) now sets exactly the option string above. `ensub signoff-scope` writes it into the ladder scope files from `[simulation] options`, signoff/kit.toml carries a copy, and `ensub check signoff-options` (the first CI stage) compares every copy with the configuration value for value and fails on a missing, extra or different option.
+
+The review of main at 11fdb21 reran signoff's own deck of einvp_2 TE to Z rise at tt_025C_0v40 (trials 14 and 15 of its arcs item in the ladder-ci report) with only the options changed. At gmin 1e-12 S the floating Z drifted 14.4 mV (at the grid point) and 33.2 mV (between grid points) before the TE ramp, and the delays were 374.24 us at 683.1 us and 55.7 fF and 254.48 us at 548.2 us and 17 fF. With gmin alone set to 1e-15 S the drift fell to 0.086 and 0.22 mV and the delays rose to 404.86 and 278.45 us, 8 percent. Tightening reltol, abstol and chgtol a hundredfold and the step tenfold at either gmin moved the delays by under 0.3 percent. gmin across the device junctions puts about 1.4 pA into the floating Z against about 4 fA of leakage from the off pfets, so the drift that the earlier `tool:` rows put down to signoff's reltol and abstol came from gmin (design review T1).
+
 ## Device bench
 
 The device bench sweeps one nfet_01v8 and one pfet_01v8_hvt (W 1 um, L 0.15 um), the two device types of all six cells, from the same expanded tt includes and options as the cell decks, at 25 C. Each device has its own deck (ensub/decks/device.sp). The gate is swept from 0 to 1.8 V in 1 mV steps at |VDS| = 50 mV and again at 1.8 V, and an operating point with VGS = VDS = VDD is solved for the kit corner and every rung. The pfet's gate and drain sit below its grounded source and bulk, so every pfet figure is a magnitude. `ensub devices` writes build/devices/devices.json.
