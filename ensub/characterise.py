@@ -450,10 +450,6 @@ def build_rung_grids(cells, settings, capacitances, runner, label, derate):
     every crossing and the cuts that follow from it."""
     data = kit_grids(cells, settings, capacitances, edges)
     disable = kit_grids(cells, settings, capacitances, disable_edges)
-    # The extended slew intervals are wide, so the centre of the last cell is probed too: on ebufn_8's enable
-    # fall transition at 0.70 V bilinear interpolation missed it by 6 % while every edge probe passed.
-    for _, _, grid, _ in data.values():
-        grid.centre = True
     for _, _, grid, _ in list(data.values()) + list(disable.values()):
         grid.max_added = RUNG_MAX_ADDED
     reach = extend_axes(data, disable, settings, runner, label, derate)

@@ -23,7 +23,6 @@ class Grid:
     added_slews: int = 0
     added_loads: int = 0
     misses: list = field(default_factory=list)
-    centre: bool = False   # also probe the centre of the last cell (ladder rungs)
     max_added: int = MAX_ADDED   # refinement points per axis
 
     def index_2(self):
@@ -59,7 +58,11 @@ def sign_changes(grid, one_column=False):
 
 
 def probes(grid):
-    """Probe points: interval midpoints along the four edges, and beside every sign change of the delay."""
+    """Probe points: interval midpoints along the four edges, the centre of every cell, and beside every
+    sign change of the delay. A centre's interval is the pair (slew interval, load interval). The centres
+    are probed because a table can bend inside its grid where no edge probe looks: on the CI rungs 126 of
+    7172 centres missed half the bound and 16 the bound, every one of them a transition table overstated by
+    5.0 to 6.0 % (ensub report centres on the CI ladder libraries of 68c9aff, 2026-12-21)."""
     slews, loads = grid.slews, grid.index_2()
     found = set()
     for k in range(len(slews) - 1):
@@ -75,9 +78,10 @@ def probes(grid):
             found.add(((slews[k] + slews[k + 1]) / 2, line, "slew", k))
         else:
             found.add((slews[line], (loads[k] + loads[k + 1]) / 2, "load", k))
-    if grid.centre:
-        found.add(((slews[-2] + slews[-1]) / 2, (loads[-2] + loads[-1]) / 2, "centre", len(slews) - 2))
-    return sorted(found)
+    for k in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            found.add(((slews[k] + slews[k + 1]) / 2, (loads[j] + loads[j + 1]) / 2, "centre", (k, j)))
+    return sorted(found, key=lambda probe: (probe[0], probe[1], probe[2], str(probe[3])))
 
 
 def disable_probes(grid):
@@ -97,7 +101,9 @@ def find_misses(grid, measured, kinds=("delay", "slew")):
     measured maps (slew, index, axis, interval) to (delay, slew) in ns.
     """
     misses = []
-    for (slew, index, axis, interval), (delay, output_slew) in sorted(measured.items()):
+    # a centre's interval is a pair and an edge probe's a number, so they sort by text
+    for (slew, index, axis, interval), (delay, output_slew) in sorted(
+            measured.items(), key=lambda item: (*item[0][:3], str(item[0][3]))):
         for kind, values, value in (("delay", grid.delay, delay), ("slew", grid.slew, output_slew)):
             if kind not in kinds:
                 continue
@@ -110,18 +116,17 @@ def find_misses(grid, measured, kinds=("delay", "slew")):
 
 def refine(grid):
     """Add the midpoint of every interval with a miss, within the cap; True if the grid grew. A miss at
-    the centre of the last cell adds the midpoints of the last slew and the last load interval."""
+    the centre of a cell adds the midpoints of its slew and its load interval."""
     grew = False
     slews = list(grid.slews)
-    last_load = len(grid.loads) - 2
-    centre = [m for m in grid.misses if m["axis"] == "centre"]
-    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "slew"} | {m["interval"] for m in centre}):
+    centre = [m["interval"] for m in grid.misses if m["axis"] == "centre"]
+    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "slew"} | {k for k, _ in centre}):
         if grid.added_slews < grid.max_added:
             slews.append((grid.slews[k] + grid.slews[k + 1]) / 2)
             grid.added_slews += 1
             grew = True
     loads = list(grid.loads)
-    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "load"} | ({last_load} if centre else set())):
+    for k in sorted({m["interval"] for m in grid.misses if m["axis"] == "load"} | {j for _, j in centre}):
         if grid.added_loads < grid.max_added:
             index = (grid.loads[k][0] + grid.loads[k + 1][0]) / 2
             loads.append((index, (grid.loads[k][1] + grid.loads[k + 1][1]) / 2))

@@ -20,7 +20,8 @@ def test_probes_cover_four_edges_and_an_inner_zero_crossing():
     def delay(slew, load):
         return 0.02 - 0.04 * slew if load == 0.01 else 0.05 + load
 
-    found = {(round(s, 6), round(c, 6), axis, k) for s, c, axis, k in probes(grid_from(slews, loads, delay))}
+    found = {(round(s, 6), round(c, 6), axis, k) for s, c, axis, k in probes(grid_from(slews, loads, delay))
+             if axis != "centre"}
     assert (0.55, 0.01, "slew", 1) in found
     assert (0.055, 0.01, "slew", 0) not in found
     assert (1.25, 0.003, "slew", 2) in found and (1.25, 0.1, "slew", 2) in found
@@ -75,17 +76,41 @@ def test_misses_name_the_table_kind():
     assert misses[0]["probe"] == 0.2 and misses[0]["table"] == pytest.approx(0.05)
 
 
-def test_centre_of_the_last_cell_is_probed_and_refined_in_both_axes():
+def test_the_centre_of_every_cell_is_probed():
+    grid = grid_from([0.01, 0.1, 1.0, 1.5], [0.003, 0.01, 0.1], lambda slew, load: slew + load)
+    centres = [probe for probe in probes(grid) if probe[2] == "centre"]
+    assert len(centres) == 3 * 2
+    assert (pytest.approx(1.25), pytest.approx(0.055), "centre", (2, 1)) in [
+        (pytest.approx(s), pytest.approx(c), axis, k) for s, c, axis, k in centres]
+    assert {probe[3] for probe in centres} == {(k, j) for k in range(3) for j in range(2)}
+
+
+@pytest.mark.parametrize("interval, slews, loads", [
+    ((1, 1), [0.1, 1.0, 2.0, 3.0], [0.001, 0.01, 0.02, 0.03]),      # the last cell
+    ((0, 0), [0.1, 0.55, 1.0, 3.0], [0.001, 0.0055, 0.01, 0.03]),   # the first
+    ((0, 1), [0.1, 0.55, 1.0, 3.0], [0.001, 0.01, 0.02, 0.03])])    # unequal intervals of the two axes
+def test_a_centre_miss_refines_its_own_slew_and_load_interval(interval, slews, loads):
     grid = Grid([0.1, 1.0, 3.0], [(0.001, 5e-16), (0.01, 9.5e-15), (0.03, 2.95e-14)])
     for slew in grid.slews:
         for index in grid.index_2():
             grid.delay[(slew, index)] = slew + index
-    assert all(probe[2] != "centre" for probe in probes(grid))
-    grid.centre = True
-    centre = [probe for probe in probes(grid) if probe[2] == "centre"]
-    assert centre == [(2.0, 0.02, "centre", 1)]
-    grid.misses = [{"axis": "centre", "interval": 1, "kind": "slew", "slew": 2.0, "index": 0.02,
-                    "table": 1.0, "probe": 1.1}]
+    k, j = interval
+    grid.misses = [{"axis": "centre", "interval": interval, "kind": "slew",
+                    "slew": (grid.slews[k] + grid.slews[k + 1]) / 2,
+                    "index": (grid.index_2()[j] + grid.index_2()[j + 1]) / 2, "table": 1.0, "probe": 1.1}]
     assert refine(grid)
-    assert grid.slews == [0.1, 1.0, 2.0, 3.0]
-    assert grid.index_2() == [0.001, 0.01, 0.02, 0.03]
+    assert grid.slews == pytest.approx(slews)
+    assert grid.index_2() == pytest.approx(loads)
+
+
+def test_a_centre_miss_is_found_on_a_table_that_bends_inside_its_grid():
+    # the slew grows with the square of the load: bilinear overstates it at every centre, by most in the
+    # largest load interval, while the edge probes along the first and last rows and columns see it too
+    grid = grid_from([0.01, 0.1, 1.0], [0.003, 0.01, 0.1], lambda slew, load: slew + load)
+    for key in grid.slew:
+        grid.slew[key] = 0.05 + 40.0 * key[1] ** 2
+    centre = (0.055, 0.055, "centre", (0, 1))
+    exact = 0.05 + 40.0 * 0.055 ** 2
+    misses = find_misses(grid, {centre: (grid.interpolate(grid.delay, 0.055, 0.055), exact)})
+    assert [(m["axis"], m["interval"], m["kind"]) for m in misses] == [("centre", (0, 1), "slew")]
+    assert misses[0]["table"] > misses[0]["probe"]
