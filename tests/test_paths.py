@@ -7,7 +7,7 @@ import pytest
 from ensub import paths
 from ensub.bus import driver_pins
 from ensub.checks import paths as check_paths
-from ensub.checks.paths import design_section, judge_sdf, report, sdf_check, sum_check
+from ensub.checks.paths import design_section, float32_spacing_ps, judge_sdf, report, sdf_check, sum_check
 from ensub.pending import parse_pending
 from ensub.interp import bilinear
 from ensub.libread import read_library
@@ -392,13 +392,52 @@ def test_sdf_arrivals_just_past_half_a_picosecond(moved_ps, verdict):
 
 
 def test_a_listed_sdf_miss_needs_its_row_and_figure():
-    # OpenSTA gave 75498710.94 ps before read_sdf and 75498703.12 ps after at tt_025C_0v40 (2026-12-20)
-    entry = sdf_entry(75498.71094, 75498.70312)
+    # a resolved arrival, 4 us, that moves 0.6 ps
+    entry = sdf_entry(4000.0, 4000.0006)
     key = f"ensub:sdf-arrival:tt_025C_0v40/light/{CASES[3].name}"
-    listed = judge_sdf(entry, rows(f"{key}   7.82 ps moved (bound 0.5 ps): one float spacing\n"))
+    listed = judge_sdf(entry, rows(f"{key}   0.6 ps moved (bound 0.5 ps)\n"))
     assert [j.verdict for j in listed if j.key == key] == ["listed miss"]
-    assert judge_sdf(entry, rows(f"{key}   moved: one float spacing\n"))[3].verdict == "row without a figure"
+    assert judge_sdf(entry, rows(f"{key}   moved after read_sdf\n"))[3].verdict == "row without a figure"
     assert [j.verdict for j in judge_sdf(entry, []) if j.key == key] == ["miss"]
+
+
+@pytest.mark.parametrize("arrival_ns, spacing_ps", [(8191.99, 0.48828125), (8192.0, 0.9765625),
+                                                     (75498.71, 7.8125), (0.5, 5.96e-05)])
+def test_float32_spacing_just_below_and_at_the_bound(arrival_ns, spacing_ps):
+    assert float32_spacing_ps(arrival_ns) == pytest.approx(spacing_ps, rel=1e-3)
+
+
+RESOLUTION_ROW = "ensub:sdf-arrival:tt_025C_0v40/resolution"
+
+
+def test_a_move_of_one_float_spacing_beyond_resolution_needs_the_corner_row():
+    # OpenSTA gave 75498.710938 ns before read_sdf and 75498.703125 ns after at tt_025C_0v40 (2026-12-20),
+    # printed with six decimals: one spacing of the 32-bit float that it holds
+    entry = sdf_entry(75498.710938, 75498.703125)
+    key = f"ensub:sdf-arrival:tt_025C_0v40/light/{CASES[3].name}"
+    unlisted = judge_sdf(entry, [])
+    assert [j.verdict for j in unlisted if j.key == key] == ["below resolution"]
+    assert [j.verdict for j in unlisted if j.key == RESOLUTION_ROW] == ["resolution without a row"]
+    found = judge_sdf(entry, rows(f"{RESOLUTION_ROW}   moves of one float spacing, 7.81 ps at 75.5 us\n"))
+    assert {j.verdict for j in found} == {"pass", "below resolution"}
+    assert [j.verdict for j in judge_sdf(entry, rows(f"{RESOLUTION_ROW}   not resolved\n"))
+            if j.key == RESOLUTION_ROW] == ["row without a figure"]
+
+
+@pytest.mark.parametrize("after_ns, verdict", [(75498.703125, "below resolution"), (75498.6953125, "miss"),
+                                               (75498.71875, "below resolution"), (75498.7265625, "miss")])
+def test_a_move_past_one_spacing_is_a_miss_in_both_directions(after_ns, verdict):
+    entry = sdf_entry(75498.7109375, after_ns)
+    found = judge_sdf(entry, rows(f"{RESOLUTION_ROW}   moves of one float spacing, 7.81 ps at 75.5 us\n"))
+    assert [j.verdict for j in found if j.verdict != "pass"] == [verdict]
+
+
+def test_the_corner_row_fails_where_every_arrival_is_resolved():
+    found = judge_sdf(sdf_entry(4000.0, 4000.0), rows(f"{RESOLUTION_ROW}   7.81 ps\n"))
+    assert [(j.key, j.verdict) for j in found if j.verdict != "pass"] == [(RESOLUTION_ROW, "row without a miss")]
+    # a corner that was not checked keeps its row
+    other = "ensub:sdf-arrival:tt_025C_0v35/resolution"
+    assert all(j.verdict == "pass" for j in judge_sdf(sdf_entry(4000.0, 4000.0), rows(f"{other}   7.81 ps\n")))
 
 
 def test_sdf_rows_that_name_no_miss_fail_and_other_corners_are_left_alone():

@@ -3,6 +3,8 @@ in OpenSTA against ngspice on the chain of extracted cells, on every library of 
 round trip; one path's arcs summed from the Liberty tables; bus paths of every cell beside disabled copies
 of itself."""
 import json
+import math
+import struct
 from dataclasses import asdict, dataclass
 
 from ..bus import (COUNTS, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, driver_pins, failed, judge,
@@ -32,15 +34,34 @@ def enable_pins(library):
 
 
 SDF_ROW = "ensub:sdf-arrival:"
+RESOLUTION = "resolution"   # SDF_ROW + CORNER/resolution: the corner's arrivals that OpenSTA cannot resolve to the bound
 
 
 @dataclass
 class SdfJudgement:
     key: str
-    verdict: str     # pass, listed miss, miss, row without a figure, row without a miss, row without an arrival
+    verdict: str     # pass, listed miss, miss, below resolution, row without a figure, row without a miss,
+                     # row without an arrival, resolution without a row
     moved_ps: float = None
     before_ps: float = None
     after_ps: float = None
+    spacing_ps: float = None
+
+
+def as_float32(value):
+    """The 32-bit float nearest to a value: OpenSTA prints its arrivals with six decimals, enough to recover
+    the float it holds."""
+    return struct.unpack("f", struct.pack("f", value))[0]
+
+
+def float32_spacing_ps(arrival_ns):
+    """The spacing of 32-bit floats at an arrival in ns, in ps. OpenSTA holds delays and arrivals as 32-bit
+    floats, and write_sdf prints a delay that read_sdf rounds to one again, so an arrival can come back one
+    spacing away; from 8192 ns up the spacing is larger than SDF_ARRIVAL_PS."""
+    if arrival_ns == 0:
+        return 0.0
+    _, exponent = math.frexp(abs(arrival_ns))
+    return 2.0 ** (exponent - 24) * 1000.0
 
 
 def sdf_check(written, back, annotation, setting, cases):
@@ -61,22 +82,43 @@ def sdf_key(corner, setting, case):
 def judge_sdf(sdfs, rows):
     """Each arrival of the SDF round trip against SDF_ARRIVAL_PS. A move beyond it is a listed miss when a
     row with a figure names it, a row whose arrival stays within it is an error, and so is a row of a
-    checked corner that names no arrival; rows of corners that were not checked are left alone."""
+    checked corner that names no arrival; rows of corners that were not checked are left alone.
+
+    Where one 32-bit float spacing of the arrival exceeds the bound, the bound cannot be resolved: a move of
+    at most one spacing is 'below resolution', which the corner's row CORNER/resolution must list with its
+    figure, and a larger move is judged as a miss. The corner row is an error where no arrival of its checked
+    corner lies beyond resolution."""
     checked = {sdf["corner"] for sdf in sdfs}
     listed = {row.key: row for row in rows if row.key.startswith(SDF_ROW)}
     judgements = []
+    unresolved = {}
     for sdf in sdfs:
         for arrival in sdf["arrivals"]:
             key = sdf_key(sdf["corner"], sdf["setting"], arrival["case"])
             moved = abs(arrival["after"] - arrival["before"]) * 1000
+            before, after = as_float32(arrival["before"]), as_float32(arrival["after"])
+            spacing = float32_spacing_ps(max(abs(before), abs(after)))
             if moved <= SDF_ARRIVAL_PS:
                 verdict = "row without a miss" if key in listed else "pass"
+            elif spacing > SDF_ARRIVAL_PS and abs(after - before) * 1000 <= spacing and key not in listed:
+                verdict = "below resolution"
             elif key not in listed:
                 verdict = "miss"
             else:
                 verdict = "listed miss" if gives_figure(listed[key].reason) else "row without a figure"
-            judgements.append(SdfJudgement(key, verdict, moved, arrival["before"] * 1000, arrival["after"] * 1000))
-    seen = {judgement.key for judgement in judgements}
+            if spacing > SDF_ARRIVAL_PS:
+                unresolved.setdefault(sdf["corner"], []).append(key)
+            judgements.append(SdfJudgement(key, verdict, moved, arrival["before"] * 1000, arrival["after"] * 1000,
+                                           spacing))
+    for corner in sorted(checked):
+        key = f"{SDF_ROW}{corner}/{RESOLUTION}"
+        if corner in unresolved and key not in listed:
+            judgements.append(SdfJudgement(key, "resolution without a row"))
+        elif corner in unresolved and not gives_figure(listed[key].reason):
+            judgements.append(SdfJudgement(key, "row without a figure"))
+        elif corner not in unresolved and key in listed:
+            judgements.append(SdfJudgement(key, "row without a miss"))
+    seen = {judgement.key for judgement in judgements} | {f"{SDF_ROW}{corner}/{RESOLUTION}" for corner in unresolved}
     judgements += [SdfJudgement(key, "row without an arrival") for key in sorted(listed)
                    if key not in seen and key[len(SDF_ROW):].split("/")[0] in checked]
     return judgements
@@ -86,7 +128,8 @@ def describe_sdf(judgement):
     if judgement.moved_ps is None:
         return f"{judgement.key}: {judgement.verdict}"
     return (f"{judgement.key}: {judgement.verdict}, moved {judgement.moved_ps:.2f} ps ({judgement.before_ps:.2f} ps "
-            f"before read_sdf, {judgement.after_ps:.2f} ps after, bound {SDF_ARRIVAL_PS:g} ps)")
+            f"before read_sdf, {judgement.after_ps:.2f} ps after, bound {SDF_ARRIVAL_PS:g} ps, one 32-bit float "
+            f"spacing {judgement.spacing_ps:.3g} ps)")
 
 
 def sum_check(library, netlist, sta, setting, cases, corner):
@@ -284,7 +327,10 @@ arc by each arc's timing_sense (bound {SUM_PCT:g} %).
 
 OpenSTA writes the SDF (write_sdf) and a second OpenSTA run reads it back (read_sdf); every arrival must
 stay within {SDF_ARRIVAL_PS:g} ps, and an arrival that moves further stands in signoff/pending under
-{SDF_ROW}CORNER/SETTING/CASE with its figure. OpenSTA 3.1.0 writes each three-state arc as an IOPATH with two values,
+{SDF_ROW}CORNER/SETTING/CASE with its figure. OpenSTA holds delays and arrivals as 32-bit floats, whose
+spacing exceeds {SDF_ARRIVAL_PS:g} ps from 8192 ns up; there a move of up to one spacing is below the tool's
+resolution, and the corner's row {SDF_ROW}CORNER/{RESOLUTION} lists it, while a larger move is a miss.
+OpenSTA 3.1.0 writes each three-state arc as an IOPATH with two values,
 which read_sdf does not annotate onto the three_state_enable and three_state_disable arcs; those arcs are
 counted here and listed in signoff/pending.
 
@@ -404,10 +450,10 @@ def main(project, arguments, pending=PENDING):
         print(f"{NAME}: {label} bus {describe(judgement)}")
     for judgement in sdf_judgements:
         if judgement.verdict != "pass":
-            label = "MISS" if judgement.verdict == "listed miss" else "FAIL"
+            label = {"listed miss": "MISS", "below resolution": "OPEN"}.get(judgement.verdict, "FAIL")
             print(f"{NAME}: {label} sdf {describe_sdf(judgement)}")
     bus_failures = failed(judgements)
-    sdf_failures = [j for j in sdf_judgements if j.verdict not in ("pass", "listed miss")]
+    sdf_failures = [j for j in sdf_judgements if j.verdict not in ("pass", "listed miss", "below resolution")]
     passed = (not failures and bool(results) and all(r.passed for r in results) and bool(bus)
               and not bus_failures and not sdf_failures)
     print(f"{NAME}: {'PASS' if passed else 'FAIL'}")

@@ -332,7 +332,7 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 | `ensub check history` | every enable arc with Z held from the DC operating point, at the four corners of its table, and two fixed off-grid points at the kit corner | 5 % or 2 ps slower, a miss listed in signoff/pending |
 | `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v, or synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone, onto every written library | no warning, no unmapped instance, every cell of the library used |
-| `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf, a move listed in signoff/pending; 1 % for the sum |
+| `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf, a move listed in signoff/pending, and a move of one 32-bit float spacing where that exceeds 0.5 ps listed under the corner's resolution row; 1 % for the sum |
 | `ensub check resistance` | ebufn_8's pull-up nodal resistances against ngspice DC runs of their nets, and the slew increase at A rise, 0.05313 ns and 0.3906 pF, of a C-only extraction with the three as lumped resistors against the configured netlist's | 0.5 % for each resistance, 25 % for the increase |
 | `ensub check coverage` | every cell, arc, table and corner of the configuration in the written libraries, and signoff's reference check | nothing absent without a row that gives its figure, nothing absent at tt_025C_1v80, reference check "pass" |
 
@@ -387,7 +387,7 @@ In `ensub check paths` on the rail library of the definition study (configs/ci.t
 
 The data path's arrival is compared with the sum of its arcs, each looked up in the written library's tables by ensub.interp at the slew and net capacitance that OpenSTA reports at the arc's pins. The edge is carried from arc to arc by each arc's timing_sense, and an edge that OpenSTA reports differently fails. The bound is 1 %. The rise and fall tables of the first arc, ebufn_2 A to Z at 100 ps and 7.1 fF, differ by 23 ps, 3.6 % of the light data path's arrival, so a swapped edge misses the bound, and an edge that OpenSTA reports against the arc's sense fails by itself.
 
-OpenSTA writes an SDF of the mapped design and a second OpenSTA reads it back with read_sdf; the check fails on any warning or error, on an arrival that moves by more than 0.5 ps, and on an unannotated arc other than a three-state one. An arrival that moves further stands in signoff/pending under `ensub:sdf-arrival:CORNER/SETTING/CASE` with its figure, and a row whose arrival stays within the bound fails. OpenSTA gives arrivals back after read_sdf on the spacing of a 32-bit float of the value in ns, which passes 0.5 ps above about 8 us and is 7.8 ps at 75 us. On the `rc_wires` netlists three arrivals of 52 to 81 us at tt_025C_0v40 moved by one spacing (3.9 and 7.8 ps) over the round trip, and they stand in the list (`ensub check paths` on configs/ci_ladder.toml, 2026-12-20). OpenSTA 3.1.0 writes each three_state_enable and three_state_disable arc as an IOPATH with two values, and its read_sdf does not annotate those arcs from it; a trial with the same IOPATHs rewritten with six values annotated all 24 cell arcs. The 16 unannotated three-state arcs stand in signoff/pending as `ensub:sdf:three_state`.
+OpenSTA writes an SDF of the mapped design and a second OpenSTA reads it back with read_sdf; the check fails on any warning or error, on an arrival that moves by more than 0.5 ps, and on an unannotated arc other than a three-state one. An arrival that moves further stands in signoff/pending under `ensub:sdf-arrival:CORNER/SETTING/CASE` with its figure, and a row whose arrival stays within the bound fails. OpenSTA holds delays and arrivals as 32-bit floats in ns, whose spacing passes 0.5 ps from 8192 ns up and is 7.8 ps at 75 us. write_sdf prints a delay that differs from the float that OpenSTA holds by up to about half a spacing, and read_sdf rounds the printed value to a float again, so an arrival can come back one spacing away. In the SDF of tt_025C_0v40 on the `rc_wires` netlists einvp_2's A to Z rise is printed as 37250.41202 ns; read back it is the float 37250.41015625, where the arrival before the round trip had added 37250.4140625, and the arrival at q came back from 75498.7109375 to 75498.703125 ns, one spacing (7.81 ps). Which arrivals move depends on the last bits of the library's values, so a list of them holds on one machine only. Where one spacing exceeds the bound, the bound cannot be resolved: the check takes the arrival as OpenSTA's float (it prints six decimals, enough to recover it), a move of up to one spacing is 'below resolution' and must stand in the corner's row `ensub:sdf-arrival:CORNER/resolution` with its figure, and a larger move is a miss as above. The corner row is required wherever an arrival of the corner lies above 8192 ns, and fails where none does. On configs/ci_ladder.toml that is 9 of 12 arrivals at tt_025C_0v50 and all 12 at tt_025C_0v40, where three moved by one spacing (3.91 and 7.81 ps; `ensub check paths` on the libraries of 68c9aff, 2026-12-20 and 2026-12-21). OpenSTA 3.1.0 writes each three_state_enable and three_state_disable arc as an IOPATH with two values, and its read_sdf does not annotate those arcs from it; a trial with the same IOPATHs rewritten with six values annotated all 24 cell arcs. The 16 unannotated three-state arcs stand in signoff/pending as `ensub:sdf:three_state`.
 
 ## Planted faults
 
