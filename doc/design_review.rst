@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, V1 to V4 from the review of main at 53cd31e, and X1 to X4 from the review of the resistance change.
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, V1 to V4 from the review of main at 53cd31e, X1 to X4 from the review of the resistance change, and T1 to T3 from the review of main at 11fdb21 and the work on it.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +155,15 @@ The plan was reviewed before design work by readings that each worked concrete f
      - medium
      - Every candidate is held to the same rule: among those that leave no cell's data median above 10 % the lower kit median is taken, and where none does, the lower kit median is taken and the report names the cells above 10 %. Of five candidates none kept every cell within 10 %, and rc_wires (6.26 %) was taken over C-only (8.67 %).
      - tests/test_resistance.py (the choice with unequal medians in both orders, a candidate with a cell just above 10 %, every candidate above); reports/netlists.md.
+   * - T1. signoff's own decks ran at ngspice's default gmin of 1e-12 S, since no signoff configuration set ``[spice] options``: at 0.40 V the floating Z drifted 14 to 33 mV before the TE ramp and einvp_2's enable rise came out 8 % fast (374.24 against 404.86 us with gmin 1e-15 S, where a hundredfold tighter reltol, abstol and chgtol moved it by under 0.3 %). The 'tool:' rows that put the drift down to signoff's reltol and abstol named the wrong cause.
+     - high
+     - Every signoff configuration that names corners sets ``[spice] options`` to our option string: ``ensub signoff-scope`` writes it into the ladder scope files and signoff/kit.toml carries a copy. Every signoff item was judged afresh at these options and the rows re-written (doc/method.md, Sign-off options).
+     - ``ensub check signoff-options``, the first CI stage (fails on a missing, extra or different option); tests/test_signoffoptions.py; tests/test_ladder.py (the scope file's options); signoff in CI on both configurations.
+   * - T2. Refinement probed the edges of a table and the centre of its last cell only; the review found ebufn_8's A to Z fall_transition at 0.35 V 7.5 % high inside its grid, and ``ensub report centres`` on the CI ladder libraries found 126 of 7172 cell centres beyond half the bound and 16 beyond the bound, all transition tables overstated by 5.0 to 6.0 %.
+     - high
+     - Refinement probes the centre of every cell of every table on every corner; a centre miss adds the midpoints of its own slew and load interval.
+     - tests/test_grids.py (every centre probed, a centre miss refining its own intervals, a table that bends inside its grid); tests/test_centres.py; the own direct runs' fixed case at 0.35 V (``ensub:offgrid:``).
+   * - T3. The SDF round trip listed three arrivals at tt_025C_0v40 that moved by one 32-bit float spacing (3.91 and 7.81 ps), but which arrivals move depends on the last bits of the library's values, so the list held on one machine only.
+     - medium
+     - Where one float spacing of an arrival exceeds the 0.5 ps bound, a move of up to one spacing is below OpenSTA's resolution and stands under the corner's row ``ensub:sdf-arrival:CORNER/resolution``, required wherever an arrival lies above 8192 ns; a larger move is a miss.
+     - tests/test_paths.py (the spacing just below and at 8192 ns, one and two spacings in both directions, the corner row missing, without a figure and where every arrival is resolved).

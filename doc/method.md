@@ -169,7 +169,7 @@ The hold closes over 10 ps and opens over 0.1 ps. It is a voltage-controlled cur
 
 ### Enable history
 
-The enable delay depends on how long Z sat at the other rail, because the inner stack node charges through the A device meanwhile. The bench holds Z for 30 intrinsic delays, which agrees with the kit and with signoff's own run at tt_025C_1v80. `ensub check history` runs every enable arc again with Z held at the other rail from the DC operating point (the state of a bus held for long), at the four corners of its table, and at the kit corner also at two fixed off-grid points whose long hold was slower than the table at review: einvp_2's enable fall at 1.302 ns and 5.229 fF (design review L5) and einvn_4's enable rise at 0.1015 ns and 6.918 fF (V1). A fixed point's region is its slew and load, as in `1.302ns-5.229fF`. A point where the long hold is slower than the table by more than 5 percent or 2 ps stands in signoff/pending as `ensub:history:CORNER/CELL/ARC/EDGE/REGION` with its figure. The spread, from `ensub --config configs/ensub.toml check history` on the full run of 2026-12-20 (build/reports/history-full.md has every point):
+The enable delay depends on how long Z sat at the other rail, because the inner stack node charges through the A device meanwhile. The bench holds Z for 30 intrinsic delays, which agrees with the kit and with signoff's own run at tt_025C_1v80. `ensub check history` runs every enable arc again with Z held at the other rail from the DC operating point (the state of a bus held for long), at the four corners of its table, and at the kit corner also at two fixed off-grid points whose long hold was slower than the table at review: einvp_2's enable fall at 1.302 ns and 5.229 fF (design review L5) and einvn_4's enable rise at 0.1015 ns and 6.918 fF (V1). Thirteen more fixed points run on the rungs (one at tt_025C_0v50, seven at tt_025C_0v60 and five at tt_025C_0v35): the enable points of the two fresh draws of the review of main at 11fdb21 (seeds 20261221 and 20261222) whose table missed that review's own direct run after the long hold by more than 5 percent or 2 ps. A fixed point's region is its slew and load, as in `1.302ns-5.229fF`. Each point gives the delay and the output slew. A delay where the long hold is slower than the table by more than 5 percent or 2 ps, or a slew more than 5 percent or 2 ps from the table either way, stands in signoff/pending as `ensub:history:CORNER/CELL/ARC/EDGE/REGION` (with `/slew` after a slew) with its figure. The slews were first compared after that review, which found them faster after the long hold by up to 21.6 percent (einvp_2's enable fall at 0.60 V, 3475 ns and 3.033 fF), where every earlier row was a delay. The review's one data-arc survivor, ebufn_8's A to Z fall_transition at 0.35 V, 1.17e6 ns and 212.2 fF (+7.5 percent; an eightfold finer step gave the same value), is a fixed case of `ensub check arcs`, whose miss stands in signoff/pending as `ensub:offgrid:CORNER/CELL/ARC/EDGE/TABLE/REGION`. The spread, from `ensub --config configs/ensub.toml check history` on the full run of 2026-12-20 (build/reports/history-full.md has every point):
 
 | corner | points | beyond the bound | heavy load, long hold slower by | light load, long hold slower by | largest |
 |---|---|---|---|---|---|
@@ -324,12 +324,12 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 
 | check | compares | bound |
 |---|---|---|
-| `ensub check arcs` | signoff's failing arcs items at load plus C_Z, and direct runs at the middle of the last and of the third interval of each axis | 5 % or 2 ps, worst point |
+| `ensub check arcs` | signoff's failing arcs items at load plus C_Z, direct runs at the middle of the last and of the third interval of each axis, and fixed data cases of the rungs | 5 % or 2 ps, worst point; a fixed case's miss listed in signoff/pending |
 | `ensub check disable` | direct disable runs at the same off-grid slews and loads against the table interpolated as OpenSTA does | 5 % or 2 ps, worst point |
 | `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges, at tt_025C_1v80 only | table between half the release delay and the release delay |
 | `ensub check options` | the first point of every arc edge, disable arcs included, once with gmin, abstol and chgtol ten times smaller and once with the step ten times smaller | 5 % or 2 ps |
 | `ensub check outcap` | Z capacitance against AC analysis at the rails | 20 % |
-| `ensub check history` | every enable arc with Z held from the DC operating point, at the four corners of its table, and two fixed off-grid points at the kit corner | 5 % or 2 ps slower, a miss listed in signoff/pending |
+| `ensub check history` | every enable arc with Z held from the DC operating point, at the four corners of its table, and fixed off-grid points at the kit corner and on the rungs; delay and slew | a delay 5 % or 2 ps slower, a slew 5 % or 2 ps either way; a miss listed in signoff/pending |
 | `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v, or synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone, onto every written library | no warning, no unmapped instance, every cell of the library used |
 | `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf, a move listed in signoff/pending, and a move of one 32-bit float spacing where that exceeds 0.5 ps listed under the corner's resolution row; 1 % for the sum |
