@@ -4,11 +4,13 @@ from .interp import bilinear
 
 HALF_BOUND_PCT = 2.5
 HALF_BOUND_PS = 1.0
-MAX_ADDED = 6
+MAX_ADDED = 6      # the disable grids of the kit corner
 MAX_ROUNDS = 3
 # A rung's slew axis runs from 10 ps to the microseconds or milliseconds of its slowest output, about 25 points
 # against the kit's 7, and below threshold the enable and data delays bend down towards zero at the slowest
 # slews. With six added points in three rounds einvp_2's enable fall at 0.40 V still missed by 7.7 % at 818 us.
+# The transition grids of the kit corner take these caps too, since every cell centre is probed
+# (ensub.characterise.build_grids).
 RUNG_MAX_ADDED = 12
 RUNG_MAX_ROUNDS = 5
 
