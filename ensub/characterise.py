@@ -301,7 +301,7 @@ def build_grids(cells, settings, capacitances, runner, label):
     """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe. Since every
     cell centre is probed, the kit corner takes the rungs' caps: with six points in three rounds einvp_8's A to
     Z and enable fall still missed half the bound by 2.7 % at 1.29 to 1.5 ns and 16.5 to 31 fF (CI run at
-    551af5f, 2026-12-21), so both arcs were left out at the kit corner."""
+    551af5f, 2026-12-21), so both arcs were left out at the kit corner; ensub.grids gives the caps."""
     grids = kit_grids(cells, settings, capacitances, edges)
     for _, _, grid, _ in grids.values():
         grid.max_added = RUNG_MAX_ADDED
