@@ -269,8 +269,14 @@ def fill_transitions(grids, settings, runner, label):
             grid.slew[(job.context["slew"], index)] = result[f"slew{column}"] / TIME_UNIT
 
 
-def measure_transitions(grids, wanted, settings, runner, label):
-    """Delay and slew (ns) at the wanted probes, {key: [(slew, index, axis, interval)]}, one deck a slew."""
+# Probes of one slew share a deck, at most this many loads to a deck: with every cell centre probed a slew
+# midpoint carries up to one probe a load interval, and one long deck held the round's last worker.
+PROBE_LOADS_PER_DECK = 4
+
+
+def probe_jobs(grids, wanted, settings):
+    """One deck for each slew of the wanted probes, {key: [(slew, index, axis, interval)]}, split so that no
+    deck holds more than PROBE_LOADS_PER_DECK loads."""
     jobs = []
     for key, group in wanted.items():
         cell, edge, grid, _ = grids[key]
@@ -278,9 +284,17 @@ def measure_transitions(grids, wanted, settings, runner, label):
         for probe in group:
             by_slew.setdefault(probe[0], []).append(probe)
         for slew, probes_at_slew in by_slew.items():
-            loads = [(probe[1], external_at(grid, probe[1])) for probe in probes_at_slew]
-            jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads,
-                                       {"key": key, "probes": probes_at_slew}))
+            for start in range(0, len(probes_at_slew), PROBE_LOADS_PER_DECK):
+                chunk = probes_at_slew[start:start + PROBE_LOADS_PER_DECK]
+                loads = [(probe[1], external_at(grid, probe[1])) for probe in chunk]
+                jobs.append(transition_job(cell, settings[cell.name], edge, slew, loads,
+                                           {"key": key, "probes": chunk}))
+    return jobs
+
+
+def measure_transitions(grids, wanted, settings, runner, label):
+    """Delay and slew (ns) at the wanted probes, {key: [(slew, index, axis, interval)]} (probe_jobs)."""
+    jobs = probe_jobs(grids, wanted, settings)
     measured = {key: {} for key in wanted}
     for job, result in zip(jobs, runner.run(jobs, label)):
         for column, probe in enumerate(job.context["probes"]):
@@ -289,10 +303,25 @@ def measure_transitions(grids, wanted, settings, runner, label):
     return measured
 
 
+def remembered(known, wanted, simulate):
+    """The value of every wanted probe, {key: {probe: value}}, simulating only the probes whose point (slew,
+    index) no earlier round simulated. A probe's value depends on its point alone, while its interval number
+    shifts as points join the axis, so known maps {key: {(slew, index): value}} and is kept across rounds."""
+    fresh = {key: [probe for probe in group if probe[:2] not in known.setdefault(key, {})]
+             for key, group in wanted.items()}
+    for key, values in simulate(fresh).items():
+        for probe, value in values.items():
+            known[key][probe[:2]] = value
+    return {key: {probe: known[key][probe[:2]] for probe in group} for key, group in wanted.items()}
+
+
 def refine_transitions(grids, settings, runner, label, rounds=MAX_ROUNDS):
+    known = {}
+
     def measure(keys, round_number):
-        return measure_transitions(grids, {key: probes(grids[key][2]) for key in keys}, settings, runner,
-                                   f"{label} probes round {round_number}")
+        return remembered(known, {key: probes(grids[key][2]) for key in keys},
+                          lambda fresh: measure_transitions(grids, fresh, settings, runner,
+                                                            f"{label} probes round {round_number}"))
 
     return refine_rounds(grids, lambda: fill_transitions(grids, settings, runner, label), measure, rounds=rounds)
 
