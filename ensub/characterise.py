@@ -3,8 +3,8 @@ from pathlib import Path
 
 from .arcs import capacitance_states, disable_edges, edges, inputs_of, leakage_states
 from .benches import DisablePoint, Point, Setting, charge_deck, edge_start, leakage_deck, ramp_times, window
-from .grids import (MAX_EXTENSIONS, MAX_ROUNDS, RUNG_MAX_ADDED, RUNG_MAX_ROUNDS, Grid, axis_ratio, crossing_misses,
-                    crossing_probes, disable_probes, extended_slews, find_misses, highest_kept, probes, refine)
+from .grids import (KIT_MAX_ADDED, KIT_MAX_ROUNDS, MAX_EXTENSIONS, MAX_ROUNDS, RUNG_MAX_ADDED, RUNG_MAX_ROUNDS, Grid,
+                    axis_ratio, crossing_misses, crossing_probes, disable_probes, extended_slews, find_misses, highest_kept, probes, refine)
 from .kit import kit_subckt
 from .runner import EDGE_START, LOAD_UNIT, TIME_UNIT, DisableRender, FixedRender, Job, RunError, TransitionRender
 from .spice import model_lines
@@ -328,13 +328,13 @@ def refine_transitions(grids, settings, runner, label, rounds=MAX_ROUNDS):
 
 def build_grids(cells, settings, capacitances, runner, label):
     """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe. Since every
-    cell centre is probed, the kit corner takes the rungs' caps: with six points in three rounds einvp_8's A to
+    cell centre is probed, the kit corner takes caps of its own (ensub.grids.KIT_MAX_ADDED): with six points in three rounds einvp_8's A to
     Z and enable fall still missed half the bound by 2.7 % at 1.29 to 1.5 ns and 16.5 to 31 fF (CI run at
     551af5f, 2026-12-21), so both arcs were left out at the kit corner; ensub.grids gives the caps."""
     grids = kit_grids(cells, settings, capacitances, edges)
     for _, _, grid, _ in grids.values():
-        grid.max_added = RUNG_MAX_ADDED
-    return refine_transitions(grids, settings, runner, label, RUNG_MAX_ROUNDS)
+        grid.max_added = KIT_MAX_ADDED
+    return refine_transitions(grids, settings, runner, label, KIT_MAX_ROUNDS)
 
 
 def disable_job(cell, setting, edge, slews, load, context):

@@ -9,12 +9,15 @@ MAX_ROUNDS = 3
 # A rung's slew axis runs from 10 ps to the microseconds or milliseconds of its slowest output, about 25 points
 # against the kit's 7, and below threshold the enable and data delays bend down towards zero at the slowest
 # slews. With six added points in three rounds einvp_2's enable fall at 0.40 V still missed by 7.7 % at 818 us.
-# The transition grids of the kit corner take these caps too, since every cell centre is probed
-# (ensub.characterise.build_grids). With twelve points in five rounds einvp_8's enable fall at tt_025C_1v80
-# still missed half the bound by 2.6 % at 30.98 fF, between loads of 23.7 and 38.3 fF, after the load points
-# had gone to its zero crossing near 14 fF; with 24 in six rounds it met every probe (2026-12-21).
-RUNG_MAX_ADDED = 24
-RUNG_MAX_ROUNDS = 6
+RUNG_MAX_ADDED = 12
+RUNG_MAX_ROUNDS = 5
+# The transition grids of the kit corner, where every cell centre is probed too (ensub.characterise.build_grids):
+# with six points in three rounds, and with twelve in five, einvp_8's enable fall at tt_025C_1v80 still missed
+# half the bound by 2.6 % at 30.98 fF, between loads of 23.7 and 38.3 fF, after the load points had gone to its
+# zero crossing near 14 fF; with 24 in six rounds it met every probe (2026-12-21). On the CI rungs twelve in five
+# rounds left no arc out, and 24 in six added points in ranges that the crossing cuts then removed.
+KIT_MAX_ADDED = 24
+KIT_MAX_ROUNDS = 6
 
 
 @dataclass

@@ -290,7 +290,7 @@ On a rung both estimates are the kit corner's multiplied by (VDD / 1.8 V) times 
 
 ## Grids
 
-At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, the centre of every cell of the table, and the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index (a missed centre adds the midpoints of its own slew and load interval) and the table is rebuilt. A transition table gains at most 24 points per axis in at most six rounds, on every corner, and the last grid is probed once more; a disable table at the kit corner gains at most six in three rounds. The centres were added after the review of main at 11fdb21: it found ebufn_8's A to Z fall_transition at 0.35 V 7.5 percent high inside its grid, where refinement had probed the edges and the last cell only, and `ensub report centres` on the CI ladder libraries of 68c9aff then found 126 of 7172 centres beyond half the bound and 16 beyond the bound, every one a transition table overstated by 5.0 to 6.0 percent (reports/centres.md). With the centres probed, einvp_8's A to Z and enable fall at tt_025C_1v80 still missed half the bound after six and then twelve points per axis (2.6 to 2.7 percent at 1.3 to 1.5 ns and 16.5 to 31 fF, where its delay crosses zero near 14 fF and bends above it) and were left out, so the caps went to 24 points in six rounds, with which it met every probe (2026-12-21). Probes of one slew share a deck, at most four loads to a deck, and a round simulates only the probe points that no earlier round of the same table simulated, since a probe's value depends on its point alone. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
+At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, the centre of every cell of the table, and the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index (a missed centre adds the midpoints of its own slew and load interval) and the table is rebuilt. A transition table at the kit corner gains at most 24 points per axis in at most six rounds, and on a rung at most twelve in five (below); the last grid is probed once more; a disable table at the kit corner gains at most six in three rounds. The centres were added after the review of main at 11fdb21: it found ebufn_8's A to Z fall_transition at 0.35 V 7.5 percent high inside its grid, where refinement had probed the edges and the last cell only, and `ensub report centres` on the CI ladder libraries of 68c9aff then found 126 of 7172 centres beyond half the bound and 16 beyond the bound, every one a transition table overstated by 5.0 to 6.0 percent (reports/centres.md). With the centres probed, einvp_8's A to Z and enable fall at tt_025C_1v80 still missed half the bound after six and then twelve points per axis (2.6 to 2.7 percent at 1.3 to 1.5 ns and 16.5 to 31 fF, where its delay crosses zero near 14 fF and bends above it) and were left out, so the kit corner's caps went to 24 points in six rounds, with which it met every probe (2026-12-21). On the CI rungs twelve points in five rounds left no arc out, and 24 in six added points in ranges that the crossing cuts then removed (CI ladder stages at 551af5f and 21f4505). Probes of one slew share a deck, at most four loads to a deck, and a round simulates only the probe points that no earlier round of the same table simulated, since a probe's value depends on its point alone. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
 
 ### Crossing survey
 
@@ -315,7 +315,7 @@ No delay changed sign at the largest load, and no A to Z or enable delay changed
 On a ladder rung the load index stays the kit's, and the slew index of each input pin grows.
 
 - The A to Z tables of each cell are first simulated on the kit's seven slews. Every input pin's axis then gains points above 1.5 ns at the kit's ratio (2.3) until it reaches the largest output slew of those tables at the largest load. The new A to Z rows are simulated and the reach is taken again, at most four times, because a slower input gives a slower output.
-- Refinement then runs as at the kit corner, with up to 24 added points per axis in up to six rounds (twelve in five before the centres were probed). A rung's slew axis has about 25 points against the kit's seven, and below threshold the data and enable delays bend down towards zero at the slowest slews, where the input moves slower than the output. With the kit's six points and three rounds, einvp_2's enable fall at 0.40 V still missed its probes at 548 us and 818 us by 5.4 and 7.7 percent (table 53.9 and 25.3 us, ngspice 56.8 and 27.3 us), and its A to Z fall at 0.35 V missed by 3 percent; with twelve and five, every data and enable table of einvp_2 and einvn_1 at 0.40 and 0.35 V passed (trial of 2026-12-20 on configs/ci_ladder.toml's cells, 393 more decks).
+- Refinement then runs as at the kit corner, with up to twelve added points per axis in up to five rounds. A rung's slew axis has about 25 points against the kit's seven, and below threshold the data and enable delays bend down towards zero at the slowest slews, where the input moves slower than the output. With the kit's six points and three rounds, einvp_2's enable fall at 0.40 V still missed its probes at 548 us and 818 us by 5.4 and 7.7 percent (table 53.9 and 25.3 us, ngspice 56.8 and 27.3 us), and its A to Z fall at 0.35 V missed by 3 percent; with twelve and five, every data and enable table of einvp_2 and einvn_1 at 0.40 and 0.35 V passed (trial of 2026-12-20 on configs/ci_ladder.toml's cells, 393 more decks).
 - A refinement miss above a cut lies in the range that the cut removes and is dropped with it.
 - Every interval along either axis in which a delay changes sign gets a probe at the interpolated zero, where only the 2 ps floor applies. Where a data or enable arc misses there, every table of that pin ends at the lower end of the interval, and the cut stands in signoff/pending as `ensub:cut:CORNER/CELL/PIN` with the probe's figure. A disable arc that misses at its crossing is left out at that rung and listed under `ensub:absent:`, without cutting the axis, because its delay turns negative by nature at slow slews.
 - max_transition of each input pin is its largest slew written. max_capacitance of Z is the kit's value, or the largest index load up to which every output slew of the cell stays within the rung's smallest input max_transition where that is less.
