@@ -1,5 +1,23 @@
 # CI budget
 
+## With every cell centre probed (issue 23)
+
+Stage times of `.ci/run` (eight workers) in a fresh clone at commit cbb5112 on this machine (8 cores), 2026-12-21, with no .venv, no build/ and an empty HOME, and nothing else running, beside the `.ci/run` at d1de4c0 of the section below. This is a benchmark, not a timed test. Every stage passed and the run exited 0 after 64.1 minutes, with SIGNOFF OPEN on signoff/kit.toml (arcs 41 of 126 items passed, faults 4 of 4) and on signoff/ladder.toml (scope ci, arcs 47 of 126), both at our simulator options.
+
+| stage | 8 workers at cbb5112 (s) | 8 workers at d1de4c0 (s) |
+|---|---|---|
+| characterise (six cells at tt_025C_1v80) | 1314 (1785 decks, 8860 s of ngspice CPU) | 708 (606 decks, 3509 s) |
+| check options | 110 | 118 |
+| check paths | 120 | 154 |
+| signoff run signoff/kit.toml (four faults included) | 418 | 288 |
+| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40) | 1574 (4792 decks, 8469 s) | 720 (1555 decks, 2911 s) |
+| every other stage | 315 | 464 |
+| whole run | 3851 | 2298 |
+
+The centre of every cell is probed in every refinement round (doc/method.md, Grids), so the kit characterisation simulated three times the decks and two and a half times the ngspice CPU. The kit grids met every probe after three rounds with up to 24 points per axis. In this run the rungs also refined up to 24 points in six rounds, and their decks held at most four probe loads each, so the ladder characterisation ran 4792 shorter decks; its CPU was only 5.4 times its wall time on eight workers, because the slowest rung's long decks ended each round. The signoff stage took longer because the einvn_1 fault rebuilt its cell with two workers.
+
+After this run (8534f4b) the rungs went back to twelve points in five rounds, which on the CI rungs left no arc out while 24 added points only in ranges that the crossing cuts removed, and every fault build in signoff/kit.toml uses eight workers. The whole run stays past the 30 minutes at which the plan asks for faster decks, so `ensub:ci:budget` stands in signoff/pending; at 64.1 minutes this run was also past the 60 minutes that the brief allows CI, and the time of the run at 8534f4b is in the closing note of issue 23.
+
 ## With the rc_wires netlists (issue 18)
 
 Stage times of `make check WORKERS=2` in a fresh clone at commit 0321d8c on this machine (8 cores, two ngspice workers), 2026-12-20, with no .venv, no build/ and an empty HOME, beside the same `.ci/run` at eight workers on the tree of d1de4c0 in another fresh clone. Beside the two-worker run the session also characterised two netlist candidates from an empty cache with six workers in its first 11 minutes, ran CI's ladder scope with five workers from minute 19 to 33, and ran the eight-worker `.ci/run` from minute 46 to the end, so both columns include contention. This is a benchmark, not a timed test. The two-worker run at 0321d8c failed five stages, each fixed before d1de4c0: signoff's fault item and the stand-in (signoff's items at a table bend, read since cb67474), the kit history (three new misses, listed since c5dcef9), and the ladder history and paths (two rows that rc_wires meets, removed in 4e151db, and three arrivals of 52 to 81 us that moved by one float spacing over the SDF round trip). d1de4c0 let those arrivals pass on a bound of two float spacings; that bound was taken back afterwards, and the three moves stand in signoff/pending against the 0.5 ps bound. The eight-worker run at d1de4c0 passed every stage and exited 0, with SIGNOFF OPEN on signoff/kit.toml (faults 4 of 4, rebuilt passed) and on signoff/ladder.toml (scope ci).
