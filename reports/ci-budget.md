@@ -11,7 +11,7 @@ Stage times of `.ci/run` (eight workers) in a fresh clone at commit cbb5112 on t
 | check paths | 120 | 154 |
 | signoff run signoff/kit.toml (four faults included) | 418 | 288 |
 | ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40) | 1574 (4792 decks, 8469 s) | 720 (1555 decks, 2911 s) |
-| every other stage | 315 | 464 |
+| every other stage | 315 | 310 |
 | whole run | 3851 | 2298 |
 
 The centre of every cell is probed in every refinement round (doc/method.md, Grids), so the kit characterisation simulated three times the decks and two and a half times the ngspice CPU. The kit grids met every probe after three rounds with up to 24 points per axis. In this run the rungs also refined up to 24 points in six rounds, and their decks held at most four probe loads each, so the ladder characterisation ran 4792 shorter decks; its CPU was only 5.4 times its wall time on eight workers, because the slowest rung's long decks ended each round. The signoff stage took longer because the einvn_1 fault rebuilt its cell with two workers.
