@@ -3,6 +3,7 @@ import json
 import os
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import devices, ladder
@@ -177,8 +178,16 @@ def command_characterise(project, arguments):
         cells = [cell for cell in cells if cell.name in arguments.cell]
     netlists = project.netlists(cells)
     runner = Runner(project.build, project.workers, project.config["simulation"]["retries"])
-    for corner in project.corners():
-        characterise(project.kit, project.config, corner, header, cells, netlists, runner, project.build / "results")
+    corners = project.corners()
+    # corners in threads on one pool, so that one corner's last long decks of a round leave no core idle
+    with runner.shared(), ThreadPoolExecutor(max_workers=max(1, len(corners))) as threads:
+        futures = [threads.submit(characterise, project.kit, project.config, corner, header, cells, netlists, runner,
+                                  project.build / "results") for corner in corners]
+        errors = [error for error in (future.exception() for future in futures) if error]
+    for error in errors[1:]:
+        print(f"characterise: {error}", file=sys.stderr)
+    if errors:
+        raise errors[0]
     per_deck = f", {runner.cpu_seconds / runner.simulated:.2f} s a deck" if runner.simulated else ""
     print(f"decks simulated {runner.simulated}, from cache {runner.hits}, ngspice CPU {runner.cpu_seconds:.0f} s{per_deck}")
     # the figures of the last run that simulated, so that a run from the cache keeps the time of the decks

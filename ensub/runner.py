@@ -2,7 +2,9 @@ import os
 import re
 import resource
 import sys
+import threading
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from contextlib import contextmanager, nullcontext
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -150,11 +152,27 @@ class Runner:
         self.simulated = 0
         self.hits = 0
         self.cpu_seconds = 0.0   # ngspice CPU time of the simulated decks
+        self.pool = None
+        self.lock = threading.Lock()
+
+    @contextmanager
+    def shared(self):
+        """One pool of workers for every run() inside, from any thread, so that the decks of several corners
+        fill the cores together and the workers never exceed the count."""
+        with ProcessPoolExecutor(max_workers=self.workers) as pool:
+            # a forking pool starts every worker at its first task; start them here, before any thread
+            pool.submit(int).result()
+            self.pool = pool
+            try:
+                yield self
+            finally:
+                self.pool = None
 
     def run(self, jobs, label):
         results = [None] * len(jobs)
         failures = []
-        with ProcessPoolExecutor(max_workers=self.workers) as pool, \
+        own = ProcessPoolExecutor(max_workers=self.workers) if self.pool is None else nullcontext(self.pool)
+        with own as pool, \
                 tqdm(total=len(jobs), desc=label, unit="deck", mininterval=0.1 if sys.stderr.isatty() else 30) as bar:
             futures = {pool.submit(timed_job, job, self.cache, self.runs, self.retries): n for n, job in enumerate(jobs)}
             for future in as_completed(futures):
@@ -165,9 +183,10 @@ class Runner:
                     failures.append(f"{jobs[n].cell} {jobs[n].what}: {error}")
                     bar.update(1)
                     continue
-                self.hits += hit
-                self.simulated += not hit
-                self.cpu_seconds += seconds
+                with self.lock:
+                    self.hits += hit
+                    self.simulated += not hit
+                    self.cpu_seconds += seconds
                 if missing:
                     reasons = sorted({values[f"reason{point_index(m)}"] for m in missing
                                       if values.get(f"reason{point_index(m)}")})

@@ -1,5 +1,7 @@
+import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import pytest
@@ -116,3 +118,60 @@ def test_timed_job_counts_the_cpu_of_child_processes_only(tmp_path, monkeypatch)
     assert seconds > 0.05
     _, hit, _, seconds = timed_job(job, tmp_path / "cache", tmp_path / "runs", 2)
     assert hit and seconds == 0.0
+
+
+# SHARED POOL
+
+def test_threads_on_a_shared_pool_get_their_own_values_and_no_more_workers(tmp_path, monkeypatch):
+    # the pool forks at shared(), after the patch, so the workers see the patched run_deck
+    def run(text, folder):
+        return {"delay0": float(text.split()[1]), "worker0": float(os.getpid())}
+
+    monkeypatch.setattr(runner_module, "run_deck", run)
+    runner = Runner(tmp_path, 2, 0)
+
+    def corner(offset):
+        jobs = [Job("cell", f"point {offset + n}", LabelledRender(str(offset + n)), ["delay0"]) for n in range(6)]
+        return runner.run(jobs, f"corner {offset}")
+
+    with runner.shared(), ThreadPoolExecutor(max_workers=3) as threads:
+        results = list(threads.map(corner, (0, 100, 200)))
+    for offset, values in zip((0, 100, 200), results):
+        assert [v["delay0"] for v in values] == [float(offset + n) for n in range(6)]
+    assert len({v["worker0"] for values in results for v in values}) <= 2
+    assert runner.simulated == 18 and runner.hits == 0 and runner.pool is None
+
+
+def test_a_failed_point_on_a_shared_pool_fails_its_own_run_only(tmp_path, monkeypatch):
+    def run(text, folder):
+        return {"delay0": None if text.split()[1] == "bad" else 1e-9}
+
+    monkeypatch.setattr(runner_module, "run_deck", run)
+    runner = Runner(tmp_path, 2, 0)
+    with runner.shared():
+        with pytest.raises(RunError, match="cell point bad: no value for delay0"):
+            runner.run([Job("cell", "point bad", LabelledRender("bad"), ["delay0"])], "bad corner")
+        good = runner.run([Job("cell", "point good", LabelledRender("good"), ["delay0"])], "good corner")
+    assert good == [{"delay0": 1e-9}]
+
+
+def test_characterise_runs_every_corner_and_raises_a_corner_failure(tmp_path, monkeypatch):
+    import types
+
+    import ensub.cli as cli
+
+    done = []
+
+    def characterise(kit, config, corner, header, cells, netlists, runner, folder):
+        if corner["name"] == "tt_025C_0v40":
+            raise RunError("failed points, no value substituted: tt_025C_0v40")
+        done.append(corner["name"])
+
+    monkeypatch.setattr(cli, "characterise", characterise)
+    project = types.SimpleNamespace(
+        kit=None, kit_cells=lambda: (None, []), netlists=lambda cells: {}, build=tmp_path, workers=2, checks=tmp_path / "checks",
+        config={"simulation": {"retries": 0}},
+        corners=lambda: [{"name": name} for name in ("tt_025C_1v28", "tt_025C_0v40", "tt_025C_0v50")])
+    with pytest.raises(RunError, match="tt_025C_0v40"):
+        cli.command_characterise(project, types.SimpleNamespace(cell=None))
+    assert sorted(done) == ["tt_025C_0v50", "tt_025C_1v28"]
