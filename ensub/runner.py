@@ -19,6 +19,11 @@ LOAD_UNIT = 1e-12  # library capacitance unit, F
 EDGE_START = 20e-12
 
 
+# a log file gets a line every 30 s and no cursor moves, which concurrent corners' bars would otherwise write
+BAR = {"mininterval": 0.1}
+LOG_BAR = {"mininterval": 30, "position": 0}
+
+
 class RunError(RuntimeError):
     pass
 
@@ -173,7 +178,7 @@ class Runner:
         failures = []
         own = ProcessPoolExecutor(max_workers=self.workers) if self.pool is None else nullcontext(self.pool)
         with own as pool, \
-                tqdm(total=len(jobs), desc=label, unit="deck", mininterval=0.1 if sys.stderr.isatty() else 30) as bar:
+                tqdm(total=len(jobs), desc=label, unit="deck", **BAR if sys.stderr.isatty() else LOG_BAR) as bar:
             futures = {pool.submit(timed_job, job, self.cache, self.runs, self.retries): n for n, job in enumerate(jobs)}
             for future in as_completed(futures):
                 n = futures[future]
