@@ -158,7 +158,7 @@ The plan was reviewed before design work by readings that each worked concrete f
    * - T1. signoff's own decks ran at ngspice's default gmin of 1e-12 S, since no signoff configuration set ``[spice] options``: at 0.40 V the floating Z drifted 14 to 33 mV before the TE ramp and einvp_2's enable rise came out 8 % fast (374.24 against 404.86 us with gmin 1e-15 S, where a hundredfold tighter reltol, abstol and chgtol moved it by under 0.3 %). The 'tool:' rows that put the drift down to signoff's reltol and abstol named the wrong cause.
      - high
      - Every signoff configuration that names corners sets ``[spice] options`` to our option string: ``ensub signoff-scope`` writes it into the ladder scope files and signoff/kit.toml carries a copy. Every signoff item was judged afresh at these options and the rows re-written (doc/method.md, Sign-off options).
-     - ``ensub check signoff-options``, the first CI stage (fails on a missing, extra or different option); tests/test_signoffoptions.py; tests/test_ladder.py (the scope file's options); signoff in CI on both configurations. Run: the kit and ladder stages of ci/stages.sh at 21f4505 (2026-12-21) gave SIGNOFF OPEN on both at our options, arcs 41 of 126 items passed on signoff/kit.toml and 47 of 126 on the ladder-ci scope, against 45 of 132 and 53 of 126 at the default gmin (``.ci/run`` at d5b684d). The full scope is not yet rerun.
+     - ``ensub check signoff-options``, the first CI stage (fails on a missing, extra or different option); tests/test_signoffoptions.py; tests/test_ladder.py (the scope file's options); signoff in CI on both configurations. Run: ``.ci/run`` at cfa8469 (2026-12-21) gave SIGNOFF OPEN on both at our options, arcs 41 of 126 items passed on signoff/kit.toml and 43 of 126 on the ladder-ci scope, against 45 of 132 and 53 of 126 at the default gmin (``.ci/run`` at d5b684d). The full scope is not yet rerun.
    * - T2. Refinement probed the edges of a table and the centre of its last cell only; the review found ebufn_8's A to Z fall_transition at 0.35 V 7.5 % high inside its grid, and ``ensub report centres`` on the CI ladder libraries found 126 of 7172 cell centres beyond half the bound and 16 beyond the bound, all transition tables overstated by 5.0 to 6.0 %.
      - high
      - Refinement probes the centre of every cell of every table on every corner; a centre miss adds the midpoints of its own slew and load interval.

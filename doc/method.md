@@ -74,7 +74,7 @@ gmin, abstol and chgtol are set far below the default so that they stay below th
 | nfet_01v8 | 4.47e-14 A | 3.68e-10 A | 3.5e-16 A (1/128 of the off current) | 1e-15 A (1/45) | 4.44e-14 A (−0.7 %) |
 | pfet_01v8_hvt | 1.13e-14 A | 2.74e-11 A | 3.5e-16 A (1/32) | 1e-15 A (1/11) | 1.09e-14 A (−2.8 %) |
 
-The currents that move Z are the on currents, 27 000 times abstol and more. The off currents set the leakage and the tail of the disable current, and there the margin is one to two decades: ngspice places gmin across every junction, so the pfet_01v8_hvt off current moves by 2.8 percent when the three options are ten times smaller. Cell leakage is not rerun with the tighter options; the device figures suggest a shift of a few percent at 0.35 V. `ensub check options` runs the first table point of every arc edge (smallest slew and load) again with all three ten times smaller and requires the written table value to agree within 5 percent or 2 ps. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder.
+The currents that move Z are the on currents, 27 000 times abstol and more. The off currents set the leakage and the tail of the disable current, and there the margin is one to two decades: ngspice places gmin across every junction, so the pfet_01v8_hvt off current moves by 2.8 percent when the three options are ten times smaller. Cell leakage is not rerun with the tighter options; the device figures suggest a shift of a few percent at 0.35 V. `ensub check options` runs the first table point of every arc edge (smallest slew and load) again with all three ten times smaller and requires the written table value to agree within 5 percent or 2 ps. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder. The corners of one characterisation run side by side on a single pool of `--workers` processes, so the few long decks that end one corner's refinement round run beside another corner's decks instead of leaving cores idle. The results do not depend on the order.
 
 Thresholds, slew derate, units, templates and the normalized driver waveform are read from the header of sky130_fd_sc_hd__tt_025C_1v80.lib. Delays run from the input's 50 percent point to the output's 50 percent point. Slews run from 20 to 80 percent and are multiplied by slew_derate_from_library. The input edge is the kit's driver waveform interpolated at the table's slew, a ramp whose full swing lasts the slew divided by 0.6.
 

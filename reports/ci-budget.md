@@ -1,5 +1,21 @@
 # CI budget
 
+## Corners side by side on one pool (issue 23)
+
+Stage times of `.ci/run` (eight workers) in a fresh clone at commit cfa8469 on this machine (8 cores), 2026-12-21, with no .venv, no build/ and an empty HOME. A full run of configs/ensub.toml ran beside it at nice 19, so it took the cores only when CI left them idle. This is a benchmark, not a timed test. Every stage passed and the run exited 0 after 46.6 minutes, with SIGNOFF OPEN on signoff/kit.toml (arcs 41 of 126 items passed, faults 4 of 4) and on signoff/ladder.toml (scope ci, arcs 43 of 126).
+
+| stage | 8 workers at cfa8469 (s) | 8 workers at cbb5112 (s) |
+|---|---|---|
+| characterise (six cells at tt_025C_1v80) | 1199 (1785 decks, 8245 s of ngspice CPU) | 1314 (1785 decks, 8860 s) |
+| check options | 88 | 110 |
+| check paths | 105 | 120 |
+| signoff run signoff/kit.toml (four faults included) | 177 | 418 |
+| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40) | 975 (4209 decks, 6535 s) | 1574 (4792 decks, 8469 s) |
+| every other stage | 209 | 315 |
+| whole run | 2798 | 3851 |
+
+The three rungs of the ladder now refine side by side on one pool of eight ngspice processes (doc/method.md, Simulation), so the long decks that end one rung's round run beside the other rungs' decks: the ladder's ngspice CPU was 6.7 times its wall time, against 5.4 times at cbb5112. The rungs also went back to twelve points in five rounds (8534f4b), which ran 583 fewer decks. The kit corner is one corner and gained nothing from the change. The fault builds use eight workers since 8534f4b. The whole run is inside the 60 minutes that CI allows and still past the 30 minutes at which the plan asks for faster decks, so `ensub:ci:budget` stands. No cold two-worker run was made for this change.
+
 ## With every cell centre probed (issue 23)
 
 Stage times of `.ci/run` (eight workers) in a fresh clone at commit cbb5112 on this machine (8 cores), 2026-12-21, with no .venv, no build/ and an empty HOME, and nothing else running, beside the `.ci/run` at d1de4c0 of the section below. This is a benchmark, not a timed test. Every stage passed and the run exited 0 after 64.1 minutes, with SIGNOFF OPEN on signoff/kit.toml (arcs 41 of 126 items passed, faults 4 of 4) and on signoff/ladder.toml (scope ci, arcs 47 of 126), both at our simulator options.
