@@ -190,12 +190,17 @@ def command_characterise(project, arguments):
         raise errors[0]
     per_deck = f", {runner.cpu_seconds / runner.simulated:.2f} s a deck" if runner.simulated else ""
     print(f"decks simulated {runner.simulated}, from cache {runner.hits}, ngspice CPU {runner.cpu_seconds:.0f} s{per_deck}")
+    for name, figures in sorted(runner.by_corner.items()):
+        if figures["points"]:
+            print(f"{name}: {figures['decks']} decks, {figures['points']} table points, ngspice CPU "
+                  f"{figures['cpu_seconds']:.0f} s, {figures['cpu_seconds'] / figures['points']:.3f} s a table point")
     # the figures of the last run that simulated, so that a run from the cache keeps the time of the decks
     record = project.checks / "characterise.json"
     record.parent.mkdir(parents=True, exist_ok=True)
     if runner.simulated:
         record.write_text(json.dumps({"cells": [cell.name for cell in cells], "simulated": runner.simulated,
-                                      "cached": runner.hits, "cpu_seconds": runner.cpu_seconds}, indent=1))
+                                      "cached": runner.hits, "cpu_seconds": runner.cpu_seconds,
+                                      "corners": runner.by_corner}, indent=1))
 
 
 def command_liberty(project, arguments):

@@ -143,6 +143,12 @@ def timed_job(job, cache_folder, run_root, retries):
     return values, hit, missing, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def table_points(job):
+    """Table points that one deck simulates: a load of a transition deck or a slew of a disable deck; none
+    for a charge, leakage or path deck."""
+    return len(getattr(job.render, "points", []))
+
+
 def point_index(name):
     match = re.search(r"\d+$", name)
     return int(match.group()) if match else None
@@ -157,6 +163,7 @@ class Runner:
         self.simulated = 0
         self.hits = 0
         self.cpu_seconds = 0.0   # ngspice CPU time of the simulated decks
+        self.by_corner = {}      # first word of a run's label: simulated decks, table points and CPU seconds
         self.pool = None
         self.lock = threading.Lock()
 
@@ -192,6 +199,11 @@ class Runner:
                     self.hits += hit
                     self.simulated += not hit
                     self.cpu_seconds += seconds
+                    if not hit:
+                        figures = self.by_corner.setdefault(label.split()[0], {"decks": 0, "points": 0, "cpu_seconds": 0.0})
+                        figures["decks"] += 1
+                        figures["points"] += table_points(jobs[n])
+                        figures["cpu_seconds"] += seconds
                 if missing:
                     reasons = sorted({values[f"reason{point_index(m)}"] for m in missing
                                       if values.get(f"reason{point_index(m)}")})
