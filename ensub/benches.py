@@ -31,12 +31,17 @@ class Setting:
     options: str
     header: object  # kit Liberty header
     load_index: str = "total"  # "external" places the whole index on Z, for comparison only
-    points_per_window: int = 2000
+    points: dict = None   # time points of each bench kind (ensub.simulation.point_counts)
     hold_history: str = "short"   # enable benches: "dc" holds Z at the other rail from the operating point
 
     @property
     def vdd(self):
         return self.corner["vdd"]
+
+    def count(self, kind):
+        if not self.points or kind not in self.points:
+            raise BenchError(f"{self.cell} at {self.corner['name']}: no point count for the {kind} bench")
+        return self.points[kind]
 
     def node(self, pin):
         return SUPPLY_NODES.get(pin, pin.lower())
@@ -281,7 +286,7 @@ def release_deck(setting, edge, slew, load, on_current, stop, first_edge, time_u
         cell=setting.cell, vdd=fmt(setting.vdd), side_sources=setting.sources(edge.side),
         input=setting.node(edge.arc.related_pin), input_pwl=wave, output=setting.node(edge.arc.pin),
         far_rail="vgnd" if edge.rail else "vpwr", near_rail="vpwr" if edge.rail else "vgnd",
-        far_resistance=fmt(far), near_resistance=fmt(near), load=fmt(load), step=fmt(stop / 2000), stop=fmt(stop),
+        far_resistance=fmt(far), near_resistance=fmt(near), load=fmt(load), step=fmt(stop / setting.count("disable")), stop=fmt(stop),
         input_mid=fmt(setting.threshold("input", edge.input_edge)), input_edge=edge.input_edge,
         departure_level=fmt(hold))
 
@@ -302,7 +307,7 @@ def charge_deck(setting, pin, states, start_level, end_level, ramp, settle, half
         halves = template("charge_half").format(index=index, first_from=fmt(t1), first_half=fmt(t1 + ramp / 2),
                                                 second_from=fmt(t3), second_half=fmt(t3 + ramp / 2))
         blocks.append(template("charge_state").format(
-            alters=setting.alters(state), step=fmt(ramp / 50), stop=fmt(t5), index=index,
+            alters=setting.alters(state), step=fmt(ramp / setting.count("charge")), stop=fmt(t5), index=index,
             first_from=fmt(t1), first_to=fmt(t3), second_from=fmt(t3), second_to=fmt(t5),
             second_settled=fmt(t5 - settle / 100),
             half=halves.rstrip() if half else ""))

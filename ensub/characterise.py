@@ -7,6 +7,7 @@ from .grids import (KIT_MAX_ADDED, KIT_MAX_ROUNDS, MAX_EXTENSIONS, MAX_ROUNDS, R
                     axis_ratio, crossing_misses, crossing_probes, disable_probes, extended_slews, find_misses, highest_kept, probes, refine)
 from .kit import kit_subckt
 from .runner import EDGE_START, LOAD_UNIT, TIME_UNIT, DisableRender, FixedRender, Job, RunError, TransitionRender
+from .simulation import point_counts
 from .spice import model_lines
 
 SMALLEST_EXTERNAL_LOAD = 0.1e-15
@@ -25,7 +26,7 @@ def settings_for(kit, config, corner, header, cells, netlists):
     return {cell.name: Setting(cell.name, kit_subckt(kit, cell.name).ports, str(netlists[cell.name]), corner,
                                lines, config["simulation"]["options"], header,
                                config["simulation"].get("load_index", "total"),
-                               config["simulation"]["points_per_window"])
+                               point_counts(config["simulation"], corner))
             for cell in cells}
 
 
@@ -210,6 +211,10 @@ def estimates(corner, load, slew):
     return delay, 2.2 * rc + estimate["intrinsic_ns"] * TIME_UNIT
 
 
+def bench_kind(edge):
+    return "enable" if edge.hold is not None else "data"
+
+
 def transition_job(cell, setting, edge, slew, loads, context):
     """One deck: one input slew across the given (index, external) loads."""
     ramp = ramp_times(setting.header.driver_waveform, slew)[-1] * TIME_UNIT
@@ -218,8 +223,8 @@ def transition_job(cell, setting, edge, slew, loads, context):
     for column, (_, external) in enumerate(loads):
         delay, output_slew = estimates(setting.corner, external, slew)
         start = edge_start(edge, setting.corner, EDGE_START, setting.hold_history)
-        points.append(Point(column, external, window(start, ramp, delay,
-                                                     intrinsic, output_slew), setting.points_per_window))
+        points.append(Point(column, external, window(start, ramp, delay, intrinsic, output_slew),
+                            setting.count(bench_kind(edge))))
     names = [f"{kind}{p.index}" for p in points for kind in ("delay", "slew")]
     return Job(cell.name, f"{edge.name} slew {slew:g}", TransitionRender(setting, edge, slew, points), names,
                dict(context, slew=slew, loads=loads))
@@ -344,7 +349,7 @@ def disable_job(cell, setting, edge, slews, load, context):
         ramp = ramp_times(setting.header.driver_waveform, slew)[-1] * TIME_UNIT
         delay, output_slew = estimates(setting.corner, load, slew)
         stop = window(EDGE_START, ramp, delay, setting.corner["estimate"]["intrinsic_ns"] * TIME_UNIT, output_slew)
-        points.append(DisablePoint(index, slew, load, stop, setting.points_per_window))
+        points.append(DisablePoint(index, slew, load, stop, setting.count("disable")))
     return Job(cell.name, f"{edge.name} slews {', '.join(f'{s:g}' for s in slews)}",
                DisableRender(setting, edge, points), [f"delay{p.index}" for p in points],
                dict(context, slews=slews, load=load))

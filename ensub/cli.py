@@ -100,9 +100,14 @@ class Project:
     def rungs(self):
         if not ladder.ladder_enabled(self.config):
             return []
+        on_currents, threshold = self.device_figures()
+        return ladder.rung_corners(self.config, self.top_rung(), self.kit_corner(), on_currents, threshold)
+
+    def device_figures(self):
+        """On currents of both devices and the nfet_01v8 Vth (constant current) from the device bench."""
         measured = devices.read(self.devices_path())
         on_currents = {name: entry["on_current"] for name, entry in measured.items() if name in devices.DEVICES}
-        return ladder.rung_corners(self.config, self.top_rung(), self.kit_corner(), on_currents)
+        return on_currents, measured[devices.THRESHOLD_DEVICE]["vth_cc"]
 
     def unbuilt_rungs(self):
         """Rungs of the ladder below lowest_built, or None where the configuration selects its rungs."""

@@ -2,6 +2,7 @@ import re
 from pathlib import Path
 
 from .kit import KitError
+from .simulation import rung_class
 
 SUPPLY_IN_NAME = re.compile(r"_(\d+)v(\d+)(?=_|$)")
 CONDITIONS = re.compile(r'operating_conditions\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{(.*?)\}', re.S)
@@ -119,19 +120,21 @@ def time_scale(reference_vdd, vdd, on_currents):
     return vdd / reference_vdd * current(weaker, reference_vdd) / current(weaker, vdd), weaker
 
 
-def rung_corner(config, vdd, reference, on_currents):
-    """Corner dict of one rung, with its window estimate scaled from the reference corner."""
+def rung_corner(config, vdd, reference, on_currents, threshold):
+    """Corner dict of one rung, with its window estimate scaled from the reference corner and its class
+    above or below the given nfet_01v8 Vth, which sets its point counts."""
     settings = ladder_settings(config)
     scale, weaker = time_scale(reference["vdd"], vdd, on_currents)
     estimate = reference["estimate"]
     return {"name": corner_name(settings["process"], settings["temp"], vdd), "process": settings["process"],
             "vdd": vdd, "temp": settings["temp"], "rung": True, "time_scale": scale, "weaker_device": weaker,
+            "class": rung_class(vdd, threshold),
             "estimate": {"intrinsic_ns": estimate["intrinsic_ns"] * scale, "drive_kohm": estimate["drive_kohm"] * scale}}
 
 
-def rung_corners(config, top, reference, on_currents):
+def rung_corners(config, top, reference, on_currents, threshold):
     """Corner dicts of the built rungs."""
-    return [rung_corner(config, vdd, reference, on_currents) for vdd in built_supplies(config, top)]
+    return [rung_corner(config, vdd, reference, on_currents, threshold) for vdd in built_supplies(config, top)]
 
 
 # SIGN-OFF SCOPES

@@ -13,6 +13,7 @@ from .kit import kit_subckt
 from .logic import TOKEN, evaluate
 from .measure import finite_number
 from .runner import EDGE_START, TIME_UNIT, FixedRender, Job
+from .simulation import point_counts
 from .spice import deck_header, model_lines, template
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
@@ -392,7 +393,7 @@ def path_deck(kit, config, corner, header, netlist, netlists, case, setting, sta
         header=deck_header(title, model_lines(kit, corner), [netlists[cell] for cell in cells],
                            config["simulation"]["options"], corner["temp"]),
         instances=instance_lines(kit, netlist), vdd=fmt(vdd), held=held, start=node(case.start), input_pwl=pwl,
-        loads=loads, hold=hold, step=fmt(stop / config["simulation"]["points_per_window"]), stop=fmt(stop),
+        loads=loads, hold=hold, step=fmt(stop / point_counts(config["simulation"], corner)["path"]), stop=fmt(stop),
         measures="\n".join(lines)), [name for name, _, _ in measures]
 
 

@@ -38,7 +38,7 @@ def sign_changes(grid, one_column):
 
 
 def run_rung(project, vdd, header, cells, netlists, runner, on_currents):
-    corner = ladder.rung_corner(project.config, vdd, project.kit_corner(), on_currents)
+    corner = ladder.rung_corner(project.config, vdd, project.kit_corner(), on_currents, project.device_figures()[1])
     settings = settings_for(project.kit, project.config, corner, header, cells, netlists)
     capacitances = {}
     for cell in cells:

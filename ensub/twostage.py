@@ -13,6 +13,7 @@ from .liberty import write_library
 from .measure import finite_number
 from .outputs import report_path
 from .runner import EDGE_START, TIME_UNIT, FixedRender, Job, Runner
+from .simulation import point_counts
 from .spice import deck_header, file_hash, model_lines, template
 
 FIRST = "sky130_fd_sc_hd__einvp_2"
@@ -103,7 +104,7 @@ def chain_deck(project, header, corner, netlists, load, edge):
                            simulation["options"], corner["temp"]),
         first_nodes=nodes(project.kit, FIRST, FIRST_NODES), first_cell=FIRST,
         second_nodes=nodes(project.kit, SECOND, SECOND_NODES), second_cell=SECOND,
-        vdd=fmt(vdd), input_pwl=pwl, load=fmt(load * 1e-12), step=fmt(stop / simulation["points_per_window"]),
+        vdd=fmt(vdd), input_pwl=pwl, load=fmt(load * 1e-12), step=fmt(stop / point_counts(simulation, corner)["two_stage"]),
         stop=fmt(stop), input_edge=input_edge, output_edge=edge,
         input_mid=fmt(header.attributes[f"input_threshold_pct_{input_edge}"] / 100 * vdd),
         output_mid=fmt(header.attributes[f"output_threshold_pct_{edge}"] / 100 * vdd))

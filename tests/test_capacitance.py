@@ -8,6 +8,7 @@ from ensub.benches import Setting, charge_deck, pin_ac_deck
 from ensub.characterise import bus_loads, charge_capacitance
 from ensub.kit import kit_subckt
 from ensub.spice import expand_section, run_deck
+from ensub.simulation import point_counts
 
 CELL = "sky130_fd_sc_hd__ebufn_2"
 NETLIST = Path(__file__).resolve().parents[1] / "build" / "netlists" / f"{CELL}.spice"
@@ -25,7 +26,7 @@ def setting(kit, config, kit_cells):
     corner = config["corner"][0]
     return Setting(CELL, kit_subckt(kit, CELL).ports, str(NETLIST), corner,
                    expand_section(str(kit.models), corner["process"]), config["simulation"]["options"], header,
-                   config["simulation"].get("load_index", "total"))
+                   config["simulation"].get("load_index", "total"), point_counts(config["simulation"], corner))
 
 
 def by_charge(setting, pin, states, start, end, folder):
@@ -61,7 +62,7 @@ def test_bus_load_windows_on_a_follower(config, tmp_path):
     follower = Path(__file__).parent / "cases" / "bus" / "follower.spice"
     corner = {"name": "synthetic", "vdd": 1.8, "temp": 25}
     setting = Setting("follower", ["A", "TE", "VGND", "VNB", "VPB", "VPWR", "Z"], str(follower), corner, (),
-                      config["simulation"]["options"], None)
+                      config["simulation"]["options"], None, points=point_counts(config["simulation"], {}))
     states = [{"A": 1, "TE": 0}, {"A": 0, "TE": 0}]
     values = run_deck(charge_deck(setting, "Z", states, 0.0, 1.8, RAMP, SETTLE, half=True), tmp_path)
     joined, alone = bus_loads(values, states, 1.8)

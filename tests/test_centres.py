@@ -6,6 +6,7 @@ from ensub.benches import Setting
 from ensub.centres import Centre, centre_jobs, collect, main, render, worst
 from ensub.checks.common import CheckError
 from ensub.kit import kit_subckt
+from ensub.simulation import point_counts
 
 CELL = "sky130_fd_sc_hd__einvp_2"
 Z = 0.0019   # pF
@@ -30,7 +31,8 @@ def library():
 def setting(kit, config, kit_cells):
     header, _ = kit_cells
     return Setting(CELL, kit_subckt(kit, CELL).ports, "einvp_2.spice", config["corner"][0], [],
-                   config["simulation"]["options"], header)
+                   config["simulation"]["options"], header,
+                   points=point_counts(config["simulation"], config["corner"][0]))
 
 
 def test_one_deck_a_slew_interval_over_the_load_centres(kit_cells, setting):

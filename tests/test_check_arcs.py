@@ -8,6 +8,7 @@ from ensub.checks.arcs import (benched_items, compare_item_runs, compare_items, 
                                report_items)
 from ensub.pending import parse_pending
 from ensub.checks.common import CheckError, Comparison, worst
+from ensub.simulation import point_counts
 
 REPORT = Path(__file__).parent / "fixtures" / "report_arcs.json"
 CELL = "sky130_fd_sc_hd__einvp_2"
@@ -175,7 +176,8 @@ def ebufn_8_setting(kit, config, kit_cells):
     from ensub.kit import kit_subckt
     header, _ = kit_cells
     return Setting(EBUFN_8, kit_subckt(kit, EBUFN_8).ports, "ebufn_8.spice", config["corner"][0], [],
-                   config["simulation"]["options"], header)
+                   config["simulation"]["options"], header,
+                   points=point_counts(config["simulation"], config["corner"][0]))
 
 
 def test_a_fixed_case_runs_at_its_corner_only(kit_cells, ebufn_8_setting, capsys):

@@ -15,6 +15,7 @@ from ensub.kit import kit_subckt
 from ensub.pending import parse_pending
 from ensub.runner import EDGE_START, TIME_UNIT
 from ensub.spice import expand_section, run_deck
+from ensub.simulation import point_counts
 
 CELL = "sky130_fd_sc_hd__einvp_2"
 CORNER = "tt_025C_1v80"
@@ -157,7 +158,8 @@ def setting(kit, config, kit_cells):
     header, _ = kit_cells
     corner = config["corner"][0]
     return Setting(CELL, kit_subckt(kit, CELL).ports, str(NETLIST), corner,
-                   expand_section(str(kit.models), corner["process"]), config["simulation"]["options"], header)
+                   expand_section(str(kit.models), corner["process"]), config["simulation"]["options"], header,
+                   points=point_counts(config["simulation"], config["corner"][0]))
 
 
 def pwl(text, source):
@@ -211,7 +213,8 @@ def test_each_fixed_point_runs_on_its_own_cell_and_edge(kit, config, kit_cells):
     header, cells = kit_cells
     name = "sky130_fd_sc_hd__einvn_4"
     setting = Setting(name, kit_subckt(kit, name).ports, "einvn_4.spice", config["corner"][0], [],
-                      config["simulation"]["options"], header)
+                      config["simulation"]["options"], header,
+                   points=point_counts(config["simulation"], config["corner"][0]))
     jobs = history_points([cells[name]], {name: setting}, written(cells[name]), CORNER, CORNER)
     fixed = [job.context for job in jobs if job.context["regions"] == ["0.1015ns-6.918fF"]]
     assert [(c["arc"], c["edge"], c["slew"], c["loads"][0][0]) for c in fixed] == [("TE_B-Z", "rise", 0.1015, 0.006918)]

@@ -187,8 +187,9 @@ def test_rung_corners_scale_both_estimates_by_the_same_factor():
     currents = {"nfet_01v8": {"1.8": 6.0e-4, "1.28": 3.0e-4, "0.6": 4.0e-5},
                 "pfet_01v8_hvt": {"1.8": 2.5e-4, "1.28": 1.0e-4, "0.6": 1.0e-6}}
     reference = {"name": "tt_025C_1v80", "vdd": 1.8, "estimate": {"intrinsic_ns": 0.05, "drive_kohm": 10}}
-    corners = rung_corners(ladder_config(rungs=[0.60], lowest_built=0.60), TOP, reference, currents)
+    corners = rung_corners(ladder_config(rungs=[0.60], lowest_built=0.60), TOP, reference, currents, 0.69)
     assert [corner["name"] for corner in corners] == ["tt_025C_1v28", "tt_025C_0v60"]
+    assert [corner["class"] for corner in corners] == ["above", "below"]
     for corner in corners:
         scale, weaker = time_scale(1.8, corner["vdd"], currents)
         assert corner["rung"] and corner["process"] == "tt" and corner["temp"] == 25

@@ -41,11 +41,11 @@ def test_slew_derate_applies_to_the_tightened_run():
 
 def test_variants_change_one_thing_each():
     setting = Setting("cell", [], "x.spice", {"name": "c"}, (), "method=gear gmin=1e-15 abstol=1e-15 chgtol=1e-18",
-                      None, points_per_window=2000)
+                      None, points={"data": 400, "enable": 1000, "disable": 2000})
     found = variants(setting)
-    assert found["tenth step"].points_per_window == 20000
+    assert found["tenth step"].points == {"data": 4000, "enable": 10000, "disable": 20000}
     assert found["tenth step"].options == setting.options
-    assert found["tightened options"].points_per_window == 2000
+    assert found["tightened options"].points == setting.points
     assert "gmin=1e-16" in found["tightened options"].options
 
 

@@ -5,6 +5,7 @@ from ensub.benches import Setting
 from ensub.characterise import PROBE_LOADS_PER_DECK, probe_jobs
 from ensub.grids import Grid, probes
 from ensub.kit import kit_subckt
+from ensub.simulation import point_counts
 
 CELL = "sky130_fd_sc_hd__einvp_2"
 
@@ -13,7 +14,8 @@ CELL = "sky130_fd_sc_hd__einvp_2"
 def grids(kit, config, kit_cells):
     header, cells = kit_cells
     setting = Setting(CELL, kit_subckt(kit, CELL).ports, "einvp_2.spice", config["corner"][0], [],
-                      config["simulation"]["options"], header)
+                      config["simulation"]["options"], header,
+                   points=point_counts(config["simulation"], config["corner"][0]))
     edge = next(e for e in edges(cells[CELL]) if e.arc.timing_type == "combinational")
     grid = Grid([0.01, 0.1, 1.0], [(0.003 + 0.001 * k, (0.001 + 0.001 * k) * 1e-12) for k in range(11)])
     for slew in grid.slews:

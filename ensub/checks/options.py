@@ -4,6 +4,7 @@ from ..arcs import disable_edges, edges, outputs_of
 from .. import spice
 from ..characterise import disable_job, external_loads, transition_job
 from ..runner import TIME_UNIT
+from ..simulation import scaled
 from ..spice import SpiceError
 from .arcs import SENSE_KEYS, find_timing
 from .disable import find_disable
@@ -20,7 +21,7 @@ def tighten(options, factor=0.1):
 def variants(setting):
     """The two reruns of a point: gmin, abstol and chgtol ten times smaller, and a step ten times smaller."""
     return {"tightened options": dataclasses.replace(setting, options=tighten(setting.options)),
-            "tenth step": dataclasses.replace(setting, points_per_window=setting.points_per_window * 10)}
+            "tenth step": dataclasses.replace(setting, points=scaled(setting.points, 10))}
 
 
 def point_jobs(cells, settings, library):
