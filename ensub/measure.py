@@ -61,8 +61,17 @@ def disable_crossing(times, current, edge_start, point, share=DISABLE_SHARE):
     if falling.size == 0:
         raise MeasureError(f"{point}: current never falls through {share:.0%} of the on current {on:.3g} A")
     k = falling[-1]
-    fraction = (magnitude[k] - threshold) / (magnitude[k] - magnitude[k + 1])
-    return float(times[k] + fraction * (times[k + 1] - times[k])), on
+    return float(times[k] + crossing_fraction(magnitude[k], magnitude[k + 1], threshold) * (times[k + 1] - times[k])), on
+
+
+def crossing_fraction(first, second, threshold):
+    """Where between two samples the magnitude falls through threshold. The channel current decays
+    exponentially as the enable ramp turns the stack off, so the samples are joined in the logarithm: a
+    straight line between samples a step apart put the crossing 0.5 ns late at 0.50 V, where the step is
+    a tenth of the current's decade. A sample at zero is joined by a straight line."""
+    if second > 0:
+        return math.log(first / threshold) / math.log(first / second)
+    return (first - threshold) / (first - second)
 
 
 def disable_current(held, rail, subtract=True):

@@ -108,11 +108,12 @@ class FixedRender:
 
 
 def run_job(job, cache_folder, run_root, retries):
-    """One deck, from the cache when its text was run before. Returns (values, hit, missing)."""
-    cache = Cache(cache_folder)
+    """One deck, from the cache when its text was run before; no cache_folder runs it always, as a
+    benchmark must. Returns (values, hit, missing)."""
+    cache = Cache(cache_folder) if cache_folder else None
     text = job.render()
     key = deck_key(text)
-    cached = cache.get(key)
+    cached = cache.get(key) if cache else None
     if cached is not None:
         return cached, True, []
     folder = Path(run_root) / f"worker-{os.getpid()}"
@@ -131,7 +132,8 @@ def run_job(job, cache_folder, run_root, retries):
         missing = [n for n in job.names if values.get(n) is None]
     if not missing:
         values = {n: v for n, v in values.items() if not n.startswith("reason")}
-        cache.put(key, values)
+        if cache:
+            cache.put(key, values)
     return values, False, missing
 
 

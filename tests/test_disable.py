@@ -272,3 +272,19 @@ def test_subtraction_slews_take_the_review_case_inside_the_axis(index_1, slews):
     from ensub.checks.disable import subtraction_slews
 
     assert subtraction_slews(index_1) == slews
+
+
+def test_an_exponential_decay_is_resolved_between_coarse_samples():
+    # 10 % of the on current is reached at EDGE + tau ln 10 = 115.1 ns, between samples 20 ns apart
+    tau = 50e-9
+    times = np.concatenate([[0.0], EDGE + np.arange(0.0, 2e-6, 20e-9)])
+    current = np.where(times < EDGE, ON, ON * np.exp(-(times - EDGE) / tau))
+    crossing, _ = disable_crossing(times, current, EDGE, "test point")
+    assert crossing == pytest.approx(EDGE + tau * np.log(10), rel=1e-9)
+
+
+def test_a_fall_onto_zero_between_samples_is_joined_by_a_line():
+    times = np.array([0.0, 10e-12, 20e-12, 30e-12, 40e-12])
+    current = np.array([ON, ON, ON, 0.0, 0.0])
+    crossing, _ = disable_crossing(times, current, 15e-12, "test point")
+    assert crossing == pytest.approx(29e-12)
