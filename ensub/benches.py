@@ -6,7 +6,7 @@ import numpy as np
 from .kit import join_continuations
 from .measure import DISABLE_SHARE
 from .nets import NetlistError, Nets
-from .spice import deck_header, netlist_copy, template
+from .spice import deck_header, netlist_copy, template, with_option
 
 DISABLE_RAMP = 20e-12
 HOLD_INTRINSICS = 30   # hold length before an enable edge, in intrinsic delays
@@ -32,6 +32,7 @@ class Setting:
     header: object  # kit Liberty header
     load_index: str = "total"  # "external" places the whole index on Z, for comparison only
     points: dict = None   # time points of each bench kind (ensub.simulation.point_counts)
+    disable_reltol: float = None   # reltol of the disable benches, where it differs from options
     hold_history: str = "short"   # enable benches: "dc" holds Z at the other rail from the operating point
 
     @property
@@ -49,9 +50,16 @@ class Setting:
     def dut_nodes(self):
         return " ".join(self.node(p) for p in self.ports)
 
-    def deck_start(self, title):
+    def deck_start(self, title, options=None):
         return deck_header(f"{title} {self.cell} {self.corner['name']}", self.model_lines,
-                           [self.netlist], self.options, self.corner["temp"])
+                           [self.netlist], options or self.options, self.corner["temp"])
+
+    def disable_options(self):
+        """The options with the disable benches' own reltol. At reltol 1e-4 einvp_2's disable rise at
+        tt_025C_0v40 and 10 ps came out 2.4 % early against a converged run, at any step, and 1e-5 met it."""
+        if self.disable_reltol is None:
+            return self.options
+        return with_option(self.options, "reltol", self.disable_reltol)
 
     def threshold(self, kind, edge):
         return self.header.attributes[f"{kind}_threshold_pct_{edge}"] / 100.0 * self.vdd
@@ -258,7 +266,8 @@ def disable_deck(setting, edge, points, first_edge, time_unit):
     title = f"disable {edge.name} slews {' '.join(fmt(p.slew) for p in points)}"
     rail_nodes = " ".join(f"{output}_rail" if p == edge.arc.pin else setting.node(p) for p in setting.ports)
     return template("disable").format(
-        header=setting.deck_start(title), reference_subckt=reference, dut_nodes=setting.dut_nodes(),
+        header=setting.deck_start(title, setting.disable_options()), reference_subckt=reference,
+        dut_nodes=setting.dut_nodes(),
         rail_nodes=f"{rail_nodes} stack_rail", cell=setting.cell, vdd=fmt(setting.vdd),
         side_sources=setting.sources(edge.side), input=setting.node(edge.arc.related_pin), input_pwl=waves[0],
         output=output, hold_voltage=fmt(edge.hold * setting.vdd), rail_output=f"{output}_rail",
@@ -282,7 +291,8 @@ def release_deck(setting, edge, slew, load, on_current, stop, first_edge, time_u
     to_ground = thevenin_resistance * setting.vdd / (setting.vdd - thevenin)
     far, near = (to_vdd, to_ground) if edge.rail == 0 else (to_ground, to_vdd)
     return template("disable_release").format(
-        header=setting.deck_start(f"disable release {edge.name} slew {fmt(slew)}"), dut_nodes=setting.dut_nodes(),
+        header=setting.deck_start(f"disable release {edge.name} slew {fmt(slew)}", setting.disable_options()),
+        dut_nodes=setting.dut_nodes(),
         cell=setting.cell, vdd=fmt(setting.vdd), side_sources=setting.sources(edge.side),
         input=setting.node(edge.arc.related_pin), input_pwl=wave, output=setting.node(edge.arc.pin),
         far_rail="vgnd" if edge.rail else "vpwr", near_rail="vpwr" if edge.rail else "vgnd",

@@ -7,7 +7,7 @@ from .grids import (KIT_MAX_ADDED, KIT_MAX_ROUNDS, MAX_EXTENSIONS, MAX_ROUNDS, R
                     axis_ratio, crossing_misses, crossing_probes, disable_probes, extended_slews, find_misses, highest_kept, probes, refine)
 from .kit import kit_subckt
 from .runner import EDGE_START, LOAD_UNIT, TIME_UNIT, DisableRender, FixedRender, Job, RunError, TransitionRender
-from .simulation import point_counts
+from .simulation import disable_reltol, point_counts
 from .spice import model_lines
 
 SMALLEST_EXTERNAL_LOAD = 0.1e-15
@@ -26,7 +26,7 @@ def settings_for(kit, config, corner, header, cells, netlists):
     return {cell.name: Setting(cell.name, kit_subckt(kit, cell.name).ports, str(netlists[cell.name]), corner,
                                lines, config["simulation"]["options"], header,
                                config["simulation"].get("load_index", "total"),
-                               point_counts(config["simulation"], corner))
+                               point_counts(config["simulation"], corner), disable_reltol(config["simulation"]))
             for cell in cells}
 
 

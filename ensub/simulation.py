@@ -42,5 +42,12 @@ def point_counts(simulation, corner):
     return counts
 
 
+def disable_reltol(simulation):
+    value = simulation.get("disable_reltol")
+    if not isinstance(value, float) or not 0 < value < 1:
+        raise SimulationError(f"[simulation] disable_reltol is {value!r}, not a tolerance between 0 and 1")
+    return value
+
+
 def scaled(counts, factor):
     return {kind: count * factor for kind, count in counts.items()}

@@ -76,6 +76,12 @@ def option_value(options, name):
     return float(match.group(1))
 
 
+def with_option(options, name, value):
+    """The option string with one option set to value, replaced where present and added where not."""
+    words = [word for word in options.split() if not word.startswith(f"{name}=")]
+    return " ".join(words + [f"{name}={value:g}"])
+
+
 def tighten(options, factor=0.1):
     """The option string with gmin, abstol and chgtol multiplied by factor; each must be present."""
     for name in TIGHTENED:
