@@ -146,14 +146,19 @@ def cell_cases(project, header, cell, corner, netlists):
     for crossing in (result or {}).get("ladder", {}).get("crossings", []):
         if crossing["missed"] is None:
             continue
-        edge = [e for e in transitions if e.name == crossing["arc"]][0]
+        edge = [e for e in transitions + disable_edges(cell) if e.name == crossing["arc"]][0]
         table = arc_table(result, edge)
         capacitance = result["pins"][output]["capacitance"]
-        load = [(crossing["index"], (crossing["index"] - capacitance) * LOAD_UNIT)]
+        load = (crossing["index"] - capacitance) * LOAD_UNIT
         model = bilinear(table["index_1"], table["index_2"], table["values"], crossing["slew"], crossing["index"])
-        add(bench_kind(edge), f"{edge.name} crossing at {crossing['slew']:.4g} ns, {crossing['index'] * 1000:.4g} fF",
-            lambda s, edge=edge, slew=crossing["slew"], load=load: transition_job(cell, s, edge, slew, load, {}),
-            table=model * TIME_UNIT, crossing=True)
+        what = f"{edge.name} crossing at {crossing['slew']:.4g} ns, {crossing['index'] * 1000:.4g} fF"
+        if edge.disable:
+            add("disable", what, lambda s, edge=edge, slew=crossing["slew"], load=load: disable_job(
+                cell, s, edge, [slew], load, {}), table=model * TIME_UNIT, crossing=True)
+        else:
+            add(bench_kind(edge), what, lambda s, edge=edge, slew=crossing["slew"],
+                load=[(crossing["index"], load)]: transition_job(cell, s, edge, slew, load, {}),
+                table=model * TIME_UNIT, crossing=True)
     return cases
 
 

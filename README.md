@@ -42,7 +42,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub check signoff-options` | every signoff configuration that names corners sets `[spice] options` to the configuration's `[simulation] options`, value for value | build/checks/CONFIG/signoff-options.json |
 | `ensub check outcap` | Z capacitance against AC analysis | build/checks/CONFIG/outcap.json |
 | `ensub check busload` | the inner stack node that a disabled einvp_2 joins to Z, estimated from its extracted netlist and the nfet_01v8 parameters, against the rail-step bench | build/checks/CONFIG/busload.json |
-| `ensub check options` | first table point of every arc edge again with gmin, abstol and chgtol ten times smaller, and again with the step ten times smaller, against the library | build/checks/CONFIG/options.json |
+| `ensub check options` | first table point of every arc edge again with gmin, abstol and chgtol ten times smaller, and again with the step ten times smaller, and its largest slew at the first load again with the step ten times smaller, against the library | build/checks/CONFIG/options.json |
 | `ensub check history [--run TEXT] [--output F]` | every enable arc with Z held at the other rail from the DC operating point, at the four corners of its table and at fixed off-grid points of the kit corner and of the rungs (ensub.checks.history.FIXED), delay and slew against the table; a delay slower, or a slew either way, by more than 5 % or 2 ps must stand in signoff/pending | build/checks/CONFIG/history.json, build/reports/history.md |
 | `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs, with fixed data cases (ensub.checks.arcs.FIXED) whose misses must stand in signoff/pending | build/checks/CONFIG/arcs.json |
 | `ensub check disable` | disable tables against direct off-grid runs, one point against the release bench at the kit corner, and einvp_2's disable edges at 0.1 us and at the largest slew measured with and without the subtraction of the coupled current | build/checks/CONFIG/disable.json, build/checks/CONFIG/disable-subtraction.json |
@@ -54,6 +54,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub report resistance --run TEXT` | nodal resistance of each net of both output stacks of ebufn_8 and einvp_2, in full and for each resistance class of the technology file alone | build/reports/resistance.md |
 | `ensub report netlists --run TEXT --candidate NAME=CONFIG ...` | kit median overall and per cell, worst stand-in, off-grid, path and bus figures and CPU time a deck of each candidate netlist, and the one chosen | build/reports/netlists.md |
 | `ensub report centres --run TEXT` | the centre of every cell of every A to Z and enable table simulated once and read from the table by bilinear interpolation, against half the bound and the bound | build/reports/centres.md, build/checks/CONFIG/centres.json |
+| `ensub report steps --run TEXT` | the convergence study of the simulation setting: one deck of every bench kind for each cell at tt_025C_1v80, tt_025C_0v80, tt_025C_0v40 and tt_025C_0v35 (with slow edges, the crossing probes of the results at hand, and every disable slew of einvn_1 and einvp_2 at tt_025C_0v50 and tt_025C_0v40) at a list of point counts and trtol values against a converged reference, CPU and worst deviation of each, and the cheapest setting within a tenth of the bound (doc/method.md, Simulation) | build/reports/steps.md, build/steps/steps.json |
 | `ensub report ladder --run TEXT` | per rung: axes, max_transition, max_capacitance, crossings, cuts, arcs left out and the worst figure of each own check | build/reports/ladder.md |
 | `ensub study --run TEXT [--output F] [--plots D]` | lambda/m of Eq. 11 and Eq. 13 fitted per cell, arc and edge on the [study] fit rungs (and of Eq. 13 on the table scaled in time), I0/K and C_int of Eq. 6, and every other corner predicted from VDD1 (point by point and with the slew axis scaled) and from the rung above with Eq. 10, 11, 13 and the zero-fit ratio of the device bench; text histograms, PNG plots; study figures, never compared with a bound | build/reports/study.md, build/reports/study/, build/study/study.json |
 | `ensub survey` | where the delays of einvp_2 and einvn_1 change sign at 0.50, 0.40 and 0.35 V, from the kit's first slew to the largest output slew | build/survey/ |
