@@ -322,14 +322,17 @@ class Record:
 
 def passes(record, today):
     """A record meets the rule: it ran, it takes no more CPU than today's run of the same deck, and it is
-    within a tenth of the bound, or at a crossing keeps today's verdict."""
+    within a tenth of the bound, or at a crossing keeps today's verdict. Where today's setting itself is past
+    the tenth on the deck, the record must be no further from the reference than today's, because a slow edge
+    at 0.35 V is up to 4.2 % from the reference at today's setting and no setting of the study meets the
+    tenth on every deck there."""
     if record.failure is not None:
         return False
     if record.cpu > today.cpu:
         return False
     if record.miss is not None:
         return record.miss == today.miss
-    return record.share <= 1.0
+    return record.share <= max(1.0, today.share)
 
 
 def choose(records):
@@ -475,9 +478,11 @@ def report(records, trtol, counts, totals, run, disable):
              f"worst deviation of a deck's delays, slews or charges from the reference over a tenth of the bound "
              f"({TENTH_PCT:g} % or {TENTH_PS:g} ps, whichever is larger). A crossing probe is judged by its verdict "
              f"against the table ({CROSSING_PS:g} ps), not by its share.", "",
-             "A setting passes a kind and class of corner when every deck of them ran, kept a share of at most 1 or "
-             "its crossing verdict, and took no more CPU than today's setting on that deck. The chosen trtol is the "
-             "one of least total CPU among those that leave every kind and class a passing count.", "",
+             "A setting passes a kind and class of corner when every deck of them ran, took no more CPU than today's "
+             "setting on that deck, and kept a share of at most 1, or no more than today's where today's is above 1, "
+             "or at a crossing probe today's verdict. The chosen trtol is the one of least total CPU among those "
+             "that leave every kind and class a passing count, and each kind and class takes its passing count of "
+             "least CPU.", "",
              "## Choice", "",
              f"trtol {trtol:g}. Total CPU of the chosen counts under each possible trtol: "
              + ", ".join(f"{t:g}: {v:.0f} s" for t, v in sorted(totals.items())) + ".", "",
@@ -506,6 +511,14 @@ def report(records, trtol, counts, totals, run, disable):
         lines.append(f"| {kind} | {klass} | {-count} | {-trtol_key:g} | {len(found)} | {cpu:.1f} | "
                      f"{cpu / base if base else float('nan'):.2f} | {worst.share if worst else float('nan'):.2f} | "
                      f"{worst.case + ' ' + worst.figure if worst else ''} | {len(found) - len(ran)} | {turned} | {slower} |")
+    past = sorted((r for r in records if r.setting == "today" and r.share is not None and r.share > 1.0),
+                  key=lambda r: (-r.share, r.case))
+    if past:
+        lines += ["", "## Decks past a tenth of the bound at today's setting", "",
+                  "Each is held at the chosen setting to no further from the reference than today's.", "",
+                  "| deck | figure | today | reference | share |", "|---|---|---|---|---|"]
+        lines += [f"| {r.case} | {r.figure} | {time_text(r.value)} | {time_text(r.reference)} | {r.share:.2f} |"
+                  for r in past]
     failed = [r for r in records if r.failure is not None]
     if failed:
         lines += ["", "## Runs that failed", ""]

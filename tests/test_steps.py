@@ -97,10 +97,15 @@ def test_trtol_is_one_value_for_every_kind():
     assert counts == {("data", "kit"): 400, ("enable", "kit"): 400}
 
 
-def test_no_passing_setting_fails():
-    records = [record("a", 2000, 7, 10.0, share=1.5), record("a", 400, 7, 4.0, share=3.0)]
-    with pytest.raises(StudyError, match="no trtol"):
-        choose(records)
+def test_where_nothing_else_passes_today_stays():
+    records = [record("a", 2000, 7, 10.0, share=1.5), record("a", 400, 7, 4.0, share=3.0),
+               record("a", 400, 2, 4.0, share=1.6)]
+    assert choose(records)[:2] == (7, {("data", "kit"): 2000})
+
+
+def test_a_study_without_today_fails():
+    with pytest.raises(StudyError, match="today's setting of a"):
+        choose([record("a", 400, 7, 4.0)])
 
 
 def test_each_class_gets_its_own_count():
@@ -141,3 +146,13 @@ def test_judge_measures_against_the_reference_and_crossings_against_the_table():
     found = {r.case: r for r in judge(planned, results)}
     assert found["a"].share == pytest.approx(1.2) and found["a"].figure == "delay0"
     assert found["x"].miss is True and found["x"].share is None
+
+
+def test_where_today_misses_the_tenth_a_setting_may_not_be_further_off():
+    # today is 3 tenths off on deck a; 2.9 passes, 3.1 does not, and a deck within the tenth stays held to it
+    records = [today("a"), today("b")]
+    records[0].share = 3.0
+    records += [record("a", 400, 7, 4.0, share=3.1), record("b", 400, 7, 1.0, share=0.5),
+                record("a", 1000, 7, 6.0, share=2.9), record("b", 1000, 7, 2.0, share=0.9),
+                record("a", 200, 7, 3.0, share=2.0), record("b", 200, 7, 0.5, share=1.1)]
+    assert choose(records)[1] == {("data", "kit"): 1000}
