@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, V1 to V4 from the review of main at 53cd31e, X1 to X4 from the review of the resistance change, and T1 to T3 from the review of main at 11fdb21 and the work on it.
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, V1 to V4 from the review of main at 53cd31e, X1 to X4 from the review of the resistance change, T1 to T3 from the review of main at 11fdb21 and the work on it, and K1 to K7 from the review of the deck-cost change at 2e0eb39 (K3 and K5 belong to the probe selection and the enable history and are not yet built).
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,27 @@ The plan was reviewed before design work by readings that each worked concrete f
      - medium
      - Where one float spacing of an arrival exceeds the 0.5 ps bound, a move of up to one spacing is below OpenSTA's resolution and stands under the corner's row ``ensub:sdf-arrival:CORNER/resolution``, required wherever an arrival lies above 8192 ns; a larger move is a miss.
      - tests/test_paths.py (the spacing just below and at 8192 ns, one and two spacings in both directions, the corner row missing, without a figure and where every arrival is resolved).
+   * - K1. einvp_2's A to Z fall crossing probe at tt_025C_0v40 (835 us, 2.937 fF, 43.5 ps) lies on a step of at least 0.7 us, where no setting resolves 0.2 ps, so a rule of a tenth of the bound at every point could never adopt a setting.
+     - high
+     - Away from a crossing a setting is held to a tenth of the bound; a crossing probe must keep today's verdict. The study also found today's setting past the tenth on 37 decks (slow edges at the rungs, up to 4.2 %), so there a setting may be no further from the reference than today's, and those decks stand under ``ensub:steps:`` rows.
+     - tests/test_steps.py (a turned verdict, a deck just inside and just past the tenth, a deck past the tenth today); reports/steps.md (``ensub report steps``, 2026-12-21), whose crossing probes kept their verdicts at every setting.
+   * - K2. The options check reran only each arc's first point, a 10 ps edge, where a longer step does least harm, and a trtol per bench kind cannot be one option string; signoff writes its own reltol, chgtol, trtol and abstol after ours.
+     - medium
+     - ``ensub check options`` also reruns each arc's largest slew at its first load at a tenth of the configured step of its bench kind; trtol is one value in ``[simulation] options``; doc/method.md (Time step) says that only our gmin reaches signoff's decks.
+     - tests/test_options.py (the tenth step of every bench kind, the largest-slew rerun at the first load, a table short of its axis); the options stages of CI on the kit corner and the three CI rungs.
+   * - K4. The CI budget did not follow from its own figures, and the temperature corners had two scopes.
+     - medium
+     - Every stage of a cold ``.ci/run`` is measured and recorded at eight and at two workers, with the ngspice CPU a table point before and after.
+     - reports/ci-budget.md.
+   * - K4a. CI may run on a two-core machine, where today's 190 worker-minutes of ngspice take about 100 minutes.
+     - high
+     - The cold two-worker total is the binding figure and is recorded beside the eight-worker one; ``ensub:ci:budget`` stands while either is past its mark.
+     - reports/ci-budget.md; signoff/pending (``ensub:ci:budget``).
+   * - K6. The disable crossing follows the step: einvn_1's 1 to Z delay at tt_025C_0v50 and 445 ns moved from -0.339 to -0.696 ns at five times the step, and the own disable check runs the same bench and step.
+     - high
+     - The study judges the disable bench against a converged reference. The disable benches run at reltol 1e-5, which took einvp_2's 0 to Z delay at 0.40 V and 10 ps from 2.4 % to within 0.1 % of the reference, and the crossing is searched on the logarithm of the current between samples. Next to a disable delay's zero along the slew axis the value still follows the step (einvn_1 at 0.50 V and 445.2 ns: -0.767 ns at 2000 points, -0.320 ns from 32 000 up); those points miss their crossing probe at any count studied, the arc is left out at that rung, and they stand under ``ensub:steps:below/disable``.
+     - tests/test_disable.py (an exponential decay between coarse samples, a fall onto zero); tests/test_simulation.py (the disable reltol, missing or garbled); reports/steps.md (the disable table of every slew of einvn_1 and einvp_2 at tt_025C_0v50 and tt_025C_0v40).
+   * - K7. trtol=1 stalled: the kit corner's twelve disable decks took 32 minutes and ebufn_2's enable fall at tt_025C_1v28 did not finish in 18 minutes.
+     - high
+     - trtol=1 is not among the study's candidates, and the chosen setting ran a whole characterisation of the CI scope before it was taken. ngspice has no limit by count that ends a stalled deck (it ignores ``itl5``), so the runner waits and sets no limit in seconds (doc/method.md, Time step).
+     - the CI scope characterised at the chosen setting (reports/ci-budget.md).

@@ -437,7 +437,8 @@ def main(project, arguments):
                                                   "totals": totals, "records": [dataclasses.asdict(r) for r in records]},
                                                  indent=1))
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(records, trtol, counts, totals, arguments.run or "not named", disable_rows(planned, results)))
+    path.write_text(report(records, trtol, counts, totals, arguments.run or "not named", disable_rows(planned, results),
+                           project.config["simulation"]["points"]))
     print(f"wrote {path}")
     return True
 
@@ -452,7 +453,8 @@ def disable_rows(planned, results):
             runs.setdefault(case.name, {})[name] = (job, values)
     rows = []
     for name, found in sorted(runs.items()):
-        if len(found) < 2 or not any(cell in name for cell in DISABLE_CELLS):
+        if len(found) < 2 or not any(cell in name for cell in DISABLE_CELLS) or not any(
+                name.startswith(ladder.corner_name("tt", 25, vdd)) for vdd in DISABLE_SUPPLIES):
             continue
         job, today = found["today"]
         reference = found["reference"][1]
@@ -469,7 +471,7 @@ def time_text(seconds):
     return f"{seconds / 1e-12:.3g} ps"
 
 
-def report(records, trtol, counts, totals, run, disable):
+def report(records, trtol, counts, totals, run, disable, configured):
     lines = ["# Step and trtol study", "",
              f"Run: {run}. `ensub report steps` ran each deck below at today's setting ({TODAY['data']} time points a "
              f"window, {TODAY['charge']} a charge ramp, ngspice's trtol of {DEFAULT_TRTOL}), at a converged reference "
@@ -486,12 +488,13 @@ def report(records, trtol, counts, totals, run, disable):
              "## Choice", "",
              f"trtol {trtol:g}. Total CPU of the chosen counts under each possible trtol: "
              + ", ".join(f"{t:g}: {v:.0f} s" for t, v in sorted(totals.items())) + ".", "",
-             "| bench kind | class | count | today | decks | CPU today (s) | CPU chosen (s) |", "|---|---|---|---|---|---|---|"]
+             "| bench kind | class | count | configured | today | decks | CPU today (s) | CPU chosen (s) |",
+             "|---|---|---|---|---|---|---|---|"]
     for (kind, klass), count in sorted(counts.items()):
         mine = [r for r in records if r.kind == kind and r.klass == klass]
         today = sum(r.cpu for r in mine if r.setting == "today")
         chosen = {r.case: r for r in mine if r.count == count and r.trtol == trtol}
-        lines.append(f"| {kind} | {klass} | {count} | {TODAY[kind]} | {len(chosen)} | {today:.1f} | "
+        lines.append(f"| {kind} | {klass} | {count} | {configured[kind][klass]} | {TODAY[kind]} | {len(chosen)} | {today:.1f} | "
                      f"{sum(r.cpu for r in chosen.values()):.1f} |")
     lines += ["", "## Every setting", "",
               "| bench kind | class | count | trtol | decks | CPU (s) | CPU / today | worst share | worst deck | "
@@ -536,7 +539,8 @@ def report(records, trtol, counts, totals, run, disable):
     if disable:
         lines += ["", "## Disable delays at today's setting", "",
                   "Every slew of the disable tables of einvn_1 and einvp_2 in the results of the corners below, "
-                  "today's setting against the reference.", "",
+                  "today's setting against the reference. A share far above 1 lies beside the delay's zero crossing "
+                  "along the slew axis.", "",
                   "| deck | slew (ns) | today | reference | share |", "|---|---|---|---|---|"]
         lines += [f"| {name} | {slew:.4g} | {time_text(value)} | {time_text(wanted)} | {share:.2f} |"
                   for name, slew, value, wanted, share in disable]

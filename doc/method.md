@@ -67,7 +67,7 @@ Every deck loads the tt section of libs.tech/combined/sky130.lib.spice through i
 .option method=gear reltol=1e-4 gmin=1e-15 abstol=1e-15 chgtol=1e-18
 ```
 
-gmin, abstol and chgtol are set far below the default so that they stay below the devices' own currents at the lowest rung. The device bench (below) gives, for a 1 um device at 0.35 V (`ensub --config configs/ensub.toml devices`, ngspice-45, 2026-12-20):
+gmin, abstol and chgtol are set far below the default so that they stay below the devices' own currents at the lowest rung. The disable benches replace reltol by 1e-5 (Time step, below). The device bench (below) gives, for a 1 um device at 0.35 V (`ensub --config configs/ensub.toml devices`, ngspice-45, 2026-12-20):
 
 | device, W 1 um, L 0.15 um | off current, VGS 0, VDS 0.35 V | on current, VGS = VDS = 0.35 V | gmin × 0.35 V | abstol | off current with gmin, abstol and chgtol ten times smaller |
 |---|---|---|---|---|---|
@@ -77,6 +77,27 @@ gmin, abstol and chgtol are set far below the default so that they stay below th
 The currents that move Z are the on currents, 27 000 times abstol and more. The off currents set the leakage and the tail of the disable current, and there the margin is one to two decades: ngspice places gmin across every junction, so the pfet_01v8_hvt off current moves by 2.8 percent when the three options are ten times smaller. Cell leakage is not rerun with the tighter options; the device figures suggest a shift of a few percent at 0.35 V. `ensub check options` runs the first table point of every arc edge (smallest slew and load) again with all three ten times smaller and requires the written table value to agree within 5 percent or 2 ps. The deck text starts with the SHA-256 of every included file and the ngspice version, and the SHA-256 of the whole text is the cache key. Each ngspice process runs with one thread in its own worker folder. The corners of one characterisation run side by side on a single pool of `--workers` processes, so the few long decks that end one corner's refinement round run beside another corner's decks instead of leaving cores idle. The results do not depend on the order.
 
 Thresholds, slew derate, units, templates and the normalized driver waveform are read from the header of sky130_fd_sc_hd__tt_025C_1v80.lib. Delays run from the input's 50 percent point to the output's 50 percent point. Slews run from 20 to 80 percent and are multiplied by slew_derate_from_library. The input edge is the kit's driver waveform interpolated at the table's slew, a ramp whose full swing lasts the slew divided by 0.6.
+
+### Time step
+
+ngspice limits its internal step to the `tran` step argument, and on most of our decks that limit, not the truncation-error control, sets the time points. The step of every transient is therefore the window (or, for the charge bench, the ramp) divided by a count of points set in `[simulation.points]` of configs/ensub.toml for each bench kind and class of corner. A rung's class is above or below the nfet_01v8 Vth (constant current) of the device bench, so tt_025C_1v28 to tt_025C_0v70 are above and tt_025C_0v60 to tt_025C_0v35 below. The counts in force are:
+
+| bench kind | kit corner | rungs above the Vth | rungs below the Vth |
+|---|---|---|---|
+| A to Z (data) | 200 | 2000 | 2000 |
+| enable | 2000 | 2000 | 2000 |
+| disable | 100 | 100 | 2000 |
+| charge, a ramp | 50 | 50 | 50 |
+| whole-design path | 100 | 200 | 100 |
+| two-stage chain | 200 | 2000 | 2000 |
+
+The counts come from `ensub report steps` (reports/steps.md). It runs one deck of every bench kind for each cell at tt_025C_1v80, tt_025C_0v80, tt_025C_0v40 and tt_025C_0v35: A to Z and enable at the kit's first slew and at the kit's last slew scaled by the corner's time scale, each across the first and last index load, both disable edges at the same two slews, the full-swing Z charge, four cases of synth/tristate_bus.v mapped onto the kit corner's library, and the two-stage chain at the kit corner, where it is used. To these it adds a probe at every judged crossing in the results at hand and every disable slew of einvn_1 and einvp_2 at tt_025C_0v50 and tt_025C_0v40. Each deck runs at 2000, 1000, 400, 200 and 100 points (charge 50, 25, 10 and 5) under trtol 7 (ngspice's default), 3 and 2, and against a reference at reltol 1e-5 and four times the points of today's setting. trtol=1 is not among them, because it stalled whole decks (design review K7). A setting passes a kind and class when every deck ran, took no more CPU than today's setting on that deck, and stayed within a tenth of the bound (0.5 % or 0.2 ps, whichever is larger) of the reference, or at a crossing probe kept its verdict. Where today's setting is itself past the tenth on a deck, a candidate may be no further from the reference there than today's. The trtol of least total CPU among those that leave every kind and class a passing count is taken, and at that trtol each kind and class takes its cheapest passing count.
+
+The rule had to admit today's deviations because today's setting misses the tenth on 37 of the study's decks, most of them output slews at slow edges below the threshold. The worst is ebufn_8's A to Z fall_transition at tt_025C_0v35 and a 1.423 ms input slew, 181.7 us against a reference of 174.4 us (4.2 %, 84 % of the bound). trtol 2 at 2000 points brings that deck to 1.2 %, but it took more CPU than today's setting on 14 of the 25 data decks below the threshold, and at fewer points it was further from the reference than today's, so the data and enable benches of the rungs keep 2000 points and these deviations stand in signoff/pending (`ensub:steps:`). At the kit corner the enable bench keeps 2000 points for the same reason (einvn_1's TE_B to Z fall_transition at 1.5 ns, 60.40 against 60.07 ps). The rule took trtol 7, that is no trtol in the option string, because trtol 3 and 2 left the data, enable and disable benches below the threshold no passing count (at 2000 points they took more CPU than today's setting on 14 to 23 decks of each, and at fewer points they were further from the reference than today's on 3 to 20). The charge bench keeps 50 points a ramp although the study passed 5 at the kit corner: the follower case of tests/test_capacitance.py, whose inner charge flows through a B source's ddt, misses its 5 % at 25 points and below. signoff writes its own reltol, chgtol, trtol and abstol after the `[spice] options` that we give it, so of our option string only gmin reaches its decks.
+
+The disable benches run at reltol 1e-5 (`[simulation] disable_reltol`). At reltol 1e-4, einvp_2's 0 to Z delay at tt_025C_0v40 and a 10 ps slew came out 240.3 ns against 246.1 ns at reltol 1e-5, and four or sixteen times the points did not move it (2.4 %, trial of 2026-12-21 with the study's decks). The delay is read from written current samples, and the samples are joined in the logarithm of the current when its crossing is searched, because the channel current decays exponentially while the enable ramp turns the stack off; a straight line between samples a tenth of a decade apart puts the crossing late by about h²/(8τ), 0.5 ns at 0.50 V. Near the zero of a disable delay along the slew axis the delay is the small difference of two instants deep inside a slow ramp, and it follows the step there: einvn_1's 1 to Z delay at tt_025C_0v50 and 445.2 ns is -0.767 ns at 2000 points, -0.322 ns at 8000 and -0.320 ns at 32 000 and 128 000, and einvp_2's 0 to Z delay at tt_025C_0v40 and 772.5 ns is 9.7 ns at 2000 points, 11.3 ns at 8000 and 13.6 ns at 32 000 and above (the same trial). Such a point misses the 2 ps floor of its crossing probe at any of these counts, and its arc is left out of the rung's library for that probe (Grids on a rung); the deviations are listed under `ensub:steps:below/disable`.
+
+A deck that stalls holds its worker until it ends, and the runner sets no limit in seconds. ngspice offers no limit by count that would end it as a failed point: it accepts `itl5`, the SPICE limit on the total transient iterations, and ignores it (a transient of 10 017 points ran to its end with `itl5=20`), and `itl4` only cuts the step of a time point that does not converge. The study therefore runs every candidate over the whole CI scope before it is taken, and a setting under which a deck stalls is not taken.
 
 ### Sign-off options
 
@@ -284,7 +305,7 @@ Input pins are ramped from 0 to VDD and back in 100 ps, with 2 ns of settling af
 
 ## Simulation window
 
-The window of each point is the edge start, plus the full input ramp, plus 20 times the larger of the estimated delay magnitude and the corner's intrinsic delay, plus three estimated output slews. The estimates come from a drive resistance and an intrinsic delay given for the kit corner in configs/ensub.toml (10 kohm and 50 ps at tt_025C_1v80). The step is the window divided by 2000. A measure that does not complete is run again with a window ten times longer, at most twice. A point that still fails fails the run with the cell, arc and point named. No value is ever substituted, and failed runs are not cached.
+The window of each point is the edge start, plus the full input ramp, plus 20 times the larger of the estimated delay magnitude and the corner's intrinsic delay, plus three estimated output slews. The estimates come from a drive resistance and an intrinsic delay given for the kit corner in configs/ensub.toml (10 kohm and 50 ps at tt_025C_1v80). The step is the window divided by the point count of the bench kind and class of corner (Simulation, Time step). A measure that does not complete is run again with a window ten times longer, at most twice. A point that still fails fails the run with the cell, arc and point named. No value is ever substituted, and failed runs are not cached.
 
 On a rung both estimates are the kit corner's multiplied by (VDD / 1.8 V) times I(1.8 V) / I(VDD) of the device that is weaker at the rung, from the device bench's on currents. No estimate is typed per rung. The pin benches stretch their 100 ps ramps and 2 ns settling times by the same factor, because the inner nodes settle that much more slowly. ngspice's `stop when` on a settled output was considered, since it would let a long window cost nothing, but the retries already cover an estimate that falls short, and a window that ends at the estimate keeps the step tied to it.
 
@@ -327,7 +348,7 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 | `ensub check arcs` | signoff's failing arcs items at load plus C_Z, direct runs at the middle of the last and of the third interval of each axis, and fixed data cases of the rungs | 5 % or 2 ps, worst point; a fixed case's miss listed in signoff/pending |
 | `ensub check disable` | direct disable runs at the same off-grid slews and loads against the table interpolated as OpenSTA does | 5 % or 2 ps, worst point |
 | `ensub check disable`, release bench | einvp_2 at its second slowest slew and smallest load, both edges, at tt_025C_1v80 only | table between half the release delay and the release delay |
-| `ensub check options` | the first point of every arc edge, disable arcs included, once with gmin, abstol and chgtol ten times smaller and once with the step ten times smaller | 5 % or 2 ps |
+| `ensub check options` | the first point of every arc edge, disable arcs included, once with gmin, abstol and chgtol ten times smaller and once with the step ten times smaller, and the largest slew of every arc edge at its first load with the step ten times smaller | 5 % or 2 ps |
 | `ensub check outcap` | Z capacitance against AC analysis at the rails | 20 % |
 | `ensub check history` | every enable arc with Z held from the DC operating point, at the four corners of its table, and fixed off-grid points at the kit corner and on the rungs; delay and slew | a delay 5 % or 2 ps slower, a slew 5 % or 2 ps either way; a miss listed in signoff/pending |
 | `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
