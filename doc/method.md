@@ -95,9 +95,9 @@ The counts come from `ensub report steps` (reports/steps.md). It runs one deck o
 
 The rule had to admit today's deviations because today's setting misses the tenth on 37 of the study's decks, most of them output slews at slow edges below the threshold. The worst is ebufn_8's A to Z fall_transition at tt_025C_0v35 and a 1.423 ms input slew, 181.7 us against a reference of 174.4 us (4.2 %, 84 % of the bound). trtol 2 at 2000 points brings that deck to 1.2 %, but it took more CPU than today's setting on 14 of the 25 data decks below the threshold, and at fewer points it was further from the reference than today's, so the data and enable benches of the rungs keep 2000 points and these deviations stand in signoff/pending (`ensub:steps:`). At the kit corner the enable bench keeps 2000 points for the same reason (einvn_1's TE_B to Z fall_transition at 1.5 ns, 60.40 against 60.07 ps). The rule took trtol 7, that is no trtol in the option string, because trtol 3 and 2 left the data, enable and disable benches below the threshold no passing count (at 2000 points they took more CPU than today's setting on 14 to 23 decks of each, and at fewer points they were further from the reference than today's on 3 to 20). The charge bench keeps 50 points a ramp although the study passed 5 at the kit corner: the follower case of tests/test_capacitance.py, whose inner charge flows through a B source's ddt, misses its 5 % at 25 points and below. signoff writes its own reltol, chgtol, trtol and abstol after the `[spice] options` that we give it, so of our option string only gmin reaches its decks.
 
-The disable benches run at reltol 1e-5 (`[simulation] disable_reltol`). At reltol 1e-4, einvp_2's 0 to Z delay at tt_025C_0v40 and a 10 ps slew came out 240.3 ns against 246.1 ns at reltol 1e-5, and four or sixteen times the points did not move it (2.4 %, trial of 2026-12-21 with the study's decks). The delay is read from written current samples, and the samples are joined in the logarithm of the current when its crossing is searched, because the channel current decays exponentially while the enable ramp turns the stack off; a straight line between samples a tenth of a decade apart puts the crossing late by about h²/(8τ), 0.5 ns at 0.50 V. Near the zero of a disable delay along the slew axis the delay is the small difference of two instants deep inside a slow ramp, and it follows the step there: einvn_1's 1 to Z delay at tt_025C_0v50 and 445.2 ns is -0.767 ns at 2000 points, -0.322 ns at 8000 and -0.320 ns at 32 000 and 128 000, and einvp_2's 0 to Z delay at tt_025C_0v40 and 772.5 ns is 9.7 ns at 2000 points, 11.3 ns at 8000 and 13.6 ns at 32 000 and above (the same trial). Such a point misses the 2 ps floor of its crossing probe at any of these counts, and its arc is left out of the rung's library for that probe (Grids on a rung); the deviations are listed under `ensub:steps:below/disable`.
+The disable benches run at reltol 1e-5 (`[simulation] disable_reltol`). At reltol 1e-4, einvp_2's 0 to Z delay at tt_025C_0v40 and a 10 ps slew came out 240.3 ns against 246.1 ns at reltol 1e-5 (2.4 %); four times the points did not move it and ten times moved it by 0.4 % (trial of 2026-12-21 with the study's decks). The delay is read from written current samples, and the samples are joined in the logarithm of the current when its crossing is searched, because the channel current decays exponentially while the enable ramp turns the stack off; a straight line between samples h apart on a current that falls with time constant τ puts the crossing late by about h²/(8τ), which is 0.5 ns for the 14.8 ns step of einvn_1's 445 ns disable deck at 0.50 V. Near the zero of a disable delay along the slew axis the delay is the small difference of two instants deep inside a slow ramp, and it follows the step there: einvn_1's 1 to Z delay at tt_025C_0v50 and 445.2 ns is -0.767 ns at 2000 points, -0.322 ns at 8000 and -0.320 ns at 32 000 and 128 000, and einvp_2's 0 to Z delay at tt_025C_0v40 and 772.5 ns is 9.7 ns at 2000 points, 11.3 ns at 8000 and 13.6 ns at 32 000 and above (the same trial). The crossing probes beside such points missed their 2 ps floor at every setting of the study, and those arcs are left out of the rung's library for their probe (Grids on a rung); the deviations are listed under `ensub:steps:below/disable`.
 
-A deck that stalls holds its worker until it ends, and the runner sets no limit in seconds. ngspice offers no limit by count that would end it as a failed point: it accepts `itl5`, the SPICE limit on the total transient iterations, and ignores it (a transient of 10 017 points ran to its end with `itl5=20`), and `itl4` only cuts the step of a time point that does not converge. The study therefore runs every candidate over the whole CI scope before it is taken, and a setting under which a deck stalls is not taken.
+A deck that stalls holds its worker until it ends, and the runner sets no limit in seconds. ngspice offers no limit by count that would end it as a failed point: it accepts `itl5`, the SPICE limit on the total transient iterations, and ignores it (a transient of 10 017 points ran to its end with `itl5=20`), and `itl4` only cuts the step of a time point that does not converge. The chosen setting was therefore run over the whole CI scope before it was taken, and that run finished: the kit corner in 20.4 minutes on eight workers and the three CI rungs in 20.3 minutes on eight and then six (reports/ci-budget.md). Of the other candidates only the study's decks were run, and a run of 0.35 V decks at trtol 2 or 3 and 100 to 400 points that failed is listed in reports/steps.md.
 
 ### Sign-off options
 

@@ -1,5 +1,19 @@
 # CI budget
 
+## Point counts from the step study (issue 32)
+
+The CI scope was characterised cold at today's setting (2000 points a window for every bench, commit 6227c17, whose decks are those of 2e0eb39) and at the counts of the step study (doc/method.md, Time step; configs/ensub.toml at e93500c), each in a fresh clone on this machine (8 cores), 2026-12-21, with `ensub characterise` on configs/ci.toml and then configs/ci_ladder.toml. The figures are the runner's own count of simulated decks, table points and ngspice CPU. A table point is a load of a transition deck or a slew of a disable deck, and the CPU includes the pin decks. This is a benchmark, not a timed test. Beside the run at 6227c17 (six workers) the study's first decks ran on two further workers. The run at e93500c had eight workers to itself for the kit corner and six from the ladder's third minute on, when the two-worker `.ci/run` below took the other two cores.
+
+| corner | decks before | decks after | table points before / after | ngspice CPU before / after (s) | CPU a table point before / after (s) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 (six cells) | 1785 | 1766 | 7870 / 7820 | 9247 / 6741 | 1.175 / 0.862 (0.73) |
+| tt_025C_1v28 (einvp_2, einvn_1) | 622 | 622 | 2821 / 2821 | 1110 / 1077 | 0.393 / 0.382 (0.97) |
+| tt_025C_0v50 | 1461 | 1457 | 6800 / 6740 | 2771 / 2676 | 0.407 / 0.397 (0.98) |
+| tt_025C_0v40 | 2126 | 2122 | 9680 / 9602 | 3805 / 3754 | 0.393 / 0.391 (0.99) |
+| wall time of the kit corner; of the three rungs | | | | | 28.4 min (six workers); 23.2 min (six) / 20.4 min (eight); 20.3 min (eight, then six) |
+
+The kit corner's CPU a table point fell to 0.73 of today's, not to half: its A to Z decks run at 200 points and its disable decks at 100, but its enable decks keep 2000, because at fewer points einvn_1's enable fall_transition at 1.5 ns was further from the converged reference than today's setting, which is already past a tenth of the bound there. The rungs keep 2000 points on their data, enable and disable decks, since below the threshold today's setting is past the tenth on slow edges and no count or trtol of the study came closer at no more CPU (reports/steps.md), so their CPU a point is today's within the noise of two runs. Every table of the kit corner moved by at most 17.7 % of the bound (einvn_1's A to Z rise_transition at 0.4665 ns and 2.493 fF, 122.2 against 121.1 ps), and no arc was left out at either setting. On the rungs the data and enable tables are the same, and the disable tables moved with the disable benches' reltol and measurement, most beside a delay's zero (einvn_1's 1 to Z delay at tt_025C_0v50 and 445.2 ns, -523.1 against -338.9 ps; that arc is left out there for its crossing probe, as before). The CI ladder scope leaves out the same four disable arcs as before.
+
 ## Corners side by side on one pool (issue 23)
 
 Stage times of `.ci/run` (eight workers) in a fresh clone at commit cfa8469 on this machine (8 cores), 2026-12-21, with no .venv, no build/ and an empty HOME. A full run of configs/ensub.toml ran beside it at nice 19, so it took the cores only when CI left them idle. This is a benchmark, not a timed test. Every stage passed and the run exited 0 after 46.6 minutes, with SIGNOFF OPEN on signoff/kit.toml (arcs 41 of 126 items passed, faults 4 of 4) and on signoff/ladder.toml (scope ci, arcs 43 of 126).
