@@ -275,8 +275,10 @@ def fill_transitions(grids, settings, runner, label):
 
 
 # Probes of one slew share a deck, at most this many loads to a deck: with every cell centre probed a slew
-# midpoint carries up to one probe a load interval, and one long deck held the round's last worker.
-PROBE_LOADS_PER_DECK = 4
+# midpoint carries up to one probe a load interval, and one long deck held the round's last worker. Eight
+# against four took 0.96 of the CPU a table point and 0.97 of the wall time on einvp_2 and einvp_8 at
+# tt_025C_1v80 (four workers each, run side by side, 2026-12-21).
+PROBE_LOADS_PER_DECK = 8
 
 
 def probe_jobs(grids, wanted, settings):

@@ -24,21 +24,21 @@ def grids(kit, config, kit_cells):
     return {(CELL, edge.name): (cells[CELL], edge, grid, [])}, {CELL: setting}
 
 
-def test_probes_of_one_slew_split_into_decks_of_at_most_four_loads(grids):
+def test_probes_of_one_slew_split_into_decks_of_at_most_eight_loads(grids):
     found, settings = grids
     key = next(iter(found))
     wanted = {key: probes(found[key][2])}
     jobs = probe_jobs(found, wanted, settings)
-    assert max(len(job.context["loads"]) for job in jobs) == PROBE_LOADS_PER_DECK == 4
+    assert max(len(job.context["loads"]) for job in jobs) == PROBE_LOADS_PER_DECK == 8
     # every probe is in exactly one deck, at its own slew and with its own load
     carried = [probe for job in jobs for probe in job.context["probes"]]
     assert sorted(carried, key=str) == sorted(wanted[key], key=str)
     for job in jobs:
         assert all(probe[0] == job.context["slew"] for probe in job.context["probes"])
         assert [index for index, _ in job.context["loads"]] == [probe[1] for probe in job.context["probes"]]
-    # the midpoint of the first slew interval carries two edge probes and ten centres: 4, 4 and 4
+    # the midpoint of the first slew interval carries two edge probes and ten centres: 8 and 4
     first = [len(job.context["loads"]) for job in jobs if job.context["slew"] == pytest.approx(0.055)]
-    assert sorted(first) == [4, 4, 4]
+    assert sorted(first) == [4, 8]
 
 
 def test_the_external_capacitor_keeps_the_axis_offset(grids):

@@ -311,7 +311,7 @@ On a rung both estimates are the kit corner's multiplied by (VDD / 1.8 V) times 
 
 ## Grids
 
-At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, the centre of every cell of the table, and the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index (a missed centre adds the midpoints of its own slew and load interval) and the table is rebuilt. A transition table at the kit corner gains at most 24 points per axis in at most six rounds, and on a rung at most twelve in five (below); the last grid is probed once more; a disable table at the kit corner gains at most six in three rounds. The centres were added after the review of main at 11fdb21: it found ebufn_8's A to Z fall_transition at 0.35 V 7.5 percent high inside its grid, where refinement had probed the edges and the last cell only, and `ensub report centres` on the CI ladder libraries of 68c9aff then found 126 of 7172 centres beyond half the bound and 16 beyond the bound, every one a transition table overstated by 5.0 to 6.0 percent (reports/centres.md). With the centres probed, einvp_8's A to Z and enable fall at tt_025C_1v80 still missed half the bound after six and then twelve points per axis (2.6 to 2.7 percent at 1.3 to 1.5 ns and 16.5 to 31 fF, where its delay crosses zero near 14 fF and bends above it) and were left out, so the kit corner's caps went to 24 points in six rounds, with which it met every probe (2026-12-21). On the CI rungs twelve points in five rounds left no arc out, and 24 in six added points in ranges that the crossing cuts then removed (CI ladder stages at 551af5f and 21f4505). Probes of one slew share a deck, at most four loads to a deck, and a round simulates only the probe points that no earlier round of the same table simulated, since a probe's value depends on its point alone. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
+At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, the centre of every cell of the table, and the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index (a missed centre adds the midpoints of its own slew and load interval) and the table is rebuilt. A transition table at the kit corner gains at most 24 points per axis in at most six rounds, and on a rung at most twelve in five (below); the last grid is probed once more; a disable table at the kit corner gains at most six in three rounds. The centres were added after the review of main at 11fdb21: it found ebufn_8's A to Z fall_transition at 0.35 V 7.5 percent high inside its grid, where refinement had probed the edges and the last cell only, and `ensub report centres` on the CI ladder libraries of 68c9aff then found 126 of 7172 centres beyond half the bound and 16 beyond the bound, every one a transition table overstated by 5.0 to 6.0 percent (reports/centres.md). With the centres probed, einvp_8's A to Z and enable fall at tt_025C_1v80 still missed half the bound after six and then twelve points per axis (2.6 to 2.7 percent at 1.3 to 1.5 ns and 16.5 to 31 fF, where its delay crosses zero near 14 fF and bends above it) and were left out, so the kit corner's caps went to 24 points in six rounds, with which it met every probe (2026-12-21). On the CI rungs twelve points in five rounds left no arc out, and 24 in six added points in ranges that the crossing cuts then removed (CI ladder stages at 551af5f and 21f4505). Probes of one slew share a deck, at most eight loads to a deck (eight against four took 0.96 of the CPU a table point and 0.97 of the wall time on einvp_2 and einvp_8 at tt_025C_1v80, four workers each, run side by side on 2026-12-21; the rungs were not measured), and a round simulates only the probe points that no earlier round of the same table simulated, since a probe's value depends on its point alone. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
 
 ### Crossing survey
 

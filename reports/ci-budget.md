@@ -14,6 +14,8 @@ The CI scope was characterised cold at today's setting (2000 points a window for
 
 The kit corner's CPU a table point fell to 0.73 of today's, not to half: its A to Z decks run at 200 points and its disable decks at 100, but its enable decks keep 2000, because at fewer points einvn_1's enable fall_transition at 1.5 ns was further from the converged reference than today's setting, which is already past a tenth of the bound there. The rungs keep 2000 points on their data, enable and disable decks, since below the threshold today's setting is past the tenth on slow edges and no count or trtol of the study came closer at no more CPU (reports/steps.md), so their CPU a point is today's within the noise of two runs. Every table of the kit corner moved by at most 17.7 % of the bound (einvn_1's A to Z rise_transition at 0.4665 ns and 2.493 fF, 122.2 against 121.1 ps), and no arc was left out at either setting. On the rungs the data and enable tables are the same, and the disable tables moved with the disable benches' reltol and measurement, most beside a delay's zero (einvn_1's 1 to Z delay at tt_025C_0v50 and 445.2 ns, -523.1 against -338.9 ps; that arc is left out there for its crossing probe, as before). The CI ladder scope leaves out the same four disable arcs as before.
 
+Probe decks then went from four loads to eight. einvp_2 and einvp_8 at tt_025C_1v80 were characterised with each, side by side with four workers each on six cores, in fresh clones of a18d42f: four loads took 861 decks, 3423 s of ngspice CPU (0.886 s a table point) and 1237 s of wall time, eight loads 571 decks, 3243 s (0.854 s a table point) and 1206 s. The rungs were not measured.
+
 ## Corners side by side on one pool (issue 23)
 
 Stage times of `.ci/run` (eight workers) in a fresh clone at commit cfa8469 on this machine (8 cores), 2026-12-21, with no .venv, no build/ and an empty HOME. A full run of configs/ensub.toml ran beside it at nice 19, so it took the cores only when CI left them idle. This is a benchmark, not a timed test. Every stage passed and the run exited 0 after 46.6 minutes, with SIGNOFF OPEN on signoff/kit.toml (arcs 41 of 126 items passed, faults 4 of 4) and on signoff/ladder.toml (scope ci, arcs 43 of 126).
