@@ -213,10 +213,20 @@ def two_stage_cases(project, header, corner, netlists):
     return found
 
 
+def require_results(project, corners, cells):
+    """The disable axes of einvn_1 and einvp_2 come from the results of their rungs, which must be there."""
+    missing = [str(project.results(corner, cell.name)) for corner in corners if corner.get("vdd") in DISABLE_SUPPLIES
+               for cell in cells if cell.name in DISABLE_CELLS and not project.results(corner, cell.name).is_file()]
+    if missing:
+        raise StudyError("no results to take the disable axes from (characterise configs/ci_ladder.toml first): "
+                         + ", ".join(missing))
+
+
 def study_cases(project):
     header, cells = project.kit_cells()
     netlists = project.netlists(cells)
     corners = study_corners(project)
+    require_results(project, corners, cells)
     cases = []
     for corner in corners:
         if corner.get("vdd") in DISABLE_SUPPLIES and corner.get("vdd") not in STUDY_SUPPLIES:

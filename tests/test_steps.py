@@ -156,3 +156,25 @@ def test_where_today_misses_the_tenth_a_setting_may_not_be_further_off():
                 record("a", 1000, 7, 6.0, share=2.9), record("b", 1000, 7, 2.0, share=0.9),
                 record("a", 200, 7, 3.0, share=2.0), record("b", 200, 7, 0.5, share=1.1)]
     assert choose(records)[1] == {("data", "kit"): 1000}
+
+
+def test_the_disable_axes_need_the_results_of_their_rungs(tmp_path):
+    from types import SimpleNamespace
+
+    from ensub.steps import DISABLE_CELLS, require_results
+
+    def results(corner, cell):
+        return tmp_path / corner["name"] / f"{cell}.json"
+
+    project = SimpleNamespace(results=results)
+    corners = [{"name": "tt_025C_1v80", "vdd": 1.8}, {"name": "tt_025C_0v50", "vdd": 0.5}, {"name": "tt_025C_0v40", "vdd": 0.4}]
+    cells = [SimpleNamespace(name=name) for name in DISABLE_CELLS + ("sky130_fd_sc_hd__ebufn_2",)]
+    for corner in corners[1:]:
+        for cell in DISABLE_CELLS:
+            path = results(corner, cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("{}")
+    require_results(project, corners, cells)
+    results(corners[2], DISABLE_CELLS[1]).unlink()
+    with pytest.raises(StudyError, match="tt_025C_0v40/sky130_fd_sc_hd__einvp_2.json"):
+        require_results(project, corners, cells)
