@@ -1,6 +1,6 @@
 # Step and trtol study
 
-Run: ensub report steps at COMMIT on this machine (8 cores), 2026-12-21; its decks were simulated by the same study and bench code from 41a6b2c on. `ensub report steps` ran each deck below at today's setting (2000 time points a window, 50 a charge ramp, ngspice's trtol of 7), at a converged reference (reltol 1e-05, a quarter of today's step) and at every count of its bench kind under every trtol of 7, 3, 2, one deck at a time with one thread. A share is the worst deviation of a deck's delays, slews or charges from the reference over a tenth of the bound (0.5 % or 0.2 ps, whichever is larger). A crossing probe is judged by its verdict against the table (2 ps), not by its share.
+Run: ensub report steps at 17106c2 on this machine (8 cores), 2026-12-21, on the CI scope's results and kit library of 6227c17 (today's setting); its decks were simulated by the same bench and study code from 41a6b2c on and read back from build/steps/runs. `ensub report steps` ran each deck below at today's setting (2000 time points a window, 50 a charge ramp, ngspice's trtol of 7), at a converged reference (reltol 1e-05, a quarter of today's step) and at every count of its bench kind under every trtol of 7, 3, 2, one deck at a time with one thread. A share is the worst deviation of a deck's delays, slews or charges from the reference over a tenth of the bound (0.5 % or 0.2 ps, whichever is larger). A crossing probe is judged by its verdict against the table (2 ps), not by its share.
 
 A setting passes a kind and class of corner when every deck of them ran, took no more CPU than today's setting on that deck, and kept a share of at most 1, or no more than today's where today's is above 1, or at a crossing probe today's verdict. The chosen trtol is the one of least total CPU among those that leave every kind and class a passing count, and each kind and class takes its passing count of least CPU.
 
