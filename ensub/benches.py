@@ -56,7 +56,8 @@ class Setting:
 
     def disable_options(self):
         """The options with the disable benches' own reltol. At reltol 1e-4 einvp_2's disable rise at
-        tt_025C_0v40 and 10 ps came out 2.4 % early against a converged run, at any step, and 1e-5 met it."""
+        tt_025C_0v40 and 10 ps came out 2.4 % early against a converged run, four times the points did not
+        move it, and reltol 1e-5 met the converged value."""
         if self.disable_reltol is None:
             return self.options
         return with_option(self.options, "reltol", self.disable_reltol)

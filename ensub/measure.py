@@ -66,9 +66,9 @@ def disable_crossing(times, current, edge_start, point, share=DISABLE_SHARE):
 
 def crossing_fraction(first, second, threshold):
     """Where between two samples the magnitude falls through threshold. The channel current decays
-    exponentially as the enable ramp turns the stack off, so the samples are joined in the logarithm: a
-    straight line between samples a step apart put the crossing 0.5 ns late at 0.50 V, where the step is
-    a tenth of the current's decade. A sample at zero is joined by a straight line."""
+    exponentially as the enable ramp turns the stack off, so the samples are joined in the logarithm; a
+    straight line between samples h apart on a decay of time constant tau is late by about h^2 / (8 tau),
+    0.5 ns for the 14.8 ns step of a 445 ns disable deck at 0.50 V. A sample at zero is joined by a line."""
     if second > 0:
         return math.log(first / threshold) / math.log(first / second)
     return (first - threshold) / (first - second)
