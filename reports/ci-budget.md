@@ -16,6 +16,46 @@ The kit corner's CPU a table point fell to 0.73 of today's, not to half: its A t
 
 Probe decks then went from four loads to eight. einvp_2 and einvp_8 at tt_025C_1v80 were characterised with each, side by side with four workers each on six cores, in fresh clones of a18d42f: four loads took 861 decks, 3423 s of ngspice CPU (0.886 s a table point) and 1237 s of wall time, eight loads 571 decks, 3243 s (0.854 s a table point) and 1206 s. The rungs were not measured.
 
+Stage times of `.ci/run` in fresh clones with no .venv, no build/ and an empty HOME on this machine (8 cores), 2026-12-21. The two-worker run is `.ci/run` at a18d42f (four loads to a probe deck) held to cores 0 and 1 with taskset, so that nproc gave it two workers and nothing else ran on those cores; the session's other work ran on the other six. The eight-worker run is `.ci/run` at 28511a8 (eight loads to a probe deck, and the study's guard on missing results) with nothing pinned, beside the two-worker run, so it had about six cores. The six-worker run is `.ci/run` at f58dc5a, which differs from 28511a8 in comments and the README only, held to the other six cores (nproc gave six workers) beside the last hour of the two-worker run. All three exited 0 with every stage passed, SIGNOFF OPEN on signoff/kit.toml (arcs 43 of 126 items passed, faults 4 of 4, rebuilt passed) and on signoff/ladder.toml (scope ci, arcs 43 of 126). This is a benchmark, not a timed test.
+
+| stage | 2 workers at a18d42f (s) | 8 workers at 28511a8 (s) | 6 workers at f58dc5a (s) |
+|---|---|---|---|
+| signoff options | 4 | 2 | 0 |
+| extract | 10 | 6 | 4 |
+| characterise (six cells at tt_025C_1v80) | 3345 | 970 | 563 |
+| liberty | 5 | 2 | 1 |
+| outcap | 10 | 3 | 2 |
+| busload | 2 | 1 | 1 |
+| check options (with the largest-slew rerun) | 281 | 65 | 38 |
+| disable | 56 | 13 | 7 |
+| mapping | 2 | 1 | 1 |
+| paths | 160 | 67 | 33 |
+| signoff run signoff/kit.toml (four faults included) | 481 | 170 | 92 |
+| stand in | 68 | 20 | 11 |
+| coverage | 3 | 2 | 1 |
+| kit corner | 4 | 3 | 2 |
+| history | 44 | 14 | 8 |
+| resistance | 5 | 5 | 2 |
+| ladder: scope | 2 | 1 | 1 |
+| ladder: devices | 3 | 3 | 2 |
+| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40) | 2827 | 1083 | 727 |
+| ladder: liberty | 2 | 2 | 1 |
+| ladder: options | 50 | 38 | 21 |
+| ladder: disable | 5 | 9 | 5 |
+| ladder: history | 10 | 8 | 4 |
+| ladder: mapping | 1 | 2 | 1 |
+| ladder: paths | 26 | 20 | 12 |
+| ladder: signoff | 8 | 6 | 3 |
+| ladder: stand in | 16 | 10 | 8 |
+| ladder: coverage | 1 | 2 | 1 |
+| ladder: study | 6 | 9 | 6 |
+| tests | 12 | 21 | 13 |
+| whole run | 7536 | 2610 | 1600 |
+
+The eight-worker run's runner count: tt_025C_1v80 1197 decks, 7744 table points, 5688 s of ngspice CPU (0.735 s a table point); tt_025C_1v28 0.347, tt_025C_0v50 0.362 and tt_025C_0v40 0.342 s a table point (1481 decks, 9530 points, 3263 s). The six-worker run simulated the same decks in 3095 s at the kit corner (0.400 s a table point) and 2078 s at tt_025C_0v40 (0.218 s). The two-worker run's kit corner took 1766 decks and 5696 s (0.728 s a table point), and its tt_025C_0v40 2533 s (0.264 s). The ngspice CPU of the same decks thus varied by a factor of 1.8 between runs of the same hour on this machine (it is a virtual machine whose eight processors show no shared cores), so CPU figures of different runs are only indicative, and the before and after columns of the table above come from runs of the same kind (eight processes on eight processors) taken one hour apart. The ratios within reports/steps.md, whose settings ran interleaved in one run, are the firmer figure: the kit corner's A to Z decks took 0.39 of today's CPU at 200 points and its disable decks 0.32 at 100.
+
+The two-worker total, 125.6 minutes, is past the 60 minutes that CI allows, and the eight-worker total, 43.5 minutes with about six processors free, is past the 30 minutes at which the plan asks for faster decks; the six-worker run took 26.7 minutes in a faster hour. `ensub:ci:budget` stands with these figures.
+
 ## Corners side by side on one pool (issue 23)
 
 Stage times of `.ci/run` (eight workers) in a fresh clone at commit cfa8469 on this machine (8 cores), 2026-12-21, with no .venv, no build/ and an empty HOME. A full run of configs/ensub.toml ran beside it at nice 19, so it took the cores only when CI left them idle. This is a benchmark, not a timed test. Every stage passed and the run exited 0 after 46.6 minutes, with SIGNOFF OPEN on signoff/kit.toml (arcs 41 of 126 items passed, faults 4 of 4) and on signoff/ladder.toml (scope ci, arcs 43 of 126).
