@@ -7,6 +7,7 @@ from .grids import (KIT_MAX_ADDED, KIT_MAX_ROUNDS, MAX_EXTENSIONS, MAX_ROUNDS, R
                     axis_ratio, crossing_misses, crossing_probes, disable_probes, extended_slews, find_misses, highest_kept, probes, refine)
 from .kit import kit_subckt
 from .runner import EDGE_START, LOAD_UNIT, TIME_UNIT, DisableRender, FixedRender, Job, RunError, TransitionRender
+from .selection import selected_centres, selection_on
 from .simulation import disable_reltol, point_counts
 from .spice import model_lines
 
@@ -322,18 +323,27 @@ def remembered(known, wanted, simulate):
     return {key: {probe: known[key][probe[:2]] for probe in group} for key, group in wanted.items()}
 
 
-def refine_transitions(grids, settings, runner, label, rounds=MAX_ROUNDS):
+def refine_transitions(grids, settings, runner, label, rounds=MAX_ROUNDS, select=False, watch=None):
+    """select probes only the cell centres that the table's own estimate selects (ensub.selection);
+    watch(round, {key: grid}, measured) sees every round's grids and probe values before refinement."""
     known = {}
 
+    def wanted(key):
+        grid = grids[key][2]
+        return probes(grid, selected_centres(grid) if select else None)
+
     def measure(keys, round_number):
-        return remembered(known, {key: probes(grids[key][2]) for key in keys},
-                          lambda fresh: measure_transitions(grids, fresh, settings, runner,
-                                                            f"{label} probes round {round_number}"))
+        found = remembered(known, {key: wanted(key) for key in keys},
+                           lambda fresh: measure_transitions(grids, fresh, settings, runner,
+                                                             f"{label} probes round {round_number}"))
+        if watch is not None:
+            watch(round_number, {key: grids[key][2] for key in keys}, found)
+        return found
 
     return refine_rounds(grids, lambda: fill_transitions(grids, settings, runner, label), measure, rounds=rounds)
 
 
-def build_grids(cells, settings, capacitances, runner, label):
+def build_grids(cells, settings, capacitances, runner, label, select=False, watch=None):
     """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe. Since every
     cell centre is probed, the kit corner takes caps of its own (ensub.grids.KIT_MAX_ADDED): with six points in three rounds einvp_8's A to
     Z and enable fall still missed half the bound by 2.7 % at 1.29 to 1.5 ns and 16.5 to 31 fF (CI run at
@@ -341,7 +351,7 @@ def build_grids(cells, settings, capacitances, runner, label):
     grids = kit_grids(cells, settings, capacitances, edges)
     for _, _, grid, _ in grids.values():
         grid.max_added = KIT_MAX_ADDED
-    return refine_transitions(grids, settings, runner, label, KIT_MAX_ROUNDS)
+    return refine_transitions(grids, settings, runner, label, KIT_MAX_ROUNDS, select, watch)
 
 
 def disable_job(cell, setting, edge, slews, load, context):
@@ -487,7 +497,7 @@ def cut_pins(data, disable, measured):
     return {pin: {k: v for k, v in cut.items() if k != "rank"} for pin, cut in cuts.items()}, crossings
 
 
-def build_rung_grids(cells, settings, capacitances, runner, label, derate):
+def build_rung_grids(cells, settings, capacitances, runner, label, derate, select=False, watch=None):
     """Grids of a ladder rung: the kit's axes, each pin's slew axis extended, refinement, then a probe at
     every crossing and the cuts that follow from it."""
     data = kit_grids(cells, settings, capacitances, edges)
@@ -495,7 +505,7 @@ def build_rung_grids(cells, settings, capacitances, runner, label, derate):
     for _, _, grid, _ in list(data.values()) + list(disable.values()):
         grid.max_added = RUNG_MAX_ADDED
     reach = extend_axes(data, disable, settings, runner, label, derate)
-    refine_transitions(data, settings, runner, label, RUNG_MAX_ROUNDS)
+    refine_transitions(data, settings, runner, label, RUNG_MAX_ROUNDS, select, watch)
     refine_disables(disable, settings, runner, label, RUNG_MAX_ROUNDS)
     measured = measure_transitions(data, {key: crossing_probes(grid) for key, (_, _, grid, _) in data.items()},
                                    settings, runner, f"{label} crossing probes")
@@ -537,7 +547,11 @@ def arc_results(grids, cell_name, derate):
     return list(tables.values())
 
 
-def characterise(kit, config, corner, header, cells, netlists, runner, results_folder):
+def characterise(kit, config, corner, header, cells, netlists, runner, results_folder, select=None, watch=None):
+    """Results of every cell at one corner. select: whether refinement probes only the centres that
+    ensub.selection chooses, by default as [refinement] selection gives for the corner's class; watch sees
+    every probe round of the transition grids (refine_transitions)."""
+    select = selection_on(config, corner) if select is None else select
     settings = settings_for(kit, config, corner, header, cells, netlists)
     definition = z_definition(config)
     first = {cell.name: pin_jobs(cell, settings[cell.name]) for cell in cells}
@@ -554,14 +568,15 @@ def characterise(kit, config, corner, header, cells, netlists, runner, results_f
     capacitances = {cell.name: output_capacitance(summary[cell.name], cell) for cell in cells}
     derate = header.attributes["slew_derate_from_library"]
     if corner.get("rung"):
-        grids, cuts, crossings, reach = build_rung_grids(cells, settings, capacitances, runner, corner["name"], derate)
+        grids, cuts, crossings, reach = build_rung_grids(cells, settings, capacitances, runner, corner["name"], derate,
+                                                           select, watch)
         for cell in cells:
             summary[cell.name]["ladder"] = {
                 "reach": reach[cell.name],
                 "cuts": [dict(cut, pin=pin) for (name, pin), cut in sorted(cuts.items()) if name == cell.name],
                 "crossings": [entry for entry in crossings if entry["cell"] == cell.name]}
     else:
-        grids = build_grids(cells, settings, capacitances, runner, corner["name"])
+        grids = build_grids(cells, settings, capacitances, runner, corner["name"], select, watch)
         grids.update(build_disable_grids(cells, settings, capacitances, runner, corner["name"]))
     for cell in cells:
         summary[cell.name]["arcs"] = arc_results(grids, cell.name, derate)

@@ -13,6 +13,8 @@ from .kit import Kit, KitError, kit_corner_name, read_kit_liberty
 from .liberty import LibertyError, missed, write_library, write_sample
 from .outputs import OutputError, report_path
 from .runner import Runner, RunError
+from .probereport import ProbeReportError
+from .selection import SelectionError
 from .simulation import SimulationError
 from .steps import StudyError
 from .spice import SpiceError
@@ -252,9 +254,9 @@ def command_check(project, arguments):
 
 
 def command_report(project, arguments):
-    from . import candidates, centres, kitreport, ladderreport, resistancereport, steps
+    from . import candidates, centres, kitreport, ladderreport, probereport, resistancereport, steps
     report = {"centres": centres, "kit-corner": kitreport, "ladder": ladderreport, "netlists": candidates,
-              "resistance": resistancereport, "steps": steps}[arguments.which]
+              "probes": probereport, "resistance": resistancereport, "steps": steps}[arguments.which]
     if not report.main(project, arguments):
         raise SystemExit(1)
 
@@ -302,13 +304,14 @@ def main(argv=None):
                        help="paths, history: where the report goes (default build/reports/paths.md, history.md); "
                             "a file outside the build folder needs --run")
     report = commands.add_parser("report")
-    report.add_argument("which", choices=["centres", "kit-corner", "ladder", "netlists", "resistance", "steps"])
+    report.add_argument("which", choices=["centres", "kit-corner", "ladder", "netlists", "probes", "resistance", "steps"])
     report.add_argument("--report", default=None, help="signoff output folder of the kit configuration")
     report.add_argument("--candidate", action="append", default=[],
                         help="netlists: NAME=CONFIG of a candidate whose checks have run (repeatable)")
     report.add_argument("--run", required=True, help="the run that made the figures, named in the report")
     report.add_argument("--output", default=None,
-                        help="default build/reports/kit-corner.md, ladder.md, netlists.md, resistance.md, steps.md")
+                        help="default build/reports/kit-corner.md, ladder.md, netlists.md, probes.md, resistance.md, "
+                             "steps.md")
     run = commands.add_parser("run")
     run.add_argument("--report", default=None)
     run.add_argument("--run", default=None, help="the run that made the figures, named in the check reports")
@@ -335,7 +338,7 @@ def main(argv=None):
     try:
         handlers[arguments.command](Project(arguments), arguments)
     except (KitError, ExtractError, SpiceError, RunError, StaError, devices.DeviceError, LibertyError,
-            OutputError, SimulationError, StudyError) as error:
+            OutputError, SimulationError, StudyError, SelectionError, ProbeReportError) as error:
         print(f"ensub: {error}", file=sys.stderr)
         return 1
     return 0

@@ -64,9 +64,10 @@ def sign_changes(grid, one_column=False):
                     yield "load", k, row, first, second
 
 
-def probes(grid):
-    """Probe points: interval midpoints along the four edges, the centre of every cell, and beside every
-    sign change of the delay. A centre's interval is the pair (slew interval, load interval). The centres
+def probes(grid, centres=None):
+    """Probe points: interval midpoints along the four edges, the centre of every cell (or of the cells in
+    centres, (slew interval, load interval) pairs, as ensub.selection chooses them), and beside every sign
+    change of the delay. A centre's interval is the pair (slew interval, load interval). The centres
     are probed because a table can bend inside its grid where no edge probe looks: on the CI rungs 126 of
     7172 centres missed half the bound and 16 the bound, every one of them a transition table overstated by
     5.0 to 6.0 % (ensub report centres on the CI ladder libraries of 68c9aff, 2026-12-21)."""
@@ -87,7 +88,8 @@ def probes(grid):
             found.add((slews[line], (loads[k] + loads[k + 1]) / 2, "load", k))
     for k in range(len(slews) - 1):
         for j in range(len(loads) - 1):
-            found.add(((slews[k] + slews[k + 1]) / 2, (loads[j] + loads[j + 1]) / 2, "centre", (k, j)))
+            if centres is None or (k, j) in centres:
+                found.add(((slews[k] + slews[k + 1]) / 2, (loads[j] + loads[j + 1]) / 2, "centre", (k, j)))
     return sorted(found, key=lambda probe: (probe[0], probe[1], probe[2], str(probe[3])))
 
 

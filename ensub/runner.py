@@ -145,6 +145,21 @@ def timed_job(job, cache_folder, run_root, retries):
     return values, hit, missing, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def recorded_job(job, records, run_root, retries):
+    """timed_job for a benchmark of two ways that share decks (ensub report probes): a deck whose text is in
+    the record returns the values and CPU recorded when it ran, so that each way is charged the CPU of every
+    deck it needs while each deck runs once. Never counted as a cache hit."""
+    record = Cache(records)
+    key = deck_key(job.render())
+    found = record.get(key)
+    if found is not None:
+        return found["values"], False, [], found["cpu"]
+    values, _, missing, seconds = timed_job(job, None, run_root, retries)
+    if not missing:
+        record.put(key, {"values": values, "cpu": seconds})
+    return values, False, missing, seconds
+
+
 def table_points(job):
     """Table points that one deck simulates: a load of a transition deck or a slew of a disable deck; none
     for a charge, leakage or path deck."""
@@ -157,8 +172,10 @@ def point_index(name):
 
 
 class Runner:
-    def __init__(self, build, workers, retries):
+    def __init__(self, build, workers, retries, records=None):
+        """records: a folder of decks with their CPU (recorded_job) used instead of the project's cache."""
         self.cache = Path(build) / "cache"
+        self.records = records
         self.runs = Path(build) / "runs"
         self.workers = workers
         self.retries = retries
@@ -188,7 +205,8 @@ class Runner:
         own = ProcessPoolExecutor(max_workers=self.workers) if self.pool is None else nullcontext(self.pool)
         with own as pool, \
                 tqdm(total=len(jobs), desc=label, unit="deck", **BAR if sys.stderr.isatty() else LOG_BAR) as bar:
-            futures = {pool.submit(timed_job, job, self.cache, self.runs, self.retries): n for n, job in enumerate(jobs)}
+            task, store = (timed_job, self.cache) if self.records is None else (recorded_job, self.records)
+            futures = {pool.submit(task, job, store, self.runs, self.retries): n for n, job in enumerate(jobs)}
             for future in as_completed(futures):
                 n = futures[future]
                 try:

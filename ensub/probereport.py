@@ -1,0 +1,246 @@
+"""ensub report probes: refinement's selected centres (ensub.selection) run beside full probing on the same tables.
+
+The corners are the kit corner with the configuration's cells, the rungs of the CI ladder configuration with its
+cells, and the six cells at tt_025C_0v80 and tt_025C_0v35. Each corner is characterised twice: first with every
+cell centre probed, where every round's grids and probe values are kept, then with the selected centres alone.
+In each round of full probing the selection is computed on the same grid, so a centre that full probing found
+past half the bound (2.5 % or 1 ps) and the selection did not choose is one that the selection passed by. Both
+ways share one record of decks with their ngspice CPU (ensub.runner.recorded_job), so a deck that both need runs
+once and each way is charged its CPU. The selection is fit to be switched on for a class of corners only where it
+passed by no centre there."""
+import json
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ladder
+from .characterise import characterise
+from .grids import misses_half_bound
+from .interp import bilinear
+from .outputs import report_path
+from .runner import Runner
+from .selection import KINDS, table_estimates
+from .simulation import CORNER_CLASSES, corner_class
+
+COMMAND = "ensub report probes"
+CI_LADDER = "ci_ladder.toml"      # beside the project's configuration
+STUDY_SUPPLIES = (0.80, 0.35)
+WAYS = ("full", "selected")
+
+
+class ProbeReportError(RuntimeError):
+    pass
+
+
+def scopes(project, config_path):
+    """[(corner, cell names)] of the report, each corner once."""
+    from .cli import load_config
+    kit = dict(project.kit_corner(), time_scale=1.0)
+    on_currents, threshold = project.device_figures()
+    ci = load_config(Path(config_path).parent / CI_LADDER)
+    found = [(kit, list(project.cells))]
+    for vdd in ladder.built_supplies(ci, project.top_rung()):
+        found.append((ladder.rung_corner(project.config, vdd, kit, on_currents, threshold), list(ci["cells"])))
+    for vdd in STUDY_SUPPLIES:
+        found.append((ladder.rung_corner(project.config, vdd, kit, on_currents, threshold), list(project.cells)))
+    names = [corner["name"] for corner, _ in found]
+    if len(set(names)) != len(names):
+        raise ProbeReportError(f"a corner of the report comes twice: {names}")
+    return found
+
+
+class Watch:
+    """Every probe round of one corner's transition grids under full probing: the grid and its centre values."""
+
+    def __init__(self):
+        self.rounds = []
+        self.lock = threading.Lock()
+
+    def __call__(self, round_number, grids, measured):
+        with self.lock:
+            for key, grid in sorted(grids.items()):
+                self.rounds.append({
+                    "cell": key[0], "edge": key[1], "round": round_number, "slews": list(grid.slews),
+                    "loads": grid.index_2(), "delay": grid.table(grid.delay), "slew": grid.table(grid.slew),
+                    "centres": [{"cell": list(probe[3]), "slew": probe[0], "index": probe[1], "delay": values[0],
+                                 "output_slew": values[1]}
+                                for probe, values in sorted(measured[key].items(), key=lambda item: str(item[0]))
+                                if probe[2] == "centre"]})
+
+
+@dataclass
+class Centre:
+    """One centre probe of full probing, judged against the grid of its round."""
+    corner: str
+    cell: str
+    edge: str
+    kind: str          # delay or slew
+    round: int
+    slew: float        # ns
+    index: float       # pF
+    table: float       # ns, bilinear on the grid
+    probe: float       # ns, simulated
+    estimate: float    # ns, the cell's estimate for this table
+    selected: bool     # the selection chose this centre in this round (for either table)
+
+    @property
+    def error_ps(self):
+        return (self.table - self.probe) * 1000
+
+    @property
+    def missed(self):
+        return misses_half_bound(self.table, self.probe)
+
+
+def judge(corner, snapshot):
+    """The Centre of each table at every centre probe of one round's grid."""
+    slews, loads = snapshot["slews"], snapshot["loads"]
+    estimates = {kind: table_estimates(slews, loads, snapshot[kind]) for kind in KINDS}
+    chosen = set()
+    by_cell = {}
+    for kind, found in estimates.items():
+        if found is None:
+            chosen |= {(k, j) for k in range(len(slews) - 1) for j in range(len(loads) - 1)}
+            continue
+        chosen |= {estimate.cell for estimate in found if estimate.selected}
+        by_cell.update({(kind, estimate.cell): estimate.error for estimate in found})
+    centres = []
+    if not snapshot["centres"]:
+        raise ProbeReportError(f"{corner} {snapshot['cell']} {snapshot['edge']} round {snapshot['round']}: "
+                               f"no centre probe under full probing")
+    for probe in snapshot["centres"]:
+        cell = tuple(probe["cell"])
+        for kind, value in (("delay", probe["delay"]), ("slew", probe["output_slew"])):
+            model = bilinear(slews, loads, snapshot[kind], probe["slew"], probe["index"])
+            centres.append(Centre(corner, snapshot["cell"], snapshot["edge"], kind, snapshot["round"], probe["slew"],
+                                  probe["index"], model, value, by_cell.get((kind, cell)), cell in chosen))
+    return centres
+
+
+def passed_by(centres):
+    return [c for c in centres if c.missed and not c.selected]
+
+
+def worst(centres):
+    """The centre with the largest error in ps; None for none."""
+    return max(centres, key=lambda c: abs(c.error_ps), default=None)
+
+
+def tally(centres):
+    """Distinct centre points of a corner (a point probed in several rounds counts once): probed, selected in
+    some round, past half the bound in some round, and passed by in some round."""
+    points = {}
+    for c in centres:
+        entry = points.setdefault((c.cell, c.edge, c.slew, c.index), {"selected": False, "missed": False, "passed": False})
+        entry["selected"] |= c.selected
+        entry["missed"] |= c.missed
+        entry["passed"] |= c.missed and not c.selected
+    return {"centres": len(points), "selected": sum(e["selected"] for e in points.values()),
+            "missed": sum(e["missed"] for e in points.values()), "passed": sum(e["passed"] for e in points.values())}
+
+
+def short(cell):
+    return cell.replace("sky130_fd_sc_hd__", "")
+
+
+def verdicts(rows):
+    """{class: (on, passed-by centres)} from [(class, centres)]: a class is fit for the selection only where
+    it passed by no centre; a class with no corner gets no verdict."""
+    found = {}
+    for klass, centres in rows:
+        found.setdefault(klass, []).extend(passed_by(centres))
+    return {klass: (not missed, missed) for klass, missed in found.items()}
+
+
+def render(run, corners, figures, classes):
+    lines = [f"# Refinement probes: the selected centres beside full probing", "",
+             f"Generated by `{COMMAND}` (ensub/probereport.py) from the run {run}. Each corner was characterised "
+             f"with every cell centre probed and then with the centres that the table's own estimate selects "
+             f"(ensub/selection.py: h²/8 and k²/8 times the second differences, the largest magnitude at the four "
+             f"corners, a quarter of the bound, and every cell across which a second difference changes sign). "
+             f"In every round of full probing the selection was computed on the same grid. A centre past half the "
+             f"bound (2.5 % or 1 ps) is one that refinement acts on; one the selection did not choose in that "
+             f"round is passed by. Decks and ngspice CPU are the runner's count for each way's whole "
+             f"characterisation of the corner (pins, tables, probes, disable and crossing decks); a deck both ways "
+             f"need ran once and is charged to each at its recorded CPU.", "",
+             "| corner | class | cells | centres | selected | past half the bound | passed by | decks full / selected | "
+             "ngspice CPU full / selected (s) |", "|---|---|---|---|---|---|---|---|---|"]
+    for corner, klass, cells, centres in corners:
+        t = tally(centres)
+        f = {way: figures[way].get(corner, {"decks": 0, "cpu_seconds": 0.0}) for way in WAYS}
+        lines.append(f"| {corner} | {klass} | {len(cells)} | {t['centres']} | {t['selected']} | {t['missed']} | "
+                     f"{t['passed']} | {f['full']['decks']} / {f['selected']['decks']} | "
+                     f"{f['full']['cpu_seconds']:.0f} / {f['selected']['cpu_seconds']:.0f} |")
+    lines += ["", "## Verdict by class of corners", ""]
+    for klass in CORNER_CLASSES:
+        if klass not in classes:
+            lines.append(f"- {klass}: no corner of this class ran; full probing stays.")
+            continue
+        on, missed = classes[klass]
+        if on:
+            lines.append(f"- {klass}: the selection passed by no centre past half the bound; it may be switched on.")
+        else:
+            top = worst(missed)
+            lines.append(f"- {klass}: the selection passed by {len(missed)} centre probes past half the bound "
+                         f"(worst {top.corner} {short(top.cell)} {top.edge} {top.kind} at {top.slew:.4g} ns, "
+                         f"{top.index * 1000:.4g} fF: table {top.table * 1000:.4g} ps, probe {top.probe * 1000:.4g} "
+                         f"ps); full probing stays.")
+    missed_all = [c for _, _, _, centres in corners for c in passed_by(centres)]
+    lines += ["", "## Centres passed by", ""]
+    if not missed_all:
+        lines.append("None.")
+    else:
+        lines += ["| corner | cell | edge | table | round | slew (ns) | index (fF) | table (ps) | probe (ps) | error (ps) | "
+                  "estimate (ps) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for c in sorted(missed_all, key=lambda c: -abs(c.error_ps)):
+            estimate = "none" if c.estimate is None else f"{c.estimate * 1000:.3g}"
+            lines.append(f"| {c.corner} | {short(c.cell)} | {c.edge} | {c.kind} | {c.round} | {c.slew:.4g} | "
+                         f"{c.index * 1000:.4g} | {c.table * 1000:.4g} | {c.probe * 1000:.4g} | {c.error_ps:+.3g} | "
+                         f"{estimate} |")
+    return "\n".join(lines) + "\n"
+
+
+def run_way(project, way, plan, header, cells, netlists, records, folder):
+    runner = Runner(folder / way, project.workers, project.config["simulation"]["retries"], records=records)
+    watches = {corner["name"]: Watch() for corner, _ in plan}
+    with runner.shared(), ThreadPoolExecutor(max_workers=len(plan)) as threads:
+        futures = [threads.submit(characterise, project.kit, project.config, corner, header,
+                                  [cell for cell in cells if cell.name in names], netlists, runner,
+                                  folder / way / "results", way == "selected",
+                                  watches[corner["name"]] if way == "full" else None)
+                   for corner, names in plan]
+        errors = [error for error in (future.exception() for future in futures) if error]
+    if errors:
+        raise errors[0]
+    return runner.by_corner, watches
+
+
+def main(project, arguments):
+    output = report_path(arguments.output, project.build, "probes.md", arguments.run)
+    folder = project.build / "probes"
+    plan = scopes(project, arguments.config)
+    header, cells = project.kit_cells()
+    netlists = project.netlists(cells)
+    records = folder / "record"
+    figures, watches = {}, None
+    for way in WAYS:
+        figures[way], found = run_way(project, way, plan, header, cells, netlists, records, folder)
+        watches = watches or found
+    corners = []
+    for corner, names in plan:
+        centres = [c for snapshot in watches[corner["name"]].rounds for c in judge(corner["name"], snapshot)]
+        corners.append((corner["name"], corner_class(corner), names, centres))
+    classes = verdicts([(klass, centres) for _, klass, _, centres in corners])
+    (folder / "probes.json").write_text(json.dumps({
+        "run": arguments.run, "figures": figures,
+        "rounds": {name: watch.rounds for name, watch in watches.items()}}))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(render(arguments.run, corners, figures, classes))
+    for name, klass, _, centres in corners:
+        t = tally(centres)
+        print(f"probes: {name} ({klass}): {t['centres']} centres, {t['selected']} selected, {t['missed']} past half "
+              f"the bound, {t['passed']} passed by; decks {figures['full'].get(name, {}).get('decks')} full, "
+              f"{figures['selected'].get(name, {}).get('decks')} selected")
+    print(f"probes: wrote {output}")
+    return True
