@@ -83,6 +83,7 @@ class Centre:
     probe: float       # ns, simulated
     estimate: float    # ns, the cell's estimate for this table
     selected: bool     # the selection chose this centre in this round (for either table)
+    turn_only: bool = False   # chosen for a second difference that changes sign, not for its estimate
 
     @property
     def error_ps(self):
@@ -97,13 +98,16 @@ def judge(corner, snapshot):
     """The Centre of each table at every centre probe of one round's grid."""
     slews, loads = snapshot["slews"], snapshot["loads"]
     estimates = {kind: table_estimates(slews, loads, snapshot[kind]) for kind in KINDS}
-    chosen = set()
+    chosen, by_estimate = set(), set()
     by_cell = {}
     for kind, found in estimates.items():
         if found is None:
-            chosen |= {(k, j) for k in range(len(slews) - 1) for j in range(len(loads) - 1)}
+            every = {(k, j) for k in range(len(slews) - 1) for j in range(len(loads) - 1)}
+            chosen |= every
+            by_estimate |= every
             continue
         chosen |= {estimate.cell for estimate in found if estimate.selected}
+        by_estimate |= {estimate.cell for estimate in found if estimate.error > estimate.quarter}
         by_cell.update({(kind, estimate.cell): estimate.error for estimate in found})
     centres = []
     if not snapshot["centres"]:
@@ -114,8 +118,19 @@ def judge(corner, snapshot):
         for kind, value in (("delay", probe["delay"]), ("slew", probe["output_slew"])):
             model = bilinear(slews, loads, snapshot[kind], probe["slew"], probe["index"])
             centres.append(Centre(corner, snapshot["cell"], snapshot["edge"], kind, snapshot["round"], probe["slew"],
-                                  probe["index"], model, value, by_cell.get((kind, cell)), cell in chosen))
+                                  probe["index"], model, value, by_cell.get((kind, cell)), cell in chosen,
+                                  cell in chosen and cell not in by_estimate))
     return centres
+
+
+def estimates_of(snapshot):
+    """The estimate of every cell of each table of one round, for the record: {kind: [[k, j, estimate ns, turns,
+    quarter bound ns]]}, or None where an axis has too few points."""
+    found = {}
+    for kind in KINDS:
+        cells = table_estimates(snapshot["slews"], snapshot["loads"], snapshot[kind])
+        found[kind] = None if cells is None else [[*e.cell, e.error, e.turns, e.quarter] for e in cells]
+    return found
 
 
 def passed_by(centres):
@@ -129,14 +144,18 @@ def worst(centres):
 
 def tally(centres):
     """Distinct centre points of a corner (a point probed in several rounds counts once): probed, selected in
-    some round, past half the bound in some round, and passed by in some round."""
+    some round, selected in every such round for a turn alone, past half the bound in some round, and passed
+    by in some round."""
     points = {}
     for c in centres:
-        entry = points.setdefault((c.cell, c.edge, c.slew, c.index), {"selected": False, "missed": False, "passed": False})
+        entry = points.setdefault((c.cell, c.edge, c.slew, c.index),
+                                  {"selected": False, "by_estimate": False, "missed": False, "passed": False})
         entry["selected"] |= c.selected
+        entry["by_estimate"] |= c.selected and not c.turn_only
         entry["missed"] |= c.missed
         entry["passed"] |= c.missed and not c.selected
     return {"centres": len(points), "selected": sum(e["selected"] for e in points.values()),
+            "turn_only": sum(e["selected"] and not e["by_estimate"] for e in points.values()),
             "missed": sum(e["missed"] for e in points.values()), "passed": sum(e["passed"] for e in points.values())}
 
 
@@ -164,12 +183,12 @@ def render(run, corners, figures, classes):
              f"round is passed by. Decks and ngspice CPU are the runner's count for each way's whole "
              f"characterisation of the corner (pins, tables, probes, disable and crossing decks); a deck both ways "
              f"need ran once and is charged to each at its recorded CPU.", "",
-             "| corner | class | cells | centres | selected | past half the bound | passed by | decks full / selected | "
-             "ngspice CPU full / selected (s) |", "|---|---|---|---|---|---|---|---|---|"]
+             "| corner | class | cells | centres | selected | of them for a turn alone | past half the bound | passed by | "
+             "decks full / selected | ngspice CPU full / selected (s) |", "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, klass, cells, centres in corners:
         t = tally(centres)
         f = {way: figures[way].get(corner, {"decks": 0, "cpu_seconds": 0.0}) for way in WAYS}
-        lines.append(f"| {corner} | {klass} | {len(cells)} | {t['centres']} | {t['selected']} | {t['missed']} | "
+        lines.append(f"| {corner} | {klass} | {len(cells)} | {t['centres']} | {t['selected']} | {t['turn_only']} | {t['missed']} | "
                      f"{t['passed']} | {f['full']['decks']} / {f['selected']['decks']} | "
                      f"{f['full']['cpu_seconds']:.0f} / {f['selected']['cpu_seconds']:.0f} |")
     lines += ["", "## Verdict by class of corners", ""]
@@ -201,19 +220,33 @@ def render(run, corners, figures, classes):
     return "\n".join(lines) + "\n"
 
 
-def run_way(project, way, plan, header, cells, netlists, records, folder):
-    runner = Runner(folder / way, project.workers, project.config["simulation"]["retries"], records=records)
-    watches = {corner["name"]: Watch() for corner, _ in plan}
-    with runner.shared(), ThreadPoolExecutor(max_workers=len(plan)) as threads:
-        futures = [threads.submit(characterise, project.kit, project.config, corner, header,
-                                  [cell for cell in cells if cell.name in names], netlists, runner,
-                                  folder / way / "results", way == "selected",
-                                  watches[corner["name"]] if way == "full" else None)
-                   for corner, names in plan]
-        errors = [error for error in (future.exception() for future in futures) if error]
+def run_corner(project, corner, cells, header, netlists, runners, folder):
+    """Both ways at one corner, full probing first; the full way's rounds are written to
+    build/probes/full-CORNER.json as soon as it ends. Returns the full way's Watch."""
+    watch = Watch()
+    for way in WAYS:
+        characterise(project.kit, project.config, corner, header, cells, netlists, runners[way], folder / way / "results",
+                     way == "selected", watch if way == "full" else None)
+        if way == "full":
+            (folder / f"full-{corner['name']}.json").write_text(json.dumps(watch.rounds))
+    return watch
+
+
+def run_ways(project, plan, header, cells, netlists, records, folder):
+    """Every corner in a thread of its own, both ways on one pool of workers; each way keeps its own count."""
+    retries = project.config["simulation"]["retries"]
+    runners = {way: Runner(folder / way, project.workers, retries, records=records) for way in WAYS}
+    with runners["full"].shared(), ThreadPoolExecutor(max_workers=len(plan)) as threads:
+        runners["selected"].pool = runners["full"].pool
+        futures = {corner["name"]: threads.submit(run_corner, project, corner,
+                                                  [cell for cell in cells if cell.name in names], header, netlists,
+                                                  runners, folder)
+                   for corner, names in plan}
+        errors = [error for error in (future.exception() for future in futures.values()) if error]
     if errors:
         raise errors[0]
-    return runner.by_corner, watches
+    return {way: runner.by_corner for way, runner in runners.items()}, \
+        {name: future.result() for name, future in futures.items()}
 
 
 def main(project, arguments):
@@ -223,15 +256,16 @@ def main(project, arguments):
     header, cells = project.kit_cells()
     netlists = project.netlists(cells)
     records = folder / "record"
-    figures, watches = {}, None
-    for way in WAYS:
-        figures[way], found = run_way(project, way, plan, header, cells, netlists, records, folder)
-        watches = watches or found
+    folder.mkdir(parents=True, exist_ok=True)
+    figures, watches = run_ways(project, plan, header, cells, netlists, records, folder)
     corners = []
     for corner, names in plan:
         centres = [c for snapshot in watches[corner["name"]].rounds for c in judge(corner["name"], snapshot)]
         corners.append((corner["name"], corner_class(corner), names, centres))
     classes = verdicts([(klass, centres) for _, klass, _, centres in corners])
+    for watch in watches.values():
+        for snapshot in watch.rounds:
+            snapshot["estimates"] = estimates_of(snapshot)
     (folder / "probes.json").write_text(json.dumps({
         "run": arguments.run, "figures": figures,
         "rounds": {name: watch.rounds for name, watch in watches.items()}}))

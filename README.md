@@ -54,6 +54,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub report resistance --run TEXT` | nodal resistance of each net of both output stacks of ebufn_8 and einvp_2, in full and for each resistance class of the technology file alone | build/reports/resistance.md |
 | `ensub report netlists --run TEXT --candidate NAME=CONFIG ...` | kit median overall and per cell, worst stand-in, off-grid, path and bus figures and CPU time a deck of each candidate netlist, and the one chosen | build/reports/netlists.md |
 | `ensub report centres --run TEXT` | the centre of every cell of every A to Z and enable table simulated once and read from the table by bilinear interpolation, against half the bound and the bound | build/reports/centres.md, build/checks/CONFIG/centres.json |
+| `ensub report probes --run TEXT` | refinement's selected centres beside full probing on the same tables: the kit corner with the configuration's cells, the rungs of configs/ci_ladder.toml with its cells, and the configuration's cells at tt_025C_0v80 and tt_025C_0v35, each characterised with every centre probed and then with the selected centres; per corner the centres, the centres selected, those past half the bound, those the selection passed by, and the decks and ngspice CPU of each way, with a verdict for each class of corners (doc/method.md, Grids); it needs the netlists and the device bench's figures | build/reports/probes.md, build/probes/probes.json |
 | `ensub report steps --run TEXT` | the convergence study of the simulation setting: one deck of every bench kind for each cell at tt_025C_1v80, tt_025C_0v80, tt_025C_0v40 and tt_025C_0v35 (with slow edges, the crossing probes of the results at hand, and every disable slew of einvn_1 and einvp_2 at tt_025C_0v50 and tt_025C_0v40) at a list of point counts and trtol values against a converged reference, CPU and worst deviation of each, and the cheapest setting within a tenth of the bound (doc/method.md, Time step); it needs the kit corner's library and the results of einvn_1 and einvp_2 at tt_025C_0v50 and tt_025C_0v40 in the build folder, and fails without them | build/reports/steps.md, build/steps/steps.json |
 | `ensub report ladder --run TEXT` | per rung: axes, max_transition, max_capacitance, crossings, cuts, arcs left out and the worst figure of each own check | build/reports/ladder.md |
 | `ensub study --run TEXT [--output F] [--plots D]` | lambda/m of Eq. 11 and Eq. 13 fitted per cell, arc and edge on the [study] fit rungs (and of Eq. 13 on the table scaled in time), I0/K and C_int of Eq. 6, and every other corner predicted from VDD1 (point by point and with the slew axis scaled) and from the rung above with Eq. 10, 11, 13 and the zero-fit ratio of the device bench; text histograms, PNG plots; study figures, never compared with a bound | build/reports/study.md, build/reports/study/, build/study/study.json |
