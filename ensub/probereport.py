@@ -137,6 +137,11 @@ def passed_by(centres):
     return [c for c in centres if c.missed and not c.selected]
 
 
+def passed_by_estimate(centres):
+    """The centres past half the bound that the estimate alone, without the turn rule, would have passed by."""
+    return [c for c in centres if c.missed and (not c.selected or c.turn_only)]
+
+
 def worst(centres):
     """The centre with the largest error in ps; None for none."""
     return max(centres, key=lambda c: abs(c.error_ps), default=None)
@@ -144,19 +149,22 @@ def worst(centres):
 
 def tally(centres):
     """Distinct centre points of a corner (a point probed in several rounds counts once): probed, selected in
-    some round, selected in every such round for a turn alone, past half the bound in some round, and passed
-    by in some round."""
+    some round, selected in every such round for a turn alone, past half the bound in some round, passed by in
+    some round, and passed by in some round by the estimate alone."""
     points = {}
     for c in centres:
         entry = points.setdefault((c.cell, c.edge, c.slew, c.index),
-                                  {"selected": False, "by_estimate": False, "missed": False, "passed": False})
+                                  {"selected": False, "by_estimate": False, "missed": False, "passed": False,
+                                   "estimate_passed": False})
         entry["selected"] |= c.selected
         entry["by_estimate"] |= c.selected and not c.turn_only
         entry["missed"] |= c.missed
         entry["passed"] |= c.missed and not c.selected
+        entry["estimate_passed"] |= c.missed and (not c.selected or c.turn_only)
     return {"centres": len(points), "selected": sum(e["selected"] for e in points.values()),
             "turn_only": sum(e["selected"] and not e["by_estimate"] for e in points.values()),
-            "missed": sum(e["missed"] for e in points.values()), "passed": sum(e["passed"] for e in points.values())}
+            "missed": sum(e["missed"] for e in points.values()), "passed": sum(e["passed"] for e in points.values()),
+            "estimate_passed": sum(e["estimate_passed"] for e in points.values())}
 
 
 def short(cell):
@@ -183,13 +191,16 @@ def render(run, corners, figures, classes):
              f"round is passed by. Decks and ngspice CPU are the runner's count for each way's whole "
              f"characterisation of the corner (pins, tables, probes, disable and crossing decks); a deck both ways "
              f"need ran once and is charged to each at its recorded CPU.", "",
+             "The column 'by the estimate alone' counts the centres past half the bound that the selection would "
+             "have passed by without its turn rule; it is a figure for the rule, not a way that ran.", "",
              "| corner | class | cells | centres | selected | of them for a turn alone | past half the bound | passed by | "
-             "decks full / selected | ngspice CPU full / selected (s) |", "|---|---|---|---|---|---|---|---|---|---|"]
+             "by the estimate alone | decks full / selected | ngspice CPU full / selected (s) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, klass, cells, centres in corners:
         t = tally(centres)
         f = {way: figures[way].get(corner, {"decks": 0, "cpu_seconds": 0.0}) for way in WAYS}
         lines.append(f"| {corner} | {klass} | {len(cells)} | {t['centres']} | {t['selected']} | {t['turn_only']} | {t['missed']} | "
-                     f"{t['passed']} | {f['full']['decks']} / {f['selected']['decks']} | "
+                     f"{t['passed']} | {t['estimate_passed']} | {f['full']['decks']} / {f['selected']['decks']} | "
                      f"{f['full']['cpu_seconds']:.0f} / {f['selected']['cpu_seconds']:.0f} |")
     lines += ["", "## Verdict by class of corners", ""]
     for klass in CORNER_CLASSES:
@@ -205,8 +216,14 @@ def render(run, corners, figures, classes):
                          f"(worst {top.corner} {short(top.cell)} {top.edge} {top.kind} at {top.slew:.4g} ns, "
                          f"{top.index * 1000:.4g} fF: table {top.table * 1000:.4g} ps, probe {top.probe * 1000:.4g} "
                          f"ps); full probing stays.")
-    missed_all = [c for _, _, _, centres in corners for c in passed_by(centres)]
-    lines += ["", "## Centres passed by", ""]
+    lines += ["", "## Centres passed by", ""] + passed_table([c for _, _, _, centres in corners for c in passed_by(centres)])
+    lines += ["", "## Centres the estimate alone would have passed by", ""] + passed_table(
+        [c for _, _, _, centres in corners for c in passed_by_estimate(centres)])
+    return "\n".join(lines) + "\n"
+
+
+def passed_table(missed_all):
+    lines = []
     if not missed_all:
         lines.append("None.")
     else:
@@ -217,7 +234,7 @@ def render(run, corners, figures, classes):
             lines.append(f"| {c.corner} | {short(c.cell)} | {c.edge} | {c.kind} | {c.round} | {c.slew:.4g} | "
                          f"{c.index * 1000:.4g} | {c.table * 1000:.4g} | {c.probe * 1000:.4g} | {c.error_ps:+.3g} | "
                          f"{estimate} |")
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def run_corner(project, corner, cells, header, netlists, runners, folder):

@@ -65,7 +65,8 @@ def test_tally_counts_a_point_once_across_rounds_and_tables():
     again = make(3.0, selected=True)
     again.round = 2
     slew_table = make(0.5, kind="slew")
-    assert tally([first, again, slew_table]) == {"centres": 1, "selected": 1, "turn_only": 0, "missed": 1, "passed": 1}
+    assert tally([first, again, slew_table]) == {"centres": 1, "selected": 1, "turn_only": 0, "missed": 1, "passed": 1,
+                                                  "estimate_passed": 1}
     turned = make(0.1, slew=0.2, selected=True)
     turned.turn_only = True
     assert tally([turned])["turn_only"] == 1
@@ -99,3 +100,12 @@ def test_a_deck_not_in_the_record_runs_and_is_recorded(tmp_path, monkeypatch):
     values, hit, missing, _ = recorded_job(job, tmp_path / "record", tmp_path / "runs", 0)
     assert values == {"delay0": 3e-11} and not hit and not missing
     assert Cache(tmp_path / "record").get(deck_key("* another deck\n"))["values"] == {"delay0": 3e-11}
+
+
+def test_a_centre_chosen_for_a_turn_alone_would_be_passed_by_the_estimate_alone():
+    from ensub.probereport import passed_by_estimate
+    turned = make(3.0, selected=True)
+    turned.turn_only = True
+    estimated = make(3.0, selected=True, slew=0.3)
+    assert passed_by([turned, estimated]) == []
+    assert passed_by_estimate([turned, estimated]) == [turned]
