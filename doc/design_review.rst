@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, V1 to V4 from the review of main at 53cd31e, X1 to X4 from the review of the resistance change, T1 to T3 from the review of main at 11fdb21 and the work on it, and K1 to K7 from the review of the deck-cost change at 2e0eb39 (K3 and K5 belong to the probe selection and the enable history and are not yet built).
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, V1 to V4 from the review of main at 53cd31e, X1 to X4 from the review of the resistance change, T1 to T3 from the review of main at 11fdb21 and the work on it, and K1 to K7 from the review of the deck-cost change at 2e0eb39 (K5 belongs to the enable history and is not yet built).
 
 .. list-table::
    :header-rows: 1
@@ -175,6 +175,10 @@ The plan was reviewed before design work by readings that each worked concrete f
      - medium
      - ``ensub check options`` also reruns each arc's largest slew at its first load at a tenth of the configured step of its bench kind; trtol is one value in ``[simulation] options``; doc/method.md (Time step) says that only our gmin reaches signoff's decks.
      - tests/test_options.py (the tenth step of every bench kind, the largest-slew rerun at the first load, a table short of its axis); the options stages of CI on the kit corner and the three CI rungs.
+   * - K3. A selection of centres by the mean of the corner estimates passes by einvp_2's A to Z rise_transition at tt_025C_1v80 (0.1225 to 0.2823 ns, 3.709 to 5.673 fF): corners +0.78, +3.21, -1.06 and -0.86 ps, mean 0.52 ps under a quarter of the bound, centre 2.21 ps off (81.18 against 78.97 ps).
+     - medium
+     - A cell's estimate is the largest magnitude at its four corners, and every cell across which a second difference changes sign is probed (ensub/selection.py). The selection is on for a class of corners only where it ran beside full probing on the same tables and passed by no centre past half the bound; it passed by none at the kit corner or on the rungs above or below the threshold, so it is on for all three. Without the turn rule it would have passed by einvn_4's TE_B to Z fall_transition at tt_025C_0v80 (+3.3 percent, estimate 26.4 ps against a quarter bound of 29.4 ps).
+     - tests/test_selection.py (the review's cell from our library of 2e0eb39, a known quadratic-by-linear table in the first and last interval, the quarter bound just inside and past, a turn, a two-point axis, damaged tables); reports/probes.md (``ensub report probes`` at 1568173, 2026-12-21: the kit configuration at tt_025C_1v80, the CI rungs, and the six cells at tt_025C_0v80 and tt_025C_0v35).
    * - K4. The CI budget did not follow from its own figures, and the temperature corners had two scopes.
      - medium
      - Every stage of a cold ``.ci/run`` is measured and recorded at eight and at two workers, with the ngspice CPU a table point before and after.

@@ -275,7 +275,7 @@ def fill_transitions(grids, settings, runner, label):
             grid.slew[(job.context["slew"], index)] = result[f"slew{column}"] / TIME_UNIT
 
 
-# Probes of one slew share a deck, at most this many loads to a deck: with every cell centre probed a slew
+# Probes of one slew share a deck, at most this many loads to a deck: with the cell centres probed a slew
 # midpoint carries up to one probe a load interval, and one long deck held the round's last worker. Eight
 # against four took 0.96 of the CPU a table point and 0.97 of the wall time on einvp_2 and einvp_8 at
 # tt_025C_1v80 (four workers each, run side by side, 2026-12-21).
@@ -344,8 +344,8 @@ def refine_transitions(grids, settings, runner, label, rounds=MAX_ROUNDS, select
 
 
 def build_grids(cells, settings, capacitances, runner, label, select=False, watch=None):
-    """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe. Since every
-    cell centre is probed, the kit corner takes caps of its own (ensub.grids.KIT_MAX_ADDED): with six points in three rounds einvp_8's A to
+    """Simulate every arc edge on the kit grid, then refine where interpolation misses a probe. Since cell
+    centres are probed, the kit corner takes caps of its own, set while every centre was probed (ensub.grids.KIT_MAX_ADDED): with six points in three rounds einvp_8's A to
     Z and enable fall still missed half the bound by 2.7 % at 1.29 to 1.5 ns and 16.5 to 31 fF (CI run at
     551af5f, 2026-12-21), so both arcs were left out at the kit corner; ensub.grids gives the caps."""
     grids = kit_grids(cells, settings, capacitances, edges)

@@ -11,7 +11,7 @@ MAX_ROUNDS = 3
 # slews. With six added points in three rounds einvp_2's enable fall at 0.40 V still missed by 7.7 % at 818 us.
 RUNG_MAX_ADDED = 12
 RUNG_MAX_ROUNDS = 5
-# The transition grids of the kit corner, where every cell centre is probed too (ensub.characterise.build_grids):
+# The transition grids of the kit corner, set while every cell centre was probed (ensub.characterise.build_grids):
 # with six points in three rounds, and with twelve in five, einvp_8's enable fall at tt_025C_1v80 still missed
 # half the bound by 2.6 % at 30.98 fF, between loads of 23.7 and 38.3 fF, after the load points had gone to its
 # zero crossing near 14 fF; with 24 in six rounds it met every probe (2026-12-21). On the CI rungs twelve in five

@@ -311,7 +311,24 @@ On a rung both estimates are the kit corner's multiplied by (VDD / 1.8 V) times 
 
 ## Grids
 
-At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, the centre of every cell of the table, and the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index (a missed centre adds the midpoints of its own slew and load interval) and the table is rebuilt. A transition table at the kit corner gains at most 24 points per axis in at most six rounds, and on a rung at most twelve in five (below); the last grid is probed once more; a disable table at the kit corner gains at most six in three rounds. The centres were added after the review of main at 11fdb21: it found ebufn_8's A to Z fall_transition at 0.35 V 7.5 percent high inside its grid, where refinement had probed the edges and the last cell only, and `ensub report centres` on the CI ladder libraries of 68c9aff then found 126 of 7172 centres beyond half the bound and 16 beyond the bound, every one a transition table overstated by 5.0 to 6.0 percent (reports/centres.md). With the centres probed, einvp_8's A to Z and enable fall at tt_025C_1v80 still missed half the bound after six and then twelve points per axis (2.6 to 2.7 percent at 1.3 to 1.5 ns and 16.5 to 31 fF, where its delay crosses zero near 14 fF and bends above it) and were left out, so the kit corner's caps went to 24 points in six rounds, with which it met every probe (2026-12-21). On the CI rungs twelve points in five rounds left no arc out, and 24 in six added points in ranges that the crossing cuts then removed (CI ladder stages at 551af5f and 21f4505). Probes of one slew share a deck, at most eight loads to a deck (eight against four took 0.96 of the CPU a table point and 0.97 of the wall time on einvp_2 and einvp_8 at tt_025C_1v80, four workers each, run side by side on 2026-12-21; the rungs were not measured), and a round simulates only the probe points that no earlier round of the same table simulated, since a probe's value depends on its point alone. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
+At tt_025C_1v80 every table starts on the kit's index_1 and index_2. After a table is built, the midpoints of every interval along its first and last rows and columns are simulated, the centre of every cell that the table's own estimate selects (Probe selection, below), and the midpoint of every interval whose end delays differ in sign. Where bilinear interpolation misses such a probe by more than 2.5 percent or 1 ps, the interval's midpoint joins the index (a missed centre adds the midpoints of its own slew and load interval) and the table is rebuilt. A transition table at the kit corner gains at most 24 points per axis in at most six rounds, and on a rung at most twelve in five (below); the last grid is probed once more; a disable table at the kit corner gains at most six in three rounds. The centres were added after the review of main at 11fdb21: it found ebufn_8's A to Z fall_transition at 0.35 V 7.5 percent high inside its grid, where refinement had probed the edges and the last cell only, and `ensub report centres` on the CI ladder libraries of 68c9aff then found 126 of 7172 centres beyond half the bound and 16 beyond the bound, every one a transition table overstated by 5.0 to 6.0 percent (reports/centres.md). With the centres probed, einvp_8's A to Z and enable fall at tt_025C_1v80 still missed half the bound after six and then twelve points per axis (2.6 to 2.7 percent at 1.3 to 1.5 ns and 16.5 to 31 fF, where its delay crosses zero near 14 fF and bends above it) and were left out, so the kit corner's caps went to 24 points in six rounds, with which it met every probe (2026-12-21). On the CI rungs twelve points in five rounds left no arc out, and 24 in six added points in ranges that the crossing cuts then removed (CI ladder stages at 551af5f and 21f4505). Probes of one slew share a deck, at most eight loads to a deck (eight against four took 0.96 of the CPU a table point and 0.97 of the wall time on einvp_2 and einvp_8 at tt_025C_1v80, four workers each, run side by side on 2026-12-21; the rungs were not measured), and a round simulates only the probe points that no earlier round of the same table simulated, since a probe's value depends on its point alone. An arc whose table still misses a probe is left out of the library, and `ensub liberty` prints the miss with its table and probe values.
+
+### Probe selection
+
+Probing every centre tripled the kit corner's decks, and most centres confirm what the table already shows. A centre is therefore simulated only where the table predicts that bilinear interpolation may miss there (ensub/selection.py). At the centre of a cell, bilinear interpolation errs by about h²/8 times the second derivative along the slew axis plus k²/8 times that along the load axis, h and k the cell's widths. The second derivatives come from the second differences of the table's own points on its uneven index: the three-point difference at an interior point, and at the first and last point that of the three points at that end. A cell's estimate is the largest magnitude of that sum at its four corners, never their mean, because on einvp_2's A to Z rise_transition at tt_025C_1v80 (0.1225 to 0.2823 ns, 3.709 to 5.673 fF, the library of 2e0eb39 without its added points) the corners give +0.78, +3.21, -1.06 and -0.86 ps, whose mean, 0.52 ps, lies under a quarter of the bound, while the centre misses by 2.21 ps (design review K3). A centre is simulated where the estimate of its delay or its slew table exceeds a quarter of the bound (1.25 percent of the smallest corner value, or 0.5 ps, whichever is larger), and always where a second difference along either axis changes sign between the cell's corners. Where an axis has fewer than three points, every centre is simulated. Edge midpoints and crossing probes are simulated as before, and refinement's caps, rounds and half-bound rule are unchanged.
+
+`ensub report probes` characterised each corner twice, with every centre probed and with the selection, and in every round of full probing computed the selection on the same grid (reports/probes.md: the report at 1568173 on 2026-12-21 with eight workers, which took the decks of its first start at f4b0e94 from their record, rendered again at 467c013; a deck that both ways need ran once and is charged to each at its recorded CPU):
+
+| corner | class | cells | centres | selected (for a turn alone) | past half the bound | passed by | decks full / selected | ngspice CPU full / selected (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | kit | 6 | 3384 | 2738 (1208) | 230 | 0 | 1215 / 1153 | 3917 / 3533 |
+| tt_025C_1v28 | above | 2 | 1180 | 922 (486) | 78 | 0 | 418 / 394 | 729 / 639 |
+| tt_025C_0v80 | above | 6 | 7338 | 6294 (4734) | 231 | 0 | 2542 / 2441 | 12767 / 11601 |
+| tt_025C_0v50 | below | 2 | 3174 | 2808 (2224) | 106 | 0 | 1016 / 983 | 1744 / 1624 |
+| tt_025C_0v40 | below | 2 | 4784 | 4242 (3275) | 173 | 0 | 1493 / 1444 | 2409 / 2248 |
+| tt_025C_0v35 | below | 6 | 15982 | 14618 (11663) | 676 | 0 | 4903 / 4773 | 24821 / 23751 |
+
+The selection passed by no centre that full probing found past half the bound, in any class, so `[refinement] selection` of configs/ensub.toml switches it on at the kit corner and on the rungs above and below the threshold. Both ways wrote the same arcs at every corner of the report (the arcs of the 24 result files compared equal). It saves little: 4 percent of the decks and 9 percent of the ngspice CPU of the CI scope (tt_025C_1v80, 1v28, 0v50 and 0v40: 4142 to 3974 decks, 8799 to 8044 s), because the turn rule keeps most centres. A simulated table is nearly straight along its load axis, so its second differences there are small and change sign from cell to cell: below the threshold 72 percent of the centres were selected for a turn alone, 61 percent on the rungs above it and 36 percent at the kit corner. The estimate without the turn rule would have kept 1530 of the kit corner's 3384 centres, but it would have passed by one centre past half the bound: einvn_4's TE_B to Z fall_transition at tt_025C_0v80, 83.80 ns and 30.72 fF, where the table gave 2689.2 ps, the probe 2603.5 ps (+3.3 percent), and the estimate 26.4 ps, under the quarter bound of 29.4 ps (the slew table as measured, before the derate). A turn rule with a floor, or a slew-axis turn alone, is not studied here.
 
 ### Crossing survey
 

@@ -1,5 +1,71 @@
 # CI budget
 
+## Refinement's centre selection (issue 33)
+
+The kit configuration and the CI rungs were characterised with every cell centre probed and with the selected centres by `ensub report probes` (reports/probes.md: the report at 1568173 on 2026-12-21 with eight workers, rendered again at 467c013). Its counts are the runner's, for each way's whole characterisation of a corner: pins, tables, probes, disable and crossing decks. A deck that both ways need ran once, and each way is charged its recorded CPU. Full probing is the setting before this issue: the code of 467c013 with `[refinement] selection` empty.
+
+| corner | decks before (every centre) | decks after (selected centres) | ngspice CPU before / after (s) |
+|---|---|---|---|
+| tt_025C_1v80 (six cells) | 1215 | 1153 | 3917 / 3533 |
+| tt_025C_1v28 (einvp_2, einvn_1) | 418 | 394 | 729 / 639 |
+| tt_025C_0v50 | 1016 | 983 | 1744 / 1624 |
+| tt_025C_0v40 | 1493 | 1444 | 2409 / 2248 |
+| CI scope | 4142 | 3974 | 8799 / 8044 |
+
+Both CI runs simulated the selected way's decks: 1135 at tt_025C_1v80 and 18 from the cache, and 2789 on the rungs and 32 from the cache.
+
+Stage times of two cold runs in fresh clones of 467c013 (selection on for every class) on this machine (8 cores), 2026-12-22. Each had no .venv, no build/ and an empty HOME.
+- **Two workers:** `.ci/run` held to cores 0 and 1 with taskset, so nproc gave it two workers.
+- **Eight workers:** `make check WORKERS=8` held to cores 2 to 7, so it had six processors. This is what `.ci/run` runs on an eight-core machine. It ran beside the two-worker run.
+
+The two-worker run also had beside it, on cores 2 to 7, the report's second rendering (55 s) and a characterisation of configs/sample_0v60.toml (about 4 minutes). These are benchmarks, not timed tests. Both runs passed, with SIGNOFF OPEN on kit (faults 4 of 4) and on ladder-ci (arcs 43 of 126 in each), and 748 tests passed.
+
+| stage | 2 workers (s) | 8 workers on six cores (s) |
+|---|---|---|
+| signoff-options | 1 | 1 |
+| extract | 3 | 4 |
+| characterise (six cells at tt_025C_1v80) | 1648 | 648 |
+| liberty | 2 | 1 |
+| outcap | 3 | 3 |
+| busload | 1 | 0 |
+| check options (with the largest-slew rerun) | 113 | 43 |
+| disable | 16 | 8 |
+| mapping | 1 | 1 |
+| paths | 83 | 41 |
+| signoff run signoff/kit.toml (four faults included) | 272 | 99 |
+| stand-in | 34 | 12 |
+| coverage | 2 | 2 |
+| kit-corner | 2 | 1 |
+| history | 24 | 8 |
+| resistance | 5 | 3 |
+| ladder: scope | 1 | 0 |
+| ladder: devices | 2 | 2 |
+| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40) | 2008 | 784 |
+| ladder: liberty | 3 | 1 |
+| ladder: options | 56 | 23 |
+| ladder: disable | 6 | 7 |
+| ladder: history | 10 | 6 |
+| ladder: mapping | 2 | 1 |
+| ladder: paths | 31 | 16 |
+| ladder: signoff | 11 | 5 |
+| ladder: stand-in | 21 | 9 |
+| ladder: coverage | 1 | 1 |
+| ladder: study | 7 | 7 |
+| tests | 16 | 13 |
+| sum of stages | 4385 | 1750 |
+| whole run, install included | 4417 | 1782 |
+
+- **Runner count, two-worker run:**
+  - tt_025C_1v80: 1135 decks, 7098 table points, 3234 s of ngspice CPU (0.456 s a table point);
+  - the rungs: 2789 decks, 3969 s (tt_025C_1v28 0.221, tt_025C_0v50 0.233, tt_025C_0v40 0.217 s a table point).
+- **Runner count, eight-worker run:** 3605 s at the kit corner (0.508 s a table point) and 4516 s on the rungs.
+
+**Against the runs before this issue:**
+- **Two workers:** 73.6 minutes against 125.6 at a18d42f. Two changes came between a18d42f and 467c013: eight loads a probe deck (5cec4d9) and the selection. The report puts the selection's share at 4 % of the decks and 9 % of the CPU. The rest comes from the eight-load probe decks (1766 kit decks at a18d42f against 1215 with every centre probed) and from the spread of ngspice CPU between runs, up to 1.8 times for the same decks (issue 32).
+- **Eight workers:** 29.7 minutes against 21.4 at a0ceb71 (eight processors, alone) and 43.5 at 28511a8 (about six, beside a two-worker run).
+
+The two-worker total is still past the 60 minutes that CI allows, so `ensub:ci:budget` stands with these figures.
+
 ## Point counts from the step study (issue 32)
 
 The CI scope was characterised cold at today's setting (2000 points a window for every bench, commit 6227c17, whose decks are those of 2e0eb39) and at the counts of the step study (doc/method.md, Time step; configs/ensub.toml at e93500c), each in a fresh clone on this machine (8 cores), 2026-12-21, with `ensub characterise` on configs/ci.toml and then configs/ci_ladder.toml. The figures are the runner's own count of simulated decks, table points and ngspice CPU. A table point is a load of a transition deck or a slew of a disable deck, and the CPU includes the pin decks. This is a benchmark, not a timed test. Beside the run at 6227c17 (six workers) the study's first decks ran on two further workers. The run at e93500c had eight workers to itself for the kit corner and six from the ladder's third minute on, when the two-worker `.ci/run` below took the other two cores.
