@@ -181,3 +181,16 @@ def test_refinement_with_the_selection_simulates_only_selected_centres(monkeypat
     centres = {probe[3] for probe in asked[0][("cell", "edge")] if probe[2] == "centre"}
     assert centres == selected_centres(grid) and (0, 0) not in centres
     assert grid.misses == [] and watched and watched[0][0] == 1
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_the_estimate_is_the_largest_corner_whichever_corner_holds_it(falling):
+    # the load factor rises or falls along the axis, so the largest corner sits at the upper or the lower load
+    factor = (lambda l: 1.0 + 40.0 * (0.07 - l)) if falling else (lambda l: 1.0 + 40.0 * l)
+    table = table_of(lambda s, l: (0.02 + 0.3 * s + 0.15 * s * s) * factor(l))
+    estimate = [e for e in table_estimates(SLEWS, LOADS, table) if e.cell == (1, 1)][0]
+    h = SLEWS[2] - SLEWS[1]
+    largest = max(factor(LOADS[1]), factor(LOADS[2]))
+    assert estimate.error == pytest.approx(h * h / 8 * 0.3 * largest, rel=1e-9)
+    assert estimate.error == max(abs(v) for v in estimate.corners)
+    assert len(set(round(v, 15) for v in estimate.corners)) > 1
