@@ -20,7 +20,7 @@ from .grids import misses_half_bound
 from .interp import bilinear
 from .outputs import report_path
 from .runner import Runner
-from .selection import KINDS, table_estimates
+from .selection import KINDS, choose
 from .simulation import CORNER_CLASSES, corner_class
 
 COMMAND = "ensub report probes"
@@ -97,40 +97,28 @@ class Centre:
 def judge(corner, snapshot):
     """The Centre of each table at every centre probe of one round's grid."""
     slews, loads = snapshot["slews"], snapshot["loads"]
-    estimates = {kind: table_estimates(slews, loads, snapshot[kind]) for kind in KINDS}
-    chosen, by_estimate = set(), set()
-    by_cell = {}
-    for kind, found in estimates.items():
-        if found is None:
-            every = {(k, j) for k in range(len(slews) - 1) for j in range(len(loads) - 1)}
-            chosen |= every
-            by_estimate |= every
-            continue
-        chosen |= {estimate.cell for estimate in found if estimate.selected}
-        by_estimate |= {estimate.cell for estimate in found if estimate.error > estimate.quarter}
-        by_cell.update({(kind, estimate.cell): estimate.error for estimate in found})
-    centres = []
+    choice = choose(slews, loads, {kind: snapshot[kind] for kind in KINDS})
+    by_cell = {(kind, e.cell): e.error for kind, found in choice.estimates.items() for e in found or []}
     if not snapshot["centres"]:
         raise ProbeReportError(f"{corner} {snapshot['cell']} {snapshot['edge']} round {snapshot['round']}: "
                                f"no centre probe under full probing")
+    centres = []
     for probe in snapshot["centres"]:
         cell = tuple(probe["cell"])
         for kind, value in (("delay", probe["delay"]), ("slew", probe["output_slew"])):
             model = bilinear(slews, loads, snapshot[kind], probe["slew"], probe["index"])
             centres.append(Centre(corner, snapshot["cell"], snapshot["edge"], kind, snapshot["round"], probe["slew"],
-                                  probe["index"], model, value, by_cell.get((kind, cell)), cell in chosen,
-                                  cell in chosen and cell not in by_estimate))
+                                  probe["index"], model, value, by_cell.get((kind, cell)), cell in choice.chosen,
+                                  cell in choice.chosen and cell not in choice.by_estimate))
     return centres
 
 
 def estimates_of(snapshot):
     """The estimate of every cell of each table of one round, for the record: {kind: [[k, j, estimate ns, turns,
     quarter bound ns]]}, or None where an axis has too few points."""
-    found = {}
-    for kind in KINDS:
-        cells = table_estimates(snapshot["slews"], snapshot["loads"], snapshot[kind])
-        found[kind] = None if cells is None else [[*e.cell, e.error, e.turns, e.quarter] for e in cells]
-    return found
+    choice = choose(snapshot["slews"], snapshot["loads"], {kind: snapshot[kind] for kind in KINDS})
+    return {kind: None if found is None else [[*e.cell, e.error, e.turns, e.quarter] for e in found]
+            for kind, found in choice.estimates.items()}
 
 
 def passed_by(centres):

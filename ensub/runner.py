@@ -145,18 +145,29 @@ def timed_job(job, cache_folder, run_root, retries):
     return values, hit, missing, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def read_record(records, key):
+    """(values, CPU seconds) of the deck with this key in a record of benchmark runs, or None. A record is
+    kept apart from the project's cache because it holds the CPU of the run that made each deck
+    (ensub report steps and probes)."""
+    found = Cache(records).get(key)
+    return None if found is None else (found["values"], found["cpu"])
+
+
+def write_record(records, key, values, cpu):
+    Cache(records).put(key, {"values": values, "cpu": cpu})
+
+
 def recorded_job(job, records, run_root, retries):
     """timed_job for a benchmark of two ways that share decks (ensub report probes): a deck whose text is in
     the record returns the values and CPU recorded when it ran, so that each way is charged the CPU of every
     deck it needs while each deck runs once. Never counted as a cache hit."""
-    record = Cache(records)
     key = deck_key(job.render())
-    found = record.get(key)
+    found = read_record(records, key)
     if found is not None:
-        return found["values"], False, [], found["cpu"]
+        return found[0], False, [], found[1]
     values, _, missing, seconds = timed_job(job, None, run_root, retries)
     if not missing:
-        record.put(key, {"values": values, "cpu": seconds})
+        write_record(records, key, values, seconds)
     return values, False, missing, seconds
 
 

@@ -85,29 +85,41 @@ def table_estimates(slews, loads, table):
     return estimates
 
 
-def grid_estimates(grid, kinds=KINDS):
-    """{kind: estimates} of a refinement grid (ensub.grids.Grid); a missing point fails."""
-    found = {}
+@dataclass
+class Choice:
+    """The centres of one grid's tables that refinement simulates, and why."""
+    estimates: dict     # kind -> [CellEstimate], or None where an axis has too few points
+    chosen: set         # cells (slew interval, load interval) that any table selects
+    by_estimate: set    # cells that any table selects by its estimate alone, without the turn rule
+
+
+def choose(slews, loads, tables):
+    """The Choice on tables {kind: rows of values in ns} sharing the axes slews and loads. Every cell is chosen,
+    by its estimate too, where an axis has too few points for a second difference."""
+    every = {(k, j) for k in range(len(slews) - 1) for j in range(len(loads) - 1)}
+    estimates = {kind: table_estimates(slews, loads, table) for kind, table in tables.items()}
+    if any(found is None for found in estimates.values()):
+        return Choice(estimates, every, every)
+    chosen = {e.cell for found in estimates.values() for e in found if e.selected}
+    by_estimate = {e.cell for found in estimates.values() for e in found if e.error > e.quarter}
+    return Choice(estimates, chosen, by_estimate)
+
+
+def grid_choice(grid, kinds=KINDS):
+    """The Choice of a refinement grid (ensub.grids.Grid); a missing point fails."""
+    tables = {}
     for kind in kinds:
-        values = getattr(grid, kind)
         try:
-            table = grid.table(values)
+            tables[kind] = grid.table(getattr(grid, kind))
         except KeyError as error:
             raise SelectionError(f"the {kind} table has no value at {error.args[0]}") from None
-        found[kind] = table_estimates(grid.slews, grid.index_2(), table)
-    return found
+    return choose(grid.slews, grid.index_2(), tables)
 
 
 def selected_centres(grid, kinds=KINDS):
     """The cells (slew interval, load interval) whose centre refinement simulates: those that any table of
     the grid selects, and every cell where an axis has too few points for a second difference."""
-    every = {(k, j) for k in range(len(grid.slews) - 1) for j in range(len(grid.loads) - 1)}
-    chosen = set()
-    for estimates in grid_estimates(grid, kinds).values():
-        if estimates is None:
-            return every
-        chosen |= {estimate.cell for estimate in estimates if estimate.selected}
-    return chosen
+    return grid_choice(grid, kinds).chosen
 
 
 def selection_classes(config):

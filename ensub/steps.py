@@ -14,7 +14,7 @@ from .characterise import (bench_kind, disable_job, is_full_swing, pin_jobs, set
 from .grids import CROSSING_PS
 from .interp import bilinear
 from .outputs import report_path
-from .runner import LOAD_UNIT, TIME_UNIT, timed_job
+from .runner import LOAD_UNIT, TIME_UNIT, read_record, timed_job, write_record
 from .simulation import BENCH_KINDS, CORNER_CLASSES, corner_class
 from .spice import SpiceError, deck_key
 
@@ -249,14 +249,12 @@ def run_all(jobs, folder, workers, retries):
     folder/runs by its deck text is read back with its CPU, and jobs of the same text run once.
     Returns [(values, cpu, failure)]."""
     records = Path(folder) / "runs"
-    records.mkdir(parents=True, exist_ok=True)
     keys = [deck_key(job.render()) for job in jobs]
     known = {}
     for key in set(keys):
-        path = records / f"{key}.json"
-        if path.is_file():
-            entry = json.loads(path.read_text())
-            known[key] = (entry["values"], entry["cpu"], None)
+        entry = read_record(records, key)
+        if entry is not None:
+            known[key] = (*entry, None)
     pending = {}
     for n, key in enumerate(keys):
         if key not in known and key not in pending:
@@ -275,7 +273,7 @@ def run_all(jobs, folder, workers, retries):
                 known[key] = (values, cpu, f"no value for {', '.join(missing)}")
                 continue
             known[key] = (values, cpu, None)
-            (records / f"{key}.json").write_text(json.dumps({"values": values, "cpu": cpu}))
+            write_record(records, key, values, cpu)
             if done % 50 == 0:
                 print(f"steps: {done} of {len(futures)} decks", flush=True)
     return [known[key] for key in keys]

@@ -6,7 +6,7 @@ import pytest
 
 from ensub.grids import Grid, probes
 from ensub.interp import bilinear
-from ensub.selection import (SelectionError, grid_estimates, quarter_bound, second_derivatives, selected_centres,
+from ensub.selection import (SelectionError, grid_choice, quarter_bound, second_derivatives, selected_centres,
                              selection_classes, selection_on, table_estimates)
 
 CASES = Path(__file__).parent / "cases" / "selection"
@@ -131,7 +131,7 @@ def test_a_garbled_or_missing_table_fails_the_estimate(damage, match):
     grid = grid_from([0.01, 0.02, 0.04], [0.001, 0.002, 0.004], lambda a, b: 0.05 + a * b * 0.001, lambda a, b: 0.03)
     damage(grid)
     with pytest.raises(SelectionError, match=match):
-        grid_estimates(grid)
+        grid_choice(grid)
 
 
 def test_a_table_that_does_not_fit_its_axes_fails():
@@ -169,7 +169,8 @@ def test_refinement_with_the_selection_simulates_only_selected_centres(monkeypat
 
     def measure(grids_, wanted, settings, runner, label):
         asked.append(wanted)
-        # the table is exact everywhere but at the centre of the flat first cell, which the selection skips
+        # every probe returns the table's own interpolation except the centre of the flat first cell, 10 ps
+        # off; the selection does not choose that cell, so refinement is never asked for it and sees no miss
         return {key: {probe: (grid.interpolate(grid.delay, probe[0], probe[1]) + (0.01 if probe[3] == (0, 0) else 0),
                               grid.interpolate(grid.slew, probe[0], probe[1])) for probe in group}
                 for key, group in wanted.items()}
