@@ -115,6 +115,12 @@ def rung_rows(corner, cells, results):
     return rows
 
 
+def history_points(records, corner):
+    """The history points of one corner. A record of a pending row that matched no point carries no corner;
+    ensub check history fails on it, and here it is not a point."""
+    return [r for r in records if "corner" in r and r["corner"] == corner]
+
+
 def render(run, corners, cells, results, checks, subtraction=()):
     lines = ["# Supply ladder", "",
              f"Written by `ensub report ladder`. Run: {run}.", "",
@@ -192,7 +198,7 @@ def render(run, corners, cells, results, checks, subtraction=()):
         name = corner["name"]
         paths = [r for r in checks["paths"]["paths"] if r["corner"] == name]
         bus = [r for r in checks["paths"]["bus"] if r["corner"] == name]
-        points = [r for r in checks["history"]["points"] if r["corner"] == name]
+        points = history_points(checks["history"]["points"], name)
         top = max(paths, key=lambda r: abs(r["error_pct"])) if paths else None
         worst = f"{top['error_pct']:+.1f} % ({top['setting']} {top['case']})" if top else "not run"
         lines.append(f"| {name} | {sum(r['passed'] for r in paths)} of {len(paths)} | {worst} "

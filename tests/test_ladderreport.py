@@ -1,5 +1,6 @@
 import pytest
 
+from ensub import ladderreport
 from ensub.ladderreport import ReportError, check_worst, figure, miss_share, miss_text, read_json, worst_miss
 
 REPORT = {"comparisons": [
@@ -61,3 +62,13 @@ def test_worst_miss_in_both_orders(order):
 def test_a_left_out_arc_without_a_miss_fails():
     with pytest.raises(ReportError, match="left out with no miss"):
         worst_miss({"related_pin": "A", "pin": "Z", "timing_type": "combinational", "misses": {"rise": []}})
+
+
+def test_history_points_skip_a_pending_row_without_a_point():
+    # make run at 5129408 stopped here with a KeyError on such a record (a stale row of ensub check history)
+    records = [{"key": "ensub:history:tt_025C_0v35/einvp_2/TE-Z/fall/slow-light", "verdict": "row without a point"},
+               {"key": "a", "verdict": "listed miss", "corner": "tt_025C_0v35"},
+               {"key": "b", "verdict": "pass", "corner": "tt_025C_0v40"}]
+    assert [r["key"] for r in ladderreport.history_points(records, "tt_025C_0v35")] == ["a"]
+    assert [r["key"] for r in ladderreport.history_points(records[::-1], "tt_025C_0v40")] == ["b"]
+    assert ladderreport.history_points(records, "tt_025C_1v80") == []

@@ -192,17 +192,21 @@ The hold closes over 10 ps and opens over 0.1 ps. It is a voltage-controlled cur
 
 The enable delay depends on how long Z sat at the other rail, because the inner stack node charges through the A device meanwhile. The bench holds Z for 30 intrinsic delays, which agrees with the kit and with signoff's own run at tt_025C_1v80. `ensub check history` runs every enable arc again with Z held at the other rail from the DC operating point (the state of a bus held for long), at the four corners of its table, and at the kit corner also at two fixed off-grid points whose long hold was slower than the table at review: einvp_2's enable fall at 1.302 ns and 5.229 fF (design review L5) and einvn_4's enable rise at 0.1015 ns and 6.918 fF (V1). Thirteen more fixed points run on the rungs (one at tt_025C_0v50, seven at tt_025C_0v60 and five at tt_025C_0v35): the enable points of the two fresh draws of the review of main at 11fdb21 (seeds 20261221 and 20261222) whose table missed that review's own direct run after the long hold by more than 5 percent or 2 ps. A fixed point's region is its slew and load, as in `1.302ns-5.229fF`. Each point gives the delay and the output slew. A delay where the long hold is slower than the table by more than 5 percent or 2 ps, or a slew more than 5 percent or 2 ps from the table either way, stands in signoff/pending as `ensub:history:CORNER/CELL/ARC/EDGE/REGION` (with `/slew` after a slew) with its figure. The slews were first compared after that review, which found them faster after the long hold by up to 21.6 percent (einvp_2's enable fall at 0.60 V, 3475 ns and 3.033 fF), where every earlier row was a delay. The review's one data-arc survivor, ebufn_8's A to Z fall_transition at 0.35 V, 1.17e6 ns and 212.2 fF (+7.5 percent; an eightfold finer step gave the same value), is a fixed case of `ensub check arcs`, whose miss stands in signoff/pending as `ensub:offgrid:CORNER/CELL/ARC/EDGE/TABLE/REGION`. The spread, from `ensub --config configs/ensub.toml check history` on the full run of 2026-12-20 (build/reports/history-full.md has every point):
 
-| corner | points | beyond the bound | heavy load, long hold slower by | light load, long hold slower by | largest |
+| corner | points (delays) | beyond the bound | heavy load, long hold slower by | light load, long hold slower by | largest |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 50 | 15 | 0.3 to 1.6 % | 1.3 to 45.5 % | einvp_2 TE fall at 1.5 ns, 2.94 fF: -36.4 ps against -19.8 ps |
-| tt_025C_1v28 | 48 | 15 | 0.2 to 2.6 % | 0.9 to 13.0 % | einvn_4 TE_B rise at 0.01 ns: 107.1 ps against 121.0 ps |
-| tt_025C_1v10 | 48 | 15 | 0.2 to 3.3 % | 0.7 to 14.6 % | einvn_4 TE_B rise at 0.01 ns: 230.6 ps against 264.3 ps |
-| tt_025C_0v95 | 48 | 13 | 0.1 to 4.2 % | 0.6 to 15.7 % | ebufn_2 TE_B rise at 0.01 ns: 864.6 ps against 1001 ps |
-| tt_025C_0v80 | 48 | 13 | 0.1 to 5.1 % | 0.8 to 17.3 % | ebufn_2 TE_B rise at 0.01 ns: 5.63 ns against 6.60 ns |
-| tt_025C_0v70 | 48 | 16 | 0.1 to 4.9 % | 0.6 to 17.9 % | ebufn_2 TE_B rise at 0.01 ns: 24.6 ns against 29.0 ns |
-| tt_025C_0v60 | 48 | 15 | 0.1 to 4.0 % | 0.6 to 17.8 % | ebufn_2 TE_B rise at 0.01 ns: 122.9 ns against 144.8 ns |
+| tt_025C_1v80 | 100 (50) | 30 | 0.3 to 2.0 % | 1.5 to 60.8 % | einvp_2 TE fall at 1.5 ns, 2.94 fF: -30.14 ps against -11.83 ps |
+| tt_025C_1v28 | 96 (48) | 28 | 0.2 to 2.7 % | 1.0 to 15.1 % | einvn_4 TE_B rise at 0.01 ns, 5.18 fF: 116.6 ps against 134.3 ps |
+| tt_025C_1v10 | 96 (48) | 29 | 0.2 to 2.9 % | 0.8 to 16.8 % | ebufn_2 TE_B rise at 0.01 ns, 3.25 fF: 303.1 ps against 354.0 ps |
+| tt_025C_0v95 | 96 (48) | 30 | 0.1 to 3.4 % | 0.7 to 17.8 % | ebufn_2 TE_B rise at 0.01 ns, 3.25 fF: 949 ps against 1118 ps |
+| tt_025C_0v80 | 96 (48) | 25 | 0.1 to 4.1 % | 0.9 to 18.7 % | ebufn_2 TE_B rise at 0.01 ns, 3.25 fF: 6.22 ns against 7.38 ns |
+| tt_025C_0v70 | 96 (48) | 27 | 0.1 to 4.0 % | 0.7 to 19.4 % | ebufn_2 TE_B rise at 0.01 ns, 3.25 fF: 27.2 ns against 32.5 ns |
+| tt_025C_0v60 | 110 (55) | 33 | 0.1 to 3.3 % | 0.7 to 19.2 % | ebufn_2 TE_B rise at 0.01 ns, 3.25 fF: 136 ns against 162 ns |
+| tt_025C_0v50 | 98 (49) | 26 | 0.1 to 2.2 % | 0.6 to 17.0 % | einvn_4 TE_B rise at 0.01 ns, 5.18 fF: 795 ns against 930 ns |
+| tt_025C_0v45 | 96 (48) | 25 | 0.1 to 1.7 % | 0.5 to 15.1 % | einvn_4 TE_B rise at 0.01 ns, 5.18 fF: 2.59 us against 2.98 us |
+| tt_025C_0v40 | 80 (40) | 19 | 0.1 to 1.1 % | 0.4 to 184.5 % | einvp_2 TE fall at 952.8 us, 2.94 fF: 8.70 us against 24.7 us |
+| tt_025C_0v35 | 54 (27) | 12 | 0.0 to 0.4 % | 0.2 to 9.7 % | einvn_4 TE_B rise at 0.01 ns, 5.18 fF: 34.3 us against 37.6 us |
 
-The kit corner's row counts the fixed einvn_4 point (`make run` at 8959259, 2026-12-20). Every other figure of that run's history check is the same as above. At the heavy load the inner node's charge is small beside the load, and the long hold is at most 5.1 percent slower. At the light load it grows to 18 percent on the rungs, mostly on the rising enable. The fixed einvp_2 point is 35.1 ps in the table and 46.3 ps after the long hold (+31.7 percent). The fixed einvn_4 point is 87.9 ps in the table and 93.6 ps after the long hold (+6.5 percent, 5.70 ps against a bound of 4.68 ps; `ensub --config configs/ci.toml check history`, 2026-12-20), against 92.75 ps in the review's own run. Both stand in signoff/pending. At tt_025C_1v80 the einvp cells' slow enable fall is negative, so there the percentage is large while the shift is 15 to 17 ps.
+The table is from `ensub check history` in `make run` at 5129408 on the rc_wires netlists (2026-12-22), run again on the same build after signoff/pending was judged on it; the earlier table was the C-only run at 8959259. Points counts hold the slews, and the ranges and the largest are over the delays. At 0.40 and 0.35 V the left-out enable arcs have no points. At the heavy load the inner node's charge is small beside the load, and the long hold is at most 4.1 percent slower. At the light load it grows to 19.4 percent on the rungs, mostly on the rising enable, and to 184.5 percent at einvp_2's enable fall at the top of its TE axis at 0.40 V, which this run found and did not examine further. The fixed einvp_2 point is 42.17 ps in the table and 54.35 ps after the long hold (+28.9 percent). The fixed einvn_4 point is 93.52 ps in the table and 100.23 ps after the long hold (+7.2 percent). Both stand in signoff/pending. Of the thirteen fixed points on the rungs, eight miss in this run and stand in signoff/pending with its figures, and five (ebufn_8's enable fall at 0.60 V, einvn_4's enable rise slew at 0.60 and 0.35 V, and einvp_2's enable rise and fall at 0.35 V) have no row: the first three are within the bound, and einvp_2's enable arc is left out at 0.35 V. ebufn_8's A to Z fall_transition at 0.35 V, 1.17e6 ns and 212.2 fF, the fixed case of `ensub check arcs`, is within the bound in this run (26 % of it), so its `ensub:offgrid:` row went. At tt_025C_1v80 the einvp cells' slow enable fall is negative, so there the percentage is large while the shift is at most 18.3 ps.
 
 ### Disable arcs
 
@@ -473,24 +477,22 @@ Per stage, against the ngspice arrival at each net of the path (build/checks/pat
 
 ### Ladder
 
-From the first cold full run (configs/ensub.toml, 2026-12-20): `ensub run` with six workers at commit 0779425 extracted the six cells, ran the device bench, characterised them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, wrote eleven libraries and ran the own checks in 63 minutes. Characterisation simulated 14 699 decks in 54 minutes (4 582 more came from the cache, repeats within the run). `bash ci/full_run.sh 6` then ran the two sign-offs, the stand-ins, coverage and the report on the same build in about 2 minutes, after the path check was run again with the changes of 45f2140 and 4bb4037 (Paths above).
-
-`make run WORKERS=6` on a fresh clone at 8959259 (2026-12-20, empty HOME) simulated the same 14 699 decks, and its paths report, its study report (plots included) and its ladder report came out the same as those of the first run but for the run line and the history count at tt_025C_1v80 (50 points, 15 beyond, with the fixed einvn_4 point). Its `ensub run` stage took 163 minutes, with a two-worker `make check` on the other cores for the first 53 of them. The run left `git status` clean. reports/ladder.md, reports/paths.md and reports/study.md are that run's reports. Both full runs used the C-only netlists, and none has been made on the `rc_wires` netlists yet. CI's ladder scope (einvn_1 and einvp_2 at 1.28, 0.50 and 0.40 V) runs on them.
+From the full run on the rc_wires netlists: a cold `make run WORKERS=8 REPORTS=reports` on a fresh clone at 5129408 (2026-12-22, eight workers on this machine's 8 cores) took 3 h 8 min. `ensub run` extracted the six cells, ran the device bench, characterised them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V (29 168 decks and 82 704 s of ngspice CPU in 174 minutes; 250 more from the cache), wrote eleven libraries and ran the own checks in 184 minutes; the sign-off stages, stand-ins, coverage, the ladder report and the study took 3.4 minutes more (reports/ci-budget.md). reports/ladder.md, reports/paths.md and reports/study.md are that run's reports; the ladder report and the paths report were written again on the same build after signoff/pending was judged on it. The two C-only full runs of 2026-12-20 (0779425 and 8959259, 14 699 decks each) are the ones this section quoted before.
 
 | figure | value |
 |---|---|
-| arcs left out | 40, each with a row in signoff/pending: 39 three_state_disable arcs (4 at 0.80 V, 5 at 0.70 V, all six cells' at every rung from 0.60 V down), 36 for their crossing probe and 3 after refinement, and einvp_8's three_state_enable arc at 0.35 V, whose enable fall missed a probe at 1.34 ms by 2.8 % after refinement (bound 2.5 %) |
-| slew axes cut | 6, each with an `ensub:cut:` row: einvp_2's A at 0.40 V above 0.835 ms; einvp_2's A and TE, einvp_8's A and TE and einvn_4's A at 0.35 V above 1.26, 1.65, 1.11, 1.42 and 1.11 ms |
-| crossings (missed) per rung | 6 (0) at 1.28, 1.10 and 0.95 V; 6 (3) at 0.80 V; 6 (5) at 0.70 V; 6 (6) at 0.60 and 0.50 V; 6 (5) at 0.45 V; 13 (7, and 6 above a cut) at 0.40 V; 65 (15, and 50 above a cut) at 0.35 V |
-| stand-in on the 684 failing arcs items of `signoff run signoff/ladder.toml -D scope=full` | 3431 comparisons, worst 99 % of the bound (einvn_4 TE_B to Z fall slew at 0.35 V, between points: 29.95 against 31.51 us); 33 items judged against our own bench under exact 'tool:' rows |
-| off-grid direct runs of every delay and slew table, eleven corners | 2096 comparisons, worst 78 % of the bound (+4.35 %, einvp_8 A to Z fall transition at 1.28 V); worst at 0.35 V 52 % |
-| disable tables against direct off-grid runs | 230 comparisons down to 0.70 V, worst 51 % of the bound; below 0.70 V every disable arc is left out, so there is no table to compare |
-| options: gmin, abstol and chgtol ten times smaller, and the step ten times smaller | 1156 comparisons on every corner, worst 25 % of the bound; 12 % at 0.40 V and 16 % at 0.35 V |
-| enable history | 148 of 522 points beyond 5 % or 2 ps, listed (`make run` at 8959259, with the fixed einvn_4 point of design review V1; 147 of 521 before it) |
-| bus paths | 175 of 528 cases beyond 10 %, listed |
+| arcs left out | 38, each with a row in signoff/pending: 31 three_state_disable arcs (3 at 0.80 V, 2 at 0.70 V and 0.60 V, all six cells' from 0.50 V down), 30 for their crossing probe and ebufn_8's at 0.80 V after refinement (+5.1 %); 4 three_state_enable arcs (einvp_8 at 0.40 V, ebufn_8, einvp_2 and einvp_8 at 0.35 V) and 3 A to Z arcs (ebufn_8 at 0.70 V, whose fall slew missed a probe at 371.8 ns by +10.6 %, and einvn_4 and einvp_8 at 0.35 V), each after refinement; einvp_8 keeps no timing arc at 0.35 V |
+| slew axes cut | 6, each with an `ensub:cut:` row: einvp_2's A at 0.40 V above 0.818 ms; einvn_4's A, einvp_2's A and TE and einvp_8's A and TE at 0.35 V above 0.953, 1.26, 1.57, 0.953 and 1.26 ms |
+| crossings (missed) per rung | 6 (0) at 1.28, 1.10 and 0.95 V; 6 (2) at 0.80, 0.70 and 0.60 V; 6 (6) at 0.50 and 0.45 V; 11 (7) at 0.40 V; 61 (30) at 0.35 V |
+| stand-in on the 686 failing arcs items of `signoff run signoff/ladder.toml -D scope=full` | 1355 comparisons, 40 beyond the bound at 42 items, worst 215 % of it (ebufn_2 TE_B to Z rise delay at 0.60 V: our table at load plus C_Z 215.0 ns against signoff's 240.8 ns); 17 items judged against our own bench under exact 'tool:' rows |
+| off-grid direct runs of every delay and slew table, eleven corners | 2002 comparisons, worst 50 % of the bound (+2.5 %, einvp_8 TE to Z rise transition at 0.45 V); worst at 0.35 V 35 % |
+| disable tables against direct off-grid runs | 302 comparisons down to 0.60 V, worst 49 % of the bound; from 0.50 V down every disable arc is left out, so there is no table to compare |
+| options: gmin, abstol and chgtol ten times smaller, and the step ten times smaller | 1710 comparisons on every corner, worst 53 % of the bound (einvn_1 A to Z fall at 0.35 V); 44 % at 0.40 V |
+| enable history | 284 of 1018 points beyond 5 % or 2 ps, listed (30 of 100 at tt_025C_1v80) |
+| bus paths | 166 of 504 cases beyond 10 %, listed; the cases of ebufn_8 at 0.70 V and of einvn_4 and einvp_8 at 0.35 V are not timed (below) |
 
-The 33 exact-item rows name arcs items whose signoff run differs from our bench for a reason other than the load offset. All but the two at 0.80 and 0.70 V lie at 0.50 V and below. signoff runs its arcs decks at reltol 1e-3 and abstol 9.52e-15 A, which is about the pfet_01v8_hvt off current there, and its enable bench lets Z float before the enable ramp; at 0.35 V Z drifts by up to 158 mV in its runs before the edge, against at most 13 mV when the same decks run with our options. Each row gives signoff's value, the value of the same deck rerun with our options and a ten times finer step, and our table's, and `ensub check arcs` judges the item against a direct run of our bench.
+The ladder sign-off has 686 failing arcs items (684 on the C-only run). 640 of them are the load offset of the wildcard 'tool:' rows, where our table at the item's load plus C_Z passes against signoff's value. Of the 30 exact rows that waited for this run at our simulator options, 16 named items that no longer fail, 10 named items that our table at load plus C_Z passes, so they went to the wildcard rows, and 4 stay with this run's figures: einvp_8's TE to Z fall transition at 0.70 V (signoff 17.01 ns, our bench and our table at the item's point 16.12 and 16.13 ns) and three enable rise delays at 0.40 and 0.35 V, where our bench at the item's point agrees with our table and signoff's value is 5.5 to 6.7 % slower. The 42 items that the stand-in misses (40 comparisons, one item can give two) are enable rise delays, our table 5.0 to 10.7 % faster than signoff's value, and five enable slews off either way, from 1.28 V down; each has its own row with its figure, and signoff notes that such a row cannot cover an accuracy miss, so those arcs have to be left out of the library. They are the stand-in stage's failure in the full run. Every timing arc of einvp_8 is left out at 0.35 V, and signoff's logic bench, with no delay to size its steps by, stops after 32 ns and finds Z still low; that item has its own row.
 
-Whole paths hold on the CI scope and on the six-cell design except one path. On synth/tristate_bus_inverting.v (einvp_2 and einvn_1, configs/ci_ladder.toml) all 12 cases are within 10 percent at 1.28 V (worst -9.4 %), 0.50 V (worst -8.7 %) and 0.40 V (worst -7.9 %) (`ensub check paths` on that configuration's libraries at 4bb4037, 2026-12-20). On synth/tristate_bus.v the smallest path (d1 through ebufn_2 onto bus_a, then einvn_1 to m) is 10.1 to 11.8 percent fast at eight of the ten rungs (-9.6 and -9.7 % at 0.50 and 0.45 V), against -8.4 percent at 1.80 V. bus_a carries a disabled ebufn_2 whose A is 0, the state in which its inner stack node follows the bus, which one Z pin capacitance cannot carry (the bus cases ensub:bus:CORNER/ebufn_2/1off/A0/rise). The largest path, 10.2 to 22.2 percent slow from 0.95 V down in the first pass, is within 4.6 percent at every corner now that the A to Z arc of the disabled einvp_2 on bus_b is disabled in OpenSTA (Paths above).
+Whole paths hold on the CI scope and on the six-cell design except one path and three rungs. On synth/tristate_bus.v the smallest path (d1 through ebufn_2 onto bus_a, then einvn_1 to m) is 10.2 to 12.2 percent fast (light or heavy setting) at all eight rungs where the design was timed, 1.28 to 0.80 V and 0.60 to 0.40 V, against -8.6 percent at 1.80 V. bus_a carries a disabled ebufn_2 whose A is 0, the state in which its inner stack node follows the bus, which one Z pin capacitance cannot carry (the bus cases ensub:bus:CORNER/ebufn_2/1off/A0/rise). At 0.70 V (ebufn_8) and 0.35 V (einvn_4 and einvp_8) the library holds no A to Z arc of a bus cell, so OpenSTA finds no path through it: `ensub check paths` fails there on writing the SDF of the design and on each of those cells' bus cases (`0 paths from a fall to z rise`).
 
-This miss of an accuracy gate is outside the CI scope and is not in signoff/pending, so `make run` ends with exit status 1. It stands in reports/ladder.md, reports/paths.md and the closing note of issue 10.
+These misses of accuracy gates are outside the CI scope and are not in signoff/pending but for the item rows above, so `make run` ends with exit status 1. They stand in reports/ladder.md, reports/paths.md and the closing note of issue 34.

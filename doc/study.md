@@ -48,11 +48,11 @@ An arc and corner pair "can stand in" for a column when every one of its points 
 
 ## Results
 
-From reports/study.md, written by `make run` at 8959259 (2026-12-20, six cells, every rung and the kit corner). `ensub study` at commit 6079421 on the build of the first cold full run of 2026-12-20 gave the same report.
+From reports/study.md, written by `make run` at 5129408 on the rc_wires netlists (2026-12-22, eight workers, six cells, every rung and the kit corner). The figures of the C-only full runs of 2026-12-20 (8959259) that this section quoted before are in the git history of this file.
 
-- The fitted λ is not a DIBL coefficient. The point-by-point Eq. 11 fit gives λ = 1.47 to 2.08, 15 to 17 times the paper's PTM value of 0.1. At the smallest slew and load the Eq. 13 fit gives a median λ of 2.09 (nfet_01v8 edges) and 2.08 (pfet_01v8_hvt edges), within 1.6 percent of 2 (1 + η) = 2.12 and 2.11 from the device bench. The fitted λ is therefore the gate drive (the 1) and the factor 2 of Eq. 11, and the DIBL share, 2η = 0.115 on nfet_01v8, is about 5 percent of it.
-- Over whole tables the model cannot stand in. Point by point from 0.50 V, no arc and corner pair outside the fit rungs has every point within 10 percent for any column (0 of 324). With the slew axis scaled, Eq. 11 stands in at 11 pairs, Eq. 13 at 12, Eq. 13 with the time-scaled fit at 20 (all at 0.45 V, inside the fit range) and the zero-fit ratio at 19 (16 at 0.45 V and 3 at 0.35 V). Even the time-scaled fit leaves 0.35 V about 9 percent fast in the median and 0.60 V 21 to 30 percent fast, because the delay's supply sensitivity is not one constant over the ladder.
-- At the smallest slew and load, the zero-fit ratio, which takes nothing from the cell, is the closest column below 0.50 V (median +2.0 percent on data arcs at 0.35 V, against −41.4 percent for Eq. 11). The pooled fit is pulled down by the slow-slew points, so Eq. 11 and Eq. 13 are fast there.
+- The fitted λ is not a DIBL coefficient. The point-by-point Eq. 11 fit gives λ = 1.32 to 2.14 (median 1.47 on nfet_01v8 edges and 1.69 on pfet_01v8_hvt edges), 15 to 17 times the paper's PTM value of 0.1 in the median. At the smallest slew and load the Eq. 13 fit gives a median λ of 2.08 on both devices' edges, within 1.6 percent of 2 (1 + η) = 2.12 and 2.11 from the device bench. The fitted λ is therefore the gate drive (the 1) and the factor 2 of Eq. 11, and the DIBL share, 2η = 0.115 on nfet_01v8, is about 5 percent of it.
+- Over whole tables the model cannot stand in. Point by point from 0.50 V, no arc and corner pair outside the fit rungs has every point within 10 percent for any column (0 of 324). With the slew axis scaled, Eq. 11 stands in at 9 pairs, Eq. 13 at 7, Eq. 13 with the time-scaled fit at 24 and the zero-fit ratio at 17. Even the time-scaled fit leaves 0.35 V 9 to 10 percent fast in the median and 0.60 V 41 to 45 percent fast, because the delay's supply sensitivity is not one constant over the ladder.
+- At the smallest slew and load, the zero-fit ratio, which takes nothing from the cell, is the closest column below 0.50 V (median +2.5 percent on data arcs at 0.35 V, against −45.3 percent for Eq. 11). The pooled fit is pulled down by the slow-slew points, so Eq. 11 and Eq. 13 are fast there.
 - Above threshold every column fails by orders of magnitude, because the delay no longer falls exponentially with the supply (reports/study/ladder-*.png).
 - Eq. 10 is not a negligible refinement of Eq. 11. It predicts a ratio near 1 below threshold (−97 percent at 0.35 V) and is undefined nowhere on these rungs.
 
@@ -60,11 +60,11 @@ Median and worst signed error point by point from 0.50 V, in percent:
 
 | corner | kind | Eq. 11 | Eq. 13 |
 |---|---|---|---|
-| tt_025C_0v60 | data | −18.4, −82.9 | −21.6, −83.6 |
-| tt_025C_0v60 | enable | −18.2, −83.5 | −21.5, −84.1 |
-| tt_025C_0v60 | disable | −29.9, +1608.1 | −32.7, +1539.8 |
-| tt_025C_0v35 | data | −36.2, +871.6 | −37.6, +850.5 |
-| tt_025C_0v35 | enable | −36.4, +927.1 | −37.8, +904.8 |
-| tt_025C_0v35 | disable | −7.3, +679.7 | −9.3, +662.8 |
+| tt_025C_0v60 | data | −16.3, −82.0 | −19.7, −82.7 |
+| tt_025C_0v60 | enable | −17.8, +88.1 | −21.1, −83.7 |
+| tt_025C_0v60 | disable | −32.1, +1033.1 | −34.8, +987.8 |
+| tt_025C_0v35 | data | −41.2, +816.3 | −42.5, +796.4 |
+| tt_025C_0v35 | enable | −37.3, +781.5 | −38.7, +762.4 |
+| tt_025C_0v35 | disable | −4.0, +678.1 | −6.1, +661.2 |
 
-The paper reports an average of 27.4 percent and a worst of 131.7 percent for Eq. 11, and 14.6 and 79.1 percent for Eq. 13 (its Table 2, a PTM 16 nm inverter with a step input and steps up to 50 mV). Over the rungs below Vth other than the fit rungs our averages are 64.9 and 64.7 percent from 0.50 V, and 32.2 and 32.4 percent from the rung 50 mV above. These are set beside each other for comparison only.
+The paper reports an average of 27.4 percent and a worst of 131.7 percent for Eq. 11, and 14.6 and 79.1 percent for Eq. 13 (its Table 2, a PTM 16 nm inverter with a step input and steps up to 50 mV). Over the rungs below Vth other than the fit rungs our averages are 60.1 and 59.9 percent from 0.50 V, and 34.9 and 34.9 percent from the rung 50 mV above. These are set beside each other for comparison only.

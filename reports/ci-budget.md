@@ -1,5 +1,39 @@
 # CI budget
 
+## The full run on the rc_wires netlists (issue 34)
+
+A cold `make run WORKERS=8 REPORTS=reports` in a fresh clone of 5129408 on this machine (8 cores, nothing else simulating beside it), 2026-12-22, started at 14:23:44 UTC and ended with exit status 1 after 3 h 7 min 53 s (GNU time; 84 987 s user and 2 459 s system CPU). This is the project's main job, not CI, so it is a benchmark and not a timed test. The characterisation counts are the runner's, from build/checks/ensub/characterise.json of that run: a deck's table points are the loads of a transition deck or the slews of a disable deck, and the CPU includes the pin decks.
+
+| corner | decks | table points | ngspice CPU (s) | CPU a table point (s) |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1135 | 7095 | 2073 | 0.292 |
+| tt_025C_1v28 | 1033 | 6459 | 2569 | 0.398 |
+| tt_025C_1v10 | 1208 | 7557 | 3084 | 0.408 |
+| tt_025C_0v95 | 1750 | 10550 | 5078 | 0.481 |
+| tt_025C_0v80 | 2421 | 14330 | 6805 | 0.475 |
+| tt_025C_0v70 | 2692 | 16005 | 8084 | 0.505 |
+| tt_025C_0v60 | 2951 | 17356 | 8138 | 0.469 |
+| tt_025C_0v50 | 3323 | 20710 | 9750 | 0.471 |
+| tt_025C_0v45 | 3711 | 22771 | 11676 | 0.513 |
+| tt_025C_0v40 | 4205 | 25317 | 11313 | 0.447 |
+| tt_025C_0v35 | 4739 | 29958 | 14134 | 0.472 |
+| all eleven corners | 29168 | 178108 | 82704 | 0.464 |
+
+250 more decks came from the cache (repeats within the run). The kit corner's 1135 decks are as many as the two-worker CI run of 467c013 below simulated there.
+
+| stage | wall time |
+|---|---|
+| install (pip, into an empty .venv) | 24 s |
+| `ensub run`: extraction, device bench and characterisation | 173.8 min |
+| `ensub run`: the eleven libraries and every own check (outcap 132 decks and 41 s of ngspice CPU; options 960 and 2145 s; arcs 501 and 510 s; disable 164 and 160 s; history, mapping, paths and resistance) | 10.3 min |
+| signoff run signoff/kit.toml | 146 s |
+| signoff run signoff/ladder.toml -D scope=full | 28 s |
+| stand-in on each report, coverage, ladder report | 15 s |
+| ensub study | 14 s |
+| whole run | 3 h 7 min 53 s |
+
+The C-only full run of 2026-12-20 (configs/ensub.toml at 0779425, six workers) simulated 14 699 decks and characterised in 54 minutes. On the rc_wires netlists, with the point counts of the step study, eight-load probe decks and refinement's centre selection, the same corners took 29 168 decks.
+
 ## Refinement's centre selection (issue 33)
 
 The kit configuration and the CI rungs were characterised with every cell centre probed and with the selected centres by `ensub report probes` (reports/probes.md: the report at 1568173 on 2026-12-21 with eight workers, rendered again at 467c013). Its counts are the runner's, for each way's whole characterisation of a corner: pins, tables, probes, disable and crossing decks. A deck that both ways need ran once, and each way is charged its recorded CPU. Full probing is the setting before this issue: the code of 467c013 with `[refinement] selection` empty.
