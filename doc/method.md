@@ -484,14 +484,14 @@ From the full run on the rc_wires netlists: a cold `make run WORKERS=8 REPORTS=r
 | arcs left out | 38, each with a row in signoff/pending: 31 three_state_disable arcs (3 at 0.80 V, 2 at 0.70 V and 0.60 V, all six cells' from 0.50 V down), 30 for their crossing probe and ebufn_8's at 0.80 V after refinement (+5.1 %); 4 three_state_enable arcs (einvp_8 at 0.40 V, ebufn_8, einvp_2 and einvp_8 at 0.35 V) and 3 A to Z arcs (ebufn_8 at 0.70 V, whose fall slew missed a probe at 371.8 ns by +10.6 %, and einvn_4 and einvp_8 at 0.35 V), each after refinement; einvp_8 keeps no timing arc at 0.35 V |
 | slew axes cut | 6, each with an `ensub:cut:` row: einvp_2's A at 0.40 V above 0.818 ms; einvn_4's A, einvp_2's A and TE and einvp_8's A and TE at 0.35 V above 0.953, 1.26, 1.57, 0.953 and 1.26 ms |
 | crossings (missed) per rung | 6 (0) at 1.28, 1.10 and 0.95 V; 6 (2) at 0.80, 0.70 and 0.60 V; 6 (6) at 0.50 and 0.45 V; 11 (7) at 0.40 V; 61 (30) at 0.35 V |
-| stand-in on the 686 failing arcs items of `signoff run signoff/ladder.toml -D scope=full` | 1355 comparisons, 40 beyond the bound at 42 items, worst 215 % of it (ebufn_2 TE_B to Z rise delay at 0.60 V: our table at load plus C_Z 215.0 ns against signoff's 240.8 ns); 17 items judged against our own bench under exact 'tool:' rows |
+| stand-in on the 686 failing arcs items of `signoff run signoff/ladder.toml -D scope=full` | 1365 comparisons with signoff/pending as judged on this run (the run's own stand-in stage, before that, made 1355), 40 beyond the bound at 39 items, worst 215 % of it (ebufn_2 TE_B to Z rise delay at 0.60 V: our table at load plus C_Z 215.0 ns against signoff's 240.8 ns); 7 items judged against our own bench under exact 'tool:' rows |
 | off-grid direct runs of every delay and slew table, eleven corners | 2002 comparisons, worst 50 % of the bound (+2.5 %, einvp_8 TE to Z rise transition at 0.45 V); worst at 0.35 V 35 % |
 | disable tables against direct off-grid runs | 302 comparisons down to 0.60 V, worst 49 % of the bound; from 0.50 V down every disable arc is left out, so there is no table to compare |
 | options: gmin, abstol and chgtol ten times smaller, and the step ten times smaller | 1710 comparisons on every corner, worst 53 % of the bound (einvn_1 A to Z fall at 0.35 V); 44 % at 0.40 V |
 | enable history | 284 of 1018 points beyond 5 % or 2 ps, listed (30 of 100 at tt_025C_1v80) |
 | bus paths | 166 of 504 cases beyond 10 %, listed; the cases of ebufn_8 at 0.70 V and of einvn_4 and einvp_8 at 0.35 V are not timed (below) |
 
-The ladder sign-off has 686 failing arcs items (684 on the C-only run). 640 of them are the load offset of the wildcard 'tool:' rows, where our table at the item's load plus C_Z passes against signoff's value. Of the 30 exact rows that waited for this run at our simulator options, 16 named items that no longer fail, 10 named items that our table at load plus C_Z passes, so they went to the wildcard rows, and 4 stay with this run's figures: einvp_8's TE to Z fall transition at 0.70 V (signoff 17.01 ns, our bench and our table at the item's point 16.12 and 16.13 ns) and three enable rise delays at 0.40 and 0.35 V, where our bench at the item's point agrees with our table and signoff's value is 5.5 to 6.7 % slower. The 42 items that the stand-in misses (40 comparisons, one item can give two) are enable rise delays, our table 5.0 to 10.7 % faster than signoff's value, and five enable slews off either way, from 1.28 V down; each has its own row with its figure, and signoff notes that such a row cannot cover an accuracy miss, so those arcs have to be left out of the library. They are the stand-in stage's failure in the full run. Every timing arc of einvp_8 is left out at 0.35 V, and signoff's logic bench, with no delay to size its steps by, stops after 32 ns and finds Z still low; that item has its own row.
+The ladder sign-off has 686 failing arcs items (684 on the C-only run). 640 of them are the load offset of the wildcard 'tool:' rows, where our table at the item's load plus C_Z passes against signoff's value. Of the 30 exact rows that waited for this run at our simulator options, 16 named items that no longer fail, 10 named items that our table at load plus C_Z passes, so they went to the wildcard rows, and 4 stay with this run's figures: einvp_8's TE to Z fall transition at 0.70 V (signoff 17.01 ns, our bench and our table at the item's point 16.12 and 16.13 ns) and three enable rise delays at 0.40 and 0.35 V, where our bench at the item's point agrees with our table and signoff's value is 5.5 to 6.7 % slower. Three items of einvp_2 at 0.40 V that the ladder-ci rows already judge against our bench get exact rows that refer to those. The 39 items that the stand-in misses (40 comparisons) are enable rise delays, our table 5.0 to 10.7 % faster than signoff's value, and enable slews at the other five comparisons, off either way, from 1.28 V down; each has its own row with its figure, and signoff notes that such a row cannot cover an accuracy miss, so those arcs have to be left out of the library. They are the stand-in stage's failure in the full run. Every timing arc of einvp_8 is left out at 0.35 V, and signoff's logic bench, with no delay to size its steps by, stops after 32 ns and finds Z still low; that item has its own row.
 
 Whole paths hold on the CI scope and on the six-cell design except one path and three rungs. On synth/tristate_bus.v the smallest path (d1 through ebufn_2 onto bus_a, then einvn_1 to m) is 10.2 to 12.2 percent fast (light or heavy setting) at all eight rungs where the design was timed, 1.28 to 0.80 V and 0.60 to 0.40 V, against -8.6 percent at 1.80 V. bus_a carries a disabled ebufn_2 whose A is 0, the state in which its inner stack node follows the bus, which one Z pin capacitance cannot carry (the bus cases ensub:bus:CORNER/ebufn_2/1off/A0/rise). At 0.70 V (ebufn_8) and 0.35 V (einvn_4 and einvp_8) the library holds no A to Z arc of a bus cell, so OpenSTA finds no path through it: `ensub check paths` fails there on writing the SDF of the design and on each of those cells' bus cases (`0 paths from a fall to z rise`).
 
