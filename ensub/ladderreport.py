@@ -115,10 +115,20 @@ def rung_rows(corner, cells, results):
     return rows
 
 
-def history_points(records, corner):
-    """The history points of one corner. A record of a pending row that matched no point carries no corner;
-    ensub check history fails on it, and here it is not a point."""
-    return [r for r in records if "corner" in r and r["corner"] == corner]
+HISTORY_PREFIX = "ensub:history:"
+
+
+def history_text(records, corner):
+    """The enable history cell of one corner: points beyond the bound of the points run, and the pending rows
+    of the corner that matched no point. Such a record carries only its key and verdict; ensub check history
+    fails on it, and the report names it rather than counting it as a point."""
+    points = [r for r in records if "corner" in r and r["corner"] == corner]
+    rows = [r for r in records if "corner" not in r
+            and r.get("key", "").startswith(f"{HISTORY_PREFIX}{corner}/")]
+    text = f"{sum(r['verdict'] in ('miss', 'listed miss') for r in points)} of {len(points)}"
+    if rows:
+        text += f" ({len(rows)} pending rows match no point)"
+    return text
 
 
 def render(run, corners, cells, results, checks, subtraction=()):
@@ -198,12 +208,11 @@ def render(run, corners, cells, results, checks, subtraction=()):
         name = corner["name"]
         paths = [r for r in checks["paths"]["paths"] if r["corner"] == name]
         bus = [r for r in checks["paths"]["bus"] if r["corner"] == name]
-        points = history_points(checks["history"]["points"], name)
         top = max(paths, key=lambda r: abs(r["error_pct"])) if paths else None
         worst = f"{top['error_pct']:+.1f} % ({top['setting']} {top['case']})" if top else "not run"
         lines.append(f"| {name} | {sum(r['passed'] for r in paths)} of {len(paths)} | {worst} "
                      f"| {sum(r['verdict'] in ('miss', 'listed miss') for r in bus)} of {len(bus)} "
-                     f"| {sum(r['verdict'] in ('miss', 'listed miss') for r in points)} of {len(points)} |")
+                     f"| {history_text(checks['history']['points'], name)} |")
     return "\n".join(lines) + "\n"
 
 

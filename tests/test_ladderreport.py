@@ -64,11 +64,13 @@ def test_a_left_out_arc_without_a_miss_fails():
         worst_miss({"related_pin": "A", "pin": "Z", "timing_type": "combinational", "misses": {"rise": []}})
 
 
-def test_history_points_skip_a_pending_row_without_a_point():
-    # make run at 5129408 stopped here with a KeyError on such a record (a stale row of ensub check history)
+def test_history_text_names_a_pending_row_without_a_point():
+    # make run at 5129408 stopped in ensub report ladder with a KeyError on such a record (a stale row of
+    # ensub check history); the report now names it beside the points of its corner
     records = [{"key": "ensub:history:tt_025C_0v35/einvp_2/TE-Z/fall/slow-light", "verdict": "row without a point"},
                {"key": "a", "verdict": "listed miss", "corner": "tt_025C_0v35"},
-               {"key": "b", "verdict": "pass", "corner": "tt_025C_0v40"}]
-    assert [r["key"] for r in ladderreport.history_points(records, "tt_025C_0v35")] == ["a"]
-    assert [r["key"] for r in ladderreport.history_points(records[::-1], "tt_025C_0v40")] == ["b"]
-    assert ladderreport.history_points(records, "tt_025C_1v80") == []
+               {"key": "b", "verdict": "pass", "corner": "tt_025C_0v35"},
+               {"key": "c", "verdict": "pass", "corner": "tt_025C_0v40"}]
+    assert ladderreport.history_text(records, "tt_025C_0v35") == "1 of 2 (1 pending rows match no point)"
+    assert ladderreport.history_text(records[::-1], "tt_025C_0v40") == "0 of 1"
+    assert ladderreport.history_text(records, "tt_025C_1v80") == "0 of 0"

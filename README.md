@@ -10,7 +10,7 @@ The project's main job is the full run:
 make run      # installs into .venv and runs ci/full_run.sh: every corner, library and own check, then both sign-offs
 ```
 
-It extracts the six cells, runs the device bench, characterises them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, writes every library, runs every own check, then `signoff run signoff/kit.toml` and `signoff run signoff/ladder.toml -D scope=full`, the stand-in on both reports, `ensub check coverage`, `ensub report ladder` and `ensub study`. Every stage runs, and the exit status is 1 when any failed. On this machine (8 cores) a cold `make run WORKERS=8 REPORTS=reports` on a fresh clone at 5129408 (2026-12-22, the rc_wires netlists) took 3 h 8 min: `ensub run` took 184 minutes, 174 of them in extraction, the device bench and characterisation, which simulated 29 168 decks (250 more from the cache, repeats within the run) in 82 704 s of ngspice CPU; the sign-off stages, the stand-ins, coverage, the ladder report and the study after it took 3.4 minutes (reports/ci-budget.md; reports/ladder.md, paths.md and study.md are that run's reports). It ends with exit status 1 today. Stages that failed in that run: `ensub check paths` (the smallest path of the six-cell design 10.2 to 12.2 percent fast at eight of the ten rungs, and OpenSTA finds no path through the bus cells whose A to Z arc is left out, ebufn_8 at 0.70 V and einvn_4 and einvp_8 at 0.35 V), the stand-in on the ladder's sign-off report (39 enable items where our table misses signoff's value at load plus C_Z), `ensub check history`, `ensub check arcs` and `ensub check coverage` on the pending rows of the earlier C-only run, since judged again, `ensub report ladder` (it stopped with a KeyError on a history record of a pending row without a point; it now leaves such a record out, which ensub check history fails on) and `signoff run signoff/ladder.toml -D scope=full` (SIGNOFF FAIL on einvp_8's logic at 0.35 V, where every timing arc of the cell is left out). With signoff/pending judged on that run, history, arcs, coverage and the ladder report pass on the same build and the ladder sign-off is OPEN; the path check and the ladder stand-in still fail (doc/method.md, Ladder).
+It extracts the six cells, runs the device bench, characterises them at tt_025C_1v80 and at the ten rungs from 1.28 to 0.35 V, writes every library, runs every own check, then `signoff run signoff/kit.toml` and `signoff run signoff/ladder.toml -D scope=full`, the stand-in on both reports, `ensub check coverage`, `ensub report ladder` and `ensub study`. Every stage runs, and the exit status is 1 when any failed. On this machine (8 cores) a cold `make run WORKERS=8 REPORTS=reports` on a fresh clone at 5129408 (2026-12-22, the rc_wires netlists) took 3 h 8 min: `ensub run` took 184 minutes, 174 of them in extraction, the device bench and characterisation, which simulated 29 168 decks (250 more from the cache, repeats within the run) in 82 704 s of ngspice CPU; the sign-off stages, the stand-ins, coverage, the ladder report and the study after it took 3.4 minutes (reports/ci-budget.md; reports/ladder.md, paths.md and study.md are that run's reports). It ends with exit status 1 today. Stages that failed in that run: `ensub check paths` (the smallest path of the six-cell design 10.2 to 12.2 percent fast at eight of the ten rungs, and OpenSTA finds no path through the bus cells whose A to Z arc is left out, ebufn_8 at 0.70 V and einvn_4 and einvp_8 at 0.35 V), the stand-in on the ladder's sign-off report (39 enable items where our table misses signoff's value at load plus C_Z), `ensub check history`, `ensub check arcs` and `ensub check coverage` on the pending rows of the earlier C-only run, since judged again, `ensub report ladder` (it stopped with a KeyError on a history record of a pending row without a point; it now names such rows beside the rung's points, and ensub check history fails on them) and `signoff run signoff/ladder.toml -D scope=full` (SIGNOFF FAIL on einvp_8's logic at 0.35 V, where every timing arc of the cell is left out). With signoff/pending judged on that run, history, arcs, coverage and the ladder report pass on the same build and the ladder sign-off is OPEN; the path check and the ladder stand-in still fail (doc/method.md, Ladder).
 
 Every report of `make run` goes under build/reports/, so the checkout stays as it was cloned. `make run REPORTS=reports` writes the committed reports (reports/paths.md, ladder.md, study.md and study/) in place, each naming the run (`RUN=TEXT` names it, by default the commit and the date). A report written outside the build folder without a run named is refused.
 

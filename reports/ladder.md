@@ -271,13 +271,13 @@ Every rung is tt at 25 C. The slew axis of each input pin is the kit's seven poi
 | tt_025C_1v28 | 121 % of the bound over 158 (sky130_fd_sc_hd__ebufn_8/tt_025C_1v28/delay/TE_B-Z~neg/rise/between: 317.7 against 338.2 ps) | 43 % of the bound over 192 (sky130_fd_sc_hd__ebufn_2 A-Z/combinational/rise rise_transition at 5.714 ns, 8.29 fF: 305.5 against 299 ps) | 43 % of the bound over 50 (sky130_fd_sc_hd__einvn_4 TE_B-Z/three_state_disable/fall at 0.0878 ns, 12.18 fF: 17.96 against 18.82 ps) | 24 % of the bound over 180 (sky130_fd_sc_hd__einvp_2 TE-Z/three_state_enable/rise slew (tenth step, largest slew): 153.7 against 151.8 ps) |
 | tt_025C_1v10 | 197 % of the bound over 140 (sky130_fd_sc_hd__ebufn_8/tt_025C_1v10/slew/TE_B-Z~neg/rise/between: 691.4 against 629.5 ps) | 41 % of the bound over 192 (sky130_fd_sc_hd__ebufn_8 TE_B-Z/three_state_enable/fall fall_transition at 5.714 ns, 18.93 fF: 185.7 against 182 ps) | 47 % of the bound over 50 (sky130_fd_sc_hd__einvn_1 TE_B-Z/three_state_disable/rise at 13.17 ns, 6.362 fF: 2851 against 2920 ps) | 27 % of the bound over 180 (sky130_fd_sc_hd__einvp_2 TE-Z/three_state_enable/rise slew (tenth step, largest slew): 318.3 against 314 ps) |
 | tt_025C_0v95 | 182 % of the bound over 140 (sky130_fd_sc_hd__ebufn_8/tt_025C_0v95/delay/TE_B-Z~neg/rise: 1336 against 1470 ps) | 49 % of the bound over 192 (sky130_fd_sc_hd__ebufn_8 TE_B-Z/three_state_enable/fall fall_transition at 30.36 ns, 263.2 fF: 2176 against 2123 ps) | 40 % of the bound over 50 (sky130_fd_sc_hd__einvn_1 TE_B-Z/three_state_disable/rise at 30.36 ns, 55.2 fF: 8553 against 8727 ps) | 32 % of the bound over 180 (sky130_fd_sc_hd__ebufn_2 A-Z/combinational/rise slew (tenth step, largest slew): 1238 against 1219 ps) |
-| tt_025C_0v80 | 199 % of the bound over 117 (sky130_fd_sc_hd__ebufn_8/tt_025C_0v80/delay/TE_B-Z/rise: 7797 against 8656 ps) | 46 % of the bound over 192 (sky130_fd_sc_hd__einvn_1 TE_B-Z/three_state_enable/rise rise_transition at 445.2 ns, 55.2 fF: 1.811e+05 against 1.77e+05 ps) | 41 % of the bound over 28 (sky130_fd_sc_hd__einvp_8 TE-Z/three_state_disable/rise at 0.0618 ns, 277.5 fF: 56.96 against 58.16 ps) | 29 % of the bound over 162 (sky130_fd_sc_hd__ebufn_2 A-Z/combinational/rise slew (tenth step, largest slew): 7358 against 7254 ps) |
+| tt_025C_0v80 | 199 % of the bound over 118 (sky130_fd_sc_hd__ebufn_8/tt_025C_0v80/delay/TE_B-Z/rise: 7797 against 8656 ps) | 46 % of the bound over 192 (sky130_fd_sc_hd__einvn_1 TE_B-Z/three_state_enable/rise rise_transition at 445.2 ns, 55.2 fF: 1.811e+05 against 1.77e+05 ps) | 41 % of the bound over 28 (sky130_fd_sc_hd__einvp_8 TE-Z/three_state_disable/rise at 0.0618 ns, 277.5 fF: 56.96 against 58.16 ps) | 29 % of the bound over 162 (sky130_fd_sc_hd__ebufn_2 A-Z/combinational/rise slew (tenth step, largest slew): 7358 against 7254 ps) |
 | tt_025C_0v70 | 212 % of the bound over 119 (sky130_fd_sc_hd__einvp_2/tt_025C_0v70/delay/TE-Z~pos/rise: 3.944e+04 against 4.411e+04 ps) | 45 % of the bound over 176 (sky130_fd_sc_hd__ebufn_2 TE_B-Z/three_state_enable/fall fall_transition at 857.1 ns, 90.45 fF: 5.174e+04 against 5.061e+04 ps) | 48 % of the bound over 36 (sky130_fd_sc_hd__einvn_4 TE_B-Z/three_state_disable/rise at 857.1 ns, 170.5 fF: 2.578e+05 against 2.641e+05 ps) | 30 % of the bound over 156 (sky130_fd_sc_hd__einvp_8 TE-Z/three_state_enable/rise slew (tenth step, largest slew): 2.546e+04 against 2.509e+04 ps) |
 | tt_025C_0v60 | 215 % of the bound over 162 (sky130_fd_sc_hd__ebufn_2/tt_025C_0v60/delay/TE_B-Z~neg/rise: 2.15e+05 against 2.408e+05 ps) | 40 % of the bound over 192 (sky130_fd_sc_hd__einvn_4 TE_B-Z/three_state_enable/fall fall_transition at 5453 ns, 170.5 fF: 3.479e+05 against 3.411e+05 ps) | 47 % of the bound over 36 (sky130_fd_sc_hd__ebufn_2 TE_B-Z/three_state_disable/rise at 4554 ns, 8.29 fF: 1.528e+06 against 1.564e+06 ps) | 26 % of the bound over 168 (sky130_fd_sc_hd__ebufn_2 A-Z/combinational/rise slew (tenth step, largest slew): 2.081e+05 against 2.054e+05 ps) |
-| tt_025C_0v50 | 189 % of the bound over 156 (sky130_fd_sc_hd__einvn_4/tt_025C_0v50/delay/TE_B-Z/rise: 1.272e+06 against 1.405e+06 ps) | 48 % of the bound over 192 (sky130_fd_sc_hd__einvp_2 TE-Z/three_state_enable/rise rise_transition at 5.577e+04 ns, 8.171 fF: 2.467e+06 against 2.409e+06 ps) | nothing compared | 24 % of the bound over 144 (sky130_fd_sc_hd__einvp_2 TE-Z/three_state_enable/rise slew (tenth step, largest slew): 1.563e+06 against 1.544e+06 ps) |
-| tt_025C_0v45 | 157 % of the bound over 143 (sky130_fd_sc_hd__einvn_1/tt_025C_0v45/slew/TE_B-Z/rise: 1.45e+07 against 1.345e+07 ps) | 50 % of the bound over 192 (sky130_fd_sc_hd__einvp_8 TE-Z/three_state_enable/rise rise_transition at 1.286e+05 ns, 18.92 fF: 5.124e+06 against 5e+06 ps) | nothing compared | 29 % of the bound over 144 (sky130_fd_sc_hd__einvn_4 TE_B-Z/three_state_enable/fall slew (tenth step, largest slew): 4.271e+06 against 4.211e+06 ps) |
-| tt_025C_0v40 | 121 % of the bound over 142 (sky130_fd_sc_hd__ebufn_2/tt_025C_0v40/delay/TE_B-Z/rise/between: 2.277e+07 against 2.423e+07 ps) | 40 % of the bound over 176 (sky130_fd_sc_hd__einvn_1 TE_B-Z/three_state_enable/fall fall_transition at 8.179e+05 ns, 55.2 fF: 5.598e+07 against 5.488e+07 ps) | nothing compared | 44 % of the bound over 132 (sky130_fd_sc_hd__einvp_2 TE-Z/three_state_enable/rise slew (tenth step, largest slew): 2.345e+07 against 2.294e+07 ps) |
-| tt_025C_0v35 | 70 % of the bound over 78 (sky130_fd_sc_hd__einvn_4/tt_025C_0v35/delay/TE_B-Z/rise/between: 8.782e+08 against 9.099e+08 ps) | 35 % of the bound over 114 (sky130_fd_sc_hd__einvn_1 A-Z/combinational/rise rise_transition at 1.885e+06 ns, 55.2 fF: 1.344e+09 against 1.321e+09 ps) | nothing compared | 53 % of the bound over 84 (sky130_fd_sc_hd__einvn_1 A-Z/combinational/fall delay (tenth step, largest slew): 5.526e+06 against 5.383e+06 ps) |
+| tt_025C_0v50 | 189 % of the bound over 158 (sky130_fd_sc_hd__einvn_4/tt_025C_0v50/delay/TE_B-Z/rise: 1.272e+06 against 1.405e+06 ps) | 48 % of the bound over 192 (sky130_fd_sc_hd__einvp_2 TE-Z/three_state_enable/rise rise_transition at 5.577e+04 ns, 8.171 fF: 2.467e+06 against 2.409e+06 ps) | nothing compared | 24 % of the bound over 144 (sky130_fd_sc_hd__einvp_2 TE-Z/three_state_enable/rise slew (tenth step, largest slew): 1.563e+06 against 1.544e+06 ps) |
+| tt_025C_0v45 | 157 % of the bound over 144 (sky130_fd_sc_hd__einvn_1/tt_025C_0v45/slew/TE_B-Z/rise: 1.45e+07 against 1.345e+07 ps) | 50 % of the bound over 192 (sky130_fd_sc_hd__einvp_8 TE-Z/three_state_enable/rise rise_transition at 1.286e+05 ns, 18.92 fF: 5.124e+06 against 5e+06 ps) | nothing compared | 29 % of the bound over 144 (sky130_fd_sc_hd__einvn_4 TE_B-Z/three_state_enable/fall slew (tenth step, largest slew): 4.271e+06 against 4.211e+06 ps) |
+| tt_025C_0v40 | 121 % of the bound over 143 (sky130_fd_sc_hd__ebufn_2/tt_025C_0v40/delay/TE_B-Z/rise/between: 2.277e+07 against 2.423e+07 ps) | 40 % of the bound over 176 (sky130_fd_sc_hd__einvn_1 TE_B-Z/three_state_enable/fall fall_transition at 8.179e+05 ns, 55.2 fF: 5.598e+07 against 5.488e+07 ps) | nothing compared | 44 % of the bound over 132 (sky130_fd_sc_hd__einvp_2 TE-Z/three_state_enable/rise slew (tenth step, largest slew): 2.345e+07 against 2.294e+07 ps) |
+| tt_025C_0v35 | 70 % of the bound over 83 (sky130_fd_sc_hd__einvn_4/tt_025C_0v35/delay/TE_B-Z/rise/between: 8.782e+08 against 9.099e+08 ps) | 35 % of the bound over 114 (sky130_fd_sc_hd__einvn_1 A-Z/combinational/rise rise_transition at 1.885e+06 ns, 55.2 fF: 1.344e+09 against 1.321e+09 ps) | nothing compared | 53 % of the bound over 84 (sky130_fd_sc_hd__einvn_1 A-Z/combinational/fall delay (tenth step, largest slew): 5.526e+06 against 5.383e+06 ps) |
 
 ## Disable subtraction
 
