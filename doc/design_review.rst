@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, V1 to V4 from the review of main at 53cd31e, X1 to X4 from the review of the resistance change, T1 to T3 from the review of main at 11fdb21 and the work on it, and K1 to K7 from the review of the deck-cost change at 2e0eb39 (K5 belongs to the enable history and is not yet built).
+The plan was reviewed before design work by readings that each worked concrete failing cases through it. The table keeps each finding, what was done about it and what covers it now. Findings R8 to R11 came from the first characterisation of einvp_2 and ebufn_2, C1 to C3 from a second reading of the plan, D1 and D2 from the first disable runs on all six cells, P1 to P3 from the first mapping and timed paths, B1 from a probe of a shared bus (design review L6), B2 from the handover and light-state bus stages, L1 to L5 from the review of the ladder, study and CharLib plan, S1 to S3 from the first runs of the subthreshold rungs, V1 to V4 from the review of main at 53cd31e, X1 to X4 from the review of the resistance change, T1 to T3 from the review of main at 11fdb21 and the work on it, and K1 to K7 from the review of the deck-cost change at 2e0eb39 (K5 belongs to the enable history and is not yet built).
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +91,10 @@ The plan was reviewed before design work by readings that each worked concrete f
      - high
      - Bus paths with one and three disabled copies of every cell, in both states, in the path check. The mean and the largest full-swing charge as Z capacitance failed the kit median (12.1 % and 16.9 %) and left arcs out, so the rail value stays. The 22 bus cases that miss stand in the pending list with their errors.
      - ``ensub check paths`` (bus section of reports/paths.md); ``ensub check busload``; pending rows ``ensub:bus:*``.
+   * - B2. Handover and light-state bus paths into the next stage, tt_025C_1v80: 10.3 to 17.7 % fast.
+     - high
+     - Not mended: a net load has no edge in OpenSTA. Listed with the attempts.
+     - ``ensub check paths`` bus stages; ``ensub:bus:`` rows.
    * - L1. A per-cell cut of the slew axis at the first sign change leaves the subthreshold rungs with the kit's 1.5 ns range, because the einvp_2 0 to Z delay turns negative near 0.8 ns at 0.40 V.
      - high
      - The slew axis is set per input pin: the kit's seven points plus points at the kit's ratio until the cell's largest A to Z output slew at the largest load is covered. Every crossing gets a probe at its interpolated zero, and the axis ends below a crossing only where a data or enable probe misses. A disable arc that misses is left out at that rung without a cut.

@@ -99,6 +99,11 @@ def row_key(corner, case):
     return f"{ROW_PREFIX}{corner}/{case.path}/{case.end_edge}"
 
 
+def result_key(result):
+    """A bus stage (ensub.busstage) names its own row; a bus case is keyed by its end edge at z."""
+    return getattr(result, "key", None) or row_key(result.corner, result.case)
+
+
 @dataclass
 class Judgement:
     key: str
@@ -116,7 +121,7 @@ def judge(results, rows, corners, cells):
     judgements = []
     seen = set()
     for result in results:
-        key = row_key(result.corner, result.case)
+        key = result_key(result)
         seen.add(key)
         if result.passed:
             verdict = "row without a miss" if key in keyed else "pass"

@@ -153,12 +153,17 @@ def _length(text, unit_scale):
     return value * unit_scale
 
 
-def kit_subckt(kit, cell):
+def kit_subckt_text(kit, cell):
+    """The cell's .subckt block of the kit's SPICE view, as written there."""
     text = kit.spice.read_text()
     block = re.search(rf"^\.subckt {re.escape(cell)} .*?^\.ends", text, re.M | re.S | re.I)
     if not block:
         raise KitError(f"{cell} not in {kit.spice}")
-    return parse_subckts(block.group(0))[cell]
+    return block.group(0)
+
+
+def kit_subckt(kit, cell):
+    return parse_subckts(kit_subckt_text(kit, cell))[cell]
 
 
 # LIBERTY

@@ -254,14 +254,16 @@ def tcl_cases(cases, disabled=None):
     return " ".join(items)
 
 
-def run_sta(mode, library, netlist, top, setting, cases, sdf, log, disabled=None):
+def run_sta(mode, library, netlist, top, setting, cases, sdf, log, disabled=None, net_loads=()):
     """sta/paths.tcl in write, read or time mode (time: the cases with case analysis, no SDF), with the
-    arcs of disabled (case name to (instance, from, to)) disabled for their case; returns the full output."""
+    arcs of disabled (case name to (instance, from, to)) disabled for their case and the wire loads of
+    net_loads ((net, pF), ...) on internal nets; returns the full output."""
     if shutil.which("sta") is None:
         raise PathError("sta is not on PATH")
     environment = dict(os.environ, ENSUB_LIBERTY=str(Path(library).resolve()), ENSUB_TOP=top,
                        ENSUB_NETLIST=str(Path(netlist).resolve()), ENSUB_INPUT_SLEW=fmt(setting.input_slew),
                        ENSUB_LOADS=" ".join(f"{port} {fmt(load)}" for port, load in setting.loads),
+                       ENSUB_NET_LOADS=" ".join(f"{net} {fmt(load)}" for net, load in net_loads),
                        ENSUB_CASES=tcl_cases(cases, disabled), ENSUB_SDF=str(Path(sdf).resolve()) if sdf else "",
                        ENSUB_MODE=mode)
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], capture_output=True, text=True,

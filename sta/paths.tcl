@@ -4,6 +4,7 @@
 #   ENSUB_TOP         its top module
 #   ENSUB_INPUT_SLEW  input transition on every input, ns
 #   ENSUB_LOADS       port load pairs, pF: {m 0.005 q 0.01 ...}
+#   ENSUB_NET_LOADS   wire load pairs on internal nets, pF, or empty
 #   ENSUB_CASES       {name start start_edge end end_edge {held_port value ...}} for each case
 #   ENSUB_SDF         the SDF to write (write mode) or to read (read mode)
 #   ENSUB_MODE        write: cases with case analysis, then every case without it, then write_sdf;
@@ -19,6 +20,9 @@ set_cmd_units -time ns -capacitance pF
 set_input_transition $::env(ENSUB_INPUT_SLEW) [all_inputs]
 foreach {port load} $::env(ENSUB_LOADS) {
     set_load $load [get_ports $port]
+}
+foreach {net load} $::env(ENSUB_NET_LOADS) {
+    set_load $load [get_nets $net]
 }
 
 proc edge_name {path} {

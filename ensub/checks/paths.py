@@ -7,14 +7,16 @@ import math
 import struct
 from dataclasses import asdict, dataclass
 
-from ..bus import (COUNTS, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, driver_pins, failed, judge,
+from ..bus import (COUNTS, ROW_PREFIX, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, driver_pins, failed, judge,
                    verilog)
+from ..busstage import CASES as STAGE_CASES, DRIVE_EDGE, DRIVE_RESISTANCE, RELEASE, TAKEOVER, WIRE, StageResult, load_pin_capacitance, spice_values, \
+    stage_job, stage_netlist, sta_values
 from ..extract import ExtractError
 from ..kit import KitError
 from ..libread import LibraryError, read_library
 from ..outputs import report_path
 from ..pending import PENDING, gives_figure, read_pending
-from ..paths import (BOUND_PCT, SDF_ARRIVAL_PS, SUM_PCT, PathError, PathResult, arc_sum, case_problems,
+from ..paths import (BOUND_PCT, SDF_ARRIVAL_PS, SUM_PCT, PathError, PathResult, Setting, arc_sum, case_problems,
                      design_paths, disabled_arcs, parse_annotation, parse_sta, path_jobs, run_sta, worst_path)
 from ..runner import TIME_UNIT, Runner, RunError
 from ..spice import SpiceError
@@ -243,6 +245,38 @@ def corner_bus(project, corner, header, cells, netlists, runner, library):
     return results, problems
 
 
+def corner_stages(project, corner, header, cells, netlists, runner, library):
+    """The bus stages of busstage.CASES: ngspice first, then OpenSTA at the input slew that ngspice
+    measured at the start pin, on the written library and on the kit's."""
+    library_path = project.library(corner)
+    folder = project.build / "paths" / corner["name"] / "stage"
+    folder.mkdir(parents=True, exist_ok=True)
+    by_name = {cell.name: cell for cell in cells}
+    stages = [stage_netlist(case, by_name, library) for case in STAGE_CASES]
+    jobs = [stage_job(project.kit, project.config, corner, header, stage, netlists) for stage in stages]
+    values = runner.run(jobs, f"{corner['name']} bus stages")
+    receiver_load = load_pin_capacitance(project.kit) + WIRE / 1e-12
+    results = []
+    for stage, job, value in zip(stages, jobs, values):
+        spice = spice_values(value, job.names)
+        path = folder / f"{stage.netlist.module}.v"
+        path.write_text(verilog(stage.netlist))
+        setting = Setting("stage", spice["s_in"], (("out", receiver_load),))
+        cases = [stage.sta_case]
+        disabled = {stage.sta_case.name: disabled_arcs(stage.netlist, cells, stage.sta_case.held)}
+        timed = {}
+        libraries = [("ours", library_path)]
+        if corner["name"] in project.kit.liberty_name:
+            libraries.append(("kit", project.kit.liberty))
+        for tag, liberty in libraries:
+            output = run_sta("time", liberty, path, stage.netlist.module, setting, cases, None,
+                             folder / f"sta-{tag}.{stage.netlist.module}.log", disabled, (("bus", WIRE / 1e-12),))
+            sta = parse_sta(output, cases, ("cased",))[("cased", stage.sta_case.name)]
+            timed[tag] = sta_values(sta, stage.sta_case.start)
+        results.append(StageResult(corner["name"], stage.case, spice, timed["ours"], timed.get("kit")))
+    return results
+
+
 def table(results):
     lines = ["| corner | setting | path | start | end | STA (ps) | ngspice (ps) | error | STA on the kit's library (ps) "
              "| its error |",
@@ -373,11 +407,49 @@ Largest error: {top.error_pct:+.1f} % ({top.corner} {top.case.name}); {len(misse
 """
 
 
+def stage_table(results, judgements):
+    lines = ["| case | receiver | input slew (ps) | stage onto the bus, ngspice / STA (ps) | bus slew, ngspice / STA (ps) "
+             "| path, ngspice / STA (ps) | error | STA on the kit's library (ps) | its error | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for r, judgement in zip(results, judgements):
+        spice, sta = r.spice, r.sta
+        if r.kit is None:
+            kit = "| not run | "
+        else:
+            kit = f"| {r.kit['path'] * 1000:.1f} | {(r.kit['path'] - r.spice_path) / r.spice_path * 100:+.1f} % "
+        lines.append(f"| {r.case.path} {r.case.bus_edge} | {r.case.receiver} | {spice['s_in'] * 1000:.1f} "
+                     f"| {r.spice_stage * 1000:.1f} / {sta['stage'] * 1000:.1f} "
+                     f"| {spice['s_bus'] * 1000:.1f} / {sta['bus_slew'] * 1000:.1f} "
+                     f"| {r.spice_path * 1000:.1f} / {sta['path'] * 1000:.1f} | {r.error_pct:+.1f} % {kit}"
+                     f"| {judgement.verdict} |")
+    return "\n".join(lines)
+
+
+def stage_section(stages, judgements):
+    if not stages:
+        return ""
+    return f"""
+## Bus stages
+
+At {stages[0].corner} only. Each driver takes a bus whose other drivers are its own cell, and the bus feeds
+the A pin of the other sample cell, enabled, whose output carries {WIRE * 1e15:g} fF and a kit inv_1. In a
+handover a twin drives the bus to the other level, its enable is released at {RELEASE * 1e9:g} ns, and at
+{TAKEOVER * 1e9:g} ns the driver under test, disabled from the start, is enabled (three_state_enable arc). In
+the light state the driver drives the bus from A beside one or three disabled copies whose A is held. The
+start pin is driven from an ideal {DRIVE_EDGE * 1e12:g} ps edge through {DRIVE_RESISTANCE:g} ohm and a kit inv_2
+and inv_1, the bus carries {WIRE * 1e15:g} fF of wire, and OpenSTA times the path at the input slew that
+ngspice measured there. The path runs from 50 % of the start pin to 50 % of the receiver's output; the bound
+is {BOUND_PCT:g} % per path, and a miss stands in signoff/pending under {ROW_PREFIX}CORNER/CASE/EDGE/RECEIVER.
+
+{stage_table(stages, judgements)}
+"""
+
+
 def main(project, arguments, pending=PENDING):
     run = getattr(arguments, "run", None)
     output = report_path(getattr(arguments, "output", None), project.build, "paths.md", run)
     failures = []
-    results, bus, sums, sdfs, designs = [], [], [], [], []
+    results, bus, stages, sums, sdfs, designs = [], [], [], [], [], []
     ran = []
     cells = []
     try:
@@ -409,11 +481,16 @@ def main(project, arguments, pending=PENDING):
                 failures += [f"{corner['name']} bus paths: {problem}" for problem in problems]
             except (PathError, CheckError, RunError, SpiceError) as error:
                 failures.append(f"{corner['name']} bus paths: {error}")
+            if corner["name"] == project.kit_corner()["name"]:
+                try:
+                    stages += corner_stages(project, corner, header, cells, netlists, runner, library)
+                except (PathError, CheckError, RunError, SpiceError, KitError) as error:
+                    failures.append(f"{corner['name']} bus stages: {error}")
     except (ExtractError, KitError, PathError) as error:
         failures.append(str(error))
     rows, problems = read_pending(pending)
     failures += problems
-    judgements = judge(bus, rows, ran, [cell.name for cell in cells]) if bus else []
+    judgements = judge(bus + stages, rows, ran, [cell.name for cell in cells]) if bus or stages else []
     sdf_judgements = judge_sdf(sdfs, rows)
     out = project.checks / "paths.json"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -425,14 +502,18 @@ def main(project, arguments, pending=PENDING):
                   for r in results],
         "bus": [{"corner": r.corner, "case": r.case.name, "net_capacitance": r.net_capacitance, "sta": r.sta,
                  "spice": r.spice, "error_pct": r.error_pct, "kit_sta": r.kit, "key": j.key, "verdict": j.verdict}
-                for r, j in zip(bus, judgements)]}, indent=1))
-    if results or bus:
+                for r, j in zip(bus, judgements)],
+        "stages": [{"corner": r.corner, "case": r.case.key, "spice": r.spice, "sta": r.sta, "kit_sta": r.kit,
+                    "error_pct": r.error_pct, "key": j.key, "verdict": j.verdict}
+                   for r, j in zip(stages, judgements[len(bus):])]}, indent=1))
+    if results or bus or stages:
         output.parent.mkdir(parents=True, exist_ok=True)
         if results:
             text = report(run or "not named", results, sums, sdfs, designs, sdf_judgements)
         else:
             text = f"# Whole timed paths\n\nWritten by `ensub check paths`. Run: {run or 'not named'}.\n\nNo whole path was timed.\n"
-        output.write_text(text + bus_section(bus, judgements))
+        output.write_text(text + bus_section(bus, judgements[:len(bus)])
+                          + stage_section(stages, judgements[len(bus):]))
         print(f"{NAME}: wrote {output}")
     for failure in failures:
         print(f"{NAME}: FAIL {failure}")

@@ -47,7 +47,7 @@ The tools come with the machine image, and `PDK_ROOT` (default /opt/pdk) must ho
 | `ensub check arcs [--report R]` | stand-in for signoff's arcs items, and direct off-grid runs, with fixed data cases (ensub.checks.arcs.FIXED) whose misses must stand in signoff/pending | build/checks/CONFIG/arcs.json |
 | `ensub check disable` | disable tables against direct off-grid runs, one point against the release bench at the kit corner, and einvp_2's disable edges at 0.1 us and at the largest slew measured with and without the subtraction of the coupled current | build/checks/CONFIG/disable.json, build/checks/CONFIG/disable-subtraction.json |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v (synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone) onto every library of the configuration: tribuf, extract and techmap onto the library's cells, check -assert, stat -liberty; fails on a warning, an unmapped instance or a missing cell | build/mapping/CORNER/, build/checks/CONFIG/mapping.json |
-| `ensub check paths [--run TEXT] [--output F]` | four named paths of the mapped design in OpenSTA (with the A to Z arc of every driver that a case holds off disabled) against ngspice on the whole design, 10 % per path; the SDF round trip; the data path against the sum of its arcs from the library; bus paths of every cell with one and three disabled copies, whose misses must stand in signoff/pending | build/paths/CORNER/, build/checks/CONFIG/paths.json, build/reports/paths.md |
+| `ensub check paths [--run TEXT] [--output F]` | four named paths of the mapped design in OpenSTA (with the A to Z arc of every driver that a case holds off disabled) against ngspice on the whole design, 10 % per path; the SDF round trip; the data path against the sum of its arcs from the library; bus paths of every cell with one and three disabled copies, and at tt_025C_1v80 six bus stages (handovers between einvp_2 or ebufn_2 twins, and einvp_2's light bus state, each into the other cell), whose misses must stand in signoff/pending | build/paths/CORNER/, build/checks/CONFIG/paths.json, build/reports/paths.md |
 | `ensub check resistance` | ebufn_8's pull-up nodal resistances against ngspice DC runs of their nets, and the slew increase at A rise, 0.05313 ns and 0.3906 pF, of a C-only extraction with the three as lumped resistors against the configured netlist's, 25 % | build/checks/CONFIG/resistance.json |
 | `ensub check coverage [--report R]` | every cell, arc and corner of the configuration written or listed with its figure, and signoff's reference check passed | build/checks/CONFIG/coverage.json |
 | `ensub report kit-corner --run TEXT` | median and worst error of each arc against the kit's tables | build/reports/kit-corner.md |

@@ -374,7 +374,7 @@ On a ladder rung the load index stays the kit's, and the slew index of each inpu
 | `ensub check history` | every enable arc with Z held from the DC operating point, at the four corners of its table, and fixed off-grid points at the kit corner and on the rungs; delay and slew | a delay 5 % or 2 ps slower, a slew 5 % or 2 ps either way; a miss listed in signoff/pending |
 | `ensub check busload` | einvp_2's inner node a_204_47# estimated from the extracted netlist and the model's capacitance parameters, against the difference of the two disabled states at the 0 V rail step | 30 % |
 | `ensub check mapping` | Yosys maps synth/tristate_bus.v, or synth/tristate_bus_inverting.v on a library of einvp_2 and einvn_1 alone, onto every written library | no warning, no unmapped instance, every cell of the library used |
-| `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf, a move listed in signoff/pending, and a move of one 32-bit float spacing where that exceeds 0.5 ps listed under the corner's resolution row; 1 % for the sum |
+| `ensub check paths` | eight cases of four whole paths in OpenSTA against ngspice on the mapped design, at two settings, on every written library; SDF round trip; the data path against the sum of its arcs; 8 bus cases of every cell; six bus stages at tt_025C_1v80 | 10 % per path and bus case, a bus miss listed in signoff/pending; 0.5 ps after read_sdf, a move listed in signoff/pending, and a move of one 32-bit float spacing where that exceeds 0.5 ps listed under the corner's resolution row; 1 % for the sum |
 | `ensub check resistance` | ebufn_8's pull-up nodal resistances against ngspice DC runs of their nets, and the slew increase at A rise, 0.05313 ns and 0.3906 pF, of a C-only extraction with the three as lumped resistors against the configured netlist's | 0.5 % for each resistance, 25 % for the increase |
 | `ensub check coverage` | every cell, arc, table and corner of the configuration in the written libraries, and signoff's reference check | nothing absent without a row that gives its figure, nothing absent at tt_025C_1v80, reference check "pass" |
 
@@ -423,7 +423,31 @@ Each cell of the configuration also drives a bus by itself. ensub.bus writes a n
 
 A bus case that misses must stand in signoff/pending under `ensub:bus:CORNER/CELL/Noff/Astate/edge`, with its figure. The check fails on a miss without a row, on a row whose case passes, and on a row that names no case it ran.
 
-In `ensub check paths` on the rail library of the definition study (configs/ci.toml, 2026-12-19; the .ci/run of bb8be70 gave the same arrivals), 26 of the 48 cases are within 10 percent. Every miss is STA fast, in the state whose inner node follows z: z falling with A at 0 and rising with A at 1 on the inverting cells, and z rising with A at 0 and falling with A at 1 on ebufn. With one disabled copy 10 of 24 cases miss, from -11.7 percent (einvn_1) to -26.0 percent (einvp_8, z rising), and einvp_2 gives -15.6 and -21.5 percent, the probe's figures. The only heavy cases within the bound with one copy are ebufn falling with A at 1 (-7.1 percent on ebufn_2, -7.9 percent on ebufn_8). With three copies every heavy case misses, by -16.3 to -42.4 percent. The light states stay within 0.9 percent. The kit's Liberty gives -32.6 to +42.5 percent on the same cases. Every case is listed in reports/paths.md.
+In `ensub check paths` on the rail library of the definition study (configs/ci.toml, 2026-12-19; the .ci/run of bb8be70 gave the same arrivals), 26 of the 48 cases are within 10 percent. Every miss is STA fast, in the state whose inner node follows z: z falling with A at 0 and rising with A at 1 on the inverting cells, and z rising with A at 0 and falling with A at 1 on ebufn. With one disabled copy 10 of 24 cases miss, from -11.7 percent (einvn_1) to -26.0 percent (einvp_8, z rising), and einvp_2 gives -15.6 and -21.5 percent, the probe's figures. The only heavy cases within the bound with one copy are ebufn falling with A at 1 (-7.1 percent on ebufn_2, -7.9 percent on ebufn_8). With three copies every heavy case misses, by -16.3 to -42.4 percent. In the light states the 50 % delay at z stays within 0.9 percent, but the bus slew does not, and the stage after the bus pays for it (Bus stages below). The kit's Liberty gives -32.6 to +42.5 percent on the same cases. Every case is listed in reports/paths.md.
+
+### Bus stages
+
+A bus case ends at z, so it judges neither the bus slew nor the stage that the bus feeds. The bus stages of ensub/busstage.py follow the bus into a receiver at tt_025C_1v80. The driver under test shares the bus with its own cell, and the bus feeds the A pin of the other sample cell, enabled (ebufn_2 after einvp_2, einvp_2 after ebufn_2), whose output carries 5 fF and a kit inv_1. The bus carries 5 fF of wire. The start pin is driven from an ideal 50 ps edge through 200 ohm and a kit inv_2 and inv_1, and OpenSTA times the path at the 20 to 80 % slew that ngspice measures there, with the same held inputs and the twin's or copies' A to Z arcs disabled. The path runs from 50 % of the start pin to 50 % of the receiver's output, and the bound is 10 percent.
+
+| case | what happens on the bus |
+|---|---|
+| handover, bus rising and falling, einvp_2 and ebufn_2 | a twin drives the bus to the other level, its enable is released at 1 ns over 50 ps, and at 1.5 ns the driver under test, disabled since the start, is enabled (three_state_enable arc) |
+| light, einvp_2, one and three copies | the driver drives a falling bus from A beside disabled copies whose A is 1 |
+
+In a handover the twin that has just let go still holds A at the level that it drove, which is the state whose inner stack node follows the bus on the next edge. The three_state_enable arc of the driver that takes over is therefore always loaded in the heavy state. In the light state the copies' inner nodes join the falling bus below mid-rail, so the 50 % delay onto the bus stays close to the table while the lower half of the swing is slow.
+
+Handover paths and paths through a light-state bus miss the bound at tt_025C_1v80 (`ensub check paths` on the configs/ci.toml libraries built at 5b9bf57, 2026-12-23):
+
+| case | stage onto the bus, ngspice / STA (ps) | bus slew, ngspice / STA (ps) | path, ngspice / STA (ps) | error |
+|---|---|---|---|---|
+| einvp_2 handover, rise, then ebufn_2 | 207.8 / 163.2 | 151.7 / 130.4 | 396.4 / 346.5 | -12.6 % |
+| einvp_2 handover, fall, then ebufn_2 | 76.5 / 57.3 | 55.6 / 46.4 | 244.7 / 215.9 | -11.7 % |
+| ebufn_2 handover, rise, then einvp_2 | 196.7 / 156.5 | 200.0 / 172.6 | 278.8 / 238.1 | -14.6 % |
+| ebufn_2 handover, fall, then einvp_2 | 151.0 / 129.2 | 71.7 / 69.6 | 270.2 / 243.4 | -9.9 % |
+| einvp_2 light, one copy, fall, then ebufn_2 | 63.4 / 58.4 | 62.9 / 46.5 | 242.0 / 217.1 | -10.3 % |
+| einvp_2 light, three copies, fall, then ebufn_2 | 76.1 / 69.9 | 102.3 / 61.4 | 285.8 / 235.3 | -17.7 % |
+
+Five of the six miss, by -10.3 to -17.7 percent, and stand in signoff/pending under `ensub:bus:CORNER/CASE/EDGE/RECEIVER` with the figures of the attempts to mend them. No single net capacitance carries both states, because the state that is light for one edge is heavy for the other and OpenSTA takes no edge on a net load (`set_load -rise` on a net is refused with a warning). The kit's own library gives -8.0 to -18.4 percent on the same paths in the same run. tests/test_busstage.py runs the rising einvp_2 handover again at ten times the points and requires the path within 0.5 percent.
 
 ### Sum of arcs and SDF
 

@@ -1,5 +1,9 @@
 # CI budget
 
+## Bus stages (issue 50)
+
+`ensub check paths` at tt_025C_1v80 runs six more decks, the bus stages of ensub/busstage.py, in CI (configs/ci.toml) and in the full run. Each gives one path point. Run one by one under GNU time on this machine (decks of the configs/ci.toml run of 2026-12-23 on the code of this change), they took 5.0 s of ngspice CPU together (0.68 to 0.97 s each), 0.84 s a point, and OpenSTA times each stage twice (our library and the kit's). The CI budget rows below were not measured again for these six decks.
+
 ## The full run on the rc_wires netlists (issue 34)
 
 A cold `make run WORKERS=8 REPORTS=reports` in a fresh clone of 5129408 on this machine (8 cores, nothing else simulating beside it), 2026-12-22, started at 14:23:44 UTC and ended with exit status 1 after 3 h 7 min 53 s (GNU time; 84 987 s user and 2 459 s system CPU). This is the project's main job, not CI, so it is a benchmark and not a timed test. The characterisation counts are the runner's, from build/checks/ensub/characterise.json of that run: a deck's table points are the loads of a transition deck or the slews of a disable deck, and the CPU includes the pin decks.
