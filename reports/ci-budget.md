@@ -2,7 +2,34 @@
 
 ## Bus stages (issue 50)
 
-`ensub check paths` at tt_025C_1v80 runs six more decks, the bus stages of ensub/busstage.py, in CI (configs/ci.toml) and in the full run. Each gives one path point. Run one by one under GNU time on this machine (decks of the configs/ci.toml run of 2026-12-23 on the code of this change), they took 5.0 s of ngspice CPU together (0.68 to 0.97 s each), 0.84 s a point, and OpenSTA times each stage twice (our library and the kit's). The CI budget rows below were not measured again for these six decks.
+`ensub check paths` at tt_025C_1v80 runs six more decks, the bus stages of ensub/busstage.py, in CI (configs/ci.toml) and in the full run. Each gives one path point. Run one by one under GNU time on this machine (the decks of a configs/ci.toml run of 2026-12-23 on the code of 13b4199), they took 5.0 s of ngspice CPU together (0.68 to 0.97 s each), 0.84 s a point, and OpenSTA times each stage twice (our library and the kit's).
+
+A cold `.ci/run` in a fresh clone of 13b4199 with CI=true, an empty HOME, no .venv and no build/, held to cores 0 and 1 with taskset (so nproc gave it two workers) with nothing else running on the machine, 2026-12-23, exited 0 after 53 min 17 s (GNU time; 5952 s user and 277 s system CPU). Every stage passed, with SIGNOFF OPEN on signoff/kit.toml (arcs open) and on signoff/ladder.toml (scope ci, arcs 43 of 126 passed), and 774 tests passed. This is a benchmark, not a timed test.
+
+| stage | 2 workers, quiet (s) |
+|---|---|
+| signoff-options | 1 |
+| extract | 4 |
+| characterise (six cells at tt_025C_1v80) | 1224 |
+| liberty, outcap, busload | 4 |
+| check options | 78 |
+| disable | 12 |
+| mapping | 1 |
+| paths (bus stages included) | 46 |
+| signoff run signoff/kit.toml (four faults included) | 200 |
+| stand-in, coverage, kit-corner | 23 |
+| history | 14 |
+| resistance | 3 |
+| ladder: scope and devices | 3 |
+| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40) | 1448 |
+| ladder: liberty, options, disable, history, mapping, paths | 70 |
+| ladder: signoff, stand-in, coverage, study | 23 |
+| tests | 11 |
+| sum of stages | 3165 |
+| whole run, install included | 3197 |
+
+- **Runner count:** tt_025C_1v80 1135 decks (18 from the cache), 7098 table points, 2418 s of ngspice CPU (0.341 s a table point); the rungs 2789 decks (32 from the cache), 2870 s (tt_025C_1v28 384 decks and 0.160 s a table point, tt_025C_0v50 973 and 0.164 s, tt_025C_0v40 1432 and 0.159 s).
+- The two-worker run of 467c013 below, 73.6 minutes, had a six-worker run beside it on the other cores. Quiet, the same decks and six more took 53.3 minutes.
 
 ## The full run on the rc_wires netlists (issue 34)
 
