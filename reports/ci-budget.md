@@ -4,32 +4,33 @@
 
 `ensub check paths` at tt_025C_1v80 runs six more decks, the bus stages of ensub/busstage.py, in CI (configs/ci.toml) and in the full run. Each gives one path point. Run one by one under GNU time on this machine (the decks of a configs/ci.toml run of 2026-12-23 on the code of 13b4199), they took 5.0 s of ngspice CPU together (0.68 to 0.97 s each), 0.84 s a point, and OpenSTA times each stage twice (our library and the kit's).
 
-A cold `.ci/run` in a fresh clone of 13b4199 with CI=true, an empty HOME, no .venv and no build/, held to cores 0 and 1 with taskset (so nproc gave it two workers) with nothing else running on the machine, 2026-12-23, exited 0 after 53 min 17 s (GNU time; 5952 s user and 277 s system CPU). Every stage passed, with SIGNOFF OPEN on signoff/kit.toml (arcs open) and on signoff/ladder.toml (scope ci, arcs 43 of 126 passed), and 774 tests passed. This is a benchmark, not a timed test.
+Two cold runs of `.ci/run`, each in a fresh clone with CI=true, an empty HOME, no .venv and no build/, and nothing else running on the machine, 2026-12-23. The two-worker run is 13b4199 held to cores 0 and 1 with taskset, so nproc gave it two workers, and it exited 0 after 53 min 17 s (GNU time; 5952 s user and 277 s system CPU). The eight-worker run is 5e1099e, which differs from 13b4199 in reports/ci-budget.md only, on all eight cores, and it exited 0 after 14 min 53 s (5496 s user, 268 s system). In both, every stage passed, with SIGNOFF OPEN on signoff/kit.toml (arcs open) and on signoff/ladder.toml (scope ci, arcs open), and 774 tests passed. These are benchmarks, not timed tests.
 
-| stage | 2 workers, quiet (s) |
-|---|---|
-| signoff-options | 1 |
-| extract | 4 |
-| characterise (six cells at tt_025C_1v80) | 1224 |
-| liberty, outcap, busload | 4 |
-| check options | 78 |
-| disable | 12 |
-| mapping | 1 |
-| paths (bus stages included) | 46 |
-| signoff run signoff/kit.toml (four faults included) | 200 |
-| stand-in, coverage, kit-corner | 23 |
-| history | 14 |
-| resistance | 3 |
-| ladder: scope and devices | 3 |
-| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40) | 1448 |
-| ladder: liberty, options, disable, history, mapping, paths | 70 |
-| ladder: signoff, stand-in, coverage, study | 23 |
-| tests | 11 |
-| sum of stages | 3165 |
-| whole run, install included | 3197 |
+| stage | 2 workers (s) | 8 workers (s) |
+|---|---|---|
+| signoff-options | 1 | 1 |
+| extract | 4 | 2 |
+| characterise (six cells at tt_025C_1v80) | 1224 | 290 |
+| liberty, outcap, busload | 4 | 3 |
+| check options | 78 | 22 |
+| disable | 12 | 5 |
+| mapping | 1 | 1 |
+| paths (bus stages included) | 46 | 27 |
+| signoff run signoff/kit.toml (four faults included) | 200 | 62 |
+| stand-in, coverage, kit-corner | 23 | 9 |
+| history | 14 | 5 |
+| resistance | 3 | 1 |
+| ladder: scope and devices | 3 | 2 |
+| ladder: characterise (einvp_2 and einvn_1 at tt_025C_1v28, tt_025C_0v50 and tt_025C_0v40) | 1448 | 378 |
+| ladder: liberty, options, disable, history, mapping, paths | 70 | 35 |
+| ladder: signoff, stand-in, coverage, study | 23 | 13 |
+| tests | 11 | 13 |
+| sum of stages | 3165 | 869 |
+| whole run, install included | 3197 | 893 |
 
-- **Runner count:** tt_025C_1v80 1135 decks (18 from the cache), 7098 table points, 2418 s of ngspice CPU (0.341 s a table point); the rungs 2789 decks (32 from the cache), 2870 s (tt_025C_1v28 384 decks and 0.160 s a table point, tt_025C_0v50 973 and 0.164 s, tt_025C_0v40 1432 and 0.159 s).
-- The two-worker run of 467c013 below, 73.6 minutes, had a six-worker run beside it on the other cores. Quiet, the same decks and six more took 53.3 minutes.
+- **Runner count, two workers:** tt_025C_1v80 1135 decks (18 from the cache), 7098 table points, 2418 s of ngspice CPU (0.341 s a table point); the rungs 2789 decks (32 from the cache), 2870 s (tt_025C_1v28 384 decks and 0.160 s a table point, tt_025C_0v50 973 and 0.164 s, tt_025C_0v40 1432 and 0.159 s).
+- **Runner count, eight workers:** the same decks, 2014 s at tt_025C_1v80 (0.284 s a table point) and 2802 s on the rungs (0.151, 0.161 and 0.156 s).
+- The two-worker run of 467c013 below, 73.6 minutes, had a six-worker run beside it on the other cores. Quiet, the same decks and six more took 53.3 minutes, inside the 60 minutes that CI allows, and the eight-worker run took 14.9 minutes, inside the 30 at which the plan asks for faster decks, so `ensub:ci:budget` left signoff/pending.
 
 ## The full run on the rc_wires netlists (issue 34)
 
