@@ -182,7 +182,8 @@ def stage_deck(kit, config, corner, header, stage, netlists):
     text = template("bus_stage").format(
         header=deck_header(f"bus stage {case.key} {corner['name']}", model_lines(kit, corner),
                            [netlists[cell] for cell in cells], config["simulation"]["options"], corner["temp"]),
-        kit_cells="\n".join(kit_subckt_text(kit, kit_cell(kit, name)) for name in sorted(set(DRIVE_CELLS) | {LOAD_CELL})),
+        kit_cells="\n".join(kit_subckt_text(kit, kit_cell(kit, name))
+                             for name in sorted(set(DRIVE_CELLS) | {LOAD_CELL})),
         instances="\n".join([instance_lines(kit, stage.netlist), instance_lines(kit, kit_netlist)]),
         vdd=fmt(vdd), held=held_lines, drive_pwl=drive_pwl, drive_resistance=fmt(DRIVE_RESISTANCE),
         sources="\n".join(sources), loads=f"cbus bus 0 {fmt(WIRE)}\ncout out 0 {fmt(WIRE)}",

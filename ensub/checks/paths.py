@@ -7,10 +7,10 @@ import math
 import struct
 from dataclasses import asdict, dataclass
 
-from ..bus import (COUNTS, ROW_PREFIX, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, driver_pins, failed, judge,
-                   verilog)
-from ..busstage import CASES as STAGE_CASES, DRIVE_EDGE, DRIVE_RESISTANCE, RELEASE, TAKEOVER, WIRE, StageResult, load_pin_capacitance, spice_values, \
-    stage_job, stage_netlist, sta_values
+from ..bus import (COUNTS, ROW_PREFIX, SETTING as BUS_SETTING, bus_cases, bus_netlist, describe, driver_pins, failed,
+                   judge, verilog)
+from ..busstage import (CASES as STAGE_CASES, DRIVE_EDGE, DRIVE_RESISTANCE, RELEASE, TAKEOVER, WIRE, StageResult,
+                        load_pin_capacitance, spice_values, stage_job, stage_netlist, sta_values)
 from ..extract import ExtractError
 from ..kit import KitError
 from ..libread import LibraryError, read_library
@@ -408,8 +408,9 @@ Largest error: {top.error_pct:+.1f} % ({top.corner} {top.case.name}); {len(misse
 
 
 def stage_table(results, judgements):
-    lines = ["| case | receiver | input slew (ps) | stage onto the bus, ngspice / STA (ps) | bus slew, ngspice / STA (ps) "
-             "| path, ngspice / STA (ps) | error | STA on the kit's library (ps) | its error | verdict |",
+    lines = ["| case | receiver | input slew (ps) | stage onto the bus, ngspice / STA (ps) "
+             "| bus slew, ngspice / STA (ps) | path, ngspice / STA (ps) | error | STA on the kit's library (ps) "
+             "| its error | verdict |",
              "|---|---|---|---|---|---|---|---|---|---|"]
     for r, judgement in zip(results, judgements):
         spice, sta = r.spice, r.sta
