@@ -134,8 +134,7 @@ def load_pin_capacitance(kit):
 
 
 def slew_thresholds(header, edge, vdd):
-    lower = header.attributes[f"slew_lower_threshold_pct_{edge}"] / 100.0 * vdd
-    upper = header.attributes[f"slew_upper_threshold_pct_{edge}"] / 100.0 * vdd
+    lower, upper = (threshold(header, kind, edge, vdd) for kind in ("slew_lower", "slew_upper"))
     return (lower, upper) if edge == "rise" else (upper, lower)
 
 
