@@ -210,7 +210,7 @@ The table is from `ensub check history` in `make run` at 5129408 on the rc_wires
 
 ### Disable arcs
 
-One definition is used for every cell. Before the enable edge the cell drives Z, and an ideal source holds Z at the previous level moved 10 percent of the supply toward mid-rail (0.9 VDD after a high, 0.1 VDD after a low). The current into that source just before the edge is the on current. The disable delay runs from the enable pin's 50 percent point to the last instant at which the magnitude of that current falls through 10 percent of the on current. cell_rise is 0 to Z and cell_fall is 1 to Z, on the kit's del_1_7_7 template, and timing_sense is the kit's (negative_unate on einvp, positive_unate on ebufn and einvn).
+One definition is used for every cell. Before the enable edge the cell drives Z, and an ideal source holds Z at the previous level moved 10 percent of the supply toward mid-rail (0.9 VDD after a high, 0.1 VDD after a low). The disable delay runs from the enable pin's 50 percent point to the last instant at which the magnitude of the current into that source, less the current of the reference copy below (the current that the enable edge couples into Z), falls through 10 percent of the on current. The on current is that difference at the start of the enable ramp. cell_rise is 0 to Z and cell_fall is 1 to Z, on the kit's del_1_7_7 template, and timing_sense is the kit's (negative_unate on einvp, positive_unate on ebufn and einvn).
 
 The enable edge couples current into Z through the gate-drain capacitance of the output stack for the whole ramp. A second copy of the cell in the same deck sees the same edge with its Z held at the same level, but the rail of its output stack on Z's previous side (the transistors reached from Z through drains and sources) is also moved to that level, so no channel current flows in it. Its current is subtracted before the crossing is searched. The internal inverters of that copy keep the true supply, so the enable device's gate moves exactly as in the first copy. The waveforms are written by ngspice and the crossing is found in Python (ensub/measure.py). A window that ends with the current still above 10 percent fails the point, and the window is lengthened as for the other benches.
 
@@ -416,6 +416,8 @@ ngspice simulates the whole mapped design for each case and setting: every insta
 OpenSTA keeps the largest slew over all arcs into a driver pin. On a shared bus the three-state enable arcs of both drivers stay in that maximum under set_case_analysis on their enable pins: at 500 ps input slew the slew at bus_a is 130 ps, the enable arc's, where the data arc of d0 gives 88 ps, and the data path's next arc is 15 ps slower for it (trial with report_dcalc and report_checks on the mapped design). This is in the STA arrivals that the check compares.
 
 Each case also disables the A to Z arc of every driver that its held enable turns off (`set_disable_timing -from A -to Z`, the arcs found from each cell's three_state condition by `disabled_arcs` in ensub/paths.py). OpenSTA cannot tell that such a driver is off, and before this its data arc put its own slew into the maximum at the bus. On the largest path at 0.35 V and the heavy setting the slew at einvp_8's A was 181 us, from the disabled einvp_2 whose A is m, against 39 us at the Z of the einvp_2 that drives the bus, and the path came out 22.2 percent slow; with the arc disabled it is 1.9 percent fast (`ensub check paths` on the full run's libraries, 2026-12-20). Disabling the whole instance instead gave the driving einvp_2 zero delay and slew in OpenSTA 3.1.0. The enable arcs of held enables stay in the maximum, as above.
+
+Every whole-path figure in this document and in reports/paths.md, the bus cases and bus stages included, is OpenSTA's max analysis with every enable of the case held by set_case_analysis, except the enable edge that a case starts from. sta/paths.tcl gives find_timing_paths no -path_delay, and max is OpenSTA's default. Min analysis is not judged. The three_state_disable arcs carry the kit's scalar zero rise_transition and fall_transition (Disable arcs), and OpenSTA's min analysis takes that zero as the slew at Z, so the stage after a three-state driver is looked up at zero input slew and min arrivals through these cells come out early, as they do with the kit's library. Holding the enable with set_case_analysis does not change this. In a trial with OpenSTA 3.1.0 on synth/tristate_bus.v mapped onto the configs/ci.toml library of tt_025C_1v80 (built at 5b9bf57, 2026-12-23), the data case d0 rising to q falling at the light setting, with the case's held inputs, arrived at 676.2 ps in max analysis and at 550.0 ps in min analysis, with zero slew at every Z of the path, against 721.9 ps from ngspice in `ensub check paths` on the same build (-6.3 and -23.8 percent); the kit's library gave 621.5 and 512.3 ps. With `set_disable_timing -from TE_B -to Z` (or `-from TE`) on every instance as well, min analysis gave 675.3 ps and max analysis the same, because the enable and disable arcs then leave the slews at Z. A static enable is therefore held with set_case_analysis, and for a min analysis its enable arcs are also disabled with set_disable_timing.
 
 ### Bus paths
 
