@@ -330,8 +330,8 @@ Written by `ensub check paths`. Run: {run}.
 Yosys (synth/map.tcl) maps onto each library the design whose cells are exactly the library's:
 {choices}
 
-OpenSTA (sta/paths.tcl) times each case with set_case_analysis on the held inputs, set_input_transition on
-every input and set_load on the outputs. ngspice simulates the whole mapped design, every cell from its
+OpenSTA (sta/paths.tcl) times each case in max analysis (min analysis is not run), with set_case_analysis
+on the held inputs, set_input_transition on every input and set_load on the outputs. ngspice simulates the whole mapped design, every cell from its
 Magic netlist, with the same held inputs, loads and input slew (the kit's driver waveform). Arrival runs
 from 50 % of the start port to 50 % of the end port; error is STA minus ngspice over ngspice; the bound is
 {BOUND_PCT:g} % per path. The last two columns time the same netlist with the kit's own Liberty at the kit
