@@ -417,7 +417,20 @@ OpenSTA keeps the largest slew over all arcs into a driver pin. On a shared bus 
 
 Each case also disables the A to Z arc of every driver that its held enable turns off (`set_disable_timing -from A -to Z`, the arcs found from each cell's three_state condition by `disabled_arcs` in ensub/paths.py). OpenSTA cannot tell that such a driver is off, and before this its data arc put its own slew into the maximum at the bus. On the largest path at 0.35 V and the heavy setting the slew at einvp_8's A was 181 us, from the disabled einvp_2 whose A is m, against 39 us at the Z of the einvp_2 that drives the bus, and the path came out 22.2 percent slow; with the arc disabled it is 1.9 percent fast (`ensub check paths` on the full run's libraries, 2026-12-20). Disabling the whole instance instead gave the driving einvp_2 zero delay and slew in OpenSTA 3.1.0. The enable arcs of held enables stay in the maximum, as above.
 
-Every whole-path figure in this document and in reports/paths.md, the bus cases and bus stages included, is OpenSTA's max analysis with every enable of the case held by set_case_analysis, except the enable edge that a case starts from. sta/paths.tcl gives find_timing_paths no -path_delay, and max is OpenSTA's default. Min analysis is not judged. The three_state_disable arcs carry the kit's scalar zero rise_transition and fall_transition (Disable arcs), and OpenSTA's min analysis takes that zero as the slew at Z, so the stage after a three-state driver is looked up at zero input slew and min arrivals through these cells come out early, as they do with the kit's library. Holding the enable with set_case_analysis does not change this. In a trial with OpenSTA 3.1.0 on synth/tristate_bus.v mapped onto the configs/ci.toml library of tt_025C_1v80 (built at 5b9bf57, 2026-12-23), the data case d0 rising to q falling at the light setting, with the case's held inputs, arrived at 676.2 ps in max analysis and at 550.0 ps in min analysis, with zero slew at every Z of the path, against 721.9 ps from ngspice in `ensub check paths` on the same build (-6.3 and -23.8 percent); the kit's library gave 621.5 and 512.3 ps. With `set_disable_timing -from TE_B -to Z` (or `-from TE`) on every instance as well, min analysis gave 675.3 ps and max analysis the same, because the enable and disable arcs then leave the slews at Z. A static enable is therefore held with set_case_analysis, and for a min analysis its enable arcs are also disabled with set_disable_timing.
+Every whole-path figure in this document and in reports/paths.md, the bus cases and bus stages included, is OpenSTA's max analysis. Every enable of the case is held by set_case_analysis, except the enable edge that a case starts from, and the A to Z arcs of the drivers held off are disabled as above. sta/paths.tcl gives find_timing_paths no -path_delay, and max is OpenSTA's default. Min analysis is not judged.
+
+The three_state_disable arcs carry the kit's scalar zero rise_transition and fall_transition (Disable arcs), and OpenSTA's min analysis takes that zero as the slew at Z. The stage after a three-state driver is then looked up at zero input slew, and min arrivals through these cells come out early, as they do with the kit's library. Holding the enable with set_case_analysis does not change this. Disabling the enable arcs as well removes it, but only while every driver keeps an arc. Once a driver held off has every arc disabled, OpenSTA 3.1.0 gives zero slew to loads of its net, in max analysis as well as in min.
+
+We ran a trial with OpenSTA 3.1.0 on synth/tristate_bus.v mapped onto the configs/ci.toml library of tt_025C_1v80 (built at e7f6130, 2026-12-23) and, with the same netlist, onto the kit's library. It timed the data case d0 rising to q falling at the light setting with the case's held inputs. The two drivers held off are the ebufn_2 on bus_a, whose A is d1, and the einvp_2 on bus_b, whose A is d2, and both of these inputs are held at 0. `ensub check paths` on the same build gave 721.9 ps from ngspice. In the table, an enable arc is the TE_B to Z or TE to Z arc.
+
+| arcs disabled | our library, max | our library, min | kit, max | kit, min | zero slew |
+|---|---|---|---|---|---|
+| none | 676.2 ps (-6.3 %) | 550.0 ps (-23.8 %) | 621.5 ps | 512.3 ps | in min analysis, at the A of einvn_1, einvp_2 and einvn_4 on the path |
+| A to Z of the drivers held off (the setup of the checks) | 676.2 ps (-6.3 %) | 550.0 ps (-23.8 %) | 621.5 ps | 512.3 ps | as above |
+| the enable arcs of every instance | 675.3 ps (-6.5 %) | 675.3 ps (-6.5 %) | 621.2 ps | 621.2 ps | none |
+| both | 486.8 ps (-32.6 %) | 428.2 ps (-40.7 %) | 420.7 ps | 371.4 ps | at the Z of the driving ebufn_2 and the A of einvn_1 on bus_a in both analyses, and at the A of einvn_4 and einvp_8 on bus_b in min analysis |
+
+For a min analysis, a static enable is therefore held with set_case_analysis and the enable arcs of every instance are disabled with set_disable_timing, while a driver that is held off keeps its A to Z arc. In the trial, the A of each driver held off is held as well, so its kept arc carries no transition. Where the A of such a driver switches, the kept arc puts its own slew onto the bus, as the paragraph on the A to Z arc describes for max analysis. No setup for that case was tried.
 
 ### Bus paths
 
